@@ -1,0 +1,52 @@
+# Coedra clock-multiplying PLL: build and test entry points.
+#   make netlist   xschem leaf schematics -> netlist/NAME.spice (committed, generated)
+#   make model     Verilog-A behavioural blocks -> build/osdi/*.osdi (OpenVAF)
+#   make test      the project's own tests, then `signoff run signoff/coedra.toml`
+#   make main      the whole transistor loop at tt, M = 7: prints lock and power
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+SCH := $(wildcard xschem/*.sch)
+NET := $(patsubst xschem/%.sch,netlist/%.spice,$(SCH))
+VA  := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
+
+.PHONY: all netlist model test main check-netlist clean
+all: netlist model
+
+netlist: $(NET)
+netlist/%.spice: xschem/%.sch tools/netlist.sh
+	tools/netlist.sh $< netlist
+
+# Netlists rebuilt into build/netlist, for the check that the committed ones are current.
+build/netlist/%.spice: xschem/%.sch tools/netlist.sh
+	tools/netlist.sh $< build/netlist
+check-netlist: $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
+	@for f in $(NET); do cmp -s $$f build/$$f || { echo "stale: $$f (run make netlist)"; exit 1; }; done; echo "netlists current"
+
+model: $(OSDI)
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
+
+clean:
+	rm -rf build
+
+# ---- set-up, the main job and the tests (the README's two commands)
+.PHONY: setup
+setup:
+	bash tools/setup.sh
+
+# The main job: the whole transistor loop at tt, M = 7, 3.5 GHz; prints lock and power.
+main: setup netlist
+	$(PYTHON) benches/power.py --corner tt
+
+# The project's own tests, then the sign-off; prints signoff/pending and each bench's time.
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
+test: setup
+	$(PYTHON) tests/run_tests.py
+	signoff run signoff/coedra.toml
+	$(PYTHON) tools/ci_report.py

@@ -1,0 +1,216 @@
+"""Shared plumbing for Coedra's command benches.
+
+A bench runs under `signoff` (which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the
+corner variables) or by hand (`python3 benches/NAME.py --corner tt`), in which case the same
+header is written here from the corner table of the locked limits file. Either way a bench:
+  - writes its decks into its own run folder, one ngspice thread a run;
+  - fails (exit non-zero) when ngspice fails or a measure it needs is missing;
+  - prints its figures as "name = number" and its own run time as "time_s = N".
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
+
+# Section names of the kit's corner libraries for each corner key.
+_RES = {None: "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
+_CAP = {None: "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}
+_HBT = {None: "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corners():
+    """The three corners of the specification, from the locked limits file."""
+    with open(ROOT / "signoff" / "coedra.limits.toml", "rb") as f:
+        lim = tomllib.load(f)
+    return {c["name"]: c for c in lim["corner"]}
+
+
+class Corner:
+    """One corner (and temperature) of a run, from signoff's environment or from the table."""
+
+    def __init__(self, name=None, temp=None):
+        env = os.environ
+        self.under_signoff = "SIGNOFF_HEADER" in env
+        if self.under_signoff:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.vcc = float(env["SIGNOFF_VCC"])
+            self.process = env["SIGNOFF_PROCESS"]
+            self.seed = env.get("SIGNOFF_SEED", "")
+            self.header_text = Path(env["SIGNOFF_HEADER"]).read_text()
+            self.netlist_path = Path(env["SIGNOFF_NETLIST"])
+            self.dir = Path(env["SIGNOFF_DIR"])
+        else:
+            c = corners()[name or "tt"]
+            self.name = c["name"]
+            self.vdd = float(c["vdd"])
+            self.temp = float(temp if temp is not None else c["temp"])
+            self.vcc = float(c["params"]["vcc"])
+            self.process = c["process"]
+            self.seed = ""
+            self.header_text = self._header(c)
+            self.netlist_path = None
+            self.dir = None
+
+    def _header(self, c):
+        p = c["process"]
+        return "\n".join([
+            f"* {c['name']} temp={self.temp:g} (written by benches/lib/coedra.py)",
+            f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+            f".lib {MODELS}/cornerRES.lib {_RES[c.get('res')]}",
+            f".lib {MODELS}/cornerCAP.lib {_CAP[c.get('cap')]}",
+            f".lib {MODELS}/cornerHBT.lib {_HBT[c.get('hbt')]}",
+            f".lib {MODELS}/cornerDIO.lib dio_{p}",
+            f".include {MODELS}/sg13g2_bondpad.lib",
+            ".option seed=1",
+            f".temp {self.temp:g}",
+            f".param vdd={self.vdd:g}",
+            f".param vcc={self.vcc:g}",
+            "",
+        ])
+
+    @property
+    def tag(self):
+        return f"{self.name}_t{self.temp:g}"
+
+
+def cells(names):
+    """SPICE text of the leaf cells: signoff's netlist when run under it, else netlist/NAME.spice."""
+    env_net = os.environ.get("SIGNOFF_NETLIST")
+    if env_net:
+        return Path(env_net).read_text()
+    out = []
+    for n in names:
+        p = ROOT / "netlist" / f"{n}.spice"
+        if not p.exists():
+            raise BenchError(f"missing netlist {p}: run make netlist")
+        out.append(p.read_text())
+    return "\n".join(out)
+
+
+def levels(names):
+    """.include lines for hand-written SPICE levels in spice/."""
+    return "\n".join(f".include {ROOT}/spice/{n}.spice" for n in names)
+
+
+def rundir(bench, corner, sub=None):
+    """The run folder: signoff's, or build/run/BENCH/CORNER_tTEMP by hand."""
+    d = corner.dir if corner.dir else ROOT / "build" / "run" / bench / corner.tag
+    if sub:
+        d = d / sub
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+SPICEINIT = f"""* written by benches/lib/coedra.py: the kit's device models, one thread a run
+set num_threads=1
+set ngbehavior=hsa
+osdi '{OSDI}/psp103.osdi'
+osdi '{OSDI}/psp103_nqs.osdi'
+osdi '{OSDI}/r3_cmc.osdi'
+osdi '{OSDI}/mosvar.osdi'
+"""
+
+
+def ngspice(deck_text, workdir, name="deck", timeout_s=3600, extra_osdi=()):
+    """Write DECK into WORKDIR and run ngspice in batch mode; return the log text.
+
+    Raises BenchError when ngspice exits non-zero, times out, or the log shows an error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    init = SPICEINIT + "".join(f"osdi '{p}'\n" for p in extra_osdi)
+    (workdir / ".spiceinit").write_text(init)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    try:
+        r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir,
+                           timeout=timeout_s, capture_output=True, text=True)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out after {timeout_s} s on {deck}")
+    text = log.read_text() if log.exists() else ""
+    if r.returncode != 0:
+        raise BenchError(f"ngspice exit {r.returncode} on {deck}:\n{tail(text)}\n{r.stderr[-2000:]}")
+    bad = [l for l in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR)\b|error on line|Simulation interrupted|"
+                        r"could not find a valid modelname|timestep too small|"
+                        r"Unknown subckt|unknown subckt", l)]
+    if bad:
+        raise BenchError(f"ngspice reported errors on {deck}:\n" + "\n".join(bad[:20]))
+    return text
+
+
+def tail(text, n=40):
+    return "\n".join(text.splitlines()[-n:])
+
+
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def meas(log, name):
+    """Value of a .meas NAME (or a printed 'name = value') from an ngspice log; fails if absent."""
+    vals = re.findall(rf"^\s*{re.escape(name)}\s*=\s*{_NUM}", log, re.M | re.I)
+    if not vals:
+        raise BenchError(f"measure {name} missing or failed")
+    for l in log.splitlines():
+        if re.match(rf"^\s*{re.escape(name)}\s*=\s*failed", l, re.I):
+            raise BenchError(f"measure {name} failed")
+    return float(vals[-1])
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (pairs x,y for each vector) as a list of float lists."""
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim == 1:
+        data = data[None, :]
+    return data
+
+
+_FIGS = []
+
+
+def figure(name, value, fmt="{:.4g}"):
+    """Print one figure as signoff reads it (and keep it for the run's figures.txt)."""
+    line = f"{name} = {fmt.format(value)}"
+    _FIGS.append(line)
+    print(line, flush=True)
+
+
+def main(bench, run, argv=None):
+    """Run one bench: RUN(corner) yields nothing and prints figures. Times itself, prints time_s."""
+    ap = argparse.ArgumentParser(description=f"Coedra bench {bench}")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float, default=None)
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    corner = Corner(args.corner, args.temp)
+    ok = True
+    try:
+        run(corner)
+    except BenchError as e:
+        print(f"{bench}: FAILED at {corner.tag}: {e}", file=sys.stderr, flush=True)
+        ok = False
+    figure("time_s", time.time() - t0, "{:.1f}")
+    # the run's figures beside its decks, with the command that made them (for the datasheet)
+    cmd = f"python3 benches/{bench}.py --corner {corner.name}" + (
+        f" --temp {args.temp:g}" if args.temp is not None else "")
+    (rundir(bench, corner) / "figures.txt").write_text(
+        f"# {cmd}{'' if ok else '  (FAILED)'}\n" + "\n".join(_FIGS) + "\n")
+    if not ok:
+        sys.exit(1)

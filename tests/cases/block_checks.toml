@@ -1,0 +1,75 @@
+# The project's own limits on the block benches: the design-review findings and the architecture's
+# budgets (architecture section 2 unless noted), each judged at every corner listed. A bench prints
+# "figure = number"; every value printed under a checked name is judged. Written by hand.
+
+
+# DR-1: the divider chain divides at 1.25x the fastest band at vctrl = vdd, and at the slow rate.
+[bench.divider]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "div2a_ok", min = 1 }, { figure = "div2b_ok", min = 1 }, { figure = "c2c_ok", min = 1 },
+  { figure = "divm7_ok", min = 1 }, { figure = "divm4_ok", min = 1 },
+  { figure = "duty_pct", min = 45, max = 55 },            # cml2cmos duty 50 +/- 5 %
+  { figure = "vce_max_v", max = 1.7 },                    # npn13G2 BVceo
+]
+
+[bench.outbuf]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "swing_mv", min = 300 }, { figure = "rise_ps", max = 50 }, { figure = "fall_ps", max = 50 },
+  { figure = "vce_max_v", max = 1.7 },
+]
+
+[bench.pfd]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "up_w_ps", min = 150 }, { figure = "dn_w_ps", min = 150 },   # no dead zone
+  { figure = "mismatch_ps", max = 10 }, { figure = "en_hold_ok", min = 1 },  # DR-6: en low holds off
+  { figure = "ref_rx_delay_ps", max = 150 },
+]
+
+# DR-9: the phases in order, non-overlapping, inside the cycle, pt never while up or dn is high.
+[bench.dlf_phase]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "order_ok", min = 1 }, { figure = "overlap_updn_ok", min = 1 },
+  { figure = "p2_end_ns", max = 8 },
+]
+
+[bench.dr9_phases]
+corners = ["tt"]
+check = [ { figure = "max_edge_diff_ps", max = 100 } ]    # DR-9: model and transistor phases agree
+
+[bench.cp]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "mismatch_pct", max = 3 },                   # up/dn over vs = 0.2..0.8 vdd
+  { figure = "icp_over_ifvc", min = 47.5, max = 52.5 },   # ifvc = Icp/50, within 5 %
+]
+
+# DR-3: with the servo, the FVC balances at fref within the 5 ps static-phase share of the
+# architecture's budget: (1/50) Tref x error <= 5 ps, so error <= 3.1 %.
+[bench.fvc]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [ { figure = "balance_mhz_servo", min = 121.1, max = 128.9 } ]
+
+# DR-6: 104 pF from 0 V to within 5 mV of vmid in 1 us; switch leakage at the corner.
+[bench.preset]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "preset_err_mv", max = 5 }, { figure = "preset_settle_ns", max = 1000 },
+  { figure = "leak_na", max = 10 },
+]
+
+[bench.bias]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "icp_ref_ua", min = 9.25, max = 10.75 },     # icp_ref spread at most 15 % over corners
+  { figure = "vmid_err_mv", min = -10, max = 10 },
+  { figure = "power_mw", max = 1.5 },
+]
+
+# The behavioural loop (issue order of work, step 1): locks at 3.5 GHz at tt, M = 7.
+[bench.model_loop]
+corners = ["tt"]
+check = [ { figure = "locked", min = 1 }, { figure = "lock_offset_ps", min = -100, max = 100 } ]

@@ -1,0 +1,12 @@
+# pfd: "timestep too small" with a 2 ps maximum step
+
+What failed: a hand deck of ref_rx (50 ohm source, 125 ps ramps), pfd and dlf_phase with
+`.tran 2p 20n` stopped at tt and ff_cold with "Timestep too small; time = 1.8e-08 ... trouble with
+node vss#branch", at an instant where the reference and div ramps start together.
+
+Cause: not found. It came where two sources' ramps start together, with a 2 ps maximum step (the
+operating point of that deck also needed source stepping, with r3_cmc vmax warnings on an rppd of
+dlf_phase). The same deck with `.tran 5p` runs.
+
+Fix: the benches use `.tran 10p` (at tt their edges at vdd/2 agree with the same benches at 5p
+within 2 ps) and fail if ngspice reports the error, as coedra.ngspice does.

@@ -1,0 +1,103 @@
+# Coedra behavioural loop model
+
+The clock-multiplying loop in ngspice, block by block: the oscillator, filter, pump and
+frequency-to-voltage converter (FVC) as Verilog-A built by OpenVAF, the detector, dividers,
+one-shot and filter phases as XSPICE digital with an explicit delay on every gate and bridge.
+Figures are the architecture's starting budgets (section 3) at tt, M = 7 (N = 28, 3.5 GHz from
+125 MHz), kept in `params.spice`, to be replaced by the transistor blocks' measured figures. So far
+the detector's and dlf_phase's delays are set from their transistor cells at tt; the oscillator,
+pump, FVC and filter still carry the budgets.
+
+## Files
+
+| File | Block | Kind |
+|---|---|---|
+| `vco.va` | ring oscillator, one band | Verilog-A |
+| `dlf.va` | discrete-time loop filter (Cs, Ch, Cf, Cc and their switches, preset) | Verilog-A |
+| `cp.va` | charge pump: switched currents with compliance, mismatch, leakage | Verilog-A |
+| `fvc.va` | frequency-to-voltage converter: source and one-shot sink | Verilog-A |
+| `pfd_x.spice` | phase-frequency detector | XSPICE digital |
+| `div2_x.spice` | one CML /2 stage | XSPICE digital |
+| `divm_x.spice` | TSPC /M | XSPICE digital |
+| `oneshot_x.spice` | the FVC's one-shot, tpi after each divided edge | XSPICE digital |
+| `dlf_phase_x.spice` | the filter's phases pt, p1, p2 | XSPICE digital |
+| `params.spice` | the loop's figures as `.param` | |
+| `loop.spice` | the closed loop at the top level of a deck | |
+| `fit_phases.py` | dlf_phase_x delays from the transistor cell's phases.csv | Python |
+
+`make model` compiles `*.va` to `build/osdi/*.osdi`. A deck includes `params.spice`, may override
+any figure with a later `.param` line, includes `loop.spice`, and loads the four `.osdi` files.
+
+## Equations
+
+Oscillator (`vco.va`). The phase is a quadrature pair of state variables, not an integral of
+frequency (OpenVAF gets idtmod, timer, cross, transition and absdelay wrong):
+
+    vc    = softclamp(vctrl, vmin, vmax)                  the band's control range
+    f     = f0 + kv (vc - v0) + kv2 (vc - v0)^2           the band's tuning curve
+    dx/dt = -2 pi f y + a w0 (1 - x^2 - y^2) x            w0 = 2 pi f0
+    dy/dt =  2 pi f x + a w0 (1 - x^2 - y^2) y            radius held at 1
+    outp, outn = vhigh - swing/2 (1 -/+ tanh(sharp x))    CML levels
+
+Defaults: f0 = 3.5 GHz at v0 = 0.6 V, kv = 0.33 f0 per volt = 1.155 GHz/V, control 0..1.2 V.
+The trapezoidal rule at 50 steps a cycle runs the pair about 0.13 % slow ((w h)^2 / 12); the loop
+takes that up as 4 mV of vctrl.
+
+Filter (`dlf.va`). Each switch is a conductance set by its phase voltage:
+
+    g(p)    = goff + (1/ron - goff) (1 + tanh((V(p) - vdd/2) / vw)) / 2
+    Cs dvs/dt    = i_in - g(pt) (vs - vctrl) - ileak_s                  (i_in: pump and FVC)
+    Ch dvctrl/dt = g(pt) (vs - vctrl) - g(p1) (vctrl - vf) - ileak_h
+    Cf dvf/dt    = g(p1) (vctrl - vf) - g(p2) (vf - vc)
+    Cc dvc/dt    = g(p2) (vf - vc)
+    (plus, on each of vs, vctrl, vf, vc: - g_preset (v - vpre))
+
+Cf is modelled with one plate at vss, its other plate flying between vctrl (p1) and Cc (p2):
+once a cycle it moves Cf (vctrl - vc), a resistor Req = 1/(fref Cf) = 3.8 kohm. pt shares
+charge between Cs and Ch: a pump charge Q gives the proportional step Q/(Cs + Ch) on vctrl.
+Zero fref Cf / (2 pi Cc) = 435 kHz, pole near fref Cf / (2 pi (Cs + Ch)) = 7 MHz.
+
+Pump (`cp.va`) and FVC (`fvc.va`), currents into vs; sw(p) = (1 + tanh((V(p) - vdd/2)/vw)) / 2:
+
+    i_cp  = icp sw(up) tanh((vdd - vs)/vsat) - icp (1 + mis) sw(dn) tanh(vs/vsat) - ileak
+    i_fvc = sw(en) [ ifvc tanh((vdd - vs)/vsat) - isink (1 + serr) sw(fs) tanh(vs/vsat) ]
+    isink = ifvc tref / tpi          (the replica servo's balance, Isink tpi = ifvc Tref)
+
+tanh is the compliance near the rails. In lock the FVC nets zero; a residue serr moves the
+divided edge by serr Tref / 50 (32 ps for serr = 0.2), a pump mismatch by about mis x the pulse
+width.
+
+Detector (`pfd_x.spice`): two flip-flops (d = 1) clocked by ref and div, each output tck after
+its edge; AND of the outputs, OR with not-en, resets both: pulses tck + trst + tck wide in lock.
+en low holds the reset (DR-6).
+
+Dividers: two toggle flip-flops (`div2_x`, clock-to-q tcq) and `d_fdiv` for /M (`divm_x`: the
+output rises tcq after every M-th input edge, high for hc input cycles).
+
+dlf_phase (`dlf_phase_x.spice`), the transistor cell's structure at the level of its timing:
+
+    idle = not (up or dn)                       rises when the detector's reset ends
+    q    = flip-flop clocked by idle, d = ref   a reset that ends after ref falls starts nothing
+    s1..s6: delays from q of ts, tpt, tgap1, tp1, tgap2, tp2; s6 after tclr resets q
+    pt = s1 and not s2 and idle and q;  p1 = s3 and not s4 and q;  p2 = s5 and not s6 and q
+
+so after the reset ends: pt from tff + ts for tpt, p1 tgap1 later for tp1, p2 tgap2 later for
+tp2. Non-overlapping by construction and never while up or dn is high. The delays in
+`params.spice` are set at tt from the transistor cell's measured edges (DR-9: the phases.csv of
+benches/dlf_phase.py, through `fit_phases.py`: pt 0.36..1.47 ns, p1 1.73..3.18 ns, p2 3.44..4.90 ns
+after up and dn fall); `benches/dr9_phases.py` checks that the two agree within 100 ps.
+
+Bridges: adc_bridge at mid swing (1 ps; an edge is seen at the first time step past its crossing,
+so it carries up to a step of jitter), dac_bridge 0..vdd with 30 ps edges. XSPICE gates default
+to 1 ns: every model here sets every delay (d_dff adds rise_delay or fall_delay to clk_delay).
+
+## Running
+
+    make model
+    python3 benches/model_loop.py --corner tt     # lock at 3.5 GHz, M = 7
+    python3 benches/dr9_phases.py --corner tt     # XSPICE dlf_phase against the transistor cell
+
+`model_loop` presets vs, vctrl, Cf and Cc to vmid (200 ohm source) for 50 ns with the pump and FVC
+off, releases the preset and runs 2 us at 50 steps a VCO cycle. Over the last 200 ns it prints
+lock_offset_ps (mean div - ref rising-edge offset at the detector), lock_ptp_ps, fdiv_mhz, vctrl_v
+and locked, and writes the dlf_phase edge times to phases_model.csv in build/run/model_loop/tt_t27/.
