@@ -62,13 +62,13 @@ SWING_RING = 0.19     # the ring's swing a side at 3.5 GHz, tt, band 24, and its
 DROP_RING = 0.045     # there (design note "vco_ring: output swing below the interface's 300 mV")
 # fmax deck: 1.5 ps steps are 50 a cycle up to 13 GHz; the ring is up to its swing within 1 ns of
 # the kick, so 2.5 ns more leaves 15 (6 GHz) to 25 (10 GHz) periods to time.
+FMAX_STEP = 1.5e-12
+FMAX_SKIP = 1.5e-9
+FMAX_TSTOP = 4.0e-9
 # small-swing runs: the two cml_div2 alone (what follows them sees the same full-swing CML as in
 # the chain runs), loaded by cml2cmos; the CML stages settle within 2 ns, then 6 output intervals.
 PAIR_SETTLE = 2e-9
 PAIR_PERIODS = 6
-FMAX_STEP = 1.5e-12
-FMAX_SKIP = 1.5e-9
-FMAX_TSTOP = 4.0e-9
 SETTLE = 10e-9        # start-up: the chain starts from its symmetric operating point, at the CML mean,
                       # and cml2cmos's coupling (20 kohm x 100 fF, about 2.5 ns) settles in 4 of them
 # rshunt: 100 Mohm from every node to ground gives the TSPC dynamic nodes a DC path, without which
@@ -80,30 +80,7 @@ MAXSTEP = 10e-12      # and at most 10 ps: the latches regenerate in about 10 ps
                       # ngspice's step control loses the kit's HBT at 13..20 ps steps (timestep too small)
 
 
-def npn_vce(netlist_text, subckt, inst, nodes, gnd="0"):
-    """(name, v(c)-v(e)) for every npn of one instance of SUBCKT, from the netlist the bench uses."""
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*?)$(.*?)^\.ends", netlist_text,
-                  re.M | re.S | re.I)
-    if not m:
-        raise C.BenchError(f"subckt {subckt} not in netlist")
-    ports = m.group(1).split()
-    if len(ports) != len(nodes):
-        raise C.BenchError(f"{subckt}: {len(ports)} ports, {len(nodes)} nodes given")
-    pmap = dict(zip(ports, nodes))
-
-    def node(n):
-        if n in pmap:
-            n = pmap[n]
-            return "0" if n == gnd else n
-        return f"{inst}.{n}"
-
-    out = []
-    for line in m.group(2).splitlines():
-        f = line.split()
-        if len(f) >= 5 and f[0].upper().startswith("XQ") and "npn13g2" in line.lower():
-            c, e = node(f[1]), node(f[3])
-            out.append((f[0], f"v({c})" if e == "0" else f"v({c})-v({e})"))
-    return out
+npn_vce = C.npn_vce
 
 
 

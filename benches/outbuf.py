@@ -58,30 +58,7 @@ def deck(c, cells):
         ".end", ""])
 
 
-def npn_vce(netlist_text, subckt, inst, nodes, gnd="0"):
-    """(name, v(c)-v(e)) for every npn of one instance of SUBCKT, from the netlist the bench uses."""
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*?)$(.*?)^\.ends", netlist_text,
-                  re.M | re.S | re.I)
-    if not m:
-        raise C.BenchError(f"subckt {subckt} not in netlist")
-    ports = m.group(1).split()
-    if len(ports) != len(nodes):
-        raise C.BenchError(f"{subckt}: {len(ports)} ports, {len(nodes)} nodes given")
-    pmap = dict(zip(ports, nodes))
-
-    def node(n):
-        if n in pmap:
-            n = pmap[n]
-            return "0" if n == gnd else n
-        return f"{inst}.{n}"
-
-    out = []
-    for line in m.group(2).splitlines():
-        f = line.split()
-        if len(f) >= 5 and f[0].upper().startswith("XQ") and "npn13g2" in line.lower():
-            c, e = node(f[1]), node(f[3])
-            out.append((f[0], f"v({c})" if e == "0" else f"v({c})-v({e})"))
-    return out
+npn_vce = C.npn_vce
 
 
 def crossings(t, x, level, rising):

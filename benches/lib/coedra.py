@@ -182,6 +182,32 @@ def read_wrdata(path):
     return data
 
 
+def npn_vce(netlist_text, subckt, inst, nodes, gnd="0"):
+    """(name, v(c)-v(e)) for every npn of one instance of SUBCKT, from the netlist the bench uses."""
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*?)$(.*?)^\.ends", netlist_text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"subckt {subckt} not in netlist")
+    ports = m.group(1).split()
+    if len(ports) != len(nodes):
+        raise BenchError(f"{subckt}: {len(ports)} ports, {len(nodes)} nodes given")
+    pmap = dict(zip(ports, nodes))
+
+    def node(n):
+        if n in pmap:
+            n = pmap[n]
+            return "0" if n == gnd else n
+        return f"{inst}.{n}"
+
+    out = []
+    for line in m.group(2).splitlines():
+        f = line.split()
+        if len(f) >= 5 and f[0].upper().startswith("XQ") and "npn13g2" in line.lower():
+            c, e = node(f[1]), node(f[3])
+            out.append((f[0], f"v({c})" if e == "0" else f"v({c})-v({e})"))
+    return out
+
+
 _FIGS = []
 
 
@@ -208,8 +234,12 @@ def main(bench, run, argv=None):
         ok = False
     figure("time_s", time.time() - t0, "{:.1f}")
     # the run's figures beside its decks, with the command that made them (for the datasheet)
-    cmd = f"python3 benches/{bench}.py --corner {corner.name}" + (
-        f" --temp {args.temp:g}" if args.temp is not None else "")
+    if corner.under_signoff:
+        cmd = (f"signoff run signoff/coedra.toml: bench {bench} at {corner.name}, "
+               f"{corner.temp:g} C")
+    else:
+        cmd = f"python3 benches/{bench}.py --corner {corner.name}" + (
+            f" --temp {args.temp:g}" if args.temp is not None else "")
     (rundir(bench, corner) / "figures.txt").write_text(
         f"# {cmd}{'' if ok else '  (FAILED)'}\n" + "\n".join(_FIGS) + "\n")
     if not ok:

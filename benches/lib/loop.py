@@ -46,7 +46,28 @@ def bits(value, n):
     return [(value >> k) & 1 for k in reversed(range(n))]
 
 
-def deck(corner, t_stop, t_ref, t_rel, vhold, band, settle, step=None, save_dt=2e-12):
+# The blocks that make the divided clock from a held control voltage: the pre-run needs no more.
+OPEN_LOOP = {"xbias", "xctl", "xring", "xbuf", "xd1", "xd2", "xc2c", "xdivm"}
+
+
+def core_open_loop():
+    """pll_core with only the OPEN_LOOP instances (same ports): the ring and dividers with their
+    bias, as they run while the filter is held. Read from spice/pll_core.spice, not a copy of it."""
+    out, keep = [], True
+    for line in (coedra.ROOT / "spice" / "pll_core.spice").read_text().splitlines():
+        if line.startswith("+"):
+            if keep:
+                out.append(line)
+            continue
+        first = line.split()[0].lower() if line.split() else ""
+        keep = not first.startswith("x") or first in OPEN_LOOP
+        if keep:
+            out.append(line)
+    return "\n".join(out)
+
+
+def deck(corner, t_stop, t_ref, t_rel, vhold, band, settle, step=None, save_dt=2e-12,
+         open_loop=False):
     """Text of the whole-loop deck.
 
     Start-up as in the product: the supplies rise in 2 ns from 0 (an operating point that always
@@ -74,11 +95,16 @@ def deck(corner, t_stop, t_ref, t_rel, vhold, band, settle, step=None, save_dt=2
     kicks = [t for t in range(120, int(settle * 1e9) - 10, 50)]
     kick = " ".join(f"{t}n 0 {t}.05n 100u {t}.15n 100u {t}.2n 0" for t in kicks)
     rel = (f"PWL(0 1 {t_rel:.9g} 1 {t_rel + 50e-12:.9g} 0)" if t_rel is not None else "DC 1")
+    # columns: time, ref, div, vctrl, i(Vdd), i(Vcc), up, dn (the open loop has no ref, up or dn
+    # inside the core: ref_in stands in for them, so the columns stay where analyse() reads them)
+    probes = ("v(ref_in) v(div) v(xcore.vctrl) i(Vdd) i(Vcc) v(ref_in) v(ref_in)" if open_loop
+              else "v(ref) v(div) v(xcore.vctrl) i(Vdd) i(Vcc) v(up) v(dn)")
     return f"""{corner.header_text}
 * Coedra whole transistor loop, M = {M}, band {band}, trim {TRIM}, {corner.tag}
 {coedra.cells(LEAVES)}
 .include {STDCELLS}
-{coedra.levels(LEVELS)}
+{coedra.levels(["pfd", "divm"]) if open_loop else coedra.levels(LEVELS)}
+{core_open_loop() if open_loop else ""}
 Vdd vdd 0 PWL(0 0 2n {vdd})
 Vcc vcc 0 PWL(0 0 2n {vcc})
 Vss vss 0 0
@@ -108,7 +134,7 @@ set wr_singlescale
 set wr_vecnames
 tran {save_dt} {t_stop:.6g} 0 {MAXSTEP}
 linearize
-wrdata loop.dat v(ref) v(div) v(xcore.vctrl) i(Vdd) i(Vcc) v(up) v(dn)
+wrdata loop.dat {probes}
 .endc
 .end
 """
@@ -178,14 +204,14 @@ def locked(fig, offset_limit_ps=100.0):
 
 def run_loop(corner, bench, run=500e-9, window=200e-9, kv_hz_per_v=None, step=None):
     """Two runs. While the filter is held the ring and dividers run open loop, so the divided
-    clock's edges do not depend on the reference's phase: a pre-run (reference from t = 0) finds
-    where they fall once the blocks have started, and the loop run puts the reference's edges
-    there (less ref_rx's delay) and releases the filter after a whole cycle's phases. Returns the
-    lock figures of the last WINDOW and the data."""
+    clock's edges do not depend on the reference's phase: a pre-run of those blocks alone, with the
+    control voltage held, finds where they fall once the blocks have started, and the loop run puts
+    the reference's edges there (less ref_rx's delay) and releases the filter after a whole cycle's
+    phases. Returns the lock figures of the last WINDOW and the data."""
     op = OPERATING[corner.name]
     settle = SETTLE[corner.name]
     d = coedra.rundir(bench, corner)
-    pre = deck(corner, settle + 20e-9, 0.0, None, op["vctrl"], op["band"], settle)
+    pre = deck(corner, settle + 20e-9, 0.0, None, op["vctrl"], op["band"], settle, open_loop=True)
     coedra.ngspice(pre, d / "prerun", name="pre", timeout_s=4 * 3600)
     data = coedra.read_wrdata(d / "prerun" / "loop.dat")
     div_e = rising_edges(data[:, 0], data[:, 2], corner.vdd / 2)
