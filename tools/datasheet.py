@@ -15,10 +15,25 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "run"
 
 
+SIGNOFF = ROOT / "build" / "signoff" / "coedra" / "spec"
+CORNER_TEMP = {"tt": 27, "ss_hot": 105, "ff_cold": -40}
+
+
+def tag_of(folder):
+    """CORNER_tTEMP from a run folder's name (signoff's CORNER or CORNER_temp_TEMP, or ours)."""
+    if "_temp_" in folder:
+        return folder.replace("_temp_", "_t")
+    if folder in CORNER_TEMP:
+        return f"{folder}_t{CORNER_TEMP[folder]}"
+    return folder
+
+
 def runs(bench):
-    """{tag: (command, {name: [values]})} for every run folder of BENCH with a figures.txt."""
+    """{tag: (command, {name: [values]})} for every run of BENCH with a figures.txt: the last
+    `signoff run` first (build/signoff/coedra/spec), else the bench run by hand (build/run)."""
     out = {}
-    for f in sorted((RUN / bench).glob("*/figures.txt")):
+    files = sorted((RUN / bench).glob("*/figures.txt")) + sorted((SIGNOFF / bench).glob("*/figures.txt"))
+    for f in files:
         lines = f.read_text().splitlines()
         cmd = lines[0].lstrip("# ").strip()
         vals = {}
@@ -26,7 +41,7 @@ def runs(bench):
             m = re.match(r"^\s*(\w+)\s*=\s*(\S+)", l)
             if m:
                 vals.setdefault(m.group(1), []).append(float(m.group(2)))
-        out[f.parent.name] = (cmd, vals)
+        out[tag_of(f.parent.name)] = (cmd, vals)
     return out
 
 
@@ -110,10 +125,11 @@ def results_table():
         status = "met" if r["met"] else "NOT MET"
         if r["missing"]:
             status += f"; no value at {', '.join(r['missing'])}"
-        cmd = r["cmds"][0].split(" --corner")[0] + " --corner C" + (
-            " --temp T" if "--temp" in r["cmds"][0] else "")
+        c0 = r["cmds"][0]
+        cmd = (c0.split(":")[0] + f", bench {spec['figure'].split('.')[0]}" if c0.startswith("signoff")
+               else c0.split(" --corner")[0] + " --corner C" + (" --temp T" if "--temp" in c0 else ""))
         lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound(spec)} | {rng} | "
-                     f"{status} | `{cmd}` at {len(r['cmds'])} runs |")
+                     f"{status} | `{cmd}`, {len(r['cmds'])} runs |")
     return "\n".join(lines)
 
 

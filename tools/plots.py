@@ -3,8 +3,9 @@
 
   plots/tuning.png  band curves at tt, 27 C: build/run/tuning/tt_t27/tuning.csv
                     (python3 benches/tuning.py --corner tt)
-  plots/lock.png    vctrl and the ref-to-div edge offset of the transistor loop at tt:
-                    build/run/power/tt_t27/loop/loop.dat (python3 benches/power.py --corner tt)
+  plots/lock.png    vctrl and the ref-to-div edge offset of the transistor loop at tt: the power
+                    bench's loop run (python3 benches/power.py --corner tt, build/run/power/tt_t27,
+                    or the same bench in `signoff run`, build/signoff/coedra/spec/power/tt)
 
 Usage: python3 tools/plots.py [tuning] [lock]. Each plot names the run that made it.
 """
@@ -47,7 +48,11 @@ def tuning():
 
 
 def lock():
-    src = ROOT / "build/run/power/tt_t27/loop/loop.dat"
+    cands = [ROOT / "build/signoff/coedra/spec/power/tt/loop/loop.dat",
+             ROOT / "build/run/power/tt_t27/loop/loop.dat"]
+    src = next(p for p in cands if p.exists())
+    run = ("signoff run signoff/coedra.toml, bench power at tt" if "signoff" in str(src)
+           else "python3 benches/power.py --corner tt")
     d = np.loadtxt(src, skiprows=1)
     t, ref, div, vctrl = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     re_ = loop.rising_edges(t, ref, 0.6)
@@ -62,7 +67,7 @@ def lock():
     a2.set_ylabel("div - ref edge (ps)")
     a2.set_xlabel("t (ns)")
     a1.set_title("whole transistor loop, tt, M = 7, 3.5 GHz", fontsize=9)
-    fig.text(0.01, 0.01, "run: python3 benches/power.py --corner tt", fontsize=7)
+    fig.text(0.01, 0.01, f"run: {run}", fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "lock.png")
 

@@ -174,9 +174,12 @@ def meas(log, name):
 
 
 def read_wrdata(path):
-    """Columns of an ngspice wrdata file (pairs x,y for each vector) as a list of float lists."""
+    """Columns of an ngspice wrdata file as an array (a first line of vector names is skipped)."""
     import numpy as np
-    data = np.loadtxt(path)
+    with open(path) as f:
+        first = f.readline()
+    header = any(c.isalpha() for c in first.replace("e", "").replace("E", ""))
+    data = np.loadtxt(path, skiprows=1 if header else 0)
     if data.ndim == 1:
         data = data[None, :]
     return data

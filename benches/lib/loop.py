@@ -203,28 +203,38 @@ def locked(fig, offset_limit_ps=100.0):
 
 
 def run_loop(corner, bench, run=500e-9, window=200e-9, kv_hz_per_v=None, step=None):
-    """Two runs. While the filter is held the ring and dividers run open loop, so the divided
-    clock's edges do not depend on the reference's phase: a pre-run of those blocks alone, with the
-    control voltage held, finds where they fall once the blocks have started, and the loop run puts
-    the reference's edges there (less ref_rx's delay) and releases the filter after a whole cycle's
-    phases. Returns the lock figures of the last WINDOW and the data."""
+    """Three runs. While the filter is held the ring and dividers run open loop, so the divided
+    clock's edges do not depend on the reference's phase: two short pre-runs of those blocks alone,
+    with the control voltage held (the second corrected by the first's frequency error), find where
+    the edges fall once the blocks have started; the loop run holds the filter at the corrected
+    voltage, puts the reference's edges there (less ref_rx's delay) and releases the filter after a
+    whole cycle's phases. Returns the lock figures of the last WINDOW and the data."""
     op = OPERATING[corner.name]
     settle = SETTLE[corner.name]
     d = coedra.rundir(bench, corner)
-    pre = deck(corner, settle + 20e-9, 0.0, None, op["vctrl"], op["band"], settle, open_loop=True)
-    coedra.ngspice(pre, d / "prerun", name="pre", timeout_s=4 * 3600)
-    data = coedra.read_wrdata(d / "prerun" / "loop.dat")
-    div_e = rising_edges(data[:, 0], data[:, 2], corner.vdd / 2)
-    late = div_e[div_e >= settle - TREF]
-    if len(late) < 2:
-        raise coedra.BenchError(f"pre-run: the divided clock gave {len(div_e)} edges, "
-                                f"{len(late)} in the last 28 ns")
-    coedra.figure("prerun_fdiv_mhz", (len(late) - 1) / (late[-1] - late[0]) / 1e6)
+    fvco = M * 4 * FREF
+    vhold = op["vctrl"]
+    for k in (1, 2):
+        # pre-run k: the open-loop blocks at the held control voltage; the second pass corrects
+        # the hold by the first's frequency error through the tuning bench's Kv
+        pre = deck(corner, settle + 20e-9, 0.0, None, vhold, op["band"], settle, open_loop=True)
+        coedra.ngspice(pre, d / f"prerun{k}", name="pre", timeout_s=4 * 3600)
+        data = coedra.read_wrdata(d / f"prerun{k}" / "loop.dat")
+        div_e = rising_edges(data[:, 0], data[:, 2], corner.vdd / 2)
+        late = div_e[div_e >= settle - 60e-9]
+        if len(late) < 4:
+            raise coedra.BenchError(f"pre-run {k}: the divided clock gave {len(div_e)} edges, "
+                                    f"{len(late)} in the last 80 ns")
+        f_pre = (len(late) - 1) / (late[-1] - late[0])
+        coedra.figure(f"prerun{k}_fdiv_mhz", f_pre / 1e6)
+        coedra.figure(f"prerun{k}_vhold_v", vhold)
+        if k == 1:
+            vhold -= (f_pre / FREF - 1) * fvco / op["kv_hz_per_v"]
     t_ref = (late[-1] - RX_DELAY) % TREF            # the reference's phase: on the divided edges
     first = t_ref + math.ceil((late[-1] - RX_DELAY - t_ref) / TREF - 1e-6) * TREF
     t_rel = first + 7.6e-9                          # after that cycle's pt, p1 and p2
     t_stop = t_rel + run
-    main = deck(corner, t_stop, t_ref, t_rel, op["vctrl"], op["band"], settle,
+    main = deck(corner, t_stop, t_ref, t_rel, vhold, op["band"], settle,
                 step=(t_rel + step[0], step[1]) if step else None)
     coedra.ngspice(main, d / "loop", name="loop", timeout_s=6 * 3600)
     data = coedra.read_wrdata(d / "loop" / "loop.dat")
