@@ -23,4 +23,4 @@ Cases of the second review of the plan (a person's reading, entered in doc/desig
 | Case | Test or run that covers it | Status |
 |---|---|---|
 | 1 A band chosen at one temperature must hold lock at the other | tuning bench: band chosen by the search rule at its temperature, the same band simulated at the other end, `drift_vc_*_pct` (own check: 20..80 %) | covered on the schematic |
-| 2 A restart must not count bands before the preset buffer settles | rule in the logic's plan (docs/logic-plan.md, restart through the preset wait); preset bench prints the buffer's settling from 0 V and for a 0.4 V step | the sequencer waits for the logic: on signoff/pending |
+| 2 A restart must not count bands before the preset buffer settles | rule in "Coedra logic: the plan it is to be built to" (restart through the preset wait); preset bench prints the buffer's settling from 0 V and for a 0.4 V step | the sequencer waits for the logic: on signoff/pending |

@@ -16,3 +16,17 @@ small shift of the control voltage; the lock figures are edge offsets and freque
 200 ns, not the waveform's shape. KLU gave 10 % and was not taken (the kit's own set-up says it
 does not work for every simulation). The start-up before release is as short as each corner's
 start allows (280 ns tt, 380 ns ss_hot, 260 ns ff_cold) and the loop runs 500 ns after release.
+
+Open point seen in the first sign-off run: with the control voltage held at the tuning bench's
+figure for 3.5 GHz, the open-loop pre-run of the whole loop's ring and dividers ran fast: divided
+clock 129.0 MHz at tt (band 24, 0.536 V), 130.5 MHz at ss_hot (band 27, 0.446 V) and 126.8 MHz at
+ff_cold (band 20, 0.570 V), 1.4 to 4.4 % above the tuning bench at the same band and voltage. The
+bench now corrects the held voltage by that error through the tuning bench's Kv before the loop
+run (tt: 0.448 V gave 124.7 MHz). The time step is not the cause: the same open-loop deck at tt
+gave 129.33 MHz with a 5 ps maximum step and 129.05 MHz with 15 ps (300 ns runs, /tmp decks by
+hand). bias_gen's i_ring is 99.96 uA at tt, within 0.1 % of the tuning bench's ideal source, so not
+that either. Still to check: the ring's HBTs carry the kit's self-heating, whose thermal node settles
+over a time far longer than the tuning bench's few nanoseconds of oscillation but within the
+loop's 300 ns start; and the start-up path of the loop (vco_ctl fed through pll_core). Until then
+the band rows are read from a short run and may sit a few percent slow of the settled ring; to be
+settled before the band plan is re-centred on the drawn ring.
