@@ -117,7 +117,9 @@ def results_table():
         stretch = spec.get("stretch", False)
         r = row_figure(spec)
         if r is None:
-            reason = pend.get(f"coedra:spec:{name}", pend.get(name, ""))
+            reason = pend.get(f"coedra:spec:{name}", pend.get(name, "")) or (
+                f"no finished run of bench {spec['figure'].split('.')[0]} was found when this "
+                f"table was made")
             lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound(spec)} | pending | "
                          f"pending: {reason.split(';')[0]} | none yet |")
             continue

@@ -129,6 +129,7 @@ Vrel rel 0 {rel}
 {hold}
 Ikick vcc xcore.xring.p1 PWL(0 0 {kick})
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
+.save {probes}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,11 +9,11 @@ The sign-off itself is `signoff run signoff/coedra.toml`; only its SIGNOFF PASS 
 
 | Row | Limit | Measured (worst; range over runs) | Status | Run that made it |
 |---|---|---|---|---|
-| band_2g0 | >= 20 and <= 80 % | 45.33 (45.33 .. 53.18, 6 values) | met | `python3 benches/tuning.py --corner C --temp T`, 6 runs |
-| band_2g5 | >= 20 and <= 80 % | 54.85 (48.6 .. 54.85, 6 values) | met | `python3 benches/tuning.py --corner C --temp T`, 6 runs |
-| band_3g0 | >= 20 and <= 80 % | 41.37 (41.37 .. 57.29, 6 values) | met | `python3 benches/tuning.py --corner C --temp T`, 6 runs |
-| band_3g5 | >= 20 and <= 80 % | 39.11 (39.11 .. 55.1, 6 values) | met | `python3 benches/tuning.py --corner C --temp T`, 6 runs |
-| band_overlap | >= 15 % | 50.66 (50.66 .. 90.41, 186 values) | met | `python3 benches/tuning.py --corner C --temp T`, 6 runs |
+| band_2g0 | >= 20 and <= 80 % | 45.33 (45.33 .. 53.18, 6 values) | met | `signoff run signoff/coedra.toml, bench tuning`, 6 runs |
+| band_2g5 | >= 20 and <= 80 % | 54.85 (48.6 .. 54.85, 6 values) | met | `signoff run signoff/coedra.toml, bench tuning`, 6 runs |
+| band_3g0 | >= 20 and <= 80 % | 41.37 (41.37 .. 57.29, 6 values) | met | `signoff run signoff/coedra.toml, bench tuning`, 6 runs |
+| band_3g5 | >= 20 and <= 80 % | 39.11 (39.11 .. 55.1, 6 values) | met | `signoff run signoff/coedra.toml, bench tuning`, 6 runs |
+| band_overlap | >= 15 % | 50.66 (50.66 .. 90.41, 186 values) | met | `signoff run signoff/coedra.toml, bench tuning`, 6 runs |
 | bw_n16 | >= 2 and <= 5 MHz | pending | pending: the model bench (blocks measured at the corner, the behavioural loop with the logic by d_cosim, numpy transfer functions) is not built | none yet |
 | bw_n28 | >= 2 and <= 5 MHz | pending | pending: as bw_n16: the model bench is not built | none yet |
 | pm_n16 | >= 45 deg | pending | pending: as bw_n16: the model bench is not built | none yet |
@@ -24,15 +24,15 @@ The sign-off itself is `signoff run signoff/coedra.toml`; only its SIGNOFF PASS 
 | static_phase_error | >= -100 and <= 100 ps | pending | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built | none yet |
 | jitter | <= 6 ps rms | pending | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none yet |
 | jitter_stretch (stretch) | <= 4 ps rms | pending | pending: not measured: the jitter bench is not built | none yet |
-| power | <= 40 mW | pending | pending:  | none yet |
-| closed_loop_lock | >= -100 and <= 100 ps | pending | pending:  | none yet |
+| power | <= 40 mW | pending | pending: no finished run of bench power was found when this table was made | none yet |
+| closed_loop_lock | >= -100 and <= 100 ps | pending | pending: no finished run of bench step was found when this table was made | none yet |
 | model_match | <= 20 % | pending | pending: the step bench prints the lock offset only in this first cut | none yet |
 
 ## Bench figures by run
 
 ### tuning
 
-Runs: `python3 benches/tuning.py --corner ff_cold --temp -40`; `python3 benches/tuning.py --corner ff_cold --temp 105`; `python3 benches/tuning.py --corner ss_hot --temp -40`; `python3 benches/tuning.py --corner ss_hot --temp 105`; `python3 benches/tuning.py --corner tt --temp -40`; `python3 benches/tuning.py --corner tt --temp 105`.
+Runs: `signoff run signoff/coedra.toml: bench tuning at ff_cold, -40 C`; `signoff run signoff/coedra.toml: bench tuning at ff_cold, 105 C`; `signoff run signoff/coedra.toml: bench tuning at ss_hot, -40 C`; `signoff run signoff/coedra.toml: bench tuning at ss_hot, 105 C`; `signoff run signoff/coedra.toml: bench tuning at tt, -40 C`; `signoff run signoff/coedra.toml: bench tuning at tt, 105 C`.
 
 | figure | ff_cold_t-40 | ff_cold_t105 | ss_hot_t-40 | ss_hot_t105 | tt_t-40 | tt_t105 |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Runs: `python3 benches/tuning.py --corner ff_cold --temp -40`; `python3 benches/
 | drift_band_3g0 | 17 | 16 | 24 | 25 | 21 | 21 |
 | drift_vc_3g5_pct | 40.15 | 57.52 | 62.13 | 54.25 | 44.69 | 45.01 |
 | drift_band_3g5 | 20 | 19 | 26 | 26 | 24 | 24 |
-| time_s | 393.9 | 356.5 | 399.3 | 447.4 | 396.9 | 430.2 |
+| time_s | 404.9 | 399.2 | 444.9 | 480.5 | 423.2 | 448 |
 
 overlap_pct at ff_cold_t-40 (31 values): min 60.49, max 90.24
 
@@ -120,7 +120,7 @@ Own limits (tests/cases/block_checks.toml): div2a_ok >= 1, div2b_ok >= 1, c2c_ok
 | vdd_power_mw | 1.114 | 0.478 | 0.72 |
 | chain_power_mw | 7.795 | 6.413 | 7.077 |
 | vce_max_v | 1.492 | 1.305 | 1.392 |
-| time_s | 187.8 | 158.8 | 162.2 |
+| time_s | 192 | 140.4 | 147.3 |
 
 ### outbuf
 
@@ -135,7 +135,7 @@ Own limits (tests/cases/block_checks.toml): swing_mv >= 300, rise_ps <= 50, fall
 | fall_ps | 29.7 | 37.2 | 32.9 |
 | power_mw | 7.832 | 6.667 | 7.37 |
 | vce_max_v | 1.493 | 1.29 | 1.383 |
-| time_s | 1.5 | 1.5 | 1.5 |
+| time_s | 1.3 | 1.5 | 1.5 |
 
 ### pfd
 
@@ -164,7 +164,7 @@ Own limits (tests/cases/block_checks.toml): up_w_ps >= 150, dn_w_ps >= 150, mism
 | en_hold_ok | 1 | 1 | 1 |
 | ref_rx_delay_ps | 83.9 | 134.5 | 103.7 |
 | dff_toggle_ghz | 2.5 | 2.5 | 2.5 |
-| time_s | 109 | 106.7 | 111.2 |
+| time_s | 114.4 | 103.4 | 109.5 |
 
 ### dlf_phase
 
@@ -184,7 +184,7 @@ Own limits (tests/cases/block_checks.toml): order_ok >= 1, overlap_updn_ok >= 1,
 | min_gap_ps | 190 | 363 | 261 |
 | order_ok | 1 | 1 | 1 |
 | overlap_updn_ok | 1 | 1 | 1 |
-| time_s | 73.6 | 78.9 | 90.6 |
+| time_s | 113.4 | 120.7 | 130.2 |
 
 ### dr9_phases
 
@@ -196,55 +196,113 @@ Own limits (tests/cases/block_checks.toml): max_edge_diff_ps <= 100.
 |---|---|
 | max_edge_diff_ps | 17.7 |
 | agree_ok | 1 |
-| time_s | 38.1 |
+| time_s | 43.6 |
 
 ### cp
 
-Runs: `python3 benches/cp.py --corner tt`.
+Runs: `python3 benches/cp.py --corner ff_cold`; `python3 benches/cp.py --corner ss_hot`; `python3 benches/cp.py --corner tt`.
 
 Own limits (tests/cases/block_checks.toml): mismatch_pct <= 3, icp_over_ifvc >= 47.5 and <= 52.5.
 
-| figure | tt_t27 |
-|---|---|
-| icp_up_ua_c0 | 11.29 |
-| icp_dn_ua_c0 | 11.27 |
-| icp_up_ua_c16 | 75.18 |
-| icp_dn_ua_c16 | 75.15 |
-| icp_up_ua_c31 | 131.6 |
-| icp_dn_ua_c31 | 131.6 |
-| icp_up_ua_vs20 | 71.24 |
-| icp_dn_ua_vs20 | 71.13 |
-| icp_up_ua_vs50 | 75.18 |
-| icp_dn_ua_vs50 | 75.15 |
-| icp_up_ua_vs80 | 76.99 |
-| icp_dn_ua_vs80 | 76.55 |
-| mismatch_pct | 0.5842 |
-| ifvc_ua | 1.468 |
-| icp_over_ifvc | 51.2 |
-| pair_q_fc | -0.02513 |
-| pair_offset_ps | -0.3343 |
-| pair_q_fc_worst | -1.049 |
-| pair_offset_ps_worst | -13.96 |
-| time_s | 43.4 |
+| figure | ff_cold_t-40 | ss_hot_t105 | tt_t27 |
+|---|---|---|---|
+| icp_up_ua_c0 | 11.41 | 11.75 | 11.29 |
+| icp_dn_ua_c0 | 11.39 | 11.73 | 11.27 |
+| icp_up_ua_c16 | 78.55 | 72.61 | 75.18 |
+| icp_dn_ua_c16 | 78.5 | 72.58 | 75.15 |
+| icp_up_ua_c31 | 137.5 | 124.7 | 131.6 |
+| icp_dn_ua_c31 | 137.5 | 124.7 | 131.6 |
+| icp_up_ua_vs20 | 76.6 | 64.92 | 71.24 |
+| icp_dn_ua_vs20 | 76.53 | 64.74 | 71.13 |
+| icp_up_ua_vs50 | 78.55 | 72.61 | 75.18 |
+| icp_dn_ua_vs50 | 78.5 | 72.58 | 75.15 |
+| icp_up_ua_vs80 | 80.04 | 75.34 | 76.99 |
+| icp_dn_ua_vs80 | 79.67 | 74.62 | 76.55 |
+| mismatch_pct | 0.4626 | 0.9579 | 0.5842 |
+| ifvc_ua | 1.523 | 1.435 | 1.468 |
+| icp_over_ifvc | 51.55 | 50.58 | 51.2 |
+| pair_q_fc | -0.04134 | 0.2014 | -0.02513 |
+| pair_offset_ps | -0.5264 | 2.774 | -0.3343 |
+| pair_q_fc_worst | -0.8381 | -0.9067 | -1.049 |
+| pair_offset_ps_worst | -10.67 | -12.49 | -13.96 |
+| time_s | 47.7 | 48.8 | 47.2 |
+
+### fvc
+
+Runs: `python3 benches/fvc.py --corner ff_cold`; `python3 benches/fvc.py --corner ss_hot`; `python3 benches/fvc.py --corner tt`.
+
+Own limits (tests/cases/block_checks.toml): balance_mhz_servo >= 121.1 and <= 128.9.
+
+| figure | ff_cold_t-40 | ss_hot_t105 | tt_t27 |
+|---|---|---|---|
+| balance_mhz_servo | 126.4 | 123.8 | 125.3 |
+| balance_mhz_open | 120.1 | 122.1 | 126.7 |
+| tpi_ns | 1.511 | 2.311 | 1.89 |
+| isink_ua | 7.951 | 5.196 | 6.359 |
+| q_net_fc_125 | -0.01282 | -0.009398 | -0.01619 |
+| vo_v | 0.5529 | 0.5805 | 0.5587 |
+| vsrv_v | 0.3759 | 0.3774 | 0.3804 |
+| vsrv_tt_v | 0.3804 | 0.3804 | 0.3804 |
+| settle_ns | 272.9 | 376.9 | 200.9 |
+| settle_from_mv | 47.15 | 19.45 | 41.27 |
+| time_s | 247.2 | 229.5 | 169.4 |
+
+### preset
+
+Runs: `python3 benches/preset.py --corner ff_cold`; `python3 benches/preset.py --corner ss_hot`; `python3 benches/preset.py --corner tt`.
+
+Own limits (tests/cases/block_checks.toml): preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
+
+| figure | ff_cold_t-40 | ss_hot_t105 | tt_t27 |
+|---|---|---|---|
+| preset_err_mv | 3.822 | 0.7965 | 2.453 |
+| preset_settle_ns | 448.2 | 860 | 601.1 |
+| vmid_v | 0.6338 | 0.5697 | 0.6025 |
+| step_settle_ns | 289.1 | 594.5 | 419.3 |
+| step_v | 0.3779 | 0.413 | 0.399 |
+| dstep_mv | 1.168 | 0.8602 | 1.051 |
+| dstep_ratio | 0.9346 | 0.6882 | 0.8412 |
+| ripple_mv | 6.824 | 4.67 | 5.485 |
+| fund_uv | 215.6 | 323.8 | 280 |
+| vctrl_offset_mv | -0.1536 | 0.1053 | -0.0328 |
+| leak_na | 1.08 | 4.019 | 0.3882 |
+| leak_vs_na | 0.687 | 2.589 | 0.2457 |
+| leak_cc_na | 0.6912 | 3.485 | 0.2688 |
+| time_s | 36.1 | 40.4 | 34.4 |
 
 ### bias
 
-Runs: `python3 benches/bias.py --corner tt`.
+Runs: `python3 benches/bias.py --corner ff_cold`; `python3 benches/bias.py --corner ss_hot`; `python3 benches/bias.py --corner tt`.
 
 Own limits (tests/cases/block_checks.toml): icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5.
 
+| figure | ff_cold_t-40 | ss_hot_t105 | tt_t27 |
+|---|---|---|---|
+| icp_ref_ua | 10.55 | 9.343 | 9.977 |
+| i_ring_ua | 104.5 | 96.3 | 99.96 |
+| i_div_ua | 209 | 192.6 | 199.9 |
+| i_buf_ua | 104.5 | 96.3 | 99.96 |
+| vmid_v | 0.6338 | 0.5713 | 0.6025 |
+| vlo_v | 0.4457 | 0.3654 | 0.4038 |
+| vhi_v | 0.8236 | 0.7784 | 0.8028 |
+| vmid_err_mv | 3.822 | 1.303 | 2.502 |
+| vstep_v | 0.3779 | 0.413 | 0.399 |
+| power_mw | 1.66 | 1.364 | 1.5 |
+| off_leak_na | 3.477 | 0.2251 | 1.077 |
+| startup_ns | 129.3 | 289.2 | 163 |
+| time_s | 2.9 | 3.9 | 3.9 |
+
+### model_loop
+
+Runs: `python3 benches/model_loop.py --corner tt`.
+
+Own limits (tests/cases/block_checks.toml): locked >= 1, lock_offset_ps >= -100 and <= 100.
+
 | figure | tt_t27 |
 |---|---|
-| icp_ref_ua | 9.977 |
-| i_ring_ua | 99.96 |
-| i_div_ua | 199.9 |
-| i_buf_ua | 99.96 |
-| vmid_v | 0.6025 |
-| vlo_v | 0.4038 |
-| vhi_v | 0.8028 |
-| vmid_err_mv | 2.502 |
-| vstep_v | 0.399 |
-| power_mw | 1.5 |
-| off_leak_na | 1.077 |
-| startup_ns | 163 |
-| time_s | 4.7 |
+| lock_offset_ps | 2.324 |
+| lock_ptp_ps | 4.555 |
+| fdiv_mhz | 125 |
+| vctrl_v | 0.6038 |
+| locked | 1 |
+| time_s | 22.3 |
