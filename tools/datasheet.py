@@ -83,7 +83,9 @@ def row_figure(spec):
     have = runs(bench)
     vals, cmds, missing = [], [], []
     for t in tags:
-        if t in have and name in have[t][1]:
+        if t in have and "(FAILED)" in have[t][0]:
+            missing.append(f"{t} (the run failed)")
+        elif t in have and name in have[t][1]:
             vals += [(v, t) for v in have[t][1][name]]
             cmds.append(have[t][0])
         else:
