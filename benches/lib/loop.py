@@ -203,7 +203,7 @@ def locked(fig, offset_limit_ps=100.0):
             and abs(fig["fdiv_mhz"] - 125.0) <= 0.125)
 
 
-def run_loop(corner, bench, run=350e-9, window=200e-9, kv_hz_per_v=None, step=None):
+def run_loop(corner, bench, run=300e-9, window=200e-9, kv_hz_per_v=None, step=None):
     """Three runs. While the filter is held the ring and dividers run open loop, so the divided
     clock's edges do not depend on the reference's phase: two short pre-runs of those blocks alone,
     with the control voltage held (the second corrected by the first's frequency error), find where

@@ -15,9 +15,9 @@ error from the coarser step (about 0.8 % by the (w h)^2/12 estimate) is taken up
 small shift of the control voltage; the lock figures are edge offsets and frequencies averaged over
 200 ns, not the waveform's shape. KLU gave 10 % and was not taken (the kit's own set-up says it
 does not work for every simulation). The start-up before release is as short as each corner's
-start allows (280 ns tt, 380 ns ss_hot, 260 ns ff_cold) and the loop runs 350 ns after release
+start allows (280 ns tt, 380 ns ss_hot, 260 ns ff_cold) and the loop runs 300 ns after release
 (the lock figures are read over its last 200 ns). In the first sign-off run a 500 ns loop run took
-over an hour of CPU at tt: CI would have come near its 120 minutes.
+82 minutes at tt (pre-runs included) on a loaded machine: CI would have passed its 120 minutes.
 
 Open point seen in the first sign-off run: with the control voltage held at the tuning bench's
 figure for 3.5 GHz, the open-loop pre-run of the whole loop's ring and dividers ran fast: divided
