@@ -48,7 +48,7 @@ tools/datasheet.py; docs/datasheet.md has every bench's figures by corner.
 | jitter | <= 6 ps rms | pending | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none yet |
 | jitter_stretch (stretch) | <= 4 ps rms | pending | pending: not measured: the jitter bench is not built | none yet |
 | power | <= 40 mW | pending | pending: the whole loop at tt draws 20.66 mW (1.214 mA from vdd, 7.683 mA from vcc) but was not yet locked when the bench reads it, so the bench refuses the figure: the divided clock's edges in the open-loop pre-run fell about 0.9 ns from those of the whole loop, the loop started 0.83 ns off in phase and was still pulling in at the end (mean offset 126 ps over the last 200 ns, 84 ps at the end and falling | none yet |
-| closed_loop_lock | >= -100 and <= 100 ps | pending | pending: as power: the loop runs and prints step.lock_offset_ps at every corner but starts about 0.9 ns off in phase at tt and has not settled within the run (126 ps at tt in the first sign-off run) | none yet |
+| closed_loop_lock | >= -100 and <= 100 ps | 126.3 (126.3 .. 126.3, 1 values) | NOT MET; no value at ss_hot_t105, ff_cold_t-40 | `signoff run signoff/coedra.toml, bench step`, 1 runs |
 | model_match | <= 20 % | pending | pending: the step bench prints the lock offset only in this first cut | none yet |
 <!-- results:end -->
 

@@ -25,7 +25,7 @@ The sign-off itself is `signoff run signoff/coedra.toml`; only its SIGNOFF PASS 
 | jitter | <= 6 ps rms | pending | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none yet |
 | jitter_stretch (stretch) | <= 4 ps rms | pending | pending: not measured: the jitter bench is not built | none yet |
 | power | <= 40 mW | pending | pending: the whole loop at tt draws 20.66 mW (1.214 mA from vdd, 7.683 mA from vcc) but was not yet locked when the bench reads it, so the bench refuses the figure: the divided clock's edges in the open-loop pre-run fell about 0.9 ns from those of the whole loop, the loop started 0.83 ns off in phase and was still pulling in at the end (mean offset 126 ps over the last 200 ns, 84 ps at the end and falling | none yet |
-| closed_loop_lock | >= -100 and <= 100 ps | pending | pending: as power: the loop runs and prints step.lock_offset_ps at every corner but starts about 0.9 ns off in phase at tt and has not settled within the run (126 ps at tt in the first sign-off run) | none yet |
+| closed_loop_lock | >= -100 and <= 100 ps | 126.3 (126.3 .. 126.3, 1 values) | NOT MET; no value at ss_hot_t105, ff_cold_t-40 | `signoff run signoff/coedra.toml, bench step`, 1 runs |
 | model_match | <= 20 % | pending | pending: the step bench prints the lock offset only in this first cut | none yet |
 
 ## Bench figures by run
@@ -72,6 +72,25 @@ overlap_pct at ss_hot_t105 (31 values): min 50.66, max 87.29
 overlap_pct at tt_t-40 (31 values): min 58.46, max 90.41
 
 overlap_pct at tt_t105 (31 values): min 52.62, max 87.32
+
+### step
+
+Runs: `signoff run signoff/coedra.toml: bench step at tt, 27 C`.
+
+| figure | tt_t27 |
+|---|---|
+| prerun1_fdiv_mhz | 129 |
+| prerun1_vhold_v | 0.536 |
+| prerun2_fdiv_mhz | 124.7 |
+| prerun2_vhold_v | 0.4481 |
+| lock_offset_ps | 126.3 |
+| fdiv_mhz | 125.1 |
+| vctrl_v | 0.4574 |
+| offset_spread_ps | 131.8 |
+| locked | 0 |
+| ripple_uv | 1361 |
+| sideband_est_dbc | -43.07 |
+| time_s | 5037 |
 
 ### power
 
