@@ -8,6 +8,7 @@ that command. A row whose bench is not built reads "pending" with the reason fro
 Nothing is typed in by hand: rerun the benches, then `python3 tools/datasheet.py`.
 """
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -16,7 +17,10 @@ RUN = ROOT / "build" / "run"
 
 
 SIGNOFF = ROOT / "build" / "signoff" / "coedra" / "spec"
-CORNER_TEMP = {"tt": 27, "ss_hot": 105, "ff_cold": -40}
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import coedra  # noqa: E402
+
+CORNER_TEMP = {n: c["temp"] for n, c in coedra.corners().items()}   # from the locked limits
 
 
 def tag_of(folder):

@@ -21,6 +21,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import coedra  # noqa: E402
 import loop  # noqa: E402
 
 OUT = ROOT / "plots"
@@ -53,7 +54,7 @@ def lock():
     src = next(p for p in cands if p.exists())
     run = ("signoff run signoff/coedra.toml, bench power at tt" if "signoff" in str(src)
            else "python3 benches/power.py --corner tt")
-    d = np.loadtxt(src, skiprows=1)
+    d = coedra.read_wrdata(src)
     t, ref, div, vctrl = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
     re_ = loop.rising_edges(t, ref, 0.6)
     de = loop.rising_edges(t, div, 0.6)

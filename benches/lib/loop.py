@@ -4,9 +4,9 @@ Used by the power bench and the step bench. The deck holds every analog block on
 ref_rx, pfd, dlf_phase, cp, fvc, dlf, bias_gen, vco_ctl, vco_ring, two cml_div2, cml2cmos, divm and
 outbuf (150 fF a side), with the control pins driven by the deck: M, a fixed band, a fixed trim.
 
-Started near lock: the filter's nodes get .ic at the control voltage that the chosen band needs for
-the rate, and the reference's delay is set so that its first edges fall where the divided clock's
-edges fall in a short run with the pump disabled (so the loop starts near lock in phase as well).
+Started near lock: from power-up the bench holds the filter's nodes at the control voltage that the
+chosen band needs for the rate (corrected by an open-loop pre-run), and sets the reference's phase
+so that its edges fall where the divided clock's edges fell in that pre-run (run_loop).
 """
 import math
 import os
