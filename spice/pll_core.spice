@@ -6,20 +6,21 @@
 *   div ----------------------+   dlf_phase: pt p1 p2        fvc sinks into vs     outp/outn --+--> outbuf
 *   div <- divm (/M) <- cml2cmos <- cml_div2 <- cml_div2 <-------------------------------------+
 *
-* Gating (design-review DR-6): the detector and the FVC are enabled only while en is high and
-* preset is low, so neither fights the preset buffer; kit standard cells make that slow static gate.
+* Gating (DR-6, R-1, R-11): the detector and the FVC's main source and sink run only while run is
+* high and preset low, so neither fights the preset buffer; the FVC's replica and servo run from en.
+* Kit standard cells make that slow static gate.
 .subckt pll_core ref_in ref clk_p clk_n m1 m0 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1
-+ trim0 preset vsel1 vsel0 en div up dn vdd vcc vss
-* loop enable = en and not preset (static, changes only with the sequencer's state)
-xenb enb en vdd vss sg13g2_inv_1
-xen_loop en_loop preset enb vdd vss sg13g2_nor2_1
++ trim0 preset run vsel1 vsel0 en div up dn vdd vcc vss
+* loop run = run and not preset
+xrunb runb run vdd vss sg13g2_inv_1
+xrun_loop run_loop preset runb vdd vss sg13g2_nor2_1
 * reference path
 xrx ref_in ref vdd vss ref_rx
-xpfd ref div en_loop up upb dn dnb vdd vss pfd
+xpfd ref div run_loop up upb dn dnb vdd vss pfd
 xph ref div up dn pt p1 p2 vdd vss dlf_phase
 * pump, converter and filter
 xcp up upb dn dnb vs icp_ref trim4 trim3 trim2 trim1 trim0 ifvc vdd vss cp
-xfvc div ref ifvc en_loop vs vdd vss fvc
+xfvc div ref ifvc en run_loop vs vdd vss fvc
 xdlf vs vctrl pt p1 p2 preset vpre vdd vss dlf
 * bias: i_div (200 uA) feeds both CML dividers' ibias pins; their matched npn diodes share it
 xbias en vsel1 vsel0 icp_ref i_ring i_div i_buf vpre vdd vcc vss bias_gen

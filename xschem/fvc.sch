@@ -9,6 +9,7 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=div}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=ref}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=ifvc}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=en}
+C {ipin.sym} -400 -260 0 0 {name=p8 lab=run}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vs}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
@@ -41,24 +42,35 @@ C {lab_pin.sym} 1900 30 0 0 {name=l17 lab=enb}
 C {lab_pin.sym} 1860 0 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 1900 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1900 0 0 0 {name=l20 lab=vdd}
-T {MENP: enb for the source switches} 1820 -110 0 0 0.2 0.2 {}
+T {MENP: enb for the replica's source switch} 1820 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MENN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l21 lab=enb}
 C {lab_pin.sym} 2280 0 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 2320 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2320 0 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MRNP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -270 0 0 {name=l401 lab=runb}
+C {lab_pin.sym} 1860 -300 0 0 {name=l402 lab=run}
+C {lab_pin.sym} 1900 -330 0 0 {name=l403 lab=vdd}
+C {lab_pin.sym} 1900 -300 0 0 {name=l404 lab=vdd}
+T {MRNP: runb for the main source switch} 1820 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -300 0 0 {name=MRNN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -330 0 0 {name=l405 lab=runb}
+C {lab_pin.sym} 2280 -300 0 0 {name=l406 lab=run}
+C {lab_pin.sym} 2320 -270 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 2320 -300 0 0 {name=l408 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MPE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 30 0 0 {name=l25 lab=s1}
-C {lab_pin.sym} 2700 0 0 0 {name=l26 lab=enb}
+C {lab_pin.sym} 2700 0 0 0 {name=l26 lab=runb}
 C {lab_pin.sym} 2740 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 2740 0 0 0 {name=l28 lab=vdd}
-T {MPE1: en switch of the main source} 2660 -110 0 0 0.2 0.2 {}
+T {MPE1: run switch of the main source} 2660 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MPS1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3160 30 0 0 {name=l29 lab=vs}
 C {lab_pin.sym} 3120 0 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 3160 -30 0 0 {name=l31 lab=s1}
 C {lab_pin.sym} 3160 0 0 0 {name=l32 lab=vdd}
-T {MPS1: main source ifvc into vs, always on while en} 3080 -110 0 0 0.2 0.2 {}
+T {MPS1: main source ifvc into vs, on while run} 3080 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l33 lab=s2}
 C {lab_pin.sym} 180 300 0 0 {name=l34 lab=enb}
@@ -133,7 +145,7 @@ C {lab_pin.sym} 1900 630 0 0 {name=l81 lab=Dsetb}
 C {lab_pin.sym} 1860 600 0 0 {name=l82 lab=div}
 C {lab_pin.sym} 1900 570 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1900 600 0 0 {name=l84 lab=vdd}
-T {MDSP0: set pulse: clk high and its delayed inverse still high; en gates it} 1820 490 0 0 0.2 0.2 {}
+T {MDSP0: set pulse: clk high and its delayed inverse still high; run gates it} 1820 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MDSP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 630 0 0 {name=l85 lab=Dsetb}
 C {lab_pin.sym} 2280 600 0 0 {name=l86 lab=Dckdn}
@@ -141,7 +153,7 @@ C {lab_pin.sym} 2320 570 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 2320 600 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 600 0 0 {name=MDSP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 630 0 0 {name=l89 lab=Dsetb}
-C {lab_pin.sym} 2700 600 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 2700 600 0 0 {name=l90 lab=run}
 C {lab_pin.sym} 2740 570 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 2740 600 0 0 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 600 0 0 {name=MDSN0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -157,7 +169,7 @@ C {lab_pin.sym} 220 930 0 0 {name=l99 lab=DS_s1}
 C {lab_pin.sym} 220 900 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 900 0 0 {name=MDSN2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 870 0 0 {name=l101 lab=DS_s1}
-C {lab_pin.sym} 600 900 0 0 {name=l102 lab=en}
+C {lab_pin.sym} 600 900 0 0 {name=l102 lab=run}
 C {lab_pin.sym} 640 930 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 640 900 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 900 0 0 {name=MDL1P0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -146,13 +146,22 @@ def ngspice(deck_text, workdir, name="deck", timeout_s=3600, extra_osdi=()):
     text = log.read_text() if log.exists() else ""
     if r.returncode != 0:
         raise BenchError(f"ngspice exit {r.returncode} on {deck}:\n{tail(text)}\n{r.stderr[-2000:]}")
-    bad = [l for l in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR)\b|error on line|Simulation interrupted|"
-                        r"could not find a valid modelname|timestep too small|"
-                        r"Unknown subckt|unknown subckt", l)]
+    bad = [l for l in text.splitlines() if _LOG_ERROR.search(l)]
     if bad:
         raise BenchError(f"ngspice reported errors on {deck}:\n" + "\n".join(bad[:20]))
     return text
+
+
+_LOG_ERROR = re.compile(r"^\s*error\b|error on line|simulation interrupted|could not find a valid modelname|"
+                        r"timestep too small|unknown subckt|no such vector|run simulation\(s\) aborted",
+                        re.I)
+
+
+def reached(t, t_stop, name="run"):
+    """Fail unless the time vector T reaches T_STOP (ngspice can stop early and exit 0)."""
+    if len(t) == 0 or t[-1] < t_stop * (1 - 1e-6) - 1e-12:
+        got = t[-1] if len(t) else 0.0
+        raise BenchError(f"{name}: data end at {got * 1e9:.3f} ns, short of {t_stop * 1e9:.3f} ns")
 
 
 def tail(text, n=40):
@@ -221,6 +230,19 @@ def figure(name, value, fmt="{:.4g}"):
     print(line, flush=True)
 
 
+def commit():
+    """HEAD's hash, with '+modified' when the work tree differs from it (a figure from such a run
+    names no commit that made it)."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        return "unknown"
+    return head + ("+modified" if dirty else "")
+
+
 def main(bench, run, argv=None):
     """Run one bench: RUN(corner) yields nothing and prints figures. Times itself, prints time_s."""
     ap = argparse.ArgumentParser(description=f"Coedra bench {bench}")
@@ -244,6 +266,6 @@ def main(bench, run, argv=None):
         cmd = f"python3 benches/{bench}.py --corner {corner.name}" + (
             f" --temp {args.temp:g}" if args.temp is not None else "")
     (rundir(bench, corner) / "figures.txt").write_text(
-        f"# {cmd}{'' if ok else '  (FAILED)'}\n" + "\n".join(_FIGS) + "\n")
+        f"# {cmd}{'' if ok else '  (FAILED)'}\n# commit {commit()}\n" + "\n".join(_FIGS) + "\n")
     if not ok:
         sys.exit(1)
