@@ -40,9 +40,8 @@ clean:
 setup:
 	bash tools/setup.sh
 
-# The main job: the whole transistor loop at tt, M = 7, 3.5 GHz; prints lock and power.
-main: setup netlist
-	$(PYTHON) benches/power.py --corner tt
+# The main job: the whole transistor loop at tt, M = 7, 3.5 GHz, settled; prints lock and power.
+main: setup netlist lock-tt
 
 # The project's own tests, then the sign-off; prints signoff/pending and each bench's time.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
@@ -50,3 +49,17 @@ test: setup
 	$(PYTHON) tests/run_tests.py
 	signoff run signoff/coedra.toml
 	$(PYTHON) tools/ci_report.py
+
+# The power bench's deck at tt with a 5 ps maximum step, printed beside the last 15 ps run (make
+# main); its result is recorded in the loop's runtime note.
+# The power bench settled to its end (1100 ns after release, about 90 minutes), outside CI's time;
+# its result is recorded in the loop's lock-settling note.
+.PHONY: lock-tt
+lock-tt: netlist
+	POWER_BOUND_NS=1100 $(PYTHON) benches/power.py --corner tt
+
+.PHONY: loop-5ps
+loop-5ps:
+	test -f build/run/power/tt_t27/figures.txt || $(PYTHON) benches/power.py --corner tt
+	LOOP_MAXSTEP=5p $(PYTHON) benches/power.py --corner tt; status=$$?; \
+	paste build/run/power/tt_t27/figures.txt build/run/power_5p/tt_t27/figures.txt; exit $$status

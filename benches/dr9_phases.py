@@ -145,7 +145,7 @@ def write_fit(path, table):
 
 def run(corner):
     if corner.name != "tt":
-        raise coedra.BenchError("dr9_phases runs at tt only in this issue")
+        raise coedra.BenchError("dr9_phases runs at tt only: the model's phases are fitted there")
     if not corner.under_signoff and not (ROOT / "netlist" / "dlf_phase.spice").exists():
         raise coedra.BenchError("netlist/dlf_phase.spice is not there yet: the check cannot run")
     sys.path.insert(0, str(Path(__file__).resolve().parent))

@@ -133,7 +133,7 @@ def phase_rows(ev, t_from, t_to):
 
 def run(corner):
     if corner.name != "tt":
-        raise coedra.BenchError("model_loop runs at tt only in this issue")
+        raise coedra.BenchError("model_loop runs at tt only: the model carries tt figures")
     osdi = build_osdi()
     d = coedra.rundir("model_loop", corner)
     maxstep = 1.0 / (STEPS_PER_CYCLE * F0)

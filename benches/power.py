@@ -1,28 +1,74 @@
 #!/usr/bin/env python3
-"""Bench power (row power): the whole transistor loop locked at 3.5 GHz (M = 7) at the corner;
-prints total_mw from both supplies over the last 200 ns, and exits non-zero unless the loop is
-locked (mean ref-to-div edge offset within 100 ps and the divided clock at 125 MHz within 0.1%)."""
+"""Bench power (rows power, lock_tt, lock_tt_settled): the whole transistor loop at N = 28."""
+import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra  # noqa: E402
+import lockmeas  # noqa: E402
 import loop  # noqa: E402
+
+# released with the divided clock 0.35 ns late, so at least the row's 0.3 ns remains at the
+# first divided edge
+PHASE = 0.35e-9
+RELEASE_MIN = 0.3e-9
+T_FIRST = 250e-9
+# Bound on the settling after release. CI's 250 ns keeps the run within CI's time, which is short
+# of the about 600 ns that the loop needs from 0.35 ns, so in CI the bench reports the loop unsettled;
+# make lock-tt runs the same deck to 1100 ns.
+T_LAST = float(os.environ.get("POWER_BOUND_NS", "250")) * 1e-9
+DRIFT_STOP_PS = 5.0
+WINDOW = 200e-9
+
+
+# a run at another maximum step (make loop-5ps) or bound (make lock-tt) keeps its own run folder
+BENCH = "power" + ("" if loop.MAXSTEP == "15p" else f"_{loop.MAXSTEP}") + (
+    "" if "POWER_BOUND_NS" not in os.environ else f"_{os.environ['POWER_BOUND_NS']}ns")
 
 
 def run(corner):
-    fig, _ = loop.run_loop(corner, "power")
-    for k in ("fdiv_mhz", "lock_offset_ps", "vctrl_v", "idd_ma", "icc_ma"):
-        if k not in fig:
-            raise coedra.BenchError(f"no {k}: the divided clock gave {fig['n_div_edges']} edges")
-        coedra.figure(k, fig[k])
-    total = fig["idd_ma"] * corner.vdd + fig["icc_ma"] * corner.vcc
-    coedra.figure("total_mw", total)
-    ok = loop.locked(fig)
+    res = loop.run(corner, BENCH, "power", [PHASE], t_first=T_FIRST, t_last=T_LAST,
+                   drift_stop_ps=DRIFT_STOP_PS)
+    res.print_start()
+    t_run = res.release[0]["run_rise"]
+    edges, offsets = res.offsets(t_run, res.t_stop)
+    if len(offsets) < 2:
+        raise coedra.BenchError("no divided edges after the release")
+    coedra.figure("release_offset_ps", offsets[0] * 1e12, "{:.1f}")
+    coedra.figure("settle_ns", (res.t_stop - t_run) * 1e9, "{:.0f}")
+
+    # lock plot data
+    np.savetxt(res.folder / "offsets.csv", np.column_stack([edges * 1e9, offsets * 1e12]),
+               fmt="%.4f", delimiter=",", header="t_ns,offset_ps", comments="")
+    grid = np.arange(0.0, res.t_stop, 1e-9)
+    np.savetxt(res.folder / "vctrl.csv",
+               np.column_stack([grid * 1e9, np.interp(grid, res.t, res.v["v(xcore.vctrl)"])]),
+               fmt="%.5f", delimiter=",", header="t_ns,vctrl_v", comments="")
+
+    lock = lockmeas.lock_figures(res.ref_edges, res.div_edges, res.t_stop, WINDOW)
+    coedra.figure("lock_offset_ps", lock["lock_offset_ps"], "{:.2f}")
+    coedra.figure("drift_ps", lock["drift_ps"], "{:.2f}")
+    coedra.figure("spread_ps", lock["spread_ps"], "{:.1f}")
+    coedra.figure("fdiv_mhz", lock["fdiv_mhz"], "{:.5f}")
+    idd = -coedra.meas(res.log, "idd")
+    icc = -coedra.meas(res.log, "icc")
+    coedra.figure("idd_ma", idd * 1e3)
+    coedra.figure("icc_ma", icc * 1e3)
+    coedra.figure("total_mw", (idd * corner.vdd + icc * corner.vcc) * 1e3)
+
+    if res.unsettled:
+        raise coedra.BenchError(f"the offset still moved more than {DRIFT_STOP_PS:g} ps between "
+                                f"100 ns windows {T_LAST * 1e9:.0f} ns after the release")
+    if abs(offsets[0]) < RELEASE_MIN:
+        raise coedra.BenchError(f"released with {offsets[0] * 1e12:.0f} ps, short of the row's phase error")
+    ok = lockmeas.locked(lock, loop.limit("lock_tt", "max"), loop.limit("lock_tt_settled", "max"))
     coedra.figure("locked", int(ok))
     if not ok:
         raise coedra.BenchError("the loop is not locked: power is not judged on an unlocked loop")
 
 
 if __name__ == "__main__":
-    coedra.main("power", run)
+    coedra.main(BENCH, run)

@@ -1,38 +1,284 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Cases raised by a second reading of the plan and the specification (no simulation was part of
-that reading). Each was checked here by the shortest run that shows it, or, for a part not built
-yet, written into that part's description and kept on the pending list. The project's own
-configuration keeps each case as a check.
+The plan was reviewed before any circuit (DR-1 to DR-10), again after the first transistor loop
+(R-1 to R-9 and the lesser items L-1 to L-5), and once more after its revision (R-10 to R-14).
+A second reading of the plan and the specification added cases 1 and 2. Every finding came with a
+failing case, the plan was fixed for each, and no limit of the specification was eased.
 
-Case 1: a band chosen at one temperature must hold lock at the other
---------------------------------------------------------------------
+Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
+status. High severity means a binding row missed or a part that does not work, medium a margin
+lost or a figure read wrongly, and low a gap in coverage or in the records. An own check is the
+project's test command judging a bench against the project's own limits, and a row is a locked
+row judged by ``signoff run signoff/coedra.toml``. The datasheet gives each figure with the run
+that made it. Status is covered, covered at tt, or open with what it waits for.
 
-The band search runs once, at enable, and the band rows judge each temperature end with whichever
-band is nearest there. A ring that slows with temperature can pass every band row and still lose
-lock when the part warms after a search made cold: the searched band may sit several percent off
-the rate at mid control, and the drift over -40..105 C adds to that, so the control voltage the
-loop needs can leave its range. The rule: drift over temperature plus the search's residue must
-fit inside one band's 0.2..0.8 vdd span.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 24 22 20
 
-Check: the tuning bench chooses the band by the search rule (the band whose frequency at vdd/2 is
-nearest the rate) at its temperature, then simulates that same band at the other temperature end
-and prints the control voltage it needs there (tuning figures ``drift_vc_*_pct``); the project's
-own check requires 20..80 %.
-
-Case 2: a restart must not count bands before the preset buffer has settled
----------------------------------------------------------------------------
-
-A restart after loss of reference goes straight to the band search, whose settling is 8 reference
-cycles. If the control node has leaked to 0 V meanwhile, a preset buffer that needs about 1 us to
-charge the 104 pF filter leaves the first counts at a control voltage far below vmid; a fast band
-can then read the target count and be kept, and the loop locks near 16 % of vdd, outside the
-planned 20..80 %. The lock-time row starts from enable and never sees this. Kv calibration's
-0.4 V step has the same exposure.
-
-Rule (written into the logic's plan, which is not built yet): every restart passes through a
-preset wait as long as the buffer's specified settling time, and each change of vsel is followed
-by the same wait, unless the buffer is specified and shown to settle a 0.4 V step within the
-calibration's allowance. The preset bench prints the buffer's settling from 0 V and for a vlo to
-vhi step at each corner; the sequencer's case stays on the pending list until the logic exists.
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - Band span leaves no room for extraction. A drawn ring at 0.45 of its bare speed puts
+       band 15 at ss_hot at 2.94 GHz at 0.8 vdd, so 3.5 GHz finds no band.
+     - high
+     - A 5-bit bank with a span of 3.8 at tt, and dividers rated to 1.25x the fastest band at vdd
+       at each corner.
+     - Tuning bench with rows band_2g0 to band_3g5 and band_overlap at three corners and both
+       temperature ends, and the divider bench (own check, three corners).
+     - Covered on the schematic. Open for the drawn ring, which waits for its layout.
+   * - DR-2
+     - A fixed trim per M cannot hold the bandwidth. At ss_hot, Icp 15% low, Cf 10% high and Kv
+       10% low give 0.66x loop gain and 1.94 MHz, under the 2 MHz row.
+     - high
+     - Kv is measured on the chosen band during the search, and the pump code is set from a
+       per-M loop-gain target.
+     - Model bench at every corner (rows bw_n16 and bw_n28), and an RTL case with Kv at both ends.
+     - Open: waits for the logic (kv_cal, icp_trim) and the model bench.
+   * - DR-3
+     - The FVC balance rests on a free-running one-shot. At ss_hot a one-shot 23 to 50% long
+       gives 37 to 80 ps of offset, past the 100 ps row with the other terms.
+     - high
+     - A replica fired by the reference servoes the sink so that Isink tpi = ifvc Tref.
+     - fvc bench (own check on balance_mhz_servo, three corners) and row static_phase_error.
+     - Covered on the block: balance_mhz_servo is 125.6, 125.6 and 125.5 MHz at tt, ss_hot and
+       ff_cold (``python3 benches/fvc.py --corner C``). Open for the spe bench, not built.
+   * - DR-4
+     - Spur terms add coherently. Four terms at -50 dBc sum to -38 dBc, and the FVC sink on Ch
+       alone gives -45.5 dBc at 3.5 GHz.
+     - medium
+     - Each term is budgeted as an amplitude of at most -57 dBc, and the FVC sources and sinks
+       into vs.
+     - Spur bench with each term's share (row ref_spur). The preset bench prints the filter's own
+       ripple at fref (fund_uv).
+     - Open: waits for the spur bench.
+   * - DR-5
+     - The lock detector samples the count at the locked edge, so windows read 63, 64 or 65 and
+       lock drops about every 1 us.
+     - high
+     - The count is sampled on ref's falling edge through two flip-flops. Lock needs 64 +/- 1 for
+       3 windows, and loss 2 bad windows.
+     - RTL and model cases sweeping the divided edge across the sampling point, and a 200 ps step
+       that must not drop lock.
+     - Open: waits for the logic (lock_detect).
+   * - DR-6
+     - Preset is not stiff. The pump and the FVC drag a weak vmid toward lock, so every nearby
+       band reads about 64 and the band choice is random.
+     - high
+     - Pump and FVC are off while preset is on, vmid, vlo and vhi are buffered in bias_gen, and
+       the model carries vmid's output resistance.
+     - Preset bench (own check on preset_err_mv and preset_settle_ns, three corners), the pfd
+       bench's en_hold_ok, and a model search from 0 V at every M.
+     - Covered on the blocks. Open for the model search, which waits for the model bench and the
+       logic.
+   * - DR-7
+     - A lost reference leaves lock set and the registers dead. The C code hangs and the FVC pulls
+       the clock toward 1/(4 tpi).
+     - high
+     - A reference monitor on the divided clock, registers on the host clock, and a wall-clock
+       time-out in the C code.
+     - A model case that stops the reference, checked by the C code through the register shim.
+     - Open: waits for the logic, the model bench and the C code.
+   * - DR-8
+     - The band search never counts its end band. At ff_cold, M = 4, with the target in band 0,
+       the result is never counted, and band 15 + 1 wraps to 0.
+     - high
+     - Count whichever of b and b+1 is not yet counted, clamped to the bank, and decide only on
+       measured counts.
+     - RTL, model and C cases with the target in the bottom band, the top band, below band 0 and
+       above the top band.
+     - Open: waits for the logic (band_search).
+   * - DR-9
+     - The model's filter phases had no source that matches dlf_phase. Phases p1 and p2 on
+       alternate cycles double Req and give a 26% step-response difference against the 20% row.
+     - high
+     - dlf_phase is modelled as XSPICE digital, driven by ref, div, up and dn with its measured
+       delays.
+     - dr9_phases bench (own check at tt, edges within 100 ps) and dlf_phase bench (own check,
+       three corners).
+     - Covered at tt.
+   * - DR-10
+     - The mismatch bench alone overruns CI. Thirty samples at three corners of the closed loop
+       take about 680 core-minutes.
+     - medium
+     - spe and spur are closed by a behavioural phase integrator, and every bench has a
+       core-minute budget and prints its own time.
+     - Every bench prints time_s, and CI prints them.
+     - Open: the whole run within 75 minutes on 8 cores is not met. The budget now stands under
+       R-13.
+   * - R-1
+     - The FVC servo floats while the loop is disabled. At release the sink is about 2 ifvc, an
+       82 ps offset (97 ps at ff_cold) that takes 1.5 to 2.1 us to slew away.
+     - high
+     - A run input gates only the main source and sink, and the replica and its servo run from
+       en. Benches hold the servo's nodes until release.
+     - fvc bench (own check on the recovery from each rail within 512 ns, three corners), and
+       rows closed_loop_lock and lock_tt.
+     - Open: the fvc bench's recovery cases and the lock benches are being built, and wait for
+       their runs.
+   * - R-2
+     - Mismatch in the pump and the FVC breaks the static-phase budget. The pump's sink pair gives
+       46 to 64 ps at 3 sigma against a 30 ps share.
+     - high
+     - Pump pairs of about three times the area, FVC sources and sinks of 8 to 16 times, and the
+       FVC share raised to 10 ps.
+     - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
+     - Open: waits for the block repairs and the spe bench.
+   * - R-3
+     - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
+       and still read 126 ps when the 82-minute run ended.
+     - high
+     - The specification's two runs at every corner, and the whole loop at tt. Each bench aligns
+       the reference on its own deck and holds every slow node until release.
+     - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
+       cycles_correction) and power (power, lock_tt, lock_tt_settled).
+     - Open: the three benches are being built, and wait for their runs.
+   * - R-4
+     - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
+       gives 2.3 to 4.2 ps rms against the 6 ps row.
+     - high
+     - vco_ctl's tail comes from bias_gen through an RC filter, the tuning path is budgeted at
+       30 Hz/sqrt(Hz), and Kv and the band step are revisited together.
+     - A .noise bench of vco_ctl and the tune mirror at the 3.5 GHz band, and row jitter.
+     - Open: waits for the block repairs and the jitter bench.
+   * - R-5
+     - Band-bank plates float to about 2.1 V at power-up with a band bit set, beyond the 1.32 V
+       thin-oxide limit, for milliseconds.
+     - high
+     - A DC path to vss of about 1 Mohm on every plate.
+     - The tuning bench ramps vcc with band bits set and prints the largest voltage across any
+       bank switch.
+     - Open: waits for the block repairs.
+   * - R-6
+     - outbuf was checked with 0.30 V a side, while the ring gives 0.19 V at 3.5 GHz. Its edges at
+       ss_hot keep about 8 ps of margin.
+     - medium
+     - Drive it from the ring.
+     - outbuf swing and edges in the tuning bench's oscillator and in the power bench's loop.
+     - Open: waits for the block repairs.
+   * - R-7
+     - The tuning bench and the loop disagree by 1.4 to 4.4% on the same band and voltage, about
+       7% of the control range at tt.
+     - medium
+     - The tuning bench is biased from bias_gen and timed after the ring has settled, and the
+       cause is found and written in a note.
+     - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
+     - Open: waits for the block repairs.
+   * - R-8
+     - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
+       device at -40 C.
+     - medium
+     - The limit is corrected everywhere, and the stacked device gets a collector resistor or a
+       higher-voltage device.
+     - Bias and tuning benches print the largest Vce of every HBT at ff_cold and at -40 C.
+     - Open: waits for the block repairs.
+   * - R-9
+     - Block benches drive their blocks with ideal edges, currents, phases and biases, so figures
+       such as the filter's glitch may read better than in the loop.
+     - medium
+     - Each block is driven by its real predecessor, biased from bias_gen and loaded by its next
+       stage.
+     - The same benches, their figures read again.
+     - Open: waits for the block repairs.
+   * - R-10
+     - A slow filter on vco_ctl's tail is still charging at the band search. The tuning current
+       is 12 to 30% short at the first count, so the search keeps a wrong band.
+     - high
+     - Any such filter is fast-charged through the bias wait, so the tuning current is within 1%
+       at the first count.
+     - vco_ctl's bench prints its start-up at ss_hot, and the model carries the same start-up.
+     - Open: waits for the block repairs.
+   * - R-11
+     - The FVC's run pin was neither wired nor sequenced. A trim written just before release
+       (code 16 to 10 at ff_cold) leaves a 77 ps offset that decays at the servo's rate.
+     - high
+     - run is a port of pll_core driven by the sequencer. Preset is held for 64 cycles after the
+       trim, and run rises on a ref edge as preset falls.
+     - fvc bench (own check on the recovery after a trim step, 512 ns), the step bench's variant
+       with a trim step during preset (trim_release_offset_ps), and a logic case.
+     - Open: pll_core's run port is wired, the fvc and step cases are being built, and the logic
+       case waits for the logic.
+   * - R-12
+     - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
+       frequency takes one run's pull below 10 ps.
+     - medium
+     - The cycles deck finds its own start on transistors until the held drift is at most 2 ps a
+       cycle.
+     - cycles bench, held_drift_ps beside pull_ps (row cycles_correction).
+     - Open: the cycles bench is being built, and waits for its runs.
+   * - R-13
+     - The CI budget did not close. The core-minute lines added to 365 against 360, and the
+       settling runs cost 1.2 s a simulated ns.
+     - medium
+     - Whole-loop decks at a 15 ps step with a recorded 5 ps comparison as a make target, about
+       300 core-minutes, and a hard cap of 60 minutes. The 30-minute aim is missed, and written
+       down as such.
+     - CI prints each bench's time and the whole run's.
+     - Open: waits for the first whole run with the new lock benches.
+   * - R-14
+     - The static-phase budget left out the plan's systematic limits. At ss_hot its lines summed
+       to 92 ps of 100.
+     - medium
+     - Reset pulse at most 300 ps at ss_hot, systematic pump mismatch at most 1.5% and pfd width
+       mismatch at most 5 ps, in one budget table of 62 ps.
+     - pfd and cp benches print the pulse width and the mismatch at every corner, and row
+       static_phase_error.
+     - Open: waits for the block repairs and the spe bench.
+   * - L-1
+     - Published step and power figures came from a bench version that no longer exists.
+     - medium
+     - Every run records its commit. The datasheet refuses a run at an unknown or modified commit,
+       or one whose bench has changed since.
+     - The datasheet tool's tests with stale, modified and garbled runs (tests/test_tools.py,
+       run by the project's test command in CI).
+     - Covered.
+   * - L-2
+     - The ngspice log scan was case-sensitive, and a run that stopped early was read silently.
+     - medium
+     - The scan ignores case, and a bench checks that its data reach the stop time.
+     - The project's tests feed the scan ngspice's error lines in both cases and a clean log, and
+       feed the stop-time check data 1 ns short. The fvc, step, cycles and power benches check
+       their stop time.
+     - Open for the other block benches, which move into plain decks with the block repairs.
+   * - L-3
+     - The divider bench runs only M = 4 and 7, and not at the temperature end where the ring is
+       fastest.
+     - low
+     - Every M, at both temperature ends.
+     - Divider bench (own check, three corners).
+     - Open: waits for the block repairs.
+   * - L-4
+     - The loop margin of the pump's replica servo is not measured.
+     - low
+     - Measure it.
+     - cp bench.
+     - Open: waits for the block repairs.
+   * - L-5
+     - Documents and notes named people or the work's process.
+     - low
+     - The wording is corrected.
+     - None. Style has no check.
+     - Closed, with no check.
+   * - Case 1
+     - A band chosen at one temperature must hold lock at the other. The search's residue plus
+       the drift over -40 to 105 C can take the control voltage out of its range.
+     - high
+     - The drift over temperature plus the search's residue must fit inside one band's 0.2 to
+       0.8 vdd span.
+     - Tuning bench, with the band chosen by the search rule at one temperature end simulated at
+       the other (drift_vc_*_pct, own check 20 to 80%).
+     - Covered on the schematic.
+   * - Case 2
+     - A restart must not count bands before the preset buffer has settled. From a control node
+       leaked to 0 V the first counts read low, and the loop can lock near 16% of vdd.
+     - high
+     - Every restart, and each change of vsel, passes through a preset wait as long as the
+       buffer's settling, as the logic's plan says.
+     - Preset bench, with the settling from 0 V and for a 0.4 V step (preset_settle_ns,
+       step_settle_ns), and a sequencer case.
+     - Open: waits for the logic (sequencer).

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The project's own tests (the README's test command runs them before `signoff run`).
 
-1. Measurement code on known signals (tests/cases/): the bench library's parsers and the loop's
-   edge, offset, frequency and sideband measures.
+1. Measurement code on known signals: the bench library's log parser (tests/cases/) and the
+   lock measures (edges, offsets, mean and drift, cycle counts); the datasheet and plot
+   generators (tests/test_tools.py).
 2. The committed netlists equal those that `make` writes now from the schematics.
 3. The block benches of the design-review findings, each at the three corners, judged by the
    project's own limits in tests/cases/block_checks.toml.
@@ -28,7 +29,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import coedra  # noqa: E402
-import loop  # noqa: E402
+import lockmeas  # noqa: E402
 
 results = []   # (name, ok, detail)
 
@@ -50,43 +51,94 @@ def test_meas_parser():
             record(f"meas: {missing} raises", True)
 
 
-def synth_loop(offset_ps, f_div, ripple_v, t_stop=400e-9, dt=5e-12, vdd=1.2):
-    """Ideal square waves: ref at 125 MHz, div at F_DIV lagging by OFFSET, vctrl with a ripple."""
-    t = np.arange(0, t_stop, dt)
-    ref = np.where((t * loop.FREF) % 1.0 < 0.5, vdd, 0.0)
-    ph = (t - offset_ps * 1e-12) * f_div
-    div = np.where(ph % 1.0 < 0.5, vdd, 0.0)
-    div[t < offset_ps * 1e-12] = 0.0
-    vctrl = 0.6 + ripple_v * np.cos(2 * np.pi * loop.FREF * t)
-    z = np.zeros_like(t)
-    return np.column_stack([t, ref, div, vctrl, z - 1e-3, z - 2e-3, z, z])
+def test_log_scan():
+    """ngspice's error lines in either case, a clean log, and data short of the stop time."""
+    for line in ("doAnalyses: TRAN:  Timestep too small; time = 4.46e-07",
+                 "doanalyses: tran:  timestep too small; time = 4.46e-07",
+                 "Error: measure  eb  when(WHEN) : out of interval",
+                 "ERROR: no such vector v(div)",
+                 "tran simulation interrupted"):
+        record(f"log scan: flags {line[:32]!r}", bool(coedra._LOG_ERROR.search(line)))
+    clean = "Note: Starting dynamic gmin stepping\nTotal analysis time (seconds) = 1.2"
+    record("log scan: passes a clean log",
+           not any(coedra._LOG_ERROR.search(l) for l in clean.splitlines()))
+    t = np.linspace(0.0, 99e-9, 100)
+    try:
+        coedra.reached(t, 100e-9, "short run")
+        record("reached: data 1 ns short raise", False, "no error")
+    except coedra.BenchError:
+        record("reached: data 1 ns short raise", True)
+    try:
+        coedra.reached(t, 99e-9, "whole run")
+        record("reached: data to the stop pass", True)
+    except coedra.BenchError as err:
+        record("reached: data to the stop pass", False, str(err))
 
 
-def test_loop_measures():
-    for off in (-40.0, 0.0, 75.0):
-        fig = loop.analyse(synth_loop(off, loop.FREF, 0.0), 1.2, 200e-9, 400e-9)
-        record(f"loop: offset {off:+.0f} ps read back", abs(fig["lock_offset_ps"] - off) < 6,
-               f"{fig['lock_offset_ps']:.1f} ps")
-    fig = loop.analyse(synth_loop(0.0, 125.5e6, 0.0), 1.2, 200e-9, 400e-9)
-    record("loop: 125.5 MHz read back", abs(fig["fdiv_mhz"] - 125.5) < 0.02, f"{fig['fdiv_mhz']:.4f}")
-    record("loop: 0.4% off is not locked", not loop.locked(fig))
-    fig = loop.analyse(synth_loop(0.0, loop.FREF, 0.0), 1.2, 200e-9, 400e-9)
-    record("loop: exact lock is locked", loop.locked(fig))
-    record("loop: supply currents read back",
-           abs(fig["idd_ma"] - 1.0) < 1e-9 and abs(fig["icc_ma"] - 2.0) < 1e-9)
-    # 1 mV of ripple at fref through Kv = 1.155 GHz/V: beta = 9.24e-3, sideband 20 log(beta/2)
-    kv = 1.155e9
-    fig = loop.analyse(synth_loop(0.0, loop.FREF, 1e-3), 1.2, 200e-9, 400e-9, kv_hz_per_v=kv)
-    want = 20 * math.log10(kv * 1e-3 / loop.FREF / 2)
-    record("loop: sideband of a known ripple", abs(fig["sideband_dbc"] - want) < 0.2,
-           f"{fig['sideband_dbc']:.2f} dBc, expect {want:.2f}")
+def square(t, period, delay, vdd=1.2):
+    """0/vdd square wave with linear 50 ps edges, rising at DELAY + k PERIOD."""
+    ph = ((t - delay) / period) % 1.0
+    tr = 50e-12 / period
+    v = np.clip(ph / tr, 0, 1) - np.clip((ph - 0.5) / tr, 0, 1)
+    v[t < delay] = 0.0
+    return vdd * v
+
+
+def test_lock_measures():
+    t = np.arange(0, 1e-6, 2e-12)
+    ref = square(t, lockmeas.TREF, 1e-9)
+    e = lockmeas.rising_edges(t, ref, 0.6)
+    record("edges: rising edges at 1 ns + k Tref, mid-edge",
+           len(e) == 125 and np.allclose(e - (1e-9 + 25e-12 + np.arange(125) * lockmeas.TREF), 0, atol=0.5e-12))
+    record("edges: falling edges not counted", not np.any(np.isclose(e % lockmeas.TREF, 1e-9 + 4.025e-9, atol=1e-11)))
+    for bad in ((t, ref[:-1]), (t[::-1], ref)):
+        try:
+            lockmeas.rising_edges(*bad, 0.6)
+            record("edges: garbled input fails", False, "no error")
+        except lockmeas.MeasureError:
+            record("edges: garbled input fails", True)
+
+    # divided edges drifting linearly: offset 40 ps + 0.1 ps/ns, so over the last 200 ns of a
+    # 1 us run the mean is 40 + 0.1*900 = 130 ps and the drift (half against half) 10 ps
+    ref_e = 1e-9 + np.arange(125) * lockmeas.TREF
+    div_e = ref_e + 40e-12 + 0.1e-12 * (ref_e / 1e-9)
+    fig = lockmeas.lock_figures(ref_e, div_e, 1.001e-6)
+    record("lock: mean offset of a ramp", abs(fig["lock_offset_ps"] - 130.0) < 0.6, f"{fig['lock_offset_ps']:.2f} ps")
+    record("lock: drift of a ramp, with its sign", abs(fig["drift_ps"] - 10.0) < 0.2, f"{fig['drift_ps']:.3f} ps")
+    fig_lead = lockmeas.lock_figures(ref_e, ref_e - 75e-12, 1.001e-6)
+    record("lock: a lead reads negative", abs(fig_lead["lock_offset_ps"] + 75) < 1e-6 and abs(fig_lead["drift_ps"]) < 1e-6)
+    record("lock: divided frequency", abs(fig_lead["fdiv_mhz"] - 125.0) < 1e-6, f"{fig_lead['fdiv_mhz']:.6f}")
+    try:
+        lockmeas.lock_figures(ref_e, div_e[:3], 1.001e-6)
+        record("lock: too few edges fail", False, "no error")
+    except lockmeas.MeasureError:
+        record("lock: too few edges fail", True)
+
+    base = {"lock_offset_ps": 20.0, "drift_ps": 2.0, "fdiv_mhz": 125.0}
+    record("locked: inside every limit", lockmeas.locked(base))
+    for key, val in (("lock_offset_ps", 101.0), ("lock_offset_ps", -101.0), ("drift_ps", 10.5),
+                     ("drift_ps", -10.5), ("fdiv_mhz", 125.2)):
+        record(f"locked: {key} = {val} is not locked", not lockmeas.locked({**base, key: val}))
+
+    fast = np.arange(0, 400) * (lockmeas.TREF / 28) + 0.3e-9
+    divs = ref_e[:11] + 0.31e-9
+    n = lockmeas.cycles_between(divs, fast)
+    record("cycles: 28 fast edges a divided cycle", len(n) == 10 and np.all(n == 28), str(n.tolist()))
+    n = lockmeas.cycles_between(divs, np.delete(fast, 100))
+    record("cycles: one missing edge counts 27 once", sorted(n.tolist()) == [27] + [28] * 9, str(n.tolist()))
 
 
 def test_pair_offsets():
     ref = np.arange(10) * 8e-9
     div = ref + 30e-12
-    record("pairs: constant lag", np.allclose(loop.pair_offsets(ref, div), 30e-12))
-    record("pairs: lead is negative", np.allclose(loop.pair_offsets(ref, ref - 50e-12)[1:], -50e-12))
+    record("pairs: constant lag", np.allclose(lockmeas.pair_offsets(ref, div), 30e-12))
+    record("pairs: lead is negative", np.allclose(lockmeas.pair_offsets(ref, ref - 50e-12)[1:], -50e-12))
+
+
+def test_tools():
+    r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
+    last = (r.stdout.strip().splitlines() or ["no output"])[-1]
+    record("tools: datasheet and plot generators (tests/test_tools.py)", r.returncode == 0, last)
 
 
 # ---------------------------------------------------------------- 2. netlists current
@@ -157,8 +209,10 @@ def test_blocks(jobs):
 def main():
     jobs = int(os.environ.get("COEDRA_JOBS", "6"))
     test_meas_parser()
+    test_log_scan()
     test_pair_offsets()
-    test_loop_measures()
+    test_lock_measures()
+    test_tools()
     test_netlists()
     if "--quick" not in sys.argv:
         test_blocks(jobs)

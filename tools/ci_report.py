@@ -5,12 +5,10 @@ beside their rows:
 
   tuning.drift_vc_*_pct   a second review's case 1: the band chosen by the search rule at one
                           temperature end reaches the rate at the other inside 20..80 % of vdd
-  step.sideband_est_dbc   design-review DR-4: printed (not a row yet)
 
 Reads build/signoff/coedra/report.json and each run's command.log beside it (every printed
-"name = number"); writes build/signoff/figures.json for tools/datasheet.py. Exits non-zero if the
-report or a run's log is missing, or an own check fails that signoff/pending does not list
-(key own/BENCH.FIGURE@CORNER_tTEMP)."""
+"name = number"). Exits non-zero if the report or a run's log is missing, or an own check fails
+that signoff/pending does not list (key own/BENCH.FIGURE@CORNER_tTEMP)."""
 import json
 import re
 import sys
@@ -36,7 +34,6 @@ for log in sorted(OUT.glob("spec/*/*/command.log")):
         m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
         if m:
             vals.setdefault(m.group(1), []).append(float(m.group(2)))
-(ROOT / "build" / "signoff" / "figures.json").write_text(json.dumps(figures, indent=1))
 if not figures:
     sys.exit("ci_report: no run log under build/signoff/coedra/spec")
 
@@ -72,10 +69,6 @@ for run, vals in sorted(figures.get("tuning", {}).items()):
         else:
             n_fail += 1
             print(f"FAIL  {key}  {v[-1]:.1f} not in [20, 80]")
-for run, vals in sorted(figures.get("step", {}).items()):
-    if "sideband_est_dbc" in vals:
-        print(f"INFO  step.sideband_est_dbc@{run} = {vals['sideband_est_dbc'][-1]:.1f} dBc "
-              f"(DR-4 estimate from the vctrl ripple and Kv; not a row yet)")
 print(f"==== signoff verdict: {report['verdict']}")
 print(f"{n_pass} passed, {n_fail} failed")
 sys.exit(1 if n_fail else 0)

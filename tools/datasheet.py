@@ -1,208 +1,343 @@
 #!/usr/bin/env python3
-"""Generator of docs/datasheet.md and of the results table in README.md (between the markers
-<!-- results:begin --> and <!-- results:end -->).
-
-Every figure is read from a bench run's figures.txt (build/run/BENCH/CORNER_tTEMP/figures.txt,
-written by benches/lib/coedra.py), whose first line is the command that made it; the tables name
-that command. A row whose bench is not built reads "pending" with the reason from signoff/pending.
-Nothing is typed in by hand: rerun the benches, then `python3 tools/datasheet.py`.
-"""
+"""Datasheet and README results table from the bench runs."""
+import argparse
+import fnmatch
+import math
 import re
+import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "run"
+CONFIG = "coedra"
+RUN_ROOTS = [ROOT / "build" / "signoff" / CONFIG / "spec", ROOT / "build" / "run"]
+
+# where a bench's figures come from
+SOURCE = {
+    "tuning": "schematic", "power": "schematic", "cycles": "schematic",
+    "step": "schematic, model oscillator and dividers", "model": "model",
+    "spur": "schematic, model oscillator", "spe": "schematic, model oscillator",
+    "jitter": "estimate from schematic", "logic": "RTL in the model", "reset": "RTL",
+    "flow": "routed logic",
+}
+
+# Figures printed more than once a run and judged by their sum. A lower bound's worst is its
+# least value (cycles.pull_ps), an upper bound's its greatest, a range's the one nearest an end.
+SUMMED = {"cycles.count_error"}
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)$")
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 
-SIGNOFF = ROOT / "build" / "signoff" / "coedra" / "spec"
-sys.path.insert(0, str(ROOT / "benches" / "lib"))
-import coedra  # noqa: E402
-
-CORNER_TEMP = {n: c["temp"] for n, c in coedra.corners().items()}   # from the locked limits
+class DatasheetError(Exception):
+    pass
 
 
-def tag_of(folder):
-    """CORNER_tTEMP from a run folder's name (signoff's CORNER or CORNER_temp_TEMP, or ours)."""
+@dataclass
+class Run:
+    bench: str
+    tag: str
+    folder: Path
+    command: str = ""
+    commit: str = ""
+    failed: bool = False
+    values: dict = field(default_factory=dict)
+
+
+def read_run(run):
+    """Fill RUN from its figures.txt: command line, commit line, then 'name = number' lines."""
+    path = run.folder / "figures.txt"
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("# ") or not lines[1].startswith("# commit "):
+        raise DatasheetError(f"{path}: no command and commit lines")
+    run.command = lines[0][2:].strip()
+    run.failed = run.command.endswith("(FAILED)")
+    run.command = run.command.removesuffix("(FAILED)").strip()
+    run.commit = lines[1][len("# commit "):].strip()
+    for n, line in enumerate(lines[2:], 3):
+        if not line.strip():
+            continue
+        m = FIGURE.match(line.strip())
+        if not m:
+            raise DatasheetError(f"{path}, line {n}: not a figure: {line.strip()!r}")
+        run.values.setdefault(m[1], []).append(float(m[2]))
+    return run
+
+
+def bench_paths(bench, repo):
+    """Every file a bench reads, as git pathspecs."""
+    script = Path(repo) / "benches" / f"{bench}.py"
+    decks = sorted(set(re.findall(r"[\w-]+\.sp\b", script.read_text()))) if script.exists() else []
+    return ([f"benches/{bench}.py", f"benches/{bench}*.sp"] + [f"benches/{d}" for d in decks]
+            + ["benches/lib", "netlist", "spice", "model", "signoff/coedra.toml"])
+
+
+def check_fresh(run, repo):
+    """Refuse a run made at an unknown commit, in a modified work tree, or before its bench changed."""
+    where = f"{run.bench} at {run.tag} ({run.folder / 'figures.txt'})"
+    c = run.commit
+    if c == "unknown":
+        raise DatasheetError(f"{where}: made at an unknown commit")
+    if c.endswith("+modified"):
+        raise DatasheetError(f"{where}: made in a work tree that differed from commit {c[:-9]}")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", c):
+        raise DatasheetError(f"{where}: unreadable commit {c!r}")
+    r = subprocess.run(["git", "-C", str(repo), "diff", "--name-only", c, "HEAD", "--",
+                        *bench_paths(run.bench, repo)], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise DatasheetError(f"{where}: commit {c} not found in {repo}: {r.stderr.strip()}")
+    if r.stdout.strip():
+        changed = ", ".join(r.stdout.split()[:5])
+        raise DatasheetError(f"{where}: bench changed since commit {c[:10]} ({changed})")
+
+
+def tag_of(folder, corners):
+    """CORNER_tTEMP of a run folder: signoff's CORNER or CORNER_temp_TEMP, or a bench's own."""
     if "_temp_" in folder:
         return folder.replace("_temp_", "_t")
-    if folder in CORNER_TEMP:
-        return f"{folder}_t{CORNER_TEMP[folder]}"
+    if folder in corners:
+        return f"{folder}_t{float(corners[folder]['temp']):g}"
     return folder
 
 
-def runs(bench):
-    """{tag: (command, {name: [values]})} for every run of BENCH with a figures.txt: the last
-    `signoff run` first (build/signoff/coedra/spec), else the bench run by hand (build/run)."""
+def collect(roots, corners, repo, bench="*"):
+    """{bench: {tag: Run}} from ROOT/BENCH/FOLDER/figures.txt; the first root that has a tag wins.
+    Fails naming every run refused."""
+    runs, errors = {}, []
+    for root in roots:
+        for f in sorted(Path(root).glob(f"{bench}/*/figures.txt")):
+            name, tag = f.parent.parent.name, tag_of(f.parent.name, corners)
+            if tag in runs.get(name, {}):
+                continue
+            try:
+                run = read_run(Run(name, tag, f.parent))
+                check_fresh(run, repo)
+            except DatasheetError as e:
+                errors.append(str(e))
+                continue
+            runs.setdefault(name, {})[tag] = run
+    if errors:
+        raise DatasheetError("refused:\n  " + "\n  ".join(errors))
+    return runs
+
+
+def read_pending(path):
     out = {}
-    files = sorted((RUN / bench).glob("*/figures.txt")) + sorted((SIGNOFF / bench).glob("*/figures.txt"))
-    for f in files:
-        lines = f.read_text().splitlines()
-        cmd = lines[0].lstrip("# ").strip()
-        vals = {}
-        for l in lines[1:]:
-            m = re.match(r"^\s*(\w+)\s*=\s*(\S+)", l)
-            if m:
-                vals.setdefault(m.group(1), []).append(float(m.group(2)))
-        out[tag_of(f.parent.name)] = (cmd, vals)
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition("  ")
+            out[key.strip()] = reason.strip()
     return out
 
 
-def pending():
-    p = {}
-    for l in (ROOT / "signoff" / "pending").read_text().splitlines():
-        if l.strip() and not l.startswith("#"):
-            k, _, r = l.partition("  ")
-            p[k.strip()] = r.strip()
-    return p
+def pending_reason(name, pending):
+    for key, reason in pending.items():
+        if key == name or fnmatch.fnmatchcase(f"{CONFIG}:spec:{name}", key):
+            return reason
+    return None
 
 
-def limits():
-    return tomllib.loads((ROOT / "signoff" / "coedra.limits.toml").read_text())
+def required_tags(spec, corners):
+    at = spec.get("at", {})
+    if set(at) - {"temp"}:
+        raise DatasheetError(f"row {spec['name']}: 'at' over {sorted(at)} is not read here")
+    return [f"{n}_t{float(t):g}" for n in spec.get("corners", list(corners))
+            for t in at.get("temp", [corners[n]["temp"]])]
+
+
+def within(spec, v):
+    return (not math.isnan(v) and ("min" not in spec or v >= spec["min"])
+            and ("max" not in spec or v <= spec["max"]))
+
+
+def margin(spec, v):
+    if math.isnan(v):
+        return -math.inf
+    ends = []
+    if "min" in spec:
+        ends.append(v - spec["min"])
+    if "max" in spec:
+        ends.append(spec["max"] - v)
+    return min(ends)
 
 
 def bound(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
+    if "min" in spec and spec["min"] == spec.get("max"):
+        return f"exactly {spec['min']:g} {spec.get('unit', '')}".rstrip()
+    parts = ([f">= {spec['min']:g}"] if "min" in spec else []) + (
+        [f"<= {spec['max']:g}"] if "max" in spec else [])
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
-
-
-# The tags at which each row is judged (corner and temperature of the bench's runs).
-ROW_TAGS = {
-    "tuning": ["tt_t-40", "tt_t105", "ss_hot_t-40", "ss_hot_t105", "ff_cold_t-40", "ff_cold_t105"],
-    "step": ["tt_t27", "ss_hot_t105", "ff_cold_t-40"],
-    "power": ["tt_t27"],
-}
-
-
-def row_figure(spec):
-    bench, name = spec["figure"].split(".")
-    tags = ROW_TAGS.get(bench)
-    if not tags:
-        return None
-    have = runs(bench)
-    vals, cmds, missing = [], [], []
-    for t in tags:
-        if t in have and "(FAILED)" in have[t][0]:
-            missing.append(f"{t} (the run failed)")
-        elif t in have and name in have[t][1]:
-            vals += [(v, t) for v in have[t][1][name]]
-            cmds.append(have[t][0])
-        else:
-            missing.append(t)
-    if not vals:
-        return None
-    lo = min(vals)
-    hi = max(vals)
-
-    def ok(v):
-        return ("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
-    if "min" in spec and "max" in spec:
-        worst = lo if (lo[0] - spec["min"]) < (spec["max"] - hi[0]) else hi
-    else:
-        worst = hi if "max" in spec else lo
-    met = all(ok(v) for v, _ in vals) and not missing
-    return {"lo": lo, "hi": hi, "worst": worst, "met": met, "missing": missing, "cmds": cmds,
-            "n": len(vals)}
 
 
 def fmt(x):
     return f"{x:.4g}"
 
 
-def results_table():
-    pend = pending()
-    lines = ["| Row | Limit | Measured (worst; range over runs) | Status | Run that made it |",
-             "|---|---|---|---|---|"]
-    for spec in limits()["spec"]:
-        name = spec["name"]
-        stretch = spec.get("stretch", False)
-        r = row_figure(spec)
-        if r is None:
-            reason = pend.get(f"coedra:spec:{name}", pend.get(name, "")) or (
-                f"no finished run of bench {spec['figure'].split('.')[0]} was found when this "
-                f"table was made")
-            lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound(spec)} | pending | "
-                         f"pending: {reason.split(';')[0]} | none yet |")
-            continue
-        rng = f"{fmt(r['worst'][0])} ({fmt(r['lo'][0])} .. {fmt(r['hi'][0])}, {r['n']} values)"
-        status = "met" if r["met"] else "NOT MET"
-        if r["missing"]:
-            status += f"; no value at {', '.join(r['missing'])}"
-        c0 = r["cmds"][0]
-        cmd = (c0.split(":")[0] + f", bench {spec['figure'].split('.')[0]}" if c0.startswith("signoff")
-               else c0.split(" --corner")[0] + " --corner C" + (" --temp T" if "--temp" in c0 else ""))
-        lines.append(f"| {name}{' (stretch)' if stretch else ''} | {bound(spec)} | {rng} | "
-                     f"{status} | `{cmd}`, {len(r['cmds'])} runs |")
-    return "\n".join(lines)
+def command_of(run):
+    if run.command.startswith("signoff "):
+        return run.command.split(":")[0] + f", bench {run.bench}"
+    return re.sub(r"--temp \S+", "--temp T", re.sub(r"--corner \S+", "--corner C", run.command))
 
 
-def bench_tables():
-    checks = tomllib.loads((ROOT / "tests" / "cases" / "block_checks.toml").read_text())["bench"]
+def runs_text(runs):
+    """The runs named by command and commit: `CMD` at TAGS, commit HASH; ..."""
+    groups = {}
+    for r in runs:
+        groups.setdefault((command_of(r), r.commit), []).append(r)
     out = []
-    for bench in ["tuning", "step", "power", "divider", "outbuf", "pfd", "dlf_phase", "dr9_phases",
-                  "cp", "fvc", "preset", "bias", "model_loop"]:
-        have = runs(bench)
-        if not have:
-            continue
-        tags = list(have)
-        names = []
-        for t in tags:
-            for n, v in have[t][1].items():
-                if n not in names and len(v) == 1:
-                    names.append(n)
-        out.append(f"\n### {bench}\n")
-        out.append("Runs: " + "; ".join(f"`{have[t][0]}`" for t in tags) + ".\n")
-        if bench in checks:
-            out.append("Own limits (tests/cases/block_checks.toml): " + ", ".join(
-                f"{c['figure']} {bound(c)}" for c in checks[bench]["check"]) + ".\n")
-        out.append("| figure | " + " | ".join(tags) + " |")
-        out.append("|---|" + "---|" * len(tags))
-        for n in names:
-            cells = []
-            for t in tags:
-                v = have[t][1].get(n)
-                cells.append(fmt(v[0]) if v and len(v) == 1 else ("" if not v else f"{len(v)} values"))
-            out.append(f"| {n} | " + " | ".join(cells) + " |")
-        multi = sorted({n for t in tags for n, v in have[t][1].items() if len(v) > 1})
-        for n in multi:
-            for t in tags:
-                v = have[t][1].get(n)
-                if v:
-                    out.append(f"\n{n} at {t} ({len(v)} values): min {fmt(min(v))}, max {fmt(max(v))}")
+    for (cmd, commit), group in groups.items():
+        if len(group) == 1 and not cmd.startswith("signoff "):
+            cmd = group[0].command
+        out.append(f"`{cmd}` at {', '.join(r.tag for r in group)}, commit {commit[:10]}")
+    return "; ".join(out)
+
+
+def evaluate(spec, runs, corners, pending):
+    """One row: its worst figure, range, status and runs."""
+    name, figure = spec["name"], spec["figure"]
+    bench, fig = figure.split(".")
+    have = runs.get(bench, {})
+    judged, shown, used, missing = [], [], [], []
+    for tag in required_tags(spec, corners):
+        run = have.get(tag)
+        if run is None:
+            missing.append(f"no run at {tag}")
+        elif run.failed:
+            missing.append(f"run failed at {tag}")
+            used.append(run)
+        elif fig not in run.values:
+            missing.append(f"no {fig} at {tag}")
+            used.append(run)
+        else:
+            vals = run.values[fig]
+            judged += vals
+            shown += [sum(vals)] if figure in SUMMED else vals
+            used.append(run)
+    if judged and ("samples" in spec or "statistic" in spec):
+        raise DatasheetError(f"row {name}: its statistic over mismatch samples is not read here")
+    row = {"name": name, "stretch": spec.get("stretch", False), "limit": bound(spec),
+           "source": SOURCE.get(bench, ""), "missing": missing, "runs": runs_text(used),
+           "worst": None, "lo": None, "hi": None, "n": len(shown)}
+    if shown:
+        row["worst"] = min(shown, key=lambda v: margin(spec, v))
+        row["lo"], row["hi"] = min(shown), max(shown)
+    met = bool(judged) and not missing and all(within(spec, v) for v in judged + shown)
+    reason = pending_reason(name, pending)
+    out = any(not within(spec, v) for v in judged + shown)
+    if met:
+        row["status"] = "met"
+    elif reason and not out:
+        row["status"] = f"pending: {reason}"
+    else:
+        row["status"] = "NOT MET" + (f" (pending: {reason})" if reason else "")
+    return row
+
+
+def rows(limits_path, pending_path, roots, repo):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    corners = {c["name"]: c for c in limits["corner"]}
+    runs = collect(roots, corners, repo)
+    pending = read_pending(pending_path)
+    return [evaluate(s, runs, corners, pending) for s in limits["spec"]], runs, corners
+
+
+def results_table(table):
+    out = ["| Row | Limit | Measured (worst; range, values) | Source | Status | Runs |",
+           "|---|---|---|---|---|---|"]
+    for r in table:
+        measured = (f"{fmt(r['worst'])} ({fmt(r['lo'])} .. {fmt(r['hi'])}, {r['n']})"
+                    if r["n"] else "none")
+        gaps = {}
+        for m in r["missing"]:
+            what, _, tag = m.rpartition(" at ")
+            gaps.setdefault(what, []).append(tag)
+        measured += "".join(f"; {what} at {', '.join(tags)}" for what, tags in gaps.items())
+        name = r["name"] + (" (stretch, gates nothing)" if r["stretch"] else "")
+        out.append(f"| {name} | {r['limit']} | {measured} | {r['source']} | {r['status']} | "
+                   f"{r['runs'] or 'none'} |")
     return "\n".join(out)
 
 
-def main():
-    res = results_table()
-    ds = ROOT / "docs" / "datasheet.md"
-    ds.write_text(f"""# Coedra datasheet (first cut, schematic with wire-load estimates)
+def bench_tables(runs, corners, repo):
+    checks_file = Path(repo) / "tests" / "cases" / "block_checks.toml"
+    checks = tomllib.loads(checks_file.read_text())["bench"] if checks_file.exists() else {}
+    order = list(corners)
 
-Generated by tools/datasheet.py from the bench runs named in each table; do not edit by hand.
-Each figure is the one that run printed. Corners: tt (1.2 / 2.5 V, 27 C), ss_hot (1.14 / 2.375 V,
-105 C), ff_cold (1.26 / 2.625 V, -40 C); the band rows also at -40 and 105 C at each process corner.
-The sign-off itself is `signoff run signoff/coedra.toml`; only its SIGNOFF PASS is signed off.
+    def key(tag):
+        name, _, temp = tag.rpartition("_t")
+        return (order.index(name) if name in order else len(order), name, float(temp or 0))
+
+    out = []
+    for bench in sorted(runs):
+        tags = sorted(runs[bench], key=key)
+        have = runs[bench]
+        out.append(f"\n### {bench}\n")
+        out.append("Runs: " + runs_text(have[t] for t in tags) + ".")
+        failed = [t for t in tags if have[t].failed]
+        if failed:
+            out.append(f"The run failed at {', '.join(failed)}.")
+        if bench in checks:
+            out.append("Own limits: " + ", ".join(
+                f"{c['figure']} {bound(c)}" for c in checks[bench]["check"]) + ".")
+        names = list(dict.fromkeys(n for t in tags for n in have[t].values))
+        out += ["", "| figure | " + " | ".join(tags) + " |", "|---|" + "---|" * len(tags)]
+        for n in names:
+            cells = []
+            for t in tags:
+                v = have[t].values.get(n, [])
+                cells.append(fmt(v[0]) if len(v) == 1 else
+                             f"{fmt(min(v))} .. {fmt(max(v))} ({len(v)})" if v else "")
+            out.append(f"| {n} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
+def datasheet(table, runs, corners, repo):
+    corner_text = ", ".join(
+        f"{n} ({float(c['vdd']):g} / {float(c.get('params', {}).get('vcc', 0)):g} V, "
+        f"{float(c['temp']):g} C)" for n, c in corners.items())
+    return f"""# Coedra datasheet
+
+Generated by tools/datasheet.py from the bench runs that each table names, with the commit each run
+was made at; do not edit by hand. A schematic carries its estimated wire loads until it is drawn.
+The sign-off itself is `signoff run signoff/coedra.toml`, and only its SIGNOFF PASS is signed off.
+
+Corners: {corner_text}.
+The band rows also run at -40 and 105 C at each process corner.
 
 ## Binding rows of the specification
 
-{res}
+{results_table(table)}
 
 ## Bench figures by run
-{bench_tables()}
-""")
-    rd = ROOT / "README.md"
-    text = rd.read_text()
-    a, b = "<!-- results:begin -->", "<!-- results:end -->"
-    if a in text and b in text:
-        head, rest = text.split(a, 1)
-        _, tail = rest.split(b, 1)
-        rd.write_text(f"{head}{a}\n<!-- generated by tools/datasheet.py from the bench runs; do not edit -->\n"
-                      f"{res}\n{b}{tail}")
-    print("docs/datasheet.md and README.md results written")
+{bench_tables(runs, corners, repo)}
+"""
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Coedra datasheet from the bench runs")
+    ap.add_argument("--runs", action="append", type=Path,
+                    help="a tree BENCH/RUN/figures.txt; earlier trees win (default: signoff's, then by hand)")
+    ap.add_argument("--repo", type=Path, default=ROOT)
+    ap.add_argument("--limits", type=Path, default=ROOT / "signoff" / "coedra.limits.toml")
+    ap.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
+    ap.add_argument("--datasheet", type=Path, default=ROOT / "docs" / "datasheet.md")
+    ap.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    args = ap.parse_args(argv)
+    try:
+        table, runs, corners = rows(args.limits, args.pending, args.runs or RUN_ROOTS, args.repo)
+        readme = args.readme.read_text()
+        if BEGIN not in readme or END not in readme:
+            raise DatasheetError(f"{args.readme}: no {BEGIN} and {END} markers")
+    except DatasheetError as e:
+        sys.exit(f"datasheet: {e}")
+    head, rest = readme.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    args.readme.write_text(f"{head}{BEGIN}\n<!-- generated by tools/datasheet.py from the bench runs; "
+                           f"do not edit -->\n{results_table(table)}\n{END}{tail}")
+    args.datasheet.write_text(datasheet(table, runs, corners, args.repo))
+    print(f"{args.datasheet} and {args.readme} written")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-"""Makes the committed plots from bench runs (generator of plots/*.png):
-
-  plots/tuning.png  band curves at tt, 27 C: build/run/tuning/tt_t27/tuning.csv
-                    (python3 benches/tuning.py --corner tt)
-  plots/lock.png    vctrl and the ref-to-div edge offset of the transistor loop at tt: the power
-                    bench's loop run (python3 benches/power.py --corner tt, build/run/power/tt_t27,
-                    or the same bench in `signoff run`, build/signoff/coedra/spec/power/tt)
-
-Usage: python3 tools/plots.py [tuning] [lock]. Each plot names the run that made it.
-"""
+"""Plots in plots/ from the bench runs."""
+import argparse
 import csv
 import sys
+import textwrap
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -20,62 +14,156 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "lib"))
-import coedra  # noqa: E402
-import loop  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet as ds  # noqa: E402
 
-OUT = ROOT / "plots"
+SIZE = {"figsize": (6, 4), "dpi": 100}
+SETTLE_CORNERS = ["tt", "ss_hot", "ff_cold"]
 
 
-def tuning():
-    src = ROOT / "build/run/tuning/tt_t27/tuning.csv"
+def read_csv(path, columns):
+    """Named columns of a CSV file with a header line, as arrays; fails on a missing, empty or
+    garbled file."""
+    if not path.exists():
+        raise ds.DatasheetError(f"{path}: missing")
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if len(rows) < 2:
+        raise ds.DatasheetError(f"{path}: fewer than two rows")
+    out = {}
+    for c in columns:
+        try:
+            out[c] = np.array([float(r[c]) for r in rows])
+        except (KeyError, TypeError, ValueError):
+            raise ds.DatasheetError(f"{path}: column {c} missing or not numbers")
+    return out
+
+
+def runs_of(bench, corners, args, names):
+    """The checked run of BENCH at each corner in NAMES (its own temperature)."""
+    have = ds.collect(args.runs, corners, args.repo, bench).get(bench, {})
+    out = []
+    for n in names:
+        tag = f"{n}_t{float(corners[n]['temp']):g}"
+        if tag not in have:
+            raise ds.DatasheetError(f"no run of {bench} at {tag}")
+        out.append(have[tag])
+    return out
+
+
+def footer(fig, runs):
+    text = "run: " + ds.runs_text(runs).replace("`", "")
+    if any(r.failed for r in runs):
+        text += " (the run FAILED)"
+    fig.text(0.01, 0.01, "\n".join(textwrap.wrap(text, 110)), fontsize=6.5, va="bottom")
+
+
+def figures_text(run, names):
+    return ", ".join(f"{n} {run.values[n][-1]:.4g}" for n in names if n in run.values)
+
+
+def lock(corners, args):
+    run, = runs_of("power", corners, args, ["tt"])
+    off = read_csv(run.folder / "offsets.csv", ["t_ns", "offset_ps"])
+    vctrl_file = run.folder / "vctrl.csv"
+    vctrl = read_csv(vctrl_file, ["t_ns", "vctrl_v"]) if vctrl_file.exists() else None
+    fig, axes = plt.subplots(2 if vctrl else 1, 1, sharex=True, squeeze=False, **SIZE)
+    axes = axes[:, 0]
+    if vctrl:
+        axes[0].plot(vctrl["t_ns"], vctrl["vctrl_v"], lw=0.7)
+        axes[0].set_ylabel("vctrl (V)")
+    axes[-1].plot(off["t_ns"], off["offset_ps"], ".", ms=2)
+    axes[-1].axhline(0, color="k", lw=0.5)
+    axes[-1].set_ylabel("div - ref edge (ps)")
+    axes[-1].set_xlabel("t (ns)")
+    axes[0].set_title("whole transistor loop, tt, N = 28: "
+                      + figures_text(run, ["lock_offset_ps", "drift_ps", "fdiv_mhz"]), fontsize=8)
+    footer(fig, [run])
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(args.out / "lock.png")
+    plt.close(fig)
+
+
+def settle(corners, args):
+    runs = runs_of("step", corners, args, SETTLE_CORNERS)
+    fig, axes = plt.subplots(len(runs), 1, squeeze=False, **SIZE)
+    for ax, name, run in zip(axes[:, 0], SETTLE_CORNERS, runs):
+        tr = read_csv(run.folder / "offsets.csv", ["t_ns", "offset_ps"])
+        model = read_csv(run.folder / "model_offsets.csv", ["t_ns", "offset_ps"])
+        for key in ("step_time_ns", "model_step_time_ns"):
+            if key not in run.values:
+                raise ds.DatasheetError(f"{run.folder / 'figures.txt'}: no {key}")
+        # the model steps once it has settled itself: its trace is moved onto the run's step
+        shift = run.values["step_time_ns"][-1] - run.values["model_step_time_ns"][-1]
+        ax.plot(tr["t_ns"], tr["offset_ps"], lw=0.8, label="transistors")
+        ax.plot(model["t_ns"] + shift, model["offset_ps"], lw=0.8, ls="--",
+                label="model, steps aligned")
+        ax.axvline(run.values["step_time_ns"][-1], color="k", lw=0.6, ls=":", label="reference step")
+        ax.set_ylabel(f"{name} (ps)", fontsize=7)
+        ax.tick_params(labelsize=7)
+        ax.set_title(figures_text(run, ["lock_offset_ps", "drift_ps", "error_pct"]), fontsize=7,
+                     loc="right", pad=2)
+    axes[0, 0].legend(fontsize=6, loc="upper right")
+    axes[0, 0].set_title("settling run, div - ref edge offset", fontsize=8, loc="left", pad=2)
+    axes[-1, 0].set_xlabel("t (ns)", fontsize=7)
+    footer(fig, runs)
+    fig.tight_layout(rect=(0, 0.05, 1, 1), h_pad=0.3)
+    fig.savefig(args.out / "settle.png")
+    plt.close(fig)
+
+
+def tuning(corners, args):
+    run, = runs_of("tuning", corners, args, ["tt"])
+    src = run.folder / "tuning.csv"
+    data = read_csv(src, ["band", "vctrl_v", "f_ghz"])
     curves = defaultdict(list)
-    with open(src) as f:
-        for r in csv.DictReader(f):
-            curves[int(r["band"])].append((float(r["vctrl_v"]), float(r["f_ghz"])))
-    fig, ax = plt.subplots(figsize=(6, 4.2), dpi=90)
+    for b, v, f in zip(data["band"], data["vctrl_v"], data["f_ghz"]):
+        curves[int(b)].append((v, f))
+    vdd = float(corners["tt"]["vdd"])
+    fig, ax = plt.subplots(**SIZE)
     for b in sorted(curves):
-        v, fr = zip(*sorted(curves[b]))
-        ax.plot(np.array(v) / 1.2 * 100, fr, lw=0.8, color=plt.cm.viridis(b / 31))
+        v, f = zip(*sorted(curves[b]))
+        ax.plot(np.array(v) / vdd * 100, f, lw=0.8, color=plt.cm.viridis(b / 31))
     for rate in (2.0, 2.5, 3.0, 3.5):
         ax.axhline(rate, color="k", lw=0.5, ls=":")
     ax.axvspan(20, 80, color="0.9", zorder=0)
     ax.set_xlabel("vctrl, % of vdd (middle 60 % shaded)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("vco_ring bands 0..31, tt 27 C, wire-loaded schematic", fontsize=9)
-    fig.text(0.01, 0.01, "run: python3 benches/tuning.py --corner tt", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "tuning.png")
+    ax.set_title("vco_ring bands 0..31, tt, wire-loaded schematic", fontsize=9)
+    footer(fig, [run])
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(args.out / "tuning.png")
+    plt.close(fig)
 
 
-def lock():
-    cands = [ROOT / "build/signoff/coedra/spec/power/tt/loop/loop.dat",
-             ROOT / "build/run/power/tt_t27/loop/loop.dat"]
-    src = next(p for p in cands if p.exists())
-    run = ("signoff run signoff/coedra.toml, bench power at tt" if "signoff" in str(src)
-           else "python3 benches/power.py --corner tt")
-    d = coedra.read_wrdata(src)
-    t, ref, div, vctrl = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    re_ = loop.rising_edges(t, ref, 0.6)
-    de = loop.rising_edges(t, div, 0.6)
-    de = de[de <= re_[-1] + loop.TREF / 2]
-    off = loop.pair_offsets(re_, de)
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=90, sharex=True)
-    a1.plot(t * 1e9, vctrl, lw=0.6)
-    a1.set_ylabel("vctrl (V)")
-    a2.plot(de * 1e9, off * 1e12, ".", ms=2)
-    a2.axhline(0, color="k", lw=0.5)
-    a2.set_ylabel("div - ref edge (ps)")
-    a2.set_xlabel("t (ns)")
-    a1.set_title("whole transistor loop, tt, M = 7, 3.5 GHz", fontsize=9)
-    fig.text(0.01, 0.01, f"run: {run}", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "lock.png")
+PLOTS = {"lock": lock, "settle": settle, "tuning": tuning}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Coedra plots from the bench runs")
+    ap.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)} (default: all)")
+    ap.add_argument("--runs", action="append", type=Path,
+                    help="a tree BENCH/RUN/figures.txt; earlier trees win (default: signoff's, then by hand)")
+    ap.add_argument("--repo", type=Path, default=ROOT)
+    ap.add_argument("--limits", type=Path, default=ROOT / "signoff" / "coedra.limits.toml")
+    ap.add_argument("--out", type=Path, default=ROOT / "plots")
+    args = ap.parse_args(argv)
+    if set(args.plots) - set(PLOTS):
+        ap.error(f"unknown plot: {', '.join(sorted(set(args.plots) - set(PLOTS)))}")
+    args.plots = args.plots or list(PLOTS)
+    args.runs = args.runs or ds.RUN_ROOTS
+    corners = {c["name"]: c for c in tomllib.loads(args.limits.read_text())["corner"]}
+    args.out.mkdir(parents=True, exist_ok=True)
+    failed = []
+    for name in args.plots:
+        try:
+            PLOTS[name](corners, args)
+            print(f"{args.out / name}.png written")
+        except ds.DatasheetError as e:
+            failed.append(f"{name}: {e}")
+    if failed:
+        sys.exit("plots: " + "\n  ".join(failed))
 
 
 if __name__ == "__main__":
-    OUT.mkdir(exist_ok=True)
-    which = sys.argv[1:] or ["tuning", "lock"]
-    for w in which:
-        {"tuning": tuning, "lock": lock}[w]()
-        print(f"plots/{w}.png written")
+    main()

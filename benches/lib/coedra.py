@@ -157,6 +157,28 @@ _LOG_ERROR = re.compile(r"^\s*error\b|error on line|simulation interrupted|could
                         re.I)
 
 
+def ngspice_paused(text, workdir, name, **kw):
+    """ngspice for a deck whose control block pauses the run (stop, then resume).
+    ngspice logs "simulation interrupted" at each pause, which coedra's log scan takes for an
+    error; such a line passes here when the two lines before it are the stop condition and
+    doAnalyses' note (which can repeat an earlier, recovered non-convergence instead of "pause
+    requested"). Any other error line still fails."""
+    try:
+        return ngspice(text, workdir, name, **kw)
+    except BenchError as e:
+        if not str(e).startswith("ngspice reported errors"):
+            raise
+    path = Path(workdir) / f"{name}.log"
+    lines = [l for l in path.read_text().splitlines() if l.strip()]
+    bad = [l for k, l in enumerate(lines) if _LOG_ERROR.search(l)
+           and not (re.fullmatch(r"\s*(tran )?simulation interrupted\s*", l, re.I) and k > 1
+                    and re.match(r"\s*\d+\s*: condition met: stop", lines[k - 2], re.I)
+                    and lines[k - 1].lower().startswith("doanalyses:"))]
+    if bad:
+        raise BenchError(f"ngspice reported errors on {path}:\n" + "\n".join(bad[:20]))
+    return "\n".join(lines)
+
+
 def reached(t, t_stop, name="run"):
     """Fail unless the time vector T reaches T_STOP (ngspice can stop early and exit 0)."""
     if len(t) == 0 or t[-1] < t_stop * (1 - 1e-6) - 1e-12:

@@ -1,242 +1,196 @@
-"""The whole transistor loop (pll_core) at one corner, started near lock.
-
-Used by the power bench and the step bench. The deck holds every analog block on transistors:
-ref_rx, pfd, dlf_phase, cp, fvc, dlf, bias_gen, vco_ctl, vco_ring, two cml_div2, cml2cmos, divm and
-outbuf (150 fF a side), with the control pins driven by the deck: M, a fixed band, a fixed trim.
-
-Started near lock: from power-up the bench holds the filter's nodes at the control voltage that the
-chosen band needs for the rate (corrected by an open-loop pre-run), and sets the reference's phase
-so that its edges fall where the divided clock's edges fell in that pre-run (run_loop).
-"""
-import math
+"""The whole transistor loop (pll_core) in one ngspice run of benches/loop.sp, for power and cycles."""
 import os
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import coedra  # noqa: E402
+import lockmeas  # noqa: E402
 
-LEAVES = ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cp", "dlf_phase", "dlf", "fvc", "vco_ctl", "vco_ring",
-          "cml_div2", "cml2cmos", "bias_gen", "outbuf"]
+DECK = coedra.ROOT / "benches" / "loop.sp"
+LEAVES = ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cp", "dlf_phase", "dlf", "fvc", "vco_ctl",
+          "vco_ring", "cml_div2", "cml2cmos", "bias_gen", "outbuf"]
 LEVELS = ["pfd", "divm", "pll_core"]
 STDCELLS = f"{coedra.PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FREF = 125e6
-TREF = 1 / FREF
-
-# The operating point of each corner at M = 7 (3.5 GHz): band code and the control voltage that the
-# tuning bench measured for that band (a start near lock; the loop finds its own point).
-# From the tuning bench's runs at each corner's own temperature (docs/notes/loop-start.md).
-OPERATING = {
-    "tt": {"band": 24, "vctrl": 0.536, "kv_hz_per_v": 1.29e9},
-    "ss_hot": {"band": 27, "vctrl": 0.446, "kv_hz_per_v": 1.23e9},
-    "ff_cold": {"band": 20, "vctrl": 0.570, "kv_hz_per_v": 1.30e9},
-}
-# Time the blocks take to start after en (bias_gen 111..259 ns by the bias bench, then the ring
-# and the dividers): the reference is aligned and the filter released after this.
-SETTLE = {"tt": 280e-9, "ss_hot": 380e-9, "ff_cold": 260e-9}
-MAXSTEP = "15p"  # see docs/notes/loop-runtime.md
-RX_DELAY = 100e-12  # ref_rx's delay, about 84..135 ps over corners (pfd bench)
-TRIM = 16          # pump code: Icp = 10 uA + 4 uA x 16 = 74 uA
+FREF = lockmeas.FREF
+TREF = lockmeas.TREF
 M = 7
+N = 4 * M
+TRIM = 16
+# 15 ps (architecture, section 7); LOOP_MAXSTEP sets another for the recorded comparison
+MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
+
+# Start guess per corner: the band for 3.5 GHz at the corner's own temperature, and the held
+# control voltage, the FVC servo's vo and vsrv and vr's offset from vs as this deck found them in
+# its own runs. The deck settles the servo and corrects the voltage itself; a good guess only saves
+# windows. A vr held off its own offset kicks vo by about 13 times the difference at the servo's
+# release (vr follows vs through Cint).
+START = {
+    "tt": {"band": 24, "vctrl": 0.5390, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
+    "ss_hot": {"band": 27, "vctrl": 0.4498, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
+    "ff_cold": {"band": 20, "vctrl": 0.5957, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
+}
+# bias_gen's two cores at their working point, from this deck's operating point at each corner
+NODESET = {
+    "tt": {"b1": 0.7360, "e2": 0.05559, "g1": 1.1391, "s1": 2.4787,
+           "g2": 1.2543, "x2": 1.4528, "y2": 0.7263, "s2": 2.4744},
+    "ss_hot": {"b1": 0.6568, "e2": 0.07073, "g1": 0.8742, "s1": 2.3564,
+               "g2": 1.1518, "x2": 1.2636, "y2": 0.6317, "s2": 2.3478},
+    "ff_cold": {"b1": 0.8035, "e2": 0.04278, "g1": 1.3934, "s1": 2.5990,
+                "g2": 1.3902, "x2": 1.6069, "y2": 0.8033, "s2": 2.5992},
+}
+# The transient starts from the operating point with en high, the bias at its working point. The
+# ring is kicked every 5 ns until KICK_END, and the first search window opens at T_START.
+KICK_END = 20e-9
+T_START = 30e-9
+
+# Search: a window of NMEAS divided edges, TSETTLE after each change of the held voltage
+NMEAS = 4
+TSETTLE = 5e-9
+DRIFT_MAX = 2e-12      # held drift, s a reference cycle
+TRIES_MAX = 14
+DVO_MAX = 0.5e-3       # servo output's move between windows, V, before it is held
+KV_GUESS = 0.33        # the plan's gain (fraction of fvco a volt), the search's first step only
+
+SAVES = ["v(src)", "v(ref_in)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(xcore.vctrl)", "v(xcore.vs)",
+         "v(xcore.pt)", "v(xcore.p1)", "v(xcore.p2)", "v(xcore.xfvc.vo)", "v(xcore.xfvc.vr)",
+         "v(xcore.xfvc.vsrv)", "i(vdd)", "i(vcc)"]
+RING = ["v(xcore.outp)", "v(xcore.outn)"]
+
+
+def limit(row, key):
+    """A bound of a locked row (signoff/coedra.limits.toml), e.g. limit("lock_tt", "max")."""
+    with open(coedra.ROOT / "signoff" / "coedra.limits.toml", "rb") as f:
+        rows = [r for r in tomllib.load(f)["spec"] if r["name"] == row]
+    if len(rows) != 1 or key not in rows[0]:
+        raise coedra.BenchError(f"no {key} for row {row} in the limits file")
+    return float(rows[0][key])
 
 
 def bits(value, n):
     return [(value >> k) & 1 for k in reversed(range(n))]
 
 
-# The blocks that make the divided clock from a held control voltage: the pre-run needs no more.
-OPEN_LOOP = {"xbias", "xctl", "xring", "xbuf", "xd1", "xd2", "xc2c", "xdivm"}
+def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
+         saves=SAVES):
+    """Text of benches/loop.sp for CORNER. MODE "power" settles after one release in chunks of
+    T_CHUNK from T_FIRST until the offset's drift is at most DRIFT_STOP_PS at two checks in a row
+    (bounded by T_LAST); MODE "cycles" runs ten reference cycles after each release. PHASES: the
+    offset (div minus ref, s) at each release."""
+    start = START[corner.name]
+    lvl = lambda b: f"{corner.vdd if b else 0:g}"  # noqa: E731
+    pins = {}
+    for name, value, n in (("band", start["band"], 5), ("trim", TRIM, 5), ("m", M - 4, 2)):
+        for k, b in enumerate(bits(value, n)):
+            pins[f"{name}{n - 1 - k}"] = lvl(b)
+    kicks = " ".join(f"{t}n 0 {t}.05n 100u {t}.15n 100u {t}.2n 0"
+                     for t in range(1, int(KICK_END * 1e9), 5))
+    # every bound of the run, for tran's stop time (the control script stops well before)
+    t_max = T_START + (TRIES_MAX + 1) * len(phases) * (TSETTLE + (NMEAS + 2) * TREF) + \
+        len(phases) * (8 * TREF + max(t_last + t_chunk, 12 * TREF)) + 100e-9
+    fill = dict(
+        tag=corner.tag, header=corner.header_text, cells=coedra.cells(LEAVES), stdcells=STDCELLS,
+        levels=coedra.levels(LEVELS), vdd=f"{corner.vdd:g}", vcc=f"{corner.vcc:g}", m=M,
+        band=start["band"], trim=TRIM, td_ref="10n", vhold=f"{start['vctrl']:.5f}",
+        kick=kicks, kick_end_ns=f"{KICK_END * 1e9:g}", saves=" ".join(saves),
+        mode={"power": 1, "cycles": 2}[mode], nruns=len(phases),
+        phase_select="\n".join(f"  if irun = {k + 1}\n    let phase = {p:.6g}\n  end"
+                               for k, p in enumerate(phases)),
+        nmeas=NMEAS, tsettle=f"{TSETTLE:.6g}",
+        drift_max=f"{DRIFT_MAX:.6g}", tries_max=TRIES_MAX, dvo_max=f"{DVO_MAX:.6g}",
+        kv_guess=KV_GUESS, t_start=f"{T_START:.6g}",
+        vo_guess=f"{start['vo']:.5f}", vsrv_guess=f"{start['vsrv']:.5f}",
+        vr_guess=f"{start['vctrl'] + start['vr_off']:.5f}", vr_off_guess=f"{start['vr_off']:.6g}",
+        nodeset="\n".join(f".nodeset v(xcore.xbias.{n})={v:g}"
+                           for n, v in NODESET[corner.name].items()),
+        tstep="10p",
+        t_max=f"{t_max:.6g}",
+        maxstep=MAXSTEP, t_first=f"{t_first:.6g}", t_last=f"{t_last:.6g}", t_chunk=f"{t_chunk:.6g}",
+        drift_stop_ps=f"{drift_stop_ps:g}", **pins)
+    return DECK.read_text().format(**fill)
 
 
-def core_open_loop():
-    """pll_core with only the OPEN_LOOP instances (same ports): the ring and dividers with their
-    bias, as they run while the filter is held. Read from spice/pll_core.spice, not a copy of it."""
-    out, keep = [], True
-    for line in (coedra.ROOT / "spice" / "pll_core.spice").read_text().splitlines():
-        if line.startswith("+"):
-            if keep:
-                out.append(line)
+_REC = re.compile(r"^(loop_\w+)\s+(.*)$", re.M)
+
+
+def records(log, tag):
+    """Every echo line of the control script tagged TAG, as dicts of its key-value pairs."""
+    out = []
+    for m in _REC.finditer(log):
+        if m.group(1) != tag:
             continue
-        first = line.split()[0].lower() if line.split() else ""
-        keep = not first.startswith("x") or first in OPEN_LOOP
-        if keep:
-            out.append(line)
-    return "\n".join(out)
-
-
-def deck(corner, t_stop, t_ref, t_rel, vhold, band, settle, step=None, save_dt=2e-12,
-         open_loop=False):
-    """Text of the whole-loop deck.
-
-    Start-up as in the product: the supplies rise in 2 ns from 0 (an operating point that always
-    converges), then en rises and the bias generator, ring and dividers start.
-    Until T_REL (None: never) the bench holds the filter's nodes (vs, vctrl, Cc, Cf) at VHOLD
-    through ideal switches: the start near lock, held while the blocks start. The reference runs
-    from 0 with its first edge at T_REF. STEP = (time, ps) delays its edges after TIME by ps."""
-    vdd, vcc = corner.vdd, corner.vcc
-    bb = bits(band, 5)
-    tb = bits(TRIM, 5)
-    mb = bits(M - 4, 2)
-    lvl = lambda b: f"{vdd if b else 0}"
-    pulse = lambda td: f"PULSE(0 {vdd} {td:.9g} 100p 100p {TREF/2-100e-12:.6g} {TREF:.6g})"
-    if step:
-        ts, dps = step
-        ref_src = (f"Vrefa refa 0 {pulse(t_ref)}\n"
-                   f"Vrefb refb 0 {pulse(t_ref + dps*1e-12)}\n"
-                   f"Bref src 0 V = time < {ts} ? v(refa) : v(refb)")
-    else:
-        ref_src = f"Vref src 0 {pulse(t_ref)}"
-    held = ["xcore.vs", "xcore.vctrl", "xcore.xdlf.cc", "xcore.xdlf.cf"]
-    hold = "\n".join(f"Shold{k} hold {n} rel 0 swhold" for k, n in enumerate(held))
-    # a 100 uA, 100 ps kick into one ring node every 50 ns from 120 ns until 10 ns before SETTLE,
-    # so that the ring leaves its balanced point whatever the corner's start-up time
-    kicks = [t for t in range(120, int(settle * 1e9) - 10, 50)]
-    kick = " ".join(f"{t}n 0 {t}.05n 100u {t}.15n 100u {t}.2n 0" for t in kicks)
-    rel = (f"PWL(0 1 {t_rel:.9g} 1 {t_rel + 50e-12:.9g} 0)" if t_rel is not None else "DC 1")
-    # columns: time, ref, div, vctrl, i(Vdd), i(Vcc), up, dn (the open loop has no ref, up or dn
-    # inside the core: ref_in stands in for them, so the columns stay where analyse() reads them)
-    probes = ("v(ref_in) v(div) v(xcore.vctrl) i(Vdd) i(Vcc) v(ref_in) v(ref_in)" if open_loop
-              else "v(ref) v(div) v(xcore.vctrl) i(Vdd) i(Vcc) v(up) v(dn)")
-    return f"""{corner.header_text}
-* Coedra whole transistor loop, M = {M}, band {band}, trim {TRIM}, {corner.tag}
-{coedra.cells(LEAVES)}
-.include {STDCELLS}
-{coedra.levels(["pfd", "divm"]) if open_loop else coedra.levels(LEVELS)}
-{core_open_loop() if open_loop else ""}
-Vdd vdd 0 PWL(0 0 2n {vdd})
-Vcc vcc 0 PWL(0 0 2n {vcc})
-Vss vss 0 0
-{ref_src}
-Rsrc src ref_in 50
-Ven en 0 PWL(0 0 2n 0 3n {vdd})
-Vpre preset 0 0
-Vvs1 vsel1 0 0
-Vvs0 vsel0 0 0
-Vm1 m1 0 {lvl(mb[0])}
-Vm0 m0 0 {lvl(mb[1])}
-{chr(10).join(f"Vb{4-k} band{4-k} 0 {lvl(b)}" for k, b in enumerate(bb))}
-{chr(10).join(f"Vt{4-k} trim{4-k} 0 {lvl(b)}" for k, b in enumerate(tb))}
-xcore ref_in ref clk_p clk_n m1 m0 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
-+ preset vsel1 vsel0 en div up dn vdd vcc vss pll_core
-Cop clk_p 0 150f
-Con clk_n 0 150f
-* bench: start near lock, the filter held at {vhold:.4f} V until the release (rel falls)
-Vhold hold 0 {vhold:.5f}
-Vrel rel 0 {rel}
-.model swhold sw(vt=0.5 vh=0.1 ron=10 roff=1e13)
-{hold}
-Ikick vcc xcore.xring.p1 PWL(0 0 {kick})
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
-.save {probes}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {save_dt} {t_stop:.6g} 0 {MAXSTEP}
-linearize
-wrdata loop.dat {probes}
-.endc
-.end
-"""
-
-
-def rising_edges(t, v, level):
-    """Times at which V crosses LEVEL upwards, by linear interpolation."""
-    above = v >= level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def pair_offsets(ref_edges, div_edges):
-    """For each divider edge, its offset from the nearest reference edge (div minus ref)."""
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        return np.array([])
-    k = np.searchsorted(ref_edges, div_edges)
-    lo = np.clip(k - 1, 0, len(ref_edges) - 1)
-    hi = np.clip(k, 0, len(ref_edges) - 1)
-    d_lo = div_edges - ref_edges[lo]
-    d_hi = div_edges - ref_edges[hi]
-    return np.where(np.abs(d_lo) <= np.abs(d_hi), d_lo, d_hi)
-
-
-def analyse(data, vdd, window, t_stop, kv_hz_per_v=None):
-    """Lock figures over the last WINDOW seconds of a run."""
-    t = data[:, 0]
-    ref, div, vctrl, idd, icc = (data[:, k] for k in range(1, 6))
-    ref_e = rising_edges(t, ref, vdd / 2)
-    div_e = rising_edges(t, div, vdd / 2)
-    t0 = t_stop - window
-    r_w = ref_e[ref_e >= t0 - TREF / 2]
-    # a divider edge is judged only where a reference edge can lie on either side of it
-    d_w = div_e[(div_e >= t0) & (div_e <= ref_e[-1] + TREF / 2)] if len(ref_e) else div_e[:0]
-    off = pair_offsets(r_w, d_w)
-    out = {}
-    out["n_div_edges"] = len(d_w)
-    if len(d_w) >= 3:
-        out["fdiv_mhz"] = (len(d_w) - 1) / (d_w[-1] - d_w[0]) / 1e6
-        out["lock_offset_ps"] = float(np.mean(off)) * 1e12
-        out["offset_spread_ps"] = float(np.ptp(off)) * 1e12
-    sel = t >= t0
-    out["vctrl_v"] = float(np.mean(vctrl[sel]))
-    out["idd_ma"] = -float(np.mean(idd[sel])) * 1e3
-    out["icc_ma"] = -float(np.mean(icc[sel])) * 1e3
-    # DR-4: the reference sideband estimated from the control-node ripple at fref and the gain
-    if kv_hz_per_v:
-        ts = t[sel]
-        vc = vctrl[sel] - np.mean(vctrl[sel])
-        n_cyc = math.floor((ts[-1] - ts[0]) * FREF)
-        if n_cyc >= 4:
-            m = ts <= ts[0] + n_cyc * TREF
-            dt = np.gradient(ts[m])
-            a = 2 * np.abs(np.sum(vc[m] * np.exp(-2j * np.pi * FREF * ts[m]) * dt)) / (n_cyc * TREF)
-            beta = kv_hz_per_v * a / FREF
-            out["ripple_uv"] = a * 1e6
-            out["sideband_dbc"] = 20 * math.log10(max(beta / 2, 1e-12))
+        words = m.group(2).split()
+        rec = {}
+        for key, value in zip(words[0::2], words[1::2]):
+            try:
+                rec[key] = float(value)
+            except ValueError:
+                raise coedra.BenchError(f"unreadable {tag} line: {m.group(0)}")
+        out.append(rec)
     return out
 
 
-def locked(fig, offset_limit_ps=100.0):
-    """The issue's lock test: mean edge offset within 100 ps, divided clock at 125 MHz within 0.1%."""
-    return ("lock_offset_ps" in fig and abs(fig["lock_offset_ps"]) <= offset_limit_ps
-            and abs(fig["fdiv_mhz"] - 125.0) <= 0.125)
+class Run:
+    """One run of the loop deck: its log, its records and its waveforms by name."""
+
+    def __init__(self, corner, folder, log, saves):
+        self.corner = corner
+        self.folder = folder
+        self.log = log
+        failed = re.search(r"^loop_failed\s*=\s*(\d+)\s*\n(.*)$", log, re.M)
+        if failed:
+            raise coedra.BenchError(f"loop deck: {failed.group(2).strip()}")
+        self.search = records(log, "loop_search")
+        self.held = records(log, "loop_held")
+        self.aligned = records(log, "loop_aligned")
+        self.release = records(log, "loop_release")
+        self.servo = records(log, "loop_servo_held")
+        self.servo_free = records(log, "loop_servo_free")
+        self.unsettled = records(log, "loop_unsettled")
+        if not self.held or len(self.held) != len(self.aligned) or len(self.held) != len(self.release):
+            raise coedra.BenchError("loop deck: a run ended before its release")
+        for rel in self.release:
+            if rel["phase_max"] > corner.vdd / 2:
+                raise coedra.BenchError("a filter phase was high in the held cycle before the release")
+        self.t_stop = coedra.meas(log, "loop_stop")
+        data = coedra.read_wrdata(folder / "loop.dat")
+        if data.shape[1] != len(saves) + 1:
+            raise coedra.BenchError(f"loop.dat has {data.shape[1]} columns, expected {len(saves) + 1}")
+        self.t = data[:, 0]
+        coedra.reached(self.t, self.t_stop, "loop deck")
+        self.v = {name: data[:, k + 1] for k, name in enumerate(saves)}
+        half = corner.vdd / 2
+        self.ref_edges = lockmeas.rising_edges(self.t, self.v["v(ref)"], half)
+        self.div_edges = lockmeas.rising_edges(self.t, self.v["v(div)"], half)
+
+    def offsets(self, t0, t1):
+        """(divided edge times, offsets div minus ref) in [t0, t1)."""
+        return lockmeas.window_offsets(self.ref_edges, self.div_edges, t0, t1)
+
+    def print_start(self):
+        """The search's and the alignment's figures of each release."""
+        for k, (held, aligned) in enumerate(zip(self.held, self.aligned)):
+            sfx = "" if len(self.held) == 1 else f"_run{k + 1}"
+            coedra.figure(f"held_vctrl_v{sfx}", held["vhold"], "{:.5f}")
+            if not sfx:
+                coedra.figure("held_drift_ps", held["drift_ps"], "{:.3f}")
+            coedra.figure(f"search_windows{sfx}", held["tries"], "{:.0f}")
+            coedra.figure(f"aligned_offset_ps{sfx}", aligned["offset_ps"], "{:.2f}")
+        coedra.figure("rx_delay_ps", self.aligned[0]["rx_ps"], "{:.1f}")
+        if self.servo_free:
+            coedra.figure("servo_free_ns", self.servo_free[0]["at"] * 1e9, "{:.1f}")
+        if self.servo:
+            coedra.figure("servo_held_ns", self.servo[0]["at"] * 1e9, "{:.1f}")
 
 
-def run_loop(corner, bench, run=300e-9, window=200e-9, kv_hz_per_v=None, step=None):
-    """Three runs. While the filter is held the ring and dividers run open loop, so the divided
-    clock's edges do not depend on the reference's phase: two short pre-runs of those blocks alone,
-    with the control voltage held (the second corrected by the first's frequency error), find where
-    the edges fall once the blocks have started; the loop run holds the filter at the corrected
-    voltage, puts the reference's edges there (less ref_rx's delay) and releases the filter after a
-    whole cycle's phases. Returns the lock figures of the last WINDOW and the data."""
-    op = OPERATING[corner.name]
-    settle = SETTLE[corner.name]
-    d = coedra.rundir(bench, corner)
-    fvco = M * 4 * FREF
-    vhold = op["vctrl"]
-    for k in (1, 2):
-        # pre-run k: the open-loop blocks at the held control voltage; the second pass corrects
-        # the hold by the first's frequency error through the tuning bench's Kv
-        pre = deck(corner, settle + 20e-9, 0.0, None, vhold, op["band"], settle, open_loop=True)
-        coedra.ngspice(pre, d / f"prerun{k}", name="pre", timeout_s=4 * 3600)
-        data = coedra.read_wrdata(d / f"prerun{k}" / "loop.dat")
-        div_e = rising_edges(data[:, 0], data[:, 2], corner.vdd / 2)
-        late = div_e[div_e >= settle - 60e-9]
-        if len(late) < 4:
-            raise coedra.BenchError(f"pre-run {k}: the divided clock gave {len(div_e)} edges, "
-                                    f"{len(late)} in the last 80 ns")
-        f_pre = (len(late) - 1) / (late[-1] - late[0])
-        coedra.figure(f"prerun{k}_fdiv_mhz", f_pre / 1e6)
-        coedra.figure(f"prerun{k}_vhold_v", vhold)
-        if k == 1:
-            vhold -= (f_pre / FREF - 1) * fvco / op["kv_hz_per_v"]
-    t_ref = (late[-1] - RX_DELAY) % TREF            # the reference's phase: on the divided edges
-    first = t_ref + math.ceil((late[-1] - RX_DELAY - t_ref) / TREF - 1e-6) * TREF
-    t_rel = first + 7.6e-9                          # after that cycle's pt, p1 and p2
-    t_stop = t_rel + run
-    main = deck(corner, t_stop, t_ref, t_rel, vhold, op["band"], settle,
-                step=(t_rel + step[0], step[1]) if step else None)
-    coedra.ngspice(main, d / "loop", name="loop", timeout_s=6 * 3600)
-    data = coedra.read_wrdata(d / "loop" / "loop.dat")
-    return analyse(data, corner.vdd, window, t_stop, kv_hz_per_v), data
+def run(corner, bench, mode, phases, ring=False, **kw):
+    """Run the loop deck for BENCH in its run folder; return the Run."""
+    saves = SAVES + (RING if ring else [])
+    folder = coedra.rundir(bench, corner)
+    log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, **kw), folder, "loop",
+                                 timeout_s=4 * 3600)
+    return Run(corner, folder, log, saves)

@@ -49,9 +49,20 @@ check = [
 
 # DR-3: with the servo, the FVC balances at fref within the 5 ps static-phase share of the
 # architecture's budget: (1/50) Tref x error <= 5 ps, so error <= 3.1 %.
+# R-1, R-11: with run low the servo recovers from either rail within the bias wait (128 cycles,
+# the first chance it has after enable; search and calibration follow before any release), from the
+# trim step within the sequencer's 64-cycle servo wait (architecture, section 5), and the main path
+# sources or sinks at
+# most 0.2 nA into vs: 0.02 ps of static phase (Ileak Tref / Icp), against about 0.09 nA of the
+# main pair's off-state leakage at 105 C and 1.5 uA for an ungated source.
 [bench.fvc]
 corners = ["tt", "ss_hot", "ff_cold"]
-check = [ { figure = "balance_mhz_servo", min = 121.1, max = 128.9 } ]
+check = [
+  { figure = "balance_mhz_servo", min = 121.1, max = 128.9 },
+  { figure = "recover_low_ns", max = 1024 }, { figure = "recover_high_ns", max = 1024 },
+  { figure = "recover_trim_ns", max = 512 },
+  { figure = "run_off_leak_fa", min = -200000, max = 200000 },
+]
 
 # DR-6: 104 pF from 0 V to within 5 mV of vmid in 1 us; switch leakage at the corner.
 [bench.preset]
@@ -69,7 +80,7 @@ check = [
   { figure = "power_mw", max = 1.5 },
 ]
 
-# The behavioural loop (issue order of work, step 1): locks at 3.5 GHz at tt, M = 7.
+# The behavioural loop locks at 3.5 GHz at tt, M = 7.
 [bench.model_loop]
 corners = ["tt"]
 check = [ { figure = "locked", min = 1 }, { figure = "lock_offset_ps", min = -100, max = 100 } ]

@@ -7,10 +7,13 @@ capacitor as the resistor) inside an inner frequency-to-voltage loop: every divi
 frequency-to-voltage converter sinks a fixed-width pulse against a source at 1/50 of the pump
 current, servoed to the reference. The oscillator is a differential HBT ring with a 32-band
 switched-capacitor bank; HBT CML dividers and an HBT CML buffer run on 2.5 V, the detector, pump,
-filter and TSPC divider on 1.2 V. This is the first cut: every analog block on transistors
-(xschem schematics with wire-load estimates, not drawn yet), the whole transistor loop run at every
-corner from a start near lock, a behavioural loop model that locks at 3.5 GHz; the logic, the model bench,
-the noise budget, the C bring-up code and the drawn ring come next (signoff/pending lists them).
+filter and TSPC divider on 1.2 V. Every analog block is on transistors (xschem schematics with
+wire-load estimates, not drawn yet). Lock on transistors is shown as the specification allows: the
+whole transistor loop settling at tt (bench power), ten reference cycles of the whole transistor
+loop started in lock at every corner (bench cycles), and at every corner the settling run with a
+behavioural oscillator and dividers fitted to their transistor cells, beside the model's response
+to the same reference step (bench step). The logic, the model bench, the spur, static-phase and
+jitter benches, the C bring-up code and the drawn ring come next (signoff/pending lists them).
 
 ```
 ref_in (50 ohm, 100 ps) -> ref_rx -> ref --+
@@ -62,10 +65,16 @@ SG13G2 kit under PDK_ROOT):
     make test     # set up, the project's own tests, then `signoff run signoff/coedra.toml`,
                   # then signoff/pending and each bench's run time
 
-`make test` is what CI runs (.ci/run). It needs `signoff`, the machine's sign-off command: the
-project's rows are judged by it, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands on signoff/pending with its reason: the model, spur,
-static-phase and jitter benches are not built yet, so this first cut cannot pass.
+`make test` is what CI runs (.ci/run, which also installs what is missing and prints its whole
+time). It needs `signoff`, the machine's sign-off command: the project's rows are judged by it, and
+only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands on signoff/pending with its reason; the logic, the model, spur, static-phase and jitter
+benches are not built yet, so the project cannot pass yet.
+
+CI time: the specification aims at 30 minutes. The architecture's core-minute budgets (section 7)
+come to about 40 minutes on 8 cores, which misses that aim by about ten minutes, and the whole of
+.ci/run is held under 60 minutes. Each bench prints its own time (time_s), and tools/ci_report.py
+lists them after the sign-off.
 
 ## Layout of the repository
 
@@ -78,6 +87,7 @@ static-phase and jitter benches are not built yet, so this first cut cannot pass
 | benches/ | the benches (Python command benches on ngspice decks); benches/lib/ their shared plumbing |
 | signoff/ | coedra.toml (the project's configuration), the locked limits, pending |
 | tests/ | the project's own tests (tests/run_tests.py) and their cases |
-| docs/ | specification (locked copy), datasheet, review table, notes on design failures, logic plan |
-| doc/ | the second review of the plan: its cases that held |
-| plots/ | tuning.png and lock.png, made by tools/plots.py from the runs they name |
+| docs/ | specification (locked copy), datasheet, notes on design failures (docs/notes/), logic plan |
+| doc/ | the design review table (design_review.rst): every finding, its fix, its test and its status |
+| tools/ | netlisting, set-up, the CI report, the datasheet and plot generators |
+| plots/ | tuning.png, lock.png and settle.png, made by tools/plots.py from the runs they name |

@@ -1,7 +1,7 @@
 # Coedra logic: the plan it is to be built to (not built yet)
 
 The SystemVerilog logic (rtl/, one module a file: regs, seq, band_search, kv_cal, icp_trim,
-lock_detect, ref_monitor, top) is the next issue's. This page holds the rules that reviews have
+lock_detect, ref_monitor, top) is not built yet. This page holds the rules that reviews have
 added to the architecture's plan (section 5, logic) so that the logic is built to them; each rule's
 case stands on signoff/pending until a test shows it.
 

@@ -13,6 +13,7 @@ pump, FVC and filter still carry the budgets.
 | File | Block | Kind |
 |---|---|---|
 | `vco.va` | ring oscillator, one band | Verilog-A |
+| `divosc.va` | oscillator and dividers as one block emitting divided edges (step bench) | Verilog-A |
 | `dlf.va` | discrete-time loop filter (Cs, Ch, Cf, Cc and their switches, preset) | Verilog-A |
 | `cp.va` | charge pump: switched currents with compliance, mismatch, leakage | Verilog-A |
 | `fvc.va` | frequency-to-voltage converter: source and one-shot sink | Verilog-A |
@@ -27,6 +28,8 @@ pump, FVC and filter still carry the budgets.
 
 `make model` compiles `*.va` to `build/osdi/*.osdi`. A deck includes `params.spice`, may override
 any figure with a later `.param` line, includes `loop.spice`, and loads the four `.osdi` files.
+The step bench's model deck (benches/step_model.sp) uses `divosc.va` in place of `vco.va` and the
+XSPICE dividers, and sets every figure from its own runs at the corner.
 
 ## Equations
 
@@ -42,6 +45,27 @@ frequency (OpenVAF gets idtmod, timer, cross, transition and absdelay wrong):
 Defaults: f0 = 3.5 GHz at v0 = 0.6 V, kv = 0.33 f0 per volt = 1.155 GHz/V, control 0..1.2 V.
 The trapezoidal rule at 50 steps a cycle runs the pair about 0.13 % slow ((w h)^2 / 12); the loop
 takes that up as 4 mV of vctrl.
+
+Oscillator and dividers as one block (`divosc.va`). The step bench's settling run keeps the
+pump side on transistors and replaces vco_ctl, the ring and the divider chain by this block, so
+that no 3.5 GHz waveform is simulated. The block integrates the divided phase and emits divm's
+edge. Its state pair turns k times slower than the divided clock, and the divided phase is k
+times the pair's angle:
+
+    f     = f0 + kv (vc - v0) + kv2 (vc - v0)^2           divided frequency
+    dx/dt = -2 pi (f / k) y + a w0 (1 - x^2 - y^2) x       w0 = 2 pi f0 / k
+    dy/dt =  2 pi (f / k) x + a w0 (1 - x^2 - y^2) y
+    div   = vdd (1 + tanh(sharp (sin(k atan2(y, x)) - cos(pi duty)))) / 2
+
+vc equals vctrl exactly between the limits (a parabola rounds each limit within vsoft), so the
+fitted curve holds at the lock voltage to the last digit. The bench fits f0, kv and v0 (a line
+through two held control voltages; kv2 stays 0), the duty and the 10-90 % edge tr at each corner
+from its own runs of vco_ctl, vco_ring, outbuf, two cml_div2, cml2cmos and divm at M = 7. With
+k = 8 the trapezoidal rule's slowing of the pair, (w h)^2 / 12, is about 2e-6 at 50 ps steps,
+under 1 ps of phase a microsecond; at k = 1 the settling run's steps moved the held edge by
+about 40 ps in 400 ns. The chain's delay
+from a ring edge to the divided edge is not modelled: a fixed delay inside the loop moves the
+ring's phase and not the divided edge at the detector.
 
 Filter (`dlf.va`). Each switch is a conductance set by its phase voltage:
 
@@ -96,6 +120,7 @@ to 1 ns: every model here sets every delay (d_dff adds rise_delay or fall_delay 
     make model
     python3 benches/model_loop.py --corner tt     # lock at 3.5 GHz, M = 7
     python3 benches/dr9_phases.py --corner tt     # XSPICE dlf_phase against the transistor cell
+    python3 benches/step.py --corner tt           # settling run and this model's step response
 
 `model_loop` presets vs, vctrl, Cf and Cc to vmid (200 ohm source) for 50 ns with the pump and FVC
 off, releases the preset and runs 2 us at 50 steps a VCO cycle. Over the last 200 ns it prints

@@ -11,7 +11,7 @@ x 100 fF coupling (5 ns) also kept the start-up offset of a rail-started input f
 
 Fix: first inverter 2/4 um, second 1/2 um (fan-out 1/2 from the first), output 2/4 um, bias
 20 kohm (2 ns). At ss_hot, 2.19 GHz, the duty is 49 % after 14 ns from a rail start; 1.75 GHz
-(the rate the brief asks at ss_hot) 49.4 %.
+(the rate required at ss_hot) 49.4 %.
 
 A second duty error: with the replica at a quarter of the first inverter's size (same ratio) the
 chain's duty was 47 % at tt and 46 % at ss_hot, against 50 % with a sine straight into cml2cmos.

@@ -15,7 +15,7 @@ What failed on the first cut (tt):
    (3 uA a pair, load Cint in series with the vr capacitor) had its pole near 2.6 MHz, below the
    servo's crossover (about 6.7 MHz). Fix: amp tails 12 uA, servo gain lowered by the degeneration,
    Cint 0.25 pF: servo time constant about 70 ns, with the amp's and vsrv's poles several times
-   higher. Settling to within 0.5 mV of vo (about 1% of Isink) from 41 mV away takes about 200 ns
+   higher. Settling to within 0.5 mV of vo (about 0.1% of Isink) from 41 mV away takes about 200 ns
    at tt.
 3. **Duplicate instance name.** The one-shot's capacitor for the ref copy was named CR, the same as
    the vr capacitor: ngspice stopped with "device already exists". The names now say what each part

@@ -14,4 +14,4 @@ bottom plates of off bits swing -0.12..0.13 V (ff_cold, band 31).
 
 Open point: with a bit off at power-up the plates follow the outputs up through the capacitor
 (about 2.3 V) and leak down only slowly. The band register should hold band 0 (all bits on, plates
-held at 0 V) until vcc is up; reported to the lead for the RTL.
+held at 0 V) until vcc is up, a rule for the logic.

@@ -1,6 +1,6 @@
 # vco_ring: output swing below the interface's 300 mV a side
 
-What failed: the interfaces fixed by the lead ask CML outputs of 300..400 mV a side. At tt, band 24
+What failed: the block interfaces ask CML outputs of 300..400 mV a side. At tt, band 24
 at 3.5 GHz (vctrl 0.536 V), with its real loads, outp swings 2.267..2.455 V: 0.19 V a side, high
 level 45 mV under vcc. The divider bench drives cml_div2 with 300 mV a side.
 

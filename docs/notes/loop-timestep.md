@@ -1,0 +1,61 @@
+# loop: "timestep too small" in the whole loop, with the HBT's temperature at NaN
+
+What failed: whole-loop runs stop with the time step cut to 1.9e-23 s, at a time that repeats
+exactly when the same deck is run again but moves with any change of the deck or its options.
+
+| Run | Options | Stopped at | Trouble with |
+|---|---|---|---|
+| ff_cold, start-up | Sparse, chgtol 1e-16 | 94 ns | node xcore.xbias.s1 |
+| tt, start-up | KLU, default chgtol | 133 ns | node xcore.xbias.s1 |
+| ss_hot, start-up | KLU, default chgtol | 225 ns | xcore.xbias.xq1 (npn) |
+| tt, power bench | KLU, chgtol 1e-16 | 751 ns, 408 ns after the release | xcore.xring.xqlt3 (npn) |
+| ss_hot, cycles bench | KLU, chgtol 1e-16 | 376 ns, in the first ten cycles | xcore.xbias.xq1 (npn) |
+| ss_hot, start from the operating point with en high, vctrl held at 0.33 V | KLU, chgtol 1e-16 | 26.87 ns, 11 ns after the ring's last kick | xcore.xbias.xq1 (npn) |
+| ss_hot, cycles bench started from the operating point | KLU, chgtol 1e-16 | 272.7 ns, 3.9 ns after the second release | xcore.xbias.xq1 (npn) |
+| ss_hot, the same bench with the servo's guesses moved by 0.1 to 0.3 mV | KLU, chgtol 1e-16 | 280.7 ns, 11.9 ns after the second release | xcore.xbias.xq1 (npn) |
+
+On the tt deck that stopped at 133 ns, each of these was tried alone (runs of 140 ns by hand):
+
+| Change | Result |
+|---|---|
+| itl4 = 50 | same stop at 133.437 ns |
+| Sparse in place of KLU | stop at 127.3 ns, node xcore.xbias.s1 |
+| gmin = 1e-10 | stop at 127.9 ns, xcore.xring.xqlt3 |
+| reltol = 5e-4 | stop at 131.2 ns, xcore.xring.xqlt3 |
+| xmu = 0.45 | stop at 139.4 ns, xcore.xring.xqlt3 |
+| chgtol = 1e-16 | runs through 140 ns |
+
+Cause: not settled. The circuit is in an ordinary state when it happens (the ring's last stage, its
+latch tail and the self-heating rise of three of its npn were all smooth and within 1.5 K up to the
+last point). The log of the failing runs says "The temperature limiting function received NaN",
+which the kit's VBIC model prints when the thermal node of a self-heating npn (selft = 1 in the
+kit's npn13G2) gets no number from the Newton step; the kit's issue tracker has the same message on
+another design ("Transient simulation converges on one computer but not on another"), where
+switching self-heating off (selft = 0 on the instance) let it simulate.
+
+The same start from the operating point ran through 40 ns at ss_hot with method = gear (255 s wall
+for 40 ns, 125 time points a ns while the ring starts, against 104 a ns with trap at tt over the
+first 120 ns). At ss_hot the start with trap and vctrl held at 0.46 V and then 0.450 V ran through
+the failing time in every later run, so the stop is again a matter of where the steps fall, not of
+the circuit's state. The cycles bench at ss_hot, started so, then stopped 3.9 ns after its second
+release, its first ten cycles done, and a second run with slightly other guesses for the servo
+stopped 11.9 ns after its second release. Both stops came within 12 ns of a release that follows a
+re-hold of the filter and the servo; why the second release at ss_hot is the weak point was not
+found in the time.
+
+The cycles bench at ss_hot was then run once with method = gear in place of trap (the deck
+otherwise the same, a wrapper outside the bench). The held vctrl moved from 0.4498 V to 0.4609 V
+(at 0.4498 V the divided period was 32 ps long, the ring 0.4 % slower than with trap), and the run
+reached 153 ns in 19.4 minutes, about 7.6 s a simulated ns against 4.7 s for the trap run that
+stopped at 272.7 ns, under the same load. It was stopped there, since it could not have finished
+in the time left, so whether gear avoids the stop stays open; at that speed it would also not fit
+CI's time.
+
+Every start from the operating point also prints "The temperature limiting function received NaN"
+once, during its dynamic gmin stepping, and then converges; the log scan does not take that line
+for an error, and the transient's own stop is still caught as "timestep too small".
+
+Fix: none yet. The loop deck keeps chgtol = 1e-16, which moved the tt start-up failure away and
+costs about a third more time points than the default. A run that meets the failure fails, as the
+log scan requires. Turning self-heating off on the loop's npn would be a change to the cells and
+would move the ring's frequency, so it stays open.
