@@ -46,8 +46,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - high
      - A replica fired by the reference servoes the sink so that Isink tpi = ifvc Tref.
      - fvc bench (own check on balance_mhz_servo, three corners) and row static_phase_error.
-     - Covered on the block: balance_mhz_servo is 125.6, 125.6 and 125.5 MHz at tt, ss_hot and
-       ff_cold (``python3 benches/fvc.py --corner C``). Open for the spe bench, not built.
+     - Covered on the block: the fvc bench's own checks pass at three corners in CI at commit
+       0fbc6e9. Open for the spe bench, not built.
    * - DR-4
      - Spur terms add coherently. Four terms at -50 dBc sum to -38 dBc, and the FVC sink on Ch
        alone gives -45.5 dBc at 3.5 GHz.
@@ -108,19 +108,18 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - medium
      - spe and spur are closed by a behavioural phase integrator, and every bench has a
        core-minute budget and prints its own time.
-     - Every bench prints time_s, and CI prints them.
-     - Open: the whole run within 75 minutes on 8 cores is not met. The budget now stands under
-       R-13.
+     - Every bench prints time_s, and CI prints them with the whole run's time.
+     - Open: the CI time is listed in signoff/pending (ci_time). The budget now stands under R-13.
    * - R-1
      - The FVC servo floats while the loop is disabled. At release the sink is about 2 ifvc, an
        82 ps offset (97 ps at ff_cold) that takes 1.5 to 2.1 us to slew away.
      - high
      - A run input gates only the main source and sink, and the replica and its servo run from
        en. Benches hold the servo's nodes until release.
-     - fvc bench (own check on the recovery from each rail within 512 ns, three corners), and
-       rows closed_loop_lock and lock_tt.
-     - Open: the fvc bench's recovery cases and the lock benches are being built, and wait for
-       their runs.
+     - fvc bench (own checks on the recovery from each rail within 1024 ns, the bias wait, and
+       after a trim step within 512 ns, three corners), and rows closed_loop_lock and lock_tt.
+     - Covered on the block and in the settling runs. The servo misses 512 ns after a trim step at
+       ss_hot (631 ns, listed), and lock_tt is met only in the settled run outside CI (listed).
    * - R-2
      - Mismatch in the pump and the FVC breaks the static-phase budget. The pump's sink pair gives
        46 to 64 ps at 3 sigma against a 30 ps share.
@@ -137,7 +136,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        the reference on its own deck and holds every slow node until release.
      - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
-     - Open: the three benches are being built, and wait for their runs.
+     - Covered by step at three corners (lock offset -18.0 to 35.4 ps, drift within 4.2 ps,
+       error_pct 2.0 to 9.4, CI at commit 0fbc6e9) and by cycles at tt and ff_cold. Open for cycles
+       at ss_hot ("timestep too small" after the second release) and for power in CI, bounded
+       short of its 600 ns settling (both listed).
    * - R-4
      - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
        gives 2.3 to 4.2 ps rms against the 6 ps row.
@@ -201,8 +203,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        trim, and run rises on a ref edge as preset falls.
      - fvc bench (own check on the recovery after a trim step, 512 ns), the step bench's variant
        with a trim step during preset (trim_release_offset_ps), and a logic case.
-     - Open: pll_core's run port is wired, the fvc and step cases are being built, and the logic
-       case waits for the logic.
+     - Covered by the fvc bench and the step variant (trim_release_offset_ps at three corners),
+       apart from the fvc miss at ss_hot under R-1. The logic case waits for the logic.
    * - R-12
      - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
        frequency takes one run's pull below 10 ps.
@@ -210,7 +212,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The cycles deck finds its own start on transistors until the held drift is at most 2 ps a
        cycle.
      - cycles bench, held_drift_ps beside pull_ps (row cycles_correction).
-     - Open: the cycles bench is being built, and waits for its runs.
+     - Covered at tt and ff_cold (held drift within 1.2 ps, pull 63.8 to 90.6 ps, CI at commit
+       0fbc6e9). Open at ss_hot, under R-3.
    * - R-13
      - The CI budget did not close. The core-minute lines added to 365 against 360, and the
        settling runs cost 1.2 s a simulated ns.
@@ -219,7 +222,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        300 core-minutes, and a hard cap of 60 minutes. The 30-minute aim is missed, and written
        down as such.
      - CI prints each bench's time and the whole run's.
-     - Open: waits for the first whole run with the new lock benches.
+     - Open: the 60-minute cap is missed, 77 minutes at commit 0fbc6e9 (ci_time in
+       signoff/pending), and the 5 ps comparison has not been run (loop_5ps_comparison).
    * - R-14
      - The static-phase budget left out the plan's systematic limits. At ss_hot its lines summed
        to 92 ps of 100.

@@ -63,7 +63,7 @@ def figures_text(run, names):
 
 
 def lock(corners, args):
-    run, = runs_of("power", corners, args, ["tt"])
+    run, = runs_of(args.lock_run, corners, args, ["tt"])
     off = read_csv(run.folder / "offsets.csv", ["t_ns", "offset_ps"])
     vctrl_file = run.folder / "vctrl.csv"
     vctrl = read_csv(vctrl_file, ["t_ns", "vctrl_v"]) if vctrl_file.exists() else None
@@ -103,7 +103,7 @@ def settle(corners, args):
         ax.tick_params(labelsize=7)
         ax.set_title(figures_text(run, ["lock_offset_ps", "drift_ps", "error_pct"]), fontsize=7,
                      loc="right", pad=2)
-    axes[0, 0].legend(fontsize=6, loc="upper right")
+    axes[0, 0].legend(fontsize=6, loc="lower center")
     axes[0, 0].set_title("settling run, div - ref edge offset", fontsize=8, loc="left", pad=2)
     axes[-1, 0].set_xlabel("t (ns)", fontsize=7)
     footer(fig, runs)
@@ -147,6 +147,8 @@ def main(argv=None):
     ap.add_argument("--repo", type=Path, default=ROOT)
     ap.add_argument("--limits", type=Path, default=ROOT / "signoff" / "coedra.limits.toml")
     ap.add_argument("--out", type=Path, default=ROOT / "plots")
+    ap.add_argument("--lock-run", default="power",
+                    help="the power bench's run folder for the lock plot (power_1100ns: make lock-tt)")
     args = ap.parse_args(argv)
     if set(args.plots) - set(PLOTS):
         ap.error(f"unknown plot: {', '.join(sorted(set(args.plots) - set(PLOTS)))}")

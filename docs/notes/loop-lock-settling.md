@@ -43,7 +43,7 @@ by about -1.4 ps every 25 ns.
 
 Fix: for the bench, the power run is judged every 25 ns from 250 ns after the release, and stops
 once the drift of the last two 100 ns windows is at most 5 ps at two checks in a row, bounded at
-1100 ns after the release (the runtime note has the times). For the design, the servo's coupling to vs is open: it could be broken, for instance, by a replica node held
+1100 ns after the release (the runtime note has the times). That run takes about 85 minutes when eight runs share the machine, past CI's 60, so in CI the bench is bounded at 250 ns after the release and reports the loop unsettled (signoff/pending lists power, lock_tt and lock_tt_settled), and `make lock-tt` runs the same deck to 1100 ns. For the design, the servo's coupling to vs is open: it could be broken, for instance, by a replica node held
 at vs by a follower rather than through the integrator's own capacitor, or a servo slow enough that
 the loop's motion of vs stays outside its band. The first cut's run (0.83 ns start, 126 ps mean
 after 500 ns) is replaced by these figures.
