@@ -69,7 +69,7 @@ def read_run(run):
 def bench_paths(bench, repo):
     """Every file a bench reads, as git pathspecs. A run folder named BENCH_VARIANT (power_5p,
     power_1100ns: the make targets' runs) is BENCH's."""
-    if not (Path(repo) / "benches" / f"{bench}.py").exists() and "_" in bench:
+    while not (Path(repo) / "benches" / f"{bench}.py").exists() and "_" in bench:
         bench = bench.rsplit("_", 1)[0]
     script = Path(repo) / "benches" / f"{bench}.py"
     decks = sorted(set(re.findall(r"[\w-]+\.sp\b", script.read_text()))) if script.exists() else []
