@@ -27,7 +27,7 @@ vcc vcc 0 {{vc}}
 ven en 0 pwl(0 0 1u 0 1.01u {{vd}})
 vs1 vsel1 0 pwl(0 0 6u 0 6.01u {{vd}})
 vs0 vsel0 0 pwl(0 0 4u 0 4.01u {{vd}} 6u {{vd}} 6.01u 0)
-xb en vsel1 vsel0 icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
+xb en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
 * loads like the blocks': an nmos diode (cp) and npn13G2 diodes (ring, buffer; two for the dividers,
 * which share i_div = 200 uA)
 vmicp icp_ref icpd 0

@@ -47,9 +47,9 @@ def run(corner):
         for r in rows:
             f.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.2f},{r[4]}\n")
 
-    if count_error > loop.limit("cycles_count", "max"):
+    if count_error > coedra.limit("cycles_count", "max"):
         raise coedra.BenchError(f"the divider counted {count_error} ring cycles off N")
-    low = [p for p in pulls if p < loop.limit("cycles_correction", "min")]
+    low = [p for p in pulls if p < coedra.limit("cycles_correction", "min")]
     if low:
         raise coedra.BenchError(f"pulled in {min(low):.1f} ps, short of the row")
 

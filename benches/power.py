@@ -64,7 +64,7 @@ def run(corner):
                                 f"100 ns windows {T_LAST * 1e9:.0f} ns after the release")
     if abs(offsets[0]) < RELEASE_MIN:
         raise coedra.BenchError(f"released with {offsets[0] * 1e12:.0f} ps, short of the row's phase error")
-    ok = lockmeas.locked(lock, loop.limit("lock_tt", "max"), loop.limit("lock_tt_settled", "max"))
+    ok = lockmeas.locked(lock, coedra.limit("lock_tt", "max"), coedra.limit("lock_tt_settled", "max"))
     coedra.figure("locked", int(ok))
     if not ok:
         raise coedra.BenchError("the loop is not locked: power is not judged on an unlocked loop")

@@ -99,12 +99,12 @@ def parallel(jobs):
 def trim_sources(corner, code, code_after=None, t_change=None):
     """Trim pins as sources: CODE, or CODE until T_CHANGE and CODE_AFTER from then."""
     lines = []
-    for k, b in enumerate(settle.bits(code, 5)):
+    for k, b in enumerate(coedra.bits(code, 5)):
         pin = f"trim{4 - k}"
         if code_after is None:
             lines.append(f"Vt{4 - k} {pin} 0 {corner.vdd * b:g}")
         else:
-            b2 = settle.bits(code_after, 5)[k]
+            b2 = coedra.bits(code_after, 5)[k]
             pts = settle.step_pwl([t_change], [corner.vdd * b, corner.vdd * b2])
             lines.append(f"Vt{4 - k} {pin} 0 PWL({settle.pwl(pts)})")
     return "\n".join(lines)
@@ -121,7 +121,7 @@ def fit_deck(corner, vctrl, maxstep):
     span = (FIT_CYCLES + 0.2) * TREF
     windows = [(FIT_END - 2 * span, FIT_END - span), (FIT_END - span, FIT_END)]
     bands = "\n".join(f"Vb{4 - k} band{4 - k} 0 {corner.vdd * b:g}"
-                      for k, b in enumerate(settle.bits(op["band"], 5)))
+                      for k, b in enumerate(coedra.bits(op["band"], 5)))
     kicks = " ".join(f"{k:g}n 0 {k + 0.05:g}n 100u {k + 0.15:g}n 100u {k + 0.2:g}n 0"
                      for k in range(100, int(FIT_KICKS * 1e9), 30))
     text = settle.fill(

@@ -42,7 +42,7 @@ FINE = [0.35, 0.65]                                   # added for the chosen ban
 BANDS = list(range(32))
 PERIODS = 4.1                                         # simulated: start-up, then timed
 SKIP = 1                                              # rising crossings skipped (start-up)
-CELLS = ["vco_ctl", "vco_ring", "cml_div2", "outbuf"]
+CELLS = ["vco_ctl", "vco_ring", "cml_div2", "outbuf", "bias_gen"]
 
 
 def header_at(corner, temp):
@@ -64,7 +64,8 @@ def deck(corner, temp, band, frac, guess, slack):
          header_at(corner, temp), coedra.cells(CELLS),
          f"vdd vdd 0 {vdd:g}", f"vcc vcc 0 {vcc:g}", "vlo lo 0 0",
          f"vc vc 0 {frac * vdd:.6g}",
-         "xc vc t vdd vcc 0 vco_ctl",
+         "xbg vdd lo lo icp irg ictl idv ibf vpre vdd vcc 0 bias_gen",
+         "xc vc t ictl vdd vcc 0 vco_ctl",
          f"xr t {bits} op on ir vcc 0 vco_ring",
          "ir vcc ir 100u",
          "* the ring's real loads: the first divider and the output buffer, ideal 100 uA biases",

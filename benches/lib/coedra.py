@@ -31,11 +31,27 @@ class BenchError(RuntimeError):
     pass
 
 
+def _limits():
+    with open(ROOT / "signoff" / "coedra.limits.toml", "rb") as f:
+        return tomllib.load(f)
+
+
 def corners():
     """The three corners of the specification, from the locked limits file."""
-    with open(ROOT / "signoff" / "coedra.limits.toml", "rb") as f:
-        lim = tomllib.load(f)
-    return {c["name"]: c for c in lim["corner"]}
+    return {c["name"]: c for c in _limits()["corner"]}
+
+
+def limit(row, key):
+    """A bound of a locked row, e.g. limit("lock_tt", "max")."""
+    rows = [r for r in _limits()["spec"] if r["name"] == row]
+    if len(rows) != 1 or key not in rows[0]:
+        raise BenchError(f"no {key} for row {row} in the limits file")
+    return float(rows[0][key])
+
+
+def bits(value, n):
+    """VALUE as N bits, most significant first."""
+    return [(value >> k) & 1 for k in reversed(range(n))]
 
 
 class Corner:
@@ -66,23 +82,28 @@ class Corner:
             self.netlist_path = None
             self.dir = None
 
-    def _header(self, c):
+    def _header(self, c, seed=None):
         p = c["process"]
+        mm = "" if seed is None else "_mismatch"
         return "\n".join([
             f"* {c['name']} temp={self.temp:g} (written by benches/lib/coedra.py)",
-            f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
-            f".lib {MODELS}/cornerMOShv.lib mos_{p}",
-            f".lib {MODELS}/cornerRES.lib {_RES[c.get('res')]}",
+            f".lib {MODELS}/cornerMOSlv.lib mos_{p}{mm}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{p}{mm}",
+            f".lib {MODELS}/cornerRES.lib {_RES[c.get('res')]}{mm}",
             f".lib {MODELS}/cornerCAP.lib {_CAP[c.get('cap')]}",
             f".lib {MODELS}/cornerHBT.lib {_HBT[c.get('hbt')]}",
             f".lib {MODELS}/cornerDIO.lib dio_{p}",
             f".include {MODELS}/sg13g2_bondpad.lib",
-            ".option seed=1",
+            f".option seed={1 if seed is None else seed}",
             f".temp {self.temp:g}",
             f".param vdd={self.vdd:g}",
             f".param vcc={self.vcc:g}",
             "",
         ])
+
+    def mismatch_header(self, seed):
+        """The corner's header with the kit's MOS and resistor mismatch, one sample a SEED."""
+        return self._header(corners()[self.name], seed)
 
     @property
     def tag(self):
@@ -169,14 +190,15 @@ def ngspice_paused(text, workdir, name, **kw):
         if not str(e).startswith("ngspice reported errors"):
             raise
     path = Path(workdir) / f"{name}.log"
-    lines = [l for l in path.read_text().splitlines() if l.strip()]
+    raw = path.read_text()
+    lines = [l for l in raw.splitlines() if l.strip()]
     bad = [l for k, l in enumerate(lines) if _LOG_ERROR.search(l)
            and not (re.fullmatch(r"\s*(tran )?simulation interrupted\s*", l, re.I) and k > 1
                     and re.match(r"\s*\d+\s*: condition met: stop", lines[k - 2], re.I)
                     and lines[k - 1].lower().startswith("doanalyses:"))]
     if bad:
         raise BenchError(f"ngspice reported errors on {path}:\n" + "\n".join(bad[:20]))
-    return "\n".join(lines)
+    return raw
 
 
 def reached(t, t_stop, name="run"):

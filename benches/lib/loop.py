@@ -2,7 +2,6 @@
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -62,19 +61,6 @@ SAVES = ["v(src)", "v(ref_in)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(xcore.v
 RING = ["v(xcore.outp)", "v(xcore.outn)"]
 
 
-def limit(row, key):
-    """A bound of a locked row (signoff/coedra.limits.toml), e.g. limit("lock_tt", "max")."""
-    with open(coedra.ROOT / "signoff" / "coedra.limits.toml", "rb") as f:
-        rows = [r for r in tomllib.load(f)["spec"] if r["name"] == row]
-    if len(rows) != 1 or key not in rows[0]:
-        raise coedra.BenchError(f"no {key} for row {row} in the limits file")
-    return float(rows[0][key])
-
-
-def bits(value, n):
-    return [(value >> k) & 1 for k in reversed(range(n))]
-
-
 def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
          saves=SAVES):
     """Text of benches/loop.sp for CORNER. MODE "power" settles after one release in chunks of
@@ -85,7 +71,7 @@ def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_sto
     lvl = lambda b: f"{corner.vdd if b else 0:g}"  # noqa: E731
     pins = {}
     for name, value, n in (("band", start["band"], 5), ("trim", TRIM, 5), ("m", M - 4, 2)):
-        for k, b in enumerate(bits(value, n)):
+        for k, b in enumerate(coedra.bits(value, n)):
             pins[f"{name}{n - 1 - k}"] = lvl(b)
     kicks = " ".join(f"{t}n 0 {t}.05n 100u {t}.15n 100u {t}.2n 0"
                      for t in range(1, int(KICK_END * 1e9), 5))

@@ -19,11 +19,6 @@ def fill(template, **values):
     return _FIELD.sub(lambda m: str(values[m.group(1)]), text)
 
 
-def bits(value, n):
-    """Bits of VALUE, most significant first."""
-    return [(value >> k) & 1 for k in reversed(range(n))]
-
-
 def pwl(points):
     """PWL argument text from (time, value) pairs."""
     return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
