@@ -1,130 +1,180 @@
 #!/usr/bin/env python3
-"""Bench cp: the charge pump at one corner.
-
-Prints, at the corner:
-  icp_up_ua_cN, icp_dn_ua_cN   up and dn current at trim code N = 0, 16, 31, vs held at vdd/2
-  icp_up_ua_vsX, icp_dn_ua_vsX up and dn current at code 16 with vs at X = 20, 50, 80 % of vdd
-  mismatch_pct                 worst (Iup - Idn) / mean over vs = 0.2, 0.5, 0.8 vdd at code 16, signed
-  ifvc_ua, icp_over_ifvc       the current sourced out of ifvc (pin held at 0.5 V, the fvc's diode) and
-                               Icp / ifvc at code 16
-  pair_q_fc, pair_offset_ps    net charge into vs of a 150 ps up and dn pulse pair at vdd/2, code 16,
-                               and that charge over Icp (the static phase it costs); pair_*_worst over
-                               vs = 0.2, 0.5, 0.8 vdd
-Up, upb, dn and dnb are ideal complementary 0..vdd logic with 30 ps edges; icp_ref is an ideal
-10 uA from vdd (until bias_gen exists); vs is held by a voltage source.
-"""
+"""Bench cp: the charge pump from the detector and bias_gen into the filter, at one corner."""
+import concurrent.futures as cf
+import re
+import statistics
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra as C
 
-IREF = 10e-6
+HERE = Path(__file__).resolve().parent
+STDCELLS = C.STDCELLS
+LEAVES = ["cp", "bias_gen", "pfd_drv", "tspc_dff", "ref_rx", "dlf", "dlf_phase", "fvc"]
 VS_FRACS = (0.2, 0.5, 0.8)
+CODES = (0, 16, 31)
+SEEDS = range(1, 31)
+MC_JOBS = 2               # mismatch samples run side by side
+TREF = 8e-9
+TD = 2e-9                 # first ref and div edge
+T_REL = 12e-9             # detector on, filter released
+T_LEAK = (14e-9, 17.5e-9) # idle current after release
+T_PAIR = (25e-9, 33e-9)   # period of the second pulse pair after release
 
 
-def bits(code):
-    return [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+def deck(name, **fields):
+    return (HERE / name).read_text().format(**fields)
 
 
-def inst(n, vdd, code, up, dn, vs, ifvc_v=0.5):
-    """One pump with its own sources: static up/dn levels, trim code, vs and ifvc voltages."""
-    t = " ".join(f"t{n}_{k}" for k in (4, 3, 2, 1, 0))
-    lines = [f"XCP{n} u{n} ub{n} d{n} db{n} s{n} r{n} {t} f{n} vdd 0 cp",
-             f"Iref{n} vdd r{n} {IREF}",
-             f"Vu{n} u{n} 0 {up * vdd}", f"Vub{n} ub{n} 0 {(1 - up) * vdd}",
-             f"Vd{n} d{n} 0 {dn * vdd}", f"Vdb{n} db{n} 0 {(1 - dn) * vdd}",
-             f"Vs{n} s{n} 0 {vs}", f"Vf{n} f{n} 0 {ifvc_v}"]
-    for k, b in zip((4, 3, 2, 1, 0), bits(code)):
-        lines.append(f"Vt{n}_{k} t{n}_{k} 0 {b * vdd}")
-    return lines
+def common(c, cells=None):
+    return dict(tag=c.tag, header=c.header_text, cells=cells or C.cells(LEAVES), vdd=f"{c.vdd:g}",
+                vcc=f"{c.vcc:g}", vhalf=f"{0.5 * c.vdd:g}",
+                **{f"vs{int(fr * 100)}": f"{fr * c.vdd:g}" for fr in VS_FRACS})
 
 
-def dc_deck(c):
-    """Static currents: one pump instance per case, all solved in one operating point."""
-    cases = []  # (label, code, up, dn, vs)
-    for code in (0, 16, 31):
-        cases.append((f"up_c{code}", code, 1, 0, 0.5 * c.vdd))
-        cases.append((f"dn_c{code}", code, 0, 1, 0.5 * c.vdd))
+def static(c, rd):
+    log = C.ngspice(deck("cp_dc.sp", **common(c)), rd, "dc")
+    val = {}
+    for code in CODES:
+        for d in ("up", "dn"):
+            val[f"{d}_c{code}"] = C.meas(log, f"{d}_c{code}") * 1e6
     for fr in (0.2, 0.8):
-        cases.append((f"up_vs{int(fr*100)}", 16, 1, 0, fr * c.vdd))
-        cases.append((f"dn_vs{int(fr*100)}", 16, 0, 1, fr * c.vdd))
-    body = []
-    for n, (_, code, up, dn, vs) in enumerate(cases):
-        body += inst(n, c.vdd, code, up, dn, vs)
-    ctl = ["op"]
-    for n, (lab, *_r) in enumerate(cases):
-        ctl.append(f"let {lab} = {'' if lab.startswith('up') else '-'}i(vs{n})")
-        ctl.append(f"print {lab}")
-    n16 = [lab for lab, *_r in cases].index("up_c16")
-    ctl += [f"let ifvc_a = i(vf{n16})", "print ifvc_a"]
-    return cases, "\n".join([
-        f"* cp bench, static currents, {c.tag}", c.header_text, C.cells(["cp"]),
-        "Vdd vdd 0 {vdd}", *body,
-        ".options reltol=1e-4 abstol=1e-13 gmin=1e-15",
-        ".control", *ctl, ".endc", ".end", ""])
+        for d in ("up", "dn"):
+            val[f"{d}_vs{int(fr * 100)}"] = C.meas(log, f"{d}_vs{int(fr * 100)}") * 1e6
+    val["up_vs50"], val["dn_vs50"] = val["up_c16"], val["dn_c16"]
+    return val, C.meas(log, "ifvc_a") * 1e6
 
 
-def pair_deck(c):
-    """150 ps up and dn pulses together, once a 125 MHz period, code 16, vs at 0.2/0.5/0.8 vdd."""
-    per, w, tr = 8e-9, 150e-12, 30e-12
-    body = []
-    for n, fr in enumerate(VS_FRACS):
-        b = inst(n, c.vdd, 16, 0, 0, fr * c.vdd)
-        pulse = f"PULSE(0 {c.vdd} 2n {tr} {tr} {w - tr} {per})"
-        pulsb = f"PULSE({c.vdd} 0 2n {tr} {tr} {w - tr} {per})"
-        b = [l for l in b if not l.startswith((f"Vu{n} ", f"Vub{n} ", f"Vd{n} ", f"Vdb{n} "))]
-        b += [f"Vu{n} u{n} 0 {pulse}", f"Vub{n} ub{n} 0 {pulsb}",
-              f"Vd{n} d{n} 0 {pulse}", f"Vdb{n} db{n} 0 {pulsb}"]
-        body += b
-    meas = []
-    # third pulse at 18 ns: its period runs from 17 ns to 25 ns; a quiet period 9..17 ns is not taken
-    # because every period holds a pulse; the idle leakage is measured before the first pulse.
-    for n, fr in enumerate(VS_FRACS):
-        meas.append(f".meas tran qp{n} integ i(vs{n}) from=17n to=25n")
-        meas.append(f".meas tran ql{n} integ i(vs{n}) from=0.5n to=1.9n")
-    return "\n".join([
-        f"* cp bench, 150 ps pulse pair, {c.tag}", c.header_text, C.cells(["cp"]),
-        "Vdd vdd 0 {vdd}", *body,
-        ".options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15",
-        ".tran 2p 25n 0 5p", *meas, ".end", ""])
+def pair(c, rd, fr):
+    f = common(c)
+    f.update(stdcells=STDCELLS, root=C.ROOT, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100),
+             td=f"{TD:g}", pw=f"{TREF / 2 - 125e-12:g}", tref=f"{TREF:g}",
+             t_rel=f"{T_REL:g}", t_rel_end=f"{T_REL + 50e-12:g}",
+             t_l1=f"{T_LEAK[0]:g}", t_l2=f"{T_LEAK[1]:g}", t_p1=f"{T_PAIR[0]:g}",
+             t_p2=f"{T_PAIR[1]:g}", t_stop=f"{T_PAIR[1] + 0.2e-9:g}")
+    name = f"pair_vs{int(fr * 100)}"
+    log = C.ngspice(deck("cp_pair.sp", **f), rd, name)
+    if C.meas(log, "t_end") < T_PAIR[1] + 0.2e-9 - 1e-12:
+        raise C.BenchError(f"{name}: run ends short of its stop time")
+    leak = C.meas(log, "q_leak") / (T_LEAK[1] - T_LEAK[0])
+    q = C.meas(log, "q_pair") - leak * (T_PAIR[1] - T_PAIR[0])
+    for w in ("up_w", "dn_w"):
+        if not 100e-12 < C.meas(log, w) < 1e-9:
+            raise C.BenchError(f"{name}: {w} {C.meas(log, w):.3g} s, not a detector reset pulse")
+    return q, C.meas(log, "up_w"), C.meas(log, "dn_w")
+
+
+def opened(cells):
+    """The pump's netlist with the servo amplifier's input gates (MAN1, MAP5) on a node of their
+    own, vrepi, where the deck opens the loop."""
+    m = re.search(r"^\.subckt\s+cp\s.*?^\.ends", cells, re.M | re.S | re.I)
+    if not m:
+        raise C.BenchError("subckt cp not in the netlist")
+    out, n = [], 0
+    for line in m.group(0).splitlines():
+        f = line.split()
+        if f and f[0].upper() in ("XMAN1", "XMAP5"):
+            if f[2].lower() != "vrep":
+                raise C.BenchError(f"{f[0]}: gate is {f[2]}, not vrep")
+            f[2] = "vrepi"
+            line, n = " ".join(f), n + 1
+        out.append(line)
+    if n != 2:
+        raise C.BenchError("servo amplifier inputs MAN1 and MAP5 not found in cp")
+    return cells[:m.start()] + "\n".join(out) + cells[m.end():]
+
+
+def margin(path):
+    """Phase margin (deg) and unity-gain frequency (Hz) of the loop gain in PATH."""
+    d = C.read_wrdata(path)
+    f, t = d[:, 0], d[:, -2] + 1j * d[:, -1]
+    if f[-1] < 9.9e9:
+        raise C.BenchError(f"{path.name}: sweep ends at {f[-1]:.3g} Hz")
+    mag, ph = np.abs(t), np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360 * round(ph[0] / 360)
+    if mag[0] <= 1:
+        raise C.BenchError(f"{path.name}: loop gain {mag[0]:.3g} at {f[0]:.3g} Hz, no crossing")
+    k = np.nonzero(mag < 1)[0]
+    if not len(k):
+        raise C.BenchError(f"{path.name}: loop gain above 1 to {f[-1]:.3g} Hz")
+    k = k[0]
+    a = np.log(mag[k - 1]) / (np.log(mag[k - 1]) - np.log(mag[k]))
+    fu = np.exp(np.log(f[k - 1]) + a * (np.log(f[k]) - np.log(f[k - 1])))
+    return 180 + ph[k - 1] + a * (ph[k] - ph[k - 1]), fu
+
+
+def servo(c, rd):
+    cells = opened(C.cells(LEAVES))
+    pms, ugfs = [], []
+    for fr in VS_FRACS:
+        for code in CODES:
+            case = f"servo_vs{int(fr * 100)}_c{code}"
+            f = common(c, cells)
+            f.update(case=case, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
+                     **{f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))})
+            C.ngspice(deck("cp_servo.sp", **f), rd, case)
+            pm, fu = margin(rd / f"{case}.dat")
+            C.figure(f"servo_pm_deg_vs{int(fr * 100)}_c{code}", pm, "{:.1f}")
+            pms.append(pm)
+            ugfs.append(fu)
+    C.figure("servo_pm_deg", min(pms), "{:.1f}")
+    C.figure("servo_ugf_mhz", min(ugfs) / 1e6, "{:.3g}")
+
+
+def sample(c, rd, seed):
+    f = common(c)
+    f.update(header=c.mismatch_header(seed), seed=seed)
+    # a folder a sample: ngspice reads the .spiceinit that each run writes beside its deck
+    log = C.ngspice(deck("cp_mismatch.sp", **f), rd / f"seed{seed}", "sample")
+    return C.meas(log, "up_a"), C.meas(log, "dn_a")
+
+
+def mismatch(c, rd):
+    with cf.ThreadPoolExecutor(MC_JOBS) as ex:
+        res = list(ex.map(lambda s: sample(c, rd, s), SEEDS))
+    mm = [100 * (u - d) / (0.5 * (u + d)) for u, d in res]
+    C.figure("mismatch_sigma_pct", statistics.stdev(mm), "{:.3g}")
+    C.figure("mismatch_mean_pct", statistics.mean(mm), "{:.3g}")
 
 
 def run(c):
     rd = C.rundir("cp", c)
-    cases, deck = dc_deck(c)
-    log = C.ngspice(deck, rd, "dc")
-    val = {lab: C.meas(log, lab) * 1e6 for lab, *_r in cases}
-    for code in (0, 16, 31):
+    val, ifvc = static(c, rd)
+    for code in CODES:
         C.figure(f"icp_up_ua_c{code}", val[f"up_c{code}"])
         C.figure(f"icp_dn_ua_c{code}", val[f"dn_c{code}"])
     worst = 0.0
     for fr in VS_FRACS:
-        tag = "c16" if fr == 0.5 else f"vs{int(fr * 100)}"
-        iu, idn = val[f"up_{tag}"], val[f"dn_{tag}"]
+        iu, idn = val[f"up_vs{int(fr * 100)}"], val[f"dn_vs{int(fr * 100)}"]
         C.figure(f"icp_up_ua_vs{int(fr * 100)}", iu)
         C.figure(f"icp_dn_ua_vs{int(fr * 100)}", idn)
         mm = 100 * (iu - idn) / (0.5 * (iu + idn))
-        if abs(mm) > abs(worst):
-            worst = mm
+        worst = mm if abs(mm) > abs(worst) else worst
     C.figure("mismatch_pct", worst)
-    ifvc = C.meas(log, "ifvc_a") * 1e6
     icp = 0.5 * (val["up_c16"] + val["dn_c16"])
     C.figure("ifvc_ua", ifvc)
     C.figure("icp_over_ifvc", icp / ifvc)
 
-    log = C.ngspice(pair_deck(c), rd, "pair")
-    qs = []
-    for n, fr in enumerate(VS_FRACS):
-        leak = C.meas(log, f"ql{n}") / 1.4e-9      # idle current into vs, A
-        q = C.meas(log, f"qp{n}") - leak * 8e-9    # pair charge over one period, leakage removed
-        qs.append(q)
-    q50 = qs[VS_FRACS.index(0.5)]
-    C.figure("pair_q_fc", q50 * 1e15)
-    C.figure("pair_offset_ps", q50 / (icp * 1e-6) * 1e12)
-    qw = max(qs, key=abs)
+    qs = {}
+    for fr in VS_FRACS:
+        q, wu, wd = pair(c, rd, fr)
+        qs[fr] = q
+        if fr == 0.5:
+            C.figure("pair_up_w_ps", wu * 1e12, "{:.1f}")
+            C.figure("pair_dn_w_ps", wd * 1e12, "{:.1f}")
+    C.figure("pair_q_fc", qs[0.5] * 1e15)
+    C.figure("pair_offset_ps", qs[0.5] / (icp * 1e-6) * 1e12)
+    qw = max(qs.values(), key=abs)
     C.figure("pair_q_fc_worst", qw * 1e15)
     C.figure("pair_offset_ps_worst", qw / (icp * 1e-6) * 1e12)
+
+    servo(c, rd)
+    # random mismatch from seeded samples, at tt only
+    if c.name == "tt":
+        mismatch(c, C.rundir("cp", c, "mc"))
 
 
 if __name__ == "__main__":

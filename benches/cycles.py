@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Bench cycles (rows cycles_count, cycles_correction): ten reference cycles of the whole transistor loop."""
+import concurrent.futures as cf
 import sys
 from pathlib import Path
 
@@ -16,15 +17,18 @@ CYCLES = 10
 
 
 def run(corner):
-    res = loop.run(corner, "cycles", "cycles", PHASES, ring=True)
-    res.print_start()
-    ring = lockmeas.rising_edges(res.t, res.v["v(xcore.outp)"] - res.v["v(xcore.outn)"], 0.0)
+    # one ngspice run a phase, side by side: each finds its own start
+    with cf.ThreadPoolExecutor(max_workers=len(PHASES)) as ex:
+        runs = list(ex.map(lambda k: loop.run(corner, "cycles", "cycles", [PHASES[k]], ring=True,
+                                              sub=f"run{k + 1}"), range(len(PHASES))))
 
     count_error = 0
     pulls = []
     rows = []
-    for k, release in enumerate(res.release):
-        t_run = release["run_rise"]
+    for k, res in enumerate(runs):
+        res.print_start(f"_run{k + 1}")
+        ring = lockmeas.rising_edges(res.t, res.v["v(xcore.outp)"] - res.v["v(xcore.outn)"], 0.0)
+        t_run = res.release[0]["run_rise"]
         edges, offsets = res.offsets(t_run, t_run + (CYCLES + 2) * loop.TREF)
         if len(edges) < CYCLES + 1:
             raise coedra.BenchError(f"run {k + 1}: {len(edges)} divided edges after the release, "
@@ -39,10 +43,9 @@ def run(corner):
         coedra.figure(f"offset_first_ps_run{k + 1}", offsets[0] * 1e12, "{:.1f}")
         coedra.figure(f"offset_tenth_ps_run{k + 1}", offsets[CYCLES - 1] * 1e12, "{:.1f}")
         coedra.figure("pull_ps", pull, "{:.1f}")
-        coedra.figure("held_drift_ps", res.held[k]["drift_ps"], "{:.3f}")
     coedra.figure("count_error", count_error, "{:d}")
 
-    with open(res.folder / "cycles.csv", "w") as f:
+    with open(coedra.rundir("cycles", corner) / "cycles.csv", "w") as f:
         f.write("run,edge,t_ns,offset_ps,ring_cycles\n")
         for r in rows:
             f.write(f"{r[0]},{r[1]},{r[2]:.4f},{r[3]:.2f},{r[4]}\n")

@@ -1,64 +1,18 @@
 #!/usr/bin/env python3
-"""Bench outbuf: the HBT CML output buffer at one corner, at 3.5 GHz into 150 fF a side.
-
-Input: an ideal differential CML sine at 3.5 GHz, high at vcc less 20 mV, 300 mV peak to peak a
-side (the ring's smallest swing); ibias is an ideal 100 uA from vcc (until bias_gen exists). Each of
-clk_p and clk_n carries 150 fF to ground. The last six of twelve cycles are measured.
-
-Prints:
-  swing_mv    the smaller of the two sides' high-minus-low swing
-  rise_ps     the slower 20-80 % rising edge of the two sides (mean over the window)
-  fall_ps     the slower 80-20 % falling edge of the two sides
-  power_mw    vcc power of the buffer with its 100 uA bias
-  vce_max_v   the largest collector-emitter voltage of any npn in the buffer over the run
-A failed simulation or a missing measure exits non-zero.
-"""
-import re
+"""Coedra bench outbuf: the output buffer driven by the ring at 3.5 GHz, into 150 fF a side."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-import coedra as C
+import coedra as C  # noqa: E402
+import loop  # noqa: E402
 
 F = 3.5e9
-CYCLES = 12
-WINDOW = 6
-STEP = 1e-12          # 286 steps a cycle: the edges are about 35 ps
-
-
-def deck(c, cells):
-    hi = c.vcc - 0.02
-    tstop = CYCLES / F
-    t0 = (CYCLES - WINDOW) / F
-    vces = npn_vce(cells, "outbuf", "x1", ["inp", "inn", "cp", "cn", "ib", "vcc", "0"])
-    ctl = []
-    for n, e in vces:
-        ctl += [f"let x_{n.lower()} = {e}", f"meas tran vce_{n.lower()} max x_{n.lower()} from=0 to={tstop:.4g}"]
-    return vces, "\n".join([
-        f"* outbuf, {c.tag}, 3.5 GHz into 150 fF a side",
-        c.header_text,
-        cells,
-        "Vcc vcc 0 {vcc}",
-        "Ib vcc ib 100u",
-        f"Vp inp 0 SIN({hi - 0.15:.4f} 0.15 {F:g} 0 0 0)",
-        f"Vn inn 0 SIN({hi - 0.15:.4f} 0.15 {F:g} 0 0 180)",
-        "X1 inp inn cp cn ib vcc 0 outbuf",
-        "Cp cp 0 150f",
-        "Cn cn 0 150f",
-        ".options method=trap reltol=1e-3",
-        f".tran {STEP:g} {tstop:.4g} 0 {STEP:g}",
-        ".control",
-        "run",
-        f"meas tran icc avg i(vcc) from={t0:.4g} to={tstop:.4g}",
-        *ctl,
-        "wrdata outbuf.txt v(cp) v(cn)",
-        ".endc",
-        ".end", ""])
-
-
-npn_vce = C.npn_vce
+WINDOW = 6            # output edges at least, each side
+TRIES = 4             # secant steps on vctrl
+TOL = 2e-3            # ring frequency against F
 
 
 def crossings(t, x, level, rising):
@@ -85,27 +39,38 @@ def edges(t, x):
 
 
 def run(c):
-    cells = C.cells(["outbuf"])
-    vces, text = deck(c, cells)
-    d = C.rundir("outbuf", c)
-    log = C.ngspice(text, d, "outbuf")
-    icc = C.meas(log, "icc")
-    vmax = max(C.meas(log, f"vce_{n.lower()}") for n, _ in vces)
-    p = d / "outbuf.txt"
-    if not p.exists():
-        raise C.BenchError("no waveform file")
-    w = C.read_wrdata(p)
-    t = w[:, 0]
-    if t[-1] < 0.99 * CYCLES / F:
-        raise C.BenchError(f"transient stopped at {t[-1]:.3g} s")
-    m = t >= (CYCLES - WINDOW) / F
-    sp = edges(t[m], w[m, 1])
-    sn = edges(t[m], w[m, 3])
-    C.figure("swing_mv", 1e3 * min(sp[0], sn[0]), "{:.1f}")
-    C.figure("rise_ps", 1e12 * max(sp[1], sn[1]), "{:.1f}")
-    C.figure("fall_ps", 1e12 * max(sp[2], sn[2]), "{:.1f}")
-    C.figure("power_mw", -icc * c.vcc * 1e3, "{:.3f}")
-    C.figure("vce_max_v", vmax, "{:.3f}")
+    import tuning
+    # the band on which the whole-loop bench locks at this corner, its control found here
+    band = loop.START[c.name]["band"]
+    sim = tuning.Sim(c, "outbuf")
+    v0 = loop.START[c.name]["vctrl"]
+    pts = [(v0, sim.point(c.temp, band, v0 / c.vdd, F / 1e9, "find"))]
+    v1 = v0 - 0.1 if pts[0][1] > F / 1e9 else v0 + 0.1
+    pts.append((v1, sim.point(c.temp, band, v1 / c.vdd, F / 1e9, "find")))
+    for _ in range(TRIES):
+        (va, fa), (vb, fb) = pts[-2], pts[-1]
+        if abs(fb * 1e9 / F - 1) <= TOL:
+            break
+        v = min(max(vb + (F / 1e9 - fb) * (vb - va) / (fb - fa), 0.0), c.vdd)
+        pts.append((v, sim.point(c.temp, band, v / c.vdd, F / 1e9, "find")))
+    vctrl, fv = pts[-1]
+    if abs(fv * 1e9 / F - 1) > TOL:
+        raise C.BenchError(f"band {band} does not reach {F / 1e9:g} GHz within 0..vdd "
+                           f"(last {fv:.4f} GHz at {vctrl:.4f} V)")
+    sides, f, v, ibuf = tuning.clock(c, band, vctrl, vce_of="xbuf.", bench="outbuf")
+    C.figure("band", band, "{:d}")
+    C.figure("vctrl_v", vctrl, "{:.4f}")
+    C.figure("f_ghz", f, "{:.4f}")
+    for side, (sw, rise, fall) in zip(("p", "n"), sides):
+        C.figure(f"swing_{side}_mv", 1e3 * sw, "{:.1f}")
+        C.figure(f"rise_{side}_ps", 1e12 * rise, "{:.1f}")
+        C.figure(f"fall_{side}_ps", 1e12 * fall, "{:.1f}")
+    C.figure("swing_mv", 1e3 * min(s[0] for s in sides), "{:.1f}")
+    C.figure("rise_ps", 1e12 * max(s[1] for s in sides), "{:.1f}")
+    C.figure("fall_ps", 1e12 * max(s[2] for s in sides), "{:.1f}")
+    C.figure("power_mw", ibuf * c.vcc * 1e3, "{:.3f}")
+    C.figure("vce_max_v", v[0], "{:.3f}")
+    print(f"outbuf: vce_max_v at {v[1]}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -26,15 +26,15 @@ TD = 1e-9                   # first reference edge at the source
 START_ERROR = -0.55e-9      # divided edge less reference edge at release
 LEAVES = ["ref_rx", "tspc_dff", "pfd_drv", "cp", "dlf_phase", "dlf", "fvc", "bias_gen", "vco_ctl"]
 FIT_LEAVES = ["vco_ctl", "vco_ring", "outbuf", "cml_div2", "cml2cmos", "tspc_div23", "bias_gen"]
-STDCELLS = f"{coedra.PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = coedra.STDCELLS
 OSDI = coedra.ROOT / "build" / "osdi"
 DIV_K = 8                   # the block's divided phase over its state pair's angle
 
 # Band for 3.5 GHz (tuning bench) and a guess of the lock voltage (this bench's fit runs)
 OPERATING = {
-    "tt": {"band": 24, "vguess": 0.455},
-    "ss_hot": {"band": 27, "vguess": 0.332},
-    "ff_cold": {"band": 20, "vguess": 0.534},
+    "tt": {"band": 24, "vguess": 0.490},
+    "ss_hot": {"band": 26, "vguess": 0.606},
+    "ff_cold": {"band": 20, "vguess": 0.663},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
 # (its own start-up takes 111..289 ns); release is no earlier than START
@@ -126,8 +126,8 @@ def fit_deck(corner, vctrl, maxstep):
                      for k in range(100, int(FIT_KICKS * 1e9), 30))
     text = settle.fill(
         "step_fit.sp", tag=corner.tag, band=op["band"], header=corner.header_text,
-        cells=coedra.cells(FIT_LEAVES), root=coedra.ROOT, vdd=corner.vdd, vcc=corner.vcc,
-        band_sources=bands, vctrl=f"{vctrl:.5f}", kicks=kicks, t_stop=f"{FIT_END:.6g}",
+        cells=coedra.cells(FIT_LEAVES), stdcells=STDCELLS, root=coedra.ROOT, vdd=corner.vdd,
+        vcc=corner.vcc, band_sources=bands, vctrl=f"{vctrl:.5f}", kicks=kicks, t_stop=f"{FIT_END:.6g}",
         maxstep=maxstep)
     return text, windows
 

@@ -1,6 +1,7 @@
 * Coedra step bench: fit run of the oscillator and dividers, {tag}, band {band}, M = 7, vctrl {vctrl} V
 {header}
 {cells}
+.include {stdcells}
 .include {root}/spice/divm.spice
 
 * supplies and enable, as the chip starts

@@ -1,48 +1,37 @@
 #!/usr/bin/env python3
-"""Coedra bench "tuning": band curves of vco_ctl + vco_ring with the ring's real loads.
-
-Rows (specification, section 2): band_2g0, band_2g5, band_3g0, band_3g5 (tuning.vc_*_pct, 20..80 %)
-and band_overlap (tuning.overlap_pct, at least 15 %). One run is one corner at one temperature.
-
-Each deck is one complete oscillator: vco_ctl driving vco_ring, whose outputs load the first
-cml_div2 and the outbuf as in the chain, each biased by an ideal 100 uA from vcc (until bias_gen
-exists). Its control is stepped through the points in one transient; after each step it settles,
-then the periods of outp - outn left in its window (about two) are timed from the\nrising zero crossings of the waveform. (Oscillators side by side in
-one deck would share every time step: the cost grows as their count squared.) A two-deck pilot
-(bands 31 and 0 at vdd/2) sizes every deck's windows; a window that overruns is rerun longer, and a
-band that still gives no crossings fails the bench.
-
-Every band is run at vctrl = 0, 0.2, 0.5, 0.8 and 1.0 vdd; the chosen bands also at 0.35 and 0.65.
-Figures:
-  vc_RATE_pct      for 2.0, 2.5, 3.0, 3.5 GHz: the control (% of 0..vdd, interpolated) at which the
-                   nearest band reaches the rate; nearest = the band whose control is closest to 50 %
-  margin_RATE_pct  min(vc - 20, 80 - vc)
-  band_RATE        the chosen band's code
-  overlap_pct      each adjacent pair (31 lines): the span both bands cover with vctrl in 0.2..0.8
-                   vdd, as % of the narrower band's span there (0 if none)
-  fmax_ghz         band 31 at vctrl = vdd; fmin_ghz: band 0 at vctrl = 0
-  kv_3g5_ghz_per_v the slope of the 3.5 GHz band's curve where it reaches 3.5 GHz
-  drift_vc_RATE_pct the band the search would choose here (frequency at vdd/2 nearest the rate),
-                   simulated at the other temperature end (-40 <-> 105 C; 105 C from 27 C): the
-                   control it needs there, % of 0..vdd (should lie in 20..80); drift_band_RATE its code
-Writes tuning.csv (band, vctrl_v, f_ghz) and drift.csv in the run folder.
-"""
-import math
+"""Coedra bench "tuning": band curves of the oscillator, biased and loaded as in pll_core."""
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra  # noqa: E402
+import loop  # noqa: E402
+import outbuf  # noqa: E402
 
 BENCH = "tuning"
+DECK = coedra.ROOT / "benches" / "tuning.sp"
+CELLS = ["bias_gen", "vco_ctl", "vco_ring", "outbuf", "cml_div2"]
 RATES = [("2g0", 2.0), ("2g5", 2.5), ("3g0", 3.0), ("3g5", 3.5)]
-FRACS = [0.0, 0.2, 0.5, 0.8, 1.0]                    # vctrl points for every band, fraction of vdd
-FINE = [0.35, 0.65]                                   # added for the chosen bands
 BANDS = list(range(32))
-PERIODS = 4.1                                         # simulated: start-up, then timed
-SKIP = 1                                              # rising crossings skipped (start-up)
-CELLS = ["vco_ctl", "vco_ring", "cml_div2", "outbuf", "bias_gen"]
+EDGE = [0.2, 0.8]                       # every band, fraction of vdd
+FULL = [0.0, 0.35, 0.5, 0.65, 1.0]      # added for the bands near a rate
+FINE = [0.35, 0.65]
+STEPS = 50                              # time steps a period
+SETTLE = 3.5                            # periods from the kick to the timed window
+TIMED = 3                               # periods timed, in two halves
+AGREE = 2e-3                            # halves' frequencies, settled
+KICK = "0 0 10p 300u 40p 300u 50p 0"    # one 9 fC kick into the first stage
+RAMP = 2e-9                             # supply ramp, as the whole-loop bench once had it
+RAMP_STOP = 20e-9
+RAMP_STEP = 20e-12
+RAMP_BANDS = [24, 31]                   # bits 4 and 3 set, and all set
+CLK_SETTLE = 3e-9                       # clock deck at the 3.5 GHz band
+CLK_WINDOW = 2e-9
+CLK_STEP = 2e-12
+LOOP_WINDOW = (22e-9, 32e-9)            # after the loop deck's last kick
 
 
 def header_at(corner, temp):
@@ -52,91 +41,222 @@ def header_at(corner, temp):
     return text + f"\n.temp {temp:g}\n"
 
 
-def deck(corner, temp, band, frac, guess, slack):
-    """One oscillator (vco_ctl, vco_ring, cml_div2, outbuf) on BAND at vctrl = FRAC vdd, started
-    by a kick; GUESS is its expected frequency (GHz), SLACK stretches the run."""
-    vdd, vcc = corner.vdd, corner.vcc
-    per = slack / (0.95 * guess * 1e9)                               # a long period estimate
-    tstop = PERIODS * per
-    maxstep = 1.0 / (50 * guess * 1e9)
-    bits = " ".join("vdd" if (band >> b) & 1 else "lo" for b in (4, 3, 2, 1, 0))
-    L = [f"* tuning: band {band}, vctrl = {frac:g} vdd; {corner.name} at {temp:g} C",
-         header_at(corner, temp), coedra.cells(CELLS),
-         f"vdd vdd 0 {vdd:g}", f"vcc vcc 0 {vcc:g}", "vlo lo 0 0",
-         f"vc vc 0 {frac * vdd:.6g}",
-         "xbg vdd lo lo icp irg ictl idv ibf vpre vdd vcc 0 bias_gen",
-         "xc vc t ictl vdd vcc 0 vco_ctl",
-         f"xr t {bits} op on ir vcc 0 vco_ring",
-         "ir vcc ir 100u",
-         "* the ring's real loads: the first divider and the output buffer, ideal 100 uA biases",
-         "xd op on dp dn id vcc 0 cml_div2", "id vcc id 100u",
-         "xb op on bp bn ib vcc 0 outbuf", "ib vcc ib 100u",
-         "* start-up kick into the first stage",
-         "ik xr.p1 0 pulse(0 300u 0 10p 10p 30p 1)",
-         # chgtol below the default: the ss_hot 105 C runs otherwise stop on "timestep too small"
-         f".options method=trap reltol=1e-3 chgtol={1e-16 if slack < 1.5 else 1e-17:g}",
-         f".tran {maxstep:.4g} {tstop:.4g} 0 {maxstep:.4g}",
-         ".control", "run", "wrdata osc.txt v(op)-v(on)", ".endc", ".end"]
-    return "\n".join(L) + "\n"
+def netlist():
+    return coedra.cells(CELLS)
 
 
-def rising_crossings(path):
-    """Times at which a wrdata trace (time, value) rises through zero, linearly interpolated."""
-    if not Path(path).exists():
-        raise coedra.BenchError(f"no waveform {path}")
-    d = coedra.read_wrdata(path)
-    t, v = d[:, 0], d[:, 1]
+def vce_list(cells, full_div2):
+    """(device, expression) for every npn of the deck."""
     out = []
-    for i in range(1, len(t)):
-        if v[i - 1] < 0 <= v[i]:
-            out.append(t[i - 1] + (t[i] - t[i - 1]) * (0 - v[i - 1]) / (v[i] - v[i - 1]))
+    for sub, inst, nodes in [
+            ("bias_gen", "xbias", ["en", "0", "0", "icp_ref", "i_ring", "i_ctl", "i_div", "i_buf",
+                                   "vpre", "vdd", "vcc", "0"]),
+            ("vco_ring", "xring", ["tune", "band4", "band3", "band2", "band1", "band0", "outp",
+                                   "outn", "i_ring", "vcc", "0"]),
+            ("outbuf", "xbuf", ["outp", "outn", "clk_p", "clk_n", "i_buf", "vcc", "0"]),
+            ("cml_div2", "xd1", ["outp", "outn", "d1p", "d1n", "i_div", "vcc", "0"])] + (
+            [("cml_div2", "xd2", ["d1p", "d1n", "d2p", "d2n", "i_div", "vcc", "0"])]
+            if full_div2 else []):
+        out += [(f"{inst}.{n.lower()}", e) for n, e in coedra.npn_vce(cells, sub, inst, nodes)]
     return out
 
 
-class Sim:
-    """Runs one oscillator a deck (parallel oscillators would share every time step)."""
+def bank_devices(cells):
+    """(device, [d, g, s, b] nodes) of every thin-oxide MOS in the ring."""
+    m = re.search(r"^\.subckt\s+vco_ring\s+(.*?)$(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not m:
+        raise coedra.BenchError("vco_ring not in netlist")
+    pmap = dict(zip(m.group(1).split(), ["tune", "band4", "band3", "band2", "band1", "band0",
+                                          "outp", "outn", "i_ring", "vcc", "0"]))
+    out = []
+    for line in m.group(2).splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0].upper().startswith("XM") and "sg13_lv_" in f[5]:
+            out.append((f"xring.{f[0].lower()}",
+                        [pmap.get(n, f"xring.{n}") for n in f[1:5]]))
+    if not out:
+        raise coedra.BenchError("no thin-oxide device found in vco_ring")
+    return out
 
-    def __init__(self, corner):
+
+def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, measures="",
+         saves="v(outp) v(outn)"):
+    """benches/tuning.sp for one oscillator on BAND, one run for each (vctrl, tstop, step) of
+    POINTS; RAMP ramps every supply and pin from 0 (one point)."""
+    lvl = (lambda v: f"{v:g}") if ramp is None else (lambda v: f"PWL(0 0 {ramp:.4g} {v:g})")
+    pins = {f"band{4 - k}": lvl(corner.vdd if b else 0)
+            for k, b in enumerate(coedra.bits(band, 5))}
+    if full_div2:
+        div2 = "xd2 d1p d1n d2p d2n i_div vcc 0 cml_div2"
+    else:
+        div2 = ("* its input diode alone\n"
+                "xqd2 i_div i_div ed2 0 0 npn13G2_5t Nx=1\n"
+                "xrd2 ed2 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0")
+    vcs = " ".join(f"{p[0]:.5f}" for p in points)
+    return DECK.read_text().format(
+        band=band, vctrl=vcs, tag=f"{corner.name}_t{temp:g}",
+        start="supplies ramped from 0" if ramp else "from the operating point",
+        header=header_at(corner, temp), cells=netlist(), vdd_src=lvl(corner.vdd),
+        vcc_src=lvl(corner.vcc), vctrl_src=lvl(points[0][0]), second_divider=div2, kick=kick,
+        vctrls=vcs, tstops=" ".join(f"{p[1]:.6g}" for p in points),
+        steps=" ".join(f"{p[2]:.4g}" for p in points),
+        index=" ".join(str(k) for k in range(len(points))),
+        alter="" if ramp else "alter vctl dc = $&vk", measures=measures, name=name,
+        saves=saves, **pins)
+
+
+def oscillate(corner, temp, band, points, name, kick, bench=BENCH, vce_of="", extra="", **kw):
+    """Run one deck; for each point the columns of its wrdata, and (largest vce, device) of the
+    npn whose names begin with VCE_OF."""
+    full = kw.get("full_div2", True)
+    vces = [x for x in vce_list(netlist(), full) if x[0].startswith(vce_of)]
+    meas = [f"  let x_{k} = {e}\n  meas tran vce_{k} max x_{k}" for k, (_, e) in enumerate(vces)]
+    rd = coedra.rundir(bench, corner, name)
+    try:
+        log = coedra.ngspice(deck(corner, temp, band, points, name, kick,
+                                  measures="\n".join(meas + [extra]), **kw), rd, name=name)
+    except coedra.BenchError as e:
+        path = rd / f"{name}.log"
+        stop = re.search(r"^.*timestep too small.*$", path.read_text() if path.exists() else "",
+                         re.M | re.I)
+        if stop:
+            raise coedra.BenchError(f"{name}: {stop.group(0).strip()}") from e
+        raise
+    out = []
+    for k, p in enumerate(points):
+        path = rd / f"{name}.{k}"
+        if not path.exists():
+            raise coedra.BenchError(f"no waveform {path}")
+        data = coedra.read_wrdata(path)
+        path.unlink()                                               # no waveforms kept
+        coedra.reached(data[:, 0], p[1], f"{name} point {k}")
+        out.append(data)
+    vmax = (0.0, "")
+    for k, (dev, _) in enumerate(vces):
+        vals = re.findall(rf"^\s*vce_{k}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if len(vals) != len(points):
+            raise coedra.BenchError(f"{name}: measure vce_{k} missing or failed")
+        v = max(float(x) for x in vals)
+        if v > vmax[0]:
+            vmax = (v, dev)
+    return (out, vmax, log) if extra else (out, vmax)
+
+
+def rising(t, x):
+    """Rising zero crossings of x, linearly interpolated."""
+    i = np.where((x[:-1] < 0) & (x[1:] >= 0))[0]
+    return t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def timed(cross, name):
+    """(frequency, first half's over second half's less 1) of crossings, GHz."""
+    if len(cross) < 3:
+        raise coedra.BenchError(f"{name}: {len(cross)} rising crossings in the timed window")
+    n = len(cross) - 1
+    h = n // 2
+    f1 = h / (cross[h] - cross[0])
+    f2 = (n - h) / (cross[n] - cross[h])
+    return n / (cross[n] - cross[0]) / 1e9, f1 / f2 - 1
+
+
+def loop_frequency(corner, band, vctrl, temp=None, bench=BENCH):
+    """Frequency (GHz) of the ring on BAND at VCTRL volts with the whole-loop deck's bias, loads,
+    start and step: the operating point with en high, its kicks, its maximum step."""
+    temp = corner.temp if temp is None else temp
+    kicks = " ".join(f"{t}n 0 {t}.05n 100u {t}.15n 100u {t}.2n 0"
+                     for t in range(1, int(loop.KICK_END * 1e9), 5))
+    step = float(loop.MAXSTEP.rstrip("p")) * 1e-12
+    name = f"loop_b{band:02d}"
+    (d,), _ = oscillate(corner, temp, band, [(vctrl, LOOP_WINDOW[1], step)], name, kicks,
+                        bench=bench)
+    c = rising(d[:, 0], d[:, 1] - d[:, 2])
+    f, dev = timed(c[(c >= LOOP_WINDOW[0]) & (c <= LOOP_WINDOW[1])], name)
+    if abs(dev) > AGREE:
+        raise coedra.BenchError(f"{name}: not settled ({dev:+.2%} between the halves)")
+    return f
+
+
+class Sim:
+    """One oscillator a deck (oscillators side by side would share every time step), one run
+    from the operating point for each control voltage."""
+
+    def __init__(self, corner, bench=BENCH):
         self.corner = corner
+        self.bench = bench
         self.n = 0
+        self.vce = (0.0, "")
+
+    def keep_vce(self, v):
+        if v[0] > self.vce[0]:
+            self.vce = v
+
+    def window(self, guess, slack):
+        per = slack / (0.95 * guess * 1e9)
+        return per, (SETTLE + TIMED + 0.5) * per, 1 / (STEPS * guess * 1e9)
+
+    def settled(self, d, per, name):
+        c = rising(d[:, 0], d[:, 1] - d[:, 2])
+        c = c[c >= SETTLE * per]
+        f, dev = timed(c, name)
+        if len(c) < TIMED or abs(dev) > AGREE:
+            raise coedra.BenchError(f"{name}: {len(c) - 1} periods timed, halves differ "
+                                    f"by {dev:+.3%}")
+        return f
 
     def band(self, temp, band, fracs, guess, tag):
-        """{frac: GHz} for BAND at FRACS; GUESS(frac) is the expected frequency."""
-        return {fr: self.point(temp, band, fr, guess(fr), tag) for fr in fracs}
-
-    def point(self, temp, band, frac, guess, tag, slack=1.0):
+        """{frac: GHz} for BAND at FRACS of vdd; GUESS(frac) is the expected frequency."""
         self.n += 1
         name = f"{tag}_b{band:02d}_{self.n:03d}"
-        rd = coedra.rundir(BENCH, self.corner, name)
+        win = [self.window(guess(fr), 1.0) for fr in fracs]
+        pts = [(fr * self.corner.vdd, w[1], w[2]) for fr, w in zip(fracs, win)]
         try:
-            coedra.ngspice(deck(self.corner, temp, band, frac, guess, slack), rd, name=name)
+            datas, v = oscillate(self.corner, temp, band, pts, name, KICK, bench=self.bench,
+                                 full_div2=False)
         except coedra.BenchError as e:
-            # a numerical stop (not a dead oscillator) gets one more try with other tolerances
-            if "imestep too small" not in str(e) or slack >= 1.5:
+            if "timestep too small" not in str(e).lower():
+                raise
+            return {fr: self.point(temp, band, fr, guess(fr), tag) for fr in fracs}
+        self.keep_vce(v)
+        out = {}
+        for fr, w, d in zip(fracs, win, datas):
+            try:
+                out[fr] = self.settled(d, w[0], name)
+            except coedra.BenchError:
+                out[fr] = self.point(temp, band, fr, guess(fr), tag, slack=2.0)
+        return out
+
+    def point(self, temp, band, frac, guess, tag, slack=1.0):
+        """GHz of BAND at FRAC vdd alone, its window stretched by SLACK."""
+        self.n += 1
+        name = f"{tag}_b{band:02d}_{self.n:03d}"
+        per, tstop, step = self.window(guess, slack)
+        try:
+            (d,), v = oscillate(self.corner, temp, band, [(frac * self.corner.vdd, tstop, step)],
+                                name, KICK, bench=self.bench, full_div2=False)
+        except coedra.BenchError as e:
+            # a numerical stop gets one more try with a smaller step
+            if "timestep too small" not in str(e).lower() or slack >= 1.5:
                 raise
             return self.point(temp, band, frac, 1.3 * guess, tag, slack * 1.6)
+        self.keep_vce(v)
         try:
-            cross = rising_crossings(rd / "osc.txt")[SKIP:]
-            (rd / "osc.txt").unlink()                                # no waveforms kept
-            if len(cross) < 3:
-                raise coedra.BenchError(f"{len(cross)} rising crossings after start-up")
-            return (len(cross) - 1) / (cross[-1] - cross[0]) / 1e9
+            return self.settled(d, per, name)
         except coedra.BenchError as e:
             if slack >= 4:
-                raise coedra.BenchError(f"band {band} at vctrl = {frac:g} vdd does not oscillate "
-                                        f"({name}: {e})")
+                raise coedra.BenchError(f"band {band} at vctrl = {frac:g} vdd does not settle "
+                                        f"({e})")
             return self.point(temp, band, frac, guess, tag, slack * 2)
 
 
 def pilot(sim, temp):
     """Bands 31 and 0 at mid control: a model 1/f = a + b (31 - band) sets each deck's windows."""
-    f31 = sim.band(temp, 31, [0.5], lambda fr: 5.0, "pilot")[0.5]
-    f0 = sim.band(temp, 0, [0.5], lambda fr: 1.0, "pilot")[0.5]
+    f31 = sim.point(temp, 31, 0.5, 5.0, "pilot", slack=1.3)
+    f0 = sim.point(temp, 0, 0.5, 1.0, "pilot", slack=1.3)
     a, b = 1 / f31, (1 / f0 - 1 / f31) / 31
 
     def guess(band):
         return lambda fr: (1 + 0.38 * (fr - 0.5)) / (a + b * (31 - band))
-    return guess
+    return guess, {(31, 0.5): f31, (0, 0.5): f0}
 
 
 def vc_for(curve, f):
@@ -157,48 +277,89 @@ def in_range(curve, x):
     raise ValueError(x)
 
 
+def near_bands(f):
+    """Bands that can be chosen for a rate, from their 0.2 and 0.8 points: for each rate the two
+    whose control for it is nearest 50 % and the one whose mid frequency is nearest the rate."""
+    out = set()
+    for _, rate in RATES:
+        chord = {b: [(0.2, f[(b, 0.2)]), (0.8, f[(b, 0.8)])] for b in BANDS}
+        out |= set(sorted(BANDS, key=lambda b: abs(vc_for(chord[b], rate) - 0.5))[:2])
+        out |= set(sorted(BANDS, key=lambda b: abs(in_range(chord[b], 0.5) - rate))[:1])
+    return sorted(out)
+
+
+def power_up(corner, band, cells):
+    """Largest voltage across two terminals of any ring MOS with the supplies ramped from 0 on
+    BAND; (volts, device), and the largest vce."""
+    devs = bank_devices(cells)
+    nodes = sorted({n for _, ns in devs for n in ns if n != "0"})
+    name = f"ramp_b{band:02d}"
+    (d,), v = oscillate(corner, corner.temp, band, [(0.5 * corner.vdd, RAMP_STOP, RAMP_STEP)],
+                        name, "0 0", ramp=RAMP, saves=" ".join(f"v({n})" for n in nodes))
+    col = {n: d[:, k + 1] for k, n in enumerate(nodes)}
+    col["0"] = np.zeros(len(d))
+    worst = (0.0, "")
+    for dev, ns in devs:
+        for i in range(4):
+            for j in range(i + 1, 4):
+                x = float(np.max(np.abs(col[ns[i]] - col[ns[j]])))
+                if x > worst[0]:
+                    worst = (x, f"{dev} {ns[i]} to {ns[j]}")
+    return worst, v
+
+
+def clock(corner, band, vctrl, vce_of="", bench=BENCH):
+    """The ring on BAND at VCTRL volts into outbuf and 150 fF a side: (per side swing, rise,
+    fall), the ring's frequency, the largest vce, the buffer's mean supply current."""
+    name = f"clk_b{band:02d}"
+    tstop = CLK_SETTLE + CLK_WINDOW
+    (d,), v, log = oscillate(corner, corner.temp, band, [(vctrl, tstop, CLK_STEP)], name, KICK,
+                             bench=bench, vce_of=vce_of,
+                             extra=f"  meas tran ibuf avg i(vbuf) from={CLK_SETTLE:g} to={tstop:g}",
+                             saves="v(outp) v(outn) v(clk_p) v(clk_n)")
+    t = d[:, 0]
+    m = t >= CLK_SETTLE
+    c = rising(t[m], d[m, 1] - d[m, 2])
+    f, dev = timed(c, name)
+    if abs(dev) > AGREE:
+        raise coedra.BenchError(f"{name}: not settled ({dev:+.2%} between the halves)")
+    sides = [outbuf.edges(t[m], d[m, k]) for k in (3, 4)]
+    return sides, f, v, coedra.meas(log, "ibuf")
+
+
 def run(corner):
     t0 = corner.temp
     other = -40.0 if t0 >= 100 else 105.0      # the other temperature end (105 C from 27 C)
+    vdd = corner.vdd
     sim = Sim(corner)
-    guess = pilot(sim, t0)
-    f = {}
+    guess, f = pilot(sim, t0)
     for b in BANDS:
-        f.update({(b, fr): v for fr, v in sim.band(t0, b, FRACS, guess(b), "main").items()})
-
-    def curve(b, fd):
-        return sorted((fr, v) for (bb, fr), v in fd.items() if bb == b)
-
-    # the chosen bands (both rules) get two more control points
-    def nearest(fd):
-        return {key: min(BANDS, key=lambda bb: abs(vc_for(curve(bb, fd), rate) - 0.5))
-                for key, rate in RATES}
-
-    def by_search(fd):
-        return {key: min(BANDS, key=lambda bb: abs(in_range(curve(bb, fd), 0.5) - rate))
-                for key, rate in RATES}
-    extra = sorted(set(nearest(f).values()) | set(by_search(f).values()))
-    for b in extra:
-        f.update({(b, fr): v for fr, v in sim.band(t0, b, FINE, guess(b), "fine").items()})
-    curves = {b: curve(b, f) for b in BANDS}
+        f.update({(b, fr): v for fr, v in sim.band(t0, b, EDGE, guess(b), "edge").items()})
+    near = near_bands(f)
+    for b in near:
+        todo = [fr for fr in FULL if (b, fr) not in f]
+        f.update({(b, fr): v for fr, v in sim.band(t0, b, todo, guess(b), "near").items()})
+    for b, fr in ((0, 0.0), (31, 1.0)):
+        if (b, fr) not in f:
+            f[(b, fr)] = sim.point(t0, b, fr, guess(b)(fr), "end")
+    curves = {b: sorted((fr, v) for (bb, fr), v in f.items() if bb == b) for b in BANDS}
     rundir = coedra.rundir(BENCH, corner)
     with open(rundir / "tuning.csv", "w") as fh:
         fh.write("band,vctrl_v,f_ghz\n")
         for b in BANDS:
             for fr, fv in curves[b]:
-                fh.write(f"{b},{fr * corner.vdd:.4f},{fv:.5f}\n")
+                fh.write(f"{b},{fr * vdd:.4f},{fv:.5f}\n")
     for b in BANDS:
         c = curves[b]
         if any(c2[1] <= c1[1] for c1, c2 in zip(c, c[1:])):
             print(f"tuning: band {b} is not monotonic in vctrl: {c}", file=sys.stderr)
 
+    # nearest band: the one whose control for the rate is closest to 50 %
     chosen = {}
     for key, rate in RATES:
-        # nearest band: the one whose required control is closest to 50 %
-        cand = [(abs(vc_for(curves[b], rate) - 0.5), b) for b in BANDS]
-        b = min(cand)[1]
+        b = min(near, key=lambda bb: abs(vc_for(curves[bb], rate) - 0.5))
         vc = 100.0 * vc_for(curves[b], rate)
-        chosen[key] = b
+        chosen[key] = (b, vc)
         coedra.figure(f"vc_{key}_pct", vc, "{:.2f}")
         coedra.figure(f"margin_{key}_pct", min(vc - 20.0, 80.0 - vc), "{:.2f}")
         coedra.figure(f"band_{key}", b, "{:d}")
@@ -209,33 +370,58 @@ def run(corner):
         coedra.figure("overlap_pct", 100.0 * both / min(hi1 - lo1, hi2 - lo2), "{:.2f}")
     coedra.figure("fmax_ghz", curves[31][-1][1], "{:.4g}")
     coedra.figure("fmin_ghz", curves[0][0][1], "{:.4g}")
-    b = chosen["3g5"]
-    x = vc_for(curves[b], 3.5)
+    b, vc = chosen["3g5"]
+    x = vc / 100.0
     c = curves[b]
     for (x0, f0), (x1, f1) in zip(c, c[1:]):
         if x0 <= x <= x1 or (x < c[0][0] and x0 == c[0][0]) or (x > c[-1][0] and x1 == c[-1][0]):
-            coedra.figure("kv_3g5_ghz_per_v", (f1 - f0) / ((x1 - x0) * corner.vdd), "{:.4g}")
+            coedra.figure("kv_3g5_ghz_per_v", (f1 - f0) / ((x1 - x0) * vdd), "{:.4g}")
             break
+
+    # the output clock at the 3.5 GHz band and its control, and the ring's frequency there
+    sides, f_clk, v, _ = clock(corner, b, x * vdd)
+    sim.keep_vce(v)
+    coedra.figure("f_3g5_ghz", f_clk, "{:.4f}")
+    for side, (sw, rise, fall) in zip(("p", "n"), sides):
+        coedra.figure(f"clk_swing_{side}_mv", 1e3 * sw, "{:.1f}")
+    coedra.figure("clk_swing_mv", 1e3 * min(s[0] for s in sides), "{:.1f}")
+    coedra.figure("clk_rise_ps", 1e12 * max(s[1] for s in sides), "{:.1f}")
+    coedra.figure("clk_fall_ps", 1e12 * max(s[2] for s in sides), "{:.1f}")
+
+    # bank devices through a supply ramp with band bits set
+    # and every npn's largest vce there, apart from the running oscillator's
+    worst, vramp = (0.0, ""), (0.0, "")
+    cells = netlist()
+    for rb in RAMP_BANDS:
+        w, v = power_up(corner, rb, cells)
+        coedra.figure(f"bank_vmax_b{rb}_v", w[0], "{:.3f}")
+        worst = max(worst, w)
+        vramp = max(vramp, v)
+    coedra.figure("bank_vmax_v", worst[0], "{:.3f}")
+    coedra.figure("vce_ramp_max_v", vramp[0], "{:.3f}")
+    print(f"tuning: bank_vmax_v at {worst[1]}, vce_ramp_max_v at {vramp[1]}", file=sys.stderr)
 
     # drift: the bands chosen by the search rule here (frequency at vdd/2 nearest the rate),
     # simulated at the other temperature end
-    search = {}
-    for key, rate in RATES:
-        search[key] = min(BANDS, key=lambda bb: abs(in_range(curves[bb], 0.5) - rate))
+    search = {key: min(near, key=lambda bb: abs(in_range(curves[bb], 0.5) - rate))
+              for key, rate in RATES}
     fd = {}
+    pts = sorted(EDGE + FINE + [0.5])
     for b in sorted(set(search.values())):
         fd.update({(b, fr): v for fr, v in
-                   sim.band(other, b, sorted(FRACS + FINE), guess(b), f"drift{other:g}").items()})
-    dpts = sorted(fd)
+                   sim.band(other, b, pts, guess(b), f"drift{other:g}").items()})
     with open(rundir / "drift.csv", "w") as fh:
         fh.write(f"# bands chosen at {t0:g} C, simulated at {other:g} C\nband,vctrl_v,f_ghz\n")
-        for p in dpts:
-            fh.write(f"{p[0]},{p[1] * corner.vdd:.4f},{fd[p]:.5f}\n")
+        for p in sorted(fd):
+            fh.write(f"{p[0]},{p[1] * vdd:.4f},{fd[p]:.5f}\n")
     for key, rate in RATES:
         b = search[key]
-        cd = sorted((fr, fd[(b, fr)]) for fr in FRACS + FINE)
+        cd = sorted((fr, fd[(b, fr)]) for fr in pts)
         coedra.figure(f"drift_vc_{key}_pct", 100.0 * vc_for(cd, rate), "{:.2f}")
         coedra.figure(f"drift_band_{key}", b, "{:d}")
+    coedra.figure("vce_max_v", sim.vce[0], "{:.3f}")
+    print(f"tuning: vce_max_v at {sim.vce[1]}", file=sys.stderr)
+    coedra.figure("decks", sim.n + 1 + len(RAMP_BANDS), "{:d}")
 
 
 if __name__ == "__main__":

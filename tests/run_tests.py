@@ -189,6 +189,8 @@ def test_blocks(jobs):
             record(f"{bench}@{corner}: runs", False, err.strip().splitlines()[-1] if err.strip() else f"exit {rc}")
             continue
         for chk in spec["bench"][bench]["check"]:
+            if "corners" in chk and corner not in chk["corners"]:
+                continue
             name = chk["figure"]
             key = f"own/{bench}.{name}@{corner}"
             vals = figs.get(name)

@@ -1,17 +1,11 @@
 #!/usr/bin/env python3
-"""After `signoff run signoff/coedra.toml`: print signoff/pending and each bench's own run time
-(design-review DR-10), and judge the project's own checks on figures that the signoff benches print
-beside their rows:
-
-  tuning.drift_vc_*_pct   a second review's case 1: the band chosen by the search rule at one
-                          temperature end reaches the rate at the other inside 20..80 % of vdd
-
-Reads build/signoff/coedra/report.json and each run's command.log beside it (every printed
-"name = number"). Exits non-zero if the report or a run's log is missing, or an own check fails
-that signoff/pending does not list (key own/BENCH.FIGURE@CORNER_tTEMP)."""
+"""After `signoff run signoff/coedra.toml`: print signoff/pending, each bench's run time, and the
+project's own checks on figures that the signoff benches print beside their rows
+(tests/cases/block_checks.toml, tables under [signoff])."""
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,26 +43,34 @@ if missing:
     print("  no time_s (the run failed before its end): " + ", ".join(missing))
 
 print("==== own checks on the signoff benches' figures")
+checks = tomllib.loads((ROOT / "tests" / "cases" / "block_checks.toml").read_text()).get("signoff", {})
 n_fail = 0
 n_pass = 0
-for run, vals in sorted(figures.get("tuning", {}).items()):
-    drift = {k: v for k, v in vals.items() if k.startswith("drift_vc_")}
-    if not drift:
-        key = f"own/tuning.drift@{run}"
-        print(f"FAIL  {key}  no drift figure printed")
+for bench, spec in sorted(checks.items()):
+    runs = figures.get(bench, {})
+    if not runs:
+        print(f"FAIL  own/{bench}  no run of the bench")
         n_fail += 1
-    for k, v in sorted(drift.items()):
-        key = f"own/tuning.{k}@{run}"
-        ok = all(20 <= x <= 80 for x in v)
-        if ok:
-            n_pass += 1
-            print(f"PASS  {key}  {v[-1]:.1f} in [20, 80]")
-        elif key in pending:
-            n_pass += 1
-            print(f"MISS  {key}  {v[-1]:.1f} not in [20, 80] (listed in signoff/pending)")
-        else:
-            n_fail += 1
-            print(f"FAIL  {key}  {v[-1]:.1f} not in [20, 80]")
+    for run, vals in sorted(runs.items()):
+        for chk in spec["check"]:
+            names = [k for k in vals if k == chk["figure"] or
+                     (chk["figure"].endswith("*") and k.startswith(chk["figure"][:-1]))]
+            if not names:
+                print(f"FAIL  own/{bench}.{chk['figure']}@{run}  not printed")
+                n_fail += 1
+            for k in sorted(names):
+                key = f"own/{bench}.{k}@{run}"
+                lo, hi = chk.get("min", float("-inf")), chk.get("max", float("inf"))
+                shown = ", ".join(f"{x:.4g}" for x in vals[k])
+                if all(lo <= x <= hi for x in vals[k]):
+                    n_pass += 1
+                    print(f"PASS  {key}  {shown} in [{lo:g}, {hi:g}]")
+                elif key in pending:
+                    n_pass += 1
+                    print(f"MISS  {key}  {shown} not in [{lo:g}, {hi:g}] (listed in signoff/pending)")
+                else:
+                    n_fail += 1
+                    print(f"FAIL  {key}  {shown} not in [{lo:g}, {hi:g}]")
 print(f"==== signoff verdict: {report['verdict']}")
 print(f"{n_pass} passed, {n_fail} failed")
 sys.exit(1 if n_fail else 0)

@@ -63,18 +63,19 @@ C {lab_pin.sym} 640 90 0 0 {name=l29 lab=b1}
 C {lab_pin.sym} 600 60 0 0 {name=l30 lab=g1}
 C {lab_pin.sym} 640 30 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 640 60 0 0 {name=l32 lab=vcc}
+T {Q1 to Q4 are the kit's 5-terminal npn13G2_5t with T on vss: self-heating off, below 0.1 K at their 10 to 20 uA. On, the VBIC thermal node went to NaN at 105 C in the whole loop (timestep too small in Q1).} 980 -215 0 0 0.18 0.18 {}
 T {PTAT core: Q1 1x diode} 980 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/npn13G2.sym} 1040 60 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 0 {name=l33 lab=b1}
-C {lab_pin.sym} 1020 60 0 0 {name=l34 lab=b1}
-C {lab_pin.sym} 1060 90 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 1060 60 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 1040 60 0 0 {name=Q1 model=npn13G2_5t spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 10 0 0 {name=l33 lab=b1}
+C {lab_pin.sym} 1000 60 0 0 {name=l34 lab=b1}
+C {lab_pin.sym} 1060 110 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1090 110 0 0 {name=l36 lab=vss}
 T {Q2 8x: I = VT ln8 / R1, 14 uA tt} 1400 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/npn13G2.sym} 1460 60 0 0 {name=Q2 Nx=8 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1480 30 0 0 {name=l37 lab=g1}
-C {lab_pin.sym} 1440 60 0 0 {name=l38 lab=b1}
-C {lab_pin.sym} 1480 90 0 0 {name=l39 lab=e2}
-C {lab_pin.sym} 1480 60 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 1460 60 0 0 {name=Q2 model=npn13G2_5t spiceprefix=X Nx=8}
+C {lab_pin.sym} 1480 10 0 0 {name=l37 lab=g1}
+C {lab_pin.sym} 1420 60 0 0 {name=l38 lab=b1}
+C {lab_pin.sym} 1480 110 0 0 {name=l39 lab=e2}
+C {lab_pin.sym} 1510 110 0 0 {name=l40 lab=vss}
 T {R1 about 3.9k: sets PTAT current} 1820 -15 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1880 60 0 0 {name=R1 w=1u l=15u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 1880 30 0 0 {name=l41 lab=e2}
@@ -127,17 +128,17 @@ C {lab_pin.sym} 180 580 0 0 {name=l72 lab=g2}
 C {lab_pin.sym} 220 550 0 0 {name=l73 lab=vcc}
 C {lab_pin.sym} 220 580 0 0 {name=l74 lab=vcc}
 T {follower: puts Vbe(Q3) on R2} 560 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/npn13G2.sym} 620 580 0 0 {name=Q4 Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 640 550 0 0 {name=l75 lab=g2}
-C {lab_pin.sym} 600 580 0 0 {name=l76 lab=x2}
-C {lab_pin.sym} 640 610 0 0 {name=l77 lab=y2}
-C {lab_pin.sym} 640 580 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 620 580 0 0 {name=Q4 model=npn13G2_5t spiceprefix=X Nx=1}
+C {lab_pin.sym} 640 530 0 0 {name=l75 lab=g2}
+C {lab_pin.sym} 580 580 0 0 {name=l76 lab=x2}
+C {lab_pin.sym} 640 630 0 0 {name=l77 lab=y2}
+C {lab_pin.sym} 670 630 0 0 {name=l78 lab=vss}
 T {Q3: I = Vbe / R2, 10 uA tt} 980 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/npn13G2.sym} 1040 580 0 0 {name=Q3 Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 0 {name=l79 lab=x2}
-C {lab_pin.sym} 1020 580 0 0 {name=l80 lab=y2}
-C {lab_pin.sym} 1060 610 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 1060 580 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/npn13G2_5t.sym} 1040 580 0 0 {name=Q3 model=npn13G2_5t spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 530 0 0 {name=l79 lab=c3}
+C {lab_pin.sym} 1000 580 0 0 {name=l80 lab=y2}
+C {lab_pin.sym} 1060 630 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 1090 630 0 0 {name=l82 lab=vss}
 T {R2 about 74k} 1400 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1460 580 0 0 {name=R2 w=1u l=285u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 1460 550 0 0 {name=l83 lab=y2}
@@ -146,6 +147,10 @@ T {1 pF: loop compensation} 1820 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 580 0 0 {name=CX w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1880 550 0 0 {name=l85 lab=x2}
 C {lab_pin.sym} 1880 610 0 0 {name=l86 lab=vss}
+T {45k: Q3 at two Vbe less 0.45 V (1.6 V limit at -40 C)} 2180 505 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2240 580 0 0 {name=RC3 w=0.5u l=86.5u b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {lab_pin.sym} 2240 550 0 0 {name=l79a lab=x2}
+C {lab_pin.sym} 2240 610 0 0 {name=l79b lab=c3}
 T {start-up} 2240 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 580 0 0 {name=MSU2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 610 0 0 {name=l87 lab=x2}
@@ -503,3 +508,7 @@ T {10 pF: holds the unloaded margin} 1820 3365 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 3440 0 0 {name=CVP w=82u l=82u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1880 3410 0 0 {name=l339 lab=vpre}
 C {lab_pin.sym} 1880 3470 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 1110 60 0 0 {name=l910 lab=vss}
+C {lab_pin.sym} 1530 60 0 0 {name=l920 lab=vss}
+C {lab_pin.sym} 690 580 0 0 {name=l930 lab=vss}
+C {lab_pin.sym} 1110 580 0 0 {name=l940 lab=vss}

@@ -181,30 +181,30 @@ C {lab_pin.sym} 1020 900 0 0 {name=l106 lab=vcn}
 C {lab_pin.sym} 1060 930 0 0 {name=l107 lab=ndc}
 C {lab_pin.sym} 1060 900 0 0 {name=l108 lab=vss}
 T {MNDC: cascode of the sink diode (low-voltage cascode mirror)} 980 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 900 0 0 {name=MND l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 900 0 0 {name=MND l=1u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 870 0 0 {name=l109 lab=ndc}
 C {lab_pin.sym} 1440 900 0 0 {name=l110 lab=nbn}
 C {lab_pin.sym} 1480 930 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1480 900 0 0 {name=l112 lab=vss}
-T {MND: sink diode, 2 pump units (Icp/4 a unit), Vds set like MNS's} 1400 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNS l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {MND: sink diode, 2 pump units (Icp/4 a unit), Vds set like MNS's; 8u/1u like MNS} 1400 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNS l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 870 0 0 {name=l113 lab=nsc}
 C {lab_pin.sym} 1860 900 0 0 {name=l114 lab=nbn}
 C {lab_pin.sym} 1900 930 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1900 900 0 0 {name=l116 lab=vss}
-T {MNS: dn sink Icp: 4 units; W for low Vdsat so it fits under vs = 0.2 vdd} 1820 790 0 0 0.2 0.2 {}
+T {MNS: dn sink Icp: 4 units; W for low Vdsat so it fits under vs = 0.2 vdd. 8u/1u, four times the area of 4u/0.5u at the same W/L, for random mismatch with MNR} 1820 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=MNC l=0.26u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 870 0 0 {name=l117 lab=nn}
 C {lab_pin.sym} 2280 900 0 0 {name=l118 lab=vcn}
 C {lab_pin.sym} 2320 930 0 0 {name=l119 lab=nsc}
 C {lab_pin.sym} 2320 900 0 0 {name=l120 lab=vss}
 T {MNC: sink cascode: Icp steady over vs (this kit's DIBL is large)} 2240 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 900 0 0 {name=MPS l=0.5u w=6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 900 0 0 {name=MPS l=0.875u w=10.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 930 0 0 {name=l121 lab=np}
 C {lab_pin.sym} 2700 900 0 0 {name=l122 lab=vbpr}
 C {lab_pin.sym} 2740 870 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2740 900 0 0 {name=l124 lab=vdd}
-T {MPS: up source Icp: 4 units; 6u keeps the drain capacitance (charge sharing) small, the replica servo holds Iup = Idn in triode at 0.8 vdd} 2660 790 0 0 0.2 0.2 {}
+T {MPS: up source Icp: 4 units; the replica servo holds Iup = Idn in triode at 0.8 vdd. 10.5u/0.875u, three times the area of 6u/0.5u at the same W/L, for random mismatch with MPR} 2660 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 900 0 0 {name=MU1 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 870 0 0 {name=l125 lab=vs}
 C {lab_pin.sym} 3120 900 0 0 {name=l126 lab=up}
@@ -261,12 +261,12 @@ C {capa.sym} 200 1500 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 200 1470 0 0 {name=l159 lab=nn}
 C {lab_pin.sym} 200 1530 0 0 {name=l160 lab=vss}
 T {Cw2: wire load estimate, until drawn} 140 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1500 0 0 {name=MNR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1500 0 0 {name=MNR l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1470 0 0 {name=l161 lab=nrc}
 C {lab_pin.sym} 600 1500 0 0 {name=l162 lab=nbn}
 C {lab_pin.sym} 640 1530 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 640 1500 0 0 {name=l164 lab=vss}
-T {MNR: replica sink, 1 unit (Icp/4)} 560 1390 0 0 0.2 0.2 {}
+T {MNR: replica sink, 1 unit (Icp/4); its area sets most of the random mismatch} 560 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1500 0 0 {name=MNRC l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 0 {name=l165 lab=nrn}
 C {lab_pin.sym} 1020 1500 0 0 {name=l166 lab=vcn}
@@ -285,7 +285,7 @@ C {lab_pin.sym} 1860 1500 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 1900 1470 0 0 {name=l175 lab=nrn}
 C {lab_pin.sym} 1900 1500 0 0 {name=l176 lab=vdd}
 T {MR2: replica on-switch, TG pmos half} 1820 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1500 0 0 {name=MPR l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1500 0 0 {name=MPR l=0.875u w=10.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1530 0 0 {name=l177 lab=nrp}
 C {lab_pin.sym} 2280 1500 0 0 {name=l178 lab=vbpr}
 C {lab_pin.sym} 2320 1470 0 0 {name=l179 lab=vdd}
@@ -308,19 +308,19 @@ C {lab_pin.sym} 220 1770 0 0 {name=l189 lab=Ad1}
 C {lab_pin.sym} 180 1800 0 0 {name=l190 lab=vrep}
 C {lab_pin.sym} 220 1830 0 0 {name=l191 lab=Atn}
 C {lab_pin.sym} 220 1800 0 0 {name=l192 lab=vss}
-T {MAN1: replica servo amp (dominant pole on Cc): nmos pair in+} 140 1690 0 0 0.2 0.2 {}
+T {MAN1: replica servo amp (Miller pole on CC): nmos pair in+} 140 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1800 0 0 {name=MAN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1770 0 0 {name=l193 lab=Ad2}
 C {lab_pin.sym} 600 1800 0 0 {name=l194 lab=vs}
 C {lab_pin.sym} 640 1830 0 0 {name=l195 lab=Atn}
 C {lab_pin.sym} 640 1800 0 0 {name=l196 lab=vss}
 T {MAN2: nmos pair in-} 560 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MAN3 l=0.26u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MAN3 l=0.52u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1770 0 0 {name=l197 lab=Atn}
 C {lab_pin.sym} 1020 1800 0 0 {name=l198 lab=icp_ref}
 C {lab_pin.sym} 1060 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1060 1800 0 0 {name=l200 lab=vss}
-T {MAN3: nmos tail 4 uA (2 units of icp_ref)} 980 1690 0 0 0.2 0.2 {}
+T {MAN3: nmos tail about 1 uA (a unit at twice its length): gm well under MPR's at code 0} 980 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1800 0 0 {name=MAP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1830 0 0 {name=l201 lab=Ad1}
 C {lab_pin.sym} 1440 1800 0 0 {name=l202 lab=Ad1}
@@ -369,12 +369,12 @@ C {lab_pin.sym} 1020 2100 0 0 {name=l230 lab=vs}
 C {lab_pin.sym} 1060 2070 0 0 {name=l231 lab=Atp}
 C {lab_pin.sym} 1060 2100 0 0 {name=l232 lab=vdd}
 T {MAP6: pmos pair in-} 980 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2100 0 0 {name=MAP7 l=0.26u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2100 0 0 {name=MAP7 l=0.52u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2130 0 0 {name=l233 lab=Atp}
 C {lab_pin.sym} 1440 2100 0 0 {name=l234 lab=vbt}
 C {lab_pin.sym} 1480 2070 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 1480 2100 0 0 {name=l236 lab=vdd}
-T {MAP7: pmos tail 4 uA (2 units of vbt)} 1400 1990 0 0 0.2 0.2 {}
+T {MAP7: pmos tail about 1 uA, as MAN3} 1400 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2100 0 0 {name=MAN6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 2070 0 0 {name=l237 lab=Ae1}
 C {lab_pin.sym} 1860 2100 0 0 {name=l238 lab=Ae1}
@@ -411,10 +411,10 @@ C {lab_pin.sym} 600 2400 0 0 {name=l258 lab=Af2}
 C {lab_pin.sym} 640 2370 0 0 {name=l259 lab=vdd}
 C {lab_pin.sym} 640 2400 0 0 {name=l260 lab=vdd}
 T {MAP9: in- current sourced into the output (more as a rises)} 560 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 2400 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 2370 0 0 {name=l261 lab=vdd}
-C {lab_pin.sym} 1040 2430 0 0 {name=l262 lab=vbpr}
-T {CC: Cc 2 pF on vbpr: dominant pole of the replica loop} 980 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 2400 0 0 {name=CC model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 2370 0 0 {name=l261 lab=vbpr}
+C {lab_pin.sym} 1040 2430 0 0 {name=l262 lab=ncz}
+T {CC: Miller cap 3 pF from vbpr across MPR. A shunt cap on vbpr left the replica node a second pole at low current: phase margin below zero at code 0} 980 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2400 0 0 {name=MBN1 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 2370 0 0 {name=l263 lab=Bd1}
 C {lab_pin.sym} 1440 2400 0 0 {name=l264 lab=vs}
@@ -539,3 +539,7 @@ C {lab_pin.sym} 3120 3000 0 0 {name=l342 lab=vbt}
 C {lab_pin.sym} 3160 2970 0 0 {name=l343 lab=vdd}
 C {lab_pin.sym} 3160 3000 0 0 {name=l344 lab=vdd}
 T {MPQ: pmos tail diode, 5 units of 2 uA} 3080 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 3300 0 0 {name=RZ w=0.5e-6 l=30e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 200 3270 0 0 {name=l345 lab=ncz}
+C {lab_pin.sym} 200 3330 0 0 {name=l346 lab=nrp}
+T {RZ: rppd about 15 kohm, zero of the Miller loop; above 1/gm of MPR at code 0, so no right-half-plane zero} 140 3190 0 0 0.2 0.2 {}

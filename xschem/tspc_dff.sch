@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tspc_dff: true single-phase clock D flip-flop, rising edge; rb low forces q=0, qb=1 (y pulled low, precharge blocked)} -400 -400 0 0 0.3 0.3 {}
+T {tspc_dff: true single-phase clock D flip-flop, rising edge; rb low forces q=0, qb=1 (qb pulled up directly, y pulled low, precharge blocked)} -400 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=clk}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=rb}
@@ -52,36 +52,36 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=n2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=clk}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=y}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=rst}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vss}
-T {reset pull-down 0.5u: y low while rb low, then held low until clk falls} 2060 45 0 0 0.2 0.2 {}
+T {reset pull-down 1u: y low before rb rises again, then held low until clk falls} 2060 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 250 0 0 {name=l34 lab=y}
 C {lab_pin.sym} 20 280 0 0 {name=l35 lab=qb}
 C {lab_pin.sym} 20 250 0 0 {name=l36 lab=vdd}
 T {qb pull-up 2u} -40 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l37 lab=qb}
 C {lab_pin.sym} 280 250 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 320 280 0 0 {name=l39 lab=n3}
 C {lab_pin.sym} 320 250 0 0 {name=l40 lab=vss}
-T {qb pull-down stack 1.5u each} 260 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {qb pull-down stack 1u each, three high} 260 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l41 lab=n3}
 C {lab_pin.sym} 580 250 0 0 {name=l42 lab=y}
-C {lab_pin.sym} 620 280 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 620 280 0 0 {name=l43 lab=n4}
 C {lab_pin.sym} 620 250 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=M12p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=M12p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 220 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 880 250 0 0 {name=l46 lab=qb}
 C {lab_pin.sym} 920 280 0 0 {name=l47 lab=q}
 C {lab_pin.sym} 920 250 0 0 {name=l48 lab=vdd}
-T {output inverter 1u/2u: drives the next gate or a 10 fF load} 860 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=M12n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output inverter 2u/4u: q falls fast once qb rises} 860 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=M12n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 0 {name=l49 lab=q}
 C {lab_pin.sym} 1180 250 0 0 {name=l50 lab=qb}
 C {lab_pin.sym} 1220 280 0 0 {name=l51 lab=vss}
@@ -113,3 +113,15 @@ C {capa.sym} 600 500 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic c
 C {lab_pin.sym} 600 470 0 0 {name=l67 lab=q}
 C {lab_pin.sym} 600 530 0 0 {name=l68 lab=vss}
 T {wire load estimate, until drawn} 560 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l69 lab=n4}
+C {lab_pin.sym} 880 500 0 0 {name=l70 lab=rb}
+C {lab_pin.sym} 920 530 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 920 500 0 0 {name=l72 lab=vss}
+T {reset cuts the qb pull-down 1u} 860 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1180 500 0 0 {name=l74 lab=rb}
+C {lab_pin.sym} 1220 530 0 0 {name=l75 lab=qb}
+C {lab_pin.sym} 1220 500 0 0 {name=l76 lab=vdd}
+T {reset pulls qb up 3u: q falls two stages after rb, not four} 1160 545 0 0 0.2 0.2 {}

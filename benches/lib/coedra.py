@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Section names of the kit's corner libraries for each corner key.
 _RES = {None: "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}

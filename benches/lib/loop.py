@@ -14,7 +14,7 @@ DECK = coedra.ROOT / "benches" / "loop.sp"
 LEAVES = ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cp", "dlf_phase", "dlf", "fvc", "vco_ctl",
           "vco_ring", "cml_div2", "cml2cmos", "bias_gen", "outbuf"]
 LEVELS = ["pfd", "divm", "pll_core"]
-STDCELLS = f"{coedra.PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = coedra.STDCELLS
 FREF = lockmeas.FREF
 TREF = lockmeas.TREF
 M = 7
@@ -29,9 +29,9 @@ MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 # windows. A vr held off its own offset kicks vo by about 13 times the difference at the servo's
 # release (vr follows vs through Cint).
 START = {
-    "tt": {"band": 24, "vctrl": 0.5390, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
-    "ss_hot": {"band": 27, "vctrl": 0.4498, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
-    "ff_cold": {"band": 20, "vctrl": 0.5957, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
+    "tt": {"band": 24, "vctrl": 0.4900, "vo": 0.5250, "vsrv": 0.3839, "vr_off": -0.0011},
+    "ss_hot": {"band": 26, "vctrl": 0.6060, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
+    "ff_cold": {"band": 20, "vctrl": 0.6630, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
@@ -157,26 +157,26 @@ class Run:
         """(divided edge times, offsets div minus ref) in [t0, t1)."""
         return lockmeas.window_offsets(self.ref_edges, self.div_edges, t0, t1)
 
-    def print_start(self):
+    def print_start(self, suffix=""):
         """The search's and the alignment's figures of each release."""
         for k, (held, aligned) in enumerate(zip(self.held, self.aligned)):
-            sfx = "" if len(self.held) == 1 else f"_run{k + 1}"
+            sfx = suffix if len(self.held) == 1 else f"_run{k + 1}"
             coedra.figure(f"held_vctrl_v{sfx}", held["vhold"], "{:.5f}")
-            if not sfx:
+            if not sfx or suffix:
                 coedra.figure("held_drift_ps", held["drift_ps"], "{:.3f}")
             coedra.figure(f"search_windows{sfx}", held["tries"], "{:.0f}")
             coedra.figure(f"aligned_offset_ps{sfx}", aligned["offset_ps"], "{:.2f}")
-        coedra.figure("rx_delay_ps", self.aligned[0]["rx_ps"], "{:.1f}")
+        coedra.figure(f"rx_delay_ps{suffix}", self.aligned[0]["rx_ps"], "{:.1f}")
         if self.servo_free:
-            coedra.figure("servo_free_ns", self.servo_free[0]["at"] * 1e9, "{:.1f}")
+            coedra.figure(f"servo_free_ns{suffix}", self.servo_free[0]["at"] * 1e9, "{:.1f}")
         if self.servo:
-            coedra.figure("servo_held_ns", self.servo[0]["at"] * 1e9, "{:.1f}")
+            coedra.figure(f"servo_held_ns{suffix}", self.servo[0]["at"] * 1e9, "{:.1f}")
 
 
-def run(corner, bench, mode, phases, ring=False, **kw):
-    """Run the loop deck for BENCH in its run folder; return the Run."""
+def run(corner, bench, mode, phases, ring=False, sub=None, **kw):
+    """Run the loop deck for BENCH in its run folder (or its subfolder SUB); return the Run."""
     saves = SAVES + (RING if ring else [])
-    folder = coedra.rundir(bench, corner)
+    folder = coedra.rundir(bench, corner, sub)
     log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, **kw), folder, "loop",
                                  timeout_s=4 * 3600)
     return Run(corner, folder, log, saves)

@@ -8,16 +8,17 @@
 corners = ["tt", "ss_hot", "ff_cold"]
 check = [
   { figure = "div2a_ok", min = 1 }, { figure = "div2b_ok", min = 1 }, { figure = "c2c_ok", min = 1 },
-  { figure = "divm7_ok", min = 1 }, { figure = "divm4_ok", min = 1 },
+  { figure = "divm7_ok", min = 1 }, { figure = "divm6_ok", min = 1 }, { figure = "divm5_ok", min = 1 },
+  { figure = "divm4_ok", min = 1 },                        # every M on the fastest band, both temperature ends
   { figure = "duty_pct", min = 45, max = 55 },            # cml2cmos duty 50 +/- 5 %
-  { figure = "vce_max_v", max = 1.7 },                    # npn13G2 BVceo
+  { figure = "vce_max_v", max = 1.6 },                    # npn13G2 limit (R-8)
 ]
 
 [bench.outbuf]
 corners = ["tt", "ss_hot", "ff_cold"]
 check = [
   { figure = "swing_mv", min = 300 }, { figure = "rise_ps", max = 50 }, { figure = "fall_ps", max = 50 },
-  { figure = "vce_max_v", max = 1.7 },
+  { figure = "vce_max_v", max = 1.6 },                    # npn13G2 limit (R-8)
 ]
 
 [bench.pfd]
@@ -43,8 +44,10 @@ check = [ { figure = "max_edge_diff_ps", max = 100 } ]    # DR-9: model and tran
 [bench.cp]
 corners = ["tt", "ss_hot", "ff_cold"]
 check = [
-  { figure = "mismatch_pct", max = 3 },                   # up/dn over vs = 0.2..0.8 vdd
+  { figure = "mismatch_pct", min = -1.5, max = 1.5 },     # R-14: systematic up/dn over vs = 0.2..0.8 vdd
   { figure = "icp_over_ifvc", min = 47.5, max = 52.5 },   # ifvc = Icp/50, within 5 %
+  { figure = "servo_pm_deg", min = 45 },                  # replica servo margin at every vs and code
+  { figure = "mismatch_sigma_pct", max = 2, corners = ["tt"] },  # R-2: random up/dn, 30 seeded samples
 ]
 
 # DR-3: with the servo, the FVC balances at fref within the 5 ps static-phase share of the
@@ -78,9 +81,32 @@ check = [
   { figure = "icp_ref_ua", min = 9.25, max = 10.75 },     # icp_ref spread at most 15 % over corners
   { figure = "vmid_err_mv", min = -10, max = 10 },
   { figure = "power_mw", max = 1.5 },
+  { figure = "vce_max_v", max = 1.6 },                    # R-8: npn13G2 limit, enabled
+]
+
+# R-4, R-10: the tuning path's frequency noise at the 3.5 GHz band, and the tune current's
+# start-up at the band search's first count
+[bench.vco_noise]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "fnoise_hz_1mhz", max = 30 }, { figure = "fnoise_hz_10mhz", max = 30 },
+  { figure = "fnoise_hz_50mhz", max = 30 },
+  { figure = "ictl_settle_err_pct", min = -1, max = 1 },
 ]
 
 # The behavioural loop locks at 3.5 GHz at tt, M = 7.
 [bench.model_loop]
 corners = ["tt"]
 check = [ { figure = "locked", min = 1 }, { figure = "lock_offset_ps", min = -100, max = 100 } ]
+
+# Own checks on figures that the signoff benches print beside their rows, judged by
+# tools/ci_report.py at every run of the bench. A figure ending in * covers every name it starts.
+[signoff.tuning]
+check = [
+  { figure = "drift_vc_*", min = 20, max = 80 },   # band chosen at one temperature end holds at the other
+  { figure = "bank_vmax_v", max = 1.32 },          # thin oxide across any two terminals, supply ramp (R-5)
+  { figure = "vce_max_v", max = 1.6 },             # npn13G2 limit, running oscillators (R-8)
+  { figure = "vce_ramp_max_v", max = 1.6 },        # npn13G2 limit through the supply ramp (R-8)
+  { figure = "clk_swing_mv", min = 300 },          # ring-driven outbuf, worse side (R-6)
+  { figure = "clk_rise_ps", max = 50 }, { figure = "clk_fall_ps", max = 50 },
+]

@@ -1,0 +1,66 @@
+* cp bench: net charge of the detector's pulse pair in step, vs at {vs_pct} % of vdd, {tag}
+{header}
+{cells}
+.include {stdcells}
+.include {root}/spice/pfd.spice
+
+* supplies, bias_gen on
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+Ven en 0 {vdd}
+Vlo lo 0 0
+xbias en lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+* its other outputs into diodes like their blocks' (ring, dividers, buffer, vco_ctl's tail)
+xqr i_ring i_ring 0 0 npn13G2 Nx=1
+xqd1 i_div i_div 0 0 npn13G2 Nx=1
+xqd2 i_div i_div 0 0 npn13G2 Nx=1
+xqb i_buf i_buf 0 0 npn13G2 Nx=1
+xmc i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=1
+
+* ref and div in step, each from its own 50 ohm source with 100 ps edges through its own ref_rx
+Vsr srcr 0 PULSE(0 {vdd} {td} 125p 125p {pw} {tref})
+Rsr srcr ref_in 50
+xrxr ref_in ref vdd 0 ref_rx
+Vsd srcd 0 PULSE(0 {vdd} {td} 125p 125p {pw} {tref})
+Rsd srcd div_in 50
+xrxd div_in div vdd 0 ref_rx
+
+* bench hold: detector enabled and filter preset released together, between edges
+Vrun run 0 PWL(0 0 {t_rel} 0 {t_rel_end} {vdd})
+Vpst preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel_end} 0)
+xpfd ref div run up upb dn dnb vdd 0 pfd
+xph ref div up dn pt p1 p2 vdd 0 dlf_phase
+* filter phases' flip-flop at rest as the first guess
+.nodeset v(xph.fx)={vdd} v(xph.fy)=0 v(xph.fqb)={vdd} v(xph.q)=0 v(xph.clr)={vdd} v(xph.rst)=0
+
+* trim code 16
+Vt4 trim4 0 {vdd}
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+
+* pump into the filter's vs through an ammeter
+xcp up upb dn dnb vsp icp_ref trim4 trim3 trim2 trim1 trim0 ifvc vdd 0 cp
+Vm vsp vs 0
+* filter preset to the measured vs until release (bench level on vpre)
+Vpre vpre_b 0 {vs}
+xdlf vs vctrl pt p1 p2 preset vpre_b vdd 0 dlf
+* fvc on vs, fed by the pump's ifvc; its main pair off (run low), servo idle
+xfvc div ref ifvc en lo vs vdd 0 fvc
+
+* bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
+.options method=trap reltol=1e-4 abstol=1e-13 rshunt=1e10
+* idle current after release, then the whole period of the second pulse pair
+.meas tran q_leak integ i(vm) from={t_l1} to={t_l2}
+.meas tran q_pair integ i(vm) from={t_p1} to={t_p2}
+.meas tran vs_min min v(vs) from={t_rel_end} to={t_p2}
+.meas tran vs_max max v(vs) from={t_rel_end} to={t_p2}
+.meas tran up_w trig v(up) val={vhalf} rise=1 td={t_p1} targ v(up) val={vhalf} fall=1 td={t_p1}
+.meas tran dn_w trig v(dn) val={vhalf} rise=1 td={t_p1} targ v(dn) val={vhalf} fall=1 td={t_p1}
+.control
+tran 2p {t_stop} 0 5p
+let t_end = time[length(time) - 1]
+print t_end
+.endc
+.end

@@ -10,3 +10,8 @@ dlf_phase). The same deck with `.tran 5p` runs.
 
 Fix: the benches use `.tran 10p` (at tt their edges at vdd/2 agree with the same benches at 5p
 within 2 ps) and fail if ngspice reports the error, as coedra.ngspice does.
+
+It came back in the pfd bench's balance run at ss_hot (ref 61.7 ps later than in the aligned run,
+`tran 1p` with a 10 ps maximum step): "Timestep too small" at 36.2 ns, trouble with the branch of
+the source that holds vs. The same deck with `tran 10p` ran through, so every deck of the pfd,
+dlf_phase and preset benches now starts with a 10 ps step.
