@@ -10,8 +10,7 @@ HERE = Path(__file__).resolve().parent
 T_STOP = 8e-6
 T_EN = 1e-6
 T_START = 0.5e-6
-NODES = ["en", "vsel1", "vsel0", "icp_ref", "i_ring", "i_ctl", "i_div", "i_buf", "vpre", "vdd",
-         "vcc", "0"]
+NODES = ["en", "vsel1", "vsel0", "icp_ref", "i_ring", "i_div", "i_buf", "vpre", "vdd", "vcc", "0"]
 
 
 def run(c):
@@ -32,7 +31,7 @@ def run(c):
     m = lambda n: coedra.meas(log, n)
     if m("t_end") < T_STOP * (1 - 1e-6):
         raise coedra.BenchError("bias run short of its stop time")
-    for name in ["icp_ref", "i_ring", "i_div", "i_buf", "i_ctl"]:
+    for name in ["icp_ref", "i_ring", "i_div", "i_buf"]:
         coedra.figure(f"{name}_ua", m(f"{name}_a") * 1e6)
     vmid, vlo, vhi = m("vmid_v"), m("vlo_v"), m("vhi_v")
     coedra.figure("vmid_v", vmid)
@@ -41,7 +40,7 @@ def run(c):
     coedra.figure("vmid_err_mv", (vmid - c.vdd / 2) * 1e3)
     coedra.figure("vstep_v", vhi - vlo)
     coedra.figure("power_mw", -(m("idd_a") * c.vdd + m("icc_a") * c.vcc) * 1e3)
-    off = max(abs(m(f"off_{n}_a")) for n in ["icp", "ring", "div", "buf", "ctl"])
+    off = max(abs(m(f"off_{n}_a")) for n in ["icp", "ring", "div", "buf"])
     coedra.figure("off_leak_na", off * 1e9)
     coedra.figure("startup_ns", (m("t_up") - 1.0e-6) * 1e9)
     worst = max(vces, key=lambda v: m(f"vce_{v[0].lower()}"))

@@ -11,6 +11,9 @@ import coedra  # noqa: E402
 import lockmeas  # noqa: E402
 import loop  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tuning  # noqa: E402
+
 # reference 150 ps late, then 150 ps early (offsets are div minus ref)
 PHASES = [-150e-12, 150e-12]
 CYCLES = 10
@@ -21,6 +24,16 @@ def run(corner):
     with cf.ThreadPoolExecutor(max_workers=len(PHASES)) as ex:
         runs = list(ex.map(lambda k: loop.run(corner, "cycles", "cycles", [PHASES[k]], ring=True,
                                               sub=f"run{k + 1}"), range(len(PHASES))))
+
+    # the tuning bench's own measure at the first run's held band and voltage, beside the loop's
+    # frequency there (design review R-7)
+    held = runs[0].held[0]
+    f_loop = loop.N / (loop.TREF + held["drift_ps"] * 1e-12) / 1e9
+    f_tuning = tuning.Sim(corner, bench="cycles").point(corner.temp, loop.START[corner.name]["band"],
+                                                         held["vhold"] / corner.vdd, f_loop, "held")
+    coedra.figure("loop_ghz_held", f_loop, "{:.5f}")
+    coedra.figure("tuning_ghz_held", f_tuning, "{:.5f}")
+    coedra.figure("tuning_vs_loop_pct", 100 * (f_tuning / f_loop - 1), "{:.3f}")
 
     count_error = 0
     pulls = []

@@ -11,6 +11,9 @@ import coedra  # noqa: E402
 import lockmeas  # noqa: E402
 import loop  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import outbuf  # noqa: E402
+
 # released with the divided clock 0.35 ns late, so at least the row's 0.3 ns remains at the
 # first divided edge
 PHASE = 0.35e-9
@@ -22,6 +25,7 @@ T_FIRST = 250e-9
 T_LAST = float(os.environ.get("POWER_BOUND_NS", "250")) * 1e-9
 DRIFT_STOP_PS = 5.0
 WINDOW = 200e-9
+CLK_WINDOW = 10e-9     # output clock read over the run's last 10 ns
 
 
 # a run at another maximum step (make loop-5ps) or bound (make lock-tt) keeps its own run folder
@@ -30,7 +34,7 @@ BENCH = "power" + ("" if loop.MAXSTEP == "15p" else f"_{loop.MAXSTEP}") + (
 
 
 def run(corner):
-    res = loop.run(corner, BENCH, "power", [PHASE], t_first=T_FIRST, t_last=T_LAST,
+    res = loop.run(corner, BENCH, "power", [PHASE], clk=True, t_first=T_FIRST, t_last=T_LAST,
                    drift_stop_ps=DRIFT_STOP_PS)
     res.print_start()
     t_run = res.release[0]["run_rise"]
@@ -53,6 +57,14 @@ def run(corner):
     coedra.figure("drift_ps", lock["drift_ps"], "{:.2f}")
     coedra.figure("spread_ps", lock["spread_ps"], "{:.1f}")
     coedra.figure("fdiv_mhz", lock["fdiv_mhz"], "{:.5f}")
+    # output clock of the locked loop, outbuf driven by the ring (design review R-6); the loop's
+    # 15 ps step puts two or three points on an edge, so the edges here are coarse
+    m = res.t >= res.t_stop - CLK_WINDOW
+    sides = [outbuf.edges(res.t[m], res.v[k][m]) for k in loop.CLK]
+    coedra.figure("clk_swing_mv", 1e3 * min(sd[0] for sd in sides), "{:.1f}")
+    coedra.figure("clk_rise_ps", 1e12 * max(sd[1] for sd in sides), "{:.1f}")
+    coedra.figure("clk_fall_ps", 1e12 * max(sd[2] for sd in sides), "{:.1f}")
+
     idd = -coedra.meas(res.log, "idd")
     icc = -coedra.meas(res.log, "icc")
     coedra.figure("idd_ma", idd * 1e3)

@@ -43,7 +43,7 @@ vs0 vsel0 0 pwl(0 0 1.5u 0 1.51u {{vd}} 3.01u {{vd}} 3.02u 0)
 vpt pt 0 0
 vp1 p1 0 0
 vp2 p2 0 0
-xb en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xb en vsel1 vsel0 icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
 xf vs vctrl pt p1 p2 preset vpre vdd 0 dlf
 * the blocks' bias loads: an nmos diode and npn diodes
 xmd icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

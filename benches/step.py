@@ -32,9 +32,9 @@ DIV_K = 8                   # the block's divided phase over its state pair's an
 
 # Band for 3.5 GHz (tuning bench) and a guess of the lock voltage (this bench's fit runs)
 OPERATING = {
-    "tt": {"band": 24, "vguess": 0.490},
-    "ss_hot": {"band": 26, "vguess": 0.606},
-    "ff_cold": {"band": 20, "vguess": 0.663},
+    "tt": {"band": 24, "vguess": 0.455},
+    "ss_hot": {"band": 27, "vguess": 0.332},
+    "ff_cold": {"band": 20, "vguess": 0.534},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
 # (its own start-up takes 111..289 ns); release is no earlier than START

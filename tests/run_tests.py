@@ -135,6 +135,28 @@ def test_pair_offsets():
     record("pairs: lead is negative", np.allclose(lockmeas.pair_offsets(ref, ref - 50e-12)[1:], -50e-12))
 
 
+def test_clock_edges():
+    """outbuf.edges on a 3.5 GHz trapezoid of known swing and unequal 20-80 % edges."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import outbuf
+    per, rise, fall = 1 / 3.5e9, 30e-12, 45e-12          # 10-90 % ramps are 0.6 of these / 0.6
+    t = np.arange(0, 10e-9, 0.5e-12)
+    ph = (t % per)
+    tr, tf = rise / 0.6, fall / 0.6                       # full ramp times
+    v = np.where(ph < tr, ph / tr, np.where(ph < per / 2, 1.0,
+                 np.where(ph < per / 2 + tf, 1 - (ph - per / 2) / tf, 0.0)))
+    v = 1.9 + 0.4 * v
+    sw, r, f = outbuf.edges(t, v)
+    record("edges: swing of a 0.4 V clock", abs(sw - 0.4) < 1e-6, f"{sw:.4f}")
+    record("edges: 20-80 rise 30 ps and fall 45 ps, not swapped",
+           abs(r - rise) < 0.5e-12 and abs(f - fall) < 0.5e-12, f"{r * 1e12:.2f} {f * 1e12:.2f}")
+    try:
+        outbuf.edges(t[:400], v[:400])
+        record("edges: too few edges fail", False, "no error")
+    except coedra.BenchError:
+        record("edges: too few edges fail", True)
+
+
 def test_tools():
     r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
     last = (r.stdout.strip().splitlines() or ["no output"])[-1]
@@ -214,6 +236,7 @@ def main():
     test_log_scan()
     test_pair_offsets()
     test_lock_measures()
+    test_clock_edges()
     test_tools()
     test_netlists()
     if "--quick" not in sys.argv:

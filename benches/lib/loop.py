@@ -29,9 +29,9 @@ MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 # windows. A vr held off its own offset kicks vo by about 13 times the difference at the servo's
 # release (vr follows vs through Cint).
 START = {
-    "tt": {"band": 24, "vctrl": 0.4900, "vo": 0.5250, "vsrv": 0.3839, "vr_off": -0.0011},
-    "ss_hot": {"band": 26, "vctrl": 0.6060, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
-    "ff_cold": {"band": 20, "vctrl": 0.6630, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
+    "tt": {"band": 24, "vctrl": 0.5390, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
+    "ss_hot": {"band": 27, "vctrl": 0.4498, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
+    "ff_cold": {"band": 20, "vctrl": 0.5957, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
@@ -59,6 +59,7 @@ SAVES = ["v(src)", "v(ref_in)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(xcore.v
          "v(xcore.pt)", "v(xcore.p1)", "v(xcore.p2)", "v(xcore.xfvc.vo)", "v(xcore.xfvc.vr)",
          "v(xcore.xfvc.vsrv)", "i(vdd)", "i(vcc)"]
 RING = ["v(xcore.outp)", "v(xcore.outn)"]
+CLK = ["v(clk_p)", "v(clk_n)"]
 
 
 def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
@@ -173,9 +174,9 @@ class Run:
             coedra.figure(f"servo_held_ns{suffix}", self.servo[0]["at"] * 1e9, "{:.1f}")
 
 
-def run(corner, bench, mode, phases, ring=False, sub=None, **kw):
+def run(corner, bench, mode, phases, ring=False, clk=False, sub=None, **kw):
     """Run the loop deck for BENCH in its run folder (or its subfolder SUB); return the Run."""
-    saves = SAVES + (RING if ring else [])
+    saves = SAVES + (RING if ring else []) + (CLK if clk else [])
     folder = coedra.rundir(bench, corner, sub)
     log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, **kw), folder, "loop",
                                  timeout_s=4 * 3600)

@@ -67,6 +67,14 @@ check = [
   { figure = "run_off_leak_fa", min = -200000, max = 200000 },
 ]
 
+# R-2: the FVC's main-to-replica mismatch, 30 seeded samples at tt; 2 % of Tref/50 random
+# (1 sigma) and 2 ps systematic (1.25 %), architecture section 7
+[bench.fvc_mismatch]
+corners = ["tt"]
+check = [
+  { figure = "mismatch_sigma_pct", max = 2 }, { figure = "mismatch_mean_pct", min = -1.25, max = 1.25 },
+]
+
 # DR-6: 104 pF from 0 V to within 5 mV of vmid in 1 us; switch leakage at the corner.
 [bench.preset]
 corners = ["tt", "ss_hot", "ff_cold"]
@@ -84,9 +92,6 @@ check = [
   { figure = "vce_max_v", max = 1.6 },                    # R-8: npn13G2 limit, enabled
 ]
 
-# R-4, R-10: the tuning path's frequency noise at the 3.5 GHz band, and the tune current's
-# start-up at the band search's first count
-[bench.vco_noise]
 corners = ["tt", "ss_hot", "ff_cold"]
 check = [
   { figure = "fnoise_hz_1mhz", max = 30 }, { figure = "fnoise_hz_10mhz", max = 30 },
