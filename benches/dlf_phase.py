@@ -1,116 +1,127 @@
 #!/usr/bin/env python3
-"""dlf_phase bench: the filter's phases from the transistor pfd and dlf_phase at one corner.
-
-One deck: an ideal 125 MHz ref and, for each offset of div (0, +/-50 ps, +/-1 ns; div later is
-positive), a transistor pfd (20 fF on each output) driving a dlf_phase whose outputs carry 50 fF
-each (the dlf's switch gates). Edges are taken at vdd/2 in reference cycles 2 and 3, relative to
-ref's rising edge at vdd/2.
-
-Figures (zero offset, cycle 2): pt_start_ns, pt_end_ns, p1_start_ns, p1_end_ns, p2_start_ns,
-p2_end_ns, guard_ps (detector reset end to pt start). Over every offset and both cycles:
-min_gap_ps (pt to p1, p1 to p2, p2 to the next pt), order_ok (reset end < pt < p1 < p2, each
-starting after the last ends, p2 ending before the next pt and, within 50 ps of lock, before the
-next ref edge), overlap_updn_ok (pt and up-or-dn never both above vdd/2, checked on the waveforms).
-Writes phases.csv in the run folder: every edge, for the model's XSPICE dlf_phase (DR-9).
-"""
+"""dlf_phase bench: the filter's phases from the real detector at one corner."""
 import csv
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra  # noqa: E402
+from lockmeas import rising_edges  # noqa: E402
 
-STDCELL = f"{coedra.PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+HERE = Path(__file__).resolve().parent
+STDCELL = coedra.STDCELLS
 T = 8e-9
-T0 = 3e-9          # first ref edge; every div edge comes after en rises at 1 ns
-EDGE = 50e-12
-CYCLES = (2, 3)
-OFFSETS_PS = [0, 50, -50, 1000, -1000]
+TD0 = 4e-9          # first guess of the reference's first edge
+RAMP = 125e-12      # 0-100 %, 100 ps 10-90 %
+MAXSTEP = 10e-12
+REL = 1.5           # run and preset released one and a half cycles after ref's first edge
+# div offset of each cycle from the release (div later is positive); the first cycle of each new
+# offset is not measured
+PLAN_PS = [0, 0, 0, 50, 50, -50, -50, 1000, 1000, -1000, -1000]
+MEASURED = [k for k in range(1, len(PLAN_PS)) if PLAN_PS[k] == PLAN_PS[k - 1]]
 # where each signal's edges are looked for, from ref's edge: up/dn may start 1 ns early;
-# pt starts after the detector's reset; p1 and p2 start at least 1.5 ns after ref
+# pt starts after the detector's reset; p1 and p2 start at least 1 ns after ref
 WIN = {"up": -1.5e-9, "dn": -1.5e-9, "pt": 0.3e-9, "p1": 1.0e-9, "p2": 1.0e-9}
 SIGS = ("up", "dn", "pt", "p1", "p2")
+COLS = ("ref_in", "ref", "div") + SIGS
 
 
-def tag(off):
-    return ("p" if off > 0 else "m" if off < 0 else "z") + str(abs(off))
+def ref_pwl(c, mids):
+    """PWL points of a 0/vdd square with ramps centred on MIDS, high for half a period."""
+    pts = [(0.0, 0.0)]
+    for t in mids:
+        for a, v in ((t - RAMP / 2, 0.0), (t + RAMP / 2, c.vdd),
+                     (t + T / 2 - RAMP / 2, c.vdd), (t + T / 2 + RAMP / 2, 0.0)):
+            pts.append((a, v))
+    return " ".join(f"{a:.6g} {v:g}" for a, v in pts)
 
 
-def tref(k):
-    return T0 + (k - 1) * T + EDGE / 2
+def sim(c, mids, t_stop, sub):
+    t_rel = mids[0] + REL * T
+    f = dict(tag=c.tag, header=c.header_text, cells=coedra.cells(
+        ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cml2cmos", "bias_gen", "cp", "dlf_phase",
+         "dlf"]), stdcells=STDCELL, root=coedra.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
+        vcm=f"{c.vcc - 0.17:g}", ref_pwl=ref_pwl(c, mids), t_rel=f"{t_rel:.6g}",
+        t_rel_end=f"{t_rel + 50e-12:.6g}", t_stop=f"{t_stop:.6g}", maxstep=f"{MAXSTEP:g}")
+    d = coedra.rundir("dlf_phase", c, sub)
+    coedra.ngspice((HERE / "dlf_phase.sp").read_text().format(**f), d, "dlf_phase")
+    data = coedra.read_wrdata(d / "phases.dat")
+    t = data[:, 0]
+    coedra.reached(t, t_stop, f"dlf_phase {sub or 'main'}")
+    return t, {n: data[:, k + 1] for k, n in enumerate(COLS)}
 
 
-def deck(c):
-    L = [f"* dlf_phase bench at {c.tag}", c.header_text,
-         coedra.cells(["tspc_dff", "pfd_drv", "dlf_phase"]),
-         f".include {STDCELL}", coedra.levels(["pfd"]),
-         "vdd vdd 0 {vdd}", "vss vss 0 0",
-         "ven en 0 pwl(0 0 1n 0 1.05n {vdd})",
-         f"vref ref 0 pulse(0 {{vdd}} {T0} {EDGE} {EDGE} {T / 2 - EDGE} {T})"]
-    t_from, t_to = tref(CYCLES[0]) - 1.5e-9, tref(CYCLES[-1]) + T - 0.5e-9
-    for off in OFFSETS_PS:
-        t = tag(off)
-        L += [f"vdiv_{t} div_{t} 0 pulse(0 {{vdd}} {T0 + off * 1e-12} {EDGE} {EDGE} {T / 2 - EDGE} {T})",
-              f"xp_{t} ref div_{t} en up_{t} upb_{t} dn_{t} dnb_{t} vdd vss pfd",
-              f"xd_{t} ref div_{t} up_{t} dn_{t} pt_{t} p1_{t} p2_{t} vdd vss dlf_phase"]
-        L += [f"c{n}_{t} {n}_{t} 0 20f" for n in ("up", "upb", "dn", "dnb")]
-        L += [f"c{n}_{t} {n}_{t} 0 50f" for n in ("pt", "p1", "p2")]
-        # waveform overlap checks: both above vdd/2 at once shows as a maximum above vdd/2
-        L += [f"bo1_{t} o1_{t} 0 v=min(v(pt_{t}), max(v(up_{t}), v(dn_{t})))",
-              f"bo2_{t} o2_{t} 0 v=max(min(v(pt_{t}), v(p1_{t})), max(min(v(p1_{t}), v(p2_{t})), min(v(pt_{t}), v(p2_{t}))))",
-              f".meas tran ovu_{t} max v(o1_{t}) from={t_from} to={t_to}",
-              f".meas tran ovp_{t} max v(o2_{t}) from={t_from} to={t_to}"]
-        for k in CYCLES:
-            for s in SIGS:
-                td = tref(k) + WIN[s]
-                L += [f".meas tran {s}r_{t}_{k} when v({s}_{t})={{vdd/2}} rise=1 td={td}",
-                      f".meas tran {s}f_{t}_{k} when v({s}_{t})={{vdd/2}} fall=1 td={td}"]
-    L += [".options method=trap reltol=1e-3",
-          f".tran 10p {tref(CYCLES[-1]) + T + 0.5e-9}", ".end", ""]
-    return "\n".join(L)
+def edges(t, v, level):
+    return rising_edges(t, v, level), rising_edges(t, -v, -level)
+
+
+def after(x, t0):
+    k = np.searchsorted(x, t0)
+    if k >= len(x):
+        raise coedra.BenchError(f"no edge after {t0 * 1e9:.3f} ns")
+    return x[k]
 
 
 def run(c):
-    d = coedra.rundir("dlf_phase", c)
-    log = coedra.ngspice(deck(c), d, "dlf_phase")
-    m = lambda n: coedra.meas(log, n)  # noqa: E731
-    rows, gaps, order, updn = [], [], True, True
-    for off in OFFSETS_PS:
-        t = tag(off)
-        if m(f"ovu_{t}") >= c.vdd / 2:
+    vh = c.vdd / 2
+    # first pass: div's edges and the reference's delay from source to ref, at the detector's pins
+    mids0 = [TD0 + k * T for k in range(6)]
+    t, w = sim(c, mids0, TD0 + 5 * T, "find")
+    div_r = rising_edges(t, w["div"], vh)
+    ref_r = rising_edges(t, w["ref"], vh)
+    d_src = after(ref_r, mids0[4] - 1e-9) - mids0[4]
+    t_div = after(div_r, mids0[4] - T / 2)
+    # ref's edge at the pin one offset before div's, every cycle; div's period is exactly T.
+    # Two held cycles, then the plan, then one more cycle for the last one's next pt.
+    n0 = int(np.floor((t_div - 2e-9 - d_src) / T))
+    first = t_div - n0 * T
+    plan = PLAN_PS + PLAN_PS[-1:]
+    t_ref = [first + (k + 2) * T - plan[k] * 1e-12 for k in range(len(plan))]
+    mids = [first - d_src, first + T - d_src] + [x - d_src for x in t_ref]
+    t_stop = t_ref[-1] + 2e-9
+    t, w = sim(c, mids, t_stop, None)
+    e = {n: edges(t, w[n], vh) for n in ("ref",) + SIGS}
+    # overlap on the waveforms, over the measured span
+    span = (t >= t_ref[MEASURED[0]] - 1.5e-9) & (t <= t_ref[MEASURED[-1]] + T - 0.5e-9)
+    ovu = np.minimum(w["pt"], np.maximum(w["up"], w["dn"]))[span].max()
+    ovp = np.maximum.reduce([np.minimum(w["pt"], w["p1"]), np.minimum(w["p1"], w["p2"]),
+                             np.minimum(w["pt"], w["p2"])])[span].max()
+    order, updn = ovp < vh, ovu < vh
+    rows, gaps, z = [], [], None
+    for k in MEASURED:
+        off = PLAN_PS[k]
+        r = after(e["ref"][0], t_ref[k] - 0.2e-9)
+        if abs(r - t_ref[k]) > 5e-12:
+            raise coedra.BenchError(f"cycle {k}: ref at {r * 1e9:.4f} ns, planned {t_ref[k] * 1e9:.4f}")
+        x = {}
+        for s in SIGS:
+            rise = after(e[s][0], r + WIN[s])
+            fall = after(e[s][1], rise)
+            if not fall - rise < T / 2:
+                raise coedra.BenchError(f"{s} at offset {off} ps, cycle {k}: no whole pulse found")
+            x[s] = (rise - r, fall - r)
+        nxt_pt = after(e["pt"][0], t_ref[k + 1] + WIN["pt"]) - r
+        rows.append([c.tag, off, k, f"{r * 1e9:.4f}"] +
+                    [f"{v * 1e9:.4f}" for s in SIGS for v in x[s]])
+        reset_end = max(x["up"][1], x["dn"][1])
+        pt, p1, p2 = x["pt"], x["p1"], x["p2"]
+        if reset_end >= pt[0]:
             updn = False
-        if m(f"ovp_{t}") >= c.vdd / 2:
+        g = [p1[0] - pt[1], p2[0] - p1[1], nxt_pt - p2[1]]
+        gaps += g
+        if min(g) <= 0:
             order = False
-        e = {}
-        for k in CYCLES:
-            r = tref(k)
-            for s in SIGS:
-                rise, fall = m(f"{s}r_{t}_{k}") - r, m(f"{s}f_{t}_{k}") - r
-                if not rise < fall:
-                    raise coedra.BenchError(f"{s} at offset {off} ps, cycle {k}: no whole pulse found")
-                e[k, s] = (rise, fall)
-            rows.append([c.tag, off, k, f"{r * 1e9:.4f}"] +
-                        [f"{x * 1e9:.4f}" for s in SIGS for x in e[k, s]])
-        for k in CYCLES:
-            reset_end = max(e[k, "up"][1], e[k, "dn"][1])
-            pt, p1, p2 = e[k, "pt"], e[k, "p1"], e[k, "p2"]
-            if reset_end >= pt[0]:
-                updn = False
-            g = [p1[0] - pt[1], p2[0] - p1[1]]
-            if (k + 1) in CYCLES:
-                g.append(T + e[k + 1, "pt"][0] - p2[1])
-            gaps += g
-            if min(g) <= 0:
-                order = False
-            if abs(off) <= 50 and p2[1] >= T:
-                order = False
-            if off == 0 and k == CYCLES[0]:
-                z = dict(pt=pt, p1=p1, p2=p2, guard=pt[0] - reset_end)
-    with open(d / "phases.csv", "w", newline="") as f:
-        w = csv.writer(f)
-        w.writerow(["corner", "div_offset_ps", "cycle", "ref_abs_ns"] +
-                   [f"{s}_{x}_ns" for s in SIGS for x in ("rise", "fall")])
-        w.writerows(rows)
+        if abs(off) <= 50 and p2[1] >= T:
+            order = False
+        if off == 0 and z is None:
+            z = dict(pt=pt, p1=p1, p2=p2, guard=pt[0] - reset_end)
+    with open(coedra.rundir("dlf_phase", c) / "phases.csv", "w", newline="") as f:
+        wr = csv.writer(f)
+        wr.writerow(["corner", "div_offset_ps", "cycle", "ref_abs_ns"] +
+                    [f"{s}_{x}_ns" for s in SIGS for x in ("rise", "fall")])
+        wr.writerows(rows)
     for s in ("pt", "p1", "p2"):
         coedra.figure(f"{s}_start_ns", z[s][0] * 1e9, "{:.3f}")
         coedra.figure(f"{s}_end_ns", z[s][1] * 1e9, "{:.3f}")

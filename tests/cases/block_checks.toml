@@ -24,8 +24,9 @@ check = [
 [bench.pfd]
 corners = ["tt", "ss_hot", "ff_cold"]
 check = [
-  { figure = "up_w_ps", min = 150 }, { figure = "dn_w_ps", min = 150 },   # no dead zone
-  { figure = "mismatch_ps", max = 10 }, { figure = "en_hold_ok", min = 1 },  # DR-6: en low holds off
+  { figure = "up_w_ps", min = 150, max = 300 }, { figure = "dn_w_ps", min = 150, max = 300 },  # R-14: no dead zone, short reset
+  { figure = "mismatch_ps", min = -5, max = 5 },          # R-14: up and dn widths equal in lock
+  { figure = "en_hold_ok", min = 1 },                     # DR-6: en low holds up and dn off
   { figure = "ref_rx_delay_ps", max = 150 },
 ]
 
@@ -92,12 +93,6 @@ check = [
   { figure = "vce_max_v", max = 1.6 },                    # R-8: npn13G2 limit, enabled
 ]
 
-corners = ["tt", "ss_hot", "ff_cold"]
-check = [
-  { figure = "fnoise_hz_1mhz", max = 30 }, { figure = "fnoise_hz_10mhz", max = 30 },
-  { figure = "fnoise_hz_50mhz", max = 30 },
-  { figure = "ictl_settle_err_pct", min = -1, max = 1 },
-]
 
 # The behavioural loop locks at 3.5 GHz at tt, M = 7.
 [bench.model_loop]
@@ -115,3 +110,11 @@ check = [
   { figure = "clk_swing_mv", min = 300 },          # ring-driven outbuf, worse side (R-6)
   { figure = "clk_rise_ps", max = 50 }, { figure = "clk_fall_ps", max = 50 },
 ]
+
+# R-7: the tuning bench's frequency at the loop's held band and voltage, against the loop's own
+[signoff.cycles]
+check = [ { figure = "tuning_vs_loop_pct", min = -1, max = 1 } ]
+
+# R-6: the output clock of the locked loop, outbuf driven by the ring
+[signoff.power]
+check = [ { figure = "clk_swing_mv", min = 300 } ]

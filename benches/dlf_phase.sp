@@ -1,0 +1,60 @@
+* Coedra dlf_phase bench, {tag}
+{header}
+{cells}
+.include {stdcells}
+.include {root}/spice/pfd.spice
+.include {root}/spice/divm.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+Vbe ben 0 {vdd}
+Vlo lo 0 0
+
+* reference, 50 ohm with 100 ps edges (10-90 %), into the receiver
+* its edges one a cycle, each placed against div's for that cycle's offset
+Vref src 0 PWL({ref_pwl})
+Rsrc src ref_in 50
+xrx ref_in ref vdd 0 ref_rx
+* ref's other loads: the fvc's replica input (about 6 fF), the logic's clock input and the wire, estimate
+Cref ref 0 20f
+
+* bench: the second cml_div2's outputs, 880 ohm (its load rppd) behind a 300 mV swing a side
+* at 875 MHz, into cml2cmos and divm at M = 7
+Vckp ckp_s 0 SIN({vcm} 0.15 875meg 0 0 0)
+Vckn ckn_s 0 SIN({vcm} 0.15 875meg 0 0 180)
+Rckp ckp_s ckp 880
+Rckn ckn_s ckn 880
+xc2c ckp ckn clk vcc vdd 0 cml2cmos
+xdiv clk vdd vdd div vdd 0 divm
+* div's other loads: the fvc's one-shot input (about 6 fF), the logic's clock input and the wire, estimate
+Cdiv div 0 20f
+
+* bench: run and preset, released together mid-cycle before the first measured cycle
+Ven en 0 PWL(0 0 {t_rel} 0 {t_rel_end} {vdd})
+Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel_end} 0)
+
+* detector, pump, filter phases and filter
+xpfd ref div en up upb dn dnb vdd 0 pfd
+xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+* trim code 16
+xcp up upb dn dnb vs icp_ref vdd lo lo lo lo ifvc vdd 0 cp
+xph ref div up dn pt p1 p2 vdd 0 dlf_phase
+* the filter phases' rest state as the operating point's first guess
+.nodeset v(xph.fx)={vdd} v(xph.fy)=0 v(xph.fqb)={vdd} v(xph.q)=0 v(xph.clr)={vdd} v(xph.rst)=0
+xf vs vctrl pt p1 p2 preset vpre vdd 0 dlf
+* the fvc's input diode and the other blocks' bias loads
+xmf ifvc ifvc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xmc i_ctl i_ctl vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xq1 i_ring i_ring 0 0 npn13G2 Nx=1
+xq2 i_div i_div 0 0 npn13G2 Nx=1
+xq3 i_buf i_buf 0 0 npn13G2 Nx=1
+
+.options method=trap reltol=1e-3 abstol=1e-13 vntol=1e-6 rshunt=1e8
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {t_stop} 0 {maxstep}
+wrdata phases.dat v(ref_in) v(ref) v(div) v(up) v(dn) v(pt) v(p1) v(p2)
+.endc
+.end

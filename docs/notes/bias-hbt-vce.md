@@ -23,3 +23,7 @@ vcc from collector to emitter, with their bases tied to their emitters (vce_off_
 first 60 ns after enable the start-up current lifts Q2's and Q4's bases while their collectors are
 still near vcc (vce_start_max_v, Q2 2.65 V and Q4 1.86 V at ff_cold). Q1, the b1 diode that stops
 the whole loop at ss_hot, is not changed.
+
+Q1 to Q4 now use the kit's 5-terminal npn13G2_5t with the thermal node on vss, as cml_div2 and
+outbuf do, so self-heating is off in the bias core. At 10 to 20 uA each device rises below 0.1 K,
+and with self-heating on the whole-loop runs at ss_hot stopped in Q1 (loop timestep note).

@@ -19,5 +19,14 @@ off div but left 59 ps at ss_hot, because div's own edge stays slow at the first
 A hand deck at ss_hot with the kit's buf_4 between divm and div left 21.6 ps, with buf_16 3.0 ps
 (each less its input offset).
 
-Fix, outside the detector: divm's output stage must give div an edge as fast as ref's (about
-60 ps at ss_hot into its real loads), for example a tapered output buffer in divm.
+Fix, outside the detector: divm now drives div through the kit's sg13g2_buf_16. With it the
+pfd bench gives up and dn within 5 ps of each other at every corner.
+
+| Corner | up_w_ps | dn_w_ps | mismatch_ps | lock_offset_ps |
+| --- | --- | --- | --- | --- |
+| tt | 217.2 | 220.0 | -2.80 | 2.9 |
+| ss_hot | 295.1 | 300.0 | -4.90 | 4.9 |
+| ff_cold | 164.9 | 167.3 | -2.40 | 2.4 |
+
+At ss_hot dn is at the review's 300 ps bound and the mismatch 0.1 ps inside its 5 ps bound, so
+neither has margin there.

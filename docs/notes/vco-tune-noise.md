@@ -1,37 +1,30 @@
-# vco_ctl and the tune mirror: tuning-path noise six times its budget
+# vco_ctl and the tune mirror: a quieter tuning path that lost its tuning range
 
-What failed: with vco_ctl's tail taken from bias_gen's i_ctl, the vco_noise bench gave a frequency
-noise of 181, 137 and 72 Hz/sqrt(Hz) at 1, 10 and 50 MHz (tt, band 23 at 0.601 V, Kv 1.13 GHz/V)
-against the 30 Hz/sqrt(Hz) of the tuning path's budget (architecture, section 7).
+What failed: the tuning path's frequency noise is about 83 Hz/sqrt(Hz) at tt against the
+30 Hz/sqrt(Hz) of its budget (architecture, section 7). A redesign met the budget in its own
+noise bench but took the ring's tuning range away in the tuning bench, so it was taken out again.
 
-Cause: the largest terms, referred to vctrl at 1 MHz, were bias_gen's own core (its PTAT resistor,
-mirrors and npn: 160 to 260 nV/sqrt(Hz), mostly flicker), carried unfiltered through i_ctl and
-vco_ctl's x6 mirror, then MB (45 nV), the ring's tune diode resistor RT (32 nV, amplified by the
-x4 mirror into each stage) and the tail MT (19 nV). A mirror passes its input's relative noise
-unchanged, so the tune current is as noisy, relative to itself, as the tail.
+The redesign had four parts, each for a measured contributor (vctrl-referred, tt, 1 MHz):
 
-Fix, in three parts:
-
-| Change | Why |
+| Change | Contributor it removed |
 |---|---|
-| RC filter in the tail: 10 Mohm rhigh and 2 pF to vcc at MT's gates, pole near 5 kHz | removes bias_gen's and MB's noise |
-| tail x24 of i_ctl (about 0.46 mA), RS 1.2 kohm, pair 160u/1u | the same volts across RS, half the relative noise of MT and RS |
-| ring's tune mirror 1:1 (QT and each QV Nx = 1, RT = RV = 1.2 kohm) | same stage currents, RT's noise no longer multiplied; about 0.3 V across RT, so the tune current is quieter than its shot noise |
-| vref divider 2 x 160 kohm rhigh with a 38 pF thin nmos gate | its thermal noise cut above 50 kHz |
+| tail from bias_gen's i_ctl through 10 Mohm and 2 pF, the filter shorted for 3 us after enable | bias_gen's core flicker, 160 to 260 nV/sqrt(Hz) through an unfiltered i_ctl |
+| tail 24 x i_ctl with 1.2 kohm source resistors and a 160u/1u pair | MT and RS, relative noise halved |
+| ring's tune mirror 1:1 (QT and QV Nx = 1, RT = RV = 1.2 kohm) | RT multiplied by the x4 mirror, 32 nV/sqrt(Hz) |
+| vref from 2 x 160 kohm rhigh and 38 pF | the divider's thermal noise |
 
-The filter is bypassed while the tail starts (vco_ctl's start-up note). Now, from the same bench:
+Its noise bench (a .noise of bias_gen's i_ctl path, vco_ctl and one stage's tune mirror at the
+3.5 GHz band, KLU off) gave 19.1, 23.2 and 17.8 Hz/sqrt(Hz) at 1 MHz at tt, ss_hot and ff_cold,
+and the tuning current within 0.63% of final at the band search's first count.
 
-| Corner | Band, vctrl | Kv, GHz/V | Hz/sqrt(Hz) at 1, 10, 50 MHz | nV/sqrt(Hz) at vctrl, 1 MHz |
-|---|---|---|---|---|
-| tt, 27 C | 23, 0.729 V | 0.883 | 19.1, 18.1, 18.2 | 21.6 |
-| ss_hot, 105 C | 26, 0.583 V | 0.881 | 23.2, 22.2, 22.4 | 26.3 |
-| ff_cold, -40 C | 20, 0.688 V | 0.997 | 17.8, 16.5, 16.6 | 17.9 |
+In the tuning bench with every bias from bias_gen and both dividers on i_div
+(`python3 benches/tuning.py --corner tt` on the redesign), band 24 ran from 4.25 to 4.41 GHz over
+0.24 to 0.96 V: a Kv of about 0.2 GHz/V where the plan needs about 1 GHz/V, the band overlap fell to
+0%, and the whole loop at ss_hot ran 13% fast at band 26 and 0.606 V (3.96 GHz from the tuning
+bench's loop start). The redesign's own band figures had been taken on a deck whose bias_gen
+outputs other than i_ctl were left open, which is the first thing to check.
 
-The largest terms left at tt, 1 MHz, referred to vctrl: RT 13.5, MT 10.6, QT 5.7, RF 5.4 (falling
-above the filter's pole), RS2 4.9, MP2 4.9, MP1 4.7, RS1 4.6 nV/sqrt(Hz).
-
-Still open: the ring's own bias (bias_gen's i_ring and the ring's ibias mirror) modulates the main
-tail just as the tune current does, and the bench prints it for comparison as
-fnoise_ring_bias_hz_*: 151, 185 and 138 Hz/sqrt(Hz) at 1 MHz at tt, ss_hot and ff_cold, mostly bias_gen's core flicker and RB.
-It lies outside this budget line but not outside the jitter row; filtering it needs a buffered
-base line for the ring's npn mirror.
+Fix: not landed. vco_ctl keeps its resistor-set tail and the ring its x4 mirror, so the band rows
+and the lock benches stand as before; the noise miss stays listed. Next: the redesign re-run in the
+tuning bench with the loop's loads, its tail current and Kv read at each step, and the noise bench
+added with it.
