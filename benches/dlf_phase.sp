@@ -36,7 +36,7 @@ Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel_end} 0)
 
 * detector, pump, filter phases and filter
 xpfd ref div en up upb dn dnb vdd 0 pfd
-xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias ben lo lo icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
 * trim code 16
 xcp up upb dn dnb vs icp_ref vdd lo lo lo lo ifvc vdd 0 cp
 xph ref div up dn pt p1 p2 vdd 0 dlf_phase
@@ -45,7 +45,6 @@ xph ref div up dn pt p1 p2 vdd 0 dlf_phase
 xf vs vctrl pt p1 p2 preset vpre vdd 0 dlf
 * the fvc's input diode and the other blocks' bias loads
 xmf ifvc ifvc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-xmc i_ctl i_ctl vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xq1 i_ring i_ring 0 0 npn13G2 Nx=1
 xq2 i_div i_div 0 0 npn13G2 Nx=1
 xq3 i_buf i_buf 0 0 npn13G2 Nx=1

@@ -35,14 +35,13 @@ Ven en 0 PWL(0 0 {t_en_on} 0 {t_en_on_end} {vdd} {t_en_off} {vdd} {t_en_off_end}
 xpfd ref div en up upb dn dnb vdd 0 pfd
 
 * loads: the pump and the filter phases
-xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias ben lo lo icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
 * trim code 16
 xcp up upb dn dnb vs icp_ref vdd lo lo lo lo ifvc vdd 0 cp
 * bench: vs held at vdd/2, the sampling node in lock
 Vvs vs 0 {vh}
 * the fvc's input diode and the other blocks' bias loads
 xmf ifvc ifvc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-xmc i_ctl i_ctl vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xq1 i_ring i_ring 0 0 npn13G2 Nx=1
 xq2 i_div i_div 0 0 npn13G2 Nx=1
 xq3 i_buf i_buf 0 0 npn13G2 Nx=1

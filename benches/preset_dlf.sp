@@ -39,7 +39,7 @@ xpfd ref div en up upb dn dnb vdd 0 pfd
 xph ref div up dn pt p1 p2 vdd 0 dlf_phase
 * the filter phases' rest state as the operating point's first guess
 .nodeset v(xph.fx)={vdd} v(xph.fy)=0 v(xph.fqb)={vdd} v(xph.q)=0 v(xph.clr)={vdd} v(xph.rst)=0
-xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias ben lo lo icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
 * bias_gen's core at its working point as the operating point's first guess, the lock benches'
 * values at this corner
 {nodeset}
@@ -51,7 +51,6 @@ Vvsp vsp 0 {vh}
 Ipk 0 vs PWL(0 0 {t_pk} 0 {t_pk1} 75u {t_pk2} 75u {t_pk3} 0)
 * the fvc's input diode and the other blocks' bias loads
 xmf ifvc ifvc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-xmc i_ctl i_ctl vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xq1 i_ring i_ring 0 0 npn13G2 Nx=1
 xq2 i_div i_div 0 0 npn13G2 Nx=1
 xq3 i_buf i_buf 0 0 npn13G2 Nx=1

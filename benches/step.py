@@ -32,9 +32,9 @@ DIV_K = 8                   # the block's divided phase over its state pair's an
 
 # Band for 3.5 GHz (tuning bench) and a guess of the lock voltage (this bench's fit runs)
 OPERATING = {
-    "tt": {"band": 24, "vguess": 0.455},
-    "ss_hot": {"band": 27, "vguess": 0.332},
-    "ff_cold": {"band": 20, "vguess": 0.534},
+    "tt": {"band": 24, "vguess": 0.531},
+    "ss_hot": {"band": 27, "vguess": 0.440},
+    "ff_cold": {"band": 20, "vguess": 0.585},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
 # (its own start-up takes 111..289 ns); release is no earlier than START
@@ -168,6 +168,12 @@ def window_frequency(corner, run):
     return out
 
 
+class FitOutside(coedra.BenchError):
+    def __init__(self, vlock, text):
+        super().__init__(text)
+        self.vlock = vlock
+
+
 def analyse_fit(corner, runs):
     """The line through the two held voltages' frequencies (second windows, the same time after
     the start in both runs), its lock voltage, the ring's drift, divm's duty and edge."""
@@ -183,8 +189,8 @@ def analyse_fit(corner, runs):
     vlock = v0 + (FREF - coef[0]) / coef[1]
     lo, hi = min(v for v, _ in pts), max(v for v, _ in pts)
     if not lo - 0.05 <= vlock <= hi + 0.05:
-        raise coedra.BenchError(f"fit: lock voltage {vlock:.3f} V is far outside the held "
-                                f"{lo:.3f}..{hi:.3f} V: move the corner's guess")
+        raise FitOutside(vlock, f"fit: lock voltage {vlock:.3f} V is far outside the held "
+                                f"{lo:.3f}..{hi:.3f} V")
     r = runs[0]
     t = r["data"][:, 0]
     div = r["data"][:, 1]
@@ -530,7 +536,15 @@ def run(corner):
                       ("fit_hi", fit_run, (corner, d, "fit_hi", vg + FIT_DV)),
                       ("blocks", blocks_run, (corner, d))])
     blocks, wall_blocks = first["blocks"]
-    fit = analyse_fit(corner, [first["fit_lo"][0], first["fit_hi"][0]])
+    try:
+        fit = analyse_fit(corner, [first["fit_lo"][0], first["fit_hi"][0]])
+    except FitOutside as e:
+        # one more pair about the line's own lock voltage
+        vg = round(e.vlock, 3)
+        fig("fit_recentred_v", vg, "{:.3f}")
+        first.update(parallel([("fit_lo", fit_run, (corner, d, "fit_lo2", vg - FIT_DV)),
+                               ("fit_hi", fit_run, (corner, d, "fit_hi2", vg + FIT_DV))]))
+        fit = analyse_fit(corner, [first["fit_lo"][0], first["fit_hi"][0]])
     for name in ("fit_lo", "fit_hi"):
         fig(f"run_{name}_s", first[name][1], "{:.0f}")
         fig(f"run_{name}_ns", FIT_END * 1e9, "{:.0f}")

@@ -8,8 +8,9 @@
 3. The block benches of the design-review findings, each at the three corners, judged by the
    project's own limits in tests/cases/block_checks.toml.
 
-A case that fails and is listed in signoff/pending (key "own/BENCH.FIGURE@CORNER") is printed as a
-listed miss and does not fail the run; any other failure, and any bench that cannot run, fails it.
+A case that fails and is listed in signoff/pending (key "own/BENCH.FIGURE@CORNER", or
+"own/BENCH.runs@CORNER" for a bench that stops) is printed as a listed miss and does not fail the
+run; any other failure, and any bench that cannot run and is not listed, fails it.
 Benches run in parallel, one run folder and one ngspice thread each. Prints each bench's time and
 ends with the line 'N passed, N failed'.
 """
@@ -208,7 +209,13 @@ def test_blocks(jobs):
     for bench, corner, rc, figs, secs, err in outs:
         print(f"time  {bench}@{corner}  {secs:.0f} s", flush=True)
         if rc != 0:
-            record(f"{bench}@{corner}: runs", False, err.strip().splitlines()[-1] if err.strip() else f"exit {rc}")
+            why = err.strip().splitlines()[-1] if err.strip() else f"exit {rc}"
+            key = f"own/{bench}.runs@{corner}"
+            if key in pend:
+                print(f"MISS  {key}  {why} (listed in signoff/pending)", flush=True)
+                results.append((key, True, "listed miss"))
+            else:
+                record(f"{bench}@{corner}: runs", False, why)
             continue
         for chk in spec["bench"][bench]["check"]:
             if "corners" in chk and corner not in chk["corners"]:

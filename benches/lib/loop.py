@@ -29,9 +29,9 @@ MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 # windows. A vr held off its own offset kicks vo by about 13 times the difference at the servo's
 # release (vr follows vs through Cint).
 START = {
-    "tt": {"band": 24, "vctrl": 0.5390, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
-    "ss_hot": {"band": 27, "vctrl": 0.4498, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
-    "ff_cold": {"band": 20, "vctrl": 0.5957, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
+    "tt": {"band": 24, "vctrl": 0.5506, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
+    "ss_hot": {"band": 27, "vctrl": 0.4620, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
+    "ff_cold": {"band": 20, "vctrl": 0.6070, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
