@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra as C
+from loop import NODESET  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LEAVES = ["bias_gen", "cp", "ref_rx", "fvc"]
@@ -32,6 +33,7 @@ def sample(c, rd, case, vsrv, header=None):
     trims = {f"trim{4 - k}": f"{c.vdd * b:g}" for k, b in enumerate(C.bits(CODE, 5))}
     text = (HERE / "fvc_mismatch.sp").read_text().format(
         case=case, tag=c.tag, header=header or c.header_text, cells=C.cells(LEAVES),
+        nodeset="\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in NODESET[c.name].items()),
         vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}", vhalf=f"{0.5 * c.vdd:g}", vsrv=f"{vsrv:.7g}",
         t1=f"{t1:.6g}", t2=f"{t2:.6g}", tstop=f"{tstop:.6g}", **trims)
     log = C.ngspice(text, rd, case)

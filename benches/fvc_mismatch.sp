@@ -15,6 +15,9 @@ Vt1 trim1 0 {trim1}
 Vt0 trim0 0 {trim0}
 * bias, its HBT outputs into diodes like the ring, divider and buffer inputs
 xbias en lo lo icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
+* bias_gen's core at its working point as the operating point's first guess; some mismatch
+* samples find no operating point from the default start
+{nodeset}
 xqring i_ring i_ring ering 0 npn13G2 Nx=2
 xrring ering 0 0 rppd w=1e-6 l=7.42e-6 m=1 b=0
 xqdiv1 i_div i_div ediv1 0 0 npn13G2_5t Nx=1

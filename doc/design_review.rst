@@ -127,7 +127,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Pump pairs of about three times the area, FVC sources and sinks of 8 to 16 times, and the
        FVC share raised to 10 ps.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
-     - Open: waits for the block repairs and the spe bench.
+     - Covered for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench, CI at commit d35655d) with its sink and
+       source pairs four and three times larger. Open for the FVC: 6.03 % (fvc_mismatch bench, listed);
+       a repair with 4u/4u sources and 4u/8u sinks is not landed. The spe bench is not built.
    * - R-3
      - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
        and still read 126 ps when the 82-minute run ended.
@@ -147,22 +149,28 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - vco_ctl's tail comes from bias_gen through an RC filter, the tuning path is budgeted at
        30 Hz/sqrt(Hz), and Kv and the band step are revisited together.
      - A .noise bench of vco_ctl and the tune mirror at the 3.5 GHz band, and row jitter.
-     - Open: waits for the block repairs and the jitter bench.
+     - Open: about 83 Hz/sqrt(Hz) at tt (listed as tuning_path_noise). A redesign met the budget in
+       its own .noise bench (19 to 23 Hz/sqrt(Hz)) but cut Kv to about 0.2 GHz/V in the tuning bench
+       with every bias from bias_gen, so it is not landed (notes: vco_ctl and the tune mirror).
    * - R-5
      - Band-bank plates float to about 2.1 V at power-up with a band bit set, beyond the 1.32 V
        thin-oxide limit, for milliseconds.
      - high
-     - A DC path to vss of about 1 Mohm on every plate.
+     - A DC path to vss on every plate that does not depend on the switch.
      - The tuning bench ramps vcc with band bits set and prints the largest voltage across any
        bank switch.
-     - Open: waits for the block repairs.
+     - Open: every plate has a minimum nmos diode to vss (a 1 Mohm rhigh added 35 fF a plate and
+       cost the top band), and the tuning bench's supply ramp still leaves about 1.43 V on a plate
+       (listed as own/tuning.bank_vmax_v).
    * - R-6
      - outbuf was checked with 0.30 V a side, while the ring gives 0.19 V at 3.5 GHz. Its edges at
        ss_hot keep about 8 ps of margin.
      - medium
      - Drive it from the ring.
      - outbuf swing and edges in the tuning bench's oscillator and in the power bench's loop.
-     - Open: waits for the block repairs.
+     - Covered: the tuning bench drives outbuf from the ring at the 3.5 GHz band (about 335 to 343 mV
+       a side, 20-80 % edges 29 to 46 ps by hand at three corners), the outbuf bench likewise, and
+       the power bench prints the locked loop's clock (own checks; CI at commit d35655d).
    * - R-7
      - The tuning bench and the loop disagree by 1.4 to 4.4% on the same band and voltage, about
        7% of the control range at tt.
@@ -170,7 +178,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench is biased from bias_gen and timed after the ring has settled, and the
        cause is found and written in a note.
      - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
-     - Open: waits for the block repairs.
+     - Covered: the bank plates' history was the cause (plates left at 2.36 V by a vcc ramp ran the
+       ring 3.4 % fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's
+       frequency at its own held band and voltage, +0.2 % at tt by hand (own check within 1 %,
+       CI at commit d35655d).
    * - R-8
      - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
        device at -40 C.
@@ -178,7 +189,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The limit is corrected everywhere, and the stacked device gets a collector resistor or a
        higher-voltage device.
      - Bias and tuning benches print the largest Vce of every HBT at ff_cold and at -40 C.
-     - Open: waits for the block repairs.
+     - Covered for bias_gen in steady operation (a collector resistor on Q3, largest Vce 1.36 V at
+       ff_cold, bias bench own check) and for the dividers and outbuf (own checks at 1.6 V). Open:
+       bias_gen's Q4 at 2.3 to 2.5 V for tens of nanoseconds after enable, and the ring's tune mirror
+       at 1.61 V (tt) and 1.74 V (ff_cold, -40 C) (listed under own/tuning).
    * - R-9
      - Block benches drive their blocks with ideal edges, currents, phases and biases, so figures
        such as the filter's glitch may read better than in the loop.
@@ -186,7 +200,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Each block is driven by its real predecessor, biased from bias_gen and loaded by its next
        stage.
      - The same benches, their figures read again.
-     - Open: waits for the block repairs.
+     - Covered for pfd, dlf_phase, preset, cp, divider, outbuf and tuning: ref through ref_rx from
+       50 ohm with 100 ps edges, div from the real divm behind cml2cmos (a divm output buffer was
+       added when the slow div edge showed 30 to 60 ps of width mismatch), biases from bias_gen, the
+       next stages as loads. Open for the fvc bench (div from a second ref_rx, vs held) and the pfd
+       bench at ss_hot, which stops in its balance pass (listed).
    * - R-10
      - A slow filter on vco_ctl's tail is still charging at the band search. The tuning current
        is 12 to 30% short at the first count, so the search keeps a wrong band.
@@ -194,7 +212,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Any such filter is fast-charged through the bias wait, so the tuning current is within 1%
        at the first count.
      - vco_ctl's bench prints its start-up at ss_hot, and the model carries the same start-up.
-     - Open: waits for the block repairs.
+     - Open with R-4: the tail filter and its fast charge belong to the redesign that is not landed.
    * - R-11
      - The FVC's run pin was neither wired nor sequenced. A trim written just before release
        (code 16 to 10 at ff_cold) leaves a 77 ps offset that decays at the servo's rate.
@@ -232,7 +250,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        mismatch at most 5 ps, in one budget table of 62 ps.
      - pfd and cp benches print the pulse width and the mismatch at every corner, and row
        static_phase_error.
-     - Open: waits for the block repairs and the spe bench.
+     - Open: the reset pulse now meets 300 ps at tt and ff_cold with a shorter reset path, and the
+       pump's systematic mismatch is at most 0.99 % (cp bench); at ss_hot the pulse sits at 300.0 ps
+       and the width mismatch at -5.3 ps with the real drive, and the bench stops in its balance
+       pass (listed). The spe bench is not built.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
@@ -255,13 +276,16 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - low
      - Every M, at both temperature ends.
      - Divider bench (own check, three corners).
-     - Open: waits for the block repairs.
+     - Covered: M = 4 to 7 on band 31 at vctrl = vdd at both temperature ends of each corner. Open at
+       ff_cold and 105 C, where the chain's deck finds no operating point (listed).
    * - L-4
      - The loop margin of the pump's replica servo is not measured.
      - low
      - Measure it.
      - cp bench.
-     - Open: waits for the block repairs.
+     - Covered: 60.8 to 65.3 degrees over vs = 0.2, 0.5, 0.8 vdd and codes 0, 16, 31 after a Miller
+       capacitor with a zero resistor replaced the shunt capacitor (it was negative before; cp bench
+       own check at 45 degrees).
    * - L-5
      - Documents and notes named people or the work's process.
      - low
