@@ -128,7 +128,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        FVC share raised to 10 ps.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
      - Covered for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench, CI at commit d35655d) with its sink and
-       source pairs four and three times larger. Open for the FVC: 6.03 % (fvc_mismatch bench, listed);
+       source pairs four and three times larger. Open for the FVC: 8.41 % (fvc_mismatch bench, listed);
        a repair with 4u/4u sources and 4u/8u sinks is not landed. The spe bench is not built.
    * - R-3
      - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
