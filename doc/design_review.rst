@@ -127,8 +127,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Pump pairs of about three times the area, FVC sources and sinks of 8 to 16 times, and the
        FVC share raised to 10 ps.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
-     - Covered for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench, CI at commit d35655d) with its sink and
-       source pairs four and three times larger. Open for the FVC: 8.41 % (fvc_mismatch bench, listed);
+     - Covered for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench in the project's tests on a
+       clean clone at commit d35655d) with its sink and source pairs four and three times larger. Open for the FVC: 8.41 % (fvc_mismatch bench, listed);
        a repair with 4u/4u sources and 4u/8u sinks is not landed. The spe bench is not built.
    * - R-3
      - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
@@ -160,17 +160,19 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench ramps vcc with band bits set and prints the largest voltage across any
        bank switch.
      - Open: every plate has a minimum nmos diode to vss (a 1 Mohm rhigh added 35 fF a plate and
-       cost the top band), and the tuning bench's supply ramp still leaves about 1.43 V on a plate
-       (listed as own/tuning.bank_vmax_v).
+       cost the top band), and the tuning bench's supply ramp still leaves 1.29 to 1.54 V on a plate,
+       under 1.32 V only at ff_cold and -40 C (tuning bench in a sign-off run on a clean clone at
+       commit d35655d; listed as own/tuning.bank_vmax_v).
    * - R-6
      - outbuf was checked with 0.30 V a side, while the ring gives 0.19 V at 3.5 GHz. Its edges at
        ss_hot keep about 8 ps of margin.
      - medium
      - Drive it from the ring.
      - outbuf swing and edges in the tuning bench's oscillator and in the power bench's loop.
-     - Covered: the tuning bench drives outbuf from the ring at the 3.5 GHz band (about 335 to 343 mV
-       a side, 20-80 % edges 29 to 46 ps by hand at three corners), the outbuf bench likewise, and
-       the power bench prints the locked loop's clock (own checks; CI at commit d35655d).
+     - Covered: the tuning bench drives outbuf from the ring at the 3.5 GHz band, 321 to 378 mV a
+       side and 20-80 % edges of 29 to 46 ps at three corners and both temperature ends (sign-off
+       run on a clean clone at commit d35655d), the outbuf bench likewise (own checks), and the power
+       bench prints the locked loop's clock.
    * - R-7
      - The tuning bench and the loop disagree by 1.4 to 4.4% on the same band and voltage, about
        7% of the control range at tt.
@@ -178,10 +180,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench is biased from bias_gen and timed after the ring has settled, and the
        cause is found and written in a note.
      - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
-     - Covered: the bank plates' history was the cause (plates left at 2.36 V by a vcc ramp ran the
-       ring 3.4 % fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's
-       frequency at its own held band and voltage, +0.2 % at tt by hand (own check within 1 %,
-       CI at commit d35655d).
+     - Cause found: the bank plates' history (plates left at 2.36 V by a vcc ramp ran the ring
+       3.4 % fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's
+       frequency at its own held band and voltage (own check within 1 %): +0.2 % at tt from a run by
+       hand of the same measure at the held point of a cycles run. Open until a sign-off run shows it
+       at every corner.
    * - R-8
      - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
        device at -40 C.
@@ -191,8 +194,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Bias and tuning benches print the largest Vce of every HBT at ff_cold and at -40 C.
      - Covered for bias_gen in steady operation (a collector resistor on Q3, largest Vce 1.36 V at
        ff_cold, bias bench own check) and for the dividers and outbuf (own checks at 1.6 V). Open:
-       bias_gen's Q4 at 2.3 to 2.5 V for tens of nanoseconds after enable, and the ring's tune mirror
-       at 1.61 V (tt) and 1.74 V (ff_cold, -40 C) (listed under own/tuning).
+       bias_gen's Q4 at 2.29 to 2.53 V for tens of nanoseconds after enable, and the ring's tune
+       mirror at 1.51 to 1.75 V, over 1.6 V at tt and ff_cold (tuning bench in a sign-off run on a
+       clean clone at commit d35655d; listed under own/tuning).
    * - R-9
      - Block benches drive their blocks with ideal edges, currents, phases and biases, so figures
        such as the filter's glitch may read better than in the loop.

@@ -89,9 +89,12 @@ CI time: the specification aims at 30 minutes. The architecture's core-minute bu
 come to about 40 minutes on 8 cores, which misses that aim by about ten minutes, and the whole of
 .ci/run is to stay under 60 minutes. That cap is missed: .ci/run on a clean clone at commit 0fbc6e9
 took 4618 s (77 minutes), the whole-loop benches cycles and power and the settling runs of step
-taking 33 to 57 minutes each (signoff/pending, ci_time). In CI the power bench is bounded at 250 ns
-after its release, short of the loop's settling; `make lock-tt` runs it to the end. Each bench
-prints its own time (time_s), and tools/ci_report.py lists them after the sign-off.
+taking 33 to 57 minutes each (signoff/pending, ci_time). Since the block benches drive their blocks
+from the real cells, the project's own tests alone took 26 minutes on a clean clone at commit
+d35655d (divider 8 to 12 minutes a corner, cp 8 to 10, preset and dlf_phase about 6). In CI the
+power bench is bounded at 250 ns after its release, short of the loop's settling; `make lock-tt`
+runs it to the end. Each bench prints its own time (time_s), and tools/ci_report.py lists them
+after the sign-off.
 
 ## Layout of the repository
 
