@@ -11,11 +11,11 @@ The band rows also run at -40 and 105 C at each process corner.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| band_2g0 | >= 20 and <= 80 % | 45.33 (45.33 .. 53.18, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 0fbc6e9716 |
-| band_2g5 | >= 20 and <= 80 % | 54.85 (48.6 .. 54.85, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 0fbc6e9716 |
-| band_3g0 | >= 20 and <= 80 % | 41.37 (41.37 .. 57.29, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 0fbc6e9716 |
-| band_3g5 | >= 20 and <= 80 % | 39.11 (39.11 .. 55.1, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 0fbc6e9716 |
-| band_overlap | >= 15 % | 50.66 (50.66 .. 90.41, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 0fbc6e9716 |
+| band_2g0 | >= 20 and <= 80 % | 54.65 (47.77 .. 54.65, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
+| band_2g5 | >= 20 and <= 80 % | 45.07 (45.07 .. 52.63, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
+| band_3g0 | >= 20 and <= 80 % | 58 (42.22 .. 58, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
+| band_3g5 | >= 20 and <= 80 % | 41.01 (41.01 .. 52.15, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
+| band_overlap | >= 15 % | 53.05 (53.05 .. 91.02, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
 | bw_n16 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: the model bench (blocks measured at the corner, the behavioural loop with the logic by d_cosim, numpy transfer functions) is not built; the behavioural loop locks at tt (benches/model_loop.py) but has no bandwidth measure and no trim yet | none |
 | bw_n28 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
 | pm_n16 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
@@ -26,14 +26,14 @@ The band rows also run at -40 and 105 C at each process corner.
 | static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built | none |
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
 | jitter_stretch (stretch, gates nothing) | <= 4 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: not measured: the jitter bench is not built | none |
-| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (CI at commit 0fbc6e9: 20.86 mW drawn, 1.23 mA from vdd and 7.755 mA from vcc, mean offset 22.2 ps and drift -194 ps 250 ns after release, 3213 s). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: a servo decoupled from vs, with the block repairs | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 0fbc6e9716 |
-| closed_loop_lock | >= -100 and <= 100 ps | 35.44 (-18.03 .. 35.44, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716 |
-| closed_loop_settled | >= -10 and <= 10 ps | -4.196 (-4.196 .. 3.012, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716 |
-| model_match | <= 20 % | 9.397 (2.048 .. 9.397, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716 |
-| cycles_count | exactly 0 | 0 (0 .. 0, 2); run failed at ss_hot_t105 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot the run stops with "timestep too small" in a self-heating npn (xcore.xbias.xq1) at 280.7 ns, 12 ns after the second release, as every whole-loop run at ss_hot so far, so the row has no ss_hot value (notes: loop timestep). Tried: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716 |
-| cycles_correction | >= 10 ps | 63.8 (63.8 .. 90.6, 4); run failed at ss_hot_t105 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value (the first release's ten cycles completed before the stop) | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716 |
-| lock_tt | >= -100 and <= 100 ps | none; run failed at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 0fbc6e9716 |
-| lock_tt_settled | >= -10 and <= 10 ps | none; run failed at tt_t27 | schematic | pending: as power: met in the settled run (-4.42 ps), unsettled at CI's 250 ns bound | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 0fbc6e9716 |
+| power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (CI at commit 0fbc6e9: 20.86 mW drawn, 1.23 mA from vdd and 7.755 mA from vcc, mean offset 22.2 ps and drift -194 ps 250 ns after release, 3213 s). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
+| closed_loop_lock | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
+| closed_loop_settled | >= -10 and <= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
+| model_match | <= 20 % | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
+| cycles_count | exactly 0 | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot every whole-loop run up to that commit stopped with "timestep too small" in a self-heating npn (xcore.xbias.xq1) about 12 ns after a release (notes: loop timestep). Since then bias_gen's core npns have self-heating off (the kit's 5-terminal form, as the dividers'), and the two releases run side by side; not yet shown at ss_hot. Tried before: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | none |
+| cycles_correction | >= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value yet | none |
+| lock_tt | >= -100 and <= 100 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | none |
+| lock_tt_settled | >= -10 and <= 10 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-4.42 ps), unsettled at CI's 250 ns bound | none |
 | logic_bench | <= 0 | none; no run at tt_t27 | RTL in the model | pending: the logic (rtl/) and its bench by Verilator through d_cosim in the behavioural loop are not built | none |
 | logic_cases | >= 10 | none; no run at tt_t27 | RTL in the model | pending: as logic_bench: the logic's bench is not built | none |
 | logic_reset | <= 0 | none; no run at tt_t27 | RTL | pending: the Icarus reset test waits for the logic's top, not built | none |
@@ -46,161 +46,46 @@ The band rows also run at -40 and 105 C at each process corner.
 
 ## Bench figures by run
 
-### cycles
-
-Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716.
-The run failed at ss_hot_t105.
-
-| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
-|---|---|---|---|
-| held_vctrl_v_run1 | 0.539 |  | 0.5957 |
-| search_windows_run1 | 5 |  | 3 |
-| aligned_offset_ps_run1 | -150 |  | -153.5 |
-| held_vctrl_v_run2 | 0.539 |  | 0.5948 |
-| search_windows_run2 | 1 |  | 2 |
-| aligned_offset_ps_run2 | 149.3 |  | 149.8 |
-| rx_delay_ps | 88 |  | 71.1 |
-| servo_free_ns | 71 |  | 71 |
-| servo_held_ns | 235 |  | 153 |
-| offset_first_ps_run1 | -147.6 |  | -151.1 |
-| offset_tenth_ps_run1 | -57 |  | -65.1 |
-| pull_ps | 63.8 .. 90.6 (2) |  | 82.2 .. 86.1 (2) |
-| held_drift_ps | 0.8 .. 1.2 (2) |  | -0.633 .. 0.8 (2) |
-| offset_first_ps_run2 | 153.4 |  | 151.6 |
-| offset_tenth_ps_run2 | 89.6 |  | 69.4 |
-| count_error | 0 |  | 0 |
-| time_s | 2934 | 1499 | 3430 |
-
-### power
-
-Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 0fbc6e9716.
-The run failed at tt_t27.
-
-| figure | tt_t27 |
-|---|---|
-| held_vctrl_v | 0.539 |
-| held_drift_ps | 0.8 |
-| search_windows | 5 |
-| aligned_offset_ps | 350.3 |
-| rx_delay_ps | 88 |
-| servo_free_ns | 71 |
-| servo_held_ns | 235 |
-| release_offset_ps | 354.3 |
-| settle_ns | 250 |
-| lock_offset_ps | 22.19 |
-| drift_ps | -194.1 |
-| spread_ps | 368.1 |
-| fdiv_mhz | 125.2 |
-| idd_ma | 1.23 |
-| icc_ma | 7.755 |
-| total_mw | 20.86 |
-| time_s | 3213 |
-
-### step
-
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 0fbc6e9716.
-
-| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
-|---|---|---|---|
-| run_fit_lo_s | 1174 | 535 | 904 |
-| run_fit_lo_ns | 300 | 300 | 300 |
-| run_fit_lo_maxstep_ps | 10 | 15 | 15 |
-| run_fit_hi_s | 764 | 557 | 932 |
-| run_fit_hi_ns | 300 | 300 | 300 |
-| run_fit_hi_maxstep_ps | 15 | 15 | 15 |
-| run_blocks_s | 529 | 476 | 530 |
-| run_blocks_ns | 825 | 825 | 825 |
-| run_caps_s | 2 | 2 | 2 |
-| fit_vlock_v | 0.4527 | 0.3303 | 0.5324 |
-| fit_kv_mhz_per_v | 47.34 | 48.61 | 48.24 |
-| fit_kv2_mhz_per_v2 | 0 | 0 | 0 |
-| fit_drift_khz_per_100ns | -91.85 | 58.75 | 28.43 |
-| fit_v1_v | 0.43 | 0.307 | 0.509 |
-| fit_f1_mhz | 123.9 | 123.9 | 123.9 |
-| fit_v2_v | 0.48 | 0.357 | 0.559 |
-| fit_f2_mhz | 126.3 | 126.3 | 126.3 |
-| fit_duty | 0.4219 | 0.4188 | 0.4239 |
-| fit_edge_ps | 119.2 | 170.3 | 84.47 |
-| icp_ua | 75.2 | 63.1 | 84.74 |
-| pump_q0_fc | -0.8247 | 0.3263 | -0.07709 |
-| pump_q_swing_fc | 31.12 | 1.177 | 35.22 |
-| ifvc_ua | 1.52 | 1.385 | 1.681 |
-| rx_delay_ps | 89.39 | 117 | 72.42 |
-| servo_vo_v | 0.5124 | 0.5363 | 0.4838 |
-| servo_vsrv_v | 0.3882 | 0.3808 | 0.3883 |
-| servo_move_mv | -0.8011 | 0.01533 | 0.809 |
-| c_vs_pf | 3.138 | 3.437 | 2.848 |
-| c_vctrl_pf | 3.22 | 3.518 | 2.935 |
-| c_cf_pf | 2.319 | 2.527 | 2.125 |
-| c_cc_pf | 96.18 | 105.8 | 86.59 |
-| ron_ohm | 110.6 | 98.08 | 95.85 |
-| run_settle_s | 1192 | 1423 | 1653 |
-| run_settle_ns | 793 | 913 | 1073 |
-| run_variant_s | 678 | 622 | 663 |
-| run_variant_ns | 651 | 651 | 651 |
-| step_time_ns | 623 | 743 | 903 |
-| settle_ns | 594 | 714 | 874 |
-| settle_checks | 3 | 6 | 10 |
-| last_check_drift_ps | 3.024 | 0.1821 | -4.201 |
-| lock_offset_ps | 35.44 | -18.03 | 3.165 |
-| drift_ps | 3.012 | 0.2202 | -4.196 |
-| spread_ps | 11.47 | 3.242 | 11.52 |
-| fdiv_mhz | 125 | 125 | 125 |
-| locked | 1 | 1 | 1 |
-| start_offset_ps | -538.9 | -537.1 | -529.9 |
-| icp_ref_start_ua | 10.1 | 9.429 | 10.71 |
-| icp_ref_release_ua | 10.1 | 9.429 | 10.71 |
-| vctrl_lock_v | 0.4528 | 0.3303 | 0.5326 |
-| trim_release_offset_ps | 13.29 | 9.843 | 23.16 |
-| variant_start_offset_ps | 15.7 | 14.86 | 16 |
-| model_pfd_tck_ps | 175 | 250.9 | 123.1 |
-| model_pfd_trst_ps | 173.2 | 219.3 | 120.3 |
-| model_ph_ts_ps | 129.5 | 249.2 | 39.59 |
-| model_ph_tpt_ps | 1109 | 1460 | 842 |
-| model_ph_tgap1_ps | 268.3 | 370.5 | 197.9 |
-| model_ph_tp1_ps | 1441 | 1874 | 1106 |
-| model_ph_tgap2_ps | 272 | 383.1 | 205.5 |
-| model_ph_tp2_ps | 1453 | 1898 | 1117 |
-| model_tpi_ps | 1881 | 2307 | 1507 |
-| run_model_s | 4 | 7 | 4 |
-| run_model_ns | 913 | 1313 | 873 |
-| model_step_time_ns | 743 | 1143 | 703 |
-| model_settle_checks | 6 | 16 | 5 |
-| error_pct | 8.693 | 2.048 | 9.397 |
-| error_edge | 21 | 9 | 21 |
-| model_lock_offset_ps | 31.21 | 7.904 | 24.65 |
-| model_drift_ps | -3.561 | -0.322 | -2.195 |
-| model_start_offset_ps | -535.6 | -535 | -535.6 |
-| time_s | 2372 | 1988 | 2591 |
-
 ### tuning
 
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 0fbc6e9716.
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f.
 
 | figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
 |---|---|---|---|---|---|---|
-| vc_2g0_pct | 45.88 | 51.29 | 53.18 | 51.03 | 52.56 | 45.33 |
-| margin_2g0_pct | 25.88 | 28.71 | 26.82 | 28.97 | 27.44 | 25.33 |
-| band_2g0 | 14 | 13 | 18 | 18 | 6 | 6 |
-| vc_2g5_pct | 52.92 | 49.83 | 48.6 | 48.69 | 54.85 | 49.04 |
-| margin_2g5_pct | 27.08 | 29.83 | 28.6 | 28.69 | 25.15 | 29.04 |
-| band_2g5 | 18 | 18 | 22 | 22 | 12 | 12 |
-| vc_3g0_pct | 55.14 | 54.76 | 57.29 | 41.37 | 46.04 | 53.59 |
-| margin_3g0_pct | 24.86 | 25.24 | 22.71 | 21.37 | 26.04 | 26.41 |
-| band_3g0 | 21 | 21 | 24 | 25 | 17 | 16 |
-| vc_3g5_pct | 45.03 | 44.7 | 54.25 | 39.11 | 45.25 | 55.1 |
-| margin_3g5_pct | 25.03 | 24.7 | 25.75 | 19.11 | 25.25 | 24.9 |
-| band_3g5 | 24 | 24 | 26 | 27 | 20 | 19 |
-| overlap_pct | 58.46 .. 90.41 (31) | 52.62 .. 87.32 (31) | 54.69 .. 90.12 (31) | 50.66 .. 87.29 (31) | 60.49 .. 90.24 (31) | 53.31 .. 86.46 (31) |
-| fmax_ghz | 8.059 | 7.283 | 6.708 | 6.043 | 9.867 | 8.942 |
-| fmin_ghz | 0.958 | 1.052 | 0.7795 | 0.8348 | 1.252 | 1.397 |
-| kv_3g5_ghz_per_v | 1.473 | 1.128 | 1.339 | 1.215 | 1.327 | 0.8815 |
-| drift_vc_2g0_pct | 39.66 | 55.74 | 51.04 | 53.19 | 45.35 | 52.61 |
-| drift_band_2g0 | 14 | 13 | 18 | 18 | 6 | 6 |
-| drift_vc_2g5_pct | 49.83 | 52.91 | 48.68 | 48.6 | 49.06 | 54.83 |
-| drift_band_2g5 | 18 | 18 | 22 | 22 | 12 | 12 |
-| drift_vc_3g0_pct | 54.76 | 55.14 | 61.94 | 39.95 | 39.67 | 57.64 |
-| drift_band_3g0 | 21 | 21 | 24 | 25 | 17 | 16 |
-| drift_vc_3g5_pct | 44.69 | 45.01 | 62.13 | 54.25 | 40.15 | 57.52 |
-| drift_band_3g5 | 24 | 24 | 26 | 26 | 20 | 19 |
-| time_s | 658.7 | 759.6 | 725.8 | 796.9 | 628.4 | 606.8 |
+| vc_2g0_pct | 54.34 | 54.65 | 49.11 | 50.68 | 47.77 | 54.26 |
+| margin_2g0_pct | 25.66 | 25.35 | 29.11 | 29.32 | 27.77 | 25.74 |
+| band_2g0 | 13 | 13 | 18 | 18 | 7 | 6 |
+| vc_2g5_pct | 51.5 | 52.63 | 45.98 | 49.03 | 48.08 | 45.07 |
+| margin_2g5_pct | 28.5 | 27.37 | 25.98 | 29.03 | 28.08 | 25.07 |
+| band_2g5 | 18 | 18 | 22 | 22 | 13 | 13 |
+| vc_3g0_pct | 54.14 | 58 | 53.81 | 42.22 | 48.76 | 46.84 |
+| margin_3g0_pct | 25.86 | 22 | 26.19 | 22.22 | 28.76 | 26.84 |
+| band_3g0 | 21 | 21 | 24 | 25 | 17 | 17 |
+| vc_3g5_pct | 44.31 | 46.93 | 52.15 | 41.01 | 47.86 | 46.97 |
+| margin_3g5_pct | 24.31 | 26.93 | 27.85 | 21.01 | 27.86 | 26.97 |
+| band_3g5 | 24 | 24 | 26 | 27 | 20 | 20 |
+| overlap_pct | 62.13 .. 90.87 (31) | 53.79 .. 87.47 (31) | 61.51 .. 91.02 (31) | 54.08 .. 87.67 (31) | 61.96 .. 90.27 (31) | 53.05 .. 86.07 (31) |
+| fmax_ghz | 7.963 | 7.148 | 6.651 | 5.954 | 9.675 | 8.712 |
+| fmin_ghz | 0.9588 | 1.049 | 0.7786 | 0.8351 | 1.246 | 1.374 |
+| kv_3g5_ghz_per_v | 1.513 | 1.098 | 1.44 | 1.223 | 1.295 | 0.9518 |
+| f_3g5_ghz | 3.505 | 3.505 | 3.504 | 3.506 | 3.504 | 3.505 |
+| clk_swing_p_mv | 327.6 | 358.1 | 321.2 | 335.5 | 333.2 | 377.8 |
+| clk_swing_n_mv | 327.6 | 358 | 321.2 | 335.5 | 333.1 | 377.7 |
+| clk_swing_mv | 327.6 | 358 | 321.2 | 335.5 | 333.1 | 377.7 |
+| clk_rise_ps | 38.9 | 41.4 | 42.6 | 45.8 | 34.9 | 37.1 |
+| clk_fall_ps | 31.5 | 34.7 | 34.2 | 38 | 29 | 31.5 |
+| bank_vmax_b24_v | 1.416 | 1.449 | 1.516 | 1.537 | 1.29 | 1.354 |
+| bank_vmax_b31_v | 1.416 | 1.449 | 1.516 | 1.537 | 1.29 | 1.354 |
+| bank_vmax_v | 1.416 | 1.449 | 1.516 | 1.537 | 1.29 | 1.354 |
+| vce_ramp_max_v | 2.411 | 2.411 | 2.289 | 2.291 | 2.532 | 2.53 |
+| drift_vc_2g0_pct | 54.65 | 54.34 | 50.67 | 49.11 | 43.69 | 56 |
+| drift_band_2g0 | 13 | 13 | 18 | 18 | 7 | 6 |
+| drift_vc_2g5_pct | 52.62 | 51.51 | 49.01 | 45.98 | 45.07 | 48.09 |
+| drift_band_2g5 | 18 | 18 | 22 | 22 | 13 | 13 |
+| drift_vc_3g0_pct | 57.99 | 54.15 | 61.89 | 38.73 | 46.83 | 48.75 |
+| drift_band_3g0 | 21 | 21 | 24 | 25 | 17 | 17 |
+| drift_vc_3g5_pct | 46.91 | 44.31 | 63 | 35.4 | 46.97 | 47.86 |
+| drift_band_3g5 | 24 | 24 | 26 | 27 | 20 | 20 |
+| vce_max_v | 1.618 | 1.661 | 1.513 | 1.561 | 1.705 | 1.754 |
+| decks | 51 | 57 | 51 | 61 | 51 | 64 |
+| time_s | 1072 | 1217 | 1185 | 1287 | 1128 | 1164 |
