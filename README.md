@@ -53,9 +53,9 @@ a row that shows "no run" at a corner had no finished run there, which is not a 
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
 | jitter_stretch (stretch, gates nothing) | <= 4 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: not measured: the jitter bench is not built | none |
 | power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (CI at commit 0fbc6e9: 20.86 mW drawn, 1.23 mA from vdd and 7.755 mA from vcc, mean offset 22.2 ps and drift -194 ps 250 ns after release, 3213 s). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
-| closed_loop_lock | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
-| closed_loop_settled | >= -10 and <= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
-| model_match | <= 20 % | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
+| closed_loop_lock | >= -100 and <= 100 ps | 21.59 (21.59 .. 21.59, 1); no run at ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f |
+| closed_loop_settled | >= -10 and <= 10 ps | -2.959 (-2.959 .. -2.959, 1); no run at ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f |
+| model_match | <= 20 % | 11.6 (11.6 .. 11.6, 1); no run at ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f |
 | cycles_count | exactly 0 | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot every whole-loop run up to that commit stopped with "timestep too small" in a self-heating npn (xcore.xbias.xq1) about 12 ns after a release (notes: loop timestep). Since then bias_gen's core npns have self-heating off (the kit's 5-terminal form, as the dividers'), and the two releases run side by side; not yet shown at ss_hot. Tried before: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | none |
 | cycles_correction | >= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value yet | none |
 | lock_tt | >= -100 and <= 100 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | none |
