@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra  # noqa: E402
 import lockmeas  # noqa: E402
 import settle  # noqa: E402
+import loop  # noqa: E402
 
 BENCH = "step"
 FREF = lockmeas.FREF
@@ -30,11 +31,12 @@ STDCELLS = coedra.STDCELLS
 OSDI = coedra.ROOT / "build" / "osdi"
 DIV_K = 8                   # the block's divided phase over its state pair's angle
 
-# Band for 3.5 GHz (tuning bench) and a guess of the lock voltage (this bench's fit runs)
+# Band for 3.5 GHz (tuning bench) and a guess of the lock voltage (the loop deck's held voltage,
+# where this bench's fit runs, started the same way, put it: 0.549 V at tt)
 OPERATING = {
-    "tt": {"band": 24, "vguess": 0.531},
-    "ss_hot": {"band": 27, "vguess": 0.440},
-    "ff_cold": {"band": 20, "vguess": 0.585},
+    "tt": {"band": 24, "vguess": 0.549},
+    "ss_hot": {"band": 27, "vguess": 0.462},
+    "ff_cold": {"band": 20, "vguess": 0.607},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
 # (its own start-up takes 111..289 ns); release is no earlier than START
@@ -57,12 +59,12 @@ PAIR_PS = (-150.0, 150.0)
 PAIR_CYCLES = 24
 PAIR_MEAN = 20
 
-# fit runs, one a held control voltage (the guess less and plus FIT_DV), side by side: kicked
-# until FIT_KICKS, then timed over two windows of FIT_CYCLES divided periods ending at FIT_END,
-# the second for the fit and both for the ring's drift
+# fit runs, one a held control voltage (the guess less and plus FIT_DV), side by side, from the
+# operating point with en high: kicked until FIT_KICKS, then timed over two windows of FIT_CYCLES
+# divided periods ending at FIT_END, the second for the fit and both for the ring's drift
 FIT_DV = 0.025
-FIT_KICKS = 160e-9
-FIT_END = 300e-9
+FIT_KICKS = 20e-9
+FIT_END = 100e-9
 FIT_CYCLES = 4
 FIT_MAXSTEP = ("15p", "10p")
 
@@ -123,11 +125,12 @@ def fit_deck(corner, vctrl, maxstep):
     bands = "\n".join(f"Vb{4 - k} band{4 - k} 0 {corner.vdd * b:g}"
                       for k, b in enumerate(coedra.bits(op["band"], 5)))
     kicks = " ".join(f"{k:g}n 0 {k + 0.05:g}n 100u {k + 0.15:g}n 100u {k + 0.2:g}n 0"
-                     for k in range(100, int(FIT_KICKS * 1e9), 30))
+                     for k in range(1, int(FIT_KICKS * 1e9), 5))
+    nodeset = "\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in loop.NODESET[corner.name].items())
     text = settle.fill(
         "step_fit.sp", tag=corner.tag, band=op["band"], header=corner.header_text,
         cells=coedra.cells(FIT_LEAVES), stdcells=STDCELLS, root=coedra.ROOT, vdd=corner.vdd,
-        vcc=corner.vcc, band_sources=bands, vctrl=f"{vctrl:.5f}", kicks=kicks, t_stop=f"{FIT_END:.6g}",
+        vcc=corner.vcc, band_sources=bands, vctrl=f"{vctrl:.5f}", kicks=kicks, nodeset=nodeset, t_stop=f"{FIT_END:.6g}",
         maxstep=maxstep)
     return text, windows
 

@@ -4,10 +4,10 @@
 .include {stdcells}
 .include {root}/spice/divm.spice
 
-* supplies and enable, as the chip starts
-Vdd vdd 0 PWL(0 0 2n {vdd})
-Vcc vcc 0 PWL(0 0 2n {vcc})
-Ven en 0 PWL(0 0 2n 0 3n {vdd})
+* supplies and enable on from the operating point, as in the loop deck
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+Ven en 0 {vdd}
 Vvs1 vsel1 0 0
 Vvs0 vsel0 0 0
 Vm1 m1 0 {vdd}
@@ -37,8 +37,12 @@ xdivm ck4 m1 m0 div vdd 0 divm
 * div's load: the pfd's and the fvc's clock inputs, estimated
 Cdiv div 0 20f
 
-* start-up kicks into one ring node, 100 uA for 100 ps, only before the timed windows
+* The ring rests at its balance in the operating point, so one node is kicked, 100 uA for
+* 100 ps, before the timed windows.
 Ikick vcc xring.p1 PWL(0 0 {kicks})
+
+* bias cores' nodes from the loop deck's operating point at the corner
+{nodeset}
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 .save v(div) v(ck4)

@@ -163,8 +163,7 @@ class Run:
         for k, (held, aligned) in enumerate(zip(self.held, self.aligned)):
             sfx = suffix if len(self.held) == 1 else f"_run{k + 1}"
             coedra.figure(f"held_vctrl_v{sfx}", held["vhold"], "{:.5f}")
-            if not sfx or suffix:
-                coedra.figure("held_drift_ps", held["drift_ps"], "{:.3f}")
+            coedra.figure("held_drift_ps", held["drift_ps"], "{:.3f}")
             coedra.figure(f"search_windows{sfx}", held["tries"], "{:.0f}")
             coedra.figure(f"aligned_offset_ps{sfx}", aligned["offset_ps"], "{:.2f}")
         coedra.figure(f"rx_delay_ps{suffix}", self.aligned[0]["rx_ps"], "{:.1f}")

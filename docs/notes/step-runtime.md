@@ -104,3 +104,26 @@ and came back under 5 ps at 834 ns. At tt the low fit run's failed attempt at 15
 880 s), and shortening them is the next step. Running the variant at tt only would not shorten
 the longest path, as it runs beside the longer settling run, but it would take one run off CI's
 load at two corners.
+
+## Fit runs from the operating point
+
+The fit runs ramped the supplies from 0 and waited for bias_gen, kicking the ring until 160 ns and
+timing it to 300 ns. They now start, as the loop deck does, from the operating point with en high
+and bias_gen's core nodes set to the loop deck's working point, kick the ring every 5 ns until
+20 ns and time it to 100 ns (two windows of 4.2 reference cycles from 32.8 ns). The held guess is
+the loop deck's held voltage at the corner. Measured with `python3 benches/step.py --corner tt`
+(three runs side by side, load 7 to 9 on the 8 cores):
+
+| Figure | before (300 ns fits) | now (100 ns fits) |
+|---|---|---|
+| fit runs, wall s | 758 and 761 at ff_cold, 543 and 878 at tt | 295 and 313 at tt |
+| fit_vlock_v at tt | 0.5324 (ramped start) | 0.54927 (the loop deck held 0.5506) |
+| fit_kv_mhz_per_v at tt | 48.2 | 46.08 |
+| fit_drift_khz_per_100ns at tt | 28.4 | 26.9 |
+| lock_offset_ps, drift_ps, error_pct at tt | 21.59, -2.96, 11.6 (sign-off run at d35655d) | 22.68, -2.16, 11.13 |
+| bench at tt, s | 2914 (sign-off run at d35655d) | 1813 |
+
+The lock voltage from the ramped start was 17 mV below the loop deck's because the bank's off
+plates kept the ramp's charge (the tuning bench's note on the loop's frequency); from the operating
+point the fit and the loop deck agree within 1.3 mV. The pump and servo run (405 s) is now the
+longest run before the settling run (1402 s, stepped 954 ns after release).
