@@ -13,16 +13,19 @@ import coedra as C
 
 HERE = Path(__file__).resolve().parent
 STDCELLS = C.STDCELLS
-LEAVES = ["cp", "bias_gen", "pfd_drv", "tspc_dff", "ref_rx", "dlf", "dlf_phase", "fvc"]
+LEAVES = ["cp", "bias_gen", "pfd_drv", "tspc_dff", "ref_rx", "dlf", "dlf_phase", "fvc",
+          "cml2cmos", "tspc_div23"]
 VS_FRACS = (0.2, 0.5, 0.8)
 CODES = (0, 16, 31)
 SEEDS = range(1, 31)
-MC_JOBS = 2               # mismatch samples run side by side
+MC_JOBS = 1               # mismatch samples run side by side
 TREF = 8e-9
-TD = 2e-9                 # first ref and div edge
-T_REL = 12e-9             # detector on, filter released
-T_LEAK = (14e-9, 17.5e-9) # idle current after release
-T_PAIR = (25e-9, 33e-9)   # period of the second pulse pair after release
+TD = 2e-9                 # first guess of the reference's delay
+# times from the first ref and div edge, at TD after alignment
+T_REL = 2e-9              # detector on, filter released
+T_LEAK = (4e-9, 7.5e-9)   # idle current after release
+T_PAIR = (7e-9, 15e-9)    # period of the first pulse pair after release
+ALIGN_PS = 5              # ref and div apart at the detector's pins, at most
 
 
 def deck(name, **fields):
@@ -48,23 +51,45 @@ def static(c, rd):
     return val, C.meas(log, "ifvc_a") * 1e6
 
 
-def pair(c, rd, fr):
+def fields(c, fr, td, t_stop, pair_meas):
     f = common(c)
     f.update(stdcells=STDCELLS, root=C.ROOT, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100),
-             td=f"{TD:g}", pw=f"{TREF / 2 - 125e-12:g}", tref=f"{TREF:g}",
-             t_rel=f"{T_REL:g}", t_rel_end=f"{T_REL + 50e-12:g}",
-             t_l1=f"{T_LEAK[0]:g}", t_l2=f"{T_LEAK[1]:g}", t_p1=f"{T_PAIR[0]:g}",
-             t_p2=f"{T_PAIR[1]:g}", t_stop=f"{T_PAIR[1] + 0.2e-9:g}")
+             vcm=f"{c.vcc - 0.17:g}", td_ref=f"{td:.6g}", pw=f"{TREF / 2 - 125e-12:g}",
+             tref=f"{TREF:g}", t_rel=f"{td + T_REL:.6g}", t_rel_end=f"{td + T_REL + 50e-12:.6g}",
+             t_l1=f"{td + T_LEAK[0]:.6g}", t_l2=f"{td + T_LEAK[1]:.6g}",
+             t_p1=f"{td + T_PAIR[0]:.6g}", t_p2=f"{td + T_PAIR[1]:.6g}", t_stop=f"{t_stop:.6g}")
+    # alignment read in the find run from 1 ns, in a pair run in the pair's period
+    f["t_a"] = f["t_p1"] if pair_meas else "1e-09"
+    f["pair_meas"] = deck("cp_pair_meas.sp", **f) if pair_meas else "* find run: edges only"
+    return f
+
+
+def find(c, rd):
+    """The reference's delay that puts ref's edge on div's at the detector's pins."""
+    t_stop = TD + TREF - 0.5e-9
+    log = C.ngspice(deck("cp_pair.sp", **fields(c, 0.5, TD, t_stop, False)), rd, "pair_find")
+    if C.meas(log, "t_end") < t_stop - 1e-12:
+        raise C.BenchError("pair_find: run ends short of its stop time")
+    td = TD + C.meas(log, "rdiv") - C.meas(log, "rref")
+    return td + TREF if td < TD else td
+
+
+def pair(c, rd, fr, td, icp):
+    """Net charge of the pulse pair, less ICP times div's lag at the pins (gain one near lock)."""
+    t_stop = td + T_PAIR[1] + 0.2e-9
     name = f"pair_vs{int(fr * 100)}"
-    log = C.ngspice(deck("cp_pair.sp", **f), rd, name)
-    if C.meas(log, "t_end") < T_PAIR[1] + 0.2e-9 - 1e-12:
+    log = C.ngspice(deck("cp_pair.sp", **fields(c, fr, td, t_stop, True)), rd, name)
+    if C.meas(log, "t_end") < t_stop - 1e-12:
         raise C.BenchError(f"{name}: run ends short of its stop time")
+    align = (C.meas(log, "rdiv") - C.meas(log, "rref")) * 1e12
+    if abs(align) > ALIGN_PS:
+        raise C.BenchError(f"{name}: ref and div {align:.2f} ps apart at the detector")
     leak = C.meas(log, "q_leak") / (T_LEAK[1] - T_LEAK[0])
-    q = C.meas(log, "q_pair") - leak * (T_PAIR[1] - T_PAIR[0])
+    q = C.meas(log, "q_pair") - leak * (T_PAIR[1] - T_PAIR[0]) - icp * align * 1e-12
     for w in ("up_w", "dn_w"):
         if not 100e-12 < C.meas(log, w) < 1e-9:
             raise C.BenchError(f"{name}: {w} {C.meas(log, w):.3g} s, not a detector reset pulse")
-    return q, C.meas(log, "up_w"), C.meas(log, "dn_w")
+    return q, C.meas(log, "up_w"), C.meas(log, "dn_w"), align
 
 
 def opened(cells):
@@ -159,10 +184,13 @@ def run(c):
     C.figure("icp_over_ifvc", icp / ifvc)
 
     qs = {}
+    td = find(c, rd)
     for fr in VS_FRACS:
-        q, wu, wd = pair(c, rd, fr)
+        pct = int(fr * 100)
+        q, wu, wd, align = pair(c, rd, fr, td, 0.5e-6 * (val[f"up_vs{pct}"] + val[f"dn_vs{pct}"]))
         qs[fr] = q
         if fr == 0.5:
+            C.figure("pair_align_ps", align, "{:.2f}")
             C.figure("pair_up_w_ps", wu * 1e12, "{:.1f}")
             C.figure("pair_dn_w_ps", wd * 1e12, "{:.1f}")
     C.figure("pair_q_fc", qs[0.5] * 1e15)

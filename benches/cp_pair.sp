@@ -3,6 +3,7 @@
 {cells}
 .include {stdcells}
 .include {root}/spice/pfd.spice
+.include {root}/spice/divm.spice
 
 * supplies, bias_gen on
 Vdd vdd 0 {vdd}
@@ -16,13 +17,23 @@ xqd1 i_div i_div 0 0 npn13G2 Nx=1
 xqd2 i_div i_div 0 0 npn13G2 Nx=1
 xqb i_buf i_buf 0 0 npn13G2 Nx=1
 
-* ref and div in step, each from its own 50 ohm source with 100 ps edges through its own ref_rx
-Vsr srcr 0 PULSE(0 {vdd} {td} 125p 125p {pw} {tref})
+* reference, 50 ohm with 100 ps edges (10-90 %), into the receiver
+Vsr srcr 0 PULSE(0 {vdd} {td_ref} 125p 125p {pw} {tref})
 Rsr srcr ref_in 50
 xrxr ref_in ref vdd 0 ref_rx
-Vsd srcd 0 PULSE(0 {vdd} {td} 125p 125p {pw} {tref})
-Rsd srcd div_in 50
-xrxd div_in div vdd 0 ref_rx
+* ref's other loads: the logic's clock input and the wire, estimate
+Cref ref 0 15f
+
+* bench: the second cml_div2's outputs, 880 ohm (its load rppd) behind a 300 mV swing a side
+* at 875 MHz, into cml2cmos and divm at M = 7
+Vckp ckp_s 0 SIN({vcm} 0.15 875meg 0 0 0)
+Vckn ckn_s 0 SIN({vcm} 0.15 875meg 0 0 180)
+Rckp ckp_s ckp 880
+Rckn ckn_s ckn 880
+xc2c ckp ckn clk vcc vdd 0 cml2cmos
+xdiv clk vdd vdd div vdd 0 divm
+* div's other loads: the logic's clock input and the wire, estimate
+Cdiv div 0 15f
 
 * bench hold: detector enabled and filter preset released together, between edges
 Vrun run 0 PWL(0 0 {t_rel} 0 {t_rel_end} {vdd})
@@ -48,17 +59,15 @@ xdlf vs vctrl pt p1 p2 preset vpre_b vdd 0 dlf
 * fvc on vs, fed by the pump's ifvc; its main pair off (run low), servo idle
 xfvc div ref ifvc en lo vs vdd 0 fvc
 
-* bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
-.options method=trap reltol=1e-4 abstol=1e-13 rshunt=1e10
-* idle current after release, then the whole period of the second pulse pair
-.meas tran q_leak integ i(vm) from={t_l1} to={t_l2}
-.meas tran q_pair integ i(vm) from={t_p1} to={t_p2}
-.meas tran vs_min min v(vs) from={t_rel_end} to={t_p2}
-.meas tran vs_max max v(vs) from={t_rel_end} to={t_p2}
-.meas tran up_w trig v(up) val={vhalf} rise=1 td={t_p1} targ v(up) val={vhalf} fall=1 td={t_p1}
-.meas tran dn_w trig v(dn) val={vhalf} rise=1 td={t_p1} targ v(dn) val={vhalf} fall=1 td={t_p1}
+* bench: a shunt of 100 M on every node, as in the lock benches
+* With 10 G the operating point of cml2cmos's latch and divm failed gmin and source stepping.
+.options method=trap reltol=1e-4 abstol=1e-13 rshunt=1e8
+* ref and div at the detector's pins
+.meas tran rref when v(ref)={vhalf} rise=1 td={t_a}
+.meas tran rdiv when v(div)={vhalf} rise=1 td={t_a}
+{pair_meas}
 .control
-tran 2p {t_stop} 0 5p
+tran 10p {t_stop} 0 10p
 let t_end = time[length(time) - 1]
 print t_end
 .endc

@@ -12,11 +12,11 @@ HERE = Path(__file__).resolve().parent
 STDCELL = coedra.STDCELLS
 T = 8e-9
 TD0 = 4e-9          # first guess of the reference's delay
-K = 3               # measured cycle
-EN_ON = 1.5         # en rises mid-cycle, one and a half cycles after ref's first edge
+K = 1               # measured cycle
+EN_ON = 0.5         # en rises mid-cycle, half a cycle after ref's first edge
 MAXSTEP = 10e-12
 SEEDS = range(1, 31)
-WORKERS = 2         # mismatch samples at once
+WORKERS = 1         # mismatch samples at once
 TD_MM = 2e-9        # first source edge of a mismatch sample
 
 
@@ -82,8 +82,13 @@ def run(c):
         td += T
     # en falls 30 ps after up rises, taken from ref's source edge
     en_off = m("upr") - (TD0 + K * T) + 30e-12
-    m, rref, rdiv = sim(c, td, c.header_text, en_off, None, full=True)
-    align = (rdiv - rref) * 1e12
+    # ref's edge moves about a picosecond once div's is beside it: one more run, corrected
+    for _ in range(2):
+        m, rref, rdiv = sim(c, td, c.header_text, en_off, None, full=True)
+        align = (rdiv - rref) * 1e12
+        if abs(align) <= 1:
+            break
+        td += rdiv - rref
     coedra.figure("align_ps", align, "{:.2f}")
     if abs(align) > 1:
         raise coedra.BenchError(f"ref and div {align:.2f} ps apart after alignment")

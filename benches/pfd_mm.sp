@@ -31,8 +31,11 @@ xpfd ref div en up upb dn dnb vdd 0 pfd
 xbias ben lo lo icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
 * trim code 16
 xcp up upb dn dnb vs icp_ref vdd lo lo lo lo ifvc vdd 0 cp
-* bench: vs held at vdd/2, the sampling node in lock
-Vvs vs 0 {vh}
+* bench: vs held at vdd/2 through 1 kohm on the sampling capacitor's 3 pF, the node in lock
+* A source straight on vs stopped a run at ss_hot with "timestep too small" on its branch.
+Vvs vsh 0 {vh}
+Rvs vsh vs 1k
+Cvs vs 0 3p
 * the fvc's input diode and the other blocks' bias loads
 xmf ifvc ifvc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xq1 i_ring i_ring 0 0 npn13G2 Nx=1

@@ -21,4 +21,5 @@ and the slowest unity-gain frequency is 0.49 MHz.
 
 **Also met.** The bias core's operating point failed at ff_cold in these decks (timestep too small in
 its npn). The decks load bias_gen's other outputs with diodes like their blocks' and set a 10 Gohm
-shunt on every node (the lock benches use 100 Mohm).
+shunt on every node (the lock benches use 100 Mohm). The pulse-pair decks now use 100 Mohm too,
+for the divided clock's operating point (the note on the pump bench's divided clock).

@@ -15,3 +15,11 @@ It came back in the pfd bench's balance run at ss_hot (ref 61.7 ps later than in
 `tran 1p` with a 10 ps maximum step): "Timestep too small" at 36.2 ns, trouble with the branch of
 the source that holds vs. The same deck with `tran 10p` ran through, so every deck of the pfd,
 dlf_phase and preset benches now starts with a 10 ps step.
+
+It came back once more in the same balance run at ss_hot, with the 10 ps first step: "timestep too
+small" at 36.3 ns, again on the branch of the source that held vs. That source sat straight on the
+pump's output, so every switch-over of the pump's steering gates drove its charge into a node whose
+only capacitance was the ideal source. Fix: the pfd and mismatch decks hold vs at vdd/2 through
+1 kohm on 3 pF, the filter's sampling capacitor, as the node is in lock (a pulse pair moves it by
+about 0.3 mV). With it and the present detector the bench runs through at every corner. The source
+change was not tried alone on the earlier detector.
