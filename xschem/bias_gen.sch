@@ -134,7 +134,7 @@ C {lab_pin.sym} 640 610 0 0 {name=l77 lab=y2}
 C {lab_pin.sym} 640 580 0 0 {name=l78 lab=vss}
 T {Q3: I = Vbe / R2, 10 uA tt} 980 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 1040 580 0 0 {name=Q3 Nx=1 model=npn13G2 spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 0 {name=l79 lab=x2}
+C {lab_pin.sym} 1060 550 0 0 {name=l79 lab=c3}
 C {lab_pin.sym} 1020 580 0 0 {name=l80 lab=y2}
 C {lab_pin.sym} 1060 610 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1060 580 0 0 {name=l82 lab=vss}
@@ -146,6 +146,10 @@ T {1 pF: loop compensation} 1820 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 580 0 0 {name=CX w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1880 550 0 0 {name=l85 lab=x2}
 C {lab_pin.sym} 1880 610 0 0 {name=l86 lab=vss}
+T {45k: Q3 at two Vbe less 0.45 V (1.6 V limit at -40 C)} 2180 505 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2240 580 0 0 {name=RC3 w=0.5u l=86.5u b=0 m=1 body=vss model=rppd spiceprefix=X}
+C {lab_pin.sym} 2240 550 0 0 {name=l79a lab=x2}
+C {lab_pin.sym} 2240 610 0 0 {name=l79b lab=c3}
 T {start-up} 2240 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 580 0 0 {name=MSU2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 610 0 0 {name=l87 lab=x2}

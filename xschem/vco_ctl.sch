@@ -4,54 +4,112 @@ K {}
 V {}
 S {}
 E {}
-T {vco_ctl: vctrl to the ring's tune current. Thick-oxide pmos pair on vcc, gates at vctrl and at vref = vdd/2, each with source degeneration RS, sharing a tail of i_ctl from bias_gen mirrored 6 times; the vref side's drain is the tune current into the ring's npn diode: about 53 uA at vctrl = vdd/2 (tt), rising about 70 uA/V, linear over 0..vdd; vctrl sees only a thick-oxide gate.} -400 -800 0 0 0.4 0.4 {}
+T {vco_ctl: vctrl to the ring's tune current. Thick-oxide pmos pair on vcc, gates at vctrl and at vref = vdd/2, each with source degeneration RS, sharing a tail of i_ctl from bias_gen mirrored 24 times through an RC filter; the vref side's drain is the tune current into the ring's npn diode, rising with vctrl; vctrl sees only a thick-oxide gate. The filter's resistor is shorted by MF until a timer charged from i_ctl passes about 3 us after enable, so the tail is settled at the band search's first count; for the same time a 20 kohm divider holds vref against the tail's turn-on kick.} -400 -800 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -400 -520 0 0 {name=p2 lab=tune}
 C {iopin.sym} -400 -360 0 0 {name=p6 lab=i_ctl}
 C {iopin.sym} -400 -480 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -440 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -400 -400 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RR1 w=0.5e-6 l=38.19e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RR1 w=0.5e-6 l=58.8e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 0 -30 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l7 lab=vref}
-T {RR1: 20 kohm: vref = vdd/2, 30 uA} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=RR2 w=0.5e-6 l=38.19e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {RR1: 160 kohm: vref = vdd/2, 4 uA} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 320 0 0 0 {name=RR2 w=0.5e-6 l=58.8e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l8 lab=vref}
 C {lab_pin.sym} 320 30 0 0 {name=l9 lab=vss}
-T {RR2: 20 kohm} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CR model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 -30 0 0 {name=l10 lab=vref}
-C {lab_pin.sym} 640 30 0 0 {name=l11 lab=vss}
-T {CR: 2 pF: vref noise (10 kohm) cut above 8 MHz} 580 50 0 0 0.2 0.2 {}
+T {RR2: 160 kohm} 260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=CR l=10u w=20u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 0 {name=l8a lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l8b lab=vref}
+C {lab_pin.sym} 660 30 0 0 {name=l8c lab=vss}
+C {lab_pin.sym} 660 0 0 0 {name=l8d lab=vss}
+T {CR: thin nmos gate, about 38 pF: the divider's noise cut above 100 kHz, and the tail's turn-on kick through MP2 held to 5 mV} 580 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 0 {name=l12 lab=i_ctl}
+C {lab_pin.sym} 980 -30 0 0 {name=l12 lab=vcc}
 C {lab_pin.sym} 940 0 0 0 {name=l13 lab=i_ctl}
-C {lab_pin.sym} 980 -30 0 0 {name=l14 lab=vcc}
+C {lab_pin.sym} 980 30 0 0 {name=l14 lab=i_ctl}
 C {lab_pin.sym} 980 0 0 0 {name=l15 lab=vcc}
-T {MB: 10u/2u hv pmos diode on i_ctl from bias_gen, 20 uA; L = 2u for low flicker in the tail} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MT l=2u w=10u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l18 lab=ts}
-C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=i_ctl}
-C {lab_pin.sym} 1620 -30 0 0 {name=l20 lab=vcc}
-C {lab_pin.sym} 1620 0 0 0 {name=l21 lab=vcc}
-T {MT: 6 x 10u/2u tail, 120 uA; ts at most 2.0 V (tt): stays saturated} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RS1 w=1e-6 l=15.12e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 1920 -30 0 0 {name=l22 lab=ts}
-C {lab_pin.sym} 1920 30 0 0 {name=l23 lab=s1}
-T {RS1: 4 kohm degeneration: with 1/gm of MP, about 70 uA/V} 1860 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 0 0 0 {name=RS2 w=1e-6 l=15.12e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 2240 -30 0 0 {name=l24 lab=ts}
-C {lab_pin.sym} 2240 30 0 0 {name=l25 lab=s2}
-T {RS2: 4 kohm} 2180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MP1 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l26 lab=vss}
-C {lab_pin.sym} -20 260 0 0 {name=l27 lab=vctrl}
-C {lab_pin.sym} 20 230 0 0 {name=l28 lab=s1}
-C {lab_pin.sym} 20 260 0 0 {name=l29 lab=s1}
-T {MP1: 40u/1u hv pmos, gate = vctrl (thick oxide: pA of gate current); L 2x min against flicker} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=MP2 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 290 0 0 {name=l30 lab=tune}
-C {lab_pin.sym} 300 260 0 0 {name=l31 lab=vref}
-C {lab_pin.sym} 340 230 0 0 {name=l32 lab=s2}
-C {lab_pin.sym} 340 260 0 0 {name=l33 lab=s2}
-T {MP2: 40u/1u, gate = vref; its drain current is the tune current} 260 310 0 0 0.2 0.2 {}
+T {MB: hv pmos diode on i_ctl from bias_gen, about 19 uA} 900 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1280 0 0 0 {name=RF w=0.5e-6 l=3676e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1280 -30 0 0 {name=l16 lab=i_ctl}
+C {lab_pin.sym} 1280 30 0 0 {name=l17 lab=gf}
+T {RF: 10 Mohm filter resistor} 1220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l18 lab=gf}
+C {lab_pin.sym} 1600 30 0 0 {name=l19 lab=vcc}
+T {CF: 2 pF to vcc (with the tail's gates, pole near 6 kHz)} 1540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=MF l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=l20 lab=i_ctl}
+C {lab_pin.sym} 1900 0 0 0 {name=l21 lab=y}
+C {lab_pin.sym} 1940 30 0 0 {name=l22 lab=gf}
+C {lab_pin.sym} 1940 0 0 0 {name=l23 lab=i_ctl}
+T {MF: fast charge, shorts RF while y is low; its well on i_ctl, so no junction leaks into gf at 105 C} 1860 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 0 0 0 {name=MT l=2u w=10u ng=1 m=24 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -30 0 0 {name=l24 lab=vcc}
+C {lab_pin.sym} 2220 0 0 0 {name=l25 lab=gf}
+C {lab_pin.sym} 2260 30 0 0 {name=l26 lab=ts}
+C {lab_pin.sym} 2260 0 0 0 {name=l27 lab=vcc}
+T {MT: 24 x MB, tail about 460 uA} 2180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MY l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l28 lab=vcc}
+C {lab_pin.sym} -20 260 0 0 {name=l29 lab=i_ctl}
+C {lab_pin.sym} 20 290 0 0 {name=l30 lab=y}
+C {lab_pin.sym} 20 260 0 0 {name=l31 lab=vcc}
+T {MY: timer current, about i_ctl / 20} -60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=CY model=cap_cmim w=46.2e-6 l=46.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 230 0 0 {name=l32 lab=y}
+C {lab_pin.sym} 320 290 0 0 {name=l33 lab=vss}
+T {CY: 3.2 pF: y passes MF's threshold about 3 us after enable} 260 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=MRY l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 230 0 0 {name=l34 lab=y}
+C {lab_pin.sym} 620 260 0 0 {name=l35 lab=vcc}
+C {lab_pin.sym} 660 290 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 660 260 0 0 {name=l37 lab=vss}
+T {MRY: weak reset of y while i_ctl is off} 580 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=RS1 w=2e-6 l=9.23e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 960 230 0 0 {name=l38 lab=ts}
+C {lab_pin.sym} 960 290 0 0 {name=l39 lab=s1}
+T {RS1: 1.2 kohm degeneration} 900 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 260 0 0 {name=RS2 w=2e-6 l=9.23e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1280 230 0 0 {name=l40 lab=ts}
+C {lab_pin.sym} 1280 290 0 0 {name=l41 lab=s2}
+T {RS2: 1.2 kohm} 1220 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 260 0 0 {name=MP1 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 230 0 0 {name=l42 lab=s1}
+C {lab_pin.sym} 1580 260 0 0 {name=l43 lab=vctrl}
+C {lab_pin.sym} 1620 290 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1620 260 0 0 {name=l45 lab=s1}
+T {MP1: 160u/1u, gate = vctrl (thick oxide: pA of gate current)} 1540 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 260 0 0 {name=MP2 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 230 0 0 {name=l46 lab=s2}
+C {lab_pin.sym} 1900 260 0 0 {name=l47 lab=vref}
+C {lab_pin.sym} 1940 290 0 0 {name=l48 lab=tune}
+C {lab_pin.sym} 1940 260 0 0 {name=l49 lab=s2}
+T {MP2: 160u/1u, gate = vref; its drain current is the tune current} 1860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MIP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l101 lab=vcc}
+C {lab_pin.sym} -20 520 0 0 {name=l102 lab=y}
+C {lab_pin.sym} 20 550 0 0 {name=l103 lab=yb}
+C {lab_pin.sym} 20 520 0 0 {name=l104 lab=vcc}
+T {MIP: yb = not y, high while young; weak, so yb falls at y near 0.8 V} -60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 520 0 0 {name=MIN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 490 0 0 {name=l105 lab=yb}
+C {lab_pin.sym} 300 520 0 0 {name=l106 lab=y}
+C {lab_pin.sym} 340 550 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 340 520 0 0 {name=l108 lab=vss}
+T {MIN} 260 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=RFA w=1e-6 l=76.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 640 490 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 640 550 0 0 {name=l110 lab=fm}
+T {RFA: 20 kohm: fast divider, 30 uA from vdd} 580 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 520 0 0 {name=MFA l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 490 0 0 {name=l111 lab=fm}
+C {lab_pin.sym} 940 520 0 0 {name=l112 lab=yb}
+C {lab_pin.sym} 980 550 0 0 {name=l113 lab=vref}
+C {lab_pin.sym} 980 520 0 0 {name=l114 lab=vss}
+T {MFA: ties the fast divider to vref while young; no current through it, so it opens without a kick} 900 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=RFB w=1e-6 l=76.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1600 490 0 0 {name=l119 lab=fm}
+C {lab_pin.sym} 1600 550 0 0 {name=l120 lab=vss}
+T {RFB: 20 kohm: vref settles in 0.2 us after the tail's kick} 1540 570 0 0 0.2 0.2 {}

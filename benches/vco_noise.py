@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""vco_noise bench: frequency noise of the tuning path at the 3.5 GHz band, and its start-up."""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import coedra  # noqa: E402
+
+BENCH = "vco_noise"
+HERE = Path(__file__).resolve().parent
+CELLS = ["bias_gen", "vco_ctl", "vco_ring", "cml_div2", "outbuf"]
+TARGET_GHZ = 3.5
+FREQS = [(1e6, "1mhz"), (10e6, "10mhz"), (50e6, "50mhz")]
+PERIODS = 6.0
+SKIP = 2
+DV_KV = 0.02
+# band search's first count after enable (architecture, section 5: 128 cycles of bias wait,
+# then 8 settling cycles)
+T_COUNT = 1.09e-6
+T_EN = 0.2e-6
+T_STOP = 8.0e-6
+# tuning path: bias_gen's i_ctl, vco_ctl, the ring's tune diode and stage 1's tune mirror
+PATH = re.compile(r"^onoise_\w\.(xbg\.|xc\.|xr\.(xqt|xrt|xqv1|xrv1)\.)")
+# the ring's own bias, for comparison: bias_gen's i_ring and stage 1's main and latch tails
+RING_BIAS = re.compile(r"^onoise_\w\.(xbr\.|xr\.(xqb|xrb|xqm1|xrm1|xqlt1|xrlt1)\.)")
+
+
+def fill(name, **kw):
+    return (HERE / name).read_text().format(**kw)
+
+
+def band_bits(band):
+    return " ".join("vdd" if b else "lo" for b in coedra.bits(band, 5))
+
+
+class Osc:
+    def __init__(self, c):
+        self.c, self.n = c, 0
+
+    def freq(self, band, vctrl, guess=TARGET_GHZ, slack=1.0):
+        """Frequency (GHz) of the oscillator on BAND at VCTRL, from its rising zero crossings."""
+        self.n += 1
+        name = f"osc{self.n:02d}_b{band:02d}"
+        rd = coedra.rundir(BENCH, self.c, name)
+        per = slack / (0.9 * guess * 1e9)
+        step, tstop = per / 50, PERIODS * per
+        text = fill("vco_noise_osc.sp", tag=self.c.tag, band=band, vctrl=f"{vctrl:.6g}",
+                    header=self.c.header_text, cells=coedra.cells(CELLS), vdd=self.c.vdd,
+                    vcc=self.c.vcc, bits=band_bits(band), step=f"{step:.4g}",
+                    tstop=f"{tstop:.4g}", wave="osc.txt")
+        coedra.ngspice(text, rd, name)
+        d = coedra.read_wrdata(rd / "osc.txt")
+        (rd / "osc.txt").unlink()
+        coedra.reached(d[:, 0], tstop, name)
+        t, v = d[:, 0], d[:, 1]
+        k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+        cross = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+        cross = cross[SKIP:]
+        if len(cross) < 3:
+            if slack >= 4:
+                raise coedra.BenchError(f"band {band} at {vctrl:.3f} V: {len(cross)} crossings")
+            return self.freq(band, vctrl, guess, slack * 2)
+        return (len(cross) - 1) / (cross[-1] - cross[0]) / 1e9
+
+
+def lock_point(osc, c):
+    """The band the search would choose (5-bit SAR at vdd/2, then the nearer of b and b + 1),
+    and the control at which it runs at 3.5 GHz."""
+    mid = c.vdd / 2
+    f = {}
+    b = 0
+    for bit in (16, 8, 4, 2, 1):
+        f[b | bit] = osc.freq(b | bit, mid)
+        if f[b | bit] < TARGET_GHZ:
+            b |= bit
+    cand = sorted({b, min(b + 1, 31)})
+    for x in cand:
+        if x not in f:
+            f[x] = osc.freq(x, mid)
+    band = min(cand, key=lambda x: abs(f[x] - TARGET_GHZ))
+    # secant on vctrl
+    v0, f0 = mid, f[band]
+    v1 = mid + (0.1 if f0 < TARGET_GHZ else -0.1)
+    f1 = osc.freq(band, v1)
+    for _ in range(5):
+        if abs(f1 - TARGET_GHZ) < 1e-3 * TARGET_GHZ:
+            break
+        v2 = v1 + (TARGET_GHZ - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.0), c.vdd)
+        v0, f0, v1, f1 = v1, f1, v2, osc.freq(band, v2)
+    if abs(f1 - TARGET_GHZ) > 2e-3 * TARGET_GHZ:
+        raise coedra.BenchError(f"band {band} does not reach {TARGET_GHZ} GHz ({f1:.4f} at {v1:.3f} V)")
+    kv = (osc.freq(band, v1 + DV_KV) - osc.freq(band, v1 - DV_KV)) / (2 * DV_KV)
+    return band, v1, kv
+
+
+def read_raw(path):
+    """Vectors of the first plot of an ascii ngspice raw file, by name."""
+    lines = Path(path).read_text().splitlines()
+    nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    npt = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+    i = next(k for k, l in enumerate(lines) if l.startswith("Variables:"))
+    names = [lines[i + 1 + k].split()[1] for k in range(nv)]
+    j = next(k for k, l in enumerate(lines) if l.startswith("Values:"))
+    tok = " ".join(lines[j + 1:]).split()
+    if len(tok) < npt * (nv + 1):
+        raise coedra.BenchError(f"{path}: {len(tok)} values for {npt} points of {nv}")
+    vals = np.array([float(x.split(",")[0]) for x in tok[:npt * (nv + 1)]]).reshape(npt, nv + 1)
+    return {n: vals[:, k + 1] for k, n in enumerate(names)}
+
+
+def device_totals(vec):
+    """Each device's total output noise (its generators' vectors are named NAME_generator)."""
+    names = {n for n in vec if n.startswith("onoise_") and n != "onoise_spectrum"}
+
+    def part(n):
+        last = n.rsplit(".", 1)[-1]
+        base = n[:len(n) - len(last)]
+        return any(base + last[:k] in names for k, ch in enumerate(last) if ch == "_")
+    return {n: vec[n] for n in names if not part(n)}
+
+
+def noise(c, band, vctrl, kv):
+    rd = coedra.rundir(BENCH, c, "noise")
+    text = fill("vco_noise.sp", band=band, vctrl=f"{vctrl:.6g}", header=c.header_text,
+                cells=coedra.cells(CELLS), vdd=c.vdd, vcc=c.vcc, bits=band_bits(band),
+                raw="noise.raw")
+    coedra.ngspice(text, rd, "noise")
+    vec = read_raw(rd / "noise.raw")
+    f = vec["frequency"]
+    gain = vec["onoise_spectrum"] / vec["inoise_spectrum"]
+    dev = device_totals(vec)
+    total = np.sqrt(sum(v ** 2 for v in dev.values()))
+    if np.max(np.abs(total / vec["onoise_spectrum"] - 1)) > 1e-3:
+        raise coedra.BenchError("device noise does not sum to the output noise")
+    path = {n: v / gain for n, v in dev.items() if PATH.search(n)}
+    ring = {n: v / gain for n, v in dev.items() if RING_BIAS.search(n)}
+    if not path or not ring:
+        raise coedra.BenchError("no tuning-path devices in the noise output")
+    vn = np.sqrt(sum(v ** 2 for v in path.values()))
+    vr = np.sqrt(sum(v ** 2 for v in ring.values()))
+    for fq, key in FREQS:
+        k = int(np.argmin(np.abs(f - fq)))
+        if abs(f[k] / fq - 1) > 1e-6:
+            raise coedra.BenchError(f"no noise point at {fq:g} Hz")
+        coedra.figure(f"vn_vctrl_nv_{key}", vn[k] * 1e9)
+        # the tail current's noise times df/dItune is the vctrl-referred noise times Kv
+        coedra.figure(f"fnoise_hz_{key}", vn[k] * kv * 1e9)
+        coedra.figure(f"fnoise_ring_bias_hz_{key}", vr[k] * kv * 1e9)
+    k1 = int(np.argmin(np.abs(f - 1e6)))
+    with open(rd / "contributors.csv", "w") as fh:
+        fh.write("device,nv_1mhz,nv_10mhz,nv_50mhz\n")
+        for n, v in sorted(path.items(), key=lambda kv_: -kv_[1][k1]):
+            fh.write(n + "," + ",".join(f"{v[int(np.argmin(np.abs(f - fq)))] * 1e9:.3f}"
+                                        for fq, _ in FREQS) + "\n")
+
+
+def startup(c, band):
+    rd = coedra.rundir(BENCH, c, "start")
+    step = 2e-9
+    text = fill("vco_noise_start.sp", band=band, header=c.header_text, cells=coedra.cells(CELLS),
+                vdd=c.vdd, vcc=c.vcc, bits=band_bits(band), ten=f"{T_EN:g}",
+                ten_r=f"{T_EN + 1e-9:g}", step=f"{step:g}", tstop=f"{T_STOP:g}",
+                tfin0=f"{T_STOP - 0.5e-6:g}", tlate0=f"{T_STOP - 2.5e-6:g}",
+                tlate1=f"{T_STOP - 2e-6:g}", tcount=f"{T_EN + T_COUNT:g}")
+    log = coedra.ngspice(text, rd, "start")
+    if coedra.meas(log, "t_end") < T_STOP * (1 - 1e-6):
+        raise coedra.BenchError("start-up run short of its stop time")
+    fin = coedra.meas(log, "i_fin")
+    coedra.figure("ictl_final_ua", fin * 1e6)
+    coedra.figure("ictl_settle_err_pct", (coedra.meas(log, "i_count") / fin - 1) * 100)
+    coedra.figure("ictl_late_err_pct", (coedra.meas(log, "i_late") / fin - 1) * 100)
+
+
+def run(c):
+    osc = Osc(c)
+    band, vctrl, kv = lock_point(osc, c)
+    coedra.figure("band_3g5", band, "{:d}")
+    coedra.figure("vctrl_3g5_v", vctrl)
+    coedra.figure("kv_3g5_ghz_per_v", kv)
+    noise(c, band, vctrl, kv)
+    startup(c, band)
+
+
+if __name__ == "__main__":
+    coedra.main(BENCH, run)
