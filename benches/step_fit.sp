@@ -15,7 +15,7 @@ Vm0 m0 0 {vdd}
 {band_sources}
 
 * bias
-xbias en vsel1 vsel0 icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
 * icp_ref's load: the pump's input diode, estimated by one nmos diode
 xmicp icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
@@ -23,7 +23,7 @@ xmicp icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Vctrl vctrl 0 {vctrl}
 
 * oscillator with its real loads
-xctl vctrl tune vdd vcc 0 vco_ctl
+xctl vctrl tune i_ctl vdd vcc 0 vco_ctl
 xring tune band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
 xbuf outp outn clk_p clk_n i_buf vcc 0 outbuf
 Cop clk_p 0 150f

@@ -49,8 +49,8 @@ def vce_list(cells, full_div2):
     """(device, expression) for every npn of the deck."""
     out = []
     for sub, inst, nodes in [
-            ("bias_gen", "xbias", ["en", "0", "0", "icp_ref", "i_ring", "i_div", "i_buf", "vpre",
-                                   "vdd", "vcc", "0"]),
+            ("bias_gen", "xbias", ["en", "0", "0", "icp_ref", "i_ring", "i_ctl", "i_div", "i_buf",
+                                   "vpre", "vdd", "vcc", "0"]),
             ("vco_ring", "xring", ["tune", "band4", "band3", "band2", "band1", "band0", "outp",
                                    "outn", "i_ring", "vcc", "0"]),
             ("outbuf", "xbuf", ["outp", "outn", "clk_p", "clk_n", "i_buf", "vcc", "0"]),

@@ -14,8 +14,8 @@ Vband1 band1 0 {band1}
 Vband0 band0 0 {band0}
 
 * bias, control stage and ring as in pll_core
-xbias en 0 0 icp_ref i_ring i_div i_buf vpre vdd vcc 0 bias_gen
-xctl vc tune vdd vcc 0 vco_ctl
+xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xctl vc tune i_ctl vdd vcc 0 vco_ctl
 xring tune band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
 
 * the ring's loads: output buffer into the pads' 150 fF (its supply through Vbuf), both

@@ -14,31 +14,43 @@ HERE = Path(__file__).resolve().parent
 CELLS = ["bias_gen", "vco_ctl", "vco_ring", "cml_div2", "outbuf"]
 TARGET_GHZ = 3.5
 FREQS = [(1e6, "1mhz"), (10e6, "10mhz"), (50e6, "50mhz")]
-PERIODS = 6.0
-SKIP = 2
-DV_KV = 0.02
+PERIODS = 9.0
+SKIP = 4
+DV_KV = 0.05
 # band search's first count after enable (architecture, section 5: 128 cycles of bias wait,
 # then 8 settling cycles)
 T_COUNT = 1.09e-6
 T_EN = 0.2e-6
 T_STOP = 8.0e-6
-# tuning path: bias_gen's i_ctl, vco_ctl, the ring's tune diode and stage 1's tune mirror
-PATH = re.compile(r"^onoise_\w\.(xbg\.|xc\.|xr\.(xqt|xrt|xqv1|xrv1)\.)")
+# the noise deck's tune current may differ from the tuning bench's deck by this much
+DC_MATCH = 2e-3
+# tuning path: bias_gen's i_ctl, vco_ctl, the ring's tune diode and stage 1's tune mirror with its
+# cascode and the cascode's bias
+PATH = re.compile(r"^onoise_\w\.(xbg\.|xctl\.|xring\.(xqt|xrt|xqv1|xrv1|xqc1|xrcb1|xrcb2)\.)")
 # the ring's own bias, for comparison: bias_gen's i_ring and stage 1's main and latch tails
-RING_BIAS = re.compile(r"^onoise_\w\.(xbr\.|xr\.(xqb|xrb|xqm1|xrm1|xqlt1|xrlt1)\.)")
+RING_BIAS = re.compile(r"^onoise_\w\.(xbias\.|xring\.(xqb|xrb|xqm1|xrm1|xqlt1|xrlt1)\.)")
 
 
 def fill(name, **kw):
     return (HERE / name).read_text().format(**kw)
 
 
-def band_bits(band):
-    return " ".join("vdd" if b else "lo" for b in coedra.bits(band, 5))
+def band_sources(c, band):
+    return "\n".join(f"Vband{4 - k} band{4 - k} 0 {c.vdd if b else 0:g}"
+                     for k, b in enumerate(coedra.bits(band, 5)))
+
+
+def tune_current(log, name):
+    vals = re.findall(r"^\s*i\(vmt\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+    if len(vals) != 1:
+        raise coedra.BenchError(f"{name}: no operating point tune current")
+    return float(vals[0])
 
 
 class Osc:
     def __init__(self, c):
         self.c, self.n = c, 0
+        self.itune = {}
 
     def freq(self, band, vctrl, guess=TARGET_GHZ, slack=1.0):
         """Frequency (GHz) of the oscillator on BAND at VCTRL, from its rising zero crossings."""
@@ -49,9 +61,10 @@ class Osc:
         step, tstop = per / 50, PERIODS * per
         text = fill("vco_noise_osc.sp", tag=self.c.tag, band=band, vctrl=f"{vctrl:.6g}",
                     header=self.c.header_text, cells=coedra.cells(CELLS), vdd=self.c.vdd,
-                    vcc=self.c.vcc, bits=band_bits(band), step=f"{step:.4g}",
-                    tstop=f"{tstop:.4g}", wave="osc.txt")
-        coedra.ngspice(text, rd, name)
+                    vcc=self.c.vcc, band_sources=band_sources(self.c, band),
+                    step=f"{step:.4g}", tstop=f"{tstop:.4g}", wave="osc.txt")
+        log = coedra.ngspice(text, rd, name)
+        self.itune[(band, f"{vctrl:.6g}")] = tune_current(log, name)
         d = coedra.read_wrdata(rd / "osc.txt")
         (rd / "osc.txt").unlink()
         coedra.reached(d[:, 0], tstop, name)
@@ -123,12 +136,18 @@ def device_totals(vec):
     return {n: vec[n] for n in names if not part(n)}
 
 
-def noise(c, band, vctrl, kv):
+def noise(c, band, vctrl, kv, itune):
     rd = coedra.rundir(BENCH, c, "noise")
-    text = fill("vco_noise.sp", band=band, vctrl=f"{vctrl:.6g}", header=c.header_text,
-                cells=coedra.cells(CELLS), vdd=c.vdd, vcc=c.vcc, bits=band_bits(band),
-                raw="noise.raw")
-    coedra.ngspice(text, rd, "noise")
+    text = fill("vco_noise.sp", band=band, vctrl=f"{vctrl:.6g}", tag=c.tag, header=c.header_text,
+                cells=coedra.cells(CELLS), vdd=c.vdd, vcc=c.vcc,
+                band_sources=band_sources(c, band), raw="noise.raw")
+    log = coedra.ngspice(text, rd, "noise")
+    # two bias_gen must give the tuning bench's working point
+    i_noise = tune_current(log, "noise")
+    coedra.figure("itune_ua", i_noise * 1e6)
+    if abs(i_noise / itune - 1) > DC_MATCH:
+        raise coedra.BenchError(f"tune current {i_noise * 1e6:.3f} uA in the noise deck, "
+                                f"{itune * 1e6:.3f} uA in the tuning bench's deck")
     vec = read_raw(rd / "noise.raw")
     f = vec["frequency"]
     gain = vec["onoise_spectrum"] / vec["inoise_spectrum"]
@@ -161,8 +180,9 @@ def noise(c, band, vctrl, kv):
 def startup(c, band):
     rd = coedra.rundir(BENCH, c, "start")
     step = 2e-9
-    text = fill("vco_noise_start.sp", band=band, header=c.header_text, cells=coedra.cells(CELLS),
-                vdd=c.vdd, vcc=c.vcc, bits=band_bits(band), ten=f"{T_EN:g}",
+    text = fill("vco_noise_start.sp", band=band, tag=c.tag, header=c.header_text,
+                cells=coedra.cells(CELLS), vdd=c.vdd, vcc=c.vcc,
+                band_sources=band_sources(c, band), ten=f"{T_EN:g}",
                 ten_r=f"{T_EN + 1e-9:g}", step=f"{step:g}", tstop=f"{T_STOP:g}",
                 tfin0=f"{T_STOP - 0.5e-6:g}", tlate0=f"{T_STOP - 2.5e-6:g}",
                 tlate1=f"{T_STOP - 2e-6:g}", tcount=f"{T_EN + T_COUNT:g}")
@@ -181,7 +201,7 @@ def run(c):
     coedra.figure("band_3g5", band, "{:d}")
     coedra.figure("vctrl_3g5_v", vctrl)
     coedra.figure("kv_3g5_ghz_per_v", kv)
-    noise(c, band, vctrl, kv)
+    noise(c, band, vctrl, kv, osc.itune[(band, f"{vctrl:.6g}")])
     startup(c, band)
 
 

@@ -1,24 +1,39 @@
 * vco_noise oscillator: band {band}, vctrl {vctrl} V, {tag}
 {header}
 {cells}
-vdd vdd 0 {vdd}
-vcc vcc 0 {vcc}
-vlo lo 0 0
-vc vc 0 {vctrl}
-* bias_gen enabled, vsel 00
-xbg vdd lo lo icp irg ictl idv ibf vpre vdd vcc 0 bias_gen
-xc vc t ictl vdd vcc 0 vco_ctl
-xr t {bits} op on irg vcc 0 vco_ring
-* the ring's loads as in pll_core
-xd1 op on d1p d1n idv vcc 0 cml_div2
-xd2 d1p d1n d2p d2n idv vcc 0 cml_div2
-xb op on bp bn ibf vcc 0 outbuf
-* start-up kick into the first stage
-ik xr.p1 0 pulse(0 300u 0 10p 10p 30p 1)
-.options method=trap reltol=1e-3 chgtol=1e-16
-.tran {step} {tstop} 0 {step}
+
+* supplies, enable, band pins
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+Ven en 0 {vdd}
+Vctl vc 0 {vctrl}
+{band_sources}
+
+* bias, control stage and ring as in the tuning bench
+xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xctl vc tune i_ctl vdd vcc 0 vco_ctl
+* bench: ammeter on the tune current
+Vmt tune tunem 0
+xring tunem band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
+
+* the ring's loads: output buffer into 150 fF a side, both dividers on i_div
+Vbuf vcc vccbuf 0
+xbuf outp outn clk_p clk_n i_buf vccbuf 0 outbuf
+Cclkp clk_p 0 150f
+Cclkn clk_n 0 150f
+xd1 outp outn d1p d1n i_div vcc 0 cml_div2
+xd2 d1p d1n d2p d2n i_div vcc 0 cml_div2
+
+* bench: one 9 fC kick into the first stage, which rests at its balance in the operating point
+Ikick vcc xring.p1 PWL(0 0 10p 300u 40p 300u 50p 0)
+
+* the tuning bench's options
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
+
 .control
-run
-wrdata {wave} v(op)-v(on)
+op
+print i(vmt)
+tran {step} {tstop} 0 {step}
+wrdata {wave} v(outp)-v(outn)
 .endc
 .end

@@ -1,30 +1,40 @@
-* vco_noise start-up: tuning current from enable, band {band}
+* vco_noise start-up: tuning current from enable, band {band}, {tag}
 {header}
 {cells}
-vdd vdd 0 {vdd}
-vcc vcc 0 {vcc}
-vlo lo 0 0
-* enable at {ten} s; vsel 00: vpre = vmid presets vctrl, as in the bias wait
-ven en 0 pwl(0 0 {ten} 0 {ten_r} {vdd})
-xbg en lo lo 0 irg ictl idv ibf vpre vdd vcc 0 bias_gen
+
+* supplies; enable at {ten} s, vsel 00, so vpre = vmid presets vctrl as in the bias wait
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+Ven en 0 pwl(0 0 {ten} 0 {ten_r} {vdd})
+{band_sources}
+xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
 * the dlf's preset load on vpre: 104 pF behind 300 ohm
-rpre vpre vc 300
-cpre vc 0 104p
-xc vc t ictl vdd vcc 0 vco_ctl
-* tuning current measured into the ring's tune pin
-vmt t tr 0
-xr tr {bits} op on irg vcc 0 vco_ring
-* each stage's outputs tied: the ring held at its balance, which leaves its tune pin as it is
-* and lets the 8 us run take 2 ns steps
-rhold1 xr.p1 xr.n1 10
-rhold2 xr.p2 xr.n2 10
-rhold3 op on 10
-* the dividers' and buffer's bias loads as npn diodes like theirs (the held ring drives no divider,
-* and a CML divider with its inputs at rest would run free)
-xqd idv idv 0 0 npn13G2 Nx=2
-xqb ibf ibf 0 0 npn13G2 Nx=1
-.options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16
+Rpre vpre vc 300
+Cpre vc 0 104p
+xctl vc tune i_ctl vdd vcc 0 vco_ctl
+* bench: ammeter on the tune current
+Vmt tune tunem 0
+xring tunem band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
+* bench: each stage's outputs tied by 10 ohm, so the ring rests at its balance, which leaves its
+* tune pin as it is and lets the 8 us run take 2 ns steps
+Rhold1 xring.p1 xring.n1 10
+Rhold2 xring.p2 xring.n2 10
+Rhold3 outp outn 10
+* the dividers' and buffer's bias loads as diodes like their inputs (the held ring drives no
+* divider, and a CML divider with its inputs at rest would run free)
+xqdiv1 i_div i_div ediv1 0 0 npn13G2_5t Nx=1
+xrdiv1 ediv1 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
+xqdiv2 i_div i_div ediv2 0 0 npn13G2_5t Nx=1
+xrdiv2 ediv2 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
+xqbuf i_buf i_buf ebuf 0 0 npn13G2_5t Nx=1
+xrbuf ebuf 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
+
+* The tuning bench's options with tighter tolerances for a 0.1 % figure, and no node shunts: their
+* 100 Mohm at every node, the resistor's inner nodes too, leak about 60 nA through RF once the fast
+* charge ends and move gf 6 mV in the next 10 us, a drift that no device makes.
+.options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-6 chgtol=1e-16
 .tran {step} {tstop} 0 {step}
+
 .control
 run
 meas tran i_fin avg i(vmt) from={tfin0} to={tstop}

@@ -13,6 +13,7 @@ C {ipin.sym} -400 -170 0 0 {name=p2 lab=vsel1}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=vsel0}
 C {opin.sym} -400 -110 0 0 {name=p4 lab=icp_ref}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=i_ring}
+C {opin.sym} -400 160 0 0 {name=p12 lab=i_ctl}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=i_div}
 C {opin.sym} -400 -20 0 0 {name=p7 lab=i_buf}
 C {opin.sym} -400 10 0 0 {name=p8 lab=vpre}
@@ -270,6 +271,12 @@ C {lab_pin.sym} 640 1590 0 0 {name=l167 lab=vlo}
 C {lab_pin.sym} 600 1620 0 0 {name=l168 lab=h}
 C {lab_pin.sym} 640 1650 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 640 1620 0 0 {name=l170 lab=vss}
+T {i_ctl sink, 16 x I0: vco_ctl's tail and its filter's fast charge} 3560 5745 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 5820 0 0 {name=MNCTL l=2u w=2u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3640 5790 0 0 {name=l900 lab=i_ctl}
+C {lab_pin.sym} 3600 5820 0 0 {name=l901 lab=h}
+C {lab_pin.sym} 3640 5850 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} 3640 5820 0 0 {name=l903 lab=vss}
 T {divider 12k+12k: vmid = vdd/2} 980 1545 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1040 1620 0 0 {name=RD1 w=1u l=46u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 1040 1590 0 0 {name=l171 lab=vdd}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vco_ctl: vctrl to the ring's tune current. Thick-oxide pmos pair on vcc, gates at vctrl and at vref = vdd/2, each with source degeneration RS, sharing a tail of i_ctl from bias_gen mirrored 24 times through an RC filter; the vref side's drain is the tune current into the ring's npn diode, rising with vctrl; vctrl sees only a thick-oxide gate. The filter's resistor is shorted by MF until a timer charged from i_ctl passes about 3 us after enable, so the tail is settled at the band search's first count; for the same time a 20 kohm divider holds vref against the tail's turn-on kick.} -400 -800 0 0 0.4 0.4 {}
+T {vco_ctl: vctrl to the ring's tune current} -400 -800 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -400 -520 0 0 {name=p2 lab=tune}
 C {iopin.sym} -400 -360 0 0 {name=p6 lab=i_ctl}
@@ -25,20 +25,20 @@ C {lab_pin.sym} 620 0 0 0 {name=l8b lab=vref}
 C {lab_pin.sym} 660 30 0 0 {name=l8c lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l8d lab=vss}
 T {CR: thin nmos gate, about 38 pF: the divider's noise cut above 100 kHz, and the tail's turn-on kick through MP2 held to 5 mV} 580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=MB l=2u w=10u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l12 lab=vcc}
 C {lab_pin.sym} 940 0 0 0 {name=l13 lab=i_ctl}
 C {lab_pin.sym} 980 30 0 0 {name=l14 lab=i_ctl}
 C {lab_pin.sym} 980 0 0 0 {name=l15 lab=vcc}
-T {MB: hv pmos diode on i_ctl from bias_gen, about 19 uA} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1280 0 0 0 {name=RF w=0.5e-6 l=3676e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {MB: hv pmos diode on i_ctl from bias_gen, about 160 uA, so that the fast charge settles in 0.1 us (1.5 us at 20 uA)} 900 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1280 0 0 0 {name=RF w=0.5e-6 l=36.76e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1280 -30 0 0 {name=l16 lab=i_ctl}
 C {lab_pin.sym} 1280 30 0 0 {name=l17 lab=gf}
-T {RF: 10 Mohm filter resistor} 1220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {RF: 100 kohm filter resistor. At 10 Mohm a leak of tens of nA (the benches' 100 Mohm node shunts) pulled gf 0.4 V low, doubled the tail and put MT in triode} 1220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CF model=cap_cmim w=146e-6 l=146e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l18 lab=gf}
 C {lab_pin.sym} 1600 30 0 0 {name=l19 lab=vcc}
-T {CF: 2 pF to vcc (with the tail's gates, pole near 6 kHz)} 1540 50 0 0 0.2 0.2 {}
+T {CF: 32 pF to vcc, pole near 50 kHz} 1540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=MF l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l20 lab=i_ctl}
 C {lab_pin.sym} 1900 0 0 0 {name=l21 lab=y}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 2260 -30 0 0 {name=l24 lab=vcc}
 C {lab_pin.sym} 2220 0 0 0 {name=l25 lab=gf}
 C {lab_pin.sym} 2260 30 0 0 {name=l26 lab=ts}
 C {lab_pin.sym} 2260 0 0 0 {name=l27 lab=vcc}
-T {MT: 24 x MB, tail about 460 uA} 2180 50 0 0 0.2 0.2 {}
+T {MT: 3 x MB, tail about 480 uA} 2180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MY l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l28 lab=vcc}
 C {lab_pin.sym} -20 260 0 0 {name=l29 lab=i_ctl}
 C {lab_pin.sym} 20 290 0 0 {name=l30 lab=y}
 C {lab_pin.sym} 20 260 0 0 {name=l31 lab=vcc}
-T {MY: timer current, about i_ctl / 20} -60 310 0 0 0.2 0.2 {}
+T {MY: timer current, about i_ctl / 160} -60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=CY model=cap_cmim w=46.2e-6 l=46.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 230 0 0 {name=l32 lab=y}
 C {lab_pin.sym} 320 290 0 0 {name=l33 lab=vss}

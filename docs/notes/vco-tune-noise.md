@@ -1,30 +1,41 @@
-# vco_ctl and the tune mirror: a quieter tuning path that lost its tuning range
+# vco_ctl and the tune mirror: tuning-path noise over its budget
 
-What failed: the tuning path's frequency noise is about 83 Hz/sqrt(Hz) at tt against the
-30 Hz/sqrt(Hz) of its budget (architecture, section 7). A redesign met the budget in its own
-noise bench but took the ring's tuning range away in the tuning bench, so it was taken out again.
+What failed: with vco_ctl's tail set by a diode and a resistor to vss, mirrored six times, and the
+ring's tune mirror at 1:4, the tuning path's frequency noise was about 83 Hz/sqrt(Hz) at tt
+against the 30 Hz/sqrt(Hz) of its budget (architecture, section 7). A first redesign met the budget
+in its own noise bench but lost the tuning range in the tuning bench (the note on vco_ctl's
+doubled tail has that cause).
 
-The redesign had four parts, each for a measured contributor (vctrl-referred, tt, 1 MHz):
+Cause: the largest terms were bias_gen's core flicker through an unfiltered tail, the tail's
+diode and resistor, and the tune diode's resistor, multiplied by the 1:4 mirror into each stage. A
+mirror passes its input's relative noise unchanged.
 
-| Change | Contributor it removed |
+Fix:
+
+| Change | Why |
 |---|---|
-| tail from bias_gen's i_ctl through 10 Mohm and 2 pF, the filter shorted for 3 us after enable | bias_gen's core flicker, 160 to 260 nV/sqrt(Hz) through an unfiltered i_ctl |
-| tail 24 x i_ctl with 1.2 kohm source resistors and a 160u/1u pair | MT and RS, relative noise halved |
-| ring's tune mirror 1:1 (QT and QV Nx = 1, RT = RV = 1.2 kohm) | RT multiplied by the x4 mirror, 32 nV/sqrt(Hz) |
-| vref from 2 x 160 kohm rhigh and 38 pF | the divider's thermal noise |
+| tail from bias_gen's i_ctl through 100 kohm and 32 pF to vcc, pole near 50 kHz | bias_gen's core and MB filtered |
+| tail three times an eight-device diode, about 480 uA, RS 1.2 kohm, pair 160u/1u | the same volts across RS at half the relative noise |
+| ring's tune mirror 1:1 (QT and each QV Nx = 1, RT = RV = 1.2 kohm), QV under a cascode | RT's noise no longer multiplied, about 0.3 V across RT |
+| vref from 2 x 160 kohm rhigh and 38 pF | the divider's thermal noise cut above 50 kHz |
 
-Its noise bench (a .noise of bias_gen's i_ctl path, vco_ctl and one stage's tune mirror at the
-3.5 GHz band, KLU off) gave 19.1, 23.2 and 17.8 Hz/sqrt(Hz) at 1 MHz at tt, ss_hot and ff_cold,
-and the tuning current within 0.63% of final at the band search's first count.
+The noise bench runs a .noise of the whole oscillator at its operating point on the 3.5 GHz band,
+biased and loaded as the tuning bench does, and counts bias_gen's i_ctl path, vco_ctl, the tune
+diode and the first stage's tune mirror with its cascode (`python3 benches/vco_noise.py --corner
+CORNER`):
 
-In the tuning bench with every bias from bias_gen and both dividers on i_div
-(`python3 benches/tuning.py --corner tt` on the redesign), band 24 ran from 4.25 to 4.41 GHz over
-0.24 to 0.96 V: a Kv of about 0.2 GHz/V where the plan needs about 1 GHz/V, the band overlap fell to
-0%, and the whole loop at ss_hot ran 13% fast at band 26 and 0.606 V (3.96 GHz from the tuning
-bench's loop start). The redesign's own band figures had been taken on a deck whose bias_gen
-outputs other than i_ctl were left open, which is the first thing to check.
+| Corner | Band, vctrl | Kv, GHz/V | Hz/sqrt(Hz) at 1, 10, 50 MHz | nV/sqrt(Hz) at vctrl, 1 MHz |
+|---|---|---|---|---|
+| tt, 27 C | 23, 0.705 V | 0.879 | 19.8, 17.9, 18.0 | 22.6 |
+| ss_hot, 105 C | 26, 0.560 V | 0.874 | 23.5, 21.8, 22.0 | 26.9 |
+| ff_cold, -40 C | 20, 0.667 V | 0.994 | 19.2, 16.4, 16.4 | 19.3 |
 
-Fix: not landed. vco_ctl keeps its resistor-set tail and the ring its x4 mirror, so the band rows
-and the lock benches stand as before; the noise miss stays listed. Next: the redesign re-run in the
-tuning bench with the loop's loads, its tail current and Kv read at each step, and the noise bench
-added with it.
+The largest terms left at tt and 1 MHz, referred to vctrl, are RT 13.2, MT 11.0, RF 6.1 (falling
+above the filter's pole), QT 5.6, RS2 4.8, MP2 4.7, MP1 4.7 and RS1 4.6 nV/sqrt(Hz). bias_gen's
+devices add 6.3 nV/sqrt(Hz) together.
+
+Still open: the ring's own bias (bias_gen's i_ring and the ring's ibias mirror) modulates the main
+tails just as the tune current does. The bench prints it as fnoise_ring_bias_hz_*, 145, 178 and
+132 Hz/sqrt(Hz) at 1 MHz at tt, ss_hot and ff_cold, mostly bias_gen's core flicker and RB. It lies
+outside this budget line but inside the jitter row, and filtering it needs a filtered base line for
+the ring's npn mirror.
