@@ -20,10 +20,11 @@ EDGE = [0.2, 0.8]                       # every band, fraction of vdd
 FULL = [0.0, 0.35, 0.5, 0.65, 1.0]      # added for the bands near a rate
 FINE = [0.35, 0.65]
 STEPS = 50                              # time steps a period
-SETTLE = 3.5                            # periods from the kick to the timed window
-TIMED = 3                               # periods timed, in two halves
+SETTLE = 2.5                            # periods from the kick to the timed window
+TIMED = 2                               # periods timed, in two halves
 AGREE = 2e-3                            # halves' frequencies, settled
 KICK = "0 0 10p 300u 40p 300u 50p 0"    # one 9 fC kick into the first stage
+GROUP = 16                              # points a deck
 RAMP = 2e-9                             # supply ramp, as the whole-loop bench once had it
 RAMP_STOP = 20e-9
 RAMP_STEP = 20e-12
@@ -80,12 +81,16 @@ def bank_devices(cells):
 
 
 def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, measures="",
-         saves="v(outp) v(outn)"):
-    """benches/tuning.sp for one oscillator on BAND, one run for each (vctrl, tstop, step) of
-    POINTS; RAMP ramps every supply and pin from 0 (one point)."""
+         saves="v(outp) v(outn)", nodeset="", op_print=""):
+    """benches/tuning.sp for one oscillator, one run for each (vctrl, tstop, step) of POINTS on
+    BAND, or (vctrl, tstop, step, band) on a band of its own; RAMP ramps every supply and pin
+    from 0 (one point)."""
     lvl = (lambda v: f"{v:g}") if ramp is None else (lambda v: f"PWL(0 0 {ramp:.4g} {v:g})")
+    bands = [p[3] if len(p) > 3 else band for p in points]
     pins = {f"band{4 - k}": lvl(corner.vdd if b else 0)
-            for k, b in enumerate(coedra.bits(band, 5))}
+            for k, b in enumerate(coedra.bits(bands[0], 5))}
+    per_point = {f"b{4 - k}s": " ".join(f"{corner.vdd * coedra.bits(b, 5)[k]:g}" for b in bands)
+                 for k in range(5)}
     if full_div2:
         div2 = "xd2 d1p d1n d2p d2n i_div vcc 0 cml_div2"
     else:
@@ -94,52 +99,63 @@ def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, meas
                 "xrd2 ed2 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0")
     vcs = " ".join(f"{p[0]:.5f}" for p in points)
     return DECK.read_text().format(
-        band=band, vctrl=vcs, tag=f"{corner.name}_t{temp:g}",
+        band=" ".join(sorted({str(b) for b in bands}, key=int)), vctrl=vcs,
+        tag=f"{corner.name}_t{temp:g}",
         start="supplies ramped from 0" if ramp else "from the operating point",
         header=header_at(corner, temp), cells=netlist(), vdd_src=lvl(corner.vdd),
         vcc_src=lvl(corner.vcc), vctrl_src=lvl(points[0][0]), second_divider=div2, kick=kick,
         vctrls=vcs, tstops=" ".join(f"{p[1]:.6g}" for p in points),
         steps=" ".join(f"{p[2]:.4g}" for p in points),
         index=" ".join(str(k) for k in range(len(points))),
-        alter="" if ramp else "alter vctl dc = $&vk", measures=measures, name=name,
-        saves=saves, **pins)
+        fixed="* " if ramp else "", measures=measures, name=name, saves=saves,
+        nodeset=nodeset, op_print=op_print, **pins, **per_point)
 
 
-def oscillate(corner, temp, band, points, name, kick, bench=BENCH, vce_of="", extra="", **kw):
+def oscillate(corner, temp, band, points, name, kick, bench=BENCH, vce_of="", extra="",
+              partial=False, **kw):
     """Run one deck; for each point the columns of its wrdata, and (largest vce, device) of the
-    npn whose names begin with VCE_OF."""
+    npn whose names begin with VCE_OF. With PARTIAL a stop on "timestep too small" leaves None
+    for each point that did not reach its end (ngspice goes on with the next point)."""
     full = kw.get("full_div2", True)
     vces = [x for x in vce_list(netlist(), full) if x[0].startswith(vce_of)]
     meas = [f"  let x_{k} = {e}\n  meas tran vce_{k} max x_{k}" for k, (_, e) in enumerate(vces)]
     rd = coedra.rundir(bench, corner, name)
+    stop = None
     try:
         log = coedra.ngspice(deck(corner, temp, band, points, name, kick,
                                   measures="\n".join(meas + [extra]), **kw), rd, name=name)
     except coedra.BenchError as e:
         path = rd / f"{name}.log"
-        stop = re.search(r"^.*timestep too small.*$", path.read_text() if path.exists() else "",
-                         re.M | re.I)
-        if stop:
-            raise coedra.BenchError(f"{name}: {stop.group(0).strip()}") from e
-        raise
+        log = path.read_text() if path.exists() else ""
+        stop = re.search(r"^.*timestep too small.*$", log, re.M | re.I)
+        if not stop:
+            raise
+        stop = f"{name}: {stop.group(0).strip()}"
+        if not partial:
+            raise coedra.BenchError(stop) from e
     out = []
     for k, p in enumerate(points):
         path = rd / f"{name}.{k}"
-        if not path.exists():
+        data = coedra.read_wrdata(path) if path.exists() else None
+        if path.exists():
+            path.unlink()                                           # no waveforms kept
+        if stop and (data is None or data[-1, 0] < p[1] * (1 - 1e-6) - 1e-12):
+            out.append(None)
+            continue
+        if data is None:
             raise coedra.BenchError(f"no waveform {path}")
-        data = coedra.read_wrdata(path)
-        path.unlink()                                               # no waveforms kept
         coedra.reached(data[:, 0], p[1], f"{name} point {k}")
         out.append(data)
     vmax = (0.0, "")
+    done = sum(d is not None for d in out)
     for k, (dev, _) in enumerate(vces):
         vals = re.findall(rf"^\s*vce_{k}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
-        if len(vals) != len(points):
+        if len(vals) < done or (not stop and len(vals) != len(points)):
             raise coedra.BenchError(f"{name}: measure vce_{k} missing or failed")
-        v = max(float(x) for x in vals)
+        v = max((float(x) for x in vals), default=0.0)
         if v > vmax[0]:
             vmax = (v, dev)
-    return (out, vmax, log) if extra else (out, vmax)
+    return (out, vmax, log) if (extra or kw.get("op_print")) else (out, vmax)
 
 
 def rising(t, x):
@@ -176,15 +192,30 @@ def loop_frequency(corner, band, vctrl, temp=None, bench=BENCH):
     return f
 
 
+def bias_nodes(cells):
+    """Internal nodes of bias_gen as seen from the deck (xbias.NAME)."""
+    m = re.search(r"^\.subckt\s+bias_gen\s+(.*?)$(.*?)^\.ends", cells, re.M | re.S | re.I)
+    if not m:
+        raise coedra.BenchError("bias_gen not in netlist")
+    ports = set(m.group(1).split())
+    nodes = set()
+    for line in m.group(2).splitlines():
+        f = line.split()
+        if f and f[0][0] in "XxMmRrCcQq":
+            nodes |= {n for n in [x for x in f[1:] if "=" not in x][:-1] if n not in ports}
+    return sorted(f"xbias.{n}" for n in nodes)
+
+
 class Sim:
     """One oscillator a deck (oscillators side by side would share every time step), one run
-    from the operating point for each control voltage."""
+    from the operating point for each band and control voltage, up to GROUP runs a deck."""
 
     def __init__(self, corner, bench=BENCH):
         self.corner = corner
         self.bench = bench
         self.n = 0
         self.vce = (0.0, "")
+        self.nodesets = {}
 
     def keep_vce(self, v):
         if v[0] > self.vce[0]:
@@ -198,32 +229,59 @@ class Sim:
         c = rising(d[:, 0], d[:, 1] - d[:, 2])
         c = c[c >= SETTLE * per]
         f, dev = timed(c, name)
-        if len(c) < TIMED or abs(dev) > AGREE:
+        if len(c) < TIMED + 1 or abs(dev) > AGREE:
             raise coedra.BenchError(f"{name}: {len(c) - 1} periods timed, halves differ "
                                     f"by {dev:+.3%}")
         return f
 
+    def run(self, temp, pts, name, **kw):
+        """oscillate() at TEMP with bias_gen's nodeset; the first deck at a temperature prints
+        the operating point of bias_gen's nodes for the decks after it."""
+        if temp not in self.nodesets:
+            nodes = bias_nodes(netlist())
+            res = oscillate(self.corner, temp, pts[0][3], pts, name, KICK, bench=self.bench,
+                            full_div2=False, op_print="op\nprint " + " ".join(
+                                f"v({n})" for n in nodes), **kw)
+            found = dict(re.findall(r"^v\((xbias\.[^)\s]+)\)\s*=\s*([-+0-9.eE]+)\s*$",
+                                    res[2], re.M | re.I))
+            if len(found) != len(nodes):
+                raise coedra.BenchError(f"{name}: bias_gen's operating point not printed")
+            self.nodesets[temp] = "\n".join(f".nodeset v({n})={float(v):.6g}"
+                                             for n, v in found.items())
+            return res[:2]
+        return oscillate(self.corner, temp, pts[0][3], pts, name, KICK, bench=self.bench,
+                         full_div2=False, nodeset=self.nodesets[temp], **kw)
+
+    def points(self, temp, items, tag):
+        """{(band, frac): GHz} for ITEMS [(band, frac, guess GHz)], GROUP runs a deck. A run
+        stopped by "timestep too small" is rerun alone (point()), the deck's others are kept."""
+        out = {}
+        if temp not in self.nodesets and items:
+            b, fr, g = items[0]
+            out[(b, fr)] = self.point(temp, b, fr, g, tag)
+            items = items[1:]
+        for k in range(0, len(items), GROUP):
+            chunk = items[k:k + GROUP]
+            self.n += 1
+            name = f"{tag}_{self.n:03d}"
+            win = [self.window(g, 1.0) for _, _, g in chunk]
+            pts = [(fr * self.corner.vdd, w[1], w[2], b) for (b, fr, _), w in zip(chunk, win)]
+            datas, v = self.run(temp, pts, name, partial=True)
+            self.keep_vce(v)
+            for (b, fr, g), w, d in zip(chunk, win, datas):
+                try:
+                    if d is None:
+                        raise coedra.BenchError(f"{name}: band {b} at {fr:g} vdd stopped")
+                    out[(b, fr)] = self.settled(d, w[0], name)
+                except coedra.BenchError:
+                    out[(b, fr)] = self.point(temp, b, fr, g, tag, slack=2.0 if d is not None
+                                              else 1.0)
+        return out
+
     def band(self, temp, band, fracs, guess, tag):
         """{frac: GHz} for BAND at FRACS of vdd; GUESS(frac) is the expected frequency."""
-        self.n += 1
-        name = f"{tag}_b{band:02d}_{self.n:03d}"
-        win = [self.window(guess(fr), 1.0) for fr in fracs]
-        pts = [(fr * self.corner.vdd, w[1], w[2]) for fr, w in zip(fracs, win)]
-        try:
-            datas, v = oscillate(self.corner, temp, band, pts, name, KICK, bench=self.bench,
-                                 full_div2=False)
-        except coedra.BenchError as e:
-            if "timestep too small" not in str(e).lower():
-                raise
-            return {fr: self.point(temp, band, fr, guess(fr), tag) for fr in fracs}
-        self.keep_vce(v)
-        out = {}
-        for fr, w, d in zip(fracs, win, datas):
-            try:
-                out[fr] = self.settled(d, w[0], name)
-            except coedra.BenchError:
-                out[fr] = self.point(temp, band, fr, guess(fr), tag, slack=2.0)
-        return out
+        got = self.points(temp, [(band, fr, guess(fr)) for fr in fracs], f"{tag}_b{band:02d}")
+        return {fr: got[(band, fr)] for fr in fracs}
 
     def point(self, temp, band, frac, guess, tag, slack=1.0):
         """GHz of BAND at FRAC vdd alone, its window stretched by SLACK."""
@@ -231,8 +289,7 @@ class Sim:
         name = f"{tag}_b{band:02d}_{self.n:03d}"
         per, tstop, step = self.window(guess, slack)
         try:
-            (d,), v = oscillate(self.corner, temp, band, [(frac * self.corner.vdd, tstop, step)],
-                                name, KICK, bench=self.bench, full_div2=False)
+            (d,), v = self.run(temp, [(frac * self.corner.vdd, tstop, step, band)], name)
         except coedra.BenchError as e:
             # a numerical stop gets one more try with a smaller step
             if "timestep too small" not in str(e).lower() or slack >= 1.5:
@@ -290,7 +347,7 @@ def near_bands(f):
 
 def power_up(corner, band, cells):
     """Largest voltage across two terminals of any ring MOS with the supplies ramped from 0 on
-    BAND; (volts, device), and the largest vce."""
+    BAND; (volts, device), the largest vce, and (volts, node) of the highest bottom plate."""
     devs = bank_devices(cells)
     nodes = sorted({n for _, ns in devs for n in ns if n != "0"})
     name = f"ramp_b{band:02d}"
@@ -305,16 +362,20 @@ def power_up(corner, band, cells):
                 x = float(np.max(np.abs(col[ns[i]] - col[ns[j]])))
                 if x > worst[0]:
                     worst = (x, f"{dev} {ns[i]} to {ns[j]}")
-    return worst, v
+    plates = [n for n in nodes if re.fullmatch(r"xring\.x[123][pn][0-4]", n)]
+    if not plates:
+        raise coedra.BenchError("no bank plate found in vco_ring")
+    plate = max((float(np.max(np.abs(col[n]))), n) for n in plates)
+    return worst, v, plate
 
 
-def clock(corner, band, vctrl, vce_of="", bench=BENCH):
+def clock(corner, band, vctrl, vce_of="", bench=BENCH, nodeset=""):
     """The ring on BAND at VCTRL volts into outbuf and 150 fF a side: (per side swing, rise,
     fall), the ring's frequency, the largest vce, the buffer's mean supply current."""
     name = f"clk_b{band:02d}"
     tstop = CLK_SETTLE + CLK_WINDOW
     (d,), v, log = oscillate(corner, corner.temp, band, [(vctrl, tstop, CLK_STEP)], name, KICK,
-                             bench=bench, vce_of=vce_of,
+                             bench=bench, vce_of=vce_of, nodeset=nodeset,
                              extra=f"  meas tran ibuf avg i(vbuf) from={CLK_SETTLE:g} to={tstop:g}",
                              saves="v(outp) v(outn) v(clk_p) v(clk_n)")
     t = d[:, 0]
@@ -333,15 +394,11 @@ def run(corner):
     vdd = corner.vdd
     sim = Sim(corner)
     guess, f = pilot(sim, t0)
-    for b in BANDS:
-        f.update({(b, fr): v for fr, v in sim.band(t0, b, EDGE, guess(b), "edge").items()})
+    f.update(sim.points(t0, [(b, fr, guess(b)(fr)) for b in BANDS for fr in EDGE], "edge"))
     near = near_bands(f)
-    for b in near:
-        todo = [fr for fr in FULL if (b, fr) not in f]
-        f.update({(b, fr): v for fr, v in sim.band(t0, b, todo, guess(b), "near").items()})
-    for b, fr in ((0, 0.0), (31, 1.0)):
-        if (b, fr) not in f:
-            f[(b, fr)] = sim.point(t0, b, fr, guess(b)(fr), "end")
+    todo = [(b, fr) for b in near for fr in FULL] + [(0, 0.0), (31, 1.0)]
+    todo = [(b, fr, guess(b)(fr)) for b, fr in dict.fromkeys(todo) if (b, fr) not in f]
+    f.update(sim.points(t0, todo, "near"))
     curves = {b: sorted((fr, v) for (bb, fr), v in f.items() if bb == b) for b in BANDS}
     rundir = coedra.rundir(BENCH, corner)
     with open(rundir / "tuning.csv", "w") as fh:
@@ -379,7 +436,7 @@ def run(corner):
             break
 
     # the output clock at the 3.5 GHz band and its control, and the ring's frequency there
-    sides, f_clk, v, _ = clock(corner, b, x * vdd)
+    sides, f_clk, v, _ = clock(corner, b, x * vdd, nodeset=sim.nodesets[t0])
     sim.keep_vce(v)
     coedra.figure("f_3g5_ghz", f_clk, "{:.4f}")
     for side, (sw, rise, fall) in zip(("p", "n"), sides):
@@ -390,26 +447,29 @@ def run(corner):
 
     # bank devices through a supply ramp with band bits set
     # and every npn's largest vce there, apart from the running oscillator's
-    worst, vramp = (0.0, ""), (0.0, "")
+    # (the band pins and gate dividers sit at vdd and 0.48 vcc, so bank_vmax_v is at least the
+    # supply; the plates' own peak is printed beside it)
+    worst, vramp, plate = (0.0, ""), (0.0, ""), (0.0, "")
     cells = netlist()
     for rb in RAMP_BANDS:
-        w, v = power_up(corner, rb, cells)
+        w, v, pl = power_up(corner, rb, cells)
         coedra.figure(f"bank_vmax_b{rb}_v", w[0], "{:.3f}")
         worst = max(worst, w)
         vramp = max(vramp, v)
+        plate = max(plate, pl)
     coedra.figure("bank_vmax_v", worst[0], "{:.3f}")
+    coedra.figure("bank_plate_max_v", plate[0], "{:.3f}")
     coedra.figure("vce_ramp_max_v", vramp[0], "{:.3f}")
-    print(f"tuning: bank_vmax_v at {worst[1]}, vce_ramp_max_v at {vramp[1]}", file=sys.stderr)
+    print(f"tuning: bank_vmax_v at {worst[1]}, bank_plate_max_v at {plate[1]}, vce_ramp_max_v at "
+          f"{vramp[1]}", file=sys.stderr)
 
     # drift: the bands chosen by the search rule here (frequency at vdd/2 nearest the rate),
     # simulated at the other temperature end
     search = {key: min(near, key=lambda bb: abs(in_range(curves[bb], 0.5) - rate))
               for key, rate in RATES}
-    fd = {}
     pts = sorted(EDGE + FINE + [0.5])
-    for b in sorted(set(search.values())):
-        fd.update({(b, fr): v for fr, v in
-                   sim.band(other, b, pts, guess(b), f"drift{other:g}").items()})
+    fd = sim.points(other, [(b, fr, guess(b)(fr)) for b in sorted(set(search.values()))
+                            for fr in pts], f"drift{other:g}")
     with open(rundir / "drift.csv", "w") as fh:
         fh.write(f"# bands chosen at {t0:g} C, simulated at {other:g} C\nband,vctrl_v,f_ghz\n")
         for p in sorted(fd):

@@ -31,21 +31,41 @@ xd1 outp outn d1p d1n i_div vcc 0 cml_div2
 * anything is timed.
 Ikick vcc xring.p1 PWL({kick})
 
+* bias_gen's operating point at this temperature, when known: the operating point of each run
+* then converges directly instead of by gmin stepping
+{nodeset}
+
 * the whole-loop bench's options; KLU left out, slower on this deck
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 
-* one run from the operating point for each control voltage
+* one run from the operating point for each band and control voltage
 .control
 set wr_singlescale
+{op_print}
 * a trailing 0 each, so that one point still makes a vector
 compose vcs values {vctrls} 0
 compose stops values {tstops} 0
 compose steps values {steps} 0
+compose b4s values {b4s} 0
+compose b3s values {b3s} 0
+compose b2s values {b2s} 0
+compose b1s values {b1s} 0
+compose b0s values {b0s} 0
 foreach k {index}
   let vk = vcs[$k]
   let tk = stops[$k]
   let sk = steps[$k]
-  {alter}
+  let b4k = b4s[$k]
+  let b3k = b3s[$k]
+  let b2k = b2s[$k]
+  let b1k = b1s[$k]
+  let b0k = b0s[$k]
+{fixed}  alter vctl dc = $&vk
+{fixed}  alter vband4 dc = $&b4k
+{fixed}  alter vband3 dc = $&b3k
+{fixed}  alter vband2 dc = $&b2k
+{fixed}  alter vband1 dc = $&b1k
+{fixed}  alter vband0 dc = $&b0k
   tran $&sk $&tk 0 $&sk
 {measures}
   wrdata {name}.$k {saves}

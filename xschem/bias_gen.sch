@@ -69,9 +69,9 @@ C {lab_pin.sym} 1060 10 0 0 {name=l33 lab=b1}
 C {lab_pin.sym} 1000 60 0 0 {name=l34 lab=b1}
 C {lab_pin.sym} 1060 110 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1090 110 0 0 {name=l36 lab=vss}
-T {Q2 8x: I = VT ln8 / R1, 14 uA tt} 1400 -15 0 0 0.18 0.18 {}
+T {Q2 8x: I = VT ln8 / R1, 14 uA tt, collector through MK2} 1400 -15 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2_5t.sym} 1460 60 0 0 {name=Q2 model=npn13G2_5t spiceprefix=X Nx=8}
-C {lab_pin.sym} 1480 10 0 0 {name=l37 lab=g1}
+C {lab_pin.sym} 1480 10 0 0 {name=l37 lab=c2}
 C {lab_pin.sym} 1420 60 0 0 {name=l38 lab=b1}
 C {lab_pin.sym} 1480 110 0 0 {name=l39 lab=e2}
 C {lab_pin.sym} 1510 110 0 0 {name=l40 lab=vss}
@@ -126,9 +126,9 @@ C {lab_pin.sym} 220 610 0 0 {name=l71 lab=x2}
 C {lab_pin.sym} 180 580 0 0 {name=l72 lab=g2}
 C {lab_pin.sym} 220 550 0 0 {name=l73 lab=vcc}
 C {lab_pin.sym} 220 580 0 0 {name=l74 lab=vcc}
-T {follower: puts Vbe(Q3) on R2} 560 505 0 0 0.18 0.18 {}
+T {follower: puts Vbe(Q3) on R2, collector through MK4} 560 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2_5t.sym} 620 580 0 0 {name=Q4 model=npn13G2_5t spiceprefix=X Nx=1}
-C {lab_pin.sym} 640 530 0 0 {name=l75 lab=g2}
+C {lab_pin.sym} 640 530 0 0 {name=l75 lab=c4}
 C {lab_pin.sym} 580 580 0 0 {name=l76 lab=x2}
 C {lab_pin.sym} 640 630 0 0 {name=l77 lab=y2}
 C {lab_pin.sym} 670 630 0 0 {name=l78 lab=vss}
@@ -142,6 +142,58 @@ T {R2 about 74k} 1400 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1460 580 0 0 {name=R2 w=1u l=285u b=0 m=1 body=vss model=rppd spiceprefix=X}
 C {lab_pin.sym} 1460 550 0 0 {name=l83 lab=y2}
 C {lab_pin.sym} 1460 610 0 0 {name=l84 lab=vss}
+T {Q2 and Q4 collectors behind hv nmos cascodes: with en low and through the start-up the pmos gates sit near vcc, and a cascode keeps each npn under 1.6 V} 140 3585 0 0 0.18 0.18 {}
+T {Q2 cascode: c2 about one Vbe} 140 3625 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3700 0 0 {name=MK2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3670 0 0 {name=lk211 lab=g1}
+C {lab_pin.sym} 180 3700 0 0 {name=lk212 lab=k2}
+C {lab_pin.sym} 220 3730 0 0 {name=lk213 lab=c2}
+C {lab_pin.sym} 220 3700 0 0 {name=lk214 lab=vss}
+T {about 1 uA into k2 while en high} 560 3625 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 3700 0 0 {name=MPK2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3730 0 0 {name=lk221 lab=k2}
+C {lab_pin.sym} 600 3700 0 0 {name=lk222 lab=enhb}
+C {lab_pin.sym} 640 3670 0 0 {name=lk223 lab=vcc}
+C {lab_pin.sym} 640 3700 0 0 {name=lk224 lab=vcc}
+T {k2: one hv Vgs over one Vbe} 980 3625 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3700 0 0 {name=MDK2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3670 0 0 {name=lk231 lab=k2}
+C {lab_pin.sym} 1020 3700 0 0 {name=lk232 lab=k2}
+C {lab_pin.sym} 1060 3730 0 0 {name=lk233 lab=k2e}
+C {lab_pin.sym} 1060 3700 0 0 {name=lk234 lab=vss}
+T {Vbe for k2} 1400 3625 0 0 0.18 0.18 {}
+C {sg13g2_pr/npn13G2_5t.sym} 1460 3700 0 0 {name=QK2 model=npn13G2_5t spiceprefix=X Nx=1}
+C {lab_pin.sym} 1480 3650 0 0 {name=lk241 lab=k2e}
+C {lab_pin.sym} 1420 3700 0 0 {name=lk242 lab=k2e}
+C {lab_pin.sym} 1480 3750 0 0 {name=lk243 lab=vss}
+C {lab_pin.sym} 1510 3750 0 0 {name=lk244 lab=vss}
+C {lab_pin.sym} 1530 3700 0 0 {name=lk245 lab=vss}
+T {Q4 cascode: c4 about x2} 1820 3625 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 3700 0 0 {name=MK4 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 3670 0 0 {name=lk411 lab=g2}
+C {lab_pin.sym} 1860 3700 0 0 {name=lk412 lab=k4}
+C {lab_pin.sym} 1900 3730 0 0 {name=lk413 lab=c4}
+C {lab_pin.sym} 1900 3700 0 0 {name=lk414 lab=vss}
+T {about 1 uA into k4 while en high} 140 3885 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3960 0 0 {name=MPK4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3990 0 0 {name=lk421 lab=k4}
+C {lab_pin.sym} 180 3960 0 0 {name=lk422 lab=enhb}
+C {lab_pin.sym} 220 3930 0 0 {name=lk423 lab=vcc}
+C {lab_pin.sym} 220 3960 0 0 {name=lk424 lab=vcc}
+T {k4: one hv Vgs over Q4's base, so Q4 keeps about one Vbe} 560 3885 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 3960 0 0 {name=MDK4 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3930 0 0 {name=lk431 lab=k4}
+C {lab_pin.sym} 600 3960 0 0 {name=lk432 lab=k4}
+C {lab_pin.sym} 640 3990 0 0 {name=lk433 lab=x2}
+C {lab_pin.sym} 640 3960 0 0 {name=lk434 lab=vss}
+T {100 fF on c2: without it the PTAT loop stopped Q1 on timestep too small in the tuning bench (ss_hot, 105 C)} 980 3885 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 3960 0 0 {name=CC2 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 3930 0 0 {name=lk511 lab=c2}
+C {lab_pin.sym} 1040 3990 0 0 {name=lk512 lab=vss}
+T {100 fF on c4, as on c2} 1400 3885 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 3960 0 0 {name=CC4 w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1460 3930 0 0 {name=lk521 lab=c4}
+C {lab_pin.sym} 1460 3990 0 0 {name=lk522 lab=vss}
 T {1 pF: loop compensation} 1820 505 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 580 0 0 {name=CX w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1880 550 0 0 {name=l85 lab=x2}
