@@ -15,7 +15,7 @@ DECK = C.ROOT / "benches" / "divider.sp"
 CELLS = ["bias_gen", "vco_ctl", "vco_ring", "outbuf", "cml_div2", "cml2cmos", "tspc_div23"]
 TEMPS = [-40.0, 105.0]      # both ends: the ring is fastest at one of them
 MS = [7, 6, 5, 4]
-SETTLE = 10e-9              # ring start, cml2cmos's coupling (about 2 ns)
+SETTLE = 3e-9               # ring start from the kick, the chain's first divided cycle
 COUNT = 3                   # divided periods counted at each M
 STEPS = 25                  # steps a ring period: edges are counted here, not timed
 WRITE = 100e-12             # M register edges
@@ -70,6 +70,30 @@ def pwl(segs, bit, vdd):
     return " ".join(pts)
 
 
+def start(fields, d, name):
+    """.ic lines of divm's nodes at the operating point found with a 10 Mohm shunt."""
+    log = C.ngspice(DECK.read_text().format(op_only=1, start="", rshunt="1e7", **fields), d,
+                    f"{name}_op")
+    p = d / f"{name}.op"
+    if not p.exists():
+        raise C.BenchError(f"{name}: no operating point written\n{C.tail(log)}")
+    out = []
+    for line in p.read_text().splitlines():
+        m = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not m:
+            raise C.BenchError(f"{name}: unparsed line in the operating point: {line!r}")
+        node, v = m.group(1).lower(), float(m.group(2))
+        # divm's nodes, without device-internal nodes or branch currents
+        if not node.startswith("xdivm.") or "#" in node:
+            continue
+        if not np.isfinite(v):
+            raise C.BenchError(f"{name}: {node} = {v} at the operating point")
+        out.append(f".ic v({node})={v:.6g}")
+    if len(out) < 20:
+        raise C.BenchError(f"{name}: {len(out)} nodes in the operating point")
+    return "\n".join(out)
+
+
 def chain(c, temp, f, slack=1.0):
     """One run of the chain at TEMP with the ring near F Hz: its figures."""
     segs = schedule(f / slack)
@@ -77,14 +101,16 @@ def chain(c, temp, f, slack=1.0):
     step = 1 / (STEPS * f * slack)
     cells = C.cells(CELLS)
     vces = [x for x in tuning.vce_list(cells, True) if x[0].startswith(("xd1.", "xd2."))]
-    meas = [f"let x_{k} = {e}\nmeas tran vce_{k} max x_{k}" for k, (_, e) in enumerate(vces)]
+    meas = [f"  let x_{k} = {e}\n  meas tran vce_{k} max x_{k}" for k, (_, e) in enumerate(vces)]
     name = f"chain_t{temp:g}"
-    text = DECK.read_text().format(
+    fields = dict(
         tag=f"{c.name}_t{temp:g}", header=tuning.header_at(c, temp), cells=cells,
         stdcells=C.STDCELLS, levels=C.levels(["divm"]), vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
         m1=pwl(segs, 1, c.vdd), m0=pwl(segs, 0, c.vdd), kick=tuning.KICK, step=f"{step:.4g}",
         tstop=f"{tstop:.6g}", measures="\n".join(meas), name=name)
     d = C.rundir(BENCH, c, name)
+    text = DECK.read_text().format(op_only=0, start=start(fields, d, name),
+                                   rshunt="1e8", **fields)
     try:
         log = C.ngspice(text, d, name)
     except C.BenchError:

@@ -36,13 +36,22 @@ Cdiv div 0 10f
 * The ring rests at its balance in the operating point, so its first stage is kicked.
 Ikick vcc xring.p1 PWL({kick})
 
-* rshunt gives the TSPC dynamic nodes a DC path for the operating point
-.options method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e8
+* divm's floating nodes are held by .ic at the operating point found with a 10 Mohm shunt and
+* released at the first step. At ff_cold and 105 C no operating point converges with them free.
+{start}
+
+* rshunt gives the TSPC dynamic nodes a DC path, 100 Mohm in the transient
+.options method=trap reltol=1e-3 chgtol=1e-16 rshunt={rshunt}
 
 .control
 set wr_singlescale
-tran {step} {tstop} 0 {step}
+if {op_only}
+  op
+  print all > {name}.op
+else
+  tran {step} {tstop} 0 {step}
 {measures}
-wrdata {name}.dat v(outp)-v(outn) v(d1p)-v(d1n) v(d2p)-v(d2n) v(ck4) v(div)
+  wrdata {name}.dat v(outp)-v(outn) v(d1p)-v(d1n) v(d2p)-v(d2n) v(ck4) v(div)
+end
 .endc
 .end

@@ -16,10 +16,11 @@ T = 8e-9
 TD0 = 4e-9          # first guess of the reference's first edge
 RAMP = 125e-12      # 0-100 %, 100 ps 10-90 %
 MAXSTEP = 10e-12
-REL = 1.5           # run and preset released one and a half cycles after ref's first edge
+REL = 0.5           # run and preset released half a cycle after ref's first edge
+FIND = 2            # ref's cycle of the first pass at which div's edge is taken
 # div offset of each cycle from the release (div later is positive); the first cycle of each new
 # offset is not measured
-PLAN_PS = [0, 0, 0, 50, 50, -50, -50, 1000, 1000, -1000, -1000]
+PLAN_PS = [0, 0, 50, 50, -50, -50, 1000, 1000, -1000, -1000]
 MEASURED = [k for k in range(1, len(PLAN_PS)) if PLAN_PS[k] == PLAN_PS[k - 1]]
 # where each signal's edges are looked for, from ref's edge: up/dn may start 1 ns early;
 # pt starts after the detector's reset; p1 and p2 start at least 1 ns after ref
@@ -67,19 +68,19 @@ def after(x, t0):
 def run(c):
     vh = c.vdd / 2
     # first pass: div's edges and the reference's delay from source to ref, at the detector's pins
-    mids0 = [TD0 + k * T for k in range(6)]
-    t, w = sim(c, mids0, TD0 + 5 * T, "find")
+    mids0 = [TD0 + k * T for k in range(FIND + 2)]
+    t, w = sim(c, mids0, TD0 + (FIND + 1) * T, "find")
     div_r = rising_edges(t, w["div"], vh)
     ref_r = rising_edges(t, w["ref"], vh)
-    d_src = after(ref_r, mids0[4] - 1e-9) - mids0[4]
-    t_div = after(div_r, mids0[4] - T / 2)
+    d_src = after(ref_r, mids0[FIND] - 1e-9) - mids0[FIND]
+    t_div = after(div_r, mids0[FIND] - T / 2)
     # ref's edge at the pin one offset before div's, every cycle; div's period is exactly T.
-    # Two held cycles, then the plan, then one more cycle for the last one's next pt.
+    # One held cycle, then the plan, then one more cycle for the last one's next pt.
     n0 = int(np.floor((t_div - 2e-9 - d_src) / T))
     first = t_div - n0 * T
     plan = PLAN_PS + PLAN_PS[-1:]
-    t_ref = [first + (k + 2) * T - plan[k] * 1e-12 for k in range(len(plan))]
-    mids = [first - d_src, first + T - d_src] + [x - d_src for x in t_ref]
+    t_ref = [first + (k + 1) * T - plan[k] * 1e-12 for k in range(len(plan))]
+    mids = [first - d_src] + [x - d_src for x in t_ref]
     t_stop = t_ref[-1] + 2e-9
     t, w = sim(c, mids, t_stop, None)
     e = {n: edges(t, w[n], vh) for n in ("ref",) + SIGS}

@@ -20,6 +20,7 @@ T = 8e-9
 TD0 = 4e-9          # first guess of the reference's delay
 T_PRESET = 4.5e-6
 T_PK = 120e-9       # the packet's cycle starts about here, 12 cycles after the release
+FIND = 2            # ref's cycle of the first pass at which div's edge is taken
 
 
 def fields(c, **kw):
@@ -68,18 +69,18 @@ def run(c):
 
     # deck 2: the first pass finds div's edge, the second puts ref's on it at the detector's pins
     # edges only in the first pass; the second measures a step of about 1.2 mV
-    t_find = TD0 + 4 * T + 1e-9
+    t_find = TD0 + FIND * T + 1e-9
     data = dlf_run(c, TD0, t_find + 1e-9, t_find, "dlf_find", "1e-3")
     t = data[:, 0]
     ref_r, div_r = rising_edges(t, data[:, 1], vh), rising_edges(t, data[:, 2], vh)
-    r4 = ref_r[np.searchsorted(ref_r, TD0 + 4 * T - 1e-9)]
-    dv = div_r[np.argmin(abs(div_r - r4))]
-    td = TD0 + (dv - r4)
+    rf = ref_r[np.searchsorted(ref_r, TD0 + FIND * T - 1e-9)]
+    dv = div_r[np.argmin(abs(div_r - rf))]
+    td = TD0 + (dv - rf)
     if td < 2e-9:
         td += T
     # the packet 0.5 ns before ref's edge at the pin in the cycle after T_PK
     k = int(np.ceil((T_PK - td) / T))
-    t_ref_k = td + (r4 - TD0 - 4 * T) + k * T
+    t_ref_k = td + (rf - TD0 - FIND * T) + k * T
     t_stop = t_ref_k + T
     data = dlf_run(c, td, t_ref_k - 0.5e-9, t_stop, "dlf", "1e-4")
     t, pt, vc, vp = data[:, 0], data[:, 3], data[:, 4], data[:, 5]
