@@ -31,12 +31,12 @@ STDCELLS = coedra.STDCELLS
 OSDI = coedra.ROOT / "build" / "osdi"
 DIV_K = 8                   # the block's divided phase over its state pair's angle
 
-# Band for 3.5 GHz (tuning bench) and a guess of the lock voltage (the loop deck's held voltage,
-# where this bench's fit runs, started the same way, put it: 0.549 V at tt)
+# Band for 3.5 GHz and a guess of the lock voltage, both from the tuning bench (this bench's fit
+# runs start from the operating point as the loop deck does, and agree with its held voltage)
 OPERATING = {
-    "tt": {"band": 24, "vguess": 0.549},
-    "ss_hot": {"band": 27, "vguess": 0.462},
-    "ff_cold": {"band": 20, "vguess": 0.607},
+    "tt": {"band": 23, "vguess": 0.7075},
+    "ss_hot": {"band": 26, "vguess": 0.5599},
+    "ff_cold": {"band": 20, "vguess": 0.666},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
 # (its own start-up takes 111..289 ns); release is no earlier than START

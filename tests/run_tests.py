@@ -242,7 +242,7 @@ def test_blocks(jobs):
 
 
 def main():
-    jobs = int(os.environ.get("COEDRA_JOBS", "6"))
+    jobs = int(os.environ.get("COEDRA_JOBS", "8"))
     test_meas_parser()
     test_log_scan()
     test_pair_offsets()

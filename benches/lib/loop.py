@@ -23,15 +23,14 @@ TRIM = 16
 # 15 ps (architecture, section 7); LOOP_MAXSTEP sets another for the recorded comparison
 MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 
-# Start guess per corner: the band for 3.5 GHz at the corner's own temperature, and the held
-# control voltage, the FVC servo's vo and vsrv and vr's offset from vs as this deck found them in
-# its own runs. The deck settles the servo and corrects the voltage itself; a good guess only saves
-# windows. A vr held off its own offset kicks vo by about 13 times the difference at the servo's
+# Start guess per corner: the band for 3.5 GHz at the corner's own temperature and its control
+# voltage from the tuning bench, and the FVC servo's vo and vsrv and vr's offset from vs. The deck
+# settles the servo and corrects the voltage itself; a good guess only saves windows. A vr held off its own offset kicks vo by about 13 times the difference at the servo's
 # release (vr follows vs through Cint).
 START = {
-    "tt": {"band": 24, "vctrl": 0.5506, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
-    "ss_hot": {"band": 27, "vctrl": 0.4620, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
-    "ff_cold": {"band": 20, "vctrl": 0.6070, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
+    "tt": {"band": 23, "vctrl": 0.7075, "vo": 0.5417, "vsrv": 0.3839, "vr_off": -0.0011},
+    "ss_hot": {"band": 26, "vctrl": 0.5599, "vo": 0.5611, "vsrv": 0.3766, "vr_off": -0.0028},
+    "ff_cold": {"band": 20, "vctrl": 0.6660, "vo": 0.4966, "vsrv": 0.3867, "vr_off": 0.0007},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
@@ -53,7 +52,7 @@ TSETTLE = 5e-9
 DRIFT_MAX = 2e-12      # held drift, s a reference cycle
 TRIES_MAX = 14
 DVO_MAX = 0.5e-3       # servo output's move between windows, V, before it is held
-KV_GUESS = 0.33        # the plan's gain (fraction of fvco a volt), the search's first step only
+KV_GUESS = 0.25        # the tuning bench's gain at 3.5 GHz (fraction of fvco a volt), first step only
 
 SAVES = ["v(src)", "v(ref_in)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(xcore.vctrl)", "v(xcore.vs)",
          "v(xcore.pt)", "v(xcore.p1)", "v(xcore.p2)", "v(xcore.xfvc.vo)", "v(xcore.xfvc.vr)",

@@ -91,8 +91,20 @@ check = [
   { figure = "vmid_err_mv", min = -10, max = 10 },
   { figure = "power_mw", max = 1.5 },
   { figure = "vce_max_v", max = 1.6 },                    # R-8: npn13G2 limit, enabled
+  { figure = "vce_start_max_v", max = 1.6 },              # R-8: through the start-up after enable
+  { figure = "vce_off_max_v", max = 1.6 },                # R-8: with en low
 ]
 
+
+# R-4 and R-10: the tuning path's frequency noise at the 3.5 GHz band, and the tune current's start-up
+[bench.vco_noise]
+corners = ["tt", "ss_hot", "ff_cold"]
+check = [
+  { figure = "fnoise_hz_1mhz", max = 30 },                # tuning path's budget (architecture, section 7)
+  { figure = "fnoise_hz_10mhz", max = 30 },
+  { figure = "fnoise_hz_50mhz", max = 30 },
+  { figure = "ictl_settle_err_pct", min = -1, max = 1 },  # within 1 % at the band search's first count
+]
 
 # The behavioural loop locks at 3.5 GHz at tt, M = 7.
 [bench.model_loop]
@@ -105,6 +117,7 @@ check = [ { figure = "locked", min = 1 }, { figure = "lock_offset_ps", min = -10
 check = [
   { figure = "drift_vc_*", min = 20, max = 80 },   # band chosen at one temperature end holds at the other
   { figure = "bank_vmax_v", max = 1.32 },          # thin oxide across any two terminals, supply ramp (R-5)
+  { figure = "bank_plate_max_v", max = 1.32 },     # the bank plates alone through the supply ramp (R-5)
   { figure = "vce_max_v", max = 1.6 },             # npn13G2 limit, running oscillators (R-8)
   { figure = "vce_ramp_max_v", max = 1.6 },        # npn13G2 limit through the supply ramp (R-8)
   { figure = "clk_swing_mv", min = 300 },          # ring-driven outbuf, worse side (R-6)

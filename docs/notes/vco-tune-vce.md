@@ -26,12 +26,12 @@ ends) is now on the latch tails, which the cascode does not cover:
 | ss_hot | 1.400 | xring.xqlt2 | 0.891 (QT) |
 | ff_cold | 1.643 | xring.xqlt2, at 105 C | 0.886 (QT) |
 
-Still open: at ff_cold and 105 C the latch tails QLT1 to QLT3 reach 1.64 V and the main tails QM1
-to QM3 1.60 V, the same way. Cascodes on them from the same cb (QM's Nx = 5, QLT's Nx = 3, the
-divider at half its resistance) brought every npn of the ring to 0.88 V or less at that point and
-kept QV at 0.34 V at ss_hot, band 31, vctrl = 1.2 V. The tuning bench on that ring gave vce_max_v
-1.541 V at ff_cold (now outbuf's output pair) and 1.316 V at ss_hot, with the band rows held. They
-are not in the schematic yet.
+The main and latch tails now have the same kind of cascode from the same cb: QMC1 to QMC3 (Nx = 5)
+over QM1 to QM3 and QLC1 to QLC3 (Nx = 3) over QLT1 to QLT3, with the cb divider at half its
+resistance (7.5 and 16 kohm) for their base current. Before the schematic took them, the tuning
+bench on that ring gave vce_max_v 1.541 V at ff_cold (outbuf's output pair) and 1.316 V at ss_hot
+with the band rows held. On the schematic, at tt: vce_max_v 1.419 V (outbuf's xqot1), band rows
+met (vc 44.4 to 59.7 %, overlap at least 47.9 %), Kv 0.887 GHz/V at 3.5 GHz.
 
 Figures from `python3 benches/tuning.py --corner CORNER`; the transients are the tuning bench's
 circuit at one band and control, 12 ns from the operating point with a kick.

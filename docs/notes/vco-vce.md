@@ -15,7 +15,7 @@ is within some tens of mV of vcc, so at ff_cold's 2.625 V the tail node reaches 
 the mirror has almost all of it across its collector and emitter. bias_gen's Q3 carries two
 stacked Vbe (Q4 and Q3), 1.62 V at -40 C with the slow HBT.
 
-Fix, pending: a lower tail node in the ring (a degeneration or cascode that takes part of the
-drop, or loads that lower the output high level), and the collector resistor or higher-voltage
-device for bias_gen's stacked core. The tuning bench prints
+Fix: cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring (the note on
+the tune mirror above 1.6 V), and a collector resistor on bias_gen's Q3 (the note on two Vbe
+across one npn). The tuning bench prints
 vce_max_v over every oscillator it runs, at both temperature ends.
