@@ -31,12 +31,12 @@ STDCELLS = coedra.STDCELLS
 OSDI = coedra.ROOT / "build" / "osdi"
 DIV_K = 8                   # the block's divided phase over its state pair's angle
 
-# Band for 3.5 GHz and a guess of the lock voltage, both from the tuning bench (this bench's fit
-# runs start from the operating point as the loop deck does, and agree with its held voltage)
+# Band for 3.5 GHz and a guess of the lock voltage: the tuning bench's, at tt this bench's own fit
+# (its runs start from the operating point as the loop deck does, 8 mV above the tuning bench)
 OPERATING = {
-    "tt": {"band": 23, "vguess": 0.7075},
-    "ss_hot": {"band": 26, "vguess": 0.5599},
-    "ff_cold": {"band": 20, "vguess": 0.666},
+    "tt": {"band": 23, "vguess": 0.7246},
+    "ss_hot": {"band": 26, "vguess": 0.5829},
+    "ff_cold": {"band": 20, "vguess": 0.6735},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
 # (its own start-up takes 111..289 ns); release is no earlier than START
