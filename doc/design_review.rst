@@ -129,7 +129,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
      - Covered for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench in the project's tests on a
        clean clone at commit d35655d) with its sink and source pairs four and three times larger. Open for the FVC: 8.41 % (fvc_mismatch bench, listed);
-       a repair with 4u/4u sources and 4u/8u sinks is not landed. The spe bench is not built.
+       a repair with 4u/4u sources and 4u/8u sinks gave 1.73 % by the same bench but is not landed
+       (its fvc bench fails its rest test, and no loop bench has run with it). The spe bench is not
+       built.
    * - R-3
      - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
        and still read 126 ps when the 82-minute run ended.
@@ -149,9 +151,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - vco_ctl's tail comes from bias_gen through an RC filter, the tuning path is budgeted at
        30 Hz/sqrt(Hz), and Kv and the band step are revisited together.
      - A .noise bench of vco_ctl and the tune mirror at the 3.5 GHz band, and row jitter.
-     - Open: about 83 Hz/sqrt(Hz) at tt (listed as tuning_path_noise). A redesign met the budget in
-       its own .noise bench (19 to 23 Hz/sqrt(Hz)) but cut Kv to about 0.2 GHz/V in the tuning bench
-       with every bias from bias_gen, so it is not landed (notes: vco_ctl and the tune mirror).
+     - Covered: vco_ctl's tail comes from bias_gen's i_ctl through a 100 kohm and 32 pF filter, and the
+       ring's tune mirror is 1:1. The vco_noise bench (own checks at three corners, 30 Hz/sqrt(Hz))
+       read 19.8, 17.8 and 18.0 Hz/sqrt(Hz) at 1, 10 and 50 MHz at tt (python3 benches/vco_noise.py
+       --corner tt at commit 57d15d1). The Kv of about 0.2 GHz/V in the tuning bench came from the
+       bench's 100 Mohm shunts across the filter's 10 Mohm (notes: vco_ctl tail leak); Kv is now 0.82
+       to 0.96 GHz/V at 3.5 GHz. The jitter row waits for its bench.
    * - R-5
      - Band-bank plates float to about 2.1 V at power-up with a band bit set, beyond the 1.32 V
        thin-oxide limit, for milliseconds.
@@ -159,10 +164,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - A DC path to vss on every plate that does not depend on the switch.
      - The tuning bench ramps vcc with band bits set and prints the largest voltage across any
        bank switch.
-     - Open: every plate has a minimum nmos diode to vss (a 1 Mohm rhigh added 35 fF a plate and
-       cost the top band), and the tuning bench's supply ramp still leaves 1.29 to 1.54 V on a plate,
-       under 1.32 V only at ff_cold and -40 C (tuning bench in a sign-off run on a clean clone at
-       commit d35655d; listed as own/tuning.bank_vmax_v).
+     - Covered on the schematic: each plate's nmos diode to vss is sized with its capacitor (0.15 to
+       0.8 um), and through the tuning bench's 2 ns supply ramp the plates peak at 0.90 to 1.05 V and
+       no bank device sees more than 1.26 V (python3 benches/tuning.py at tt, ss_hot and ff_cold at
+       commit 57d15d1; bank_plate_max_v and bank_vmax_v, own checks at 1.32 V).
    * - R-6
      - outbuf was checked with 0.30 V a side, while the ring gives 0.19 V at 3.5 GHz. Its edges at
        ss_hot keep about 8 ps of margin.
@@ -192,11 +197,13 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The limit is corrected everywhere, and the stacked device gets a collector resistor or a
        higher-voltage device.
      - Bias and tuning benches print the largest Vce of every HBT at ff_cold and at -40 C.
-     - Covered for bias_gen in steady operation (a collector resistor on Q3, largest Vce 1.36 V at
-       ff_cold, bias bench own check) and for the dividers and outbuf (own checks at 1.6 V). Open:
-       bias_gen's Q4 at 2.29 to 2.53 V for tens of nanoseconds after enable, and the ring's tune
-       mirror at 1.51 to 1.75 V, over 1.6 V at tt and ff_cold (tuning bench in a sign-off run on a
-       clean clone at commit d35655d; listed under own/tuning).
+     - Covered in steady operation: a collector resistor on bias_gen's Q3, hv cascodes on Q2 and Q4
+       (largest Vce 1.12 V enabled, 1.52 V through start-up, 0.20 V with en low; bias bench own
+       checks), and cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring
+       (tuning bench vce_max_v 1.42 to 1.54 V, on outbuf; python3 benches/tuning.py at three corners,
+       commit 57d15d1). Open: through the tuning bench's 20 ns supply ramp the CML tails of the
+       dividers, ring and outbuf carry no current yet and hold 1.83 to 1.90 V (listed under
+       own/tuning.vce_ramp_max_v).
    * - R-9
      - Block benches drive their blocks with ideal edges, currents, phases and biases, so figures
        such as the filter's glitch may read better than in the loop.
@@ -207,8 +214,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Covered for pfd, dlf_phase, preset, cp, divider, outbuf and tuning: ref through ref_rx from
        50 ohm with 100 ps edges, div from the real divm behind cml2cmos (a divm output buffer was
        added when the slow div edge showed 30 to 60 ps of width mismatch), biases from bias_gen, the
-       next stages as loads. Open for the fvc bench (div from a second ref_rx, vs held) and the pfd
-       bench at ss_hot, which stops in its balance pass (listed).
+       next stages as loads; the cp bench's div now comes from divm too. The pfd bench runs through
+       at ss_hot since it holds vs through the sampling capacitor. Open for the fvc bench (div from a
+       second ref_rx, vs held; listed as real_stimuli_fvc_dlf): a bench driven by divm and loaded by
+       the filter exists with the FVC repair, which is not landed.
    * - R-10
      - A slow filter on vco_ctl's tail is still charging at the band search. The tuning current
        is 12 to 30% short at the first count, so the search keeps a wrong band.
@@ -216,7 +225,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Any such filter is fast-charged through the bias wait, so the tuning current is within 1%
        at the first count.
      - vco_ctl's bench prints its start-up at ss_hot, and the model carries the same start-up.
-     - Open with R-4: the tail filter and its fast charge belong to the redesign that is not landed.
+     - Covered on the block: the filter's resistor is shorted through the bias wait, and the tune
+       current is within 0.40 % of final at 1.09 us at tt (vco_noise bench, ictl_settle_err_pct, own
+       check within 1 % at three corners). The model's start-up waits for the model bench.
    * - R-11
      - The FVC's run pin was neither wired nor sequenced. A trim written just before release
        (code 16 to 10 at ff_cold) leaves a 77 ps offset that decays at the servo's rate.
@@ -254,10 +265,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        mismatch at most 5 ps, in one budget table of 62 ps.
      - pfd and cp benches print the pulse width and the mismatch at every corner, and row
        static_phase_error.
-     - Open: the reset pulse now meets 300 ps at tt and ff_cold with a shorter reset path, and the
-       pump's systematic mismatch is at most 0.99 % (cp bench); at ss_hot the pulse sits at 300.0 ps
-       and the width mismatch at -5.3 ps with the real drive, and the bench stops in its balance
-       pass (listed). The spe bench is not built.
+     - Covered on the blocks: skewed input stages in the detector and its own reset glue give a pulse
+       of 209, 272 and 165 ps and a width mismatch of -0.6, -1.4 and 0.3 ps at tt, ss_hot and ff_cold,
+       and the pump's systematic mismatch is at most 0.99 % (pfd and cp benches run by hand on that
+       circuit, notes: pfd reset margin). The spe bench is not built.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
@@ -280,8 +291,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - low
      - Every M, at both temperature ends.
      - Divider bench (own check, three corners).
-     - Covered: M = 4 to 7 on band 31 at vctrl = vdd at both temperature ends of each corner. Open at
-       ff_cold and 105 C, where the chain's deck finds no operating point (listed).
+     - Covered: M = 4 to 7 on band 31 at vctrl = vdd at both temperature ends of each corner; at
+       ff_cold and 105 C the chain now starts from divm's nodes as solved with a 10 Mohm shunt (notes:
+       div chain on the fastest band).
    * - L-4
      - The loop margin of the pump's replica servo is not measured.
      - low
