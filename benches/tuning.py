@@ -81,7 +81,7 @@ def bank_devices(cells):
 
 
 def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, measures="",
-         saves="v(outp) v(outn)", nodeset="", op_print=""):
+         saves="v(outp) v(outn)", nodeset="", op_print="", method="trap"):
     """benches/tuning.sp for one oscillator, one run for each (vctrl, tstop, step) of POINTS on
     BAND, or (vctrl, tstop, step, band) on a band of its own; RAMP ramps every supply and pin
     from 0 (one point)."""
@@ -108,7 +108,7 @@ def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, meas
         steps=" ".join(f"{p[2]:.4g}" for p in points),
         index=" ".join(str(k) for k in range(len(points))),
         fixed="* " if ramp else "", measures=measures, name=name, saves=saves,
-        nodeset=nodeset, op_print=op_print, **pins, **per_point)
+        nodeset=nodeset, op_print=op_print, method=method, **pins, **per_point)
 
 
 def oscillate(corner, temp, band, points, name, kick, bench=BENCH, vce_of="", extra="",
@@ -283,18 +283,22 @@ class Sim:
         got = self.points(temp, [(band, fr, guess(fr)) for fr in fracs], f"{tag}_b{band:02d}")
         return {fr: got[(band, fr)] for fr in fracs}
 
-    def point(self, temp, band, frac, guess, tag, slack=1.0):
+    def point(self, temp, band, frac, guess, tag, slack=1.0, method="trap"):
         """GHz of BAND at FRAC vdd alone, its window stretched by SLACK."""
         self.n += 1
         name = f"{tag}_b{band:02d}_{self.n:03d}"
         per, tstop, step = self.window(guess, slack)
         try:
-            (d,), v = self.run(temp, [(frac * self.corner.vdd, tstop, step, band)], name)
+            (d,), v = self.run(temp, [(frac * self.corner.vdd, tstop, step, band)], name,
+                               method=method)
         except coedra.BenchError as e:
-            # a numerical stop gets one more try with a smaller step
-            if "timestep too small" not in str(e).lower() or slack >= 1.5:
+            # A numerical stop gets one more try with a smaller step, then one with gear: trap
+            # met NaN in a self-heating npn's temperature limiting at tt and 105 C on band 0.
+            if "timestep too small" not in str(e).lower() or method != "trap":
                 raise
-            return self.point(temp, band, frac, 1.3 * guess, tag, slack * 1.6)
+            if slack < 1.5:
+                return self.point(temp, band, frac, 1.3 * guess, tag, slack * 1.6)
+            return self.point(temp, band, frac, guess, tag, slack, method="gear")
         self.keep_vce(v)
         try:
             return self.settled(d, per, name)
@@ -302,7 +306,7 @@ class Sim:
             if slack >= 4:
                 raise coedra.BenchError(f"band {band} at vctrl = {frac:g} vdd does not settle "
                                         f"({e})")
-            return self.point(temp, band, frac, guess, tag, slack * 2)
+            return self.point(temp, band, frac, guess, tag, slack * 2, method=method)
 
 
 def pilot(sim, temp):

@@ -36,7 +36,7 @@ Ikick vcc xring.p1 PWL({kick})
 {nodeset}
 
 * the whole-loop bench's options; KLU left out, slower on this deck
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
+.options method={method} reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 
 * one run from the operating point for each band and control voltage
 .control

@@ -127,8 +127,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Pump pairs of about three times the area, FVC sources and sinks of 8 to 16 times, and the
        FVC share raised to 10 ps.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
-     - Covered for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench in the project's tests on a
-       clean clone at commit d35655d) with its sink and source pairs four and three times larger. Open for the FVC: 8.41 % (fvc_mismatch bench, listed);
+     - Open for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench in the project's tests on a clean
+       clone at commit d35655d) with its sink and source pairs four and three times larger, then
+       2.59 % on the same pump at commit da46570, after bias_gen gained devices (listed). Open for the
+       FVC: 6.36 % at commit da46570 (8.41 % at 5ff895d; fvc_mismatch bench, listed);
        a repair with 4u/4u sources and 4u/8u sinks gave 1.73 % by the same bench but is not landed
        (its fvc bench fails its rest test, and no loop bench has run with it). The spe bench is not
        built.
@@ -153,8 +155,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - A .noise bench of vco_ctl and the tune mirror at the 3.5 GHz band, and row jitter.
      - Covered: vco_ctl's tail comes from bias_gen's i_ctl through a 100 kohm and 32 pF filter, and the
        ring's tune mirror is 1:1. The vco_noise bench (own checks at three corners, 30 Hz/sqrt(Hz))
-       read 19.8, 17.8 and 18.0 Hz/sqrt(Hz) at 1, 10 and 50 MHz at tt (python3 benches/vco_noise.py
-       --corner tt at commit 57d15d1). The Kv of about 0.2 GHz/V in the tuning bench came from the
+       read 17.8 to 23.3 Hz/sqrt(Hz) at 1, 10 and 50 MHz over the three corners (the project's tests
+       on a clean clone at commit 07aa283). The Kv of about 0.2 GHz/V in the tuning bench came from the
        bench's 100 Mohm shunts across the filter's 10 Mohm (notes: vco_ctl tail leak); Kv is now 0.82
        to 0.96 GHz/V at 3.5 GHz. The jitter row waits for its bench.
    * - R-5
@@ -199,7 +201,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Bias and tuning benches print the largest Vce of every HBT at ff_cold and at -40 C.
      - Covered in steady operation: a collector resistor on bias_gen's Q3, hv cascodes on Q2 and Q4
        (largest Vce 1.12 V enabled, 1.52 V through start-up, 0.20 V with en low; bias bench own
-       checks), and cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring
+       checks in the project's tests on a clean clone at commit 07aa283), and cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring
        (tuning bench vce_max_v 1.42 to 1.54 V, on outbuf; python3 benches/tuning.py at three corners,
        commit 57d15d1). Open: through the tuning bench's 20 ns supply ramp the CML tails of the
        dividers, ring and outbuf carry no current yet and hold 1.83 to 1.90 V (listed under
@@ -215,7 +217,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        50 ohm with 100 ps edges, div from the real divm behind cml2cmos (a divm output buffer was
        added when the slow div edge showed 30 to 60 ps of width mismatch), biases from bias_gen, the
        next stages as loads; the cp bench's div now comes from divm too. The pfd bench runs through
-       at ss_hot since it holds vs through the sampling capacitor. Open for the fvc bench (div from a
+       at ss_hot since it holds vs through the sampling capacitor (the project's tests on a clean clone
+       at commit 07aa283). Open for the fvc bench (div from a
        second ref_rx, vs held; listed as real_stimuli_fvc_dlf): a bench driven by divm and loaded by
        the filter exists with the FVC repair, which is not landed.
    * - R-10
@@ -226,8 +229,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        at the first count.
      - vco_ctl's bench prints its start-up at ss_hot, and the model carries the same start-up.
      - Covered on the block: the filter's resistor is shorted through the bias wait, and the tune
-       current is within 0.40 % of final at 1.09 us at tt (vco_noise bench, ictl_settle_err_pct, own
-       check within 1 % at three corners). The model's start-up waits for the model bench.
+       current is within 0.40 to 0.75 % of final at 1.09 us (vco_noise bench, ictl_settle_err_pct,
+       own check within 1 %, the project's tests on a clean clone at commit 07aa283). The model's start-up waits for the model bench.
    * - R-11
      - The FVC's run pin was neither wired nor sequenced. A trim written just before release
        (code 16 to 10 at ff_cold) leaves a 77 ps offset that decays at the servo's rate.
@@ -265,10 +268,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        mismatch at most 5 ps, in one budget table of 62 ps.
      - pfd and cp benches print the pulse width and the mismatch at every corner, and row
        static_phase_error.
-     - Covered on the blocks: skewed input stages in the detector and its own reset glue give a pulse
-       of 209, 272 and 165 ps and a width mismatch of -0.6, -1.4 and 0.3 ps at tt, ss_hot and ff_cold,
-       and the pump's systematic mismatch is at most 0.99 % (pfd and cp benches run by hand on that
-       circuit, notes: pfd reset margin). The spe bench is not built.
+     - Covered on the blocks: skewed input stages in the detector and its own reset glue give up and
+       dn pulses of at most 272.8 ps at ss_hot with a width mismatch of -1.4 ps, and the pump's
+       systematic mismatch is at most 0.99 % (pfd and cp benches in the project's tests on a clean
+       clone at commit 07aa283; notes: pfd reset margin). The spe bench is not built.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
@@ -293,7 +296,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Divider bench (own check, three corners).
      - Covered: M = 4 to 7 on band 31 at vctrl = vdd at both temperature ends of each corner; at
        ff_cold and 105 C the chain now starts from divm's nodes as solved with a 10 Mohm shunt (notes:
-       div chain on the fastest band).
+       div chain on the fastest band), and divides at every M there (the project's tests on a clean
+       clone at commit 07aa283).
    * - L-4
      - The loop margin of the pump's replica servo is not measured.
      - low
