@@ -31,11 +31,12 @@ STDCELLS = coedra.STDCELLS
 OSDI = coedra.ROOT / "build" / "osdi"
 DIV_K = 8                   # the block's divided phase over its state pair's angle
 
-# Band for 3.5 GHz and a guess of the lock voltage: the tuning bench's, at tt this bench's own fit
-# (its runs start from the operating point as the loop deck does, 8 mV above the tuning bench)
+# Band for 3.5 GHz and a guess of the lock voltage: the tuning bench's, and at tt and ss_hot this
+# bench's own fit (its runs start from the operating point as the loop deck does, and read 8 to
+# 12 mV above the tuning bench)
 OPERATING = {
     "tt": {"band": 23, "vguess": 0.7246},
-    "ss_hot": {"band": 26, "vguess": 0.5829},
+    "ss_hot": {"band": 26, "vguess": 0.5948},
     "ff_cold": {"band": 20, "vguess": 0.6735},
 }
 # supplies and enable on from the operating point, so bias_gen is at its working point at t = 0
