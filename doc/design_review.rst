@@ -258,8 +258,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        300 core-minutes, and a hard cap of 60 minutes. The 30-minute aim is missed, and written
        down as such.
      - CI prints each bench's time and the whole run's.
-     - Open: the 60-minute cap is missed, 77 minutes at commit 0fbc6e9 (ci_time in
-       signoff/pending), and the 5 ps comparison has not been run (loop_5ps_comparison).
+     - Open: the 60-minute cap is missed, 6872 s in the landing CI at commit 61fef33, with the block
+       benches now driven by real cells (ci_time in signoff/pending, with what was tried), and the
+       5 ps comparison has not been run (loop_5ps_comparison).
    * - R-14
      - The static-phase budget left out the plan's systematic limits. At ss_hot its lines summed
        to 92 ps of 100.
@@ -320,7 +321,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        0.8 vdd span.
      - Tuning bench, with the band chosen by the search rule at one temperature end simulated at
        the other (drift_vc_*_pct, own check 20 to 80%).
-     - Covered on the schematic.
+     - Open at ss_hot: the 3.5 GHz band chosen at -40 C needs 83.6 % of the control range at 105 C
+       since the tuning path's repair cut Kv to 0.82 to 1.02 GHz/V (sign-off run on a clean clone at
+       commit 07aa283; listed). The other corners and rates stay within 31 to 77 %.
    * - Case 2
      - A restart must not count bands before the preset buffer has settled. From a control node
        leaked to 0 V the first counts read low, and the loop can lock near 16% of vdd.

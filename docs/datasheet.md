@@ -11,11 +11,11 @@ The band rows also run at -40 and 105 C at each process corner.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| band_2g0 | >= 20 and <= 80 % | 54.65 (47.77 .. 54.65, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
-| band_2g5 | >= 20 and <= 80 % | 45.07 (45.07 .. 52.63, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
-| band_3g0 | >= 20 and <= 80 % | 58 (42.22 .. 58, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
-| band_3g5 | >= 20 and <= 80 % | 41.01 (41.01 .. 52.15, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
-| band_overlap | >= 15 % | 53.05 (53.05 .. 91.02, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f |
+| band_2g0 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
+| band_2g5 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
+| band_3g0 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
+| band_3g5 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
+| band_overlap | >= 15 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
 | bw_n16 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: the model bench (blocks measured at the corner, the behavioural loop with the logic by d_cosim, numpy transfer functions) is not built; the behavioural loop locks at tt (benches/model_loop.py) but has no bandwidth measure and no trim yet | none |
 | bw_n28 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
 | pm_n16 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
@@ -27,9 +27,9 @@ The band rows also run at -40 and 105 C at each process corner.
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
 | jitter_stretch (stretch, gates nothing) | <= 4 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: not measured: the jitter bench is not built | none |
 | power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (CI at commit 0fbc6e9: 20.86 mW drawn, 1.23 mA from vdd and 7.755 mA from vcc, mean offset 22.2 ps and drift -194 ps 250 ns after release, 3213 s). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
-| closed_loop_lock | >= -100 and <= 100 ps | 21.59 (21.59 .. 21.59, 1); no run at ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f |
-| closed_loop_settled | >= -10 and <= 10 ps | -2.959 (-2.959 .. -2.959, 1); no run at ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f |
-| model_match | <= 20 % | 11.6 (11.6 .. 11.6, 1); no run at ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f |
+| closed_loop_lock | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
+| closed_loop_settled | >= -10 and <= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
+| model_match | <= 20 % | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
 | cycles_count | exactly 0 | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot every whole-loop run up to that commit stopped with "timestep too small" in a self-heating npn (xcore.xbias.xq1) about 12 ns after a release (notes: loop timestep). Since then bias_gen's core npns have self-heating off (the kit's 5-terminal form, as the dividers'), and the two releases run side by side; not yet shown at ss_hot. Tried before: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | none |
 | cycles_correction | >= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value yet | none |
 | lock_tt | >= -100 and <= 100 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | none |
@@ -46,123 +46,3 @@ The band rows also run at -40 and 105 C at each process corner.
 
 ## Bench figures by run
 
-### step
-
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, commit d35655d10f.
-
-| figure | tt_t27 |
-|---|---|
-| run_fit_lo_s | 697 |
-| run_fit_lo_ns | 300 |
-| run_fit_lo_maxstep_ps | 15 |
-| run_fit_hi_s | 703 |
-| run_fit_hi_ns | 300 |
-| run_fit_hi_maxstep_ps | 15 |
-| run_blocks_s | 462 |
-| run_blocks_ns | 825 |
-| run_caps_s | 1 |
-| fit_vlock_v | 0.532 |
-| fit_kv_mhz_per_v | 46.77 |
-| fit_kv2_mhz_per_v2 | 0 |
-| fit_drift_khz_per_100ns | -93.19 |
-| fit_v1_v | 0.506 |
-| fit_f1_mhz | 123.8 |
-| fit_v2_v | 0.556 |
-| fit_f2_mhz | 126.1 |
-| fit_duty | 0.422 |
-| fit_edge_ps | 30.35 |
-| icp_ua | 79.81 |
-| pump_q0_fc | -0.9852 |
-| pump_q_swing_fc | 0.02831 |
-| ifvc_ua | 1.523 |
-| rx_delay_ps | 89.21 |
-| servo_vo_v | 0.5348 |
-| servo_vsrv_v | 0.3849 |
-| servo_move_mv | -0.6276 |
-| c_vs_pf | 3.145 |
-| c_vctrl_pf | 3.231 |
-| c_cf_pf | 2.33 |
-| c_cc_pf | 96.19 |
-| ron_ohm | 162.8 |
-| run_settle_s | 2203 |
-| run_settle_ns | 1153 |
-| run_variant_s | 597 |
-| run_variant_ns | 651 |
-| step_time_ns | 983 |
-| settle_ns | 954 |
-| settle_checks | 12 |
-| last_check_drift_ps | -2.949 |
-| lock_offset_ps | 21.59 |
-| drift_ps | -2.959 |
-| spread_ps | 6.583 |
-| fdiv_mhz | 125 |
-| locked | 1 |
-| start_offset_ps | -540.3 |
-| icp_ref_start_ua | 10.11 |
-| icp_ref_release_ua | 10.11 |
-| vctrl_lock_v | 0.5321 |
-| trim_release_offset_ps | 18.45 |
-| variant_start_offset_ps | 12.96 |
-| model_pfd_tck_ps | 220.9 |
-| model_pfd_trst_ps | 3.05 |
-| model_ph_ts_ps | 127.2 |
-| model_ph_tpt_ps | 1108 |
-| model_ph_tgap1_ps | 268.8 |
-| model_ph_tp1_ps | 1441 |
-| model_ph_tgap2_ps | 271.5 |
-| model_ph_tp2_ps | 1453 |
-| model_tpi_ps | 1880 |
-| run_model_s | 6 |
-| run_model_ns | 953 |
-| model_step_time_ns | 783 |
-| model_settle_checks | 7 |
-| error_pct | 11.6 |
-| error_edge | 21 |
-| model_lock_offset_ps | 24.29 |
-| model_drift_ps | -1.943 |
-| model_start_offset_ps | -537.2 |
-| time_s | 2914 |
-
-### tuning
-
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d35655d10f.
-
-| figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
-|---|---|---|---|---|---|---|
-| vc_2g0_pct | 54.34 | 54.65 | 49.11 | 50.68 | 47.77 | 54.26 |
-| margin_2g0_pct | 25.66 | 25.35 | 29.11 | 29.32 | 27.77 | 25.74 |
-| band_2g0 | 13 | 13 | 18 | 18 | 7 | 6 |
-| vc_2g5_pct | 51.5 | 52.63 | 45.98 | 49.03 | 48.08 | 45.07 |
-| margin_2g5_pct | 28.5 | 27.37 | 25.98 | 29.03 | 28.08 | 25.07 |
-| band_2g5 | 18 | 18 | 22 | 22 | 13 | 13 |
-| vc_3g0_pct | 54.14 | 58 | 53.81 | 42.22 | 48.76 | 46.84 |
-| margin_3g0_pct | 25.86 | 22 | 26.19 | 22.22 | 28.76 | 26.84 |
-| band_3g0 | 21 | 21 | 24 | 25 | 17 | 17 |
-| vc_3g5_pct | 44.31 | 46.93 | 52.15 | 41.01 | 47.86 | 46.97 |
-| margin_3g5_pct | 24.31 | 26.93 | 27.85 | 21.01 | 27.86 | 26.97 |
-| band_3g5 | 24 | 24 | 26 | 27 | 20 | 20 |
-| overlap_pct | 62.13 .. 90.87 (31) | 53.79 .. 87.47 (31) | 61.51 .. 91.02 (31) | 54.08 .. 87.67 (31) | 61.96 .. 90.27 (31) | 53.05 .. 86.07 (31) |
-| fmax_ghz | 7.963 | 7.148 | 6.651 | 5.954 | 9.675 | 8.712 |
-| fmin_ghz | 0.9588 | 1.049 | 0.7786 | 0.8351 | 1.246 | 1.374 |
-| kv_3g5_ghz_per_v | 1.513 | 1.098 | 1.44 | 1.223 | 1.295 | 0.9518 |
-| f_3g5_ghz | 3.505 | 3.505 | 3.504 | 3.506 | 3.504 | 3.505 |
-| clk_swing_p_mv | 327.6 | 358.1 | 321.2 | 335.5 | 333.2 | 377.8 |
-| clk_swing_n_mv | 327.6 | 358 | 321.2 | 335.5 | 333.1 | 377.7 |
-| clk_swing_mv | 327.6 | 358 | 321.2 | 335.5 | 333.1 | 377.7 |
-| clk_rise_ps | 38.9 | 41.4 | 42.6 | 45.8 | 34.9 | 37.1 |
-| clk_fall_ps | 31.5 | 34.7 | 34.2 | 38 | 29 | 31.5 |
-| bank_vmax_b24_v | 1.416 | 1.449 | 1.516 | 1.537 | 1.29 | 1.354 |
-| bank_vmax_b31_v | 1.416 | 1.449 | 1.516 | 1.537 | 1.29 | 1.354 |
-| bank_vmax_v | 1.416 | 1.449 | 1.516 | 1.537 | 1.29 | 1.354 |
-| vce_ramp_max_v | 2.411 | 2.411 | 2.289 | 2.291 | 2.532 | 2.53 |
-| drift_vc_2g0_pct | 54.65 | 54.34 | 50.67 | 49.11 | 43.69 | 56 |
-| drift_band_2g0 | 13 | 13 | 18 | 18 | 7 | 6 |
-| drift_vc_2g5_pct | 52.62 | 51.51 | 49.01 | 45.98 | 45.07 | 48.09 |
-| drift_band_2g5 | 18 | 18 | 22 | 22 | 13 | 13 |
-| drift_vc_3g0_pct | 57.99 | 54.15 | 61.89 | 38.73 | 46.83 | 48.75 |
-| drift_band_3g0 | 21 | 21 | 24 | 25 | 17 | 17 |
-| drift_vc_3g5_pct | 46.91 | 44.31 | 63 | 35.4 | 46.97 | 47.86 |
-| drift_band_3g5 | 24 | 24 | 26 | 27 | 20 | 20 |
-| vce_max_v | 1.618 | 1.661 | 1.513 | 1.561 | 1.705 | 1.754 |
-| decks | 51 | 57 | 51 | 61 | 51 | 64 |
-| time_s | 1072 | 1217 | 1185 | 1287 | 1128 | 1164 |
