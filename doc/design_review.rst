@@ -142,8 +142,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        the reference on its own deck and holds every slow node until release.
      - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
-     - Covered by step at three corners (lock offset -18.0 to 35.4 ps, drift within 4.2 ps,
-       error_pct 2.0 to 9.4, CI at commit 0fbc6e9) and by cycles at tt and ff_cold. Open for cycles
+     - Covered by step at three corners (lock offset 35.8 to 38.9 ps, drift within 3.4 ps,
+       error_pct 3.2 to 5.4, sign-off run on a clean clone at commit 07aa283) and by cycles at tt
+       (count_error 0, pull 35.2 and 86.1 ps, same run) and ff_cold (CI at commit 0fbc6e9). Open for cycles
        at ss_hot ("timestep too small" after the second release) and for power in CI, bounded
        short of its 600 ns settling (both listed).
    * - R-4
@@ -189,9 +190,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
      - Cause found: the bank plates' history (plates left at 2.36 V by a vcc ramp ran the ring
        3.4 % fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's
-       frequency at its own held band and voltage (own check within 1 %): +0.2 % at tt from a run by
-       hand of the same measure at the held point of a cycles run. Open until a sign-off run shows it
-       at every corner.
+       frequency at its own held band and voltage (own check within 1 %): +0.26 % at tt (sign-off run
+       on a clean clone at commit 07aa283). Open until a sign-off run shows it at ss_hot and ff_cold.
    * - R-8
      - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
        device at -40 C.
