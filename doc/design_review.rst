@@ -143,10 +143,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
      - Covered by step at three corners (lock offset 35.8 to 38.9 ps, drift within 3.4 ps,
-       error_pct 3.2 to 5.4, sign-off run on a clean clone at commit 07aa283) and by cycles at tt
-       (count_error 0, pull 35.2 and 86.1 ps, same run) and ff_cold (CI at commit 0fbc6e9). Open for cycles
-       at ss_hot ("timestep too small" after the second release) and for power in CI, bounded
-       short of its 600 ns settling (both listed).
+       error_pct 3.2 to 5.3, sign-off run on a clean clone at commit 07aa283) and by cycles at tt
+       (count_error 0, pull 35.2 and 86.1 ps, same run) and ff_cold (CI at commit 0fbc6e9). Open
+       for cycles at ss_hot ("timestep too small" in bias_gen's Q1 26 ns into the run, same run) and
+       for power in CI, bounded short of its 600 ns settling (both listed).
    * - R-4
      - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
        gives 2.3 to 4.2 ps rms against the 6 ps row.
