@@ -26,8 +26,8 @@ MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 # Start guess per corner: the band for 3.5 GHz at the corner's own temperature, the control voltage
 # and the FVC servo's vo, vsrv and vr's offset from vs. At tt and ff_cold they are this deck's own
 # held values in the sign-off run at commit 07aa283, at ss_hot the step bench's fit and its pump
-# and servo run in that sign-off run. The deck
-# settles the servo and corrects the voltage itself; a good guess only saves windows.
+# and servo run in that sign-off run. The deck settles the servo and corrects the voltage itself;
+# a good guess only saves windows.
 START = {
     "tt": {"band": 23, "vctrl": 0.7246, "vo": 0.5674, "vsrv": 0.3801, "vr_off": -0.0012},
     "ss_hot": {"band": 26, "vctrl": 0.5948, "vo": 0.6028, "vsrv": 0.3697, "vr_off": -0.0028},
