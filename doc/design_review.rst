@@ -144,7 +144,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
      - Covered by step at three corners (lock offset 35.8 to 38.9 ps, drift within 3.4 ps,
        error_pct 3.2 to 5.3, sign-off run on a clean clone at commit 07aa283) and by cycles at tt
-       (count_error 0, pull 35.2 and 86.1 ps, same run) and ff_cold (CI at commit 0fbc6e9). Open
+       and ff_cold (count_error 0, pull 35.2 and 86.1 ps at tt, 77.1 and 81.1 ps at ff_cold, same
+       run). Open
        for cycles at ss_hot ("timestep too small" in bias_gen's Q1 26 ns into the run, same run) and
        for power in CI, bounded short of its 600 ns settling (both listed).
    * - R-4
@@ -190,8 +191,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
      - Cause found: the bank plates' history (plates left at 2.36 V by a vcc ramp ran the ring
        3.4 % fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's
-       frequency at its own held band and voltage (own check within 1 %): +0.26 % at tt (sign-off run
-       on a clean clone at commit 07aa283). Open until a sign-off run shows it at ss_hot and ff_cold.
+       frequency at its own held band and voltage (own check within 1 %): +0.26 % at tt and +0.14 % at
+       ff_cold (sign-off run on a clean clone at commit 07aa283). Open at ss_hot, where the cycles run
+       stops before its held point.
    * - R-8
      - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
        device at -40 C.
