@@ -95,6 +95,7 @@ come to about 40 minutes on 8 cores, which misses that aim by about ten minutes,
 at commit 07aa283 the project's own tests took 21 minutes (divider 648 to 739 s a corner, cp 441 to
 799 s, preset 490 to 522 s, pfd 138 to 551 s), and the sign-off began 21 minutes in; its tuning runs
 took 1169 to 1603 s, step 1944 s at tt, and the cycles runs started only once the tuning runs had
-ended, 20 minutes into the sign-off. In CI the power bench is bounded at 250 ns after its release,
+ended, 20 minutes into the sign-off (cycles at ff_cold 2933 s, the last); the sign-off took 4347 s and
+the whole run 103 minutes. In CI the power bench is bounded at 250 ns after its release,
 short of the loop's settling; `make lock-tt` runs it to the end. Each bench prints its own time
 (time_s), and tools/ci_report.py lists them after the sign-off.
