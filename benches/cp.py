@@ -18,7 +18,7 @@ LEAVES = ["cp", "bias_gen", "pfd_drv", "tspc_dff", "ref_rx", "dlf", "dlf_phase",
 VS_FRACS = (0.2, 0.5, 0.8)
 CODES = (0, 16, 31)
 SEEDS = range(1, 31)
-MC_JOBS = 1               # mismatch samples run side by side
+MC_JOBS = 1               # mismatch samples at once
 TREF = 8e-9
 TD = 2e-9                 # first guess of the reference's delay
 # times from the first ref and div edge, at TD after alignment

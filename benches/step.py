@@ -127,12 +127,11 @@ def fit_deck(corner, vctrl, maxstep):
                       for k, b in enumerate(coedra.bits(op["band"], 5)))
     kicks = " ".join(f"{k:g}n 0 {k + 0.05:g}n 100u {k + 0.15:g}n 100u {k + 0.2:g}n 0"
                      for k in range(1, int(FIT_KICKS * 1e9), 5))
-    nodeset = "\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in loop.NODESET[corner.name].items())
     text = settle.fill(
         "step_fit.sp", tag=corner.tag, band=op["band"], header=corner.header_text,
         cells=coedra.cells(FIT_LEAVES), stdcells=STDCELLS, root=coedra.ROOT, vdd=corner.vdd,
-        vcc=corner.vcc, band_sources=bands, vctrl=f"{vctrl:.5f}", kicks=kicks, nodeset=nodeset, t_stop=f"{FIT_END:.6g}",
-        maxstep=maxstep)
+        vcc=corner.vcc, band_sources=bands, vctrl=f"{vctrl:.5f}", kicks=kicks,
+        nodeset=loop.bias_nodeset(corner, "xbias"), t_stop=f"{FIT_END:.6g}", maxstep=maxstep)
     return text, windows
 
 

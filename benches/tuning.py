@@ -278,11 +278,6 @@ class Sim:
                                               else 1.0)
         return out
 
-    def band(self, temp, band, fracs, guess, tag):
-        """{frac: GHz} for BAND at FRACS of vdd; GUESS(frac) is the expected frequency."""
-        got = self.points(temp, [(band, fr, guess(fr)) for fr in fracs], f"{tag}_b{band:02d}")
-        return {fr: got[(band, fr)] for fr in fracs}
-
     def point(self, temp, band, frac, guess, tag, slack=1.0, method="trap"):
         """GHz of BAND at FRAC vdd alone, its window stretched by SLACK."""
         self.n += 1

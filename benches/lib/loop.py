@@ -62,6 +62,11 @@ RING = ["v(xcore.outp)", "v(xcore.outn)"]
 CLK = ["v(clk_p)", "v(clk_n)"]
 
 
+def bias_nodeset(corner, inst):
+    """.nodeset lines of bias_gen's core nodes at CORNER, bias_gen being instance INST."""
+    return "\n".join(f".nodeset v({inst}.{n})={v:g}" for n, v in NODESET[corner.name].items())
+
+
 def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
          saves=SAVES):
     """Text of benches/loop.sp for CORNER. MODE "power" settles after one release in chunks of
@@ -92,8 +97,7 @@ def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_sto
         kv_guess=KV_GUESS, t_start=f"{T_START:.6g}",
         vo_guess=f"{start['vo']:.5f}", vsrv_guess=f"{start['vsrv']:.5f}",
         vr_guess=f"{start['vctrl'] + start['vr_off']:.5f}", vr_off_guess=f"{start['vr_off']:.6g}",
-        nodeset="\n".join(f".nodeset v(xcore.xbias.{n})={v:g}"
-                           for n, v in NODESET[corner.name].items()),
+        nodeset=bias_nodeset(corner, "xcore.xbias"),
         tstep="10p",
         t_max=f"{t_max:.6g}",
         maxstep=MAXSTEP, t_first=f"{t_first:.6g}", t_last=f"{t_last:.6g}", t_chunk=f"{t_chunk:.6g}",
