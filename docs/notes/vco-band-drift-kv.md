@@ -9,6 +9,6 @@ Cause: the tuning path's repair for noise (design review R-4) cut Kv at 3.5 GHz 
 1.3 GHz/V to 0.82 to 1.02 GHz/V. The ring's frequency drift over -40 to 105 C is unchanged in
 hertz, so it now spans about a quarter more of the control range.
 
-Fix, not made yet: Kv and the band step chosen together (a larger Kv with the tail's filter kept,
-since the filter, not Kv, sets most of the tuning path's noise now), or a band rule that leans
-towards the slower band when the search runs cold. Listed in signoff/pending.
+Fix, not made yet: Kv and the band step chosen together (the tuning path's noise grows with Kv,
+17.8 to 23.3 Hz/sqrt(Hz) now against 30, so Kv has about a quarter to spare), or a band rule that
+leans towards the slower band when the search runs cold. Listed in signoff/pending.
