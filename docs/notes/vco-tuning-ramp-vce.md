@@ -16,7 +16,10 @@ highest outbuf's xqot1 to xqot6 at 1.927 V and the ring's latch tails at 1.872 V
 ff_cold (1.906 and 1.859 V at tt). That deck was run by hand from the bench's own deck text and
 is not part of the bench.
 
-Fix: open. Neither the bank nor bias_gen's start-up can reach it. Candidates are a cascode or a
-clamp on the CML tails, as bias_gen's Q2 and Q4 now have, or the kit's npn13G2V for the tails
-(2.2 V in its model card). Every tail on vcc (ring, dividers, outbuf) should be checked in the
-same ramp, since the deck prints only its largest device.
+Fix, first part: cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring
+(commit 57d15d1). The ring's devices then stay under 1.6 V, and the largest device in the ramp moved
+to the CML dividers' follower tails and outbuf's tails: 1.635 to 2.099 V over the six tuning runs,
+most on the second divider's xqfs1 (sign-off run on a clean clone at commit 07aa283). Neither the
+bank nor bias_gen's start-up can reach it. The same cascodes from a vcc divider over the dividers'
+and outbuf's tails are the fix to land next, with the running headroom at ss_hot (2.375 V) checked
+by the divider and tuning benches. Until then the ramp figure stays a listed miss.
