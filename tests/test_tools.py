@@ -227,8 +227,12 @@ def test_refusals():
         t2 = Tree()
         t2.run("step", "tt_t27", [("lock_offset_ps", 10)])
         t2.change(path)
-        ok, last = refused(t2, ["step at tt_t27", "changed since", path])
-        record(f"stale figure refused ({path} changed)", ok, last)
+        r = t2.datasheet()
+        row = [l for l in (t2.dir / "README.md").read_text().splitlines()
+               if l.startswith("| closed_loop_lock ")]
+        ok = (r.returncode == 0 and len(row) == 1 and "| 10 (10 .. 10, 1)" in row[0]
+              and f"changed since: {path}" in row[0] and "STALE" in row[0])
+        record(f"stale figure shown and marked ({path} changed)", ok, row[:1] or r.stderr.strip()[-200:])
         t2.close()
     t.close()
     for commit, words in (("+modified", ["differed from commit"]), ("unknown", ["unknown commit"]),

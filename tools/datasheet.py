@@ -43,6 +43,7 @@ class Run:
     command: str = ""
     commit: str = ""
     failed: bool = False
+    changed: list = field(default_factory=list)
     values: dict = field(default_factory=dict)
 
 
@@ -78,7 +79,8 @@ def bench_paths(bench, repo):
 
 
 def check_fresh(run, repo):
-    """Refuse a run made at an unknown commit, in a modified work tree, or before its bench changed."""
+    """Refuse a run made at an unknown commit or in a modified work tree; list in RUN.changed the
+    bench's files changed since its commit, so that its figures are shown marked."""
     where = f"{run.bench} at {run.tag} ({run.folder / 'figures.txt'})"
     c = run.commit
     if c == "unknown":
@@ -91,9 +93,7 @@ def check_fresh(run, repo):
                         *bench_paths(run.bench, repo)], capture_output=True, text=True)
     if r.returncode != 0:
         raise DatasheetError(f"{where}: commit {c} not found in {repo}: {r.stderr.strip()}")
-    if r.stdout.strip():
-        changed = ", ".join(r.stdout.split()[:5])
-        raise DatasheetError(f"{where}: bench changed since commit {c[:10]} ({changed})")
+    run.changed = r.stdout.split()
 
 
 def tag_of(folder, corners):
@@ -188,12 +188,13 @@ def runs_text(runs):
     """The runs named by command and commit: `CMD` at TAGS, commit HASH; ..."""
     groups = {}
     for r in runs:
-        groups.setdefault((command_of(r), r.commit), []).append(r)
+        groups.setdefault((command_of(r), r.commit, tuple(r.changed)), []).append(r)
     out = []
-    for (cmd, commit), group in groups.items():
+    for (cmd, commit, changed), group in groups.items():
         if len(group) == 1 and not cmd.startswith("signoff "):
             cmd = group[0].command
-        out.append(f"`{cmd}` at {', '.join(r.tag for r in group)}, commit {commit[:10]}")
+        stale = f" (bench changed since: {', '.join(changed[:5])})" if changed else ""
+        out.append(f"`{cmd}` at {', '.join(r.tag for r in group)}, commit {commit[:10]}{stale}")
     return "; ".join(out)
 
 
@@ -235,6 +236,8 @@ def evaluate(spec, runs, corners, pending):
         row["status"] = f"pending: {reason}"
     else:
         row["status"] = "NOT MET" + (f" (pending: {reason})" if reason else "")
+    if any(r.changed for r in used):
+        row["status"] = f"{row['status']}; STALE, bench changed since its run"
     return row
 
 

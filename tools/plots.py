@@ -47,6 +47,9 @@ def runs_of(bench, corners, args, names):
         tag = f"{n}_t{float(corners[n]['temp']):g}"
         if tag not in have:
             raise ds.DatasheetError(f"no run of {bench} at {tag}")
+        if have[tag].changed:
+            raise ds.DatasheetError(f"{bench} at {tag}: bench changed since commit "
+                                    f"{have[tag].commit[:10]} ({', '.join(have[tag].changed[:5])})")
         out.append(have[tag])
     return out
 
