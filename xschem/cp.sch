@@ -181,18 +181,18 @@ C {lab_pin.sym} 1020 900 0 0 {name=l106 lab=vcn}
 C {lab_pin.sym} 1060 930 0 0 {name=l107 lab=ndc}
 C {lab_pin.sym} 1060 900 0 0 {name=l108 lab=vss}
 T {MNDC: cascode of the sink diode (low-voltage cascode mirror)} 980 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 900 0 0 {name=MND l=1u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 900 0 0 {name=MND l=2u w=16u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 870 0 0 {name=l109 lab=ndc}
 C {lab_pin.sym} 1440 900 0 0 {name=l110 lab=nbn}
 C {lab_pin.sym} 1480 930 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1480 900 0 0 {name=l112 lab=vss}
-T {MND: sink diode, 2 pump units (Icp/4 a unit), Vds set like MNS's; 8u/1u like MNS} 1400 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNS l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {MND: sink diode, 2 pump units (Icp/4 a unit), Vds set like MNS's; 16u/2u like MNS} 1400 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 900 0 0 {name=MNS l=2u w=16u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 870 0 0 {name=l113 lab=nsc}
 C {lab_pin.sym} 1860 900 0 0 {name=l114 lab=nbn}
 C {lab_pin.sym} 1900 930 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1900 900 0 0 {name=l116 lab=vss}
-T {MNS: dn sink Icp: 4 units; W for low Vdsat so it fits under vs = 0.2 vdd. 8u/1u, four times the area of 4u/0.5u at the same W/L, for random mismatch with MNR} 1820 790 0 0 0.2 0.2 {}
+T {MNS: dn sink Icp: 4 units; W for low Vdsat so it fits under vs = 0.2 vdd. 16u/2u at the W/L of 4u/0.5u, sixteen times its area: the sink pair set most of the random up/dn mismatch (2.2 % of 1.9 % at 8u/1u)} 1820 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=MNC l=0.26u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 870 0 0 {name=l117 lab=nn}
 C {lab_pin.sym} 2280 900 0 0 {name=l118 lab=vcn}
@@ -261,12 +261,12 @@ C {capa.sym} 200 1500 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 200 1470 0 0 {name=l159 lab=nn}
 C {lab_pin.sym} 200 1530 0 0 {name=l160 lab=vss}
 T {Cw2: wire load estimate, until drawn} 140 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1500 0 0 {name=MNR l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1500 0 0 {name=MNR l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1470 0 0 {name=l161 lab=nrc}
 C {lab_pin.sym} 600 1500 0 0 {name=l162 lab=nbn}
 C {lab_pin.sym} 640 1530 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 640 1500 0 0 {name=l164 lab=vss}
-T {MNR: replica sink, 1 unit (Icp/4); its area sets most of the random mismatch} 560 1390 0 0 0.2 0.2 {}
+T {MNR: replica sink, 1 unit (Icp/4); 16u/2u like MNS, its area sets most of the random mismatch} 560 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1500 0 0 {name=MNRC l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 0 {name=l165 lab=nrn}
 C {lab_pin.sym} 1020 1500 0 0 {name=l166 lab=vcn}
