@@ -192,7 +192,7 @@ C {lab_pin.sym} 1900 870 0 0 {name=l113 lab=nsc}
 C {lab_pin.sym} 1860 900 0 0 {name=l114 lab=nbn}
 C {lab_pin.sym} 1900 930 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1900 900 0 0 {name=l116 lab=vss}
-T {MNS: dn sink Icp: 4 units; W for low Vdsat so it fits under vs = 0.2 vdd. 16u/2u at the W/L of 4u/0.5u, sixteen times its area: the sink pair set most of the random up/dn mismatch (2.2 % of 1.9 % at 8u/1u)} 1820 790 0 0 0.2 0.2 {}
+T {MNS: dn sink Icp: 4 units; W for low Vdsat so it fits under vs = 0.2 vdd. 16u/2u, four times the area of 8u/1u at the same W/L and Vdsat: the sink pair set most of the random up/dn mismatch} 1820 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=MNC l=0.26u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 870 0 0 {name=l117 lab=nn}
 C {lab_pin.sym} 2280 900 0 0 {name=l118 lab=vcn}
