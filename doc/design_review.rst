@@ -125,12 +125,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        46 to 64 ps at 3 sigma against a 30 ps share.
      - high
      - Pump pairs of about three times the area, FVC sources and sinks of 8 to 16 times, and the
-       FVC share raised to 10 ps.
+       FVC share raised to 10 ps. The pump's sink pair, which set most of its sigma, then went to
+       16u/2u, four times the area of 8u/1u at the same W/L.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
-     - Open for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench in the project's tests on a clean
-       clone at commit d35655d) with its sink and source pairs four and three times larger, then
-       2.59 % on the same pump at commit da46570, after bias_gen gained devices (listed). Open for the
-       FVC: 6.36 % at commit da46570 (8.41 % at 5ff895d; fvc_mismatch bench, listed);
+     - Covered at tt for the pump: 1.44 % (1 sigma, 30 seeds, python3 benches/cp.py --corner tt at
+       commit 83f524e), against 2.59 % by the same bench at 4196a03 with the sink pair at 8u/1u.
+       Open for the FVC: 6.36 % at commit da46570 (8.41 % at 5ff895d; fvc_mismatch bench, listed);
        a repair with 4u/4u sources and 4u/8u sinks gave 1.73 % by the same bench but is not landed
        (its fvc bench fails its rest test, and no loop bench has run with it). The spe bench is not
        built.
