@@ -62,7 +62,7 @@ pump is that of 83f524e.
 Icp at code 16 rose by 0.8 to 1.4 %. The pulse pair's worst charge, at vs = 0.2 vdd at every
 corner, rose by 0.11 to 0.43 fC (1.0 to 5.6 ps, the most at ss_hot). The sink's drain at nsc is
 twice as wide now, a likely cause that was not separated, and no check of the cp bench bounds this
-figure. The pair's charge at 0.5 vdd fell at every corner.
+figure. The pair's charge at 0.5 vdd fell at tt and ss_hot and rose by 0.12 fC at ff_cold.
 
 `python3 benches/step.py --corner tt` at 83f524e printed lock_offset_ps 35.06, drift_ps 0.4346,
 error_pct 2.861 and icp_ua 85.48 (707 s).
