@@ -34,13 +34,13 @@ T {QF2: Nx=1 EF, other side} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RFC1 w=1e-6 l=3.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1040 -30 0 0 {name=l18 lab=ckp}
 C {lab_pin.sym} 1040 30 0 0 {name=l19 lab=cf1}
-T {RFC1: 1 kohm in the sink's collector: takes 0.2 V, so the sink's Vce stays near 1.45 V at ff_cold (1.67 V without it)} 980 50 0 0 0.2 0.2 {}
+T {RFC1: 1 kohm in the cascode's collector: takes 0.2 V of its Vce (0.5 V left at ss_hot)} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RFC2 w=1e-6 l=3.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1300 -30 0 0 {name=l20 lab=ckn}
 C {lab_pin.sym} 1300 30 0 0 {name=l21 lab=cf2}
 T {RFC2: 1 kohm, other side} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 1560 0 0 0 {name=QFS1 model=npn13G2_5t spiceprefix=X Nx=2}
-C {lab_pin.sym} 1580 -50 0 0 {name=l22 lab=cf1}
+C {lab_pin.sym} 1580 -50 0 0 {name=l22 lab=kf1}
 C {lab_pin.sym} 1520 0 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} 1580 50 0 0 {name=l24 lab=ef1}
 C {lab_pin.sym} 1610 50 0 0 {name=l25 lab=vss}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=ef1}
 C {lab_pin.sym} 1820 30 0 0 {name=l28 lab=vss}
 T {RFS1: 500 ohm: 0.1 V at 200 uA (1 kohm / 2)} 1760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 0 200 0 0 {name=QFS2 model=npn13G2_5t spiceprefix=X Nx=2}
-C {lab_pin.sym} 20 150 0 0 {name=l29 lab=cf2}
+C {lab_pin.sym} 20 150 0 0 {name=l29 lab=kf2}
 C {lab_pin.sym} -40 200 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 20 250 0 0 {name=l31 lab=ef2}
 C {lab_pin.sym} 50 250 0 0 {name=l32 lab=vss}
@@ -207,6 +207,41 @@ C {capa.sym} 780 800 0 0 {name=Cw_outn m=1 value=10f footprint=1206 device="cera
 C {lab_pin.sym} 780 770 0 0 {name=l128 lab=outn}
 C {lab_pin.sym} 780 830 0 0 {name=l129 lab=vss}
 T {Cw_outn: wire load estimate, until drawn} 720 850 0 0 0.2 0.2 {}
+T {Cascodes: with vcc up and no tail current (en low, or bias_gen starting) the followers' emitters sit near vcc - 0.5 V, and the sinks would hold all of it (2.1 V at ff_cold, 105 C). QFC1 and QFC2 on cb = 0.6 vcc split it, and RMB and RSB hold the latch tails' collectors down in that state.} -400 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=RCB1 w=1e-6 l=153.8e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 0 1070 0 0 {name=lrcb1a lab=vcc}
+C {lab_pin.sym} 0 1130 0 0 {name=lrcb1b lab=cb}
+T {RCB1: 40 kohm over RCB2's 60 kohm: cb = 0.6 vcc at 25 uA} -60 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 1100 0 0 {name=RCB2 w=1e-6 l=230.8e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 260 1070 0 0 {name=lrcb2a lab=cb}
+C {lab_pin.sym} 260 1130 0 0 {name=lrcb2b lab=vss}
+T {RCB2: 60 kohm; 24 kohm seen from cb, 40 mV under the cascodes' base current at ss_hot} 200 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CCB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1070 0 0 {name=lccba lab=cb}
+C {lab_pin.sym} 520 1130 0 0 {name=lccbb lab=vss}
+T {CCB: 0.5 pF holds cb against the followers' swing through the cascodes} 460 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2_5t.sym} 780 1100 0 0 {name=QFC1 model=npn13G2_5t spiceprefix=X Nx=1}
+C {lab_pin.sym} 800 1050 0 0 {name=lqfc1c lab=cf1}
+C {lab_pin.sym} 740 1100 0 0 {name=lqfc1b lab=cb}
+C {lab_pin.sym} 800 1150 0 0 {name=lqfc1e lab=kf1}
+C {lab_pin.sym} 830 1150 0 0 {name=lqfc1s lab=vss}
+C {lab_pin.sym} 850 1100 0 0 {name=lqfc1t lab=vss}
+T {QFC1: Nx=1 cascode at the sink's 200 uA; QFS1 at 0.5 V running at ss_hot, under 1.2 V with no current} 720 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2_5t.sym} 1040 1100 0 0 {name=QFC2 model=npn13G2_5t spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 1050 0 0 {name=lqfc2c lab=cf2}
+C {lab_pin.sym} 1000 1100 0 0 {name=lqfc2b lab=cb}
+C {lab_pin.sym} 1060 1150 0 0 {name=lqfc2e lab=kf2}
+C {lab_pin.sym} 1090 1150 0 0 {name=lqfc2s lab=vss}
+C {lab_pin.sym} 1110 1100 0 0 {name=lqfc2t lab=vss}
+T {QFC2: as QFC1} 980 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 1100 0 0 {name=RMB w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1300 1070 0 0 {name=lrmba lab=tm}
+C {lab_pin.sym} 1300 1130 0 0 {name=lrmbb lab=vss}
+T {RMB: 50 kohm bleed: with no tail current it draws 30 uA through QF1 and the clock pair, holding QMT under 1.6 V (1.68 V at ff_cold, 105 C without it); 14 uA running} 1240 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1560 1100 0 0 {name=RSB w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1560 1070 0 0 {name=lrsba lab=ts}
+C {lab_pin.sym} 1560 1130 0 0 {name=lrsbb lab=vss}
+T {RSB: as RMB, for QST} 1500 1150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=outp}

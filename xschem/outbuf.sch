@@ -46,9 +46,9 @@ T {QA2: Nx=1 input pair} 1500 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RAS w=2e-6 l=1.68e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1820 -30 0 0 {name=l24 lab=ea}
 C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=ta}
-T {RAS: 250 ohm in series with the tail: takes 0.15 V so the tail's Vce stays under 1.5 V at ff_cold} 1760 50 0 0 0.2 0.2 {}
+T {RAS: 250 ohm in series with the cascode: takes 0.15 V of its Vce (0.55 V left at ss_hot)} 1760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 0 200 0 0 {name=QAT model=npn13G2_5t spiceprefix=X Nx=6}
-C {lab_pin.sym} 20 150 0 0 {name=l26 lab=ta}
+C {lab_pin.sym} 20 150 0 0 {name=l26 lab=ca}
 C {lab_pin.sym} -40 200 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} 20 250 0 0 {name=l28 lab=eta}
 C {lab_pin.sym} 50 250 0 0 {name=l29 lab=vss}
@@ -81,42 +81,42 @@ C {lab_pin.sym} 1350 250 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1370 200 0 0 {name=l46 lab=vss}
 T {QO2: Nx=3 output pair} 1240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 1560 200 0 0 {name=QOT1 model=npn13G2_5t spiceprefix=X Nx=4}
-C {lab_pin.sym} 1580 150 0 0 {name=l47 lab=eo}
+C {lab_pin.sym} 1580 150 0 0 {name=l47 lab=co}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 lab=ibias}
 C {lab_pin.sym} 1580 250 0 0 {name=l49 lab=eto}
 C {lab_pin.sym} 1610 250 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1630 200 0 0 {name=l51 lab=vss}
 T {QOT1: Nx=4, one of six in parallel: tail 2.6 mA (the model's Csub goes negative above Nx=15)} 1500 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 1820 200 0 0 {name=QOT2 model=npn13G2_5t spiceprefix=X Nx=4}
-C {lab_pin.sym} 1840 150 0 0 {name=l52 lab=eo}
+C {lab_pin.sym} 1840 150 0 0 {name=l52 lab=co}
 C {lab_pin.sym} 1780 200 0 0 {name=l53 lab=ibias}
 C {lab_pin.sym} 1840 250 0 0 {name=l54 lab=eto}
 C {lab_pin.sym} 1870 250 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1890 200 0 0 {name=l56 lab=vss}
 T {QOT2: Nx=4, tail unit} 1760 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 0 400 0 0 {name=QOT3 model=npn13G2_5t spiceprefix=X Nx=4}
-C {lab_pin.sym} 20 350 0 0 {name=l57 lab=eo}
+C {lab_pin.sym} 20 350 0 0 {name=l57 lab=co}
 C {lab_pin.sym} -40 400 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 20 450 0 0 {name=l59 lab=eto}
 C {lab_pin.sym} 50 450 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 70 400 0 0 {name=l61 lab=vss}
 T {QOT3: Nx=4, tail unit} -60 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 260 400 0 0 {name=QOT4 model=npn13G2_5t spiceprefix=X Nx=4}
-C {lab_pin.sym} 280 350 0 0 {name=l62 lab=eo}
+C {lab_pin.sym} 280 350 0 0 {name=l62 lab=co}
 C {lab_pin.sym} 220 400 0 0 {name=l63 lab=ibias}
 C {lab_pin.sym} 280 450 0 0 {name=l64 lab=eto}
 C {lab_pin.sym} 310 450 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 330 400 0 0 {name=l66 lab=vss}
 T {QOT4: Nx=4, tail unit} 200 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 520 400 0 0 {name=QOT5 model=npn13G2_5t spiceprefix=X Nx=4}
-C {lab_pin.sym} 540 350 0 0 {name=l67 lab=eo}
+C {lab_pin.sym} 540 350 0 0 {name=l67 lab=co}
 C {lab_pin.sym} 480 400 0 0 {name=l68 lab=ibias}
 C {lab_pin.sym} 540 450 0 0 {name=l69 lab=eto}
 C {lab_pin.sym} 570 450 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 590 400 0 0 {name=l71 lab=vss}
 T {QOT5: Nx=4, tail unit} 460 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 780 400 0 0 {name=QOT6 model=npn13G2_5t spiceprefix=X Nx=4}
-C {lab_pin.sym} 800 350 0 0 {name=l72 lab=eo}
+C {lab_pin.sym} 800 350 0 0 {name=l72 lab=co}
 C {lab_pin.sym} 740 400 0 0 {name=l73 lab=ibias}
 C {lab_pin.sym} 800 450 0 0 {name=l74 lab=eto}
 C {lab_pin.sym} 830 450 0 0 {name=l75 lab=vss}
@@ -142,6 +142,33 @@ C {capa.sym} 0 600 0 0 {name=Cw_clk_n m=1 value=10f footprint=1206 device="ceram
 C {lab_pin.sym} 0 570 0 0 {name=l85 lab=clk_n}
 C {lab_pin.sym} 0 630 0 0 {name=l86 lab=vss}
 T {Cw_clk_n: wire load estimate, until drawn} -60 650 0 0 0.2 0.2 {}
+T {Cascodes: with vcc up and no tail current the tails' collectors sit near vcc - 0.5 V (2.17 V at ff_cold, 105 C). QOC and QAC on cb = 0.66 vcc split it.} -400 780 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RCB1 w=1e-6 l=65.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 0 870 0 0 {name=lrcb1a lab=vcc}
+C {lab_pin.sym} 0 930 0 0 {name=lrcb1b lab=cb}
+T {RCB1: 17 kohm over RCB2's 33 kohm: cb = 0.66 vcc at 50 uA, 0.1 V lower at ss_hot under the cascodes' base current (beta near 300 at 105 C)} -60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=RCB2 w=1e-6 l=126.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 260 870 0 0 {name=lrcb2a lab=cb}
+C {lab_pin.sym} 260 930 0 0 {name=lrcb2b lab=vss}
+T {RCB2: 33 kohm} 200 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 900 0 0 {name=CCB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 870 0 0 {name=lccba lab=cb}
+C {lab_pin.sym} 520 930 0 0 {name=lccbb lab=vss}
+T {CCB: 1 pF holds cb against the tail nodes' swing at twice the clock} 460 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2_5t.sym} 780 900 0 0 {name=QOC model=npn13G2_5t spiceprefix=X Nx=4}
+C {lab_pin.sym} 800 850 0 0 {name=lqocc lab=eo}
+C {lab_pin.sym} 740 900 0 0 {name=lqocb lab=cb}
+C {lab_pin.sym} 800 950 0 0 {name=lqoce lab=co}
+C {lab_pin.sym} 830 950 0 0 {name=lqocs lab=vss}
+C {lab_pin.sym} 850 900 0 0 {name=lqoct lab=vss}
+T {QOC: Nx=4 cascode, 0.65 mA an emitter at 2.6 mA; one device, so eo carries less collector capacitance than the six tail units did} 720 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2_5t.sym} 1040 900 0 0 {name=QAC model=npn13G2_5t spiceprefix=X Nx=2}
+C {lab_pin.sym} 1060 850 0 0 {name=lqacc lab=ta}
+C {lab_pin.sym} 1000 900 0 0 {name=lqacb lab=cb}
+C {lab_pin.sym} 1060 950 0 0 {name=lqace lab=ca}
+C {lab_pin.sym} 1090 950 0 0 {name=lqacs lab=vss}
+C {lab_pin.sym} 1110 900 0 0 {name=lqact lab=vss}
+T {QAC: Nx=2 cascode at 0.6 mA} 980 950 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=clk_p}
