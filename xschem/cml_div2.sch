@@ -216,10 +216,6 @@ C {sg13g2_pr/rppd.sym} 260 1100 0 0 {name=RCB2 w=1e-6 l=230.8e-6 model=rppd spic
 C {lab_pin.sym} 260 1070 0 0 {name=lrcb2a lab=cb}
 C {lab_pin.sym} 260 1130 0 0 {name=lrcb2b lab=vss}
 T {RCB2: 60 kohm; 24 kohm seen from cb, 40 mV under the cascodes' base current at ss_hot} 200 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CCB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1070 0 0 {name=lccba lab=cb}
-C {lab_pin.sym} 520 1130 0 0 {name=lccbb lab=vss}
-T {CCB: 0.5 pF holds cb against the followers' swing through the cascodes} 460 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 780 1100 0 0 {name=QFC1 model=npn13G2_5t spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 1050 0 0 {name=lqfc1c lab=cf1}
 C {lab_pin.sym} 740 1100 0 0 {name=lqfc1b lab=cb}
@@ -234,14 +230,22 @@ C {lab_pin.sym} 1060 1150 0 0 {name=lqfc2e lab=kf2}
 C {lab_pin.sym} 1090 1150 0 0 {name=lqfc2s lab=vss}
 C {lab_pin.sym} 1110 1100 0 0 {name=lqfc2t lab=vss}
 T {QFC2: as QFC1} 980 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1300 1100 0 0 {name=RMB w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=RMB w=1e-6 l=192.3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1300 1070 0 0 {name=lrmba lab=tm}
 C {lab_pin.sym} 1300 1130 0 0 {name=lrmbb lab=vss}
-T {RMB: 50 kohm bleed: with no tail current it draws 30 uA through QF1 and the clock pair, holding QMT under 1.6 V (1.68 V at ff_cold, 105 C without it); 14 uA running} 1240 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1560 1100 0 0 {name=RSB w=0.5e-6 l=18e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {RMB: 50 kohm rppd bleed (in rhigh the deck's operating point at ff_cold, 105 C failed to converge): with no tail current it draws 30 uA through QF1 and the clock pair, holding QMT under 1.6 V (1.68 V at ff_cold, 105 C without it); 14 uA running} 1240 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1100 0 0 {name=RSB w=1e-6 l=192.3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1560 1070 0 0 {name=lrsba lab=ts}
 C {lab_pin.sym} 1560 1130 0 0 {name=lrsbb lab=vss}
 T {RSB: as RMB, for QST} 1500 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CCB1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1070 0 0 {name=lccb1a lab=vcc}
+C {lab_pin.sym} 520 1130 0 0 {name=lccb1b lab=cb}
+T {CCB1: 0.6 pF from vcc over CCB2, the resistors' ratio: cb follows a 2 ns supply ramp at 0.6 vcc (with a capacitor to vss alone cb lagged, and the ramp put 1.90 V on QFC2)} 460 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1300 0 0 {name=CCB2 model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 0 {name=lccb2a lab=cb}
+C {lab_pin.sym} 520 1330 0 0 {name=lccb2b lab=vss}
+T {CCB2: 0.4 pF to vss, holds cb against the tails' swing through the cascodes} 460 1350 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=outp}

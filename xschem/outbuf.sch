@@ -151,10 +151,6 @@ C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=RCB2 w=1e-6 l=126.9e-6 model=rppd spice
 C {lab_pin.sym} 260 870 0 0 {name=lrcb2a lab=cb}
 C {lab_pin.sym} 260 930 0 0 {name=lrcb2b lab=vss}
 T {RCB2: 33 kohm} 200 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 900 0 0 {name=CCB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 870 0 0 {name=lccba lab=cb}
-C {lab_pin.sym} 520 930 0 0 {name=lccbb lab=vss}
-T {CCB: 1 pF holds cb against the tail nodes' swing at twice the clock} 460 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 780 900 0 0 {name=QOC model=npn13G2_5t spiceprefix=X Nx=4}
 C {lab_pin.sym} 800 850 0 0 {name=lqocc lab=eo}
 C {lab_pin.sym} 740 900 0 0 {name=lqocb lab=cb}
@@ -169,6 +165,14 @@ C {lab_pin.sym} 1060 950 0 0 {name=lqace lab=ca}
 C {lab_pin.sym} 1090 950 0 0 {name=lqacs lab=vss}
 C {lab_pin.sym} 1110 900 0 0 {name=lqact lab=vss}
 T {QAC: Nx=2 cascode at 0.6 mA} 980 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 900 0 0 {name=CCB1 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 870 0 0 {name=lccb1a lab=vcc}
+C {lab_pin.sym} 520 930 0 0 {name=lccb1b lab=cb}
+T {CCB1: 0.98 pF from vcc over CCB2, the resistors' ratio: cb follows a 2 ns supply ramp at 0.66 vcc (with a capacitor to vss alone it lags)} 460 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1100 0 0 {name=CCB2 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1070 0 0 {name=lccb2a lab=cb}
+C {lab_pin.sym} 520 1130 0 0 {name=lccb2b lab=vss}
+T {CCB2: 0.5 pF to vss, holds cb against the tails' swing through the cascodes} 460 1150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=clk_p}
