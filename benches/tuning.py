@@ -278,19 +278,23 @@ class Sim:
                                               else 1.0)
         return out
 
-    def point(self, temp, band, frac, guess, tag, slack=1.0, method="trap"):
-        """GHz of BAND at FRAC vdd alone, its window stretched by SLACK."""
+    def point(self, temp, band, frac, guess, tag, slack=1.0, method="trap", fine=1):
+        """GHz of BAND at FRAC vdd alone, its window stretched by SLACK, its step divided by
+        FINE."""
         self.n += 1
         name = f"{tag}_b{band:02d}_{self.n:03d}"
         per, tstop, step = self.window(guess, slack)
         try:
-            (d,), v = self.run(temp, [(frac * self.corner.vdd, tstop, step, band)], name,
+            (d,), v = self.run(temp, [(frac * self.corner.vdd, tstop, step / fine, band)], name,
                                method=method)
         except coedra.BenchError as e:
-            # A numerical stop gets one more try with a smaller step, then one with gear: trap
-            # met NaN in a self-heating npn's temperature limiting at tt and 105 C on band 0.
-            if "timestep too small" not in str(e).lower() or method != "trap":
+            # A numerical stop gets one more try with a smaller step, then one with gear, then
+            # gear at half the step: trap met NaN in a self-heating npn's temperature limiting at
+            # tt and 105 C on band 0, and gear met it in bias_gen's xq1 at ff_cold and 105 C.
+            if "timestep too small" not in str(e).lower() or fine > 1:
                 raise
+            if method == "gear":
+                return self.point(temp, band, frac, guess, tag, slack, method="gear", fine=2)
             if slack < 1.5:
                 return self.point(temp, band, frac, 1.3 * guess, tag, slack * 1.6)
             return self.point(temp, band, frac, guess, tag, slack, method="gear")
@@ -301,7 +305,8 @@ class Sim:
             if slack >= 4:
                 raise coedra.BenchError(f"band {band} at vctrl = {frac:g} vdd does not settle "
                                         f"({e})")
-            return self.point(temp, band, frac, guess, tag, slack * 2, method=method)
+            return self.point(temp, band, frac, guess, tag, slack * 2, method=method,
+                              fine=fine)
 
 
 def pilot(sim, temp):
