@@ -205,9 +205,13 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        (largest Vce 1.12 V enabled, 1.52 V through start-up, 0.20 V with en low; bias bench own
        checks in the project's tests on a clean clone at commit 07aa283), and cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring
        (tuning bench vce_max_v 1.42 to 1.54 V, on outbuf; python3 benches/tuning.py at three corners,
-       commit 57d15d1). Open: through the tuning bench's 20 ns supply ramp the CML tails of the
-       dividers, ring and outbuf carry no current yet and hold 1.83 to 1.90 V (listed under
-       own/tuning.vce_ramp_max_v).
+       commit 57d15d1). Cascodes from a divider inside each cell over the dividers' follower
+       sinks and outbuf's tails, and bleeds on the dividers' latch tails, hold every npn of those
+       cells under 1.6 V with no tail current: 0 of 93 npn above 1.6 V with en low at ff_cold
+       (1.48 V at most), and vce_ramp_max_v 1.547 V at ff_cold and -40 C (python3
+       benches/tuning.py --corner ff_cold --temp -40, commit 14dc410). Open: at ff_cold and
+       105 C the ramp puts 1.846 V on the ring's own cascodes, whose bias node lags the ramp, and
+       tt and ss_hot await the next sign-off run (listed under own/tuning.vce_ramp_max_v).
    * - R-9
      - Block benches drive their blocks with ideal edges, currents, phases and biases, so figures
        such as the filter's glitch may read better than in the loop.

@@ -13,3 +13,12 @@ run, 432 points).
 Fix: a point stopped that way gets one more try with a smaller step, as before, and then one with
 gear. Gear is used only for a point that trap cannot run; how far its damping moves a point's
 frequency against trap was not measured.
+
+At ff_cold and 105 C, once the dividers' and outbuf's cascodes were in (commit dcf35be), the pilot
+on band 0 stopped with gear as well, 0.41 ns after the start in bias_gen's xq1, whose VBIC
+temperature limiting had received NaN. The same deck with the earlier dividers and buffer ran
+through, and so did each variant with only part of the change, so the stop follows small changes
+anywhere in the deck rather than one device. The same deck with gear at half the step runs
+through (1119 points). Fix: a point that gear also stops gets one more try with gear at half the
+step (commit 14dc410), and python3 benches/tuning.py --corner ff_cold --temp 105 then ran to its
+end at that commit.
