@@ -34,7 +34,7 @@ T {QF2: Nx=1 EF, other side} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RFC1 w=1e-6 l=3.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1040 -30 0 0 {name=l18 lab=ckp}
 C {lab_pin.sym} 1040 30 0 0 {name=l19 lab=cf1}
-T {RFC1: 1 kohm in the cascode's collector: takes 0.2 V of its Vce (0.5 V left at ss_hot)} 980 50 0 0 0.2 0.2 {}
+T {RFC1: 1 kohm in the cascode's collector: takes 0.2 V of its Vce (0.6 V left at ss_hot)} 980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RFC2 w=1e-6 l=3.6e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1300 -30 0 0 {name=l20 lab=ckn}
 C {lab_pin.sym} 1300 30 0 0 {name=l21 lab=cf2}

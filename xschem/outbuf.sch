@@ -46,7 +46,7 @@ T {QA2: Nx=1 input pair} 1500 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RAS w=2e-6 l=1.68e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1820 -30 0 0 {name=l24 lab=ea}
 C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=ta}
-T {RAS: 250 ohm in series with the cascode: takes 0.15 V of its Vce (0.55 V left at ss_hot)} 1760 50 0 0 0.2 0.2 {}
+T {RAS: 250 ohm in series with the cascode: takes 0.15 V of its Vce (0.6 V left at ss_hot)} 1760 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 0 200 0 0 {name=QAT model=npn13G2_5t spiceprefix=X Nx=6}
 C {lab_pin.sym} 20 150 0 0 {name=l26 lab=ca}
 C {lab_pin.sym} -40 200 0 0 {name=l27 lab=ibias}
@@ -146,7 +146,7 @@ T {Cascodes: with vcc up and no tail current the tails' collectors sit near vcc 
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RCB1 w=1e-6 l=65.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 0 870 0 0 {name=lrcb1a lab=vcc}
 C {lab_pin.sym} 0 930 0 0 {name=lrcb1b lab=cb}
-T {RCB1: 17 kohm over RCB2's 33 kohm: cb = 0.66 vcc at 50 uA, 0.1 V lower at ss_hot under the cascodes' base current (beta near 300 at 105 C)} -60 950 0 0 0.2 0.2 {}
+T {RCB1: 17 kohm over RCB2's 33 kohm: cb = 0.66 vcc at 50 uA, 0.12 V lower at ss_hot under the cascodes' base current (beta near 300 at 105 C)} -60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=RCB2 w=1e-6 l=126.9e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 260 870 0 0 {name=lrcb2a lab=cb}
 C {lab_pin.sym} 260 930 0 0 {name=lrcb2b lab=vss}
