@@ -57,8 +57,10 @@ export of that commit), 319.9, 312.7 and 312.5 mV now. Supply current from vcc a
 points rose by 0.148 mA at tt (0.37 mW), 0.125 mA at ss_hot (0.30 mW) and 0.174 mA at ff_cold
 (0.46 mW), dividers, bleeds and the buffer's cascode divider together.
 
-Still open: at ff_cold and 105 C the ramp's largest Vce is now in the ring, on its own cascodes
-QC1 to QC3 (1.846 V at 4.35 ns). The ring's cb (7.5 and 16 kohm with 1 pF to vss) lags the ramp:
-the ramp deck run by hand with cb saved gives 0.15 vcc at 2 ns and 0.67 vcc only at 20 ns. The fix
-is the same as here, a capacitor of about 2.1 pF from vcc to the ring's cb, which changes the drawn
-ring and is not made.
+At ff_cold and 105 C the ramp's largest Vce then moved into the ring, on its own cascodes QC1 to
+QC3 (1.846 V at 4.35 ns, commit 14dc410). The ring's cb (7.5 and 16 kohm with 1 pF to vss) lagged
+the ramp: the ramp deck run by hand with cb saved gave 0.15 vcc at 2 ns and 0.67 vcc only at 20 ns.
+The ring's cb now has 2.15 pF from vcc as well, in the resistors' ratio with the 1 pF. With it the
+ramp's largest Vce at ff_cold and 105 C is 1.458 V, on xd1.xqmt, with every band row met (vc_*_pct
+48.84 to 50.37, overlap_pct at least 64.7, clk_swing_mv 345.5; python3 benches/tuning.py --corner
+ff_cold --temp 105 at commit 13096b3).
