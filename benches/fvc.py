@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench fvc: the frequency-to-voltage converter and its servo at one corner (DR-3, R-1, R-11)."""
+"""Bench fvc: the frequency-to-voltage converter and its servo at one corner (DR-3, R-1, R-9, R-11)."""
 import concurrent.futures as cf
 import sys
 from pathlib import Path
@@ -8,111 +8,212 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra as C
+from loop import NODESET, START  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+LEAVES = ["bias_gen", "cp", "ref_rx", "cml2cmos", "tspc_div23", "dlf_phase", "dlf", "fvc"]
 FREF = 125e6
+TREF = 1 / FREF
 FDIV = (120e6, 125e6, 130e6)
-TR = 50e-12
-IFVC16 = 1.48e-6        # ifvc at trim code 16, Icp 74 uA / 50
-IFVC10 = 1.0e-6         # at code 10, Icp 50 uA / 50
+M = 7
+TD = 1e-9               # first ref edge at the source
+TR = 50e-12             # sequencer and trim edges
 WIN = 12                # periods averaged
 BAND = 0.5e-3           # recovery band on vo
 SETTLED = 8             # samples that end a recovery
 SETTLED_SPAN = 0.25e-3  # their span, at most half the band
-T_REC = 1000e-9         # a recovery
-T_STEP = T_REC + 1.2e-9 # trim step or run's rise, just after a ref edge
-T_RUN = 480e-9          # run high until settled
-T_TT = 105.2e-9         # tt run for the held vsrv: run rises after 13 reference periods
-T_MEAS = 140e-9         # balance runs
+# Windows in reference periods. A recovery longer than its window ends unsettled and fails the
+# bench, so a window bounds the run's cost, never a check's limit.
+N_ALIGN = 3             # the divider's run
+N_RAIL = 80             # from a rail (limit 1024 ns)
+N_PRE = 40              # from the loop's start, before the trim step
+N_TRIM = 72             # after the trim step (limit 512 ns, and 8 samples to show it settled)
+N_RUN = 48              # run high, from the loop's start
+N_MEAS = 18             # balance runs
+LEAD = 2e-9             # div's recorded period starts this long before its rising edge
+# A replayed point is a breakpoint of the run: keep those the waveform needs to 2 mV.
+PWL_TOL = 2e-3
+
+CHAIN = """* bench: the second cml_div2's outputs, 880 ohm (its load rppd) behind a 300 mV swing a side,
+* at 7 fdiv into cml2cmos and divm at M = 7
+Vckp ckp_s 0 SIN({vcm} 0.15 {fclk:.9g} 0 0 0)
+Vckn ckn_s 0 SIN({vcm} 0.15 {fclk:.9g} 0 0 180)
+Rckp ckp_s ckp 880
+Rckn ckn_s ckn 880
+xc2c ckp ckn clk vcc vdd 0 cml2cmos
+xdiv clk vdd vdd div vdd 0 divm"""
+
+# Only the divider's run has it: 100 M on vs draws 6 nA, and more through the main source's
+# floating node, against the 0.2 nA allowed into vs with run low.
+SHUNT = """* bench: a shunt of 100 M on every node, as in the lock benches (cml2cmos's latch and divm need it)
+.options rshunt=1e8"""
+
+REPLAY = """* bench: div as divm's output behind cml2cmos at M = 7, recorded over one period in this bench's
+* divider run at {mhz:g} MHz with the same loads, repeated, its rising edge on ref's at the pins
+Vdiv div 0 PWL({points}) r=0"""
 
 
-def deck(name, **fields):
-    return (HERE / name).read_text().format(**fields)
+def deck_text(c, case, div, shunt=False, td_ref=TD, vo_start=None, vr_start=None,
+              tstop=N_MEAS * TREF, t_run=None, t_trim=None, win=(0.0, 0.0), fdiv=FREF, vhold=None):
+    """The bench deck for CASE with the div stimulus DIV. Events at T_RUN and T_TRIM; WIN is the
+    end of the window before the event (i_off) and of the run's last window (i_end, i_fvc)."""
+    never = tstop + 1e-9
+    t_run = never if t_run is None else t_run
+    t_trim = never if t_trim is None else t_trim
+    t2, t4 = win
+    f = dict(case=case, tag=c.tag, header=c.header_text, cells=C.cells(LEAVES),
+             stdcells=C.STDCELLS, root=C.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
+             vhalf=f"{0.5 * c.vdd:g}", div=div, shunt=SHUNT if shunt else "",
+             nodeset="\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in NODESET[c.name].items()),
+             td_ref=f"{td_ref:.6g}", t_run=f"{t_run:.6g}", t_run_end=f"{t_run + TR:.6g}",
+             t_trim=f"{t_trim:.6g}", t_trim_end=f"{t_trim + TR:.6g}",
+             vo_start=f"{0.5 * c.vdd if vo_start is None else vo_start:.6g}",
+             vr_start=f"{0.5 * c.vdd if vr_start is None else vr_start:.6g}",
+             hold="* servo free" if vhold is None else f"Vhold x1.vsrv 0 {vhold:.6g}",
+             tstop=f"{tstop:.6g}", tmax="50p",
+             t1=f"{max(t2 - WIN * TREF, 0):.6g}", t2=f"{t2:.6g}",
+             t3=f"{max(t4 - WIN / fdiv, 0):.6g}", t4=f"{t4:.6g}")
+    return (HERE / "fvc.sp").read_text().format(**f)
 
 
-def common(c, case):
-    return dict(case=case, tag=c.tag, header=c.header_text, cells=C.cells(["fvc"]), vdd=f"{c.vdd:g}",
-                vhalf=f"{0.5 * c.vdd:g}", i_from=f"{IFVC16:g}")
+def columns(rd, case, tstop):
+    """Time and the written vectors: vo, vsrv, vr, vs, pd and div."""
+    d = C.read_wrdata(rd / f"{case}.dat")
+    if d.shape[1] < 7:
+        raise C.BenchError(f"{case}: expected time, vo, vsrv, vr, vs, pd and div columns")
+    C.reached(d[:, 0], tstop, f"{case}.dat")
+    return d
 
 
-def sampled(path, tstop):
-    """Times, and vo, vsrv and vr 1 ns before each ref rising edge, at the phase of a run's start,
-    so the in-cycle ripple drops out."""
-    d = C.read_wrdata(path)
-    if d.shape[1] < 4:
-        raise C.BenchError(f"{path}: expected time, vo, vsrv and vr columns")
+def crossings(t, v, level):
+    """Times where V crosses LEVEL, and whether each is rising."""
+    e = np.nonzero((v[1:] > level) != (v[:-1] > level))[0]
+    return t[e] + (level - v[e]) * (t[e + 1] - t[e]) / (v[e + 1] - v[e]), v[e + 1] > level
+
+
+def record(c, rd, fdiv):
+    """Divider run: cml2cmos and divm on transistors at 7 fdiv. Returns div's last whole period
+    from LEAD before a rising edge, as times from 0 and levels, and ref's delay to the fvc's pin."""
+    case = f"divider_{fdiv / 1e6:g}"
+    tstop = N_ALIGN * TREF
+    div = CHAIN.format(vcm=f"{c.vcc - 0.17:g}", fclk=M * fdiv)
+    log = C.ngspice(deck_text(c, case, div, shunt=True, tstop=tstop, win=(tstop, tstop), fdiv=fdiv),
+                    rd, case)
+    d = columns(rd, case, tstop)
+    t, v = d[:, 0], d[:, 6]
+    at, rising = crossings(t, v, 0.5 * c.vdd)
+    starts = [x - LEAD for x, r in zip(at, rising) if r and x - LEAD + 1 / fdiv <= t[-1] and x > LEAD]
+    if len(starts) < 2:
+        raise C.BenchError(f"{case}: fewer than two whole div periods")
+    t0 = starts[-1]
+    k = np.nonzero((t > t0) & (t < t0 + 1 / fdiv))[0]
+    ts = np.concatenate(([0.0], t[k] - t0, [1 / fdiv]))
+    v0 = float(np.interp(t0, t, v))
+    vs = np.concatenate(([v0], v[k], [v0]))
+    k = simplify(ts, vs, PWL_TOL)
+    return ts[k], vs[k], C.meas(log, "t_ref") % TREF
+
+
+def simplify(t, v, tol):
+    """Indices of a polyline through (T, V) that stays within TOL of every point."""
+    keep = {0, len(t) - 1}
+    stack = [(0, len(t) - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        line = v[a] + (v[b] - v[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        k = int(np.argmax(np.abs(v[a + 1:b] - line))) + a + 1
+        if abs(v[k] - line[k - a - 1]) > tol:
+            keep.add(k)
+            stack += [(a, k), (k, b)]
+    return sorted(keep)
+
+
+def replay(rec, fdiv, t_edge):
+    """The PWL source of a recorded period REC at FDIV, its first rising edge at T_EDGE."""
+    ts, vs, _ = rec
+    start = t_edge - LEAD
+    pts = " ".join(f"{x:.5e} {y:.5g}" for x, y in zip(ts, vs))
+    return REPLAY.format(mhz=fdiv / 1e6, points=pts).replace(") r=0", f") r=0 td={start:.6g}")
+
+
+def sampled(d, td):
+    """Times, and vo, vsrv, vr and vs 1 ns before each ref rising edge at the source, so the
+    in-cycle ripple drops out."""
     t = d[:, 0]
-    C.reached(t, tstop, path.name)
-    ts = np.arange(int(t[-1] * FREF + 1e-6) + 1) / FREF
-    return ts, *(np.interp(ts, t, d[:, k]) for k in (1, 2, 3))
+    ts = td - 1e-9 + np.arange(int((t[-1] - td + 1e-9) * FREF + 1e-6) + 1) / FREF
+    return ts, *(np.interp(ts, t, d[:, k]) for k in (1, 2, 3, 4))
 
 
-def settling(ts, vo, vsrv, vr, t0, t1, case):
-    """Samples between T0 and T1: settled vo, vsrv and vr (means of the last SETTLED), and the time
-    from T0 to the first sample from which vo stays within BAND of its settled value."""
+def width(d, t0, t1, vhalf):
+    """Width of the last whole pulse of pd between T0 and T1."""
+    k = np.nonzero((d[:, 0] >= t0) & (d[:, 0] <= t1))[0]
+    at, rising = crossings(d[k, 0], d[k, 5], vhalf)
+    whole = [i for i in range(1, len(at)) if rising[i - 1] and not rising[i]]
+    if not whole:
+        raise C.BenchError("no whole pulse of pd in the window")
+    return at[whole[-1]] - at[whole[-1] - 1]
+
+
+def settling(ts, vo, vsrv, vr, vs, t0, t1, case):
+    """Samples between T0 and T1: settled vo, vsrv, vr and vs (means of the last SETTLED), and the
+    time from T0 to the first sample from which vo stays within BAND of its settled value."""
     k = np.nonzero((ts > t0) & (ts < t1))[0]
-    v_end = float(np.mean(vo[k[-SETTLED:]]))
+    last = k[-SETTLED:]
+    v_end = float(np.mean(vo[last]))
     late = k[np.abs(vo[k] - v_end) > BAND]
     first_in = min(late[-1] + 1, k[-1]) if len(late) else k[0]
-    span = float(np.ptp(vo[k[-SETTLED:]]))
-    return dict(vo=v_end, vsrv=float(np.mean(vsrv[k[-SETTLED:]])),
-                vr=float(np.mean(vr[k[-SETTLED:]])), t_rec=ts[first_in] - t0,
+    span = float(np.ptp(vo[last]))
+    return dict(vo=v_end, vsrv=float(np.mean(vsrv[last])), vr=float(np.mean(vr[last])),
+                vs=float(np.mean(vs[last])), t_rec=ts[first_in] - t0,
                 unsettled=None if span <= SETTLED_SPAN else
                 f"{case}: vo not settled by {t1 * 1e9:g} ns (last {SETTLED} samples span {span * 1e3:.3f} mV)")
 
 
-def recover(c, rd, case, vo_start, tstop, t_trim=None, t_run=None):
-    """One run from vo = VO_START with run low: the recovery from the start, then the settling
-    after the trim step at T_TRIM or with run high from T_RUN. i_off is the mean current into vs
-    over the WIN reference periods before that event (or the stop), i_end over the last WIN."""
-    t_event = t_trim or t_run
-    t2 = (t_event or tstop) - 1.2e-9
-    never = f"{tstop + 1e-9:.6g}"
-    f = common(c, case)
-    f.update(vo_start=f"{vo_start:.6g}", tstop=f"{tstop:.6g}", t1=f"{t2 - WIN / FREF:.6g}",
-             t2=f"{t2:.6g}", t3=f"{tstop - 1.2e-9 - WIN / FREF:.6g}", t4=f"{tstop - 1.2e-9:.6g}",
-             i_to=f"{IFVC10 if t_trim else IFVC16:g}",
-             t_trim=f"{t_trim:.6g}" if t_trim else never, t_run=f"{t_run:.6g}" if t_run else never)
-    f["t_trim_end"] = f"{float(f['t_trim']) + 1e-9:.6g}"
-    f["t_run_end"] = f"{float(f['t_run']) + TR:.6g}"
-    log = C.ngspice(deck("fvc_recover.sp", **f), rd, case)
-    ts, vo, vsrv, vr = sampled(rd / f"{case}.dat", tstop)
-    first = settling(ts, vo, vsrv, vr, 0.0, t_event or tstop + 1e-9, case)
-    first["i_off"] = C.meas(log, "i_off")
-    if not t_event:
-        return first
-    second = settling(ts, vo, vsrv, vr, t_event, tstop + 1e-9,
-                      case + (" after the trim step" if t_trim else " with run high"))
-    second["i_end"] = C.meas(log, "i_end")
-    return first, second
+def servo_run(c, rd, rec, case, vo_start, n_first, n_second=0, event=None, vr_start=None):
+    """Run low from vo = VO_START for N_FIRST periods, then EVENT ("trim": the pump's trim code 16
+    to 10; "run": run high as preset falls), 0.2 ns after a ref edge, for N_SECOND periods, or
+    with EVENT "run" at the start, run high throughout. i_off is the mean current into vs over the
+    WIN reference periods before the event, i_end and i_fvc over the last WIN."""
+    t_ref = rec[2]
+    t_event = TD + n_first * TREF + 0.2e-9
+    tstop = TD + (n_first + n_second) * TREF + 0.2e-9
+    win = (TD + n_first * TREF, TD + (n_first + n_second) * TREF)
+    text = deck_text(c, case, replay(rec, FREF, t_ref + TREF), vo_start=vo_start, vr_start=vr_start,
+                     tstop=tstop, t_run=t_event if event == "run" else None,
+                     t_trim=t_event if event == "trim" else None, win=win)
+    log = C.ngspice(text, rd, case)
+    d = columns(rd, case, tstop)
+    ts, *v = sampled(d, TD)
+    out = []
+    if n_first:
+        first = settling(ts, *v, 0.0, t_event - 1.2e-9, case)
+        first["i_off"] = C.meas(log, "i_off")
+        out.append(first)
+    if n_second:
+        after = "the trim step" if event == "trim" else "run rose"
+        second = settling(ts, *v, t_event, tstop, f"{case} after {after}")
+        second.update(i_end=C.meas(log, "i_end"), i_fvc=C.meas(log, "i_fvc"))
+        if event == "run":
+            second["tpi"] = width(d, win[1] - 2 * TREF, win[1], 0.5 * c.vdd)
+        out.append(second)
+    return out
 
 
-def tt_corner():
-    """The tt corner's header, also under signoff (for the open case's held servo node)."""
-    t = object.__new__(C.Corner)
-    tab = C.corners()["tt"]
-    t.name, t.temp, t.vdd, t.vcc = "tt", float(tab["temp"]), float(tab["vdd"]), float(tab["params"]["vcc"])
-    t.header_text = t._header(tab)
-    t.dir = None
-    return t
-
-
-def balance(c, rd, case, fdiv, start, vhold=None):
-    """Run high from the settled servo (vo and vr of START): mean current into vs over WIN div
-    periods, the one-shot's width and the end state. With VHOLD the sinks' gate is held there."""
-    t2 = T_MEAS - 1e-9
-    f = common(c, case)
-    hold = ("* servo free" if vhold is None else f"Vhold x1.vsrv 0 {vhold:.6g}")
-    f.update(vo_start=f"{start['vo']:.6g}", vr_start=f"{start['vr']:.6g}", tstop=f"{T_MEAS:.6g}",
-             t1=f"{t2 - WIN / fdiv:.6g}", t2=f"{t2:.6g}", div_high=f"{0.5 / fdiv - TR:.6g}",
-             div_period=f"{1 / fdiv:.6g}", hold=hold)
-    log = C.ngspice(deck("fvc_balance.sp", **f), rd, case)
-    ts, vo, vsrv, vr = sampled(rd / f"{case}.dat", T_MEAS)
-    if vhold is not None:
-        d = C.read_wrdata(rd / f"{case}.dat")
-        if np.max(np.abs(d[:, 2] - vhold)) > 1e-6:
-            raise C.BenchError(f"{case}: vsrv not held at {vhold:.4f} V (the source did not reach the node)")
-    return dict(i=C.meas(log, "i_vs"), tpi=C.meas(log, "tpi"), vo=vo[-1], vr=vr[-1], vsrv=vsrv[-1])
+def balance(c, rd, rec, case, fdiv, start, vhold=None):
+    """Run high and the filter released just after the first ref edge, from the settled servo (vo
+    and vr of START): mean current into vs over WIN div periods. With VHOLD the sinks' gate is held."""
+    t_ref = rec[2]
+    t4 = TD + N_MEAS * TREF - 1e-9
+    text = deck_text(c, case, replay(rec, fdiv, t_ref + TREF), vo_start=start["vo"],
+                     vr_start=start["vr"], tstop=t4 + 0.1e-9, t_run=TD + 0.2e-9, win=(t4, t4),
+                     fdiv=fdiv, vhold=vhold)
+    log = C.ngspice(text, rd, case)
+    d = columns(rd, case, t4 + 0.1e-9)
+    if vhold is not None and np.max(np.abs(d[:, 2] - vhold)) > 1e-6:
+        raise C.BenchError(f"{case}: vsrv not held at {vhold:.4f} V (the source did not reach the node)")
+    return C.meas(log, "i_end")
 
 
 def zero(fs, cur, key):
@@ -127,45 +228,55 @@ def zero(fs, cur, key):
 
 def run(c):
     rd = C.rundir("fvc", c)
-    # independent runs side by side, one ngspice thread each
+    start = START[c.name]
+    # the open case holds vsrv at its settled tt value (this bench's vsrv_v at tt, kept in the
+    # loop's start table)
+    vsrv_tt = START["tt"]["vsrv"]
+    # independent runs side by side, one ngspice thread each, three at most
     with cf.ThreadPoolExecutor(max_workers=3) as ex:
-        # run low: from vss, then the trim step; from vdd, then run high
-        j_low = ex.submit(recover, c, rd, "recover_low", 0.0, 2 * T_REC, t_trim=T_STEP)
-        high, on = recover(c, rd, "recover_high", c.vdd, T_STEP + T_RUN, t_run=T_STEP)
-        # run high from the settled servo
-        j_srv = {f: ex.submit(balance, c, rd, f"servo_{f / 1e6:g}", f, on) for f in FDIV}
-        tt = on if c.name == "tt" else recover(tt_corner(), rd, "tt_settle", on["vo"], T_TT + T_RUN,
-                                               t_run=T_TT)[1]
-        # open: vsrv held at its tt value
-        j_opn = {f: ex.submit(balance, c, rd, f"open_{f / 1e6:g}", f, on, vhold=tt["vsrv"]) for f in FDIV}
-        low, trim = j_low.result()
-        srv = {f: j.result() for f, j in j_srv.items()}
-        opn = {f: j.result() for f, j in j_opn.items()}
-    # at 125 MHz the settled run high, as in lock
-    i_srv = [on["i_end"] if f == FREF else srv[f]["i"] for f in FDIV]
-    s125 = srv[FREF]
+        j_rec = {f: ex.submit(record, c, rd, f) for f in FDIV}
+        rec = j_rec[FREF].result()
+        # run high from the loop's start; run low from the loop's start, then the trim step;
+        # run low from either rail
+        j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
+                         vr_start=0.5 * c.vdd + start["vr_off"])
+        j_trim = ex.submit(servo_run, c, rd, rec, "trim", start["vo"], N_PRE, N_TRIM, "trim")
+        j_low = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, N_RAIL)
+        j_high = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, N_RAIL)
+        (on,) = j_on.result()
+        j_srv = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"servo_{f / 1e6:g}", f, on)
+                 for f in FDIV if f != FREF}
+        j_opn = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"open_{f / 1e6:g}", f, on,
+                              vhold=on["vsrv"] if c.name == "tt" else vsrv_tt) for f in FDIV}
+        (low,), (high,), (pre, trim) = j_low.result(), j_high.result(), j_trim.result()
+        i_srv = [on["i_end"] if f == FREF else j_srv[f].result() for f in FDIV]
+        i_opn = [j_opn[f].result() for f in FDIV]
     # recovery to 0.5 mV, sampled before each ref edge
     C.figure("recover_low_ns", low["t_rec"] * 1e9)
     C.figure("recover_high_ns", high["t_rec"] * 1e9)
     C.figure("recover_trim_ns", trim["t_rec"] * 1e9)
-    C.figure("trim_shift_mv", (trim["vo"] - low["vo"]) * 1e3)
-    # current into vs with run low, signed, the larger of the two runs
-    C.figure("run_off_leak_fa", max(low["i_off"], high["i_off"], key=abs) * 1e15)
+    C.figure("trim_shift_mv", (trim["vo"] - pre["vo"]) * 1e3)
+    C.figure("ifvc_trim_ua", trim["i_fvc"] * 1e6)
+    # current into vs with run low, signed, the largest of the three runs
+    C.figure("run_off_leak_fa", max(low["i_off"], high["i_off"], pre["i_off"], key=abs) * 1e15)
     # settled vo moved by run's rise
-    C.figure("run_shift_mv", (on["vo"] - high["vo"]) * 1e3)
+    C.figure("run_shift_mv", (on["vo"] - pre["vo"]) * 1e3)
     # zero of the mean current into vs over 120, 125 and 130 MHz
     C.figure("balance_mhz_servo", zero(FDIV, i_srv, "servo") / 1e6)
-    C.figure("balance_mhz_open", zero(FDIV, [opn[f]["i"] for f in FDIV], "open") / 1e6)
-    # at 125 MHz: tpi, and Isink and net charge as in lock
-    C.figure("tpi_ns", s125["tpi"] * 1e9)
-    C.figure("isink_ua", (IFVC16 - on["i_end"]) / (s125["tpi"] * FREF) * 1e6)
+    C.figure("balance_mhz_open", zero(FDIV, i_opn, "open") / 1e6)
+    # at 125 MHz as in lock: tpi, ifvc, Isink and net charge
+    C.figure("tpi_ns", on["tpi"] * 1e9)
+    C.figure("ifvc_ua", on["i_fvc"] * 1e6)
+    C.figure("isink_ua", (on["i_fvc"] - on["i_end"]) / (on["tpi"] * FREF) * 1e6)
     C.figure("q_net_fc_125", on["i_end"] / FREF * 1e15)
-    # settled state 1 ns before a ref edge, for the loop's .ic
+    # settled state 1 ns before a ref edge with run high, for the loop's start
     C.figure("vo_v", on["vo"])
     C.figure("vr_v", on["vr"])
+    C.figure("vs_v", on["vs"])
+    C.figure("vr_off_v", on["vr"] - on["vs"])
     C.figure("vsrv_v", on["vsrv"])
-    C.figure("vsrv_tt_v", tt["vsrv"])
-    bad = [r["unsettled"] for r in (low, trim, high, on, tt) if r["unsettled"]]
+    C.figure("vsrv_held_v", on["vsrv"] if c.name == "tt" else vsrv_tt)
+    bad = [r["unsettled"] for r in (low, high, pre, trim, on) if r["unsettled"]]
     if bad:
         raise C.BenchError("; ".join(bad))
 

@@ -22,7 +22,7 @@ VSRV_GUESS = (0.38, 0.39)
 VSRV_TOL = 2e-3
 VSRV_TRIES = 8
 SEEDS = range(1, 31)
-WORKERS = 2             # ngspice runs at a time
+WORKERS = 3             # ngspice runs at a time
 
 
 def sample(c, rd, case, vsrv, header=None):

@@ -31,12 +31,12 @@ C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1060 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vdd}
 T {MPE0: always-on switch: the diode sees the en switches' drop} 980 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MPD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MPD l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 30 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 1480 -30 0 0 {name=l15 lab=pbs}
 C {lab_pin.sym} 1480 0 0 0 {name=l16 lab=vdd}
-T {MPD: pmos diode, gate pb for the sources and the tail} 1400 -110 0 0 0.2 0.2 {}
+T {MPD: pmos diode, gate pb for the sources and the tail; 6u/6u as the sources it sets} 1400 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=MENP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 0 {name=l17 lab=enb}
 C {lab_pin.sym} 1860 0 0 0 {name=l18 lab=en}
@@ -65,48 +65,48 @@ C {lab_pin.sym} 2700 0 0 0 {name=l26 lab=runb}
 C {lab_pin.sym} 2740 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 2740 0 0 0 {name=l28 lab=vdd}
 T {MPE1: run switch of the main source} 2660 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MPS1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 0 0 0 {name=MPS1 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3160 30 0 0 {name=l29 lab=vs}
 C {lab_pin.sym} 3120 0 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 3160 -30 0 0 {name=l31 lab=s1}
 C {lab_pin.sym} 3160 0 0 0 {name=l32 lab=vdd}
-T {MPS1: main source ifvc into vs, on while run} 3080 -110 0 0 0.2 0.2 {}
+T {MPS1: main source ifvc into vs, on while run; 6u/6u (36 um2) for about 0.35 % of ifvc (1 sigma) against MPS2} 3080 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPE2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l33 lab=s2}
 C {lab_pin.sym} 180 300 0 0 {name=l34 lab=enb}
 C {lab_pin.sym} 220 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vdd}
 T {MPE2: en switch of the replica source (en low holds the servo)} 140 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 300 0 0 {name=MPS2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 300 0 0 {name=MPS2 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 330 0 0 {name=l37 lab=vr}
 C {lab_pin.sym} 600 300 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 640 270 0 0 {name=l39 lab=s2}
 C {lab_pin.sym} 640 300 0 0 {name=l40 lab=vdd}
-T {MPS2: replica source ifvc into vr (held at vs)} 560 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=MNK1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPS2: replica source ifvc into vr (held at vs); same as MPS1} 560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=MNK1 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 270 0 0 {name=l41 lab=k1}
 C {lab_pin.sym} 1020 300 0 0 {name=l42 lab=vsrv}
 C {lab_pin.sym} 1060 330 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1060 300 0 0 {name=l44 lab=vss}
-T {MNK1: main sink Isink, gate from the servo} 980 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 300 0 0 {name=MNW1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNK1: main sink Isink, gate from the servo; 6u/8u (48 um2) at W/L 0.75 for about 0.45 % of Isink against MNK2, saturated down to vs 0.4 V} 980 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 300 0 0 {name=MNW1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 270 0 0 {name=l45 lab=vs}
 C {lab_pin.sym} 1440 300 0 0 {name=l46 lab=pd}
 C {lab_pin.sym} 1480 330 0 0 {name=l47 lab=k1}
 C {lab_pin.sym} 1480 300 0 0 {name=l48 lab=vss}
-T {MNW1: main sink switch, div one-shot} 1400 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 300 0 0 {name=MNK2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNW1: main sink switch, div one-shot; 2u/0.5u: its threshold sets the sink's drain during the pulse, and at 1 um2 its spread (3.9 mV) moves the charge of that node by under 0.5 % of Isink tpi} 1400 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 300 0 0 {name=MNK2 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 270 0 0 {name=l49 lab=k2}
 C {lab_pin.sym} 1860 300 0 0 {name=l50 lab=vsrv}
 C {lab_pin.sym} 1900 330 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1900 300 0 0 {name=l52 lab=vss}
 T {MNK2: replica sink, same as MNK1} 1820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=MNW2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=MNW2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 270 0 0 {name=l53 lab=vr}
 C {lab_pin.sym} 2280 300 0 0 {name=l54 lab=pr}
 C {lab_pin.sym} 2320 330 0 0 {name=l55 lab=k2}
 C {lab_pin.sym} 2320 300 0 0 {name=l56 lab=vss}
-T {MNW2: replica sink switch, ref one-shot} 2240 190 0 0 0.2 0.2 {}
+T {MNW2: replica sink switch, ref one-shot; as MNW1} 2240 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 300 0 0 {name=MDA1P l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 330 0 0 {name=l57 lab=Dc1}
 C {lab_pin.sym} 2700 300 0 0 {name=l58 lab=div}
@@ -216,32 +216,32 @@ C {lab_pin.sym} 640 1170 0 0 {name=l133 lab=DL2_s0}
 C {lab_pin.sym} 600 1200 0 0 {name=l134 lab=Dq}
 C {lab_pin.sym} 640 1230 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 640 1200 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MDD1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MDD1P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 0 {name=l137 lab=Ddn1}
 C {lab_pin.sym} 1020 1200 0 0 {name=l138 lab=Dq}
 C {lab_pin.sym} 1060 1170 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 1060 1200 0 0 {name=l140 lab=vdd}
-T {MDD1P: drives the RC} 980 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MDD1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MDD1P: drives the RC, twice minimum so its on-resistance is under a tenth of ROSD} 980 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MDD1N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 0 {name=l141 lab=Ddn1}
 C {lab_pin.sym} 1440 1200 0 0 {name=l142 lab=Dq}
 C {lab_pin.sym} 1480 1230 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1480 1200 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/rppd.sym} 1880 1200 0 0 {name=ROSD w=0.5e-6 l=40e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1880 1200 0 0 {name=ROSD w=1e-6 l=60e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1880 1170 0 0 {name=l145 lab=Ddn1}
 C {lab_pin.sym} 1880 1230 0 0 {name=l146 lab=Drc}
-T {ROSD: rppd about 22 kohm: RC about 2.2 ns with C below} 1820 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 1200 0 0 {name=COSD model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+T {ROSD: rppd about 15.6 kohm, 1 um wide for matching: RC about 2.2 ns with COSD and the threshold gates} 1820 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1200 0 0 {name=COSD model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1170 0 0 {name=l147 lab=Drc}
 C {lab_pin.sym} 2300 1230 0 0 {name=l148 lab=vss}
-T {COSD: cmim 100 fF} 2240 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 1200 0 0 {name=MDD2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {COSD: cmim 52 fF, with about 50 fF of the threshold gates: tpi about 2 ns} 2240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 1200 0 0 {name=MDD2P l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 1230 0 0 {name=l149 lab=Dqd}
 C {lab_pin.sym} 2700 1200 0 0 {name=l150 lab=Drc}
 C {lab_pin.sym} 2740 1170 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 2740 1200 0 0 {name=l152 lab=vdd}
-T {MDD2P: threshold of the RC ramp} 2660 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1200 0 0 {name=MDD2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MDD2P: threshold of the RC ramp, with MDD2N 2u/1u: long for about 1.5 mV of threshold spread (0.4 % of tpi)} 2660 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1200 0 0 {name=MDD2N l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 1170 0 0 {name=l153 lab=Dqd}
 C {lab_pin.sym} 3120 1200 0 0 {name=l154 lab=Drc}
 C {lab_pin.sym} 3160 1230 0 0 {name=l155 lab=vss}
@@ -257,13 +257,13 @@ C {lab_pin.sym} 640 1470 0 0 {name=l161 lab=Drstb}
 C {lab_pin.sym} 600 1500 0 0 {name=l162 lab=Dqd}
 C {lab_pin.sym} 640 1530 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 640 1500 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=MDB1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1500 0 0 {name=MDB1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1530 0 0 {name=l165 lab=Dqn}
 C {lab_pin.sym} 1020 1500 0 0 {name=l166 lab=Dq}
 C {lab_pin.sym} 1060 1470 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1060 1500 0 0 {name=l168 lab=vdd}
-T {MDB1P: output buffer} 980 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1500 0 0 {name=MDB1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MDB1P: output buffer, twice minimum: it also drives the keep-alive switch} 980 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1500 0 0 {name=MDB1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1470 0 0 {name=l169 lab=Dqn}
 C {lab_pin.sym} 1440 1500 0 0 {name=l170 lab=Dq}
 C {lab_pin.sym} 1480 1530 0 0 {name=l171 lab=vss}
@@ -392,32 +392,32 @@ C {lab_pin.sym} 1060 2370 0 0 {name=l259 lab=RL2_s0}
 C {lab_pin.sym} 1020 2400 0 0 {name=l260 lab=Rq}
 C {lab_pin.sym} 1060 2430 0 0 {name=l261 lab=vss}
 C {lab_pin.sym} 1060 2400 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2400 0 0 {name=MRD1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2400 0 0 {name=MRD1P l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2430 0 0 {name=l263 lab=Rdn1}
 C {lab_pin.sym} 1440 2400 0 0 {name=l264 lab=Rq}
 C {lab_pin.sym} 1480 2370 0 0 {name=l265 lab=vdd}
 C {lab_pin.sym} 1480 2400 0 0 {name=l266 lab=vdd}
-T {MRD1P: drives the RC} 1400 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2400 0 0 {name=MRD1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRD1P: as MDD1P} 1400 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2400 0 0 {name=MRD1N l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 2370 0 0 {name=l267 lab=Rdn1}
 C {lab_pin.sym} 1860 2400 0 0 {name=l268 lab=Rq}
 C {lab_pin.sym} 1900 2430 0 0 {name=l269 lab=vss}
 C {lab_pin.sym} 1900 2400 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/rppd.sym} 2300 2400 0 0 {name=ROSR w=0.5e-6 l=40e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 2300 2400 0 0 {name=ROSR w=1e-6 l=60e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 2300 2370 0 0 {name=l271 lab=Rdn1}
 C {lab_pin.sym} 2300 2430 0 0 {name=l272 lab=Rrc}
-T {ROSR: rppd about 22 kohm: RC about 2.2 ns with C below} 2240 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 2400 0 0 {name=COSR model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+T {ROSR: as ROSD} 2240 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 2400 0 0 {name=COSR model=cap_cmim w=5.9e-6 l=5.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 2370 0 0 {name=l273 lab=Rrc}
 C {lab_pin.sym} 2720 2430 0 0 {name=l274 lab=vss}
-T {COSR: cmim 100 fF} 2660 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 2400 0 0 {name=MRD2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {COSR: as COSD} 2660 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 2400 0 0 {name=MRD2P l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3160 2430 0 0 {name=l275 lab=Rqd}
 C {lab_pin.sym} 3120 2400 0 0 {name=l276 lab=Rrc}
 C {lab_pin.sym} 3160 2370 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 3160 2400 0 0 {name=l278 lab=vdd}
-T {MRD2P: threshold of the RC ramp} 3080 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=MRD2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRD2P: as MDD2P} 3080 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=MRD2N l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2670 0 0 {name=l279 lab=Rqd}
 C {lab_pin.sym} 180 2700 0 0 {name=l280 lab=Rrc}
 C {lab_pin.sym} 220 2730 0 0 {name=l281 lab=vss}
@@ -433,13 +433,13 @@ C {lab_pin.sym} 1060 2670 0 0 {name=l287 lab=Rrstb}
 C {lab_pin.sym} 1020 2700 0 0 {name=l288 lab=Rqd}
 C {lab_pin.sym} 1060 2730 0 0 {name=l289 lab=vss}
 C {lab_pin.sym} 1060 2700 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2700 0 0 {name=MRB1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2700 0 0 {name=MRB1P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2730 0 0 {name=l291 lab=Rqn}
 C {lab_pin.sym} 1440 2700 0 0 {name=l292 lab=Rq}
 C {lab_pin.sym} 1480 2670 0 0 {name=l293 lab=vdd}
 C {lab_pin.sym} 1480 2700 0 0 {name=l294 lab=vdd}
-T {MRB1P: output buffer} 1400 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2700 0 0 {name=MRB1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRB1P: as MDB1P} 1400 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2700 0 0 {name=MRB1N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 2670 0 0 {name=l295 lab=Rqn}
 C {lab_pin.sym} 1860 2700 0 0 {name=l296 lab=Rq}
 C {lab_pin.sym} 1900 2730 0 0 {name=l297 lab=vss}
@@ -471,12 +471,12 @@ C {lab_pin.sym} 600 3000 0 0 {name=l314 lab=vr}
 C {lab_pin.sym} 640 3030 0 0 {name=l315 lab=Itn}
 C {lab_pin.sym} 640 3000 0 0 {name=l316 lab=vss}
 T {MIN2: nmos pair in-} 560 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3000 0 0 {name=MIN3 l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3000 0 0 {name=MIN3 l=1u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2970 0 0 {name=l317 lab=Itn}
 C {lab_pin.sym} 1020 3000 0 0 {name=l318 lab=ifvc}
 C {lab_pin.sym} 1060 3030 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 1060 3000 0 0 {name=l320 lab=vss}
-T {MIN3: nmos tail 12 uA (8 units of the ifvc diode): amp pole well above the servo's} 980 2890 0 0 0.2 0.2 {}
+T {MIN3: nmos tail 24 uA (16 units of the ifvc diode): amp lag CVR over the pairs' gm under 10 ns, well under the servo's} 980 2890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3000 0 0 {name=MIP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 3030 0 0 {name=l321 lab=Id1}
 C {lab_pin.sym} 1440 3000 0 0 {name=l322 lab=Id1}
@@ -525,12 +525,12 @@ C {lab_pin.sym} 1020 3300 0 0 {name=l350 lab=vr}
 C {lab_pin.sym} 1060 3270 0 0 {name=l351 lab=Itp}
 C {lab_pin.sym} 1060 3300 0 0 {name=l352 lab=vdd}
 T {MIP6: pmos pair in-} 980 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3300 0 0 {name=MIP7 l=1u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3300 0 0 {name=MIP7 l=1u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 3330 0 0 {name=l353 lab=Itp}
 C {lab_pin.sym} 1440 3300 0 0 {name=l354 lab=pb}
 C {lab_pin.sym} 1480 3270 0 0 {name=l355 lab=vdd}
 C {lab_pin.sym} 1480 3300 0 0 {name=l356 lab=vdd}
-T {MIP7: pmos tail 12 uA (8 units of the pb diode)} 1400 3190 0 0 0.2 0.2 {}
+T {MIP7: pmos tail about 24 uA (16 units of the pb diode)} 1400 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 3300 0 0 {name=MIN6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 3270 0 0 {name=l357 lab=Ie1}
 C {lab_pin.sym} 1860 3300 0 0 {name=l358 lab=Ie1}
@@ -567,20 +567,20 @@ C {lab_pin.sym} 600 3600 0 0 {name=l378 lab=If2}
 C {lab_pin.sym} 640 3570 0 0 {name=l379 lab=vdd}
 C {lab_pin.sym} 640 3600 0 0 {name=l380 lab=vdd}
 T {MIP9: in- current sourced into the output} 560 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 3600 0 0 {name=CINT model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 3600 0 0 {name=CINT model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 3570 0 0 {name=l381 lab=vr}
 C {lab_pin.sym} 1040 3630 0 0 {name=l382 lab=vo}
-T {CINT: Cint 0.25 pF: servo time constant about 70 ns, well under the amp's and vsrv's poles} 980 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 3600 0 0 {name=CVR model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+T {CINT: Cint 0.15 pF: servo time constant about 60 ns with MPC's gain and tpi, and its only lags (vsrv on the sinks' gates, the amp) at a third of that or less} 980 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 3600 0 0 {name=CVR model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 3570 0 0 {name=l383 lab=vr}
 C {lab_pin.sym} 1460 3630 0 0 {name=l384 lab=vss}
-T {CVR: 3 pF at vr, as Cs at vs: a replica pulse moves vr (and vo) by 4 mV only} 1400 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3600 0 0 {name=MPX l=1u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {CVR: 1 pF at vr: a replica pulse moves vr by about 10 mV, and a move of vs moves vo by (1 + CVR/Cint), under 8 times, against 13 before} 1400 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3600 0 0 {name=MPX l=6u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 3630 0 0 {name=l385 lab=vsrv}
 C {lab_pin.sym} 1860 3600 0 0 {name=l386 lab=pb}
 C {lab_pin.sym} 1900 3570 0 0 {name=l387 lab=vdd}
 C {lab_pin.sym} 1900 3600 0 0 {name=l388 lab=vdd}
-T {MPX: fixed part of Isink, 2 ifvc units (3 uA): Isink tracks ifvc; the servo adds the rest} 1820 3490 0 0 0.2 0.2 {}
+T {MPX: fixed part of Isink, 2 ifvc units (3 uA), 6u/6u as MPD so the ratio holds: Isink tracks ifvc; the servo adds the rest} 1820 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 3600 0 0 {name=RDEG w=0.5e-6 l=77e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 2300 3570 0 0 {name=l389 lab=vdd}
 C {lab_pin.sym} 2300 3630 0 0 {name=l390 lab=sc}
@@ -591,13 +591,21 @@ C {lab_pin.sym} 2700 3600 0 0 {name=l392 lab=vo}
 C {lab_pin.sym} 2740 3570 0 0 {name=l393 lab=sc}
 C {lab_pin.sym} 2740 3600 0 0 {name=l394 lab=vdd}
 T {MPC: servo part of Isink: vo low raises it (net charge into vr positive pulls vo down)} 2660 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 3600 0 0 {name=MNC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 3600 0 0 {name=MNC l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 3570 0 0 {name=l395 lab=vsrv}
 C {lab_pin.sym} 3120 3600 0 0 {name=l396 lab=vsrv}
 C {lab_pin.sym} 3160 3630 0 0 {name=l397 lab=vss}
 C {lab_pin.sym} 3160 3600 0 0 {name=l398 lab=vss}
-T {MNC: diode: vsrv, the sinks' gate (Isink = I(MPC))} 3080 3490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 3900 0 0 {name=CSRV model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 3870 0 0 {name=l399 lab=vsrv}
-C {lab_pin.sym} 200 3930 0 0 {name=l400 lab=vss}
-T {CSRV: 2 pF: with MNC's 1/gm about 16 ns, holds Isink through a pulse whatever its phase to ref} 140 3790 0 0 0.2 0.2 {}
+T {MNC: diode: vsrv, the sinks' gate (Isink = I(MPX) + I(MPC)); same as the sinks so the 1:1 holds. The three gates, about 0.9 pF, are vsrv's only capacitor: more adds a lag that rings the servo at ss_hot} 3080 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4200 0 0 {name=MND1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4170 0 0 {name=l901 lab=vdd}
+C {lab_pin.sym} 180 4200 0 0 {name=l902 lab=Dqn}
+C {lab_pin.sym} 220 4230 0 0 {name=l903 lab=k1}
+C {lab_pin.sym} 220 4200 0 0 {name=l904 lab=vss}
+T {MND1: keeps MNK1 on between pulses: its drain sits near vs (vdd less a Vgs) instead of falling to vss, so no channel charge is pulled from vs at each pulse; 2u/0.5u as MNW1, for the same reason} 140 4090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 4200 0 0 {name=MND2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 4170 0 0 {name=l905 lab=vdd}
+C {lab_pin.sym} 600 4200 0 0 {name=l906 lab=Rqn}
+C {lab_pin.sym} 640 4230 0 0 {name=l907 lab=k2}
+C {lab_pin.sym} 640 4200 0 0 {name=l908 lab=vss}
+T {MND2: as MND1, for the replica sink MNK2} 560 4090 0 0 0.2 0.2 {}

@@ -29,9 +29,9 @@ MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 # and servo run in that sign-off run. The deck settles the servo and corrects the voltage itself;
 # a good guess only saves windows.
 START = {
-    "tt": {"band": 23, "vctrl": 0.7246, "vo": 0.5674, "vsrv": 0.3801, "vr_off": -0.0012},
-    "ss_hot": {"band": 26, "vctrl": 0.5948, "vo": 0.6028, "vsrv": 0.3697, "vr_off": -0.0028},
-    "ff_cold": {"band": 20, "vctrl": 0.6768, "vo": 0.5133, "vsrv": 0.3847, "vr_off": 0.0004},
+    "tt": {"band": 23, "vctrl": 0.7246, "vo": 0.4814, "vsrv": 0.4211, "vr_off": 0.0021},
+    "ss_hot": {"band": 26, "vctrl": 0.5948, "vo": 0.5080, "vsrv": 0.4160, "vr_off": 0.0007},
+    "ff_cold": {"band": 20, "vctrl": 0.6768, "vo": 0.4826, "vsrv": 0.4200, "vr_off": 0.0000},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
