@@ -118,8 +118,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        en. Benches hold the servo's nodes until release.
      - fvc bench (own checks on the recovery from each rail within 1024 ns, the bias wait, and
        after a trim step within 512 ns, three corners), and rows closed_loop_lock and lock_tt.
-     - Covered on the block and in the settling runs. The servo misses 512 ns after a trim step at
-       ss_hot (631 ns, listed), and lock_tt is met only in the settled run outside CI (listed).
+     - Covered on the block and in the settling runs. After the servo's repair it recovers in
+       272 to 360 ns from vss, 336 to 448 ns from vdd and 367 to 399 ns after a trim step at tt and
+       ss_hot (fvc bench at commit d299374; 160, 208 and 391 ns at ff_cold). lock_tt is met only in the settled run outside
+       CI (listed).
    * - R-2
      - Mismatch in the pump and the FVC breaks the static-phase budget. The pump's sink pair gives
        46 to 64 ps at 3 sigma against a 30 ps share.
@@ -129,11 +131,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
      - Open for the pump: 1.94 % (1 sigma, 30 seeds at tt, cp bench in the project's tests on a clean
        clone at commit d35655d) with its sink and source pairs four and three times larger, then
-       2.59 % on the same pump at commit da46570, after bias_gen gained devices (listed). Open for the
-       FVC: 6.36 % at commit da46570 (8.41 % at 5ff895d; fvc_mismatch bench, listed);
-       a repair with 4u/4u sources and 4u/8u sinks gave 1.73 % by the same bench but is not landed
-       (its fvc bench fails its rest test, and no loop bench has run with it). The spe bench is not
-       built.
+       2.59 % on the same pump at commit da46570, after bias_gen gained devices (listed). Covered
+       for the FVC: 1.50 % (mean -0.38 %, 30 seeds at tt, python3 benches/fvc_mismatch.py at commit
+       d299374; 6.36 % before) with 6u/6u sources, 6u/8u sinks kept on between pulses by
+       keep-alive switches, 2u/0.5u switches and long one-shot thresholds. The step bench at tt ran
+       on the repaired FVC (lock_offset 7.8 ps, drift -3.6 ps, error 2.7 %, python3
+       benches/step.py --corner tt at d299374). The spe bench is not built.
    * - R-3
      - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
        and still read 126 ps when the 82-minute run ended.
@@ -220,9 +223,14 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        added when the slow div edge showed 30 to 60 ps of width mismatch), biases from bias_gen, the
        next stages as loads; the cp bench's div now comes from divm too. The pfd bench runs through
        at ss_hot since it holds vs through the sampling capacitor (the project's tests on a clean clone
-       at commit 07aa283). Open for the fvc bench (div from a
-       second ref_rx, vs held; listed as real_stimuli_fvc_dlf): a bench driven by divm and loaded by
-       the filter exists with the FVC repair, which is not landed.
+       at commit 07aa283). The fvc bench now takes ref through ref_rx, ifvc from the pump's mirror
+       with the trim step made by its trim bits, biases from bias_gen, and loads vs with the idle
+       pump and the filter with its dlf_phase phases, measuring the FVC's current by an ammeter
+       at its pin. Its div is divm's output behind cml2cmos, recorded in a short run of the chain
+       at each frequency and replayed in the longer runs, where the chain alone cost three times
+       the rest. Open (listed as real_stimuli_fvc_dlf): the bench takes 493 to 581 s a corner on
+       three threads against about 300 (fvc bench at commit d299374), and its current into vs with
+       run low misses at ss_hot (listed).
    * - R-10
      - A slow filter on vco_ctl's tail is still charging at the band search. The tuning current
        is 12 to 30% short at the first count, so the search keeps a wrong band.
@@ -241,8 +249,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        trim, and run rises on a ref edge as preset falls.
      - fvc bench (own check on the recovery after a trim step, 512 ns), the step bench's variant
        with a trim step during preset (trim_release_offset_ps), and a logic case.
-     - Covered by the fvc bench and the step variant (trim_release_offset_ps at three corners),
-       apart from the fvc miss at ss_hot under R-1. The logic case waits for the logic.
+     - Covered by the fvc bench (367 to 399 ns after the trim step, under R-1) and the step
+       variant (trim_release_offset_ps at three corners; 20.8 ps at tt on the repaired FVC,
+       python3 benches/step.py --corner tt at commit d299374). The logic case waits for the logic.
    * - R-12
      - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
        frequency takes one run's pull below 10 ps.

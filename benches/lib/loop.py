@@ -24,14 +24,15 @@ TRIM = 16
 MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 
 # Start guess per corner: the band for 3.5 GHz at the corner's own temperature, the control voltage
-# and the FVC servo's vo, vsrv and vr's offset from vs. At tt and ff_cold they are this deck's own
-# held values in the sign-off run at commit 07aa283, at ss_hot the step bench's fit and its pump
-# and servo run in that sign-off run. The deck settles the servo and corrects the voltage itself;
-# a good guess only saves windows.
+# and the FVC servo's vo, vsrv and vr's offset from vs. Band and voltage at tt and ff_cold are this
+# deck's own held values in the sign-off run at commit 07aa283, at ss_hot the step bench's fit in
+# that run; the servo's are the fvc bench's settled values with run high (python3 benches/fvc.py
+# at commit d299374), which also starts its own runs from them. The deck settles the servo and
+# corrects the voltage itself; a good guess only saves windows.
 START = {
-    "tt": {"band": 23, "vctrl": 0.7246, "vo": 0.4814, "vsrv": 0.4211, "vr_off": 0.0021},
-    "ss_hot": {"band": 26, "vctrl": 0.5948, "vo": 0.5080, "vsrv": 0.4160, "vr_off": 0.0007},
-    "ff_cold": {"band": 20, "vctrl": 0.6768, "vo": 0.4826, "vsrv": 0.4200, "vr_off": 0.0000},
+    "tt": {"band": 23, "vctrl": 0.7246, "vo": 0.4822, "vsrv": 0.4228, "vr_off": 0.0020},
+    "ss_hot": {"band": 26, "vctrl": 0.5948, "vo": 0.5068, "vsrv": 0.4162, "vr_off": 0.0003},
+    "ff_cold": {"band": 20, "vctrl": 0.6768, "vo": 0.4764, "vsrv": 0.4199, "vr_off": 0.0040},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {

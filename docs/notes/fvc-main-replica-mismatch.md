@@ -1,21 +1,52 @@
 # fvc: main-to-replica mismatch over seeded samples
 
-What failed (tt, 30 seeded samples of the kit's MOS and rppd mismatch): the main path's balance
-error, the main path's mean current less the replica's over whole reference periods relative to
-ifvc, has a sigma of 8.4% against the 2% of the design review (R-2; architecture, section 7). The mean
-is -1.0% and the nominal circuit reads 0.0%, so the error is mostly random. A first run, before
-bias_gen's core changed, read 6.0% and 0.5% on other draws of the same sizes; thirty samples leave
-a sigma about 13% uncertain, and which devices the seeds reach changes with the circuit.
+The main path's balance error is its mean current less the replica's over whole reference periods,
+relative to ifvc, with vs and vr held at vdd/2 and the sinks' gate held where the nominal replica
+draws no net current (`python3 benches/fvc_mismatch.py --corner tt`, 30 seeds of the kit's MOS and
+rppd mismatch). The design review (R-2; architecture, section 7) allows 2 % (1 sigma) and a mean
+within 1.25 %.
 
-How it is measured. The bench holds vs at vdd/2, the replica's node at vs and the sinks' gate at
-the value where the nominal replica draws no net current (0.382 V at tt, found by a secant search); bias_gen's core starts from its working point, since
-one sample found no operating point from the default start.
-Ref and div arrive aligned, as in lock. The servo would move the sinks' gate until the replica's
-current is zero, and the main path's current moves with it alike, so to first order the difference
-of the two currents is the main path's settled error.
+What failed: 6.36 % at commit da46570 and 8.41 % at 5ff895d, on 1u/1u sources, 2u/1u sinks that
+were switched off between pulses, and one-shots with minimum-length threshold inverters.
 
-Cause. The design review (R-2) puts it on the small sources and sinks (1u/1u and 2u/1u) and on the
-minimum-length threshold inverters of the two one-shots. The bench does not split these terms.
+Cause. Switching the kit's mismatch off (mm_ok=0) on all devices but one group, on the working tree
+between 4196a03 and f4595d7 (with the larger sources, sinks and one-shots below, and the keep-alive
+and sink switches still at 0.5u/0.13u), gave these sigmas by the same bench:
 
-Fix. Still open: the sources and sinks 8 to 16 times larger in area and larger threshold inverters,
-as the design review (R-2) proposes. The figure stays a listed miss until that repair lands.
+| Group mismatched | Sigma, % |
+|---|---|
+| sources MPS1, MPS2 (6u/6u) | 0.53 |
+| sinks MNK1, MNK2 (6u/8u) | 0.84 |
+| one-shots (latches, RC, threshold inverters, buffers) | 0.64 |
+| sink switches MNW and keep-alive switches MND (0.5u/0.13u) | 1.20 |
+| MND alone | 0.99 |
+| MNW alone | 0.83 |
+| all | 1.76 |
+
+The switches' share is the sink's drain node. Its level during a pulse is set by the threshold of
+MNW, which works as a cascode at vs near vdd/2, and between pulses by MND's; both move the charge
+of that node, which reaches vs at every pulse. At 0.065 um2 their thresholds spread by 15 mV.
+
+Fix (commit f4595d7):
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| MPS1, MPS2, MPD, MPX | 1u/1u | 6u/6u | 36 um2 at W/L 1 |
+| MNK1, MNK2, MNC | 2u/1u | 6u/8u | 48 um2 at W/L 0.75, still saturated at vs 0.4 V |
+| MND1, MND2 | none | 2u/0.5u | keep the sinks on between pulses, so no channel charge leaves vs at each pulse |
+| MNW1, MNW2 | 0.5u/0.13u | 2u/0.5u | threshold spread 3.9 mV |
+| ROSD, ROSR | 0.5 um by 40 um | 1 um by 60 um | rppd spread under 0.25 % |
+| MDD2, MRD2 | 0.6u/0.13u and 0.3u/0.13u | 4u/1u and 2u/1u | threshold spread about 1.5 mV |
+| MDD1, MRD1 | 1.2u and 0.6u wide | 2.4u and 1.2u | on-resistance under a tenth of the RC's |
+| COSD, COSR | 100 fF | 52 fF | tpi back near 2 ns with the larger gates |
+
+Result: 1.50 % (1 sigma) with a mean of -0.38 % and 0.00 % on the nominal circuit, at vsrv 0.422 V
+(`python3 benches/fvc_mismatch.py --corner tt` at commit d299374, 92.5 s).
+
+Cost. The larger sources leak more into vs from their wells while run is low: 224.9 pA at ss_hot
+against the fvc bench's 200 pA (26.7 pA at tt; python3 benches/fvc.py at commit d299374). On the
+FVC alone at ss_hot the leak reads 103 pA with 1u/1u sources, 151 pA with 3u/3u and 222 pA with
+6u/6u, and 199 pA with the run switches 1u/0.5u; fingers do not change it. A run switch between
+the main source's drain and vs would keep the source's well off vs; it is not built yet.
+
+The mismatch bench now runs three samples at a time (WORKERS, one ngspice thread each).

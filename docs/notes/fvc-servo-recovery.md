@@ -1,51 +1,69 @@
-# fvc: the servo misses the 64-cycle servo wait at ss_hot
+# fvc: the servo and the 64-cycle servo wait
 
-What failed: with en high and run low, as through preset, the servo's integrator output vo is
-started at either rail, and in the run from vss ifvc then steps from its code-16 value to its
-code-10 value (1.48 to 1.0 uA, the design review's R-11). The time until vo, sampled once a
-reference cycle, stays within 0.5 mV of its settled value should be at most the sequencer's servo
-wait of 64 reference cycles, 512 ns, after the trim step (architecture, section 5). A start from a
-rail only happens at enable, where the bias wait alone gives the servo 128 cycles (1024 ns) and the
-band search and Kv calibration follow before any release, so those two cases are held to 1024 ns.
-The trim step misses at ss_hot (fvc bench, `python3 benches/fvc.py --corner C`):
+With en high and run low, as through preset, the servo's integrator output vo must settle after the
+pump's trim is written (code 16 to 10, about 1.5 to 1.0 uA of ifvc, the design review's R-11) within
+the sequencer's servo wait of 64 reference cycles, 512 ns (architecture, section 5). Settled means
+that vo, sampled once a reference cycle, stays within 0.5 mV of its final value (about 0.1 % of
+Isink). A start from either rail only happens at enable, where the bias wait alone gives the servo
+1024 ns, so those two cases are held to 1024 ns.
 
-| Corner | From vss, ns | From vdd, ns | After the trim step, ns |
-|---|---|---|---|
-| tt | 472 | 624 | 471 |
-| ss_hot | 792 | 848 | 631 |
-| ff_cold | 424 | 456 | 263 |
+What failed: after the trim step the servo took 630.8 ns at ss_hot (tt 470.8, ff_cold 263; fvc
+bench before commit f4595d7).
 
-Cause: the servo's own time constant and two lags inside its loop are of one size. The integrator
-(Cint 0.25 pF) turns the replica's net charge into vo, and vo sets Isink through the degenerated
-MPC at about 8 to 14 uS (from the trim step's move of vo, 84 to 113 mV for about 0.7 to 1.6 uA of
-the servo part). With tpi that gives, by hand, a time constant of about 85 to 115 ns at every
-corner. The integrator amp holds vr at vs only slowly, since CVR (3.3 pF at ss_hot) over the two
-input pairs' 120 uS is about 30 ns, and the sinks' gate vsrv follows MPC's current with CSRV over
-MNC's transconductance, about 42 ns at ss_hot (52 uS), 26 ns at tt and 16 ns at ff_cold. At ss_hot
-the response overshoots by 13.5 mV after the trim step's 84 mV and by 20.5 mV from vss, and rings
-down for several hundred nanoseconds. At ff_cold it does not overshoot. From vdd, MPC is off and
-only the fixed part of Isink (two ifvc units) works against the source, so at tt vo falls by only
-1.3 to 1.9 mV a nanosecond between 30 and 260 ns.
+Cause: the servo's time constant (Cint 0.25 pF against MPC's 8 to 14 uS and tpi, about 100 ns) and
+two lags inside its loop were of one size. The integrator amp holds vr at vs only as fast as CVR
+(3 pF) over its input pairs' transconductance, about 30 ns, and the sinks' gate vsrv followed MPC's
+current with CSRV (2 pF) over MNC's transconductance, about 42 ns at ss_hot. At ss_hot the response
+overshot and rang down for several hundred nanoseconds.
 
-The 0.5 mV band is tighter than it looks: at the measured servo gain it is about 4 to 7 nA of
-Isink, under 0.1%, or about 0.1 ps of offset at release. One percent of Isink is about 6 mV of vo.
+Fix (commit f4595d7). Cint 0.15 pF (time constant about 60 ns by hand); CVR 1 pF and the amp's tails
+24 uA, so that the amp's lag is under 10 ns; and no capacitor on vsrv beyond the three gates of the
+larger sinks (about 0.9 pF). A first cut kept 0.5 pF on vsrv with Cint 0.125 pF: with the new sinks'
+gates the lag on vsrv was then near the servo's own time constant, and at ss_hot vo rang with a
+period of about 300 ns, overshooting by 148 mV from vss (recovery 544 ns from vss, 632 from vdd and
+503 after the trim step; python3 benches/fvc.py --corner ss_hot on the working tree ahead of commit
+f4595d7). The sinks also stay on between pulses now (keep-alive switches, notes: fvc main-to-replica
+mismatch).
 
-Tried and not kept, on copies of the netlist run through the same bench. Amp tails doubled and CSRV
-cut to 0.5 pF: at ss_hot the response no longer overshoots, but the servo's own time constant
-remains, and the recoveries read 745, 897 and 704 ns (from vss, from vdd, after the trim step). The
-same with Cint halved: ss_hot recovers in 305, 441 and 296 ns, but at ff_cold the run from vss
-takes 633 ns and the run from vdd is still moving by 0.9 mV at 1 us, and the ripple on vsrv grows
-from 0.6 to 2.4 mV peak to peak at ss_hot, about 2.4% of Isink.
+Results (the fvc bench, `python3 benches/fvc.py --corner C`, at commit d299374):
 
-Open: a servo that meets the wait at every corner needs a time constant near 50 ns with its lags at
-a fifth of that, and no more ripple on vsrv. Two routes are a servo gain set by a resistor rather
-than by MPC's transconductance, with the amp and vsrv poles moved out together, or a vo sampled
-once a cycle at a fixed phase so that the lags no longer filter the ripple. A longer servo wait
-(128 cycles, 1.02 us, which every case measured here meets) would cost 0.5 us of the lock-time
-budget (architecture, section 5). The bench's checks stay at 0.5 mV, with 512 ns after the trim
-step, so ss_hot stands as a listed miss until the servo is mended with the block repairs. What a
-residue costs at release is measured by the step bench's trim variant (trim_release_offset_ps).
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| recover_low_ns (from vss) | 272 | 360 | 160 | 1024 |
+| recover_high_ns (from vdd) | 336 | 448 | 208 | 1024 |
+| recover_trim_ns | 398.8 | 366.8 | 390.8 | 512 |
+| trim_shift_mv | 50.1 | 33.5 | 66.6 | |
+| balance_mhz_servo | 126.0 | 127.1 | 124.8 | 121.1 to 128.9 |
+| balance_mhz_open | 111.3 | 103.7 | 112.0 | |
+| run_off_leak_fa | 26700 | 224900 | 16400 | -200000 to 200000 |
+| run_shift_mv | -1.94 | -1.63 | -1.71 | |
+| tpi_ns | 2.222 | 2.641 | 1.894 | |
+| isink_ua | 5.45 | 4.20 | 7.05 | |
+| q_net_fc_125 | -0.005 | -0.034 | -0.006 | |
+| time_s | 501 | 493 | 581 | |
 
-Also measured: with run low the current into vs is 16 pA at tt, 89 pA at ss_hot and 7 pA at
-ff_cold. When run rises on a ref edge, the servo's settled vo moves by 2.9 mV at tt, 1.9 mV at
-ss_hot and 3.3 mV at ff_cold, 0.3 to 0.6% of Isink, which the servo takes up after release.
+The current into vs with run low misses at ss_hot (listed; notes: fvc main-to-replica mismatch).
+The bench now runs on the real cells (design review R-9), and it judges each run's settling by
+its own samples; the run high starts from the loop's start values, which are this bench's settled
+figures. With the filter released instead of a held vs, vs and vo settle together for some 400 ns
+after run rises: the servo's coupling pulls vs back by about 2 mV after the release's dip.
+
+The open balance (vsrv held at its settled tt value) reads 111.3 MHz at tt, where it should
+match the servo's 126.0 MHz. The same hold on the FVC alone with ideal stimuli gives the free
+servo's current within 4 nA, and the open runs are read 48 to 144 ns after the filter's release,
+while vs still moves; the cause was not found. No check reads this figure.
+
+The servo's coupling to vs. The amp holds vr at vs through Cint, so a step of vs moves vo by up to
+(1 + CVR / Cint), 7.7 times now against 13 before, and the servo then pulls vo back. A 10 mV step of
+vs at tt, on the FVC alone (run high, ifvc 1.514 uA, ref and div as ideal aligned pulses, vs held by
+a source; hand decks, not kept), gave over the 400 ns after the step:
+
+| Circuit | vo just after the step, mV | Charge into vs, fC |
+|---|---|---|
+| commit 4196a03 | +19.7 | +32.5 |
+| commit f4595d7 | +45.3 | -28.3 |
+
+The servo's own share scales as (Cint + CVR) times the step, 3.25 pF before and 1.15 pF now, of the
+sign that moves vs further, and it returns at the servo's faster rate. The rest, of the sign that
+pulls vs back, is the sinks' drain node, which now swings between vs and the keep-alive level at
+each pulse. The whole-loop benches (cycles, power) have not run on the repaired FVC.

@@ -30,3 +30,10 @@ Left after the fix: a small dependence on phase. With div and ref coincident (lo
 at 125 MHz is -0.009 to -0.016 fC a reference period at the three corners. The balance found by
 interpolating 120, 125 and 130 MHz, where the phase between the pulses varies, reads 123.8 MHz at
 ss_hot and 126.4 MHz at ff_cold. The difference is about 1% of the sink charge.
+
+Since the block repair (commit f4595d7) vsrv has no capacitor of its own. With Cint 0.15 pF, CVR
+1 pF and the larger sinks, whose three gates give about 0.9 pF, a 2 pF or even a 0.5 pF capacitor
+there made the servo ring at ss_hot (notes: fvc servo and the 64-cycle servo wait). The sinks now
+stay on between pulses, so their switching no longer kicks vsrv. At tt vsrv moves by 1.7 mV over a
+cycle in lock, and the balance with the servo reads 126.0 MHz at tt and 127.1 MHz at ss_hot
+(python3 benches/fvc.py --corner C at commit d299374).
