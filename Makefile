@@ -45,10 +45,13 @@ main: setup netlist lock-tt
 
 # The project's own tests, then the sign-off; prints signoff/pending and each bench's time.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
+# The sign-off runs even when an own test fails, so one run shows both; either fails the target.
 test: setup
-	$(PYTHON) tests/run_tests.py
-	signoff run signoff/coedra.toml
-	$(PYTHON) tools/ci_report.py
+	@status=0; \
+	$(PYTHON) tests/run_tests.py || status=1; \
+	signoff run signoff/coedra.toml || status=1; \
+	$(PYTHON) tools/ci_report.py || status=1; \
+	exit $$status
 
 # The power bench's deck at tt with a 5 ps maximum step, printed beside the last 15 ps run (make
 # main); its result is recorded in the loop's runtime note.

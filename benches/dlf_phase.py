@@ -45,9 +45,13 @@ def sim(c, mids, t_stop, sub):
         ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cml2cmos", "bias_gen", "cp", "dlf_phase",
          "dlf"]), stdcells=STDCELL, root=coedra.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
         vcm=f"{c.vcc - 0.17:g}", ref_pwl=ref_pwl(c, mids), t_rel=f"{t_rel:.6g}",
-        t_rel_end=f"{t_rel + 50e-12:.6g}", t_stop=f"{t_stop:.6g}", maxstep=f"{MAXSTEP:g}")
+        t_rel_end=f"{t_rel + 50e-12:.6g}", t_stop=f"{t_stop:.6g}")
+    deck = (HERE / "dlf_phase.sp").read_text()
+    text = deck.format(maxstep=f"{MAXSTEP:g}", **f)
+    finer = deck.format(maxstep=f"{0.8 * MAXSTEP:g}", **f)
     d = coedra.rundir("dlf_phase", c, sub)
-    coedra.ngspice((HERE / "dlf_phase.sp").read_text().format(**f), d, "dlf_phase")
+    coedra.ngspice(text, d, "dlf_phase",
+                   fallbacks=(finer, finer.replace("method=trap", "method=gear")))
     data = coedra.read_wrdata(d / "phases.dat")
     t = data[:, 0]
     coedra.reached(t, t_stop, f"dlf_phase {sub or 'main'}")

@@ -28,7 +28,8 @@ N_ALIGN = 3             # the divider's run
 N_RAIL = 80             # from a rail (limit 1024 ns)
 N_PRE = 40              # from the loop's start, before the trim step
 N_TRIM = 72             # after the trim step (limit 512 ns, and 8 samples to show it settled)
-N_RUN = 64              # run high, from the loop's start (vs and vo settle together on the filter)
+N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
+                        # tau about 110 ns at tt)
 N_MEAS = 18             # balance runs
 LEAD = 2e-9             # div's recorded period starts this long before its rising edge
 # A replayed point is a breakpoint of the run: keep those the waveform needs to 2 mV.

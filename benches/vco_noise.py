@@ -59,11 +59,13 @@ class Osc:
         rd = coedra.rundir(BENCH, self.c, name)
         per = slack / (0.9 * guess * 1e9)
         step, tstop = per / 50, PERIODS * per
-        text = fill("vco_noise_osc.sp", tag=self.c.tag, band=band, vctrl=f"{vctrl:.6g}",
-                    header=self.c.header_text, cells=coedra.cells(CELLS), vdd=self.c.vdd,
-                    vcc=self.c.vcc, band_sources=band_sources(self.c, band),
-                    step=f"{step:.4g}", tstop=f"{tstop:.4g}", wave="osc.txt")
-        log = coedra.ngspice(text, rd, name)
+        text, finer = (fill("vco_noise_osc.sp", tag=self.c.tag, band=band, vctrl=f"{vctrl:.6g}",
+                            header=self.c.header_text, cells=coedra.cells(CELLS), vdd=self.c.vdd,
+                            vcc=self.c.vcc, band_sources=band_sources(self.c, band),
+                            step=f"{s:.4g}", tstop=f"{tstop:.4g}", wave="osc.txt")
+                       for s in (step, 0.8 * step))
+        log = coedra.ngspice(text, rd, name,
+                             fallbacks=(finer, finer.replace("method=trap", "method=gear")))
         self.itune[(band, f"{vctrl:.6g}")] = tune_current(log, name)
         d = coedra.read_wrdata(rd / "osc.txt")
         (rd / "osc.txt").unlink()

@@ -76,6 +76,38 @@ def test_log_scan():
         record("reached: data to the stop pass", False, str(err))
 
 
+def test_fallbacks():
+    """A timestep stop runs the fallback decks in turn; any other error, or the last stop, raises."""
+    calls = []
+
+    def fake(text, workdir, name, timeout_s, extra_osdi):
+        calls.append((text, name))
+        if text in failing:
+            raise coedra.BenchError(failing[text])
+        return f"log of {text}"
+
+    stop = "ngspice reported errors on x.sp:\ndoAnalyses: TRAN:  Timestep too small; time = 3.6e-08"
+    saved, coedra._ngspice = coedra._ngspice, fake
+    try:
+        failing = {"trap": stop, "finer": stop}
+        log = coedra.ngspice("trap", "unused", "d", fallbacks=("finer", "gear"))
+        record("fallbacks: a stop runs each fallback until one passes",
+               log == "log of gear" and calls == [("trap", "d"), ("finer", "d_fallback1"),
+                                                 ("gear", "d_fallback2")], str(calls))
+        for name, fails, decks in (("another error is not retried", {"trap": "error on line 3"}, ("gear",)),
+                                   ("the last stop raises", {"trap": stop, "gear": stop}, ("gear",)),
+                                   ("no fallback raises", {"trap": stop}, ())):
+            failing, calls[:] = fails, []
+            try:
+                coedra.ngspice("trap", "unused", "d", fallbacks=decks)
+                record(f"fallbacks: {name}", False, "no error")
+            except coedra.BenchError:
+                record(f"fallbacks: {name}", len(calls) == (2 if name == "the last stop raises" else 1),
+                       str(calls))
+    finally:
+        coedra._ngspice = saved
+
+
 def square(t, period, delay, vdd=1.2):
     """0/vdd square wave with linear 50 ps edges, rising at DELAY + k PERIOD."""
     ph = ((t - delay) / period) % 1.0
@@ -245,6 +277,7 @@ def main():
     jobs = int(os.environ.get("COEDRA_JOBS", "8"))
     test_meas_parser()
     test_log_scan()
+    test_fallbacks()
     test_pair_offsets()
     test_lock_measures()
     test_clock_edges()

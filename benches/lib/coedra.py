@@ -149,10 +149,24 @@ osdi '{OSDI}/mosvar.osdi'
 """
 
 
-def ngspice(deck_text, workdir, name="deck", timeout_s=3600, extra_osdi=()):
+def ngspice(deck_text, workdir, name="deck", timeout_s=3600, extra_osdi=(), fallbacks=()):
     """Write DECK into WORKDIR and run ngspice in batch mode; return the log text.
 
-    Raises BenchError when ngspice exits non-zero, times out, or the log shows an error."""
+    Raises BenchError when ngspice exits non-zero, times out, or the log shows an error. A run
+    stopped by "timestep too small" is run again with each deck text of FALLBACKS in turn (a finer
+    step, then gear), since the kit's self-heating npn can stop a sound deck where its steps fall."""
+    decks = [deck_text, *fallbacks]
+    for k, text in enumerate(decks):
+        try:
+            return _ngspice(text, workdir, f"{name}_fallback{k}" if k else name, timeout_s, extra_osdi)
+        except BenchError as e:
+            if k == len(fallbacks) or "timestep too small" not in str(e).lower():
+                raise
+            print(f"{name}: timestep too small, run again as fallback {k + 1} of {len(fallbacks)}",
+                  file=sys.stderr)
+
+
+def _ngspice(deck_text, workdir, name, timeout_s, extra_osdi):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = SPICEINIT + "".join(f"osdi '{p}'\n" for p in extra_osdi)

@@ -67,3 +67,9 @@ The servo's own share scales as (Cint + CVR) times the step, 3.25 pF before and 
 sign that moves vs further, and it returns at the servo's faster rate. The rest, of the sign that
 pulls vs back, is the sinks' drain node, which now swings between vs and the keep-alive level at
 each pulse. The whole-loop benches (cycles, power) have not run on the repaired FVC.
+
+The run-high case, started from the loop's start values with the filter released, was bounded at 64
+reference periods. On a clean clone at commit 7c94ce9 (the pump's sink pair at 16u/2u by then) it
+ended unsettled at tt, its last eight samples of vo spanning 0.255 mV against 0.25: vo and vs
+settle together on the released filter with a time constant of about 110 ns. The window is now 80
+periods; `python3 benches/fvc.py --corner tt` then ran through (502 s on an idle machine).
