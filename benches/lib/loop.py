@@ -22,6 +22,9 @@ N = 4 * M
 TRIM = 16
 # 15 ps (architecture, section 7); LOOP_MAXSTEP sets another for the recorded comparison
 MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
+# A run stopped by "timestep too small" (the kit's self-heating npn, notes: loop timestep) is run
+# once more at this step; the deck finds its own start again, so the ring's step error is taken up.
+MAXSTEP_FALLBACK = "12p" if MAXSTEP == "15p" else None
 
 # Start guess per corner: the band for 3.5 GHz at the corner's own temperature, the control voltage
 # and the FVC servo's vo, vsrv and vr's offset from vs. Band and voltage at tt and ff_cold are this
@@ -69,7 +72,7 @@ def bias_nodeset(corner, inst):
 
 
 def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
-         saves=SAVES):
+         saves=SAVES, maxstep=MAXSTEP):
     """Text of benches/loop.sp for CORNER. MODE "power" settles after one release in chunks of
     T_CHUNK from T_FIRST until the offset's drift is at most DRIFT_STOP_PS at two checks in a row
     (bounded by T_LAST); MODE "cycles" runs ten reference cycles after each release. PHASES: the
@@ -101,7 +104,7 @@ def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_sto
         nodeset=bias_nodeset(corner, "xcore.xbias"),
         tstep="10p",
         t_max=f"{t_max:.6g}",
-        maxstep=MAXSTEP, t_first=f"{t_first:.6g}", t_last=f"{t_last:.6g}", t_chunk=f"{t_chunk:.6g}",
+        maxstep=maxstep, t_first=f"{t_first:.6g}", t_last=f"{t_last:.6g}", t_chunk=f"{t_chunk:.6g}",
         drift_stop_ps=f"{drift_stop_ps:g}", **pins)
     return DECK.read_text().format(**fill)
 
@@ -182,6 +185,14 @@ def run(corner, bench, mode, phases, ring=False, clk=False, sub=None, **kw):
     """Run the loop deck for BENCH in its run folder (or its subfolder SUB); return the Run."""
     saves = SAVES + (RING if ring else []) + (CLK if clk else [])
     folder = coedra.rundir(bench, corner, sub)
-    log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, **kw), folder, "loop",
-                                 timeout_s=4 * 3600)
+    try:
+        log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, **kw), folder, "loop",
+                                     timeout_s=4 * 3600)
+    except coedra.BenchError as e:
+        if MAXSTEP_FALLBACK is None or "timestep too small" not in str(e).lower():
+            raise
+        print(f"{bench}: timestep too small at {MAXSTEP}, run again at {MAXSTEP_FALLBACK}", file=sys.stderr)
+        coedra.figure("fallback_maxstep_ps", float(MAXSTEP_FALLBACK[:-1]), "{:g}")
+        log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, maxstep=MAXSTEP_FALLBACK,
+                                         **kw), folder, "loop", timeout_s=4 * 3600)
     return Run(corner, folder, log, saves)

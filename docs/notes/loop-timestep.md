@@ -59,3 +59,11 @@ Fix: none yet. The loop deck keeps chgtol = 1e-16, which moved the tt start-up f
 costs about a third more time points than the default. A run that meets the failure fails, as the
 log scan requires. Turning self-heating off on the loop's npn would be a change to the cells and
 would move the ring's frequency, so it stays open.
+
+After the block repairs (the pump's sink pair, the FVC, the CML tails' cascodes and the ring's cb
+capacitor) the stop moved to tt: on a clean clone at commit 2d7b90b the power run and the first
+cycles run at tt both stopped at 181.2 ns, during the search before the first release, with trouble
+in the ring's bias npn xring.xqb; the cycles runs at ff_cold released and ran on. Fix: a run of the
+loop deck stopped so is run once more at a 12 ps maximum step in place of 15 ps. The deck finds
+its own held vctrl again, so the ring's step error is taken up as before; the rerun costs the time
+to the stop.
