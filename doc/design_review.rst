@@ -118,10 +118,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        en. Benches hold the servo's nodes until release.
      - fvc bench (own checks on the recovery from each rail within 1024 ns, the bias wait, and
        after a trim step within 512 ns, three corners), and rows closed_loop_lock and lock_tt.
-     - Covered on the block and in the settling runs. After the servo's repair it recovers in
-       272 to 360 ns from vss, 336 to 448 ns from vdd and 367 to 399 ns after a trim step at tt and
-       ss_hot (fvc bench at commit d299374; 160, 208 and 391 ns at ff_cold). lock_tt is met only in the settled run outside
-       CI (listed).
+     - Covered on the block and in the settling runs. After the servo's repair (Cint 0.15 pF, CVR 1
+       pF, no vsrv capacitor, amp tails doubled) the fvc bench recovers in 160 to 360 ns from vss,
+       208 to 448 ns from vdd and 359 to 399 ns after a trim step over the three corners (the
+       project's tests on a clean clone at commit 2d7b90b). lock_tt waits for the power bench to
+       settle in CI (listed).
    * - R-2
      - Mismatch in the pump and the FVC breaks the static-phase budget. The pump's sink pair gives
        46 to 64 ps at 3 sigma against a 30 ps share.
@@ -130,14 +131,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        FVC share raised to 10 ps. The pump's sink pair, which set most of its sigma, then went to
        16u/2u, four times the area of 8u/1u at the same W/L.
      - cp and fvc benches print the sigma of 30 seeded samples at tt, and row static_phase_error.
-     - Covered at tt for the pump: 1.44 % (1 sigma, 30 seeds, python3 benches/cp.py --corner tt at
-       commit 83f524e), against 2.59 % by the same bench at 4196a03 with the sink pair at 8u/1u.
-       Covered at tt for the FVC: 1.50 % (mean -0.38 %, 30 seeds, python3
-       benches/fvc_mismatch.py --corner tt at commit d299374; 6.36 % before) with 6u/6u sources,
-       6u/8u sinks kept on between pulses by keep-alive switches, 2u/0.5u switches and long
-       one-shot thresholds. The step bench at tt ran on the repaired FVC (lock_offset 7.8 ps, drift
-       -3.6 ps, error 2.7 %, python3 benches/step.py --corner tt at d299374). The spe bench is not
-       built.
+     - Covered at tt. The pump: 1.44 % (1 sigma, 30 seeds, mean -0.19 %) with its sink pair at
+       16u/2u, against 2.59 % with 8u/1u; the sink pair carried most of the sigma (notes: cp
+       mismatch). The FVC: 1.50 % (mean -0.38 %) with 6u/6u sources, 6u/8u sinks kept on between
+       pulses, 2u/0.5u switches and long one-shot thresholds, against 6.36 % before (notes: fvc
+       main-to-replica mismatch). Both from the project's tests on a clean clone at commit 2d7b90b.
+       The spe bench is not built.
    * - R-3
      - The whole transistor loop cannot show lock within CI's time. At tt it started 0.83 ns off
        and still read 126 ps when the 82-minute run ended.
@@ -146,12 +145,13 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        the reference on its own deck and holds every slow node until release.
      - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
-     - Covered by step at three corners (lock offset 35.8 to 38.9 ps, drift within 3.4 ps,
-       error_pct 3.2 to 5.3, sign-off run on a clean clone at commit 07aa283) and by cycles at tt
-       and ff_cold (count_error 0, pull 35.2 and 86.1 ps at tt, 77.1 and 81.1 ps at ff_cold, same
-       run). Open
-       for cycles at ss_hot ("timestep too small" in bias_gen's Q1 26 ns into the run, same run) and
-       for power in CI, bounded short of its 600 ns settling (both listed).
+     - Covered by step at three corners (lock offset 7.1, 26.2 and 10.3 ps, drift -3.7 to -4.3 ps,
+       error_pct 3.8, 2.8 and 7.4, sign-off run on a clean clone at commit 2d7b90b) and by cycles at
+       ff_cold (count_error 0, pull 90.1 and 54.5 ps, same run). Open: in that run the whole-loop
+       deck at tt (cycles and power) stopped at 181.2 ns on "timestep too small" in the ring's xqb,
+       and cycles at ss_hot stopped 8 ns in, in bias_gen's xq1 (notes: loop timestep); the loop deck
+       now runs once more at a 12 ps step on such a stop. Power in CI is bounded short of its
+       settling (listed).
    * - R-4
      - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
        gives 2.3 to 4.2 ps rms against the 6 ps row.
@@ -193,11 +193,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench is biased from bias_gen and timed after the ring has settled, and the
        cause is found and written in a note.
      - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
-     - Cause found: the bank plates' history (plates left at 2.36 V by a vcc ramp ran the ring
-       3.4 % fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's
-       frequency at its own held band and voltage (own check within 1 %): +0.26 % at tt and +0.14 % at
-       ff_cold (sign-off run on a clean clone at commit 07aa283). Open at ss_hot, where the cycles run
-       stops before its held point.
+     - Cause found: the bank plates' history (plates left at 2.36 V by a vcc ramp ran the ring 3.4 %
+       fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's frequency
+       at its own held band and voltage (own check within 1 %): +0.217 % at ff_cold (sign-off run on
+       a clean clone at commit 2d7b90b), +0.26 % at tt at commit 07aa283. Open at ss_hot, where the
+       cycles run stops before its held point, and at tt until its run goes through again (listed).
    * - R-8
      - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
        device at -40 C.
@@ -205,17 +205,16 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The limit is corrected everywhere, and the stacked device gets a collector resistor or a
        higher-voltage device.
      - Bias and tuning benches print the largest Vce of every HBT at ff_cold and at -40 C.
-     - Covered in steady operation: a collector resistor on bias_gen's Q3, hv cascodes on Q2 and Q4
-       (largest Vce 1.12 V enabled, 1.52 V through start-up, 0.20 V with en low; bias bench own
-       checks in the project's tests on a clean clone at commit 07aa283), and cascodes from one node at 0.68 vcc over every tail and tune mirror of the ring
-       (tuning bench vce_max_v 1.42 to 1.54 V, on outbuf; python3 benches/tuning.py at three corners,
-       commit 57d15d1). Cascodes from a divider inside each cell over the dividers' follower
-       sinks and outbuf's tails, and bleeds on the dividers' latch tails, hold every npn of those
-       cells under 1.6 V with no tail current: 0 of 93 npn above 1.6 V with en low at ff_cold
-       (1.48 V at most), and vce_ramp_max_v 1.547 V at ff_cold and -40 C (python3
-       benches/tuning.py --corner ff_cold --temp -40, commit 14dc410). Open: at ff_cold and
-       105 C the ramp puts 1.846 V on the ring's own cascodes, whose bias node lags the ramp, and
-       tt and ss_hot await the next sign-off run (listed under own/tuning.vce_ramp_max_v).
+     - Covered on the schematic. bias_gen: a collector resistor on Q3 and hv cascodes on Q2 and Q4
+       (largest Vce 0.88 to 1.12 V enabled, 1.14 to 1.52 V through start-up, at most 0.20 V with en
+       low; bias bench own checks). The ring: cascodes from one node at 0.68 vcc over every tail and
+       tune mirror, that node now held by capacitors from vcc and to vss in its divider's ratio. The
+       dividers and outbuf: cascodes from a divider inside each cell over the follower sinks and the
+       buffer's tails, and rppd bleeds on the dividers' latch tails. Through the tuning bench's 20
+       ns supply ramp the largest Vce is 1.18 to 1.46 V over the six runs, and running 1.18 to 1.28
+       V (vce_ramp_max_v and vce_max_v, sign-off run on a clean clone at commit 2d7b90b); an
+       operating point of the same circuit with en low at ff_cold put 0 of 93 npn above 1.6 V, 1.48
+       V at most (by hand at commit 14dc410; notes: tuning ramp vce).
    * - R-9
      - Block benches drive their blocks with ideal edges, currents, phases and biases, so figures
        such as the filter's glitch may read better than in the loop.
@@ -224,18 +223,13 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        stage.
      - The same benches, their figures read again.
      - Covered for pfd, dlf_phase, preset, cp, divider, outbuf and tuning: ref through ref_rx from
-       50 ohm with 100 ps edges, div from the real divm behind cml2cmos (a divm output buffer was
-       added when the slow div edge showed 30 to 60 ps of width mismatch), biases from bias_gen, the
-       next stages as loads; the cp bench's div now comes from divm too. The pfd bench runs through
-       at ss_hot since it holds vs through the sampling capacitor (the project's tests on a clean clone
-       at commit 07aa283). The fvc bench now takes ref through ref_rx, ifvc from the pump's mirror
+       50 ohm with 100 ps edges, div from the real divm behind cml2cmos, biases from bias_gen, the
+       next stages as loads. The fvc bench now takes ref through ref_rx, ifvc from the pump's mirror
        with the trim step made by its trim bits, biases from bias_gen, and loads vs with the idle
-       pump and the filter with its dlf_phase phases, measuring the FVC's current by an ammeter
-       at its pin. Its div is divm's output behind cml2cmos, recorded in a short run of the chain
-       at each frequency and replayed in the longer runs, where the chain alone cost three times
-       the rest. Open (listed as real_stimuli_fvc_dlf): the bench takes 493 to 581 s a corner on
-       three threads against about 300 (fvc bench at commit d299374), and its current into vs with
-       run low misses at ss_hot (listed).
+       pump and the filter with its dlf_phase phases. Open (listed as real_stimuli_fvc_dlf): in its
+       servo and balance runs div is a recorded period of divm's output behind cml2cmos, replayed by
+       a source, since the chain costs three times the rest of the deck; the bench takes 685 to 714
+       s a corner under CI's load (the project's tests on a clean clone at commit 2d7b90b).
    * - R-10
      - A slow filter on vco_ctl's tail is still charging at the band search. The tuning current
        is 12 to 30% short at the first count, so the search keeps a wrong band.
@@ -254,9 +248,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        trim, and run rises on a ref edge as preset falls.
      - fvc bench (own check on the recovery after a trim step, 512 ns), the step bench's variant
        with a trim step during preset (trim_release_offset_ps), and a logic case.
-     - Covered by the fvc bench (367 to 399 ns after the trim step, under R-1) and the step
-       variant (trim_release_offset_ps at three corners; 20.8 ps at tt on the repaired FVC,
-       python3 benches/step.py --corner tt at commit d299374). The logic case waits for the logic.
+     - Covered by the fvc bench (359 to 399 ns after the trim step, the project's tests on a clean
+       clone at commit 2d7b90b) and the step variant (trim_release_offset_ps at three corners). The
+       logic case waits for the logic.
    * - R-12
      - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
        frequency takes one run's pull below 10 ps.
@@ -264,8 +258,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The cycles deck finds its own start on transistors until the held drift is at most 2 ps a
        cycle.
      - cycles bench, held_drift_ps beside pull_ps (row cycles_correction).
-     - Covered at tt and ff_cold (held drift within 1.2 ps, pull 63.8 to 90.6 ps, CI at commit
-       0fbc6e9). Open at ss_hot, under R-3.
+     - Covered at ff_cold (held drift -0.33 ps, pull 90.1 and 54.5 ps, sign-off run on a clean clone
+       at commit 2d7b90b) and at tt before the block repairs (CI at commit 0fbc6e9). Open at ss_hot
+       and at tt, under R-3.
    * - R-13
      - The CI budget did not close. The core-minute lines added to 365 against 360, and the
        settling runs cost 1.2 s a simulated ns.
@@ -285,10 +280,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        mismatch at most 5 ps, in one budget table of 62 ps.
      - pfd and cp benches print the pulse width and the mismatch at every corner, and row
        static_phase_error.
-     - Covered on the blocks: skewed input stages in the detector and its own reset glue give up and
-       dn pulses of at most 272.8 ps at ss_hot with a width mismatch of -1.4 ps, and the pump's
-       systematic mismatch is at most 0.99 % (pfd and cp benches in the project's tests on a clean
-       clone at commit 07aa283; notes: pfd reset margin). The spe bench is not built.
+     - Covered on the blocks: up and dn pulses of at most 272.8 ps at ss_hot with a width mismatch
+       of -1.4 ps, and the pump's systematic mismatch at most 0.99 % over vs = 0.2 to 0.8 vdd (pfd
+       and cp benches in the project's tests on a clean clone at commit 2d7b90b; notes: pfd reset
+       margin). The spe bench is not built.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
@@ -337,9 +332,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        0.8 vdd span.
      - Tuning bench, with the band chosen by the search rule at one temperature end simulated at
        the other (drift_vc_*_pct, own check 20 to 80%).
-     - Open at ss_hot: the 3.5 GHz band chosen at -40 C needs 83.6 % of the control range at 105 C
+     - Open at ss_hot: the 3.5 GHz band chosen at -40 C needs 83.2 % of the control range at 105 C
        since the tuning path's repair cut Kv to 0.82 to 1.02 GHz/V (sign-off run on a clean clone at
-       commit 07aa283; listed). The other corners and rates stay within 31 to 77 %.
+       commit 2d7b90b; listed). The other corners and rates stay within 31 to 77 %.
    * - Case 2
      - A restart must not count bands before the preset buffer has settled. From a control node
        leaked to 0 V the first counts read low, and the loop can lock near 16% of vdd.

@@ -58,14 +58,14 @@ C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=RAT w=2e-6 l=1.04e-6 model=rppd spicepr
 C {lab_pin.sym} 260 170 0 0 {name=l31 lab=eta}
 C {lab_pin.sym} 260 230 0 0 {name=l32 lab=vss}
 T {RAT: 167 ohm: 0.1 V at 0.6 mA (1 kohm / 6)} 200 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=ROP w=4e-6 l=1.91e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=ROP w=4e-6 l=2.07e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 520 170 0 0 {name=l33 lab=vcc}
 C {lab_pin.sym} 520 230 0 0 {name=l34 lab=clk_p}
-T {ROP: 140 ohm: 365 mV at 2.6 mA (300 mV at bcs resistors); RC = 140 ohm x 170 fF = 24 ps, 20-80% about 33 ps} 460 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=RON w=4e-6 l=1.91e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {ROP: 150 ohm: the cascoded tail runs about 7 % lower, so 8 % more load keeps 300 mV a side at ss_hot and -40 C; RC = 150 ohm x 170 fF = 26 ps} 460 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 200 0 0 {name=RON w=4e-6 l=2.07e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 780 170 0 0 {name=l35 lab=vcc}
 C {lab_pin.sym} 780 230 0 0 {name=l36 lab=clk_n}
-T {RON: 140 ohm} 720 250 0 0 0.2 0.2 {}
+T {RON: 150 ohm} 720 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2_5t.sym} 1040 200 0 0 {name=QO1 model=npn13G2_5t spiceprefix=X Nx=3}
 C {lab_pin.sym} 1060 150 0 0 {name=l37 lab=clk_n}
 C {lab_pin.sym} 1000 200 0 0 {name=l38 lab=ap}
