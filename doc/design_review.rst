@@ -182,10 +182,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - medium
      - Drive it from the ring.
      - outbuf swing and edges in the tuning bench's oscillator and in the power bench's loop.
-     - Covered: the tuning bench drives outbuf from the ring at the 3.5 GHz band, 321 to 378 mV a
-       side and 20-80 % edges of 29 to 46 ps at three corners and both temperature ends (sign-off
-       run on a clean clone at commit d35655d), the outbuf bench likewise (own checks), and the power
-       bench prints the locked loop's clock.
+     - Covered: the tuning bench drives outbuf from the ring at the 3.5 GHz band. Behind its
+       cascoded tail outbuf's loads are 150 ohm, for 318.8 to 354.4 mV a side and 20-80 % edges of
+       at most 41.7 ps over tt and ss_hot at both temperature ends (sign-off run on a clean clone at
+       commit 89aa3d6); the outbuf bench reads 333 to 342 mV with 30 to 42 ps edges at three corners
+       (python3 benches/outbuf.py at commit 89aa3d6's outbuf). The power bench prints the locked
+       loop's clock.
    * - R-7
      - The tuning bench and the loop disagree by 1.4 to 4.4% on the same band and voltage, about
        7% of the control range at tt.
