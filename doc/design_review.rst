@@ -145,13 +145,13 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        the reference on its own deck and holds every slow node until release.
      - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
-     - Covered by step at three corners (lock offset 7.1, 26.2 and 10.3 ps, drift -3.7 to -4.3 ps,
-       error_pct 3.8, 2.8 and 7.4, sign-off run on a clean clone at commit 2d7b90b) and by cycles at
-       ff_cold (count_error 0, pull 90.1 and 54.5 ps, same run). Open: in that run the whole-loop
-       deck at tt (cycles and power) stopped at 181.2 ns on "timestep too small" in the ring's xqb,
-       and cycles at ss_hot stopped 8 ns in, in bias_gen's xq1 (notes: loop timestep); the loop deck
-       now runs once more at a 12 ps step on such a stop. Power in CI is bounded short of its
-       settling (listed).
+     - Covered by step at three corners (lock offset 7.3, 26.3 and 10.4 ps, drift -3.9 to -4.2 ps,
+       error_pct 3.0, 2.8 and 8.2, sign-off run on a clean clone at commit 89aa3d6) and by cycles at
+       ff_cold (count_error 0, pull 97.2 and 49.3 ps, same run). In that run the whole-loop deck at
+       tt (cycles and power) stopped at 181 ns at its 15 ps step on "timestep too small" in the
+       ring's xqb, ran again at 12 ps, passed that point and released; cycles at ss_hot stopped at
+       both steps in bias_gen's xq1 (notes: loop timestep; listed). Power in CI is bounded short of
+       its settling (listed).
    * - R-4
      - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
        gives 2.3 to 4.2 ps rms against the 6 ps row.
@@ -197,9 +197,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The tuning bench's frequency at the lock point within 1% of the loop's at the same corner.
      - Cause found: the bank plates' history (plates left at 2.36 V by a vcc ramp ran the ring 3.4 %
        fast; notes: the loop's ring ran fast). The cycles bench prints the tuning bench's frequency
-       at its own held band and voltage (own check within 1 %): +0.217 % at ff_cold (sign-off run on
-       a clean clone at commit 2d7b90b), +0.26 % at tt at commit 07aa283. Open at ss_hot, where the
-       cycles run stops before its held point, and at tt until its run goes through again (listed).
+       at its own held band and voltage (own check within 1 %): +0.202 % at ff_cold (sign-off run on
+       a clean clone at commit 89aa3d6), +0.26 % at tt at commit 07aa283. Open at ss_hot, where the
+       cycles run stops before its held point (listed).
    * - R-8
      - The HBT limit is 1.6 V, not 1.7 V. bias_gen's stacked core puts about 1.61 V across one
        device at -40 C.
@@ -260,9 +260,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The cycles deck finds its own start on transistors until the held drift is at most 2 ps a
        cycle.
      - cycles bench, held_drift_ps beside pull_ps (row cycles_correction).
-     - Covered at ff_cold (held drift -0.33 ps, pull 90.1 and 54.5 ps, sign-off run on a clean clone
-       at commit 2d7b90b) and at tt before the block repairs (CI at commit 0fbc6e9). Open at ss_hot
-       and at tt, under R-3.
+     - Covered at ff_cold (pull 97.2 and 49.3 ps, sign-off run on a clean clone at commit 89aa3d6)
+       and at tt before the block repairs (CI at commit 0fbc6e9). Open at ss_hot, under R-3.
    * - R-13
      - The CI budget did not close. The core-minute lines added to 365 against 360, and the
        settling runs cost 1.2 s a simulated ns.

@@ -11,38 +11,477 @@ The band rows also run at -40 and 105 C at each process corner.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| band_2g0 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
-| band_2g5 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
-| band_3g0 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
-| band_3g5 | >= 20 and <= 80 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
-| band_overlap | >= 15 % | none; no run at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105 | schematic | NOT MET | none |
-| bw_n16 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: the model bench (blocks measured at the corner, the behavioural loop with the logic by d_cosim, numpy transfer functions) is not built; the behavioural loop locks at tt (benches/model_loop.py) but has no bandwidth measure and no trim yet | none |
-| bw_n28 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
-| pm_n16 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
-| pm_n28 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
-| lock_time | <= 15 us | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: needs the model bench and the logic (sequencer, band search, Kv calibration), neither built | none |
-| ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
-| ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
-| static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built | none |
-| jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
-| jitter_stretch (stretch, gates nothing) | <= 4 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: not measured: the jitter bench is not built | none |
-| power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (CI at commit 0fbc6e9: 20.86 mW drawn, 1.23 mA from vdd and 7.755 mA from vcc, mean offset 22.2 ps and drift -194 ps 250 ns after release, 3213 s). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
-| closed_loop_lock | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
-| closed_loop_settled | >= -10 and <= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
-| model_match | <= 20 % | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator and dividers | NOT MET | none |
-| cycles_count | exactly 0 | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot every whole-loop run up to that commit stopped with "timestep too small" in a self-heating npn (xcore.xbias.xq1) about 12 ns after a release (notes: loop timestep). Since then bias_gen's core npns have self-heating off (the kit's 5-terminal form, as the dividers'), and the two releases run side by side; not yet shown at ss_hot. Tried before: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | none |
-| cycles_correction | >= 10 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value yet | none |
+| cycles_count | exactly 0 | 0 (0 .. 0, 1); no run at tt_t27; run failed at ss_hot_t105 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot every whole-loop run up to that commit stopped with "timestep too small" in a self-heating npn (xcore.xbias.xq1) about 12 ns after a release (notes: loop timestep). Since then bias_gen's core npns have self-heating off (the kit's 5-terminal form, as the dividers'), and the two releases run side by side; the sign-off run on a clean clone at commit 07aa283 still stopped at ss_hot, 26 ns into the search, in xcore.xbias.xq1 (VBIC, temperature limiting NaN). At tt and ff_cold the same run counted 28 every cycle and pulled in 35.2 and 86.1 ps, and 77.1 and 81.1 ps. Tried before: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | `signoff run signoff/coedra.toml, bench cycles` at ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
+| cycles_correction | >= 10 ps | 49.3 (49.3 .. 97.2, 2); no run at tt_t27; run failed at ss_hot_t105 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value yet | `signoff run signoff/coedra.toml, bench cycles` at ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
 | lock_tt | >= -100 and <= 100 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | none |
 | lock_tt_settled | >= -10 and <= 10 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-4.42 ps), unsettled at CI's 250 ns bound | none |
-| logic_bench | <= 0 | none; no run at tt_t27 | RTL in the model | pending: the logic (rtl/) and its bench by Verilator through d_cosim in the behavioural loop are not built | none |
-| logic_cases | >= 10 | none; no run at tt_t27 | RTL in the model | pending: as logic_bench: the logic's bench is not built | none |
-| logic_reset | <= 0 | none; no run at tt_t27 | RTL | pending: the Icarus reset test waits for the logic's top, not built | none |
+| power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (sign-off run on a clean clone at commit 07aa283: 23.3 mW drawn, 1.224 mA from vdd and 8.733 mA from vcc, mean offset 34.2 ps and drift -191.7 ps 250 ns after release, 3180 s; 20.86 mW at commit 0fbc6e9 before the ring's cascodes, their 0.68 vcc divider and the i_ctl reference). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
+| closed_loop_lock | >= -100 and <= 100 ps | 26.34 (7.329 .. 26.34, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
+| closed_loop_settled | >= -10 and <= 10 ps | -4.226 (-4.226 .. -3.859, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
+| model_match | <= 20 % | 8.15 (2.807 .. 8.15, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
+| band_2g0 | >= 20 and <= 80 % | 52.87 (48.83 .. 52.87, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
+| band_2g5 | >= 20 and <= 80 % | 53.46 (49.05 .. 53.46, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
+| band_3g0 | >= 20 and <= 80 % | 40.05 (40.05 .. 53.12, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
+| band_3g5 | >= 20 and <= 80 % | 53.27 (48.81 .. 53.27, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
+| band_overlap | >= 15 % | 39.65 (39.65 .. 88.34, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
+| ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
+| ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
+| jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
+| jitter_stretch (stretch, gates nothing) | <= 4 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: not measured: the jitter bench is not built | none |
 | logic_routed | <= 0 | none; no run at tt_t27 | routed logic | pending: the logic's OpenROAD flow waits for the logic, not built | none |
 | logic_antenna | <= 0 | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_setup_slow | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_hold_slow | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_setup_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_hold_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
+| logic_bench | <= 0 | none; no run at tt_t27 | RTL in the model | pending: the logic (rtl/) and its bench by Verilator through d_cosim in the behavioural loop are not built | none |
+| logic_cases | >= 10 | none; no run at tt_t27 | RTL in the model | pending: as logic_bench: the logic's bench is not built | none |
+| logic_reset | <= 0 | none; no run at tt_t27 | RTL | pending: the Icarus reset test waits for the logic's top, not built | none |
+| bw_n16 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: the model bench (blocks measured at the corner, the behavioural loop with the logic by d_cosim, numpy transfer functions) is not built; the behavioural loop locks at tt (benches/model_loop.py) but has no bandwidth measure and no trim yet | none |
+| bw_n28 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
+| pm_n16 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
+| pm_n28 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
+| lock_time | <= 15 us | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: needs the model bench and the logic (sequencer, band search, Kv calibration), neither built | none |
+| static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built | none |
 
 ## Bench figures by run
 
+### bias
+
+Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5, vce_max_v <= 1.6, vce_start_max_v <= 1.6, vce_off_max_v <= 1.6.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| icp_ref_ua | 9.987 | 9.352 | 10.56 |
+| i_ring_ua | 100.1 | 96.41 | 104.6 |
+| i_div_ua | 200.1 | 192.8 | 209.2 |
+| i_buf_ua | 100.1 | 96.41 | 104.6 |
+| vmid_v | 0.6025 | 0.5713 | 0.6338 |
+| vlo_v | 0.4036 | 0.3653 | 0.4455 |
+| vhi_v | 0.803 | 0.7786 | 0.8238 |
+| vmid_err_mv | 2.501 | 1.3 | 3.821 |
+| vstep_v | 0.3994 | 0.4133 | 0.3783 |
+| power_mw | 1.918 | 1.745 | 2.123 |
+| off_leak_na | 0.01057 | 0.2251 | 0.01251 |
+| startup_ns | 222.6 | 281.8 | 173.5 |
+| vce_max_v | 1.014 | 0.8799 | 1.123 |
+| vce_start_max_v | 1.351 | 1.139 | 1.522 |
+| vce_off_max_v | 0.08021 | 0.05806 | 0.2031 |
+| time_s | 3.3 | 4.2 | 5.6 |
+
+### cp
+
+Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| icp_up_ua_c0 | 11.82 | 11.35 | 12.56 |
+| icp_dn_ua_c0 | 11.8 | 11.34 | 12.55 |
+| icp_up_ua_c16 | 76.72 | 70.4 | 84.26 |
+| icp_dn_ua_c16 | 76.69 | 70.38 | 84.22 |
+| icp_up_ua_c31 | 134.5 | 121.4 | 147.8 |
+| icp_dn_ua_c31 | 134.5 | 121.3 | 147.7 |
+| icp_up_ua_vs20 | 74.05 | 65.05 | 82.75 |
+| icp_dn_ua_vs20 | 73.98 | 64.89 | 82.7 |
+| icp_up_ua_vs50 | 76.72 | 70.4 | 84.26 |
+| icp_dn_ua_vs50 | 76.69 | 70.38 | 84.22 |
+| icp_up_ua_vs80 | 78.07 | 72.3 | 85.43 |
+| icp_dn_ua_vs80 | 77.64 | 71.58 | 85.1 |
+| mismatch_pct | 0.5541 | 0.9928 | 0.3904 |
+| ifvc_ua | 1.514 | 1.383 | 1.668 |
+| icp_over_ifvc | 50.68 | 50.88 | 50.52 |
+| pair_align_ps | 1 | 1.1 | 0.5 |
+| pair_up_w_ps | 208.9 | 270.6 | 164.5 |
+| pair_dn_w_ps | 210.7 | 273.7 | 165.9 |
+| pair_q_fc | -0.881 | -0.992 | -0.06561 |
+| pair_offset_ps | -11.49 | -14.09 | -0.7788 |
+| pair_q_fc_worst | 2.556 | 2.67 | 2.98 |
+| pair_offset_ps_worst | 33.33 | 37.93 | 35.37 |
+| servo_pm_deg_vs20_c0 | 73.4 | 72.6 | 74.1 |
+| servo_pm_deg_vs20_c16 | 98.9 | 95.2 | 103.8 |
+| servo_pm_deg_vs20_c31 | 98.1 | 94.5 | 104 |
+| servo_pm_deg_vs50_c0 | 64.3 | 61 | 66.3 |
+| servo_pm_deg_vs50_c16 | 115 | 113 | 114.4 |
+| servo_pm_deg_vs50_c31 | 91.7 | 104.3 | 89.5 |
+| servo_pm_deg_vs80_c0 | 74.8 | 76.2 | 74.6 |
+| servo_pm_deg_vs80_c16 | 100.3 | 95.3 | 105.7 |
+| servo_pm_deg_vs80_c31 | 98.3 | 94.2 | 106 |
+| servo_pm_deg | 64.3 | 61 | 66.3 |
+| servo_ugf_mhz | 1.04 | 0.482 | 2.27 |
+| mismatch_sigma_pct | 1.44 |  |  |
+| mismatch_mean_pct | -0.193 |  |  |
+| time_s | 441.6 | 219.2 | 339.9 |
+
+### cycles
+
+Runs: `signoff run signoff/coedra.toml, bench cycles` at ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+The run failed at ss_hot_t105.
+
+| figure | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|
+| fallback_maxstep_ps | 12 .. 12 (2) |  |
+| time_s | 285.3 | 2003 |
+| loop_ghz_held |  | 3.5 |
+| tuning_ghz_held |  | 3.507 |
+| tuning_vs_loop_pct |  | 0.202 |
+| held_vctrl_v_run1 |  | 0.6768 |
+| held_drift_ps |  | -0.267 .. -0.267 (2) |
+| search_windows_run1 |  | 5 |
+| aligned_offset_ps_run1 |  | -148.5 |
+| rx_delay_ps_run1 |  | 70.6 |
+| servo_free_ns_run1 |  | 71 |
+| servo_held_ns_run1 |  | 235 |
+| offset_first_ps_run1 |  | -146.6 |
+| offset_tenth_ps_run1 |  | -49.4 |
+| pull_ps |  | 49.3 .. 97.2 (2) |
+| held_vctrl_v_run2 |  | 0.6768 |
+| search_windows_run2 |  | 5 |
+| aligned_offset_ps_run2 |  | 151.5 |
+| rx_delay_ps_run2 |  | 70.6 |
+| servo_free_ns_run2 |  | 71 |
+| servo_held_ns_run2 |  | 235 |
+| offset_first_ps_run2 |  | 150.5 |
+| offset_tenth_ps_run2 |  | 101.2 |
+| count_error |  | 0 |
+
+### divider
+
+Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >= 1, divm5_ok >= 1, divm4_ok >= 1, duty_pct >= 45 and <= 55, vce_max_v <= 1.6.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| fmax_ghz_tm40 | 7.788 | 6.734 | 9.023 |
+| fring_ghz_tm40 | 7.767 | 6.716 | 9.002 |
+| div2a_ok_tm40 | 1 | 1 | 1 |
+| div2b_ok_tm40 | 1 | 1 | 1 |
+| c2c_ok_tm40 | 1 | 1 | 1 |
+| divm4_ok_tm40 | 1 | 1 | 1 |
+| divm5_ok_tm40 | 1 | 1 | 1 |
+| divm6_ok_tm40 | 1 | 1 | 1 |
+| divm7_ok_tm40 | 1 | 1 | 1 |
+| duty_pct_tm40 | 50.18 | 53.94 | 50.42 |
+| fmax_ghz_t105 | 6.83 | 5.863 | 7.997 |
+| fring_ghz_t105 | 6.812 | 5.846 | 7.981 |
+| div2a_ok_t105 | 1 | 1 | 1 |
+| div2b_ok_t105 | 1 | 1 | 1 |
+| c2c_ok_t105 | 1 | 1 | 1 |
+| divm4_ok_t105 | 1 | 1 | 1 |
+| divm5_ok_t105 | 1 | 1 | 1 |
+| divm6_ok_t105 | 1 | 1 | 1 |
+| divm7_ok_t105 | 1 | 1 | 1 |
+| duty_pct_t105 | 50 | 49.57 | 50.1 |
+| div2a_ok | 1 | 1 | 1 |
+| div2b_ok | 1 | 1 | 1 |
+| c2c_ok | 1 | 1 | 1 |
+| divm4_ok | 1 | 1 | 1 |
+| divm5_ok | 1 | 1 | 1 |
+| divm6_ok | 1 | 1 | 1 |
+| divm7_ok | 1 | 1 | 1 |
+| duty_pct | 50.18 | 53.94 | 50.42 |
+| vce_max_v | 1.283 | 1.282 | 1.285 |
+| time_s | 334.5 | 338.9 | 343.2 |
+
+### dlf_phase
+
+Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| pt_start_ns | 0.798 | 1.089 | 0.596 |
+| pt_end_ns | 1.906 | 2.55 | 1.438 |
+| p1_start_ns | 2.17 | 2.918 | 1.631 |
+| p1_end_ns | 3.612 | 4.793 | 2.741 |
+| p2_start_ns | 3.884 | 5.173 | 2.939 |
+| p2_end_ns | 5.34 | 7.074 | 4.055 |
+| guard_ps | 318 | 439 | 230 |
+| min_gap_ps | 264 | 369 | 193 |
+| order_ok | 1 | 1 | 1 |
+| overlap_updn_ok | 1 | 1 | 1 |
+| time_s | 128.3 | 171.3 | 119.2 |
+
+### dr9_phases
+
+Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit 89aa3d6ea6.
+Own limits: max_edge_diff_ps <= 100.
+
+| figure | tt_t27 |
+|---|---|
+| max_edge_diff_ps | 17.7 |
+| agree_ok | 1 |
+| time_s | 21.1 |
+
+### fvc
+
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, run_off_leak_fa >= -200000 and <= 200000.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| recover_low_ns | 272 | 360 | 160 |
+| recover_high_ns | 336 | 448 | 208 |
+| recover_trim_ns | 398.8 | 358.8 | 390.8 |
+| trim_shift_mv | 49.77 | 33.35 | 66.64 |
+| ifvc_trim_ua | 1.036 | 0.9459 | 1.145 |
+| run_off_leak_fa | 1.705e+04 | 2.258e+05 | 1.641e+04 |
+| run_shift_mv | -2.834 | -1.705 | -3.373 |
+| balance_mhz_servo | 126.1 | 127.1 | 125.4 |
+| balance_mhz_open | 110.9 | 101.1 | 109.7 |
+| tpi_ns | 2.223 | 2.641 | 1.895 |
+| ifvc_ua | 1.514 | 1.383 | 1.667 |
+| isink_ua | 5.455 | 4.204 | 7.047 |
+| q_net_fc_125 | -0.01507 | -0.0338 | -0.01292 |
+| vo_v | 0.4818 | 0.5068 | 0.4747 |
+| vr_v | 0.6026 | 0.569 | 0.6374 |
+| vs_v | 0.6006 | 0.5687 | 0.6334 |
+| vr_off_v | 0.002052 | 0.0003485 | 0.004033 |
+| vsrv_v | 0.423 | 0.4164 | 0.4202 |
+| vsrv_held_v | 0.423 | 0.4228 | 0.4228 |
+| time_s | 826.2 | 806.3 | 839.6 |
+
+### fvc_mismatch
+
+Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit 89aa3d6ea6.
+Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25.
+
+| figure | tt_t27 |
+|---|---|
+| vsrv_v | 0.4219 |
+| vsrv_runs | 5 |
+| ifvc_ua | 1.514 |
+| mismatch_nominal_pct | 1.123e-07 |
+| mismatch_mean_pct | -0.3771 |
+| mismatch_sigma_pct | 1.504 |
+| mismatch_samples | 30 |
+| time_s | 184.4 |
+
+### model_loop
+
+Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit 89aa3d6ea6.
+Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
+
+| figure | tt_t27 |
+|---|---|
+| lock_offset_ps | 2.324 |
+| lock_ptp_ps | 4.555 |
+| fdiv_mhz | 125 |
+| vctrl_v | 0.6038 |
+| locked | 1 |
+| time_s | 20.5 |
+
+### outbuf
+
+Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| band | 23 | 26 | 20 |
+| vctrl_v | 0.7108 | 0.5782 | 0.6697 |
+| f_ghz | 3.504 | 3.504 | 3.503 |
+| swing_p_mv | 341.6 | 333.2 | 333.8 |
+| rise_p_ps | 36.8 | 41.7 | 33 |
+| fall_p_ps | 33.5 | 37.8 | 30.4 |
+| swing_n_mv | 341.5 | 333.2 | 333.8 |
+| rise_n_ps | 36.8 | 41.7 | 33 |
+| fall_n_ps | 33.4 | 37.7 | 30.3 |
+| swing_mv | 341.5 | 333.2 | 333.8 |
+| rise_ps | 36.8 | 41.7 | 33 |
+| fall_ps | 33.5 | 37.8 | 30.4 |
+| power_mw | 7.32 | 6.35 | 8.15 |
+| vce_max_v | 1.137 | 1.069 | 1.18 |
+| time_s | 29.8 | 29.3 | 28.7 |
+
+### pfd
+
+Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >= -5 and <= 5, en_hold_ok >= 1, ref_rx_delay_ps <= 150.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| align_ps | 0 | 0 | 0 |
+| up_w_ps | 209.4 | 271.4 | 165.3 |
+| dn_w_ps | 210 | 272.8 | 165 |
+| mismatch_ps | -0.6 | -1.4 | 0.3 |
+| pfd_delay_ps | 273.8 | 383.8 | 203.3 |
+| compl_skew_ps | 11.5 | 14.8 | 8 |
+| en_hold_ok | 1 | 1 | 1 |
+| ref_rx_delay_ps | 98.1 | 126.4 | 79.9 |
+| lock_w_ps | 209.7 | 272.1 | 165.2 |
+| lock_updn_ps | 0.2 | 0.3 | -0.1 |
+| lock_offset_ps | 0.6 | 1.4 | -0.3 |
+| mismatch_mean_ps | 1.58 |  |  |
+| mismatch_sigma_ps | 6.45 |  |  |
+| time_s | 255.3 | 126.5 | 73.1 |
+
+### preset
+
+Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| preset_err_mv | 2.086 | 0.8206 | 3.536 |
+| preset_settle_ns | 632.2 | 842.5 | 479.5 |
+| vmid_v | 0.6021 | 0.5695 | 0.6335 |
+| step_settle_ns | 417.6 | 591.5 | 288.3 |
+| step_v | 0.4036 | 0.416 | 0.3835 |
+| dstep_mv | 1.013 | 0.8455 | 1.159 |
+| dstep_ratio | 0.8107 | 0.6764 | 0.9273 |
+| ripple_mv | 5.328 | 4.499 | 6.662 |
+| fund_uv | 244.5 | 300.4 | 198.1 |
+| vctrl_offset_mv | -0.1794 | -0.09011 | -0.2963 |
+| leak_na | 0.3918 | 4.018 | 1.083 |
+| leak_vs_na | 0.249 | 2.588 | 0.69 |
+| leak_cc_na | 0.2688 | 3.485 | 0.768 |
+| time_s | 422.6 | 400.4 | 379.5 |
+
+### step
+
+Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| run_fit_lo_s | 343 | 357 | 388 |
+| run_fit_lo_ns | 100 | 100 | 100 |
+| run_fit_lo_maxstep_ps | 15 | 10 | 15 |
+| run_fit_hi_s | 339 | 316 | 403 |
+| run_fit_hi_ns | 100 | 100 | 100 |
+| run_fit_hi_maxstep_ps | 15 | 10 | 15 |
+| run_blocks_s | 418 | 374 | 415 |
+| run_blocks_ns | 825 | 825 | 825 |
+| run_caps_s | 3 | 2 | 1 |
+| fit_vlock_v | 0.7213 | 0.5838 | 0.6767 |
+| fit_kv_mhz_per_v | 29.52 | 30.34 | 34.77 |
+| fit_kv2_mhz_per_v2 | 0 | 0 | 0 |
+| fit_drift_khz_per_100ns | 20.01 | 3.187 | 71.64 |
+| fit_v1_v | 0.6996 | 0.5698 | 0.6485 |
+| fit_f1_mhz | 124.4 | 124.6 | 124 |
+| fit_v2_v | 0.7496 | 0.6198 | 0.6985 |
+| fit_f2_mhz | 125.8 | 126.1 | 125.8 |
+| fit_duty | 0.422 | 0.4188 | 0.424 |
+| fit_edge_ps | 30.14 | 41.07 | 22.08 |
+| icp_ua | 84.77 | 89.39 | 89.8 |
+| pump_q0_fc | 0.0482 | -1.014 | 0.08524 |
+| pump_q_swing_fc | 0.2515 | 0.1024 | 0.8177 |
+| ifvc_ua | 1.523 | 1.386 | 1.683 |
+| rx_delay_ps | 88.38 | 115.7 | 71.8 |
+| servo_vo_v | 0.5618 | 0.5288 | 0.5191 |
+| servo_vsrv_v | 0.4067 | 0.4119 | 0.4134 |
+| servo_move_mv | -0.004174 | 0.01123 | -0.07782 |
+| c_vs_pf | 3.148 | 3.447 | 2.854 |
+| c_vctrl_pf | 3.236 | 3.534 | 2.945 |
+| c_cf_pf | 2.336 | 2.543 | 2.135 |
+| c_cc_pf | 96.2 | 105.8 | 86.59 |
+| ron_ohm | 167.6 | 367.5 | 120.7 |
+| run_settle_s | 1178 | 1092 | 1121 |
+| run_settle_ns | 1313 | 1273 | 1153 |
+| run_variant_s | 477 | 474 | 504 |
+| run_variant_ns | 651 | 651 | 651 |
+| step_time_ns | 1143 | 1103 | 983 |
+| settle_ns | 1114 | 1074 | 954 |
+| settle_checks | 16 | 15 | 12 |
+| last_check_drift_ps | -3.821 | -4.392 | -3.963 |
+| lock_offset_ps | 7.329 | 26.34 | 10.44 |
+| drift_ps | -3.859 | -4.226 | -3.953 |
+| spread_ps | 7.277 | 8.217 | 7.724 |
+| fdiv_mhz | 125 | 125 | 125 |
+| locked | 1 | 1 | 1 |
+| start_offset_ps | -550.2 | -546.6 | -510.7 |
+| icp_ref_start_ua | 10.11 | 9.437 | 10.73 |
+| icp_ref_release_ua | 10.11 | 9.437 | 10.73 |
+| vctrl_lock_v | 0.7215 | 0.584 | 0.6768 |
+| trim_release_offset_ps | 20.41 | 23.16 | 21.17 |
+| variant_start_offset_ps | 12.82 | 13.58 | 12.87 |
+| model_pfd_tck_ps | 256.4 | 364.8 | 186.2 |
+| model_pfd_trst_ps | -47.82 | -89.48 | -20.28 |
+| model_ph_ts_ps | 127.5 | 248.2 | 39.42 |
+| model_ph_tpt_ps | 1110 | 1460 | 842.2 |
+| model_ph_tgap1_ps | 265.2 | 371.3 | 194.2 |
+| model_ph_tp1_ps | 1441 | 1874 | 1110 |
+| model_ph_tgap2_ps | 272.6 | 382.6 | 199.1 |
+| model_ph_tp2_ps | 1454 | 1898 | 1117 |
+| model_tpi_ps | 2210 | 2631 | 1890 |
+| run_model_s | 4 | 3 | 3 |
+| run_model_ns | 1433 | 1433 | 1113 |
+| model_step_time_ns | 1263 | 1263 | 943 |
+| model_settle_checks | 19 | 19 | 11 |
+| error_pct | 3.01 | 2.807 | 8.15 |
+| error_edge | 8 | 8 | 19 |
+| model_lock_offset_ps | 5.054 | 7.339 | 18.04 |
+| model_drift_ps | -0.535 | -3.456 | -3.655 |
+| model_start_offset_ps | -537.4 | -536.7 | -537.8 |
+| time_s | 1604 | 1471 | 1540 |
+
+### tuning
+
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6.
+
+| figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
+|---|---|---|---|---|---|---|
+| vc_2g0_pct | 52.65 | 52.87 | 49.91 | 48.94 | 48.83 | 48.83 |
+| margin_2g0_pct | 27.35 | 27.13 | 29.91 | 28.94 | 28.83 | 28.83 |
+| band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
+| vc_2g5_pct | 53.46 | 52.23 | 53.43 | 52.1 | 50.81 | 49.05 |
+| margin_2g5_pct | 26.54 | 27.77 | 26.57 | 27.9 | 29.19 | 29.05 |
+| band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
+| vc_3g0_pct | 43.91 | 40.05 | 50.87 | 48.22 | 53.12 | 50.36 |
+| margin_3g0_pct | 23.91 | 20.05 | 29.13 | 28.22 | 26.88 | 29.64 |
+| band_3g0 | 21 | 22 | 23 | 24 | 17 | 18 |
+| vc_3g5_pct | 51.21 | 48.81 | 52.55 | 50.78 | 53.27 | 49.79 |
+| margin_3g5_pct | 28.79 | 28.81 | 27.45 | 29.22 | 26.73 | 29.79 |
+| band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
+| overlap_pct | 50.8 .. 87.63 (31) | 45.37 .. 84.6 (31) | 47.01 .. 86.67 (31) | 39.65 .. 83.05 (31) | 55.38 .. 88.34 (31) | 50.76 .. 85.48 (31) |
+| fmax_ghz | 7.793 | 6.833 | 6.736 | 5.863 | 9.035 | 8.005 |
+| fmin_ghz | 1.084 | 1.1 | 0.9204 | 0.9303 | 1.303 | 1.332 |
+| kv_3g5_ghz_per_v | 0.9906 | 0.9103 | 1.015 | 0.8165 | 0.9612 | 0.8871 |
+| f_3g5_ghz | 3.504 | 3.505 | 3.504 | 3.505 | 3.505 | 3.504 |
+| clk_swing_p_mv | 327.5 | 354.5 | 318.9 | 333.2 | 333.8 | 369.3 |
+| clk_swing_n_mv | 327.5 | 354.4 | 318.8 | 333.2 | 333.8 | 369.2 |
+| clk_swing_mv | 327.5 | 354.4 | 318.8 | 333.2 | 333.8 | 369.2 |
+| clk_rise_ps | 36.2 | 38.1 | 39.4 | 41.7 | 33 | 34.6 |
+| clk_fall_ps | 32.8 | 34.9 | 35.2 | 37.8 | 30.3 | 32 |
+| bank_vmax_b24_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
+| bank_vmax_b31_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
+| bank_vmax_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
+| bank_plate_max_v | 0.979 | 0.959 | 1.048 | 1.047 | 0.902 | 0.875 |
+| vce_ramp_max_v | 1.22 | 1.323 | 1.253 | 1.182 | 1.183 | 1.458 |
+| drift_vc_2g0_pct | 68.25 | 41.25 | 68.33 | 36.33 | 60.09 | 40.52 |
+| drift_band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
+| drift_vc_2g5_pct | 71.05 | 39.56 | 76.79 | 36.7 | 63.56 | 39.87 |
+| drift_band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
+| drift_vc_3g0_pct | 60.06 | 43.93 | 76.73 | 31.85 | 67.45 | 40.14 |
+| drift_band_3g0 | 21 | 21 | 23 | 24 | 17 | 18 |
+| drift_vc_3g5_pct | 72.81 | 33.83 | 83.18 | 31.19 | 69.12 | 38.55 |
+| drift_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
+| vce_max_v | 1.278 | 1.182 | 1.275 | 1.185 | 1.265 | 1.178 |
+| decks | 16 | 45 | 16 | 40 | 15 | 32 |
+| time_s | 926.5 | 888 | 531.8 | 725.5 | 558.1 | 682.7 |
+
+### vco_noise
+
+Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| band_3g5 | 23 | 26 | 20 |
+| vctrl_3g5_v | 0.7108 | 0.5782 | 0.6719 |
+| kv_3g5_ghz_per_v | 0.8769 | 0.8617 | 0.984 |
+| itune_ua | 284.4 | 243.5 | 284.8 |
+| vn_vctrl_nv_1mhz | 22.57 | 27.04 | 19.32 |
+| fnoise_hz_1mhz | 19.79 | 23.3 | 19.01 |
+| fnoise_ring_bias_hz_1mhz | 144.7 | 176.4 | 131.2 |
+| vn_vctrl_nv_10mhz | 20.32 | 25.1 | 16.49 |
+| fnoise_hz_10mhz | 17.82 | 21.63 | 16.22 |
+| fnoise_ring_bias_hz_10mhz | 94.45 | 109.5 | 89.33 |
+| vn_vctrl_nv_50mhz | 20.45 | 25.35 | 16.55 |
+| fnoise_hz_50mhz | 17.93 | 21.84 | 16.29 |
+| fnoise_ring_bias_hz_50mhz | 50.21 | 60.48 | 46.26 |
+| ictl_final_ua | 247.2 | 235.5 | 261.9 |
+| ictl_settle_err_pct | -0.4001 | -0.7534 | -0.6558 |
+| ictl_late_err_pct | -0.05008 | -0.007602 | -0.1494 |
+| time_s | 158.4 | 172.4 | 117.4 |
