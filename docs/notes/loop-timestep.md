@@ -67,3 +67,11 @@ in the ring's bias npn xring.xqb; the cycles runs at ff_cold released and ran on
 loop deck stopped so is run once more at a 12 ps maximum step in place of 15 ps. The deck finds
 its own held vctrl again, so the ring's step error is taken up as before; the rerun costs the time
 to the stop.
+
+That rerun at 12 ps passed 181 ns at tt and released (sign-off run on a clean clone at commit
+89aa3d6), but the cycles bench's second run then stopped at 370.5 ns, 7 ns after its release, with
+trouble at bias_gen's enable node xcore.xbias.enhb; its first run and the ff_cold runs went through.
+At ss_hot the cycles runs stopped at both steps, the 12 ps one at 30 ns in bias_gen's xq1. So the
+rerun moves the stop and does not remove it. Still to try: the release's edges (run and preset)
+slower than the 50 ps of the bench, a wire-load capacitance on bias_gen's level-shifter nodes, and
+gear for the ten cycles alone after a trap start.
