@@ -11,8 +11,8 @@ The band rows also run at -40 and 105 C at each process corner.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| cycles_count | exactly 0 | 0 (0 .. 0, 1); no run at tt_t27; run failed at ss_hot_t105 | schematic | pending: met at tt and ff_cold (count_error 0 in CI at commit 0fbc6e9); at ss_hot every whole-loop run up to that commit stopped with "timestep too small" in a self-heating npn (xcore.xbias.xq1) about 12 ns after a release (notes: loop timestep). Since then bias_gen's core npns have self-heating off (the kit's 5-terminal form, as the dividers'), and the two releases run side by side; the sign-off run on a clean clone at commit 07aa283 still stopped at ss_hot, 26 ns into the search, in xcore.xbias.xq1 (VBIC, temperature limiting NaN). At tt and ff_cold the same run counted 28 every cycle and pulled in 35.2 and 86.1 ps, and 77.1 and 81.1 ps. Tried before: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time) | `signoff run signoff/coedra.toml, bench cycles` at ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| cycles_correction | >= 10 ps | 49.3 (49.3 .. 97.2, 2); no run at tt_t27; run failed at ss_hot_t105 | schematic | pending: as cycles_count: pull 90.6 and 63.8 ps at tt, 86.1 and 82.2 ps at ff_cold (CI at commit 0fbc6e9); no ss_hot value yet | `signoff run signoff/coedra.toml, bench cycles` at ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
+| cycles_count | exactly 0 | 0 (0 .. 0, 1); run failed at tt_t27, ss_hot_t105 | schematic | pending: met at ff_cold (count_error 0, pull 97.2 and 49.3 ps, held drift -0.33 ps; sign-off run on a clean clone at commit 89aa3d6) and at tt before the block repairs (count_error 0, pull 35.2 and 86.1 ps at commit 07aa283). Not shown at tt and ss_hot, where the whole-loop deck stops on "timestep too small" in a self-heating npn's temperature limiting: at tt at 181 ns at the 15 ps step (the ring's xqb) and, rerun at 12 ps, at 370.5 ns, 7 ns after the second run's release (bias_gen's enhb); at ss_hot at 8 ns (15 ps) and 30 ns (12 ps) in bias_gen's xq1 (notes: loop timestep). Tried: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time), self-heating off in bias_gen's core, a rerun at 12 ps | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
+| cycles_correction | >= 10 ps | 49.3 (49.3 .. 97.2, 2); run failed at tt_t27, ss_hot_t105 | schematic | pending: as cycles_count: pull 97.2 and 49.3 ps at ff_cold (sign-off run on a clean clone at commit 89aa3d6); no value at tt or ss_hot in that run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
 | lock_tt | >= -100 and <= 100 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | none |
 | lock_tt_settled | >= -10 and <= 10 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-4.42 ps), unsettled at CI's 250 ns bound | none |
 | power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (sign-off run on a clean clone at commit 07aa283: 23.3 mW drawn, 1.224 mA from vdd and 8.733 mA from vcc, mean offset 34.2 ps and drift -191.7 ps 250 ns after release, 3180 s; 20.86 mW at commit 0fbc6e9 before the ring's cascodes, their 0.68 vcc divider and the i_ctl reference). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
@@ -116,35 +116,35 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 
 ### cycles
 
-Runs: `signoff run signoff/coedra.toml, bench cycles` at ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
-The run failed at ss_hot_t105.
+Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+The run failed at tt_t27, ss_hot_t105.
 
-| figure | ss_hot_t105 | ff_cold_t-40 |
-|---|---|---|
-| fallback_maxstep_ps | 12 .. 12 (2) |  |
-| time_s | 285.3 | 2003 |
-| loop_ghz_held |  | 3.5 |
-| tuning_ghz_held |  | 3.507 |
-| tuning_vs_loop_pct |  | 0.202 |
-| held_vctrl_v_run1 |  | 0.6768 |
-| held_drift_ps |  | -0.267 .. -0.267 (2) |
-| search_windows_run1 |  | 5 |
-| aligned_offset_ps_run1 |  | -148.5 |
-| rx_delay_ps_run1 |  | 70.6 |
-| servo_free_ns_run1 |  | 71 |
-| servo_held_ns_run1 |  | 235 |
-| offset_first_ps_run1 |  | -146.6 |
-| offset_tenth_ps_run1 |  | -49.4 |
-| pull_ps |  | 49.3 .. 97.2 (2) |
-| held_vctrl_v_run2 |  | 0.6768 |
-| search_windows_run2 |  | 5 |
-| aligned_offset_ps_run2 |  | 151.5 |
-| rx_delay_ps_run2 |  | 70.6 |
-| servo_free_ns_run2 |  | 71 |
-| servo_held_ns_run2 |  | 235 |
-| offset_first_ps_run2 |  | 150.5 |
-| offset_tenth_ps_run2 |  | 101.2 |
-| count_error |  | 0 |
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| fallback_maxstep_ps | 12 .. 12 (2) | 12 .. 12 (2) |  |
+| time_s | 2685 | 285.3 | 2003 |
+| loop_ghz_held |  |  | 3.5 |
+| tuning_ghz_held |  |  | 3.507 |
+| tuning_vs_loop_pct |  |  | 0.202 |
+| held_vctrl_v_run1 |  |  | 0.6768 |
+| held_drift_ps |  |  | -0.267 .. -0.267 (2) |
+| search_windows_run1 |  |  | 5 |
+| aligned_offset_ps_run1 |  |  | -148.5 |
+| rx_delay_ps_run1 |  |  | 70.6 |
+| servo_free_ns_run1 |  |  | 71 |
+| servo_held_ns_run1 |  |  | 235 |
+| offset_first_ps_run1 |  |  | -146.6 |
+| offset_tenth_ps_run1 |  |  | -49.4 |
+| pull_ps |  |  | 49.3 .. 97.2 (2) |
+| held_vctrl_v_run2 |  |  | 0.6768 |
+| search_windows_run2 |  |  | 5 |
+| aligned_offset_ps_run2 |  |  | 151.5 |
+| rx_delay_ps_run2 |  |  | 70.6 |
+| servo_free_ns_run2 |  |  | 71 |
+| servo_held_ns_run2 |  |  | 235 |
+| offset_first_ps_run2 |  |  | 150.5 |
+| offset_tenth_ps_run2 |  |  | 101.2 |
+| count_error |  |  | 0 |
 
 ### divider
 
