@@ -147,11 +147,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
      - Covered by step at three corners (lock offset 7.3, 26.3 and 10.4 ps, drift -3.9 to -4.2 ps,
        error_pct 3.0, 2.8 and 8.2, sign-off run on a clean clone at commit 89aa3d6) and by cycles at
-       ff_cold (count_error 0, pull 97.2 and 49.3 ps, same run). In that run the whole-loop deck at
-       tt (cycles and power) stopped at 181 ns at its 15 ps step on "timestep too small" in the
-       ring's xqb, ran again at 12 ps, passed that point and released; cycles at ss_hot stopped at
-       both steps in bias_gen's xq1 (notes: loop timestep; listed). Power in CI is bounded short of
-       its settling (listed).
+       ff_cold (count_error 0, pull 97.2 and 49.3 ps, same run). Open at tt and ss_hot: in that run
+       the whole-loop deck at tt stopped at 181 ns at its 15 ps step on "timestep too small" in the
+       ring's xqb, ran again at 12 ps, passed that point and released, and the cycles bench's second
+       run then stopped 7 ns after its release; cycles at ss_hot stopped at both steps in bias_gen's
+       xq1 (notes: loop timestep; listed). Power in CI is bounded short of its settling (listed).
    * - R-4
      - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
        gives 2.3 to 4.2 ps rms against the 6 ps row.
