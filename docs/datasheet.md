@@ -13,9 +13,9 @@ The band rows also run at -40 and 105 C at each process corner.
 |---|---|---|---|---|---|
 | cycles_count | exactly 0 | 0 (0 .. 0, 1); run failed at tt_t27, ss_hot_t105 | schematic | pending: met at ff_cold (count_error 0, pull 97.2 and 49.3 ps, held drift -0.33 ps; sign-off run on a clean clone at commit 89aa3d6) and at tt before the block repairs (count_error 0, pull 35.2 and 86.1 ps at commit 07aa283). Not shown at tt and ss_hot, where the whole-loop deck stops on "timestep too small" in a self-heating npn's temperature limiting: at tt at 181 ns at the 15 ps step (the ring's xqb) and, rerun at 12 ps, at 370.5 ns, 7 ns after the second run's release (bias_gen's enhb); at ss_hot at 8 ns (15 ps) and 30 ns (12 ps) in bias_gen's xq1 (notes: loop timestep). Tried: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time), self-heating off in bias_gen's core, a rerun at 12 ps | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
 | cycles_correction | >= 10 ps | 49.3 (49.3 .. 97.2, 2); run failed at tt_t27, ss_hot_t105 | schematic | pending: as cycles_count: pull 97.2 and 49.3 ps at ff_cold (sign-off run on a clean clone at commit 89aa3d6); no value at tt or ss_hot in that run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| lock_tt | >= -100 and <= 100 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-27.97 ps), unsettled at CI's 250 ns bound | none |
-| lock_tt_settled | >= -10 and <= 10 ps | none; no run at tt_t27 | schematic | pending: as power: met in the settled run (-4.42 ps), unsettled at CI's 250 ns bound | none |
-| power | <= 40 mW | none; no run at tt_t27 | schematic | pending: CI bounds the power bench at 250 ns after its release to stay within CI's time, and the whole transistor loop needs about 600 ns to settle from the row's 0.3 ns (a slow tail as the FVC servo's vo recovers from the pull-in), so in CI the bench reports the loop unsettled and refuses the figure (sign-off run on a clean clone at commit 07aa283: 23.3 mW drawn, 1.224 mA from vdd and 8.733 mA from vcc, mean offset 34.2 ps and drift -191.7 ps 250 ns after release, 3180 s; 20.86 mW at commit 0fbc6e9 before the ring's cascodes, their 0.68 vcc divider and the i_ctl reference). Settled to its end by the same deck bounded at 1100 ns (make lock-tt, about 85 minutes under load; its run at commit 0fbc6e9 was stopped for time): 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (python3 benches/power.py --corner tt, 4997 s, on the deck before its last start guesses). Fix: the FVC servo decoupled from vs (a first repair exists and is not landed: its balance failed at ss_hot and ff_cold; notes: fvc servo decoupling) | none |
+| lock_tt | >= -100 and <= 100 ps | none; run failed at tt_t27 | schematic | pending: as power: no value in CI at commit 89aa3d6; met in the settled run outside CI at commit 0fbc6e9 (-27.97 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6 |
+| lock_tt_settled | >= -10 and <= 10 ps | none; run failed at tt_t27 | schematic | pending: as power: no value in CI at commit 89aa3d6; met in the settled run outside CI at commit 0fbc6e9 (-4.42 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6 |
+| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: no value in CI at commit 89aa3d6: the whole-loop deck at tt stopped on "timestep too small" at 181 ns at its 15 ps step (the ring's xqb) and, rerun at 12 ps, at 538.7 ns, 168 ns after its release (the ring's xql2b; sign-off run on a clean clone, 2971 s; notes: loop timestep). Before the block repairs CI bounded the run at 250 ns after its release and the loop was still unsettled there (sign-off run at commit 07aa283: 23.3 mW drawn, mean offset 34.2 ps and drift -191.7 ps, 3180 s); settled to its end outside CI at commit 0fbc6e9: 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (make lock-tt). The FVC servo's coupling to vs, the slow tail's suspected cause, changed with the FVC's repair and is not yet measured in the loop | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6 |
 | closed_loop_lock | >= -100 and <= 100 ps | 26.34 (7.329 .. 26.34, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
 | closed_loop_settled | >= -10 and <= 10 ps | -4.226 (-4.226 .. -3.859, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
 | model_match | <= 20 % | 8.15 (2.807 .. 8.15, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
@@ -316,6 +316,16 @@ Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >=
 | mismatch_mean_ps | 1.58 |  |  |
 | mismatch_sigma_ps | 6.45 |  |  |
 | time_s | 255.3 | 126.5 | 73.1 |
+
+### power
+
+Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6.
+The run failed at tt_t27.
+
+| figure | tt_t27 |
+|---|---|
+| fallback_maxstep_ps | 12 |
+| time_s | 2971 |
 
 ### preset
 

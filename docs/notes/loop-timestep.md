@@ -75,3 +75,5 @@ At ss_hot the cycles runs stopped at both steps, the 12 ps one at 30 ns in bias_
 rerun moves the stop and does not remove it. Still to try: the release's edges (run and preset)
 slower than the 50 ps of the bench, a wire-load capacitance on bias_gen's level-shifter nodes, and
 gear for the ten cycles alone after a trap start.
+The power run at tt in the same sign-off run, rerun at 12 ps, released at 370.8 ns and stopped at
+538.7 ns in the ring's xql2b.
