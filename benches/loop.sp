@@ -66,7 +66,7 @@ Ikick vcc xcore.xring.p1 PWL({kick})
 * Newton from the kit's defaults ends in NaN at ss_hot for some of the servo's holds.
 {nodeset}
 
-.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
+.options klu method={method} reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 .save {saves}
 
 .control

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit (DR-1 to DR-10), again after the first transistor loop
 (R-1 to R-9 and the lesser items L-1 to L-5), and once more after its revision (R-10 to R-14).
-A second reading of the plan and the specification added cases 1 and 2. Every finding came with a
+A second reading of the plan and the specification added cases 1 to 4. Every finding came with a
 failing case, the plan was fixed for each, and no limit of the specification was eased.
 
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
@@ -345,3 +345,21 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Preset bench, with the settling from 0 V and for a 0.4 V step (preset_settle_ns,
        step_settle_ns), and a sequencer case.
      - Open: waits for the logic (sequencer).
+   * - Case 3
+     - Without a reference, an enable reports nothing and a disable switches nothing off. The
+       sequencer runs on ref, so a disable written after ref stops leaves the ring and buffer
+       running at about 32 mW.
+     - high
+     - Enable low forces the analog enables off asynchronously, and an enable that ref activity
+       does not answer within a fixed count of hclk sets no reference (architecture, section 5).
+     - Logic bench cases: a disable with ref stopped, and an enable with no ref.
+     - Open: waits for the logic (sequencer, reference monitor, registers).
+   * - Case 4
+     - The lock flag outlives a write of M. The host writes M and polls lock, and the old lock
+       reads 1 until the detector's bad windows, a microsecond or more later.
+     - medium
+     - The host-visible lock is cleared on hclk in the cycle of a write of M, enable or restart,
+       and held clear until the sequencer acknowledges; lock_detect is held in reset outside
+       acquire and locked (architecture, section 5).
+     - A logic bench case that polls lock right after a write of M.
+     - Open: waits for the logic (registers, sequencer, lock detector).

@@ -22,8 +22,10 @@ N = 4 * M
 TRIM = 16
 # 15 ps (architecture, section 7); LOOP_MAXSTEP sets another for the recorded comparison
 MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
-# A run stopped by "timestep too small" (the kit's self-heating npn, notes: loop timestep) is run
-# once more at this step; the deck finds its own start again, so the ring's step error is taken up.
+# Gear, since trap stopped on "timestep too small" at every corner, self-heating on or off
+# (notes: loop timestep). A run still stopped so is run once more at this step; the deck finds its
+# own start again, so the ring's step error is taken up.
+METHOD = "gear"
 MAXSTEP_FALLBACK = "12p" if MAXSTEP == "15p" else None
 
 # Start guess per corner: the band for 3.5 GHz at the corner's own temperature, the control voltage
@@ -102,7 +104,7 @@ def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_sto
         vo_guess=f"{start['vo']:.5f}", vsrv_guess=f"{start['vsrv']:.5f}",
         vr_guess=f"{start['vctrl'] + start['vr_off']:.5f}", vr_off_guess=f"{start['vr_off']:.6g}",
         nodeset=bias_nodeset(corner, "xcore.xbias"),
-        tstep="10p",
+        tstep="10p", method=METHOD,
         t_max=f"{t_max:.6g}",
         maxstep=maxstep, t_first=f"{t_first:.6g}", t_last=f"{t_last:.6g}", t_chunk=f"{t_chunk:.6g}",
         drift_stop_ps=f"{drift_stop_ps:g}", **pins)

@@ -77,3 +77,22 @@ slower than the 50 ps of the bench, a wire-load capacitance on bias_gen's level-
 gear for the ten cycles alone after a trap start.
 The power run at tt in the same sign-off run, rerun at 12 ps, released at 370.8 ns and stopped at
 538.7 ns in the ring's xql2b.
+
+The decks of that sign-off run at commit 89aa3d6 were run again by hand at a 15 ps step, one
+change each (power at tt, then the cycles runs that had stopped):
+
+| Deck | Change | Result |
+|---|---|---|
+| power, tt | none (trap) | stop at 199.97 ns, in the search, xcore.xbias.xq1 |
+| power, tt | every npn with self-heating off (selft = 0 in a copy of the kit's model file, outside the project) | stop at 193.67 ns, xcore.xbias.xq4 |
+| power, tt | trtol = 1 | released at 364.0 ns (stopped by hand after it) |
+| power, tt | method = gear | released at 364.9 ns and ran its 250 ns bound to 614.9 ns |
+| cycles run 2, tt | method = gear | ran through, 28 ring cycles each divided cycle, pull 67.0 ps |
+| cycles run 1, ss_hot | method = gear | ran through, 28 ring cycles each divided cycle, pull 82.9 ps |
+
+So self-heating is not the cause: with it off the stop stays, and the temperature limiting line
+was a symptom. Gear ran at the speed of trap here (about 3.5 s a simulated ns under a load of eight
+runs; the earlier 7.6 s at ss_hot was measured with the machine more loaded). Fix: the whole-loop
+deck runs with method = gear; the 12 ps rerun stays for a stop. Gear's damping moves the held
+control voltage at tt from 0.7204 V (trap) to 0.7300 V for the same frequency, about 0.25 % of the
+ring's frequency, which the deck's own search takes up.
