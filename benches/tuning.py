@@ -33,6 +33,8 @@ CLK_SETTLE = 3e-9                       # clock deck at the 3.5 GHz band
 CLK_WINDOW = 2e-9
 CLK_STEP = 2e-12
 LOOP_WINDOW = (22e-9, 32e-9)            # after the loop deck's last kick
+EN_LOW = [(0, 0.0), (31, 1.0)]          # (band, vctrl over vdd) of the en-low operating points
+VCE_LIMIT = 1.6                         # npn13G2's collector to emitter limit
 
 
 def header_at(corner, temp):
@@ -81,10 +83,10 @@ def bank_devices(cells):
 
 
 def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, measures="",
-         saves="v(outp) v(outn)", nodeset="", op_print="", method="trap"):
+         saves="v(outp) v(outn)", nodeset="", op_print="", method="trap", enabled=True):
     """benches/tuning.sp for one oscillator, one run for each (vctrl, tstop, step) of POINTS on
     BAND, or (vctrl, tstop, step, band) on a band of its own; RAMP ramps every supply and pin
-    from 0 (one point)."""
+    from 0 (one point). Not ENABLED, en is held at 0 V and only OP_PRINT runs."""
     lvl = (lambda v: f"{v:g}") if ramp is None else (lambda v: f"PWL(0 0 {ramp:.4g} {v:g})")
     bands = [p[3] if len(p) > 3 else band for p in points]
     pins = {f"band{4 - k}": lvl(corner.vdd if b else 0)
@@ -101,12 +103,14 @@ def deck(corner, temp, band, points, name, kick, ramp=None, full_div2=True, meas
     return DECK.read_text().format(
         band=" ".join(sorted({str(b) for b in bands}, key=int)), vctrl=vcs,
         tag=f"{corner.name}_t{temp:g}",
-        start="supplies ramped from 0" if ramp else "from the operating point",
+        start=("supplies ramped from 0" if ramp else "from the operating point" if enabled
+               else "en low, operating point only"),
         header=header_at(corner, temp), cells=netlist(), vdd_src=lvl(corner.vdd),
+        en_src=lvl(corner.vdd) if enabled else "0",
         vcc_src=lvl(corner.vcc), vctrl_src=lvl(points[0][0]), second_divider=div2, kick=kick,
         vctrls=vcs, tstops=" ".join(f"{p[1]:.6g}" for p in points),
         steps=" ".join(f"{p[2]:.4g}" for p in points),
-        index=" ".join(str(k) for k in range(len(points))),
+        index=" ".join(str(k) for k in range(len(points))) if enabled else "",
         fixed="* " if ramp else "", measures=measures, name=name, saves=saves,
         nodeset=nodeset, op_print=op_print, method=method, **pins, **per_point)
 
@@ -156,6 +160,33 @@ def oscillate(corner, temp, band, points, name, kick, bench=BENCH, vce_of="", ex
         if v > vmax[0]:
             vmax = (v, dev)
     return (out, vmax, log) if (extra or kw.get("op_print")) else (out, vmax)
+
+
+def en_low(corner, temp, bench=BENCH):
+    """Every npn's largest vce over the operating points of EN_LOW with vcc up and en low, so
+    that no tail carries current; [(volts, device)], largest first."""
+    vces = vce_list(netlist(), True)
+    names = " ".join(f"vce_{k}" for k in range(len(vces)))
+    lets = "\n".join(f"let vce_{k} = {e}" for k, (_, e) in enumerate(vces))
+    steps = []
+    for band, frac in EN_LOW:
+        pins = "\n".join(f"alter vband{4 - k} dc = {corner.vdd * b:g}"
+                         for k, b in enumerate(coedra.bits(band, 5)))
+        steps.append(f"alter vctl dc = {frac * corner.vdd:g}\n{pins}\nop\n{lets}\n"
+                     f"print {names}")
+    name = "en_low"
+    band, frac = EN_LOW[0]
+    log = coedra.ngspice(deck(corner, temp, band, [(frac * corner.vdd, 0, 0)], name, "0 0",
+                              op_print="\n".join(steps), enabled=False),
+                         coedra.rundir(bench, corner, name), name=name)
+    out = []
+    for k, (dev, _) in enumerate(vces):
+        vals = re.findall(rf"^\s*vce_{k}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M | re.I)
+        if len(vals) != len(EN_LOW):
+            raise coedra.BenchError(f"{name}: vce_{k} ({dev}) printed {len(vals)} times, "
+                                    f"not {len(EN_LOW)}")
+        out.append((max(float(x) for x in vals), dev))
+    return sorted(out, reverse=True)
 
 
 def rising(t, x):
@@ -396,6 +427,16 @@ def run(corner):
     t0 = corner.temp
     other = -40.0 if t0 >= 100 else 105.0      # the other temperature end (105 C from 27 C)
     vdd = corner.vdd
+
+    # every npn with vcc up and en low
+    vces = en_low(corner, t0)
+    for v, dev in vces:
+        print(f"tuning: en low, {dev} vce {v:.3f} V", file=sys.stderr)
+    over = [dev for v, dev in vces if v > VCE_LIMIT]
+    coedra.figure("vce_max_en_low_v", vces[0][0], "{:.3f}")
+    print(f"tuning: vce_max_en_low_v at {vces[0][1]}, {len(over)} of {len(vces)} npn above "
+          f"{VCE_LIMIT:g} V", file=sys.stderr)
+
     sim = Sim(corner)
     guess, f = pilot(sim, t0)
     f.update(sim.points(t0, [(b, fr, guess(b)(fr)) for b in BANDS for fr in EDGE], "edge"))
@@ -485,7 +526,7 @@ def run(corner):
         coedra.figure(f"drift_band_{key}", b, "{:d}")
     coedra.figure("vce_max_v", sim.vce[0], "{:.3f}")
     print(f"tuning: vce_max_v at {sim.vce[1]}", file=sys.stderr)
-    coedra.figure("decks", sim.n + 1 + len(RAMP_BANDS), "{:d}")
+    coedra.figure("decks", sim.n + 2 + len(RAMP_BANDS), "{:d}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 * supplies, enable and band pins ({start})
 Vdd vdd 0 {vdd_src}
 Vcc vcc 0 {vcc_src}
-Ven en 0 {vdd_src}
+Ven en 0 {en_src}
 Vctl vc 0 {vctrl_src}
 Vband4 band4 0 {band4}
 Vband3 band3 0 {band3}

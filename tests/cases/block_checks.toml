@@ -120,6 +120,7 @@ check = [
   { figure = "bank_plate_max_v", max = 1.32 },     # the bank plates alone through the supply ramp (R-5)
   { figure = "vce_max_v", max = 1.6 },             # npn13G2 limit, running oscillators (R-8)
   { figure = "vce_ramp_max_v", max = 1.6 },        # npn13G2 limit through the supply ramp (R-8)
+  { figure = "vce_max_en_low_v", max = 1.6 },      # npn13G2 limit, vcc up and en low (R-16)
   { figure = "clk_swing_mv", min = 300 },          # ring-driven outbuf, worse side (R-6)
   { figure = "clk_rise_ps", max = 50 }, { figure = "clk_fall_ps", max = 50 },
 ]
