@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit (DR-1 to DR-10), again after the first transistor loop
-(R-1 to R-9 and the lesser items L-1 to L-5), and once more after its revision (R-10 to R-14).
-A second reading of the plan and the specification added cases 1 to 4. Every finding came with a
+(R-1 to R-9 and the lesser items L-1 to L-5), once more after its revision (R-10 to R-14), and
+after the block repairs (R-15 to R-19). A second reading of the plan and the specification added cases 1 to 4. Every finding came with a
 failing case, the plan was fixed for each, and no limit of the specification was eased.
 
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
@@ -285,6 +285,52 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        of -1.4 ps, and the pump's systematic mismatch at most 0.99 % over vs = 0.2 to 0.8 vdd (pfd
        and cp benches in the project's tests on a clean clone at commit 2d7b90b; notes: pfd reset
        margin). The spe bench is not built.
+   * - R-15
+     - The ring's fixed tail bias carries bias_gen's noise unfiltered. Through the measured df/dI
+       of both tails it is about 79 to 106 Hz/sqrt(Hz) at 1 MHz, some 2.6 to 3.6 ps on its own.
+     - high
+     - Low-pass the tail bias after RB, fast-charged through the bias wait, or set the main and
+       latch tails' shares so that their effects cancel.
+     - Noise bench, fnoise_ring_bias_hz at 1, 10 and 50 MHz referred through the measured df/dI,
+       own check at most 30 Hz/sqrt(Hz) at three corners.
+     - Open: not yet mended; the noise bench still refers the term at the main tails alone.
+   * - R-16
+     - CML and buffer tails stood near 2 V collector to emitter with en low: 11 of 87 npn above
+       1.6 V at ff_cold.
+     - high
+     - Cascodes from an in-cell vcc divider over the dividers' follower tails and outbuf's tails,
+       and bleeds on the latch tails (landed under R-8).
+     - Tuning bench, an operating point with en low at each of its six runs (bands 0 and 31),
+       every npn's Vce, own check vce_max_en_low_v at most 1.6 V.
+     - Covered: at most 1.477 V (the dividers' latch tails, ff_cold, 105 C), no npn above 1.6 V in
+       any run; the same check on the netlists before the cascodes gives 11 and 15 of 87 above,
+       up to 2.167 V (python3 benches/tuning.py at commit 49247c1; notes: tuning en low Vce). The
+       divider bench at ss_hot keeps every division (commit 49247c1).
+   * - R-17
+     - The pump's dummy-node buffer and gate buffer were never opened; a buffer at the edge of its
+       margin rings at switch-on and puts its error into vs each cycle.
+     - medium
+     - Open each as the replica servo was opened and give it at least 45 degrees, with an output
+       sized for the largest pump current.
+     - cp bench, AC loop gains at vs = 0.2, 0.5, 0.8 vdd and codes 0, 16, 31 at three corners, and
+       the charge a cycle's swing over 20 detector cycles, own check at most 1 fC.
+     - Open: in work.
+   * - R-18
+     - CI ran at twice its budget, 92 minutes on a clean clone and 114 at one landing, before ten
+       benches exist.
+     - high
+     - Locked rows longest bench first, the own tests beside the sign-off, the loop's slow settling
+       tail mended in the design, every bench against its line in architecture section 7.
+     - .ci/run prints the whole time and each bench's.
+     - Open: the lock is copied with its rows longest first; the own tests still run before the
+       sign-off and the power run does not settle within its bound (ci_time in signoff/pending).
+   * - R-19
+     - The three lock benches disagree on the static offset by up to 74 ps.
+     - medium
+     - Name the offset's terms, give the settling run divm's own divided edge, and carry the terms
+       in the model and the static-phase budget.
+     - step, power and cycles benches print their offsets beside the model's.
+     - Open: not yet begun.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
