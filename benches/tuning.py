@@ -512,6 +512,9 @@ def run(corner):
     # simulated at the other temperature end
     search = {key: min(near, key=lambda bb: abs(in_range(curves[bb], 0.5) - rate))
               for key, rate in RATES}
+    for key, rate in RATES:
+        coedra.figure(f"search_vc_{key}_pct", 100.0 * vc_for(curves[search[key]], rate), "{:.2f}")
+        coedra.figure(f"search_band_{key}", search[key], "{:d}")
     pts = sorted(EDGE + FINE + [0.5])
     fd = sim.points(other, [(b, fr, guess(b)(fr)) for b in sorted(set(search.values()))
                             for fr in pts], f"drift{other:g}")
