@@ -1,7 +1,7 @@
 # Coedra clock-multiplying PLL: build and test entry points.
 #   make netlist   xschem leaf schematics -> netlist/NAME.spice (committed, generated)
 #   make model     Verilog-A behavioural blocks -> build/osdi/*.osdi (OpenVAF)
-#   make test      the project's own tests beside `signoff run signoff/coedra.toml`
+#   make test      the project's own tests, then `signoff run signoff/coedra.toml`
 #   make main      the whole transistor loop at tt, M = 7: prints lock and power
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -43,17 +43,13 @@ setup:
 # The main job: the whole transistor loop at tt, M = 7, 3.5 GHz, settled; prints lock and power.
 main: setup netlist lock-tt
 
-# The project's own tests beside the sign-off, then signoff/pending and each bench's time.
+# The project's own tests, then the sign-off; prints signoff/pending and each bench's time.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
-# The own tests take three workers while the sign-off's runs start, and print after it; either
-# failing fails the target.
-OWN_JOBS ?= 3
+# The sign-off runs even when an own test fails, so one run shows both; either fails the target.
 test: setup
-	@status=0; mkdir -p build; \
-	COEDRA_JOBS=$(OWN_JOBS) $(PYTHON) tests/run_tests.py > build/own_tests.log 2>&1 & own=$$!; \
+	@status=0; \
+	$(PYTHON) tests/run_tests.py || status=1; \
 	signoff run signoff/coedra.toml || status=1; \
-	wait $$own || status=1; \
-	echo "==== the project's own tests"; cat build/own_tests.log; \
 	$(PYTHON) tools/ci_report.py || status=1; \
 	exit $$status
 

@@ -82,7 +82,7 @@ SG13G2 kit under PDK_ROOT):
 
     make main     # set up, netlist, and run the main job: the whole transistor loop at tt, M = 7
                   # (3.5 GHz), printing its lock figures and its power (benches/power.py)
-    make test     # set up, the project's own tests beside `signoff run signoff/coedra.toml`,
+    make test     # set up, the project's own tests, then `signoff run signoff/coedra.toml`,
                   # then signoff/pending and each bench's run time
 
 `make test` is what CI runs (.ci/run, which also installs what is missing and prints its whole
