@@ -1,7 +1,7 @@
 # Coedra clock-multiplying PLL: build and test entry points.
 #   make netlist   xschem leaf schematics -> netlist/NAME.spice (committed, generated)
 #   make model     Verilog-A behavioural blocks -> build/osdi/*.osdi (OpenVAF)
-#   make test      the project's own tests, then `signoff run signoff/coedra.toml`
+#   make test      the project's own tests beside `signoff run signoff/coedra.toml`
 #   make main      the whole transistor loop at tt, M = 7: prints lock and power
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -43,13 +43,18 @@ setup:
 # The main job: the whole transistor loop at tt, M = 7, 3.5 GHz, settled; prints lock and power.
 main: setup netlist lock-tt
 
-# The project's own tests, then the sign-off; prints signoff/pending and each bench's time.
+# The project's own tests beside the sign-off, then signoff/pending and each bench's time.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
-# The sign-off runs even when an own test fails, so one run shows both; either fails the target.
-test: setup
-	@status=0; \
-	$(PYTHON) tests/run_tests.py || status=1; \
+# The model is built first, since the sign-off's benches load it. The own tests run at the lowest
+# priority, so they take only the cores that the sign-off's runs leave idle; either failing fails
+# the target.
+OWN_NICE ?= 19
+test: setup model
+	@status=0; mkdir -p build; \
+	nice -n $(OWN_NICE) $(PYTHON) tests/run_tests.py > build/own_tests.log 2>&1 & own=$$!; \
 	signoff run signoff/coedra.toml || status=1; \
+	wait $$own || status=1; \
+	echo "==== the project's own tests"; cat build/own_tests.log; \
 	$(PYTHON) tools/ci_report.py || status=1; \
 	exit $$status
 

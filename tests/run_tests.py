@@ -226,10 +226,16 @@ def run_bench(bench, corner):
     return bench, corner, r.returncode, figs, time.time() - t0, r.stderr[-1500:]
 
 
+# start order, longest bench first (times on a clean clone), so that no worker idles at the end
+LONGEST_FIRST = ["fvc", "divider", "cp", "preset", "pfd", "fvc_mismatch", "dlf_phase", "vco_noise",
+                 "outbuf", "bias", "dr9_phases", "model_loop"]
+
+
 def test_blocks(jobs):
     spec = tomllib.loads((ROOT / "tests" / "cases" / "block_checks.toml").read_text())
     pend = pending_keys()
     todo = [(b, c) for b in spec["bench"] for c in spec["bench"][b]["corners"]]
+    todo.sort(key=lambda bc: LONGEST_FIRST.index(bc[0]) if bc[0] in LONGEST_FIRST else len(LONGEST_FIRST))
     with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
         outs = list(ex.map(lambda bc: run_bench(*bc), todo))
     # every figure printed, for tools/datasheet.py: bench -> corner -> name -> [values]
@@ -238,6 +244,8 @@ def test_blocks(jobs):
         saved.setdefault(bench, {})[corner] = figs
     (ROOT / "build" / "tests").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "tests" / "figures.json").write_text(json.dumps(saved, indent=1))
+    times = {f"{bench}@{corner}": round(secs, 1) for bench, corner, rc, figs, secs, err in outs}
+    (ROOT / "build" / "tests" / "times.json").write_text(json.dumps(times, indent=1))
     for bench, corner, rc, figs, secs, err in outs:
         print(f"time  {bench}@{corner}  {secs:.0f} s", flush=True)
         if rc != 0:

@@ -76,6 +76,32 @@ for bench, spec in sorted(checks.items()):
                 else:
                     n_fail += 1
                     print(f"FAIL  {key}  {shown} not in [{lo:g}, {hi:g}]")
+# CI budget (architecture, section 7): each line's bench-minutes beside this run's
+BUDGET = [("own block benches", None, 60), ("tuning", "tuning", 60), ("step", "step", 60),
+          ("cycles", "cycles", 90), ("power", "power", 45),
+          ("model, logic, reset, flow", "not built", 40), ("spur, spe, jitter", "not built", 90),
+          ("the drawn ring", "not built", 30)]
+print("==== CI budget, bench-minutes of wall time (architecture, section 7)")
+own_times = ROOT / "build" / "tests" / "times.json"
+own = json.loads(own_times.read_text()) if own_times.exists() else None
+total = 0.0
+for label, bench, line in BUDGET:
+    if bench is None:
+        if own is None:
+            print(f"  {label:28s} {'no times (the own tests did not finish)':>24s} line {line}")
+            continue
+        runs, minutes = len(own), sum(own.values()) / 60
+    elif bench == "not built":
+        print(f"  {label:28s} {'not built':>24s} line {line}")
+        continue
+    else:
+        secs = [v["time_s"][-1] for v in figures.get(bench, {}).values() if "time_s" in v]
+        runs, minutes = len(secs), sum(secs) / 60
+    total += minutes
+    over = "  over its line" if minutes > line else ""
+    print(f"  {label:28s} {runs:3d} runs {minutes:8.1f} min   line {line}{over}")
+print(f"  {'built benches, total':28s}          {total:8.1f} min   line {sum(b[2] for b in BUDGET)}")
+
 print(f"==== signoff verdict: {report['verdict']}")
 print(f"{n_pass} passed, {n_fail} failed")
 sys.exit(1 if n_fail else 0)

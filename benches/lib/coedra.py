@@ -10,6 +10,8 @@ header is written here from the corner table of the locked limits file. Either w
 import argparse
 import os
 import re
+import resource
+import signal
 import subprocess
 import sys
 import time
@@ -149,6 +151,9 @@ osdi '{OSDI}/mosvar.osdi'
 """
 
 
+WALL_FACTOR = 4
+
+
 def ngspice(deck_text, workdir, name="deck", timeout_s=3600, extra_osdi=(), fallbacks=()):
     """Write DECK into WORKDIR and run ngspice in batch mode; return the log text.
 
@@ -174,12 +179,20 @@ def _ngspice(deck_text, workdir, name, timeout_s, extra_osdi):
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
+    # The limit is on ngspice's own CPU time, so that a run at low priority beside the sign-off
+    # is not cut by its wait; the wall clock only catches a run that never gets a core.
+    def cpu_limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (int(timeout_s), int(timeout_s) + 10))
+
     try:
         r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir,
-                           timeout=timeout_s, capture_output=True, text=True)
+                           timeout=WALL_FACTOR * timeout_s, capture_output=True, text=True,
+                           preexec_fn=cpu_limit)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out after {timeout_s} s on {deck}")
+        raise BenchError(f"ngspice had no result after {WALL_FACTOR * timeout_s} s of wall time on {deck}")
     text = log.read_text() if log.exists() else ""
+    if r.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise BenchError(f"ngspice used its {timeout_s} s of CPU time on {deck}")
     if r.returncode != 0:
         raise BenchError(f"ngspice exit {r.returncode} on {deck}:\n{tail(text)}\n{r.stderr[-2000:]}")
     bad = [l for l in text.splitlines() if _LOG_ERROR.search(l)]
