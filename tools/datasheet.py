@@ -312,6 +312,10 @@ The sign-off itself is `signoff run signoff/coedra.toml`, and only its SIGNOFF P
 Corners: {corner_text}.
 The band rows also run at -40 and 105 C at each process corner.
 
+Supply order: vdd (1.2 V) must be up before or with vcc (2.5 V), with en low until both are up.
+With vcc up and vdd down, bias_gen's enable level shifter has no defined state, so the block's
+state is unknown until vdd comes up. Power down in the reverse order.
+
 ## Binding rows of the specification
 
 {results_table(table)}
