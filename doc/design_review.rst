@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit (DR-1 to DR-10), again after the first transistor loop
 (R-1 to R-9 and the lesser items L-1 to L-5), once more after its revision (R-10 to R-14), and
-after the block repairs (R-15 to R-19). A second reading of the plan and the specification added cases 1 to 4. Every finding came with a
+after the block repairs (R-15 to R-19 and the lesser items L-6 to L-12). A second reading of the plan and the specification added cases 1 to 4. Every finding came with a
 failing case, the plan was fixed for each, and no limit of the specification was eased.
 
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
@@ -371,6 +371,52 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The wording is corrected.
      - None. Style has no check.
      - Closed, with no check.
+   * - L-6
+     - The FVC servo's wait is tested for a trim step only, while the vsel change after Kv
+       calibration steps vs by 0.2 V.
+     - medium
+     - A vsel step case in the fvc bench, its recovery within the sequencer's wait.
+     - fvc bench, recovery after a 0.2 V step on vs at three corners.
+     - STATUS_L6
+   * - L-7
+     - The model's FVC holds its sink fixed, so the model lacks the servo's coupling to vs.
+     - low
+     - Show the coupling's size in the model bench, or carry it in the model.
+     - Model bench.
+     - Open: waits for the model bench.
+   * - L-8
+     - The pump's random mismatch is sampled at mid control only.
+     - low
+     - Sample it at vs = 0.2 and 0.8 vdd too.
+     - cp bench, 30 seeded samples at each of the three control voltages at tt.
+     - STATUS_L8
+   * - L-9
+     - At ss, -40 C and 2.375 V the tune mirror's QV keeps only 0.15 to 0.25 V at the top tune
+       currents, so Kv compresses above 0.8 vdd.
+     - low
+     - Check the mirror's headroom at the top of the control range against the band plan.
+     - Tuning bench at ss_hot, -40 C.
+     - Open: not yet looked at (signoff/pending, tune_mirror_headroom).
+   * - L-10
+     - bias_gen's level shifter has no defined state with vcc up and vdd down.
+     - low
+     - The datasheet states the supply order: vdd up before or with vcc, en low until both are up.
+     - None: a stated condition of use.
+     - Closed by the datasheet's supply order.
+   * - L-11
+     - cml2cmos couples vcc-level swings into thin gates through 100 fF, unchecked on a fast vcc
+       ramp.
+     - low
+     - Check the thin gates through a fast vcc ramp.
+     - A ramp case with cml2cmos in the tuning or divider bench.
+     - Open: not yet built (signoff/pending, cml2cmos_vcc_ramp).
+   * - L-12
+     - The band rows report the best band, not the band that the search rule picks.
+     - low
+     - Print the search rule's band and its control voltage beside the best band's.
+     - Tuning bench (search_band_*, search_vc_*_pct).
+     - Covered: printed at each of the six runs (commit 49247c1); no check is attached, since the
+       rows judge the best band and Case 1 judges the search rule's band over temperature.
    * - Case 1
      - A band chosen at one temperature must hold lock at the other. The search's residue plus
        the drift over -40 to 105 C can take the control voltage out of its range.
