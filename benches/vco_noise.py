@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco_noise bench: frequency noise of the tuning path at the 3.5 GHz band, and its start-up."""
+"""vco_noise bench: frequency noise of the tuning path and of the ring's tail bias at the 3.5 GHz band."""
 import re
 import sys
 from pathlib import Path
@@ -27,8 +27,8 @@ DC_MATCH = 2e-3
 # tuning path: bias_gen's i_ctl, vco_ctl, the ring's tune diode and stage 1's tune mirror with its
 # cascode and the cascode's bias
 PATH = re.compile(r"^onoise_\w\.(xbg\.|xctl\.|xring\.(xqt|xrt|xqv1|xrv1|xqc1|xrcb1|xrcb2)\.)")
-# the ring's own bias, for comparison: bias_gen's i_ring and stage 1's main and latch tails
-RING_BIAS = re.compile(r"^onoise_\w\.(xbias\.|xring\.(xqb|xrb|xqm1|xrm1|xqlt1|xrlt1)\.)")
+# the ring's bias stepped by this fraction each way, for the ring's df/dI (main and latch tails)
+BIAS_STEP = 0.01
 
 
 def fill(name, **kw):
@@ -40,20 +40,35 @@ def band_sources(c, band):
                      for k, b in enumerate(coedra.bits(band, 5)))
 
 
-def tune_current(log, name):
-    vals = re.findall(r"^\s*i\(vmt\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+def printed(log, name, vector):
+    vals = re.findall(rf"^\s*{re.escape(vector)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
     if len(vals) != 1:
-        raise coedra.BenchError(f"{name}: no operating point tune current")
+        raise coedra.BenchError(f"{name}: no operating point {vector}")
     return float(vals[0])
+
+
+def tune_current(log, name):
+    return printed(log, name, "i(vmt)")
+
+
+def bias_slope(f_low, f_high, v_low, v_high):
+    """df/dv (Hz/V) of the ring from two runs whose tail base line sat at V_LOW and V_HIGH."""
+    vals = np.array([f_low, f_high, v_low, v_high], dtype=float)
+    if not np.all(np.isfinite(vals)):
+        raise coedra.BenchError(f"bias slope: missing value in {vals}")
+    if abs(v_high - v_low) < 1e-5:
+        raise coedra.BenchError(f"bias slope: the base line moved {abs(v_high - v_low) * 1e3:.4f} mV")
+    return (f_high - f_low) / (v_high - v_low)
 
 
 class Osc:
     def __init__(self, c):
         self.c, self.n = c, 0
-        self.itune = {}
+        self.itune, self.iring, self.vtail = {}, {}, {}
 
-    def freq(self, band, vctrl, guess=TARGET_GHZ, slack=1.0):
-        """Frequency (GHz) of the oscillator on BAND at VCTRL, from its rising zero crossings."""
+    def freq(self, band, vctrl, guess=TARGET_GHZ, slack=1.0, bias_step=0.0):
+        """Frequency (GHz) of the oscillator on BAND at VCTRL, from its rising zero crossings, with
+        BIAS_STEP amperes added to the ring's bias."""
         self.n += 1
         name = f"osc{self.n:02d}_b{band:02d}"
         rd = coedra.rundir(BENCH, self.c, name)
@@ -62,11 +77,15 @@ class Osc:
         text, finer = (fill("vco_noise_osc.sp", tag=self.c.tag, band=band, vctrl=f"{vctrl:.6g}",
                             header=self.c.header_text, cells=coedra.cells(CELLS), vdd=self.c.vdd,
                             vcc=self.c.vcc, band_sources=band_sources(self.c, band),
-                            step=f"{s:.4g}", tstop=f"{tstop:.4g}", wave="osc.txt")
+                            step=f"{s:.4g}", tstop=f"{tstop:.4g}", wave="osc.txt",
+                            ibias_step=f"{bias_step:.6g}")
                        for s in (step, 0.8 * step))
         log = coedra.ngspice(text, rd, name,
                              fallbacks=(finer, finer.replace("method=trap", "method=gear")))
-        self.itune[(band, f"{vctrl:.6g}")] = tune_current(log, name)
+        key = (band, f"{vctrl:.6g}", f"{bias_step:.6g}")
+        self.itune[key] = tune_current(log, name)
+        self.iring[key] = printed(log, name, "i(vmring)")
+        self.vtail[key] = printed(log, name, "v(xring.tailbase)")
         d = coedra.read_wrdata(rd / "osc.txt")
         (rd / "osc.txt").unlink()
         coedra.reached(d[:, 0], tstop, name)
@@ -77,7 +96,7 @@ class Osc:
         if len(cross) < 3:
             if slack >= 4:
                 raise coedra.BenchError(f"band {band} at {vctrl:.3f} V: {len(cross)} crossings")
-            return self.freq(band, vctrl, guess, slack * 2)
+            return self.freq(band, vctrl, guess, slack * 2, bias_step)
         return (len(cross) - 1) / (cross[-1] - cross[0]) / 1e9
 
 
@@ -112,6 +131,25 @@ def lock_point(osc, c):
     return band, v1, kv
 
 
+def ring_bias_slope(osc, band, vctrl):
+    """The ring's df/dv of its tail base line (Hz/V), from its bias stepped by BIAS_STEP each way
+    in the oscillator deck (main and latch tails alike), and the change of f for 1% of bias."""
+    key = (band, f"{vctrl:.6g}", "0")
+    i0 = osc.iring[key]
+    if not 50e-6 < i0 < 200e-6:
+        raise coedra.BenchError(f"ring bias {i0 * 1e6:.2f} uA in the oscillator deck")
+    runs = []
+    for sign in (-1, 1):
+        step = sign * BIAS_STEP * i0
+        f = osc.freq(band, vctrl, bias_step=step) * 1e9
+        runs.append((f, osc.vtail[(band, f"{vctrl:.6g}", f"{step:.6g}")]))
+    (f_low, v_low), (f_high, v_high) = runs
+    if v_high <= v_low:
+        raise coedra.BenchError(f"tail base line {v_low:.6f} V at -1 %, {v_high:.6f} V at +1 %")
+    df_pct = (f_high - f_low) / (2 * BIAS_STEP * 100)
+    return bias_slope(f_low, f_high, v_low, v_high), df_pct
+
+
 def read_raw(path):
     """Vectors of the first plot of an ascii ngspice raw file, by name."""
     lines = Path(path).read_text().splitlines()
@@ -138,11 +176,11 @@ def device_totals(vec):
     return {n: vec[n] for n in names if not part(n)}
 
 
-def noise(c, band, vctrl, kv, itune):
+def noise(c, band, vctrl, kv, itune, dfdv):
     rd = coedra.rundir(BENCH, c, "noise")
     text = fill("vco_noise.sp", band=band, vctrl=f"{vctrl:.6g}", tag=c.tag, header=c.header_text,
                 cells=coedra.cells(CELLS), vdd=c.vdd, vcc=c.vcc,
-                band_sources=band_sources(c, band), raw="noise.raw")
+                band_sources=band_sources(c, band), raw="noise.raw", raw_bias="noise_bias.raw")
     log = coedra.ngspice(text, rd, "noise")
     # two bias_gen must give the tuning bench's working point
     i_noise = tune_current(log, "noise")
@@ -158,11 +196,20 @@ def noise(c, band, vctrl, kv, itune):
     if np.max(np.abs(total / vec["onoise_spectrum"] - 1)) > 1e-3:
         raise coedra.BenchError("device noise does not sum to the output noise")
     path = {n: v / gain for n, v in dev.items() if PATH.search(n)}
-    ring = {n: v / gain for n, v in dev.items() if RING_BIAS.search(n)}
-    if not path or not ring:
+    if not path:
         raise coedra.BenchError("no tuning-path devices in the noise output")
     vn = np.sqrt(sum(v ** 2 for v in path.values()))
-    vr = np.sqrt(sum(v ** 2 for v in ring.values()))
+
+    # The tail base line's own noise: every tail, main and latch, follows it, so the line's volts
+    # times the measured df/dv are the whole term.
+    bias = read_raw(rd / "noise_bias.raw")
+    if not np.allclose(bias["frequency"], f):
+        raise coedra.BenchError("the two noise runs have different frequencies")
+    vb = bias["onoise_spectrum"]
+    bias_dev = device_totals(bias)
+    if np.max(np.abs(np.sqrt(sum(v ** 2 for v in bias_dev.values())) / vb - 1)) > 1e-3:
+        raise coedra.BenchError("device noise does not sum to the tail base line's noise")
+
     for fq, key in FREQS:
         k = int(np.argmin(np.abs(f - fq)))
         if abs(f[k] / fq - 1) > 1e-6:
@@ -170,11 +217,17 @@ def noise(c, band, vctrl, kv, itune):
         coedra.figure(f"vn_vctrl_nv_{key}", vn[k] * 1e9)
         # the tail current's noise times df/dItune is the vctrl-referred noise times Kv
         coedra.figure(f"fnoise_hz_{key}", vn[k] * kv * 1e9)
-        coedra.figure(f"fnoise_ring_bias_hz_{key}", vr[k] * kv * 1e9)
+        coedra.figure(f"vn_tailbase_nv_{key}", vb[k] * 1e9)
+        coedra.figure(f"fnoise_ring_bias_hz_{key}", vb[k] * abs(dfdv))
+    write_contributors(rd / "contributors.csv", f, path)
+    write_contributors(rd / "contributors_ring_bias.csv", f, bias_dev)
+
+
+def write_contributors(path, f, devices):
     k1 = int(np.argmin(np.abs(f - 1e6)))
-    with open(rd / "contributors.csv", "w") as fh:
+    with open(path, "w") as fh:
         fh.write("device,nv_1mhz,nv_10mhz,nv_50mhz\n")
-        for n, v in sorted(path.items(), key=lambda kv_: -kv_[1][k1]):
+        for n, v in sorted(devices.items(), key=lambda kv_: -kv_[1][k1]):
             fh.write(n + "," + ",".join(f"{v[int(np.argmin(np.abs(f - fq)))] * 1e9:.3f}"
                                         for fq, _ in FREQS) + "\n")
 
@@ -195,6 +248,13 @@ def startup(c, band):
     coedra.figure("ictl_final_ua", fin * 1e6)
     coedra.figure("ictl_settle_err_pct", (coedra.meas(log, "i_count") / fin - 1) * 100)
     coedra.figure("ictl_late_err_pct", (coedra.meas(log, "i_late") / fin - 1) * 100)
+    main, latch = coedra.meas(log, "main_fin"), coedra.meas(log, "latch_fin")
+    coedra.figure("ring_main_settle_err_pct", (coedra.meas(log, "main_count") / main - 1) * 100)
+    coedra.figure("ring_latch_settle_err_pct", (coedra.meas(log, "latch_count") / latch - 1) * 100)
+    coedra.figure("ring_main_late_err_pct", (coedra.meas(log, "main_late") / main - 1) * 100)
+    # the largest and least main tail from the first count on, through the fast charge's end
+    coedra.figure("ring_main_high_pct", (coedra.meas(log, "main_high") / main - 1) * 100)
+    coedra.figure("ring_main_low_pct", (coedra.meas(log, "main_low") / main - 1) * 100)
 
 
 def run(c):
@@ -203,7 +263,10 @@ def run(c):
     coedra.figure("band_3g5", band, "{:d}")
     coedra.figure("vctrl_3g5_v", vctrl)
     coedra.figure("kv_3g5_ghz_per_v", kv)
-    noise(c, band, vctrl, kv, osc.itune[(band, f"{vctrl:.6g}")])
+    dfdv, df_pct = ring_bias_slope(osc, band, vctrl)
+    coedra.figure("ring_bias_df_mhz_per_pct", df_pct / 1e6)
+    coedra.figure("ring_bias_dfdv_hz_per_nv", dfdv * 1e-9)
+    noise(c, band, vctrl, kv, osc.itune[(band, f"{vctrl:.6g}", "0")], dfdv)
     startup(c, band)
 
 

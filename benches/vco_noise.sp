@@ -1,4 +1,4 @@
-* vco_noise: tuning path noise at band {band}, vctrl {vctrl} V, {tag}
+* vco_noise: tuning path and ring tail bias noise at band {band}, vctrl {vctrl} V, {tag}
 {header}
 {cells}
 
@@ -48,5 +48,9 @@ noise v(xring.em1) vctl lin 50 1e6 50e6 1
 setplot noise1
 set filetype=ascii
 write {raw} all
+* the ring's fixed tail bias: every tail's base line, not referred
+noise v(xring.tailbase) vctl lin 50 1e6 50e6 1
+setplot noise3
+write {raw_bias} all
 .endc
 .end

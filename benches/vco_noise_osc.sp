@@ -14,7 +14,10 @@ xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
 xctl vc tune i_ctl vdd vcc 0 vco_ctl
 * bench: ammeter on the tune current
 Vmt tune tunem 0
-xring tunem band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
+* bench: ammeter on the ring's bias, and a step added to it for the ring's df/dI
+Vmring i_ring ringbias 0
+Istep vcc ringbias dc {ibias_step}
+xring tunem band4 band3 band2 band1 band0 outp outn ringbias vcc 0 vco_ring
 
 * the ring's loads: output buffer into 150 fF a side, both dividers on i_div
 Vbuf vcc vccbuf 0
@@ -33,6 +36,8 @@ Ikick vcc xring.p1 PWL(0 0 10p 300u 40p 300u 50p 0)
 .control
 op
 print i(vmt)
+print i(vmring)
+print v(xring.tailbase)
 tran {step} {tstop} 0 {step}
 wrdata {wave} v(outp)-v(outn)
 .endc

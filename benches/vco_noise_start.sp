@@ -1,4 +1,4 @@
-* vco_noise start-up: tuning current from enable, band {band}, {tag}
+* vco_noise start-up: tuning current and ring tail bias from enable, band {band}, {tag}
 {header}
 {cells}
 
@@ -40,6 +40,14 @@ run
 meas tran i_fin avg i(vmt) from={tfin0} to={tstop}
 meas tran i_late avg i(vmt) from={tlate0} to={tlate1}
 meas tran i_count find i(vmt) at={tcount}
+* the ring's tails by their emitter resistors' volts: stage 1's main and latch tail
+meas tran main_fin avg v(xring.rm1) from={tfin0} to={tstop}
+meas tran main_late avg v(xring.rm1) from={tlate0} to={tlate1}
+meas tran main_count find v(xring.rm1) at={tcount}
+meas tran main_high max v(xring.rm1) from={tcount} to={tstop}
+meas tran main_low min v(xring.rm1) from={tcount} to={tstop}
+meas tran latch_fin avg v(xring.rl1) from={tfin0} to={tstop}
+meas tran latch_count find v(xring.rl1) at={tcount}
 let t_end = time[length(time) - 1]
 print t_end
 .endc
