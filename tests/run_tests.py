@@ -190,6 +190,24 @@ def test_clock_edges():
         record("edges: too few edges fail", True)
 
 
+def test_bias_slope():
+    """vco_noise.bias_slope: the ring's df/dv from a pair of runs, in either order."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import vco_noise
+    # 11 MHz slower with the base line 5 mV higher: -2.2 Hz/nV
+    s = vco_noise.bias_slope(3500.0e6, 3489.0e6, 0.9600, 0.9650)
+    record("bias slope: -11 MHz over +5 mV is -2.2 Hz/nV", abs(s * 1e-9 + 2.2) < 1e-9, f"{s * 1e-9:.4f}")
+    s2 = vco_noise.bias_slope(3489.0e6, 3500.0e6, 0.9650, 0.9600)
+    record("bias slope: the pair in the other order", abs(s2 - s) < 1e-6, f"{s2 * 1e-9:.4f}")
+    for name, args in (("a missing frequency", (float("nan"), 3489.0e6, 0.96, 0.965)),
+                       ("a base line that did not move", (3500.0e6, 3489.0e6, 0.96, 0.96))):
+        try:
+            vco_noise.bias_slope(*args)
+            record(f"bias slope: {name} fails", False, "no error")
+        except coedra.BenchError:
+            record(f"bias slope: {name} fails", True)
+
+
 def test_tools():
     r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
     last = (r.stdout.strip().splitlines() or ["no output"])[-1]
@@ -281,6 +299,7 @@ def main():
     test_pair_offsets()
     test_lock_measures()
     test_clock_edges()
+    test_bias_slope()
     test_tools()
     test_netlists()
     if "--quick" not in sys.argv:

@@ -104,6 +104,11 @@ check = [
   { figure = "fnoise_hz_10mhz", max = 30 },
   { figure = "fnoise_hz_50mhz", max = 30 },
   { figure = "ictl_settle_err_pct", min = -1, max = 1 },  # within 1 % at the band search's first count
+  { figure = "fnoise_ring_bias_hz_1mhz", max = 30 },      # ring's fixed tail bias (architecture, section 7; R-15)
+  { figure = "fnoise_ring_bias_hz_10mhz", max = 30 },
+  { figure = "fnoise_ring_bias_hz_50mhz", max = 30 },
+  { figure = "ring_main_settle_err_pct", min = -1, max = 1 },   # the tails within 1 % at the first count
+  { figure = "ring_latch_settle_err_pct", min = -1, max = 1 },
 ]
 
 # The behavioural loop locks at 3.5 GHz at tt, M = 7.
