@@ -289,11 +289,15 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The ring's fixed tail bias carries bias_gen's noise unfiltered. Through the measured df/dI
        of both tails it is about 79 to 106 Hz/sqrt(Hz) at 1 MHz, some 2.6 to 3.6 ps on its own.
      - high
-     - Low-pass the tail bias after RB, fast-charged through the bias wait, or set the main and
-       latch tails' shares so that their effects cancel.
-     - Noise bench, fnoise_ring_bias_hz at 1, 10 and 50 MHz referred through the measured df/dI,
-       own check at most 30 Hz/sqrt(Hz) at three corners.
-     - Open: not yet mended; the noise bench still refers the term at the main tails alone.
+     - The tails' base line low-passed after RB (20 kohm and 40 pF, a pole near 200 kHz), with
+       a matched resistor in QB's base for the base currents' drop, and a timed fast charge and
+       hold from enable.
+     - Noise bench, fnoise_ring_bias_hz at 1, 10 and 50 MHz: the base line's .noise times df/dv
+       from the oscillator deck with the ring's bias stepped 1% each way (both tails), own check
+       at most 30 Hz/sqrt(Hz) at three corners; the tails within 1% at the search's first count.
+     - Covered on the block: 15.0, 9.1 and 20.3 Hz/sqrt(Hz) at 1 MHz at tt, ss_hot and ff_cold,
+       at most 1.7 at 10 MHz, and the tails within 0.1% at the first count (noise bench by hand
+       at commit ae39e81; notes: ring tail bias noise). The jitter bench is not built.
    * - R-16
      - CML and buffer tails stood near 2 V collector to emitter with en low: 11 of 87 npn above
        1.6 V at ff_cold.
