@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco_noise bench: frequency noise of the tuning path and of the ring's tail bias at the 3.5 GHz band."""
+"""vco_noise bench: frequency noise of the tuning path and of the ring's tail bias at 3.5 GHz."""
 import re
 import sys
 from pathlib import Path
@@ -68,7 +68,7 @@ class Osc:
 
     def freq(self, band, vctrl, guess=TARGET_GHZ, slack=1.0, bias_step=0.0):
         """Frequency (GHz) of the oscillator on BAND at VCTRL, from its rising zero crossings, with
-        BIAS_STEP amperes added to the ring's bias."""
+        bias_step amperes added to the ring's bias."""
         self.n += 1
         name = f"osc{self.n:02d}_b{band:02d}"
         rd = coedra.rundir(BENCH, self.c, name)
