@@ -89,3 +89,10 @@ The big decks (tuning, noise, loop) set rshunt = 1e8, which draws about 10 nA fr
 V, the devices' inner nodes included. Through RDB and RF these leaks raise the tails' base line by 7
 to 9 mV, some 3 to 4% of tail current, in those decks. No device leaks that much, and the start-up
 deck, which has no shunts, shows the two lines within 0.3 mV of each other.
+
+The shunts move the ring too. At ss_hot, -40 C, band 26 and 0.65 V the noise bench's oscillator
+deck runs at 3808.2 MHz without them and 3832.8 MHz with them, where the ring of commit d8836da runs
+at 3808.8 and 3854.9 MHz. This 0.6% moves the tuning bench's check on a band chosen at -40 C and
+run at 105 C at ss_hot from 83.18% (old ring) to 84.08% of the control range (`python3
+benches/tuning.py --corner ss_hot --temp -40`, commit ae39e81). That check already missed its 80%
+and stays listed in signoff/pending. The band rows at ss_hot and -40 C are 52.1 to 55.6% there.
