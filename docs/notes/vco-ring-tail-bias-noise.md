@@ -81,7 +81,9 @@ The tuning bench (`python3 benches/tuning.py --corner tt`, 27 C, commit ae39e81)
 at 46.4, 45.2, 50.9 and 40.2% for 2.0 to 3.5 GHz with at least 47% overlap and Kv 1.03 GHz/V at 3.5
 GHz. Every npn stays at 1.23 V or less running, 1.14 V through the ramp and 1.15 V with en low, and
 the bank's thin oxide at 1.2 V. At ss_hot, 105 C (commit 538f365, which differs only in CDB) the
-rows are 48.8 to 52.8% and every npn at most 1.20 V.
+rows are 48.8 to 52.8% and every npn at most 1.20 V. At ff_cold, -40 C (commit ae39e81) they are
+50.2 to 54.7% with at least 55% overlap, every npn at most 1.27 V running and 1.12 V with en low,
+and the bank's thin oxide at 1.26 V.
 
 ## A bench artifact
 
