@@ -21,7 +21,7 @@ times at 10 MHz.
 
 | Device | Value | Why |
 |---|---|---|
-| RF, CF | 20 kohm rhigh, 40 pF cap_cmim | the filter; a thin nmos gate as CF leaked 0.4 to 5 uA at 1.1 V over the corners |
+| RF, CF | 20 kohm rhigh, 40 pF cap_cmim | the filter; a thin nmos gate as CF leaked 0.1 to 5 uA at 1.1 V over the corners |
 | RDB | 240 kohm rhigh, 12 x RF, in QB's base | QB runs at the tails' current density, so its base current is 1/12 of theirs and RDB drops what RF drops at any beta (30 mV at tt, 79 mV at ss_hot) |
 | CDB | 10 pF across RDB | RDB's noise cut above 70 kHz |
 | MCH | hv nmos across RF, on while charge is high | fast charge: CF takes about 0.5 us from the 100 uA of ibias |
@@ -70,7 +70,7 @@ bench run by hand on the ring of commit d8836da, with its base line given the na
 | ss_hot | +0.06% | -1.01%, +0.16% |
 | ff_cold | -0.09% | -0.31%, +0.05% |
 
-The lowest point falls about 0.3 us after charge ends, while hold is on. At ss_hot it is worth about
+The lowest point falls within 0.2 us of the end of charge, while hold is on. At ss_hot it is worth about
 3 MHz for that time.
 
 The largest terms left at 1 MHz are RF's own noise (3.2 to 3.3 nV/sqrt(Hz)) and bias_gen's R1 (about
