@@ -83,7 +83,9 @@ GHz. Every npn stays at 1.23 V or less running, 1.14 V through the ramp and 1.15
 the bank's thin oxide at 1.2 V. At ss_hot, 105 C (commit 538f365, which differs only in CDB) the
 rows are 48.8 to 52.8% and every npn at most 1.20 V. At ff_cold, -40 C (commit ae39e81) they are
 50.2 to 54.7% with at least 55% overlap, every npn at most 1.27 V running and 1.12 V with en low,
-and the bank's thin oxide at 1.26 V.
+and the bank's thin oxide at 1.26 V. At ff_cold and 105 C (commit b25314e) the rows are 49.4 to
+50.9% and QTM stands at 1.09 V with en low, where the largest npn is a divider's at 1.48 V as
+before.
 
 ## A bench artifact
 
