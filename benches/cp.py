@@ -18,7 +18,7 @@ LEAVES = ["cp", "bias_gen", "pfd_drv", "tspc_dff", "ref_rx", "dlf", "dlf_phase",
 VS_FRACS = (0.2, 0.5, 0.8)
 CODES = (0, 16, 31)
 SEEDS = range(1, 31)
-MC_JOBS = 1               # mismatch samples at once
+JOBS = 2                  # ngspice runs at once
 TREF = 8e-9
 TD = 2e-9                 # first guess of the reference's delay
 # times from the first ref and div edge, at TD after alignment
@@ -26,6 +26,10 @@ T_REL = 2e-9              # detector on, filter released
 T_LEAK = (4e-9, 7.5e-9)   # idle current after release
 T_PAIR = (7e-9, 15e-9)    # period of the first pulse pair after release
 ALIGN_PS = 5              # ref and div apart at the detector's pins, at most
+# charge a cycle: the divided edge SWING_LEAD before the reference's, cycles from SWING_FIRST on
+SWING_LEAD = 150e-12
+SWING_FIRST = 2
+SWING_CYCLES = 20
 
 
 def deck(name, **fields):
@@ -61,6 +65,7 @@ def fields(c, fr, td, t_stop, pair_meas):
     # alignment read in the find run from 1 ns, in a pair run in the pair's period
     f["t_a"] = f["t_p1"] if pair_meas else "1e-09"
     f["pair_meas"] = deck("cp_pair_meas.sp", **f) if pair_meas else "* find run: edges only"
+    f["write"] = "* no waveform"
     return f
 
 
@@ -92,28 +97,77 @@ def pair(c, rd, fr, td, icp):
     return q, C.meas(log, "up_w"), C.meas(log, "dn_w"), align
 
 
-def opened(cells):
-    """The pump's netlist with the servo amplifier's input gates (MAN1, MAP5) on a node of their
-    own, vrepi, where the deck opens the loop."""
+def cycle_charges(t, i, t0, period, n):
+    """Charge of I in each of N periods from T0 (trapezoidal, on the simulator's own points)."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if t.ndim != 1 or t.shape != i.shape or len(t) < 2 or np.any(np.diff(t) < 0):
+        raise C.BenchError("cycle charges: time and current are not one rising series")
+    if not np.all(np.isfinite(i)):
+        raise C.BenchError("cycle charges: current not finite")
+    edges = t0 + period * np.arange(n + 1)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise C.BenchError(f"cycle charges: {n} periods from {t0 * 1e9:.2f} ns not in the data "
+                           f"({t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns)")
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    return np.diff(np.interp(edges, t, q))
+
+
+def swing(c, rd, td):
+    """The pump's charge in each of SWING_CYCLES reference cycles of real detector pulses, vs at
+    half vdd, the divided edge SWING_LEAD first: its mean and its largest swing."""
+    td_s = td + SWING_LEAD
+    t0 = td_s + (SWING_FIRST - 0.5) * TREF
+    t_stop = t0 + SWING_CYCLES * TREF + 0.2e-9
+    f = fields(c, 0.5, td_s, t_stop, False)
+    f["t_a"] = f"{t0:.6g}"
+    f["write"] = "wrdata swing.dat i(vm)"
+    rd = rd / "swing"
+    log = C.ngspice(deck("cp_pair.sp", **f), rd, "swing")
+    if C.meas(log, "t_end") < t_stop - 1e-12:
+        raise C.BenchError("swing: run ends short of its stop time")
+    lead = (C.meas(log, "rref") - C.meas(log, "rdiv")) * 1e12
+    if abs(lead - SWING_LEAD * 1e12) > ALIGN_PS:
+        raise C.BenchError(f"swing: div {lead:.2f} ps before ref at the detector, not "
+                           f"{SWING_LEAD * 1e12:.0f}")
+    d = C.read_wrdata(rd / "swing.dat")
+    q = cycle_charges(d[:, 0], d[:, 1], t0, TREF, SWING_CYCLES)
+    return [("charge_mean_fc", float(np.mean(q)) * 1e15, "{:.3f}"),
+            ("charge_swing_fc", float(np.ptp(q)) * 1e15, "{:.3f}"),
+            ("charge_lead_ps", lead, "{:.2f}")]
+
+
+def opened(cells, pins, node, new):
+    """The pump's netlist with PINS (instance: pin index) moved from NODE to a node of their own,
+    NEW, where a deck opens the loop."""
     m = re.search(r"^\.subckt\s+cp\s.*?^\.ends", cells, re.M | re.S | re.I)
     if not m:
         raise C.BenchError("subckt cp not in the netlist")
     out, n = [], 0
     for line in m.group(0).splitlines():
         f = line.split()
-        if f and f[0].upper() in ("XMAN1", "XMAP5"):
-            if f[2].lower() != "vrep":
-                raise C.BenchError(f"{f[0]}: gate is {f[2]}, not vrep")
-            f[2] = "vrepi"
+        if f and f[0].upper() in pins:
+            k = pins[f[0].upper()]
+            if f[k].lower() != node.lower():
+                raise C.BenchError(f"{f[0]}: pin {k} is {f[k]}, not {node}")
+            f[k] = new
             line, n = " ".join(f), n + 1
         out.append(line)
-    if n != 2:
-        raise C.BenchError("servo amplifier inputs MAN1 and MAP5 not found in cp")
+    if n != len(pins):
+        raise C.BenchError(f"{', '.join(sorted(pins))} not all found in cp")
     return cells[:m.start()] + "\n".join(out) + cells[m.end():]
 
 
-def margin(path):
-    """Phase margin (deg) and unity-gain frequency (Hz) of the loop gain in PATH."""
+# where each loop is opened: the servo at its amplifier's replica inputs, the dummy-node buffer at
+# its feedback inputs, the up source's gate between the amplifier's output and what it drives
+SERVO_BREAK = ({"XMAN1": 2, "XMAP5": 2}, "vrep", "vrepi")
+DUMMY_BREAK = ({"XMBN2": 2, "XMBP6": 2}, "vdum", "vdumi")
+GATE_BREAK = ({"XMAP3": 1, "XMAN5": 1, "XMAN8": 1, "XMAP9": 1}, "vbpr", "vbpro")
+
+
+def margin(path, last=False):
+    """Phase margin (deg) and unity-gain frequency (Hz) of the loop gain in PATH, at its first
+    crossing of one; with LAST, at its highest crossing, the phase read as its distance from -1
+    there (for a loop whose gain at low frequency is not negative feedback)."""
     d = C.read_wrdata(path)
     f, t = d[:, 0], d[:, -2] + 1j * d[:, -1]
     if f[-1] < 9.9e9:
@@ -122,31 +176,47 @@ def margin(path):
     ph -= 360 * round(ph[0] / 360)
     if mag[0] <= 1:
         raise C.BenchError(f"{path.name}: loop gain {mag[0]:.3g} at {f[0]:.3g} Hz, no crossing")
-    k = np.nonzero(mag < 1)[0]
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0] + 1
     if not len(k):
         raise C.BenchError(f"{path.name}: loop gain above 1 to {f[-1]:.3g} Hz")
-    k = k[0]
+    k = k[-1] if last else k[0]
     a = np.log(mag[k - 1]) / (np.log(mag[k - 1]) - np.log(mag[k]))
     fu = np.exp(np.log(f[k - 1]) + a * (np.log(f[k]) - np.log(f[k - 1])))
-    return 180 + ph[k - 1] + a * (ph[k] - ph[k - 1]), fu
+    phase = ph[k - 1] + a * (ph[k] - ph[k - 1])
+    if last:
+        return 180 - abs((phase + 180) % 360 - 180), fu
+    return 180 + phase, fu
 
 
-def servo(c, rd):
-    cells = opened(C.cells(LEAVES))
-    pms, ugfs = [], []
-    for fr in VS_FRACS:
-        for code in CODES:
-            case = f"servo_vs{int(fr * 100)}_c{code}"
-            f = common(c, cells)
-            f.update(case=case, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
-                     **{f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))})
-            C.ngspice(deck("cp_servo.sp", **f), rd, case)
-            pm, fu = margin(rd / f"{case}.dat")
-            C.figure(f"servo_pm_deg_vs{int(fr * 100)}_c{code}", pm, "{:.1f}")
-            pms.append(pm)
-            ugfs.append(fu)
-    C.figure("servo_pm_deg", min(pms), "{:.1f}")
-    C.figure("servo_ugf_mhz", min(ugfs) / 1e6, "{:.3g}")
+# each loop: its deck, where it is opened, its bias states, and how its margin is read
+LOOPS = {
+    "servo": ("cp_servo.sp", SERVO_BREAK, ("",), False),
+    "dummy": ("cp_dummy.sp", DUMMY_BREAK, ("idle", "up", "dn"), False),
+    "gate": ("cp_gate.sp", GATE_BREAK, ("up",), True),
+}
+
+
+def loop_point(c, rd, key, fr, code):
+    """Worst margin and lowest unity-gain frequency of loop KEY over its bias states at vs = FR
+    vdd and CODE."""
+    name, brk, states, last = LOOPS[key]
+    case = f"{key}_vs{int(fr * 100)}_c{code}"
+    rd = rd / case
+    f = common(c, opened(C.cells(LEAVES), *brk))
+    f.update(case=case, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
+             **{f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))})
+    C.ngspice(deck(name, **f), rd, case)
+    res = [margin(rd / (f"{case}_{st}.dat" if st else f"{case}.dat"), last) for st in states]
+    return min(r[0] for r in res), min(r[1] for r in res)
+
+
+def loop_figures(key, points):
+    """KEY_pm_deg at each vs and code, the worst, and the lowest unity-gain frequency."""
+    out = [(f"{key}_pm_deg_vs{int(fr * 100)}_c{code}", pm, "{:.1f}")
+           for (fr, code), (pm, _) in points.items()]
+    out.append((f"{key}_pm_deg", min(pm for pm, _ in points.values()), "{:.1f}"))
+    out.append((f"{key}_ugf_mhz", min(fu for _, fu in points.values()) / 1e6, "{:.3g}"))
+    return out
 
 
 def sample(c, rd, seed):
@@ -154,15 +224,20 @@ def sample(c, rd, seed):
     f.update(header=c.mismatch_header(seed), seed=seed)
     # a folder a sample: ngspice reads the .spiceinit that each run writes beside its deck
     log = C.ngspice(deck("cp_mismatch.sp", **f), rd / f"seed{seed}", "sample")
-    return C.meas(log, "up_a"), C.meas(log, "dn_a")
+    return {int(fr * 100): (C.meas(log, f"up_vs{int(fr * 100)}"), C.meas(log, f"dn_vs{int(fr * 100)}"))
+            for fr in VS_FRACS}
 
 
-def mismatch(c, rd):
-    with cf.ThreadPoolExecutor(MC_JOBS) as ex:
-        res = list(ex.map(lambda s: sample(c, rd, s), SEEDS))
-    mm = [100 * (u - d) / (0.5 * (u + d)) for u, d in res]
-    C.figure("mismatch_sigma_pct", statistics.stdev(mm), "{:.3g}")
-    C.figure("mismatch_mean_pct", statistics.mean(mm), "{:.3g}")
+def mismatch_figures(res):
+    """Random up/dn mismatch over the samples at each vs; the names at half vdd as before."""
+    out = []
+    for fr in VS_FRACS:
+        pct = int(fr * 100)
+        mm = [100 * (r[pct][0] - r[pct][1]) / (0.5 * (r[pct][0] + r[pct][1])) for r in res]
+        tail = "" if pct == 50 else f"_vs{pct}"
+        out.append((f"mismatch_sigma_pct{tail}", statistics.stdev(mm), "{:.3g}"))
+        out.append((f"mismatch_mean_pct{tail}", statistics.mean(mm), "{:.3g}"))
+    return out
 
 
 def run(c):
@@ -182,27 +257,41 @@ def run(c):
     icp = 0.5 * (val["up_c16"] + val["dn_c16"])
     C.figure("ifvc_ua", ifvc)
     C.figure("icp_over_ifvc", icp / ifvc)
-
-    qs = {}
     td = find(c, rd)
-    for fr in VS_FRACS:
-        pct = int(fr * 100)
-        q, wu, wd, align = pair(c, rd, fr, td, 0.5e-6 * (val[f"up_vs{pct}"] + val[f"dn_vs{pct}"]))
-        qs[fr] = q
-        if fr == 0.5:
-            C.figure("pair_align_ps", align, "{:.2f}")
-            C.figure("pair_up_w_ps", wu * 1e12, "{:.1f}")
-            C.figure("pair_dn_w_ps", wd * 1e12, "{:.1f}")
-    C.figure("pair_q_fc", qs[0.5] * 1e15)
-    C.figure("pair_offset_ps", qs[0.5] / (icp * 1e-6) * 1e12)
-    qw = max(qs.values(), key=abs)
-    C.figure("pair_q_fc_worst", qw * 1e15)
-    C.figure("pair_offset_ps_worst", qw / (icp * 1e-6) * 1e12)
 
-    servo(c, rd)
-    # random mismatch from seeded samples, at tt only
-    if c.name == "tt":
-        mismatch(c, C.rundir("cp", c, "mc"))
+    # every other run side by side, the longest first, each in a folder of its own (ngspice reads
+    # the .spiceinit beside its deck); figures printed in a fixed order after
+    with cf.ThreadPoolExecutor(JOBS) as ex:
+        swing_job = ex.submit(swing, c, rd, td)
+        pair_jobs = {fr: ex.submit(pair, c, rd / f"pair_vs{int(fr * 100)}", fr, td,
+                                   0.5e-6 * (val[f"up_vs{int(fr * 100)}"] + val[f"dn_vs{int(fr * 100)}"]))
+                     for fr in VS_FRACS}
+        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code)
+                           for fr in VS_FRACS for code in CODES} for key in LOOPS}
+        # random mismatch from seeded samples, at tt only
+        mc = C.rundir("cp", c, "mc") if c.name == "tt" else None
+        mc_jobs = [ex.submit(sample, c, mc, s) for s in SEEDS] if mc else []
+        qs = {}
+        for fr, job in pair_jobs.items():
+            q, wu, wd, align = job.result()
+            qs[fr] = q
+            if fr == 0.5:
+                C.figure("pair_align_ps", align, "{:.2f}")
+                C.figure("pair_up_w_ps", wu * 1e12, "{:.1f}")
+                C.figure("pair_dn_w_ps", wd * 1e12, "{:.1f}")
+        C.figure("pair_q_fc", qs[0.5] * 1e15)
+        C.figure("pair_offset_ps", qs[0.5] / (icp * 1e-6) * 1e12)
+        qw = max(qs.values(), key=abs)
+        C.figure("pair_q_fc_worst", qw * 1e15)
+        C.figure("pair_offset_ps_worst", qw / (icp * 1e-6) * 1e12)
+        for key, jobs in loop_jobs.items():
+            for item in loop_figures(key, {p: j.result() for p, j in jobs.items()}):
+                C.figure(*item)
+        for item in swing_job.result():
+            C.figure(*item)
+        if mc_jobs:
+            for item in mismatch_figures([j.result() for j in mc_jobs]):
+                C.figure(*item)
 
 
 if __name__ == "__main__":

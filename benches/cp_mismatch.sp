@@ -29,7 +29,7 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-* pump at vs = vdd/2, its ifvc into the fvc's input diode
+* pump at vs = vdd/2 first, its ifvc into the fvc's input diode
 xcp up upb dn dnb vs icp_ref trim4 trim3 trim2 trim1 trim0 ifvc vdd 0 cp
 Vvs vs 0 {vs50}
 xfvc lo lo ifvc lo lo vsf vdd 0 fvc
@@ -38,14 +38,34 @@ Vsf vsf 0 {vs50}
 * bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
 .options reltol=1e-4 abstol=1e-13 rshunt=1e10
 .control
-* one instance both ways, so up and dn keep the same sample
+* one instance both ways at each vs, so up and dn keep the same sample
 op
-let up_a = i(vvs)
-print up_a
+let up_vs50 = i(vvs)
+print up_vs50
 alter vua dc = 0
 alter vda dc = {vdd}
 op
-let dn_a = -i(vvs)
-print dn_a
+let dn_vs50 = -i(vvs)
+print dn_vs50
+alter vvs dc = {vs20}
+alter vsf dc = {vs20}
+op
+let dn_vs20 = -i(vvs)
+print dn_vs20
+alter vua dc = {vdd}
+alter vda dc = 0
+op
+let up_vs20 = i(vvs)
+print up_vs20
+alter vvs dc = {vs80}
+alter vsf dc = {vs80}
+op
+let up_vs80 = i(vvs)
+print up_vs80
+alter vua dc = 0
+alter vda dc = {vdd}
+op
+let dn_vs80 = -i(vvs)
+print dn_vs80
 .endc
 .end

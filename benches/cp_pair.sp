@@ -1,4 +1,4 @@
-* cp bench: net charge of the detector's pulse pair in step, vs at {vs_pct} % of vdd, {tag}
+* cp bench: the pump's charge from the detector's pulses, vs at {vs_pct} % of vdd, {tag}
 {header}
 {cells}
 .include {stdcells}
@@ -72,5 +72,6 @@ xfvc div ref ifvc en lo vs vdd 0 fvc
 tran 10p {t_stop} 0 10p
 let t_end = time[length(time) - 1]
 print t_end
+{write}
 .endc
 .end

@@ -190,6 +190,69 @@ def test_clock_edges():
         record("edges: too few edges fail", True)
 
 
+def test_cycle_charges():
+    """cp.cycle_charges on pulses of known charge, growing then shrinking, and on bad input."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import cp
+    per, w = 8e-9, 0.3e-9
+    t = np.arange(0, 10 * per, 1e-12)
+    amp = np.array([20e-6, 40e-6, 60e-6, 40e-6, 20e-6, -20e-6, 20e-6, 20e-6, 20e-6, 20e-6])
+    k = np.minimum((t // per).astype(int), 9)
+    i = np.where((t % per > 3e-9) & (t % per < 3e-9 + w), amp[k], 0.0)
+    q = cp.cycle_charges(t, i, 0.0, per, 9)
+    record("charges: each cycle's charge, in order", np.allclose(q, amp[:9] * w, rtol=0.01, atol=0),
+           " ".join(f"{x * 1e15:.2f}" for x in q))
+    record("charges: swing of the charges, its sign kept apart", abs(np.ptp(q) / (80e-6 * w) - 1) < 0.01
+           and q[5] < 0 < q[2])
+    q2 = cp.cycle_charges(t, i, 0.5 * per, per, 3)
+    record("charges: windows from mid-cycle", np.allclose(q2, amp[1:4] * w, rtol=0.01, atol=0))
+    for name, args in (("too many cycles", (t, i, 0.0, per, 11)),
+                       ("time running back", (t[::-1], i, 0.0, per, 3)),
+                       ("a NaN in the current", (t, np.where(t > 5e-9, np.nan, i), 0.0, per, 3)),
+                       ("lengths unequal", (t, i[:-5], 0.0, per, 3))):
+        try:
+            cp.cycle_charges(*args)
+            record(f"charges: {name} fails", False, "no error")
+        except coedra.BenchError:
+            record(f"charges: {name} fails", True)
+
+
+def test_loop_margin():
+    """cp.margin on loop gains of known margin, written as the decks write them."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import tempfile
+    import cp
+    f = np.logspace(3, 10, 281)
+    jf = 1j * f
+    cases = {"two poles": 1e3 / ((1 + jf / 1e3) * (1 + jf / 1e7)),
+             "three poles": 1e4 / (1 + jf / 1e3) ** 3}
+    exact = {"two poles": 90 - np.degrees(np.arctan(1e6 / 1e7)),
+             "three poles": 180 - 3 * np.degrees(np.arctan(np.sqrt(1e4 ** (2 / 3) - 1)))}
+    with tempfile.TemporaryDirectory() as d:
+        def write(name, t, fmax=None):
+            path = Path(d) / f"{name.replace(' ', '_')}.dat"
+            m = f <= (fmax or f[-1])
+            rows = np.column_stack([f[m], t.real[m], t.imag[m]])
+            path.write_text("frequency tr ti\n" + "\n".join(" ".join(f"{x:.12e}" for x in r) for r in rows))
+            return path
+        for name, t in cases.items():
+            pm, fu = cp.margin(write(name, t))
+            record(f"margin: {name}", abs(pm - exact[name]) < 0.5, f"{pm:.2f} against {exact[name]:.2f}")
+        pm, _ = cp.margin(write("two poles last", cases["two poles"]), last=True)
+        record("margin: highest crossing of a two-pole loop", abs(pm - exact["two poles"]) < 0.5, f"{pm:.2f}")
+        # a positive path that falls as 1/f beside the loop: the crossing near 1 MHz keeps its margin
+        pm, fu = cp.margin(write("with positive path", cases["two poles"] - 5e4 / jf), last=True)
+        record("margin: highest crossing beside a positive low-frequency path",
+               abs(pm - exact["two poles"]) < 3 and 0.5e6 < fu < 2e6, f"{pm:.2f} at {fu / 1e6:.2f} MHz")
+        for name, path in (("gain below one", write("low", 0.5 / (1 + jf / 1e3))),
+                           ("short sweep", write("short", cases["two poles"], 1e9))):
+            try:
+                cp.margin(path)
+                record(f"margin: {name} fails", False, "no error")
+            except coedra.BenchError:
+                record(f"margin: {name} fails", True)
+
+
 def test_tools():
     r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
     last = (r.stdout.strip().splitlines() or ["no output"])[-1]
@@ -281,6 +344,8 @@ def main():
     test_pair_offsets()
     test_lock_measures()
     test_clock_edges()
+    test_cycle_charges()
+    test_loop_margin()
     test_tools()
     test_netlists()
     if "--quick" not in sys.argv:

@@ -420,55 +420,55 @@ C {lab_pin.sym} 1480 2370 0 0 {name=l263 lab=Bd1}
 C {lab_pin.sym} 1440 2400 0 0 {name=l264 lab=vs}
 C {lab_pin.sym} 1480 2430 0 0 {name=l265 lab=Btn}
 C {lab_pin.sym} 1480 2400 0 0 {name=l266 lab=vss}
-T {MBN1: dummy-node buffer, unity gain (20+20 uA; symmetrical for a small systematic offset, which sets charge sharing at np, nn): nmos pair in+} 1400 2290 0 0 0.2 0.2 {}
+T {MBN1: dummy-node buffer, unity gain (40+40 uA tails, 1:6 outputs: at either end of vs one half alone sinks or sources the largest pump current): nmos pair in+} 1400 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2400 0 0 {name=MBN2 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 2370 0 0 {name=l267 lab=Bd2}
 C {lab_pin.sym} 1860 2400 0 0 {name=l268 lab=vdum}
 C {lab_pin.sym} 1900 2430 0 0 {name=l269 lab=Btn}
 C {lab_pin.sym} 1900 2400 0 0 {name=l270 lab=vss}
 T {MBN2: nmos pair in-} 1820 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2400 0 0 {name=MBN3 l=0.26u w=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2400 0 0 {name=MBN3 l=0.26u w=0.5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 2370 0 0 {name=l271 lab=Btn}
 C {lab_pin.sym} 2280 2400 0 0 {name=l272 lab=icp_ref}
 C {lab_pin.sym} 2320 2430 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 2320 2400 0 0 {name=l274 lab=vss}
-T {MBN3: nmos tail 20 uA (10 units of icp_ref)} 2240 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 2400 0 0 {name=MBP1 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2740 2430 0 0 {name=l275 lab=Bd1}
+T {MBN3: nmos tail 40 uA (20 units of icp_ref)} 2240 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 2400 0 0 {name=MBP1 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 2430 0 0 {name=l275 lab=Bd1s}
 C {lab_pin.sym} 2700 2400 0 0 {name=l276 lab=Bd1}
 C {lab_pin.sym} 2740 2370 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 2740 2400 0 0 {name=l278 lab=vdd}
-T {MBP1: pmos diode of in+ current} 2660 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 2400 0 0 {name=MBP2 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3160 2430 0 0 {name=l279 lab=Bd2}
+T {MBP1: pmos diode of in+ current, wide for a low drop, so the nmos pair stays saturated with vs at 0.8 vdd} 2660 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 2400 0 0 {name=MBP2 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3160 2430 0 0 {name=l279 lab=Bd2s}
 C {lab_pin.sym} 3120 2400 0 0 {name=l280 lab=Bd2}
 C {lab_pin.sym} 3160 2370 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 3160 2400 0 0 {name=l282 lab=vdd}
 T {MBP2: pmos diode of in- current} 3080 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2700 0 0 {name=MBP3 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2730 0 0 {name=l283 lab=vdum}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2700 0 0 {name=MBP3 l=0.5u w=20u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2730 0 0 {name=l283 lab=Bo1s}
 C {lab_pin.sym} 180 2700 0 0 {name=l284 lab=Bd1}
 C {lab_pin.sym} 220 2670 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 220 2700 0 0 {name=l286 lab=vdd}
-T {MBP3: in+ current sourced into the output} 140 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2700 0 0 {name=MBP4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2730 0 0 {name=l287 lab=Bf1}
+T {MBP3: in+ current x6 sourced into the output} 140 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2700 0 0 {name=MBP4 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2730 0 0 {name=l287 lab=Bf1s}
 C {lab_pin.sym} 600 2700 0 0 {name=l288 lab=Bd2}
 C {lab_pin.sym} 640 2670 0 0 {name=l289 lab=vdd}
 C {lab_pin.sym} 640 2700 0 0 {name=l290 lab=vdd}
 T {MBP4: in- current, to be flipped} 560 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MBN4 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2670 0 0 {name=l291 lab=Bf1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MBN4 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2670 0 0 {name=l291 lab=Bf1n}
 C {lab_pin.sym} 1020 2700 0 0 {name=l292 lab=Bf1}
 C {lab_pin.sym} 1060 2730 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 1060 2700 0 0 {name=l294 lab=vss}
 T {MBN4: flip diode} 980 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2700 0 0 {name=MBN5 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2670 0 0 {name=l295 lab=vdum}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2700 0 0 {name=MBN5 l=0.5u w=10u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2670 0 0 {name=l295 lab=Bo2s}
 C {lab_pin.sym} 1440 2700 0 0 {name=l296 lab=Bf1}
 C {lab_pin.sym} 1480 2730 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 1480 2700 0 0 {name=l298 lab=vss}
-T {MBN5: in- current sunk from the output} 1400 2590 0 0 0.2 0.2 {}
+T {MBN5: in- current x6 sunk from the output} 1400 2590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2700 0 0 {name=MBP5 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 2730 0 0 {name=l299 lab=Be1}
 C {lab_pin.sym} 1860 2700 0 0 {name=l300 lab=vs}
@@ -481,52 +481,52 @@ C {lab_pin.sym} 2280 2700 0 0 {name=l304 lab=vdum}
 C {lab_pin.sym} 2320 2670 0 0 {name=l305 lab=Btp}
 C {lab_pin.sym} 2320 2700 0 0 {name=l306 lab=vdd}
 T {MBP6: pmos pair in-} 2240 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 2700 0 0 {name=MBP7 l=0.26u w=1u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 2700 0 0 {name=MBP7 l=0.26u w=1u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 2730 0 0 {name=l307 lab=Btp}
 C {lab_pin.sym} 2700 2700 0 0 {name=l308 lab=vbt}
 C {lab_pin.sym} 2740 2670 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 2740 2700 0 0 {name=l310 lab=vdd}
-T {MBP7: pmos tail 20 uA (10 units of vbt)} 2660 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 2700 0 0 {name=MBN6 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3160 2670 0 0 {name=l311 lab=Be1}
+T {MBP7: pmos tail 40 uA (20 units of vbt)} 2660 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 2700 0 0 {name=MBN6 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3160 2670 0 0 {name=l311 lab=Be1s}
 C {lab_pin.sym} 3120 2700 0 0 {name=l312 lab=Be1}
 C {lab_pin.sym} 3160 2730 0 0 {name=l313 lab=vss}
 C {lab_pin.sym} 3160 2700 0 0 {name=l314 lab=vss}
 T {MBN6: nmos diode of in+ current} 3080 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=MBN7 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2970 0 0 {name=l315 lab=Be2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3000 0 0 {name=MBN7 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=l315 lab=Be2s}
 C {lab_pin.sym} 180 3000 0 0 {name=l316 lab=Be2}
 C {lab_pin.sym} 220 3030 0 0 {name=l317 lab=vss}
 C {lab_pin.sym} 220 3000 0 0 {name=l318 lab=vss}
 T {MBN7: nmos diode of in- current} 140 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 3000 0 0 {name=MBN8 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 2970 0 0 {name=l319 lab=vdum}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3000 0 0 {name=MBN8 l=0.5u w=10u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2970 0 0 {name=l319 lab=Bo3s}
 C {lab_pin.sym} 600 3000 0 0 {name=l320 lab=Be1}
 C {lab_pin.sym} 640 3030 0 0 {name=l321 lab=vss}
 C {lab_pin.sym} 640 3000 0 0 {name=l322 lab=vss}
-T {MBN8: in+ current sunk from the output (less as a rises)} 560 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3000 0 0 {name=MBN9 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2970 0 0 {name=l323 lab=Bf2}
+T {MBN8: in+ current x6 sunk from the output (less as a rises)} 560 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3000 0 0 {name=MBN9 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2970 0 0 {name=l323 lab=Bf2s}
 C {lab_pin.sym} 1020 3000 0 0 {name=l324 lab=Be2}
 C {lab_pin.sym} 1060 3030 0 0 {name=l325 lab=vss}
 C {lab_pin.sym} 1060 3000 0 0 {name=l326 lab=vss}
 T {MBN9: in- current, to be flipped} 980 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3000 0 0 {name=MBP8 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3030 0 0 {name=l327 lab=Bf2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3000 0 0 {name=MBP8 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3030 0 0 {name=l327 lab=Bf2p}
 C {lab_pin.sym} 1440 3000 0 0 {name=l328 lab=Bf2}
 C {lab_pin.sym} 1480 2970 0 0 {name=l329 lab=vdd}
 C {lab_pin.sym} 1480 3000 0 0 {name=l330 lab=vdd}
 T {MBP8: flip diode} 1400 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3000 0 0 {name=MBP9 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 3030 0 0 {name=l331 lab=vdum}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3000 0 0 {name=MBP9 l=0.5u w=20u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 3030 0 0 {name=l331 lab=Bo4s}
 C {lab_pin.sym} 1860 3000 0 0 {name=l332 lab=Bf2}
 C {lab_pin.sym} 1900 2970 0 0 {name=l333 lab=vdd}
 C {lab_pin.sym} 1900 3000 0 0 {name=l334 lab=vdd}
-T {MBP9: in- current sourced into the output (more as a rises)} 1820 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 3000 0 0 {name=CD model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {MBP9: in- current x6 sourced into the output (more as a rises)} 1820 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 3000 0 0 {name=CD model=cap_cmim w=96.6e-6 l=96.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 2970 0 0 {name=l335 lab=vdum}
 C {lab_pin.sym} 2300 3030 0 0 {name=l336 lab=vss}
-T {CD: 1 pF holds vdum over a pulse (75 uA x 1 ns = 75 mV)} 2240 2890 0 0 0.2 0.2 {}
+T {CD: 14 pF, the buffer's dominant pole: 57 deg at ff_cold with vs mid-range, where both halves drive} 2240 2890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 3000 0 0 {name=MNQ l=0.26u w=0.5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 2970 0 0 {name=l337 lab=vbt}
 C {lab_pin.sym} 2700 3000 0 0 {name=l338 lab=icp_ref}
@@ -543,3 +543,87 @@ C {sg13g2_pr/rppd.sym} 200 3300 0 0 {name=RZ w=0.5e-6 l=30e-6 model=rppd spicepr
 C {lab_pin.sym} 200 3270 0 0 {name=l345 lab=ncz}
 C {lab_pin.sym} 200 3330 0 0 {name=l346 lab=nrp}
 T {RZ: rppd about 15 kohm, zero of the Miller loop; above 1/gm of MPR at code 0, so no right-half-plane zero} 140 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3600 0 0 {name=MBP1C l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3630 0 0 {name=l347 lab=Bd1}
+C {lab_pin.sym} 180 3600 0 0 {name=l348 lab=vcp}
+C {lab_pin.sym} 220 3570 0 0 {name=l349 lab=Bd1s}
+C {lab_pin.sym} 220 3600 0 0 {name=l350 lab=vdd}
+T {MBP1C: cascode of the in+ diode; low-voltage cascodes hold every mirror's Vds at its diode's, so the offset stays small with L = 0.5u} 140 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3600 0 0 {name=MBP2C l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3630 0 0 {name=l351 lab=Bd2}
+C {lab_pin.sym} 600 3600 0 0 {name=l352 lab=vcp}
+C {lab_pin.sym} 640 3570 0 0 {name=l353 lab=Bd2s}
+C {lab_pin.sym} 640 3600 0 0 {name=l354 lab=vdd}
+T {MBP2C: cascode of the in- diode} 560 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3600 0 0 {name=MBP3C l=0.5u w=20u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3630 0 0 {name=l355 lab=vdum}
+C {lab_pin.sym} 1020 3600 0 0 {name=l356 lab=vcp}
+C {lab_pin.sym} 1060 3570 0 0 {name=l357 lab=Bo1s}
+C {lab_pin.sym} 1060 3600 0 0 {name=l358 lab=vdd}
+T {MBP3C: output cascode} 980 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3600 0 0 {name=MBP4C l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3630 0 0 {name=l359 lab=Bf1}
+C {lab_pin.sym} 1440 3600 0 0 {name=l360 lab=vcp}
+C {lab_pin.sym} 1480 3570 0 0 {name=l361 lab=Bf1s}
+C {lab_pin.sym} 1480 3600 0 0 {name=l362 lab=vdd}
+T {MBP4C: cascode} 1400 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 3600 0 0 {name=MBN4C l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 3570 0 0 {name=l363 lab=Bf1}
+C {lab_pin.sym} 1860 3600 0 0 {name=l364 lab=vcn}
+C {lab_pin.sym} 1900 3630 0 0 {name=l365 lab=Bf1n}
+C {lab_pin.sym} 1900 3600 0 0 {name=l366 lab=vss}
+T {MBN4C: cascode of the flip diode} 1820 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3600 0 0 {name=MBN5C l=0.5u w=10u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 3570 0 0 {name=l367 lab=vdum}
+C {lab_pin.sym} 2280 3600 0 0 {name=l368 lab=vcn}
+C {lab_pin.sym} 2320 3630 0 0 {name=l369 lab=Bo2s}
+C {lab_pin.sym} 2320 3600 0 0 {name=l370 lab=vss}
+T {MBN5C: output cascode} 2240 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 3600 0 0 {name=MBN6C l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2740 3570 0 0 {name=l371 lab=Be1}
+C {lab_pin.sym} 2700 3600 0 0 {name=l372 lab=vcn}
+C {lab_pin.sym} 2740 3630 0 0 {name=l373 lab=Be1s}
+C {lab_pin.sym} 2740 3600 0 0 {name=l374 lab=vss}
+T {MBN6C: cascode of the in+ diode} 2660 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 3600 0 0 {name=MBN7C l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3160 3570 0 0 {name=l375 lab=Be2}
+C {lab_pin.sym} 3120 3600 0 0 {name=l376 lab=vcn}
+C {lab_pin.sym} 3160 3630 0 0 {name=l377 lab=Be2s}
+C {lab_pin.sym} 3160 3600 0 0 {name=l378 lab=vss}
+T {MBN7C: cascode of the in- diode} 3080 3490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3900 0 0 {name=MBN8C l=0.5u w=10u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3870 0 0 {name=l379 lab=vdum}
+C {lab_pin.sym} 180 3900 0 0 {name=l380 lab=vcn}
+C {lab_pin.sym} 220 3930 0 0 {name=l381 lab=Bo3s}
+C {lab_pin.sym} 220 3900 0 0 {name=l382 lab=vss}
+T {MBN8C: output cascode} 140 3790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3900 0 0 {name=MBN9C l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 3870 0 0 {name=l383 lab=Bf2}
+C {lab_pin.sym} 600 3900 0 0 {name=l384 lab=vcn}
+C {lab_pin.sym} 640 3930 0 0 {name=l385 lab=Bf2s}
+C {lab_pin.sym} 640 3900 0 0 {name=l386 lab=vss}
+T {MBN9C: cascode} 560 3790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3900 0 0 {name=MBP8C l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3930 0 0 {name=l387 lab=Bf2}
+C {lab_pin.sym} 1020 3900 0 0 {name=l388 lab=vcp}
+C {lab_pin.sym} 1060 3870 0 0 {name=l389 lab=Bf2p}
+C {lab_pin.sym} 1060 3900 0 0 {name=l390 lab=vdd}
+T {MBP8C: cascode of the flip diode} 980 3790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3900 0 0 {name=MBP9C l=0.5u w=20u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3930 0 0 {name=l391 lab=vdum}
+C {lab_pin.sym} 1440 3900 0 0 {name=l392 lab=vcp}
+C {lab_pin.sym} 1480 3870 0 0 {name=l393 lab=Bo4s}
+C {lab_pin.sym} 1480 3900 0 0 {name=l394 lab=vdd}
+T {MBP9C: output cascode} 1400 3790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 3900 0 0 {name=MNW l=0.26u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 3870 0 0 {name=l395 lab=vcp}
+C {lab_pin.sym} 1860 3900 0 0 {name=l396 lab=icp_ref}
+C {lab_pin.sym} 1900 3930 0 0 {name=l397 lab=vss}
+C {lab_pin.sym} 1900 3900 0 0 {name=l398 lab=vss}
+T {MNW: 4 uA (2 units) into the vcp diode} 1820 3790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 3900 0 0 {name=MPW l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 3930 0 0 {name=l399 lab=vcp}
+C {lab_pin.sym} 2280 3900 0 0 {name=l400 lab=vcp}
+C {lab_pin.sym} 2320 3870 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 2320 3900 0 0 {name=l402 lab=vdd}
+T {MPW: vcp diode, long and narrow like MNV} 2240 3790 0 0 0.2 0.2 {}

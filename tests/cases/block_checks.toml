@@ -49,6 +49,11 @@ check = [
   { figure = "icp_over_ifvc", min = 47.5, max = 52.5 },   # ifvc = Icp/50, within 5 %
   { figure = "servo_pm_deg", min = 45 },                  # replica servo margin at every vs and code
   { figure = "mismatch_sigma_pct", max = 2, corners = ["tt"] },  # R-2: random up/dn, 30 seeded samples
+  { figure = "mismatch_sigma_pct_vs20", max = 2, corners = ["tt"] },  # the same at vs = 0.2 vdd
+  { figure = "mismatch_sigma_pct_vs80", max = 2, corners = ["tt"] },  # and at 0.8 vdd
+  { figure = "dummy_pm_deg", min = 45 },                  # R-17: dummy-node buffer, every vs, code and state
+  { figure = "gate_pm_deg", min = 45 },                   # R-17: up source's gate, up on into Cs
+  { figure = "charge_swing_fc", max = 1 },                # R-17: charge a cycle over 20 detector cycles
 ]
 
 # DR-3: with the servo, the FVC balances at fref within the 5 ps static-phase share of the
