@@ -206,21 +206,16 @@ def loop_point(c, rd, key, fr, code):
     f.update(case=case, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
              **{f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))})
     C.ngspice(deck(name, **f), rd, case)
-    paths = [rd / (f"{case}_{st}.dat" if st else f"{case}.dat") for st in states]
-    res = [margin(p, last) for p in paths]
-    # loop gain at the sweep's first frequency, negative where positive feedback outweighs
-    low = min(C.read_wrdata(p)[0, -2] for p in paths)
-    return min(r[0] for r in res), min(r[1] for r in res), low
+    res = [margin(rd / (f"{case}_{st}.dat" if st else f"{case}.dat"), last) for st in states]
+    return min(r[0] for r in res), min(r[1] for r in res)
 
 
 def loop_figures(key, points):
-    """KEY_pm_deg at each vs and code, the worst, the lowest unity-gain frequency, and the lowest
-    real loop gain at 1 kHz."""
+    """KEY_pm_deg at each vs and code, the worst, and the lowest unity-gain frequency."""
     out = [(f"{key}_pm_deg_vs{int(fr * 100)}_c{code}", pm, "{:.1f}")
-           for (fr, code), (pm, _, _) in points.items()]
-    out.append((f"{key}_pm_deg", min(p[0] for p in points.values()), "{:.1f}"))
-    out.append((f"{key}_ugf_mhz", min(p[1] for p in points.values()) / 1e6, "{:.3g}"))
-    out.append((f"{key}_gain_1khz", min(p[2] for p in points.values()), "{:.4g}"))
+           for (fr, code), (pm, _) in points.items()]
+    out.append((f"{key}_pm_deg", min(pm for pm, _ in points.values()), "{:.1f}"))
+    out.append((f"{key}_ugf_mhz", min(fu for _, fu in points.values()) / 1e6, "{:.3g}"))
     return out
 
 
