@@ -311,10 +311,19 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        margin rings at switch-on and puts its error into vs each cycle.
      - medium
      - Open each as the replica servo was opened and give it at least 45 degrees, with an output
-       sized for the largest pump current.
+       sized for the largest pump current. Landed: the dummy-node buffer with 40 uA tails, 1:6
+       low-voltage-cascoded outputs and 14 pF (notes: cp dummy-node buffer). The gate amplifier is
+       the servo's own, opened at its output with up on into the sampling cap (notes: cp servo
+       margin).
      - cp bench, AC loop gains at vs = 0.2, 0.5, 0.8 vdd and codes 0, 16, 31 at three corners, and
        the charge a cycle's swing over 20 detector cycles, own check at most 1 fC.
-     - Open: in work.
+     - Covered at each loop's crossing: dummy_pm_deg 61.4, 65.2 and 57.0, gate_pm_deg 65.3, 47.7
+       and 46.9, servo_pm_deg 64.5, 61.1 and 66.5, charge_swing_fc 0.207, 0.237 and 0.180 fC at
+       tt, ss_hot and ff_cold (python3 benches/cp.py at commit 8f162c8). Open in part: with up held
+       on, the gate loop also has a slow real pole in the right half plane, the up source's current
+       rising with vs on the sampling cap (0.3 to 0.9 us), so its 45 degrees hold at the crossing
+       only. The 28 MHz ringing at 0fbc6e9 was the replica servo's limit cycle (notes: step pump
+       static up).
    * - R-18
      - CI ran at twice its budget, 92 minutes on a clean clone and 114 at one landing, before ten
        benches exist.
