@@ -22,8 +22,11 @@ the one that rang: the same held-on run on the pump of commit d8836da, with the 
 repair (notes: cp servo margin) and the old buffer, stays within 75.8 to 77.4 uA from 40 to 90 ns,
 and on the pump with the new buffer (notes: cp dummy-node buffer) within 75.6 to 77.3 uA. The loop
 gains came from the cp bench's servo and dummy-node decks at commit d9080ed, the held-on runs from
-its static deck with up switched on and a 90 ns transient in place of the operating points. Whether
-the ringing also moved the settling run's offset was not run again.
+its static deck with up switched on and a 90 ns transient in place of the operating points. The cp
+bench's charge-a-cycle run (20 cycles of real detector pulses, the divided edge 150 ps first, vs at
+0.5 vdd, tt) swings by 20.7 fC on the pump of 0fbc6e9 (each cycle between -2.8 and -23.5 fC), by
+0.219 fC on that of d8836da and by 0.207 fC with the new buffer, so its own check of at most 1 fC
+catches this ringing. Whether the ringing also moved the settling run's offset was not run again.
 
 Fix in the bench: each pulse pair is held for 24 cycles and its charge averaged over the last 20
 (about four periods of the ringing), and the slope of the charge against the measured offset is
