@@ -25,6 +25,8 @@ What failed, in the order met on the first cut (tt unless stated):
    and the source went from 16u to 6u a unit (its drain capacitance). Left: about 0.9..1.05 fC
    (11..14 ps) at 0.2 and 0.8 vdd, 0.03..0.2 fC at 0.5 vdd. The buffer still shows an offset that
    runs from +9 mV at 0.2 vdd to -7 mV at 0.8 vdd. A two-stage buffer would be the next step.
+   The buffer was later rebuilt with cascoded 1:6 outputs for the pump's whole current (notes: cp
+   dummy-node buffer).
 5. **Node names that differ only in case.** SPICE folds case: a leg named nB was the same node
    as nb, which shorted the base leg's mirror to the pmos diode. Now every node name is distinct
    in lower case.
