@@ -573,8 +573,8 @@ C {lab_pin.sym} 1040 3630 0 0 {name=l382 lab=vo}
 T {CINT: Cint 0.15 pF: servo time constant about 60 ns with MPC's gain and tpi, and its only lags (vsrv on the sinks' gates, the amp) at a third of that or less} 980 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1460 3600 0 0 {name=CVR model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 3570 0 0 {name=l383 lab=vr}
-C {lab_pin.sym} 1460 3630 0 0 {name=l384 lab=vs}
-T {CVR: 1 pF from vr to vs, not to vss: a replica pulse moves vr by about 10 mV, while a move of vs needs no charge through Cint, so vo follows vs about 1:1 and not (1 + CVR/Cint) times} 1400 3490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 3630 0 0 {name=l384 lab=vss}
+T {CVR: 1 pF at vr: a replica pulse moves vr by about 10 mV, and a move of vs moves vo by (1 + CVR/Cint), under 8 times, against 13 before} 1400 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3600 0 0 {name=MPX l=6u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 3630 0 0 {name=l385 lab=vsrv}
 C {lab_pin.sym} 1860 3600 0 0 {name=l386 lab=pb}
