@@ -28,6 +28,8 @@ N_ALIGN = 3             # the divider's run
 N_RAIL = 80             # from a rail (limit 1024 ns)
 N_PRE = 40              # from the loop's start, before the trim step
 N_TRIM = 72             # after the trim step (limit 512 ns, and 8 samples to show it settled)
+N_VHI = 48              # at vhi before the vsel step, from the loop's start
+N_VSEL = 128            # after the vsel step: vs itself settles on the vpre buffer for about 450 ns
 N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
                         # tau about 110 ns at tt)
 N_MEAS = 18             # balance runs
@@ -55,12 +57,16 @@ Vdiv div 0 PWL({points}) r=0"""
 
 
 def deck_text(c, case, div, shunt=False, td_ref=TD, vo_start=None, vr_start=None,
-              tstop=N_MEAS * TREF, t_run=None, t_trim=None, win=(0.0, 0.0), fdiv=FREF, vhold=None):
-    """The bench deck for CASE with the div stimulus DIV. Events at T_RUN and T_TRIM; WIN is the
-    end of the window before the event (i_off) and of the run's last window (i_end, i_fvc)."""
+              tstop=N_MEAS * TREF, t_run=None, t_trim=None, t_vsel=None, win=(0.0, 0.0), fdiv=FREF,
+              vhold=None):
+    """The bench deck for CASE with the div stimulus DIV. Events at T_RUN, T_TRIM and T_VSEL (vpre
+    from vhi to vmid; without it vpre is vmid throughout); WIN is the end of the window before the
+    event (i_off) and of the run's last window (i_end, i_fvc)."""
     never = tstop + 1e-9
     t_run = never if t_run is None else t_run
     t_trim = never if t_trim is None else t_trim
+    vsel1 = 0.0 if t_vsel is None else c.vdd
+    t_vsel = never if t_vsel is None else t_vsel
     t2, t4 = win
     f = dict(case=case, tag=c.tag, header=c.header_text, cells=C.cells(LEAVES),
              stdcells=C.STDCELLS, root=C.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
@@ -68,6 +74,7 @@ def deck_text(c, case, div, shunt=False, td_ref=TD, vo_start=None, vr_start=None
              nodeset="\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in NODESET[c.name].items()),
              td_ref=f"{td_ref:.6g}", t_run=f"{t_run:.6g}", t_run_end=f"{t_run + TR:.6g}",
              t_trim=f"{t_trim:.6g}", t_trim_end=f"{t_trim + TR:.6g}",
+             vsel1=f"{vsel1:g}", t_vsel=f"{t_vsel:.6g}", t_vsel_end=f"{t_vsel + TR:.6g}",
              vo_start=f"{0.5 * c.vdd if vo_start is None else vo_start:.6g}",
              vr_start=f"{0.5 * c.vdd if vr_start is None else vr_start:.6g}",
              hold="* servo free" if vhold is None else f"Vhold x1.vsrv 0 {vhold:.6g}",
@@ -159,22 +166,27 @@ def width(d, t0, t1, vhalf):
 
 def settling(ts, vo, vsrv, vr, vs, t0, t1, case):
     """Samples between T0 and T1: settled vo, vsrv, vr and vs (means of the last SETTLED), and the
-    time from T0 to the first sample from which vo stays within BAND of its settled value."""
+    time from T0 to the first sample from which vo (t_rec), and vs (t_vs), stays within BAND of its
+    settled value."""
     k = np.nonzero((ts > t0) & (ts < t1))[0]
     last = k[-SETTLED:]
     v_end = float(np.mean(vo[last]))
     late = k[np.abs(vo[k] - v_end) > BAND]
     first_in = min(late[-1] + 1, k[-1]) if len(late) else k[0]
     span = float(np.ptp(vo[last]))
+    vs_end = float(np.mean(vs[last]))
+    late_vs = k[np.abs(vs[k] - vs_end) > BAND]
+    vs_in = min(late_vs[-1] + 1, k[-1]) if len(late_vs) else k[0]
     return dict(vo=v_end, vsrv=float(np.mean(vsrv[last])), vr=float(np.mean(vr[last])),
-                vs=float(np.mean(vs[last])), t_rec=ts[first_in] - t0,
+                vs=vs_end, t_rec=ts[first_in] - t0, t_vs=ts[vs_in] - t0,
                 unsettled=None if span <= SETTLED_SPAN else
                 f"{case}: vo not settled by {t1 * 1e9:g} ns (last {SETTLED} samples span {span * 1e3:.3f} mV)")
 
 
 def servo_run(c, rd, rec, case, vo_start, n_first, n_second=0, event=None, vr_start=None):
     """Run low from vo = VO_START for N_FIRST periods, then EVENT ("trim": the pump's trim code 16
-    to 10; "run": run high as preset falls), 0.2 ns after a ref edge, for N_SECOND periods, or
+    to 10; "vsel": vpre from vhi to vmid; "run": run high as preset falls), 0.2 ns after a ref edge,
+    for N_SECOND periods, or
     with EVENT "run" at the start, run high throughout. i_off is the mean current into vs over the
     WIN reference periods before the event, i_end and i_fvc over the last WIN."""
     t_ref = rec[2]
@@ -183,7 +195,8 @@ def servo_run(c, rd, rec, case, vo_start, n_first, n_second=0, event=None, vr_st
     win = (TD + n_first * TREF, TD + (n_first + n_second) * TREF)
     text = deck_text(c, case, replay(rec, FREF, t_ref + TREF), vo_start=vo_start, vr_start=vr_start,
                      tstop=tstop, t_run=t_event if event == "run" else None,
-                     t_trim=t_event if event == "trim" else None, win=win)
+                     t_trim=t_event if event == "trim" else None,
+                     t_vsel=t_event if event == "vsel" else None, win=win)
     log = C.ngspice(text, rd, case)
     d = columns(rd, case, tstop)
     ts, *v = sampled(d, TD)
@@ -193,7 +206,7 @@ def servo_run(c, rd, rec, case, vo_start, n_first, n_second=0, event=None, vr_st
         first["i_off"] = C.meas(log, "i_off")
         out.append(first)
     if n_second:
-        after = "the trim step" if event == "trim" else "run rose"
+        after = {"trim": "the trim step", "vsel": "the vsel step"}.get(event, "run rose")
         second = settling(ts, *v, t_event, tstop, f"{case} after {after}")
         second.update(i_end=C.meas(log, "i_end"), i_fvc=C.meas(log, "i_fvc"))
         if event == "run":
@@ -242,6 +255,9 @@ def run(c):
         j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
                          vr_start=0.5 * c.vdd + start["vr_off"])
         j_trim = ex.submit(servo_run, c, rd, rec, "trim", start["vo"], N_PRE, N_TRIM, "trim")
+        # run low at vhi, then vpre back to vmid: vs steps by -0.2 V
+        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], N_VHI, N_VSEL, "vsel",
+                           vr_start=0.5 * c.vdd + 0.2 + start["vr_off"])
         j_low = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, N_RAIL)
         j_high = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, N_RAIL)
         (on,) = j_on.result()
@@ -250,6 +266,7 @@ def run(c):
         j_opn = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"open_{f / 1e6:g}", f, on,
                               vhold=on["vsrv"] if c.name == "tt" else vsrv_tt) for f in FDIV}
         (low,), (high,), (pre, trim) = j_low.result(), j_high.result(), j_trim.result()
+        vhi, vsel = j_vsel.result()
         i_srv = [on["i_end"] if f == FREF else j_srv[f].result() for f in FDIV]
         i_opn = [j_opn[f].result() for f in FDIV]
     # recovery to 0.5 mV, sampled before each ref edge
@@ -258,6 +275,10 @@ def run(c):
     C.figure("recover_trim_ns", trim["t_rec"] * 1e9)
     C.figure("trim_shift_mv", (trim["vo"] - pre["vo"]) * 1e3)
     C.figure("ifvc_trim_ua", trim["i_fvc"] * 1e6)
+    C.figure("recover_vsel_ns", vsel["t_rec"] * 1e9)
+    C.figure("vsel_shift_mv", (vsel["vo"] - vhi["vo"]) * 1e3)
+    C.figure("vsel_vs_step_mv", (vsel["vs"] - vhi["vs"]) * 1e3)
+    C.figure("vsel_vs_ns", vsel["t_vs"] * 1e9)
     # current into vs with run low, signed, the largest of the three runs
     C.figure("run_off_leak_fa", max(low["i_off"], high["i_off"], pre["i_off"], key=abs) * 1e15)
     # settled vo moved by run's rise
@@ -277,7 +298,7 @@ def run(c):
     C.figure("vr_off_v", on["vr"] - on["vs"])
     C.figure("vsrv_v", on["vsrv"])
     C.figure("vsrv_held_v", on["vsrv"] if c.name == "tt" else vsrv_tt)
-    bad = [r["unsettled"] for r in (low, high, pre, trim, on) if r["unsettled"]]
+    bad = [r["unsettled"] for r in (low, high, pre, trim, vhi, vsel, on) if r["unsettled"]]
     if bad:
         raise C.BenchError("; ".join(bad))
 

@@ -55,7 +55,8 @@ check = [
 # architecture's budget: (1/50) Tref x error <= 5 ps, so error <= 3.1 %.
 # R-1, R-11: with run low the servo recovers from either rail within the bias wait (128 cycles,
 # the first chance it has after enable; search and calibration follow before any release), from the
-# trim step within the sequencer's 64-cycle servo wait (architecture, section 5), and the main path
+# trim step and from vpre's step from vhi back to vmid after Kv calibration (vs -0.2 V) within the
+# sequencer's 64-cycle servo wait (architecture, section 5), and the main path
 # sources or sinks at
 # most 0.2 nA into vs: 0.02 ps of static phase (Ileak Tref / Icp), against about 0.09 nA of the
 # main pair's off-state leakage at 105 C and 1.5 uA for an ungated source.
@@ -64,7 +65,7 @@ corners = ["tt", "ss_hot", "ff_cold"]
 check = [
   { figure = "balance_mhz_servo", min = 121.1, max = 128.9 },
   { figure = "recover_low_ns", max = 1024 }, { figure = "recover_high_ns", max = 1024 },
-  { figure = "recover_trim_ns", max = 512 },
+  { figure = "recover_trim_ns", max = 512 }, { figure = "recover_vsel_ns", max = 512 },
   { figure = "run_off_leak_fa", min = -200000, max = 200000 },
 ]
 
