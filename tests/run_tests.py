@@ -190,6 +190,50 @@ def test_clock_edges():
         record("edges: too few edges fail", True)
 
 
+def test_loop_model():
+    """model/loop_tf.py: the type-II asymptote, the plan's own margins, and the power bench's rule."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import loop_tf
+    p = loop_tf.plan()
+    f = 10e3
+    gain = loop_tf.open_loop(p, [f])[0]
+    ctot = p["cs"] + p["ch"] + p["cf"] + p["cc"]
+    expect = p["icp"] * p["kv"] / p["f0"] * loop_tf.FREF / (ctot * (2 * np.pi * f) ** 2)
+    record("loop model: |L| at 10 kHz on the type-II asymptote", abs(abs(gain) / expect - 1) < 0.01,
+           f"{abs(gain):.4g} against {expect:.4g}")
+    record("loop model: phase near -180 deg at 10 kHz", abs(abs(np.degrees(np.angle(gain))) - 180) < 2,
+           f"{np.degrees(np.angle(gain)):.1f}")
+    m = loop_tf.margins(p)
+    record("loop model: the plan's unity gain 1.7 MHz and margin 55 to 58 deg",
+           1.6 < m["fu_mhz"] < 1.8 and 54 < m["pm_deg"] < 58, f"{m['fu_mhz']:.2f} MHz {m['pm_deg']:.1f} deg")
+    double = loop_tf.margins(loop_tf.plan(icp=2 * p["icp"]))
+    record("loop model: twice the pump current raises the bandwidth", double["bw_mhz"] > 1.3 * m["bw_mhz"],
+           f"{double['bw_mhz']:.2f} against {m['bw_mhz']:.2f} MHz")
+
+    # the bench's rule: a constant offset stops at the second check, a ramp of 0.1 ps a ns drifts
+    # by +10 ps at every check and never stops, a falling one by -10 ps
+    n = 200
+    checks, stop = loop_tf.settle(np.full(n, 30e-12))
+    record("settle: constant offset stops at 275 ns", stop is not None and abs(stop - 275e-9) < 1e-12
+           and abs(checks[-1][1] - 30) < 1e-9 and abs(checks[-1][2]) < 1e-9, str(stop))
+    t = np.arange(n) * loop_tf.TREF
+    for sign in (1, -1):
+        checks, stop = loop_tf.settle(sign * 0.1e-12 * t / 1e-9, last=1000e-9)
+        record(f"settle: ramp of {sign * 0.1:+.1f} ps a ns drifts {sign * 10:+d} ps, unsettled",
+               stop is None and all(abs(d - sign * 10) < 1e-6 for _, _, d in checks), f"{checks[0][2]:.3f}")
+    for bad in (np.zeros(20),):
+        try:
+            loop_tf.settle(bad)
+            record("settle: offsets ending before a check fail", False, "no error")
+        except ValueError:
+            record("settle: offsets ending before a check fail", True)
+    try:
+        loop_tf.plan(cint=1e-12)
+        record("loop model: an unknown figure fails", False, "no error")
+    except KeyError:
+        record("loop model: an unknown figure fails", True)
+
+
 def test_tools():
     r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
     last = (r.stdout.strip().splitlines() or ["no output"])[-1]
@@ -281,6 +325,7 @@ def main():
     test_pair_offsets()
     test_lock_measures()
     test_clock_edges()
+    test_loop_model()
     test_tools()
     test_netlists()
     if "--quick" not in sys.argv:

@@ -1,0 +1,184 @@
+"""The sampled loop of architecture section 3, one update a reference cycle, in numpy."""
+import numpy as np
+
+FREF = 125e6
+TREF = 1 / FREF
+
+# Plan's nominal figures (architecture, sections 2 and 3) at 3.5 GHz, N = 28
+NOMINAL = dict(icp=75e-6, kv=0.33 * 3.5e9, f0=3.5e9, cs=3e-12, ch=3e-12, cf=2.1e-12, cc=96e-12,
+               delay=0.3, servo_gain=0.0, servo_tau=60e-9, servo_gt=0.02e-12)
+
+
+def plan(**changes):
+    """The nominal loop with CHANGES."""
+    p = dict(NOMINAL)
+    for key in changes:
+        if key not in p:
+            raise KeyError(f"no loop figure {key}")
+    p.update(changes)
+    return p
+
+
+def cycle(p):
+    """Matrices of one reference cycle: s' = A s + B e and y = C s + D e.
+
+    s is (vs, vh, vf, vc, x), each from its lock value: the sampling node, the holding node
+    (vctrl), the flying capacitor, the integral capacitor and the FVC servo's error on vo. e is
+    the divided edge's lateness (s). y is the divided phase gained over the cycle (s), so that
+    e' = e - y. The FVC servo follows vs on vo by servo_gain (1 + Cvr/Cint when the replica's
+    capacitor returns to vss), loses servo_tau's share of its error each cycle, and puts
+    servo_gt x of charge into vs each cycle, of the sign that moves vs further."""
+    cs, ch, cf, cc = p["cs"], p["ch"], p["cf"], p["cc"]
+    g = p["servo_gain"]
+    decay = np.exp(-TREF / p["servo_tau"])
+    n = 5
+    ident = np.eye(n)
+
+    # pump phase: the pump's and the FVC's charge on Cs; vo follows vs
+    pump = ident.copy()
+    pump[0, 4] = p["servo_gt"] / cs
+    pump[4, 4] = decay
+    pump[4, :] += g * pump[0, :] - g * ident[0, :]
+    pump_in = np.zeros(n)
+    pump_in[0] = p["icp"] / cs
+    pump_in[4] = g * pump_in[0]
+
+    # pt: Cs and Ch share
+    share = ident.copy()
+    share[0, :2] = share[1, :2] = [cs / (cs + ch), ch / (cs + ch)]
+    share[4, :] += g * (share[0, :] - ident[0, :])
+
+    # p1: Ch and Cf share; p2: Cf and Cc share
+    p1 = ident.copy()
+    p1[1, 1:3] = p1[2, 1:3] = [ch / (ch + cf), cf / (ch + cf)]
+    p2 = ident.copy()
+    p2[2, 2:4] = p2[3, 2:4] = [cf / (cf + cc), cc / (cf + cc)]
+
+    a = p2 @ p1 @ share @ pump
+    b = p2 @ p1 @ share @ pump_in
+
+    # oscillator: vctrl as before pt for DELAY of the cycle, then as after p1
+    k = TREF * p["kv"] / p["f0"]
+    after = p1 @ share
+    c = k * (p["delay"] * ident[1] + (1 - p["delay"]) * (after @ pump)[1])
+    d = k * (1 - p["delay"]) * (after @ pump_in)[1]
+    return a, b, c, d
+
+
+def open_loop(p, f):
+    """Loop gain L at frequencies F (Hz): G(z) / (z - 1), z = exp(j 2 pi f Tref)."""
+    a, b, c, d = cycle(p)
+    out = []
+    for fk in np.atleast_1d(f):
+        z = np.exp(2j * np.pi * fk * TREF)
+        g = c @ np.linalg.solve(z * np.eye(len(b)) - a, b) + d
+        out.append(g / (z - 1))
+    return np.array(out)
+
+
+def margins(p, f=None):
+    """Unity-gain frequency, phase margin (deg), closed-loop -3 dB bandwidth and peaking (dB) of
+    output phase over N times reference phase."""
+    if f is None:
+        f = np.logspace(4, np.log10(FREF / 2) - 0.01, 4000)
+    loop = open_loop(p, f)
+    mag = np.abs(loop)
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(k) != 1:
+        raise ValueError(f"loop gain crosses unity {len(k)} times")
+    k = k[0]
+    w = np.log(mag[k]) / (np.log(mag[k]) - np.log(mag[k + 1]))
+    fu = np.exp(np.log(f[k]) + w * (np.log(f[k + 1]) - np.log(f[k])))
+    lu = open_loop(p, [fu])[0]
+    pm = 180.0 + np.degrees(np.angle(lu))
+    closed = np.abs(loop / (1 + loop))
+    low = closed[0]
+    j = np.nonzero(closed < low / np.sqrt(2))[0]
+    if len(j) == 0:
+        raise ValueError("no -3 dB point below fref/2")
+    j = j[0]
+    fb = f[j - 1] + (f[j] - f[j - 1]) * (closed[j - 1] - low / np.sqrt(2)) / (closed[j - 1] - closed[j])
+    return dict(fu_mhz=fu / 1e6, pm_deg=pm, bw_mhz=fb / 1e6,
+                peak_db=20 * np.log10(closed.max() / low))
+
+
+def release(p, e0, cycles):
+    """Offsets (s) of CYCLES divided edges after a release with the divided edge E0 late."""
+    a, b, c, d = cycle(p)
+    s = np.zeros(len(b))
+    e = e0
+    out = np.empty(cycles)
+    for k in range(cycles):
+        out[k] = e
+        y = c @ s + d * e
+        s = a @ s + b * e
+        e = e - y
+    return out
+
+
+def settle(offsets, first=250e-9, step=25e-9, last=1100e-9, stop_ps=5.0):
+    """The power bench's rule on offsets a cycle apart from the release: every STEP from FIRST,
+    the means of the last two 100 ns windows ending a cycle before; stops at the second check in
+    a row with a drift of at most STOP_PS. Returns (time, mean_ps, drift_ps) of each check and the
+    stop time, or None when unsettled by LAST."""
+    t = np.arange(len(offsets)) * TREF
+    checks, passes = [], 0
+    at = first
+    while at <= last + 1e-12:
+        end = at - TREF
+        w1 = (t >= end - 200e-9) & (t < end - 100e-9)
+        w2 = (t >= end - 100e-9) & (t < end)
+        if t[-1] < end or not w1.any() or not w2.any():
+            raise ValueError("offsets end before the check")
+        mean = offsets[w2].mean() * 1e12
+        drift = mean - offsets[w1].mean() * 1e12
+        checks.append((at, mean, drift))
+        passes = passes + 1 if abs(drift) <= stop_ps else 0
+        if passes >= 2:
+            return checks, at
+        at += step
+    return checks, None
+
+
+def quiet(offsets, stop_ps=5.0, **kw):
+    """Time of the first check from which every later check's drift is within STOP_PS."""
+    checks, _ = settle(offsets, stop_ps=-1.0, **kw)
+    late = [at for at, _, drift in checks if abs(drift) > stop_ps]
+    if late and late[-1] >= checks[-1][0]:
+        return None
+    return late[-1] + (checks[1][0] - checks[0][0]) if late else checks[0][0]
+
+
+# Loops compared in the note on the settling tail: tt at code 16 as measured (Icp 84.8 uA, Kv
+# about 0.93 GHz/V at 3.5 GHz), the trim rule's code 22, and filters with the same area or more.
+CANDIDATES = [
+    ("code 16, filter as drawn", dict(icp=84.8e-6, kv=0.93e9)),
+    ("code 22, filter as drawn", dict(icp=112e-6, kv=0.93e9)),
+    ("code 16, Cf 1.4 pF", dict(icp=84.8e-6, kv=0.93e9, cf=1.4e-12)),
+    ("code 16, Cf 1.4 pF, Cs = Ch = 2 pF", dict(icp=84.8e-6, kv=0.93e9, cf=1.4e-12, cs=2e-12, ch=2e-12)),
+    ("code 22, Cc 288 pF, Cs = Ch = 2 pF", dict(icp=112e-6, kv=0.93e9, cc=288e-12, cs=2e-12, ch=2e-12)),
+    ("code 22, Cc 800 pF, Cs = Ch = 2 pF", dict(icp=112e-6, kv=0.93e9, cc=800e-12, cs=2e-12, ch=2e-12)),
+    ("code 22, Cc 1 uF (type I for the run)", dict(icp=112e-6, kv=0.93e9, cc=1e-6, cs=2e-12, ch=2e-12)),
+    ("code 16, FVC servo coupling 7.7", dict(icp=84.8e-6, kv=0.93e9, servo_gain=7.7)),
+]
+
+
+def main():
+    print("| Loop | BW at 0.8x, 1x, 1.25x, MHz | PM, deg | settled by the rule, ns | "
+          "quiet from, ns | mean / drift at 250, 300, 350 ns, ps |")
+    print("|---|---|---|---|---|---|")
+    for name, figures in CANDIDATES:
+        spread = [margins(plan(**dict(figures, icp=figures["icp"] * k))) for k in (0.8, 1.0, 1.25)]
+        offsets = release(plan(**figures), 0.35e-9, 220)
+        checks, stop = settle(offsets, last=1500e-9)
+        at = {round(t * 1e9): (m, d) for t, m, d in settle(offsets, stop_ps=-1.0, last=400e-9)[0]}
+        q = quiet(offsets, last=1500e-9)
+        print(f"| {name} | " + ", ".join(f"{m['bw_mhz']:.2f}" for m in spread) + " | "
+              + ", ".join(f"{m['pm_deg']:.1f}" for m in spread) + " | "
+              + ("over 1500" if stop is None else f"{stop * 1e9:.0f}") + " | "
+              + ("over 1500" if q is None else f"{q * 1e9:.0f}") + " | "
+              + ", ".join(f"{at[t][0]:.0f} / {at[t][1]:.0f}" for t in (250, 300, 350)) + " |")
+
+
+if __name__ == "__main__":
+    main()
