@@ -47,3 +47,10 @@ once the drift of the last two 100 ns windows is at most 5 ps at two checks in a
 at vs by a follower rather than through the integrator's own capacitor, or a servo slow enough that
 the loop's motion of vs stays outside its band. The first cut's run (0.83 ns start, 126 ps mean
 after 500 ns) is replaced by these figures.
+
+After the FVC's repair the servo's coupling no longer shapes the tail. A run with the replica's
+capacitor returned to vs, which cuts the coupling from 7.7 to about 1, stood where the loop without
+that change stood at 250 ns (-25.0 against -28.7 ps, drift -196.5 against -196.3 ps), and it follows
+a model of the loop without the servo within a few picoseconds. The tail is the type-II loop's own, and the
+bench's rule cannot be met by about 300 ns from this start inside the bandwidth row (notes: loop
+settling tail).
