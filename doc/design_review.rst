@@ -324,6 +324,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - .ci/run prints the whole time and each bench's.
      - Open: the lock is copied with its rows longest first; the own tests still run before the
        sign-off and the power run does not settle within its bound (ci_time in signoff/pending).
+       The servo's coupling no longer shapes the tail: with it cut from 7.7 to about 1 the loop
+       stood where it stood before at 250 ns (-25.0 ps, drift -196.5 ps), and both that run and one
+       at the trim rule's code 22 follow a numpy model of the loop alone. From a 0.35 ns start the
+       bench's rule cannot be met by about 300 ns inside the bandwidth row (notes: loop settling
+       tail), so the power bound stays at 250 ns.
    * - R-19
      - The three lock benches disagree on the static offset by up to 74 ps.
      - medium

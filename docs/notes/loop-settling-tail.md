@@ -53,7 +53,7 @@ stop, and "quiet from" is the first check after which every drift stays within 5
 | code 16, Cf 1.4 pF, Cs = Ch = 2 pF | 3.05, 3.76, 4.54 | 58.4, 55.7, 52.2 | 575 | 550 | -55 / -140, -54 / -37, -41 / 14 |
 | code 22, Cc 288 pF, Cs = Ch = 2 pF | 2.60, 3.33, 4.20 | 67.6, 64.8, 61.3 | 375 | 475 | -20 / -121, -26 / -41, -24 / -4 |
 | code 22, Cc 800 pF, Cs = Ch = 2 pF | 2.55, 3.30, 4.18 | 70.4, 67.0, 63.0 | 375 | 350 | -9 / -114, -13 / -36, -11 / -3 |
-| code 22, Cc 1 uF (type I for the run) | 2.43, 3.24, 4.24 | 73.9, 69.8, 65.0 | 375 | 350 | -6 / -113, -9 / -36, -8 / -3 |
+| code 22, Cc 1 uF (type I for the run) | 2.52, 3.28, 4.17 | 72.0, 68.2, 63.9 | 375 | 350 | -2 / -109, -6 / -33, -3 / -1 |
 | code 16, FVC servo coupling 7.7 | 2.22, 2.80, 3.48 | 57.6, 57.1, 55.3 | 975 | 950 | -32 / -174, -60 / -95, -68 / -35 |
 
 The servo's coupling moves the run by a few picoseconds only, since its charge is small next to
