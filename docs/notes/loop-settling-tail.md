@@ -28,8 +28,11 @@ cycle before t, so at 300 ns the earlier window starts 92 ns after the release. 
 a row to pass by 300 ns, the offset must have moved by less than 5 ps between the windows, so the
 loop must be essentially still from about 70 ns after the release. A loop at the top of the
 bandwidth row (5 MHz) has a time constant of about 32 ns, and the offset of a first-order loop from
-0.35 ns still drifts by 12.4 ps at 275 ns and 5.8 ps at 300 ns, so it stops at 350 ns. No loop
-inside the bandwidth and margin rows meets the rule by 300 ns from this start.
+0.35 ns still drifts by 12.4 ps at 275 ns and 5.8 ps at 300 ns, so it stops at 350 ns. A search
+of the model over Icp (60 to 200 uA), Cf (0.7 to 4.2 pF), Cs = Ch (1 to 4 pF) and Cc (96 pF to 1 uF),
+keeping the bandwidth and margin rows at 0.8, 1 and 1.25 times the gain, found no loop that the rule
+stops before 350 ns, and only Cc of 400 pF and more stops there. No loop inside the bandwidth and
+margin rows meets the rule by 300 ns from this start.
 
 ## Model
 
@@ -75,7 +78,10 @@ machine.
 
 Both runs follow the model: the means within about 6 ps and the drifts within about 20 ps up to
 350 ns, less the loop's static offset of about -23 ps, which the model does not carry. The servo's
-coupling is therefore not what holds the tail, and the loop's own dynamics are. The runs were
+coupling is therefore not what holds the tail, and the loop's own dynamics are. Late in the run the
+transistor loop is somewhat quicker than the model (at code 22 its drift is 2.9 ps at 600 ns, the
+model's 10 ps), and the offset's area above its final value is not all paid back, so the pump and
+FVC currents' dependence on vs makes the loop a little less than type II. The runs were
 started from commit 1a6428b, whose tree commit 94a2f17 holds unchanged. The FVC with CVR to vs also failed two of its own checks at tt
 (`python3 benches/fvc.py --corner tt` at 94a2f17, 1200 s on one thread): balance_mhz_servo 131.1 MHz
 against 121.1 to 128.9, and run_off_leak_fa -1429000 against 200000. Neither is a current that the
