@@ -76,21 +76,22 @@ machine.
 | 1. FVC servo decoupled from vs: CVR from vr to vs, not to vss, so vo follows vs about 1:1 instead of 7.7 times | 94a2f17 | -25.0 / -196.5, -59.8 / -117.6, -68.0 / -43.0, -65.2 / -5.4, -58.8 / 9.2, -50.9 / 14.3 | unsettled at 600 ns (-26.1 / 24.7 at the last check); over the last 200 ns lock_offset_ps -36.58, drift_ps 23.86, total_mw 23.74; 3276 s |
 | 2. As 1, with the pump at code 22, the code that the trim rule gives from the tuning bench's Kv at tt (TRIM = 22 and the servo's guesses in a copy of benches/lib/loop.py outside the project) | 94a2f17 | -62.4 / -186.8, -76.8 / -81.5, -69.5 / -7.1, -52.8 / 24.0, -35.9 / 33.6, -25.8 / 27.0 | unsettled at 600 ns, its one passing check at the bound (575 ns: -23.0 / 6.7, 600 ns: -22.9 / 2.9); over the last 200 ns lock_offset_ps -23.83, drift_ps 2.15, total_mw 23.84; 3012 s |
 
-Both runs follow the model: the means within about 6 ps and the drifts within about 20 ps up to
-350 ns, less the loop's static offset of about -23 ps, which the model does not carry. The servo's
+Both runs follow the model: the means within about 6 ps and the drifts within about 20 ps up to 350
+ns, less the loop's static offset of about -23 ps, which the model does not carry. The servo's
 coupling is therefore not what holds the tail, and the loop's own dynamics are. Late in the run the
 transistor loop is somewhat quicker than the model (at code 22 its drift is 2.9 ps at 600 ns, the
-model's 10 ps), and the offset's area above its final value is not all paid back, so the pump and
-FVC currents' dependence on vs makes the loop a little less than type II. The runs were
-started from commit 1a6428b, whose tree commit 94a2f17 holds unchanged. The FVC with CVR to vs also failed two of its own checks at tt
-(`python3 benches/fvc.py --corner tt` at 94a2f17, 1200 s on one thread): balance_mhz_servo 131.1 MHz
-against 121.1 to 128.9, and run_off_leak_fa -1429000 against 200000. Neither is a current that the
-circuit draws. The bench reads the FVC's current into vs through an ammeter at the vs pin, which now
-carries CVR's pulse current at every replica pulse. A run of the same deck that saved CVR's current
-gave -1.41 nA of it on average over whole periods, while vr - vs had moved by 17 uV, so the average
-is the integration's error on the pulses, not charge. At 120 and 130 MHz the window is not a whole
-number of reference periods either. The change was reverted (commit f5dc975), since it did nothing
-for the settling.
+model's 10 ps), and the offset's area above its final value is not all paid back by then. The cause
+was not looked for; a dependence of the pump's or the FVC's current on vs would do it. The runs were
+started from commit 1a6428b, whose tree commit 94a2f17 holds unchanged.
+
+The FVC with CVR to vs also failed two of its own checks at tt (`python3 benches/fvc.py --corner tt`
+at 94a2f17, 1200 s on one thread): balance_mhz_servo 131.1 MHz against 121.1 to 128.9, and
+run_off_leak_fa -1429000 against 200000. Neither is a current that the circuit draws. The bench
+reads the FVC's current into vs through an ammeter at the vs pin, which now carries CVR's pulse
+current at every replica pulse. A run of the same deck that saved CVR's current gave -1.41 nA of it
+on average over whole periods, while vr - vs had moved by 17 uV, so the average is the integration's
+error on the pulses, not charge. At 120 and 130 MHz the window is not a whole number of reference
+periods either. The change was reverted (commit f5dc975), since it did nothing for the settling.
 
 The trim rule (architecture, sections 3 and 5: Kv counted at vlo and vhi, then the code that brings
 Icp Kv / N to the per-M target) is the product's rule, and code 22 shortens the model's settling
@@ -102,5 +103,5 @@ near CI's time, and a bench that sets its own code needs the cycles bench run ag
 The bench's rule from the 0.35 ns start cannot be met by about 300 ns inside the bandwidth row, so
 the CI bound stays at 250 ns and the three rows stay pending with the runs above. The loop's own
 tail is shortened only by a faster loop (the trim rule's code, near the middle of the bandwidth row)
-together with a lower zero (a larger Cc, at the cost of area), and even then the rule stops near
-375 ns.
+together with a lower zero (a larger Cc, at the cost of area), and even then the rule stops at 350
+to 375 ns.
