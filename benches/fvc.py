@@ -28,7 +28,7 @@ N_ALIGN = 3             # the divider's run
 N_RAIL = 80             # from a rail (limit 1024 ns)
 N_PRE = 40              # from the loop's start, before the trim step
 N_TRIM = 72             # after the trim step (limit 512 ns, and 8 samples to show it settled)
-N_VHI = 48              # at vhi before the vsel step, from the loop's start
+N_VHI = 80              # at vhi before the vsel step, from the loop's start (vo settles about 93 mV higher)
 N_VSEL = 128            # after the vsel step: vs itself settles on the vpre buffer for about 450 ns
 N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
                         # tau about 110 ns at tt)
