@@ -73,3 +73,24 @@ reference periods. On a clean clone at commit 7c94ce9 (the pump's sink pair at 1
 ended unsettled at tt, its last eight samples of vo spanning 0.255 mV against 0.25: vo and vs
 settle together on the released filter with a time constant of about 110 ns. The window is now 80
 periods; `python3 benches/fvc.py --corner tt` then ran through (502 s on an idle machine).
+
+## After a vsel step
+
+After Kv calibration the sequencer returns vsel from vhi to vmid and writes the trim, and the servo
+wait of 64 reference cycles (512 ns) then covers both. The bench's vsel case holds run low at vhi
+for 80 periods and then steps vsel to vmid, so vs follows vpre down by 0.2 V through the preset
+switches. vo follows vs through Cint about 7.7 times as far, so it falls from 0.573 V to 0.141 V at
+tt (83 ns after the step), and then comes back as vs settles. vo's settled value at vmid is about 93 mV below its value
+at vhi.
+
+What failed: the servo took 630.8 ns after the step at tt and 846.8 ns at ss_hot, against the wait's
+512 ns (`python3 benches/fvc.py --corner C` at commit 1430553, one thread; at ss_hot that run also
+stopped because vo had not settled at vhi within its first 48 periods, now 80). vs itself came
+within 0.5 mV of vmid only 510.8 ns (tt) and 742.8 ns (ss_hot) after the step, on the vpre buffer
+charging the filter's 104 pF, so no servo can meet the wait from this step.
+
+Fix to try: a servo wait after Kv calibration that covers the vpre buffer's settling and then the
+servo's own (128 cycles would add 0.5 us to the 9.8 us lock-time budget), or a vpre buffer that
+settles a 0.2 V step well within the wait. The servo's own part would shrink with CVR returned to
+vs (vo then follows vs about 1:1), but that change makes the bench misread the current at vs (notes:
+loop settling tail).

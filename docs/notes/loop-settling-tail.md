@@ -93,6 +93,12 @@ on average over whole periods, while vr - vs had moved by 17 uV, so the average 
 error on the pulses, not charge. At 120 and 130 MHz the window is not a whole number of reference
 periods either. The change was reverted (commit f5dc975), since it did nothing for the settling.
 
+The third candidate, the filter's zero moved (Cc, Cf), was judged in the model only (the table
+above) and not run on transistors. By the model no filter of the architecture's area stops before
+about 550 ns, and the ones that stop by 375 ns need two to eight times its Cc, a change to the plan
+that the review would have to see first. xschem/dlf.sch, model/dlf.va and model/params.spice are
+unchanged.
+
 The trim rule (architecture, sections 3 and 5: Kv counted at vlo and vhi, then the code that brings
 Icp Kv / N to the per-M target) is the product's rule, and code 22 shortens the model's settling
 from 975 to 800 ns. The bench still fixes code 16, because the rule alone does not bring the run
