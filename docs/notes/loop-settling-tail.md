@@ -94,9 +94,10 @@ error on the pulses, not charge. At 120 and 130 MHz the window is not a whole nu
 periods either. The change was reverted (commit f5dc975), since it did nothing for the settling.
 
 The third candidate, the filter's zero moved (Cc, Cf), was judged in the model only (the table
-above) and not run on transistors. By the model no filter of the architecture's area stops before
-about 550 ns, and the ones that stop by 375 ns need two to eight times its Cc, a change to the plan
-that the review would have to see first. xschem/dlf.sch, model/dlf.va and model/params.spice are
+above) and not run on transistors. By the same search with the architecture's 96 pF, no loop
+inside the rows stays within 5 ps of drift before 500 ns (the rule can stop one from 400 ns, on a
+passing crossing of the drift), and the loops that stop by 375 ns need two to ten times that Cc, a
+change to the plan that the review would have to see first. xschem/dlf.sch, model/dlf.va and model/params.spice are
 unchanged.
 
 The trim rule (architecture, sections 3 and 5: Kv counted at vlo and vhi, then the code that brings
