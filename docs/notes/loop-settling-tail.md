@@ -96,7 +96,7 @@ periods either. The change was reverted (commit f5dc975), since it did nothing f
 The third candidate, the filter's zero moved (Cc, Cf), was judged in the model only (the table
 above) and not run on transistors. By the same search with the architecture's 96 pF, no loop
 inside the rows stays within 5 ps of drift before 500 ns (the rule can stop one from 400 ns, on a
-passing crossing of the drift), and the loops that stop by 375 ns need two to ten times that Cc, a
+passing crossing of the drift), and the loops that stop by 375 ns need twice that Cc or more, a
 change to the plan that the review would have to see first. xschem/dlf.sch, model/dlf.va and model/params.spice are
 unchanged.
 
