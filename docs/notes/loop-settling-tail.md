@@ -17,8 +17,8 @@ below show that the first is not what holds the loop back now, and that the seco
 of any type-II loop started this way.
 
 The held start is at the lock frequency, so the filter's capacitors must end where they began. The
-net charge of the pump over the settling is then zero, and the offset's integral over time is zero
-as well (the FVC's frequency term changes this by 1/50 of a cycle's worth). The first lobe of a
+net charge of the pump over the settling is then zero, and so is the offset's integral over time,
+taken from its final value (the FVC's frequency term changes this by 1/50 of a cycle's worth). The first lobe of a
 0.35 ns release, about 100 ns long, has to be paid back by a tail of the opposite sign, and that
 tail decays at the loop's slowest pole, near the filter's zero. At code 16 the tail reaches about
 -70 ps and takes more than 600 ns to flatten.
