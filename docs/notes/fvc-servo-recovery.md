@@ -84,10 +84,13 @@ tt (83 ns after the step), and then comes back as vs settles. vo's settled value
 at vhi.
 
 What failed: the servo took 630.8 ns after the step at tt and 846.8 ns at ss_hot, against the wait's
-512 ns (`python3 benches/fvc.py --corner C` at commit 1430553, one thread; at ss_hot that run also
-stopped because vo had not settled at vhi within its first 48 periods, now 80). vs itself came
-within 0.5 mV of vmid only 510.8 ns (tt) and 742.8 ns (ss_hot) after the step, on the vpre buffer
-charging the filter's 104 pF, so no servo can meet the wait from this step.
+512 ns (`python3 benches/fvc.py --corner C` at commit 43de26b; a first run at commit 1430553, with
+48 periods at vhi, gave the same figures and stopped at ss_hot because vo had not yet settled at
+vhi). vs itself came within 0.5 mV of vmid only 510.8 ns (tt) and 742.8 ns (ss_hot) after the step,
+on the vpre buffer charging the filter's 104 pF, so no servo can meet the wait from this step. At
+ff_cold the servo took 446.8 ns and vs 334.8 ns, within the wait. The case is the bench's longest
+run (208 periods): the whole bench took 2223 s at tt on one thread, and 1187 s (ss_hot) and 1249 s
+(ff_cold) on two, with other jobs on the machine. Every other figure of the bench is as before.
 
 Fix to try: a servo wait after Kv calibration that covers the vpre buffer's settling and then the
 servo's own (128 cycles would add 0.5 us to the 9.8 us lock-time budget), or a vpre buffer that
