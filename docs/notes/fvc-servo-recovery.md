@@ -80,8 +80,8 @@ After Kv calibration the sequencer returns vsel from vhi to vmid and writes the 
 wait of 64 reference cycles (512 ns) then covers both. The bench's vsel case holds run low at vhi
 for 80 periods and then steps vsel to vmid, so vs follows vpre down by 0.2 V through the preset
 switches. vo follows vs through Cint about 7.7 times as far, so it falls from 0.573 V to 0.141 V at
-tt (83 ns after the step), and then comes back as vs settles. vo's settled value at vmid is about 93 mV below its value
-at vhi.
+tt (83 ns after the step), and then comes back as vs settles. vo's settled value at vmid is about 93
+mV below its value at vhi.
 
 What failed: the servo took 630.8 ns after the step at tt and 846.8 ns at ss_hot, against the wait's
 512 ns (`python3 benches/fvc.py --corner C` at commit 43de26b; a first run at commit 1430553, with
@@ -90,10 +90,11 @@ vhi). vs itself came within 0.5 mV of vmid only 510.8 ns (tt) and 742.8 ns (ss_h
 on the vpre buffer charging the filter's 104 pF, so no servo can meet the wait from this step. At
 ff_cold the servo took 446.8 ns and vs 334.8 ns, within the wait. The case is the bench's longest
 run (208 periods): the whole bench took 2223 s at tt on one thread, and 1187 s (ss_hot) and 1249 s
-(ff_cold) on two, with other jobs on the machine. Every other figure of the bench is as before.
+(ff_cold) on two, with other jobs on the machine. The bench's other figures stay within 0.6 MHz and
+10 pA of the table above.
 
 Fix to try: a servo wait after Kv calibration that covers the vpre buffer's settling and then the
 servo's own (128 cycles would add 0.5 us to the 9.8 us lock-time budget), or a vpre buffer that
-settles a 0.2 V step well within the wait. The servo's own part would shrink with CVR returned to
-vs (vo then follows vs about 1:1), but that change makes the bench misread the current at vs (notes:
+settles a 0.2 V step well within the wait. The servo's own part would shrink with CVR returned to vs
+(vo then follows vs about 1:1), but that change makes the bench misread the current at vs (notes:
 loop settling tail).

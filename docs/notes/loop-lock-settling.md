@@ -50,7 +50,7 @@ after 500 ns) is replaced by these figures.
 
 After the FVC's repair the servo's coupling no longer shapes the tail. A run with the replica's
 capacitor returned to vs, which cuts the coupling from 7.7 to about 1, stood where the loop without
-that change stood at 250 ns (-25.0 against -28.7 ps, drift -196.5 against -196.3 ps), and it follows
-a model of the loop without the servo within a few picoseconds. The tail is the type-II loop's own, and the
-bench's rule cannot be met by about 300 ns from this start inside the bandwidth row (notes: loop
-settling tail).
+that change stood at 250 ns (-25.0 against -28.7 ps, drift -196.5 against -196.3 ps), and its mean
+follows a model of the loop without the servo within about 6 ps. The tail is the type-II loop's
+own, and the bench's rule cannot be met by about 300 ns from this start inside the bandwidth row
+(notes: loop settling tail).

@@ -13,40 +13,40 @@ bench's own rule within about 300 ns, so that the bound could be set near 350 ns
 The design review (R-18) named two causes: the FVC servo's coupling to vs, and the integral path
 through Cc with a loop at about 0.85 of the plan's gain at code 16 (Icp 84.8 uA from the pump bench,
 Kv 0.88 to 0.99 GHz/V from the noise and tuning benches, against 75 uA and 1.155 GHz/V). The runs
-below show that the first is not what holds the loop back now, and that the second is a property
-of any type-II loop started this way.
+below show that the first is not what holds the loop back now, and that the second is a property of
+any type-II loop started this way.
 
 The held start is at the lock frequency, so the filter's capacitors must end where they began. The
 net charge of the pump over the settling is then zero, and so is the offset's integral over time,
-taken from its final value (the FVC's frequency term changes this by 1/50 of a cycle's worth). The first lobe of a
-0.35 ns release, about 100 ns long, has to be paid back by a tail of the opposite sign, and that
-tail decays at the loop's slowest pole, near the filter's zero. At code 16 the tail reaches about
--70 ps and takes more than 600 ns to flatten.
+taken from its final value (the FVC's frequency term changes this by 1/50 of a cycle's worth). The
+first lobe of a 0.35 ns release, about 100 ns long, has to be paid back by a tail of the opposite
+sign, and that tail decays at the loop's slowest pole, near the filter's zero. At code 16 the tail
+reaches about -70 ps and takes more than 600 ns to flatten.
 
 The bench's rule adds a delay of its own. At a check at time t it compares the windows that end a
-cycle before t, so at 300 ns the earlier window starts 92 ns after the release. For two checks in
-a row to pass by 300 ns, the offset must have moved by less than 5 ps between the windows, so the
-loop must be essentially still from about 70 ns after the release. A loop at the top of the
-bandwidth row (5 MHz) has a time constant of about 32 ns, and the offset of a first-order loop from
-0.35 ns still drifts by 12.4 ps at 275 ns and 5.8 ps at 300 ns, so it stops at 350 ns. A search
-of the model over Icp (60 to 200 uA), Cf (0.7 to 4.2 pF), Cs = Ch (1 to 4 pF) and Cc (96 pF to 1 uF),
-keeping the bandwidth and margin rows at 0.8, 1 and 1.25 times the gain, found no loop that the rule
-stops before 350 ns, and only Cc of 400 pF and more stops there. No loop inside the bandwidth and
-margin rows meets the rule by 300 ns from this start.
+cycle before t, so at 300 ns the earlier window starts 92 ns after the release. For two checks in a
+row to pass by 300 ns, the offset must have moved by less than 5 ps between the windows, so the loop
+must be essentially still from about 70 ns after the release. A loop at the top of the bandwidth row
+(5 MHz) has a time constant of about 32 ns, and the offset of a first-order loop from 0.35 ns still
+drifts by 12.4 ps at 275 ns and 5.8 ps at 300 ns, so it stops at 350 ns. A search of the model over
+Icp (60 to 200 uA), Cf (0.7 to 4.2 pF), Cs = Ch (1 to 4 pF) and Cc (96 pF to 1 uF), keeping the
+bandwidth and margin rows at 0.8, 1 and 1.25 times the gain, found no loop that the rule stops
+before 350 ns, and only Cc of 400 pF and more stops there. No loop inside the bandwidth and margin
+rows meets the rule by 300 ns from this start.
 
 ## Model
 
 model/loop_tf.py is the sampled loop of architecture section 3, one update a reference cycle: the
 pump's charge on Cs, pt sharing Cs and Ch, p1 sharing Ch and Cf, p2 sharing Cf and Cc, and the
 oscillator running at the old vctrl for 0.3 of the cycle and at the new one for the rest. The FVC
-servo's coupling is carried as a term of vs: vo follows each move of vs by a gain (1 + CVR/Cint,
-7.7 as drawn), recovers with the servo's 60 ns time constant, and puts 0.02 fC a cycle a mV of its
-error into vs with the sign that moves vs further. With the plan's figures the model gives a unity
-gain of 1.70 MHz, 55.1 degrees and a closed-loop bandwidth of 2.84 MHz, against 1.7 MHz, 55 to 58
-degrees and 3.0 MHz in the architecture. `python3 model/loop_tf.py` prints the table below. The
-bandwidth and margin columns are at 0.8, 1 and 1.25 times the stated gain, the spread left after
-trim by the pump current's 15 % and the capacitors' 10 %. "Settled by the rule" is the bench's
-stop, and "quiet from" is the first check after which every drift stays within 5 ps.
+servo's coupling is carried as a term of vs: vo follows each move of vs by a gain (1 + CVR/Cint, 7.7
+as drawn), recovers with the servo's 60 ns time constant, and puts 0.02 fC a cycle a mV of its error
+into vs with the sign that moves vs further. With the plan's figures the model gives a unity gain of
+1.70 MHz, 55.1 degrees and a closed-loop bandwidth of 2.84 MHz, against 1.7 MHz, 55 to 58 degrees
+and 3.0 MHz in the architecture. `python3 model/loop_tf.py` prints the table below. The bandwidth
+and margin columns are at 0.8, 1 and 1.25 times the stated gain, the spread left after trim by the
+pump current's 15 % and the capacitors' 10 %. "Settled by the rule" is the bench's stop, and "quiet
+from" is the first check after which every drift stays within 5 ps.
 
 | Loop | BW, MHz | PM, deg | Settled by the rule, ns | Quiet from, ns | Mean / drift at 250, 300, 350 ns, ps |
 |---|---|---|---|---|---|
@@ -59,16 +59,15 @@ stop, and "quiet from" is the first check after which every drift stays within 5
 | code 22, Cc 1 uF (type I for the run) | 2.52, 3.28, 4.17 | 72.0, 68.2, 63.9 | 375 | 350 | -2 / -109, -6 / -33, -3 / -1 |
 | code 16, FVC servo coupling 7.7 | 2.22, 2.80, 3.48 | 57.6, 57.1, 55.3 | 975 | 950 | -32 / -174, -60 / -95, -68 / -35 |
 
-The servo's coupling moves the run by a few picoseconds only, since its charge is small next to
-the pump's. A lower zero (larger Cc) shrinks the tail, and a smaller Cf or smaller Cs and Ch raise
-the bandwidth, but even a filter whose integral path never moves during the run stops at 375 ns,
-and the filters that come near it hold three to eight times the architecture's 96 pF.
+The servo's coupling moves the run by a few picoseconds only, since its charge is small next to the
+pump's. A lower zero (larger Cc) shrinks the tail, and a smaller Cf or smaller Cs and Ch raise the
+bandwidth, but even a filter whose integral path never moves during the run stops at 375 ns, and the
+filters that come near it hold three to eight times the architecture's 96 pF.
 
 ## Attempts on transistors
 
-Each run is `POWER_BOUND_NS=600 python3 benches/power.py --corner tt` (the same deck and rule as
-in CI, bounded at 600 ns after the release), three ngspice runs at once with other jobs on the
-machine.
+Each run is `POWER_BOUND_NS=600 python3 benches/power.py --corner tt` (the same deck and rule as in
+CI, bounded at 600 ns after the release), three ngspice runs at once with other jobs on the machine.
 
 | Attempt | Commit | Mean / drift at 250, 300, 350, 400, 450, 500 ns, ps | Outcome |
 |---|---|---|---|
@@ -94,11 +93,11 @@ error on the pulses, not charge. At 120 and 130 MHz the window is not a whole nu
 periods either. The change was reverted (commit f5dc975), since it did nothing for the settling.
 
 The third candidate, the filter's zero moved (Cc, Cf), was judged in the model only (the table
-above) and not run on transistors. By the same search with the architecture's 96 pF, no loop
-inside the rows stays within 5 ps of drift before 500 ns (the rule can stop one from 400 ns, on a
-passing crossing of the drift), and the loops that stop by 375 ns need twice that Cc or more, a
-change to the plan that the review would have to see first. xschem/dlf.sch, model/dlf.va and model/params.spice are
-unchanged.
+above) and not run on transistors. By the same search with the architecture's 96 pF, no loop inside
+the rows stays within 5 ps of drift before 500 ns (the rule can stop one from 400 ns, on a passing
+crossing of the drift), and the loops that stop by 375 ns need twice that Cc or more, a change to
+the plan that the review would have to see first. xschem/dlf.sch, model/dlf.va and
+model/params.spice are unchanged.
 
 The trim rule (architecture, sections 3 and 5: Kv counted at vlo and vhi, then the code that brings
 Icp Kv / N to the per-M target) is the product's rule, and code 22 shortens the model's settling
