@@ -29,15 +29,14 @@ METHOD = "gear"
 MAXSTEP_FALLBACK = "12p" if MAXSTEP == "15p" else None
 
 # Start guess per corner: the band for 3.5 GHz at the corner's own temperature, the control voltage
-# and the FVC servo's vo, vsrv and vr's offset from vs. Band and voltage at tt and ff_cold are this
-# deck's own held values in the sign-off run at commit 07aa283, at ss_hot the step bench's fit in
-# that run; the servo's are the fvc bench's settled values with run high (python3 benches/fvc.py
-# at commit d299374), which also starts its own runs from them. The deck settles the servo and
-# corrects the voltage itself; a good guess only saves windows.
+# and the FVC servo's vo, vsrv and vr's offset from vs, all this deck's own held values in the cycles
+# runs at commit 2c81d5d (tt) and 8abb84b (ss_hot, ff_cold), after the ring's tail filter. The free
+# servo's vo follows vs about four times as far, so a guess made at another vs costs windows. The
+# deck settles the servo and corrects the voltage itself; a good guess only saves windows.
 START = {
-    "tt": {"band": 23, "vctrl": 0.7246, "vo": 0.4822, "vsrv": 0.4228, "vr_off": 0.0020},
-    "ss_hot": {"band": 26, "vctrl": 0.5948, "vo": 0.5068, "vsrv": 0.4162, "vr_off": 0.0003},
-    "ff_cold": {"band": 20, "vctrl": 0.6768, "vo": 0.4764, "vsrv": 0.4199, "vr_off": 0.0040},
+    "tt": {"band": 23, "vctrl": 0.7461, "vo": 0.5561, "vsrv": 0.4068, "vr_off": -0.0002},
+    "ss_hot": {"band": 26, "vctrl": 0.6067, "vo": 0.5329, "vsrv": 0.4101, "vr_off": -0.0003},
+    "ff_cold": {"band": 20, "vctrl": 0.7098, "vo": 0.5075, "vsrv": 0.4133, "vr_off": 0.0007},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
