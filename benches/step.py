@@ -148,7 +148,7 @@ def fit_run(corner, d, name, vctrl):
             if "timestep too small" not in str(e).lower() or maxstep == FIT_MAXSTEP[-1]:
                 raise
             continue
-        data = settle.read(sub / "fit.dat", 2, FIT_END, f"{name} run")
+        data = settle.read(sub / "fit.dat", 3, FIT_END, f"{name} run")
         return {"v": vctrl, "data": data, "windows": windows, "maxstep": maxstep}
 
 
@@ -179,7 +179,8 @@ class FitOutside(coedra.BenchError):
 
 def analyse_fit(corner, runs):
     """The line through the two held voltages' frequencies (second windows, the same time after
-    the start in both runs), its lock voltage, the ring's drift, divm's duty and edge."""
+    the start in both runs), its lock voltage, the ring's drift, divm's duty, its edge at div and
+    at its output stage's input (divi), and that stage's delay."""
     pts, drifts = [], []
     for r in runs:
         (f1, t1, _), (f2, t2, e2) = window_frequency(corner, r)
@@ -203,8 +204,13 @@ def analyse_fit(corner, runs):
     f = np.array([fall[fall > x][0] for x in e[:-1]])
     duty = float(np.mean((f - e[:-1]) * pts[0][1]))
     sel = (t >= e[-2] - 0.3e-9) & (t <= e[-2] + 0.3e-9)
+    divi = lockmeas.rising_edges(t[sel], r["data"][sel, 3], corner.vdd / 2)
+    if len(divi) != 1:
+        raise coedra.BenchError("fit run: no single edge at divm's output stage's input")
     return {"v0": v0, "coef": coef, "vlock": vlock, "kv": coef[1], "drift_rate": max(drifts, key=abs),
-            "duty": duty, "tr": edge_time(t[sel], div[sel], corner.vdd), "points": pts}
+            "duty": duty, "tr": edge_time(t[sel], div[sel], corner.vdd),
+            "tr_in": edge_time(t[sel], r["data"][sel, 3], corner.vdd),
+            "t_buf": float(e[-2] - divi[0]), "points": pts}
 
 
 def edge_time(t, v, vdd):
@@ -336,7 +342,8 @@ def timing(variant=False):
 
 def settle_deck(corner, fit, blocks, tm, maxstep, variant=False):
     t_ref50 = TD + 50e-12 + blocks["rx"]            # reference edge at the detector, first cycle
-    x0, y0 = phase_ic(fit, t_ref50 + (0.0 if variant else START_ERROR))
+    # the block's edge at divi, the output stage's delay ahead of div
+    x0, y0 = phase_ic(fit, t_ref50 - fit["t_buf"] + (0.0 if variant else START_ERROR))
     t_rel = tm["t_rel"]
     if variant:
         trims = trim_sources(corner, TRIM, TRIM_VARIANT, tm["t_trim"])
@@ -354,7 +361,8 @@ def settle_deck(corner, fit, blocks, tm, maxstep, variant=False):
         step_ps=f"{STEP_PS:g}", td=f"{TD:g}", td_step=f"{TD + STEP_PS * 1e-12:g}",
         pw=f"{TREF / 2 - 100e-12:.6g}", tref=f"{TREF:g}", f0=f"{c[0]:.9g}", kv=f"{c[1]:.6g}",
         kv2=f"{c[2]:.6g}", v0=f"{fit['v0']:.6g}", k=DIV_K, duty=f"{fit['duty']:.4f}",
-        tr=f"{fit['tr']:.4g}", x0=f"{x0:.9f}", y0=f"{y0:.9f}", vhold=f"{fit['vlock']:.5f}",
+        tr_in=f"{fit['tr_in']:.4g}", x0=f"{x0:.9f}", y0=f"{y0:.9f}",
+        vhold=f"{fit['vlock']:.5f}",
         vr_start=f"{fit['vlock'] + blocks['vr_off']:.5f}", vo_start=f"{blocks['vo']:.5f}",
         vsrv_start=f"{blocks['vsrv']:.5f}", t_srvfree=f"{t_free:.6g}",
         t_srvfree_end=f"{t_free + 50e-12:.6g}",
@@ -372,7 +380,7 @@ def checks(corner, t_check0, t_last, t_max, tstep, maxstep, no_step=False):
 
 
 COLS = ["src", "ref", "div", "vctrl", "vs", "up", "dn", "pt", "p1", "p2", "pd", "vo", "vr", "vsrv",
-        "icp"]
+        "icp", "pr", "q_cp", "q_fvc"]
 
 
 def checked_run(text, d, name, dat, cols, tm, osdi, timeout_s):
@@ -428,7 +436,8 @@ def pulses(t, v, vdd, t0, t1):
 
 def fit_logic(run, vdd, t0, t1):
     """Delays of the model's detector, one-shot and filter phases from the transistor run's
-    locked cycles in [t0, t1) (model/pfd_x.spice, dlf_phase_x.spice, oneshot_x.spice)."""
+    locked cycles in [t0, t1) (model/pfd_x.spice, dlf_phase_x.spice, oneshot_x.spice); the
+    detector's clock delay is the ref path's, and the div path's difference is offset_terms'."""
     t = run["t"]
     ref, div = edges(run, vdd)
     up = pulses(t, run["up"], vdd, t0, t1)
@@ -442,8 +451,7 @@ def fit_logic(run, vdd, t0, t1):
                                 "p2 or the FVC one-shot to fit the model's delays")
     tg, tff, bridge = 20e-12, 150e-12, 16e-12   # gate, flip-flop, bridges (1 ps in, 15 ps out)
     rise_up = [r - ref[np.argmin(np.abs(ref - r))] for r, _ in up]
-    rise_dn = [r - div[np.argmin(np.abs(div - r))] for r, _ in dn]
-    tck = float(np.mean(rise_up + rise_dn)) - bridge
+    tck = float(np.mean(rise_up)) - bridge
     width = float(np.mean([f - r for r, f in up] + [f - r for r, f in dn]))
     rows = []
     for (ru, fu), (rd, fd) in zip(up, dn):
@@ -464,8 +472,57 @@ def fit_logic(run, vdd, t0, t1):
     }
 
 
+def offset_terms(run, vdd, t0, t1, blocks):
+    """The lock offset in [t0, t1) (a whole number of reference cycles) split into its terms.
+    In lock the charges into the filter a cycle sum to zero: the pump's, Icp (w_up - w_dn) + its
+    own charge at equal widths; the FVC's; and the rest (leakage, and any charge still moving in
+    the filter). With w_up - w_dn = offset + the detector's skew (dn's path and reset less up's):
+      offset = detector + pump + fvc + rest, each in ps:
+      detector = offset - (w_up - w_dn)       the edges' shapes against the detector's paths
+      pump     = (w_up - w_dn) - Q_cp / Icp   the pump's own charge at equal widths
+      fvc      = - Q_fvc / Icp                the FVC's main sink against its source
+      rest     = (Q_cp + Q_fvc) / Icp         all other charge into the filter
+    Icp is the blocks run's slope."""
+    t = run["t"]
+    ref, div = edges(run, vdd)
+    _, off = lockmeas.window_offsets(ref, div, t0, t1)
+    up = pulses(t, run["up"], vdd, t0 - 1e-9, t1)
+    dn = pulses(t, run["dn"], vdd, t0 - 1e-9, t1)
+    pd = pulses(t, run["pd"], vdd, t0, t1)
+    pr = pulses(t, run["pr"], vdd, t0, t1)
+    dw = []
+    for r, f in up:
+        k = np.argmin([abs(x - r) for x, _ in dn])
+        if abs(dn[k][0] - r) < TREF / 4:
+            dw.append((f - r) - (dn[k][1] - dn[k][0]))
+    if len(off) < 10 or len(dw) < 10 or min(len(pd), len(pr)) < 10:
+        raise coedra.BenchError("settling run: fewer than ten locked cycles to split the offset")
+    icp = blocks["icp"]
+    n = round((t1 - t0) / TREF)
+    q_cp = settle.mean_between(t, run["q_cp"], t0, t0 + n * TREF) * TREF
+    q_fvc = settle.mean_between(t, run["q_fvc"], t0, t0 + n * TREF) * TREF
+    o, w = float(np.mean(off)), float(np.mean(dw))
+    ref_rise = [edge_time(*win(t, run["ref"], x), vdd) for x in ref[(ref >= t0) & (ref < t1)][-3:]]
+    div_rise = [edge_time(*win(t, run["div"], x), vdd) for x in div[(div >= t0) & (div < t1)][-3:]]
+    return {
+        "offset": o, "dw": w, "q_cp": q_cp, "q_fvc": q_fvc,
+        "detector": o - w, "pump": w - q_cp / icp, "fvc": -q_fvc / icp,
+        "rest": (q_cp + q_fvc) / icp,
+        "tpi_main": float(np.mean([f - x for x, f in pd])),
+        "tpi_replica": float(np.mean([f - x for x, f in pr])),
+        "ref_rise": float(np.mean(ref_rise)), "div_rise": float(np.mean(div_rise)),
+        "vo_move": float(np.interp(t1, t, run["vo"]) - np.interp(t0, t, run["vo"])),
+    }
+
+
+def win(t, v, x, half=0.3e-9):
+    """T and V within HALF of X."""
+    sel = (t >= x - half) & (t <= x + half)
+    return t[sel], v[sel]
+
+
 # ------------------------------------------------------------------ model
-def model_run(corner, d, fit, blocks, caps, logic, tm):
+def model_run(corner, d, fit, blocks, caps, logic, terms, tm):
     vl = fit["vlock"]
     icp = blocks["icp"]
     t_ref50 = TD + 50e-12 + blocks["rx"]
@@ -483,7 +540,10 @@ def model_run(corner, d, fit, blocks, caps, logic, tm):
         pw=f"{TREF / 2 - 50e-12:.6g}", tref=f"{TREF:g}", t_never="1",
         t_rel=f"{tm['t_rel']:.6g}", t_rel_end=f"{tm['t_rel'] + 50e-12:.6g}", vhold=f"{vl:.5f}",
         pfd_tck=ps(logic["pfd_tck"]), pfd_trst=ps(logic["pfd_trst"]), tpi=ps(logic["tpi"]),
+        pfd_tskew=f"{-terms['detector'] * 1e12:.2f}p",
         ph_tff="150p", ph_tclr="100p", icp=f"{icp:.5g}", mis="0",
+        ileak=f"{terms['pump'] * icp / TREF:.5g}",
+        serr=f"{terms['fvc'] * icp / (blocks['ifvc'] * TREF):.5g}",
         ifvc=f"{blocks['ifvc']:.5g}", cs=f"{caps['c_vs']:.5g}", ch=f"{caps['c_vctrl']:.5g}",
         cf=f"{caps['c_cf']:.5g}", cc=f"{caps['c_cc']:.5g}", ron=f"{caps['ron']:.4g}",
         f0=f"{c[0]:.9g}", kv=f"{c[1]:.6g}", kv2=f"{c[2]:.6g}", v0=f"{fit['v0']:.6g}",
@@ -564,6 +624,8 @@ def run(corner):
         fig(f"fit_f{k}_mhz", f / 1e6, "{:.6g}")
     fig("fit_duty", fit["duty"])
     fig("fit_edge_ps", fit["tr"] * 1e12)
+    fig("fit_edge_in_ps", fit["tr_in"] * 1e12)
+    fig("fit_buf_delay_ps", fit["t_buf"] * 1e12)
     fig("icp_ua", blocks["icp"] * 1e6)
     fig("pump_q0_fc", blocks["q0"] * 1e15)
     fig("pump_q_swing_fc", blocks["q_swing"] * 1e15)
@@ -637,7 +699,20 @@ def run(corner):
     logic = fit_logic(main, vdd, tm["t_step"] - 200e-9, tm["t_step"])
     for k, v in logic.items():
         fig(f"model_{k}_ps", v * 1e12)
-    model, wall_model = timed(model_run, corner, d, fit, blocks, caps, logic, tm)
+    # the lock offset's terms over the same cycles, each carried by the model but the rest
+    terms = offset_terms(main, vdd, tm["t_step"] - 200e-9, tm["t_step"], blocks)
+    for k in ("detector", "pump", "fvc", "rest"):
+        fig(f"term_{k}_ps", terms[k] * 1e12)
+    fig("terms_carried_ps", (terms["detector"] + terms["pump"] + terms["fvc"]) * 1e12)
+    fig("lock_width_diff_ps", terms["dw"] * 1e12)
+    fig("lock_q_cp_fc", terms["q_cp"] * 1e15)
+    fig("lock_q_fvc_fc", terms["q_fvc"] * 1e15)
+    fig("lock_tpi_main_ps", terms["tpi_main"] * 1e12)
+    fig("lock_tpi_replica_ps", terms["tpi_replica"] * 1e12)
+    fig("lock_vo_move_mv", terms["vo_move"] * 1e3)
+    fig("lock_ref_rise_ps", terms["ref_rise"] * 1e12)
+    fig("lock_div_rise_ps", terms["div_rise"] * 1e12)
+    model, wall_model = timed(model_run, corner, d, fit, blocks, caps, logic, terms, tm)
     mt = {"t_rel": tm["t_rel"], "t_step": model["t_step"], "t_stop": model["t_stop"]}
     check_step(model["t"], model["ref"], TD + 50e-12 + blocks["rx"], mt["t_step"], "model run")
     fig("run_model_s", wall_model, "{:.0f}")

@@ -34,8 +34,11 @@ xrun_loop run_loop preset runb vdd 0 sg13g2_nor2_1
 xrx ref_in ref vdd 0 ref_rx
 xpfd ref div run_loop up upb dn dnb vdd 0 pfd
 xph ref div up dn pt p1 p2 vdd 0 dlf_phase
-xcp up upb dn dnb vs icp_cp trim4 trim3 trim2 trim1 trim0 ifvc vdd 0 cp
-xfvc div ref ifvc en run_loop vs vdd 0 fvc
+xcp up upb dn dnb vs_cp icp_cp trim4 trim3 trim2 trim1 trim0 ifvc vdd 0 cp
+xfvc div ref ifvc en run_loop vs_fvc vdd 0 fvc
+* bench: ammeters into vs
+Vqcp vs_cp vs 0
+Vqfvc vs_fvc vs 0
 xdlf vs vctrl pt p1 p2 preset vpre vdd 0 dlf
 * bench: the filter phases' flip-flop and its reset chain in their rest state as the operating
 * point's first guess; their loop has no DC solution of its own, and gmin and source stepping fail
@@ -59,9 +62,16 @@ xctl vctrl tune i_ctl vdd vcc 0 vco_ctl
 xqtune tune tune etune 0 npn13G2 Nx=1
 xrtune etune 0 0 rppd w=1e-6 l=7.42e-6 m=1 b=0
 
-* oscillator and dividers: the block fitted by this bench's fit run
-ndiv vctrl div divx divy vdd 0 divosc_m
-.model divosc_m divosc f0={f0} kv={kv} kv2={kv2} v0={v0} k={k} duty={duty} tr={tr}
+* oscillator and dividers: the block fitted by this bench's fit run, emitting divm's inner edge
+* (divi) with the rise fitted there
+ndiv vctrl divi divx divy vdd 0 divosc_m
+* divm's output stage
+* The divided edge's shape at the detector moves the lock offset, so div comes from the same
+* cell into the same loads as in the loop.
+Xdivbuf div divi vdd 0 sg13g2_buf_16
+* first tspc_div23's mod input, estimated
+Cdivi divi 0 8f
+.model divosc_m divosc f0={f0} kv={kv} kv2={kv2} v0={v0} k={k} duty={duty} tr={tr_in}
 .ic v(divx)={x0} v(divy)={y0}
 
 * bench: the filter's four nodes held at {vhold} V until release
@@ -85,13 +95,13 @@ Spvsrv pvsrv xfvc.vsrv srvpre 0 swhold
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 .save v(src) v(ref) v(div) v(vctrl) v(vs) v(up) v(dn) v(pt) v(p1) v(p2) v(xfvc.pd) v(xfvc.vo)
-+ v(xfvc.vr) v(xfvc.vsrv) i(Vicp)
++ v(xfvc.vr) v(xfvc.vsrv) i(Vicp) v(xfvc.pr) i(Vqcp) i(Vqfvc)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 {checks}
 wrdata step.dat v(src) v(ref) v(div) v(vctrl) v(vs) v(up) v(dn) v(pt) v(p1) v(p2) v(xfvc.pd) v(xfvc.vo)
-+ v(xfvc.vr) v(xfvc.vsrv) i(Vicp)
++ v(xfvc.vr) v(xfvc.vsrv) i(Vicp) v(xfvc.pr) i(Vqcp) i(Vqfvc)
 .endc
 .end

@@ -45,11 +45,11 @@ Ikick vcc xring.p1 PWL(0 0 {kicks})
 {nodeset}
 
 .options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
-.save v(div) v(ck4)
+.save v(div) v(ck4) v(xdivm.divi)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2p {t_stop} 0 {maxstep}
-wrdata fit.dat v(div) v(ck4)
+wrdata fit.dat v(div) v(ck4) v(xdivm.divi)
 .endc
 .end

@@ -22,7 +22,7 @@ aref [ref en div] [d_ref d_en d_div] adc_lv
 .model adc_lv adc_bridge(in_low={vmid} in_high={vmid} rise_delay=1p fall_delay=1p)
 
 * detector, one-shot, filter phases
-xpfd d_ref d_div d_en d_up d_dn pfd_x tck={pfd_tck} trst={pfd_trst}
+xpfd d_ref d_div d_en d_up d_dn pfd_x tck={pfd_tck} trst={pfd_trst} tskew={pfd_tskew}
 xos d_div d_fs oneshot_x tpi={tpi}
 xph d_ref d_div d_up d_dn d_pt d_p1 d_p2 dlf_phase_x tff={ph_tff} ts={ph_ts} tpt={ph_tpt}
 + tgap1={ph_tgap1} tp1={ph_tp1} tgap2={ph_tgap2} tp2={ph_tp2} tclr={ph_tclr}
@@ -33,9 +33,9 @@ adac [d_up d_dn d_pt d_p1 d_p2 d_fs] [up dn pt p1 p2 fs] dac_lv
 
 * pump, FVC, filter
 ncp up dn vs vdd 0 cp_m
-.model cp_m cp icp={icp} mis={mis}
+.model cp_m cp icp={icp} mis={mis} ileak={ileak}
 nfvc fs en vs vdd 0 fvc_m
-.model fvc_m fvc ifvc={ifvc} tref={tref} tpi={tpi}
+.model fvc_m fvc ifvc={ifvc} tref={tref} tpi={tpi} serr={serr}
 ndlf vs vctrl pt p1 p2 preset vpre vdd 0 dlf_m
 .model dlf_m dlf cs={cs} ch={ch} cf={cf} cc={cc} ron={ron} rpre=10
 

@@ -190,6 +190,50 @@ def test_clock_edges():
         record("edges: too few edges fail", True)
 
 
+def pulse_train(t, pairs, vdd=1.2, edge=10e-12):
+    """0/vdd signal high between each (rise, fall), rising and falling at mid-edge."""
+    v = np.zeros_like(t)
+    for r, f in pairs:
+        v = np.maximum(v, np.clip((t - r) / edge + 0.5, 0, 1) * np.clip((f - t) / edge + 0.5, 0, 1))
+    return vdd * v
+
+
+def test_offset_terms():
+    """The step bench's split of the lock offset on a locked run of known terms: div 30 ps
+    after ref; up from ref + 270 ps to ref + 600 ps, dn from div + 280 ps to ref + 605 ps
+    (w_up - w_dn 35 ps, so the detector's term is -5 ps); Icp 80 uA; the pump's charge a cycle
+    2.4 fC (its own -0.4 fC at equal widths: +5 ps), the FVC's -1.6 fC (+20 ps), so the rest
+    is +10 ps; each term with its sign, and too few cycles fail."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import step
+    T = lockmeas.TREF
+    t = np.arange(0, 40 * T, 1e-12)
+    k = np.arange(40)
+    ref = 1e-9 + k * T
+    run = {"t": t, "ref": pulse_train(t, [(r, r + T / 2) for r in ref]),
+           "div": pulse_train(t, [(r + 30e-12, r + 30e-12 + 0.43 * T) for r in ref]),
+           "up": pulse_train(t, [(r + 270e-12, r + 600e-12) for r in ref]),
+           "dn": pulse_train(t, [(r + 310e-12, r + 605e-12) for r in ref]),
+           "pd": pulse_train(t, [(r + 0.4e-9, r + 2.6e-9) for r in ref]),
+           "pr": pulse_train(t, [(r + 0.3e-9, r + 2.51e-9) for r in ref]),
+           "q_cp": np.full_like(t, 2.4e-15 / T), "q_fvc": np.full_like(t, -1.6e-15 / T),
+           "vo": np.full_like(t, 0.5)}
+    blocks = {"icp": 80e-6}
+    got = step.offset_terms(run, 1.2, 5 * T, 35 * T, blocks)
+    want = {"offset": 30, "detector": -5, "pump": 5, "fvc": 20, "rest": 10}
+    err = {k: got[k] * 1e12 - v for k, v in want.items()}
+    record("offset terms: offset, detector, pump, FVC and rest of a known run",
+           all(abs(e) < 0.2 for e in err.values()),
+           " ".join(f"{k} {got[k] * 1e12:.2f}" for k in want))
+    record("offset terms: one-shots 2200 and 2210 ps",
+           abs(got["tpi_main"] - 2.2e-9) < 0.2e-12 and abs(got["tpi_replica"] - 2.21e-9) < 0.2e-12)
+    try:
+        step.offset_terms(run, 1.2, 30 * T, 35 * T, blocks)
+        record("offset terms: too few cycles fail", False, "no error")
+    except coedra.BenchError:
+        record("offset terms: too few cycles fail", True)
+
+
 def test_tools():
     r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
     last = (r.stdout.strip().splitlines() or ["no output"])[-1]
@@ -281,6 +325,7 @@ def main():
     test_pair_offsets()
     test_lock_measures()
     test_clock_edges()
+    test_offset_terms()
     test_tools()
     test_netlists()
     if "--quick" not in sys.argv:
