@@ -60,7 +60,10 @@ times the pair's angle:
 vc equals vctrl exactly between the limits (a parabola rounds each limit within vsoft), so the
 fitted curve holds at the lock voltage to the last digit. The bench fits f0, kv and v0 (a line
 through two held control voltages; kv2 stays 0), the duty and the 10-90 % edge tr at each corner
-from its own runs of vco_ctl, vco_ring, outbuf, two cml_div2, cml2cmos and divm at M = 7. With
+from its own runs of vco_ctl, vco_ring, outbuf, two cml_div2, cml2cmos and divm at M = 7. In the
+settling run the block emits divm's inner edge (divi, with tr fitted there) into divm's own
+output stage (the kit's buf_16), which drives div into the detector, dlf_phase and the FVC as in
+the loop; the model run takes tr at div. With
 k = 8 the trapezoidal rule's slowing of the pair, (w h)^2 / 12, is about 2e-6 at 50 ps steps,
 under 1 ps of phase a microsecond; at k = 1 the settling run's steps moved the held edge by
 about 40 ps in 400 ns. The chain's delay
@@ -91,9 +94,27 @@ tanh is the compliance near the rails. In lock the FVC nets zero; a residue serr
 divided edge by serr Tref / 50 (32 ps for serr = 0.2), a pump mismatch by about mis x the pulse
 width.
 
-Detector (`pfd_x.spice`): two flip-flops (d = 1) clocked by ref and div, each output tck after
-its edge; AND of the outputs, OR with not-en, resets both: pulses tck + trst + tck wide in lock.
-en low holds the reset (DR-6).
+Detector (`pfd_x.spice`): two flip-flops (d = 1) clocked by ref and div, up tck after ref and
+dn tck + tskew after div; AND of the outputs, OR with not-en, resets both: pulses tck + trst + tck
+wide in lock. en low holds the reset (DR-6). tskew (0 by default) is the detector's term of the
+static offset: the width of dn less that of up, less the edge offset, measured on transistors with
+the real edges (divm's output stage into the detector, ref from ref_rx). The model's loop then
+locks with div tskew earlier.
+
+Static offset. In lock the charges into the filter a cycle sum to zero, so the divided edge's
+offset from the reference is a sum of terms, each in ps:
+
+    offset   = detector + pump + fvc + rest
+    detector = offset - (w_up - w_dn)        the edges' shapes against the detector's paths
+    pump     = (w_up - w_dn) - Q_cp / icp    the pump's own charge at equal widths
+    fvc      = - Q_fvc / icp                 the FVC's main sink against its source
+    rest     = (Q_cp + Q_fvc) / icp          leakage, and charge still moving in the filter
+
+The step bench reads them from its settling run (ammeters on the pump's and the FVC's outputs,
+up and dn widths, the lock window's offset) and gives the first three to its model run:
+tskew = -detector, cp's ileak = pump icp / tref (out of vs), fvc's serr = fvc icp / (ifvc
+tref). The rest is not carried: it is the part of the transistor run that has not settled or
+leaks. The bench prints lock_offset_ps, model_lock_offset_ps and terms_carried_ps side by side.
 
 Dividers: two toggle flip-flops (`div2_x`, clock-to-q tcq) and `d_fdiv` for /M (`divm_x`: the
 output rises tcq after every M-th input edge, high for hc input cycles).
