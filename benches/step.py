@@ -70,7 +70,10 @@ FIT_CYCLES = 4
 FIT_MAXSTEP = ("15p", "10p")
 
 MAXSTEP = "100p"            # settling and variant runs (docs/notes/step-runtime.md)
-MODEL_MAXSTEP = "20p"
+# the model's bridges see an edge at the first step past its crossing: at 20 ps its lock offset
+# moved by up to 10 ps against the terms carried, at 1 ps within 0.7 ps (notes: loop static
+# offset terms)
+MODEL_MAXSTEP = "1p"
 # settling run: checked from FIRST_CHECK after release every CHECK_CYCLES reference cycles; the
 # step comes once the drift between the last two 100 ns windows is under SETTLED_PS at two checks
 # in a row (the row allows 10 ps), and at the latest LAST_CHECK after release
@@ -498,9 +501,8 @@ def offset_terms(run, vdd, t0, t1, blocks):
     if len(off) < 10 or len(dw) < 10 or min(len(pd), len(pr)) < 10:
         raise coedra.BenchError("settling run: fewer than ten locked cycles to split the offset")
     icp = blocks["icp"]
-    n = round((t1 - t0) / TREF)
-    q_cp = settle.mean_between(t, run["q_cp"], t0, t0 + n * TREF) * TREF
-    q_fvc = settle.mean_between(t, run["q_fvc"], t0, t0 + n * TREF) * TREF
+    n = math.floor((t1 - t0) / TREF + 1e-6)
+    q_cp, q_fvc = (charge(t, run[k], t0, t0 + n * TREF) / n for k in ("q_cp", "q_fvc"))
     o, w = float(np.mean(off)), float(np.mean(dw))
     ref_rise = [edge_time(*win(t, run["ref"], x), vdd) for x in ref[(ref >= t0) & (ref < t1)][-3:]]
     div_rise = [edge_time(*win(t, run["div"], x), vdd) for x in div[(div >= t0) & (div < t1)][-3:]]
@@ -513,6 +515,13 @@ def offset_terms(run, vdd, t0, t1, blocks):
         "ref_rise": float(np.mean(ref_rise)), "div_rise": float(np.mean(div_rise)),
         "vo_move": float(np.interp(t1, t, run["vo"]) - np.interp(t0, t, run["vo"])),
     }
+
+
+def charge(t, i, t0, t1):
+    """Integral of I from T0 to T1, its ends interpolated: a window's end can fall inside a
+    one-shot's pulse, where one step of 5 uA dropped is 0.3 fC."""
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return float(np.interp(t1, t, q) - np.interp(t0, t, q))
 
 
 def win(t, v, x, half=0.3e-9):
@@ -554,7 +563,7 @@ def model_run(corner, d, fit, blocks, caps, logic, terms, tm):
                                               "ph_tgap2", "ph_tp2")})
     text = settle.fill("step_model.sp", **values)
     osdi = [OSDI / f"{n}.osdi" for n in ("cp", "fvc", "dlf", "divosc")]
-    return checked_run(text, d, "model", "model.dat", ["ref", "div", "vctrl", "vs"], mt, osdi, 3600)
+    return checked_run(text, d, "model", "model.dat", ["ref", "div"], mt, osdi, 3600)
 
 
 def build_model():

@@ -53,6 +53,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 {checks}
-wrdata model.dat v(ref) v(div) v(vctrl) v(vs)
+wrdata model.dat v(ref) v(div)
 .endc
 .end
