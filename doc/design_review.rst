@@ -330,7 +330,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Name the offset's terms, give the settling run divm's own divided edge, and carry the terms
        in the model and the static-phase budget.
      - step, power and cycles benches print their offsets beside the model's.
-     - Open: not yet begun.
+     - Open: the step bench drives div through divm's buf_16, splits its lock offset into
+       detector, pump, FVC and rest terms, and its model carries the first three (tt 13.10 ps,
+       rest 16.43 ps of unsettled tail and leakage; python3 benches/step.py at commit ebc6a2d;
+       notes: loop static offset terms). The power and cycles benches do not print the terms yet.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
