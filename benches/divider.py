@@ -27,10 +27,18 @@ def rises(t, x):
 
 def stage_ok(xr, yr, ratio):
     """Exactly RATIO input rising edges in every interval between output rising edges."""
-    if len(yr) < 4:
+    if len(yr) < 4 or len(xr) < 2:
         return 0
-    n = [np.count_nonzero((xr > a) & (xr <= b)) for a, b in zip(yr[:-1], yr[1:])]
-    return int(all(k == ratio for k in n))
+    # A stage whose delay is close to a whole input period puts its edges within a picosecond of
+    # an input edge, where the count would follow the solver's step. The intervals are therefore
+    # taken half an input period away from the input edges, at the stage's median delay.
+    period = float(np.median(np.diff(xr)))
+    k = np.searchsorted(xr, yr, side="right") - 1
+    ok = k >= 0
+    lag = float(np.median((yr[ok] - xr[k[ok]]) % period)) if ok.any() else 0.0
+    bounds = yr - lag + 0.5 * period
+    n = [np.count_nonzero((xr > a) & (xr <= b)) for a, b in zip(bounds[:-1], bounds[1:])]
+    return int(all(c == ratio for c in n))
 
 
 def duty(t, x):

@@ -145,13 +145,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        the reference on its own deck and holds every slow node until release.
      - step (closed_loop_lock, closed_loop_settled, model_match), cycles (cycles_count,
        cycles_correction) and power (power, lock_tt, lock_tt_settled).
-     - Covered by step at three corners (lock offset 7.3, 26.3 and 10.4 ps, drift -3.9 to -4.2 ps,
-       error_pct 3.0, 2.8 and 8.2, sign-off run on a clean clone at commit 89aa3d6) and by cycles at
-       ff_cold (count_error 0, pull 97.2 and 49.3 ps, same run). Open at tt and ss_hot: in that run
-       the whole-loop deck at tt stopped at 181 ns at its 15 ps step on "timestep too small" in the
-       ring's xqb, ran again at 12 ps, passed that point and released, and the cycles bench's second
-       run then stopped 7 ns after its release; cycles at ss_hot stopped at both steps in bias_gen's
-       xq1 (notes: loop timestep; listed). Power in CI is bounded short of its settling (listed).
+     - Covered by step and cycles at three corners: step lock offset 10.3 to 33.5 ps, drift
+       -3.5 to -4.4 ps, error_pct 4.9 to 7.0; cycles count_error 0, pull 49.1 and 75.9 ps (tt), 71.1
+       and 36.0 (ss_hot), 33.3 and 93.8 (ff_cold) (sign-off run on a clean clone at commit dea7446).
+       Power in CI is bounded short of its settling (listed; R-18).
    * - R-4
      - The tuning path's noise takes most of the jitter budget. About 65 nV/sqrt(Hz) on vctrl
        gives 2.3 to 4.2 ps rms against the 6 ps row.
@@ -260,8 +257,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - The cycles deck finds its own start on transistors until the held drift is at most 2 ps a
        cycle.
      - cycles bench, held_drift_ps beside pull_ps (row cycles_correction).
-     - Covered at ff_cold (pull 97.2 and 49.3 ps, sign-off run on a clean clone at commit 89aa3d6)
-       and at tt before the block repairs (CI at commit 0fbc6e9). Open at ss_hot, under R-3.
+     - Covered at every corner: held drift within 2 ps a cycle before each release, pull at
+       least 33.3 ps (sign-off run on a clean clone at commit dea7446).
    * - R-13
      - The CI budget did not close. The core-minute lines added to 365 against 360, and the
        settling runs cost 1.2 s a simulated ns.
@@ -270,9 +267,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        300 core-minutes, and a hard cap of 60 minutes. The 30-minute aim is missed, and written
        down as such.
      - CI prints each bench's time and the whole run's.
-     - Open: the 60-minute cap is missed, 6872 s in the landing CI at commit 61fef33, with the block
-       benches now driven by real cells (ci_time in signoff/pending, with what was tried), and the
-       5 ps comparison has not been run (loop_5ps_comparison).
+     - Open: the 60-minute cap is missed, 63 minutes on a clean clone at commit dea7446 (ci_time
+       in signoff/pending; R-18), and the 5 ps comparison has not been run (loop_5ps_comparison).
    * - R-14
      - The static-phase budget left out the plan's systematic limits. At ss_hot its lines summed
        to 92 ps of 100.
@@ -335,8 +331,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Locked rows longest bench first, the own tests beside the sign-off, the loop's slow settling
        tail mended in the design, every bench against its line in architecture section 7.
      - .ci/run prints the whole time and each bench's.
-     - Open: the lock is copied with its rows longest first; the own tests still run before the
-       sign-off and the power run does not settle within its bound (ci_time in signoff/pending).
+     - Open: the lock is copied with its rows longest first, the model is built before the
+       sign-off, and the own tests run beside it at the lowest priority, longest first, with
+       ngspice limited by its CPU time; tools/ci_report.py prints each line of architecture
+       section 7 beside the run's bench-minutes. A clean clone at commit dea7446 took 63
+       minutes, the sign-off 51 of them, so the sign-off's own CPU time sets the whole, and the
+       power run does not settle within its bound (ci_time in signoff/pending).
        The servo's coupling no longer shapes the tail: with it cut from 7.7 to about 1 the loop
        stood where it stood before at 250 ns (-25.0 ps, drift -196.5 ps), and both that run and one
        at the trim rule's code 22 follow a numpy model of the loop alone. From a 0.35 ns start the

@@ -359,6 +359,18 @@ def test_offset_terms():
         record("offset terms: too few cycles fail", True)
 
 
+def test_stage_count():
+    """divider.stage_ok: edge counts between output edges, with the stage's delay near a period."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import divider
+    x = np.arange(100) * 1.0
+    record("stage count: a divide by 2", divider.stage_ok(x, x[::2] + 0.3, 2) == 1)
+    record("stage count: output edges 1 ms after input edges", divider.stage_ok(x, x + 1e-3, 1) == 1)
+    record("stage count: a missed output edge fails", divider.stage_ok(x, np.delete(x[::2], 10) + 0.3, 2) == 0)
+    record("stage count: an extra output edge fails",
+           divider.stage_ok(x, np.sort(np.append(x[::2], 41.3)) + 0.3, 2) == 0)
+
+
 def test_tools():
     r = subprocess.run([sys.executable, "tests/test_tools.py"], cwd=ROOT, capture_output=True, text=True)
     last = (r.stdout.strip().splitlines() or ["no output"])[-1]
@@ -463,6 +475,7 @@ def main():
     test_loop_margin()
     test_loop_model()
     test_offset_terms()
+    test_stage_count()
     test_tools()
     test_netlists()
     if "--quick" not in sys.argv:

@@ -7,23 +7,27 @@ The sign-off itself is `signoff run signoff/coedra.toml`, and only its SIGNOFF P
 Corners: tt (1.2 / 2.5 V, 27 C), ss_hot (1.14 / 2.375 V, 105 C), ff_cold (1.26 / 2.625 V, -40 C).
 The band rows also run at -40 and 105 C at each process corner.
 
+Supply order: vdd (1.2 V) must be up before or with vcc (2.5 V), with en low until both are up.
+With vcc up and vdd down, bias_gen's enable level shifter has no defined state, so the block's
+state is unknown until vdd comes up. Power down in the reverse order.
+
 ## Binding rows of the specification
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| cycles_count | exactly 0 | 0 (0 .. 0, 1); run failed at tt_t27, ss_hot_t105 | schematic | pending: met at ff_cold (count_error 0, pull 97.2 and 49.3 ps, held drift -0.33 ps; sign-off run on a clean clone at commit 89aa3d6) and at tt before the block repairs (count_error 0, pull 35.2 and 86.1 ps at commit 07aa283). Not shown at tt and ss_hot, where the whole-loop deck stops on "timestep too small" in a self-heating npn's temperature limiting: at tt at 181 ns at the 15 ps step (the ring's xqb) and, rerun at 12 ps, at 370.5 ns, 7 ns after the second run's release (bias_gen's enhb); at ss_hot at 8 ns (15 ps) and 30 ns (12 ps) in bias_gen's xq1 (notes: loop timestep). Tried: chgtol 1e-16 (kept), a bias nodeset, gear (7.6 s a ns, not finished in time), self-heating off in bias_gen's core, a rerun at 12 ps | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| cycles_correction | >= 10 ps | 49.3 (49.3 .. 97.2, 2); run failed at tt_t27, ss_hot_t105 | schematic | pending: as cycles_count: pull 97.2 and 49.3 ps at ff_cold (sign-off run on a clean clone at commit 89aa3d6); no value at tt or ss_hot in that run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| lock_tt | >= -100 and <= 100 ps | none; run failed at tt_t27 | schematic | pending: as power: no value in CI at commit 89aa3d6; met in the settled run outside CI at commit 0fbc6e9 (-27.97 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6 |
-| lock_tt_settled | >= -10 and <= 10 ps | none; run failed at tt_t27 | schematic | pending: as power: no value in CI at commit 89aa3d6; met in the settled run outside CI at commit 0fbc6e9 (-4.42 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6 |
-| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: no value in CI at commit 89aa3d6: the whole-loop deck at tt stopped on "timestep too small" at 181 ns at its 15 ps step (the ring's xqb) and, rerun at 12 ps, at 538.7 ns, 168 ns after its release (the ring's xql2b; sign-off run on a clean clone, 2971 s; notes: loop timestep). Before the block repairs CI bounded the run at 250 ns after its release and the loop was still unsettled there (sign-off run at commit 07aa283: 23.3 mW drawn, mean offset 34.2 ps and drift -191.7 ps, 3180 s); settled to its end outside CI at commit 0fbc6e9: 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (make lock-tt). The FVC servo's coupling to vs, the slow tail's suspected cause, changed with the FVC's repair and is not yet measured in the loop | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6 |
-| closed_loop_lock | >= -100 and <= 100 ps | 26.34 (7.329 .. 26.34, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| closed_loop_settled | >= -10 and <= 10 ps | -4.226 (-4.226 .. -3.859, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| model_match | <= 20 % | 8.15 (2.807 .. 8.15, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6 |
-| band_2g0 | >= 20 and <= 80 % | 52.87 (48.83 .. 52.87, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
-| band_2g5 | >= 20 and <= 80 % | 53.46 (49.05 .. 53.46, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
-| band_3g0 | >= 20 and <= 80 % | 40.05 (40.05 .. 53.12, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
-| band_3g5 | >= 20 and <= 80 % | 53.27 (48.81 .. 53.27, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
-| band_overlap | >= 15 % | 39.65 (39.65 .. 88.34, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6 |
+| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
+| cycles_correction | >= 10 ps | 33.3 (33.3 .. 93.8, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
+| lock_tt | >= -100 and <= 100 ps | none; run failed at tt_t27 | schematic | pending: as power: unsettled at CI's bound; the bench's lock_offset_ps over the last 200 ns to the 600 ns bound -23.83 with the pump at code 22 and -36.58 at code 16 (both runs unsettled by the bench's rule; commit 94a2f17, notes: loop settling tail); met in the settled run outside CI at commit 0fbc6e9 (-27.97 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
+| lock_tt_settled | >= -10 and <= 10 ps | none; run failed at tt_t27 | schematic | pending: as power: unsettled at CI's bound; the bench's drift_ps over the last 200 ns to the 600 ns bound 2.15 with the pump at code 22 (one passing check of the two that the rule asks for) and 23.86 at code 16 (commit 94a2f17, notes: loop settling tail); met in the settled run outside CI at commit 0fbc6e9 (-4.42 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
+| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: unsettled at CI's bound of 250 ns after the release: the whole-loop deck at tt on gear ends with a mean offset of -28.7 ps and a drift of -196.3 ps (its deck from the sign-off run at commit 89aa3d6 run by hand with method = gear; notes: loop timestep), so the bench refuses the figure. The bench's rule (drift at most 5 ps at two checks in a row) cannot be met by about 300 ns from the 0.35 ns start inside the bandwidth row: a type-II loop held at the lock frequency pays the first lobe back with a tail at its zero, and the rule's 100 ns windows need the loop still from about 70 ns (notes: loop settling tail; python3 model/loop_tf.py). Runs since, with the FVC's CVR returned to vs (a change that left the settling as it was, -25.0 ps and -196.5 ps at 250 ns, and was reverted): 23.74 mW, unsettled 600 ns after the release (-26.1 ps, drift 24.7 ps at the last check; POWER_BOUND_NS=600 python3 benches/power.py --corner tt at commit 94a2f17); with the pump at code 22, the trim rule's code at tt, 23.84 mW and one passing check at the 600 ns bound (-22.9 ps, drift 2.9 ps; same command and commit with TRIM = 22 in a copy outside the project). Settled to its end outside CI at commit 0fbc6e9: 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (make lock-tt) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
+| closed_loop_lock | >= -100 and <= 100 ps | 33.54 (10.28 .. 33.54, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
+| closed_loop_settled | >= -10 and <= 10 ps | -4.389 (-4.389 .. -3.525, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
+| model_match | <= 20 % | 6.971 (4.858 .. 6.971, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
+| band_2g0 | >= 20 and <= 80 % | 54.59 (49.44 .. 54.59, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
+| band_2g5 | >= 20 and <= 80 % | 55.55 (49.63 .. 55.55, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
+| band_3g0 | >= 20 and <= 80 % | 40.56 (40.56 .. 54.59, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
+| band_3g5 | >= 20 and <= 80 % | 54.67 (49.33 .. 54.67, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
+| band_overlap | >= 15 % | 39.15 (39.15 .. 88.26, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
 | ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
 | ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
@@ -42,13 +46,13 @@ The band rows also run at -40 and 105 C at each process corner.
 | pm_n16 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
 | pm_n28 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
 | lock_time | <= 15 us | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: needs the model bench and the logic (sequencer, band search, Kv calibration), neither built | none |
-| static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built | none |
+| static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built; the step bench's settling circuit that it would take now has divm's output stage on div and splits its offset into detector, pump, FVC and rest terms (notes: loop static offset terms) | none |
 
 ## Bench figures by run
 
 ### bias
 
-Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5, vce_max_v <= 1.6, vce_start_max_v <= 1.6, vce_off_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -68,12 +72,12 @@ Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power
 | vce_max_v | 1.014 | 0.8799 | 1.123 |
 | vce_start_max_v | 1.351 | 1.139 | 1.522 |
 | vce_off_max_v | 0.08021 | 0.05806 | 0.2031 |
-| time_s | 3.3 | 4.2 | 5.6 |
+| time_s | 2.3 | 2.1 | 2.4 |
 
 ### cp
 
-Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
-Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2.
+Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2, mismatch_sigma_pct_vs20 <= 2, mismatch_sigma_pct_vs80 <= 2, dummy_pm_deg >= 45, gate_pm_deg >= 45, charge_swing_fc <= 1.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -89,82 +93,109 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | icp_dn_ua_vs50 | 76.69 | 70.38 | 84.22 |
 | icp_up_ua_vs80 | 78.07 | 72.3 | 85.43 |
 | icp_dn_ua_vs80 | 77.64 | 71.58 | 85.1 |
-| mismatch_pct | 0.5541 | 0.9928 | 0.3904 |
+| mismatch_pct | 0.554 | 0.9924 | 0.3904 |
 | ifvc_ua | 1.514 | 1.383 | 1.668 |
 | icp_over_ifvc | 50.68 | 50.88 | 50.52 |
 | pair_align_ps | 1 | 1.1 | 0.5 |
 | pair_up_w_ps | 208.9 | 270.6 | 164.5 |
-| pair_dn_w_ps | 210.7 | 273.7 | 165.9 |
-| pair_q_fc | -0.881 | -0.992 | -0.06561 |
-| pair_offset_ps | -11.49 | -14.09 | -0.7788 |
-| pair_q_fc_worst | 2.556 | 2.67 | 2.98 |
-| pair_offset_ps_worst | 33.33 | 37.93 | 35.37 |
-| servo_pm_deg_vs20_c0 | 73.4 | 72.6 | 74.1 |
-| servo_pm_deg_vs20_c16 | 98.9 | 95.2 | 103.8 |
-| servo_pm_deg_vs20_c31 | 98.1 | 94.5 | 104 |
-| servo_pm_deg_vs50_c0 | 64.3 | 61 | 66.3 |
-| servo_pm_deg_vs50_c16 | 115 | 113 | 114.4 |
-| servo_pm_deg_vs50_c31 | 91.7 | 104.3 | 89.5 |
-| servo_pm_deg_vs80_c0 | 74.8 | 76.2 | 74.6 |
-| servo_pm_deg_vs80_c16 | 100.3 | 95.3 | 105.7 |
-| servo_pm_deg_vs80_c31 | 98.3 | 94.2 | 106 |
-| servo_pm_deg | 64.3 | 61 | 66.3 |
+| pair_dn_w_ps | 210.7 | 273.8 | 165.9 |
+| pair_q_fc | -0.9712 | -1.121 | -0.04782 |
+| pair_offset_ps | -12.66 | -15.93 | -0.5677 |
+| pair_q_fc_worst | 2.229 | 2.898 | 2.339 |
+| pair_offset_ps_worst | 29.06 | 41.17 | 27.76 |
+| servo_pm_deg_vs20_c0 | 73.6 | 72.7 | 74.3 |
+| servo_pm_deg_vs20_c16 | 99.1 | 95.4 | 104 |
+| servo_pm_deg_vs20_c31 | 98.2 | 94.6 | 104.2 |
+| servo_pm_deg_vs50_c0 | 64.5 | 61.1 | 66.5 |
+| servo_pm_deg_vs50_c16 | 115.5 | 113.5 | 115.1 |
+| servo_pm_deg_vs50_c31 | 94.9 | 106.5 | 93.6 |
+| servo_pm_deg_vs80_c0 | 75 | 76.5 | 74.9 |
+| servo_pm_deg_vs80_c16 | 100.7 | 95.7 | 106.1 |
+| servo_pm_deg_vs80_c31 | 98.7 | 94.4 | 106.6 |
+| servo_pm_deg | 64.5 | 61.1 | 66.5 |
 | servo_ugf_mhz | 1.04 | 0.482 | 2.27 |
+| dummy_pm_deg_vs20_c0 | 69.8 | 72.5 | 65.6 |
+| dummy_pm_deg_vs20_c16 | 68.4 | 71.6 | 63.9 |
+| dummy_pm_deg_vs20_c31 | 67.6 | 71.8 | 62.6 |
+| dummy_pm_deg_vs50_c0 | 62 | 65.4 | 58.6 |
+| dummy_pm_deg_vs50_c16 | 61.7 | 65.2 | 58 |
+| dummy_pm_deg_vs50_c31 | 61.4 | 65.4 | 57 |
+| dummy_pm_deg_vs80_c0 | 79.1 | 83.6 | 74.8 |
+| dummy_pm_deg_vs80_c16 | 78.8 | 82 | 74.7 |
+| dummy_pm_deg_vs80_c31 | 78.7 | 78.7 | 74.7 |
+| dummy_pm_deg | 61.4 | 65.2 | 57 |
+| dummy_ugf_mhz | 12.8 | 3.64 | 27.5 |
+| gate_pm_deg_vs20_c0 | 114.6 | 107.4 | 125 |
+| gate_pm_deg_vs20_c16 | 127.1 | 127 | 138.4 |
+| gate_pm_deg_vs20_c31 | 143.6 | 131.3 | 158.9 |
+| gate_pm_deg_vs50_c0 | 114.5 | 101.9 | 128.8 |
+| gate_pm_deg_vs50_c16 | 175 | 166.6 | 175.2 |
+| gate_pm_deg_vs50_c31 | 140.1 | 159.7 | 143.8 |
+| gate_pm_deg_vs80_c0 | 105.2 | 100 | 114.5 |
+| gate_pm_deg_vs80_c16 | 91.7 | 47.7 | 121.7 |
+| gate_pm_deg_vs80_c31 | 65.3 | 61.3 | 46.9 |
+| gate_pm_deg | 65.3 | 47.7 | 46.9 |
+| gate_ugf_mhz | 0.162 | 0.0399 | 2.92 |
+| charge_mean_fc | -13.81 | -13.61 | -13.8 |
+| charge_swing_fc | 0.207 | 0.237 | 0.18 |
+| charge_lead_ps | 149.2 | 148.7 | 149.5 |
+| mismatch_sigma_pct_vs20 | 1.43 |  |  |
+| mismatch_mean_pct_vs20 | -0.108 |  |  |
 | mismatch_sigma_pct | 1.44 |  |  |
 | mismatch_mean_pct | -0.193 |  |  |
-| time_s | 441.6 | 219.2 | 339.9 |
+| mismatch_sigma_pct_vs80 | 1.41 |  |  |
+| mismatch_mean_pct_vs80 | 0.317 |  |  |
+| time_s | 2728 | 2378 | 647.1 |
 
 ### cycles
 
-Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
-The run failed at tt_t27, ss_hot_t105.
+Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| fallback_maxstep_ps | 12 .. 12 (2) | 12 .. 12 (2) |  |
-| time_s | 2685 | 285.3 | 2003 |
-| loop_ghz_held |  |  | 3.5 |
-| tuning_ghz_held |  |  | 3.507 |
-| tuning_vs_loop_pct |  |  | 0.202 |
-| held_vctrl_v_run1 |  |  | 0.6768 |
-| held_drift_ps |  |  | -0.267 .. -0.267 (2) |
-| search_windows_run1 |  |  | 5 |
-| aligned_offset_ps_run1 |  |  | -148.5 |
-| rx_delay_ps_run1 |  |  | 70.6 |
-| servo_free_ns_run1 |  |  | 71 |
-| servo_held_ns_run1 |  |  | 235 |
-| offset_first_ps_run1 |  |  | -146.6 |
-| offset_tenth_ps_run1 |  |  | -49.4 |
-| pull_ps |  |  | 49.3 .. 97.2 (2) |
-| held_vctrl_v_run2 |  |  | 0.6768 |
-| search_windows_run2 |  |  | 5 |
-| aligned_offset_ps_run2 |  |  | 151.5 |
-| rx_delay_ps_run2 |  |  | 70.6 |
-| servo_free_ns_run2 |  |  | 71 |
-| servo_held_ns_run2 |  |  | 235 |
-| offset_first_ps_run2 |  |  | 150.5 |
-| offset_tenth_ps_run2 |  |  | 101.2 |
-| count_error |  |  | 0 |
+| loop_ghz_held | 3.5 | 3.5 | 3.5 |
+| tuning_ghz_held | 3.517 | 3.52 | 3.522 |
+| tuning_vs_loop_pct | 0.486 | 0.565 | 0.632 |
+| held_vctrl_v_run1 | 0.7444 | 0.6067 | 0.7098 |
+| held_drift_ps | -0.4 .. -0.4 (2) | 0 .. 0 (2) | -0.133 .. -0.133 (2) |
+| search_windows_run1 | 7 | 6 | 5 |
+| aligned_offset_ps_run1 | -150.2 | -152.1 | -149.6 |
+| rx_delay_ps_run1 | 87.1 | 113.9 | 70.3 |
+| servo_free_ns_run1 | 71 | 71 | 71 |
+| servo_held_ns_run1 | 317 | 276 | 235 |
+| offset_first_ps_run1 | -149.7 | -152.8 | -149.9 |
+| offset_tenth_ps_run1 | -100.5 | -81.7 | -116.6 |
+| pull_ps | 49.1 .. 75.9 (2) | 36 .. 71.1 (2) | 33.3 .. 93.8 (2) |
+| held_vctrl_v_run2 | 0.7444 | 0.6067 | 0.7098 |
+| search_windows_run2 | 7 | 6 | 5 |
+| aligned_offset_ps_run2 | 149.4 | 147.9 | 150 |
+| rx_delay_ps_run2 | 87.1 | 113.9 | 70.3 |
+| servo_free_ns_run2 | 71 | 71 | 71 |
+| servo_held_ns_run2 | 317 | 276 | 235 |
+| offset_first_ps_run2 | 147.8 | 150.6 | 145.5 |
+| offset_tenth_ps_run2 | 71.8 | 114.6 | 51.7 |
+| count_error | 0 | 0 | 0 |
+| time_s | 2409 | 2000 | 2543 |
 
 ### divider
 
-Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >= 1, divm5_ok >= 1, divm4_ok >= 1, duty_pct >= 45 and <= 55, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| fmax_ghz_tm40 | 7.788 | 6.734 | 9.023 |
-| fring_ghz_tm40 | 7.767 | 6.716 | 9.002 |
+| fmax_ghz_tm40 | 7.761 | 6.71 | 8.994 |
+| fring_ghz_tm40 | 7.741 | 6.693 | 8.976 |
 | div2a_ok_tm40 | 1 | 1 | 1 |
 | div2b_ok_tm40 | 1 | 1 | 1 |
-| c2c_ok_tm40 | 1 | 1 | 1 |
+| c2c_ok_tm40 | 1 | 0 | 1 |
 | divm4_ok_tm40 | 1 | 1 | 1 |
 | divm5_ok_tm40 | 1 | 1 | 1 |
 | divm6_ok_tm40 | 1 | 1 | 1 |
 | divm7_ok_tm40 | 1 | 1 | 1 |
-| duty_pct_tm40 | 50.18 | 53.94 | 50.42 |
-| fmax_ghz_t105 | 6.83 | 5.863 | 7.997 |
-| fring_ghz_t105 | 6.812 | 5.846 | 7.981 |
+| duty_pct_tm40 | 50.5 | 53.82 | 50.11 |
+| fmax_ghz_t105 | 6.823 | 5.858 | 7.989 |
+| fring_ghz_t105 | 6.805 | 5.841 | 7.973 |
 | div2a_ok_t105 | 1 | 1 | 1 |
 | div2b_ok_t105 | 1 | 1 | 1 |
 | c2c_ok_t105 | 1 | 1 | 1 |
@@ -172,79 +203,83 @@ Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >
 | divm5_ok_t105 | 1 | 1 | 1 |
 | divm6_ok_t105 | 1 | 1 | 1 |
 | divm7_ok_t105 | 1 | 1 | 1 |
-| duty_pct_t105 | 50 | 49.57 | 50.1 |
+| duty_pct_t105 | 50.09 | 49.6 | 50.13 |
 | div2a_ok | 1 | 1 | 1 |
 | div2b_ok | 1 | 1 | 1 |
-| c2c_ok | 1 | 1 | 1 |
+| c2c_ok | 1 | 0 | 1 |
 | divm4_ok | 1 | 1 | 1 |
 | divm5_ok | 1 | 1 | 1 |
 | divm6_ok | 1 | 1 | 1 |
 | divm7_ok | 1 | 1 | 1 |
-| duty_pct | 50.18 | 53.94 | 50.42 |
-| vce_max_v | 1.283 | 1.282 | 1.285 |
-| time_s | 334.5 | 338.9 | 343.2 |
+| duty_pct | 50.5 | 53.82 | 50.13 |
+| vce_max_v | 1.284 | 1.283 | 1.286 |
+| time_s | 2302 | 2297 | 2290 |
 
 ### dlf_phase
 
-Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| pt_start_ns | 0.798 | 1.089 | 0.596 |
+| pt_start_ns | 0.798 | 1.09 | 0.596 |
 | pt_end_ns | 1.906 | 2.55 | 1.438 |
-| p1_start_ns | 2.17 | 2.918 | 1.631 |
+| p1_start_ns | 2.17 | 2.919 | 1.631 |
 | p1_end_ns | 3.612 | 4.793 | 2.741 |
-| p2_start_ns | 3.884 | 5.173 | 2.939 |
-| p2_end_ns | 5.34 | 7.074 | 4.055 |
+| p2_start_ns | 3.884 | 5.174 | 2.939 |
+| p2_end_ns | 5.341 | 7.075 | 4.055 |
 | guard_ps | 318 | 439 | 230 |
 | min_gap_ps | 264 | 369 | 193 |
 | order_ok | 1 | 1 | 1 |
 | overlap_updn_ok | 1 | 1 | 1 |
-| time_s | 128.3 | 171.3 | 119.2 |
+| time_s | 202.6 | 174.4 | 158.1 |
 
 ### dr9_phases
 
-Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit 89aa3d6ea6.
+Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit dea7446739.
 Own limits: max_edge_diff_ps <= 100.
 
 | figure | tt_t27 |
 |---|---|
 | max_edge_diff_ps | 17.7 |
 | agree_ok | 1 |
-| time_s | 21.1 |
+| time_s | 19.5 |
 
 ### fvc
 
-Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
-Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, run_off_leak_fa >= -200000 and <= 200000.
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | recover_low_ns | 272 | 360 | 160 |
-| recover_high_ns | 336 | 448 | 208 |
-| recover_trim_ns | 398.8 | 358.8 | 390.8 |
-| trim_shift_mv | 49.77 | 33.35 | 66.64 |
+| recover_high_ns | 336 | 448 | 216 |
+| recover_trim_ns | 398.8 | 366.8 | 390.8 |
+| trim_shift_mv | 49.72 | 33.11 | 66.36 |
 | ifvc_trim_ua | 1.036 | 0.9459 | 1.145 |
-| run_off_leak_fa | 1.705e+04 | 2.258e+05 | 1.641e+04 |
-| run_shift_mv | -2.834 | -1.705 | -3.373 |
-| balance_mhz_servo | 126.1 | 127.1 | 125.4 |
-| balance_mhz_open | 110.9 | 101.1 | 109.7 |
-| tpi_ns | 2.223 | 2.641 | 1.895 |
+| recover_vsel_ns | 630.8 | 846.8 | 454.8 |
+| vsel_shift_mv | -92.25 | -94.91 | -92.37 |
+| vsel_vs_step_mv | -200.5 | -207.2 | -190 |
+| vsel_vs_ns | 510.8 | 742.8 | 334.8 |
+| run_off_leak_fa | 1.712e+04 | 2.208e+05 | 1.627e+04 |
+| run_shift_mv | 0.01152 | -0.9789 | -2.108 |
+| balance_mhz_servo | 123.9 | 125.9 | 124.6 |
+| balance_mhz_open | 112 | 121.2 | 133.6 |
+| tpi_ns | 2.222 | 2.64 | 1.897 |
 | ifvc_ua | 1.514 | 1.383 | 1.667 |
-| isink_ua | 5.455 | 4.204 | 7.047 |
-| q_net_fc_125 | -0.01507 | -0.0338 | -0.01292 |
-| vo_v | 0.4818 | 0.5068 | 0.4747 |
-| vr_v | 0.6026 | 0.569 | 0.6374 |
-| vs_v | 0.6006 | 0.5687 | 0.6334 |
-| vr_off_v | 0.002052 | 0.0003485 | 0.004033 |
-| vsrv_v | 0.423 | 0.4164 | 0.4202 |
-| vsrv_held_v | 0.423 | 0.4228 | 0.4228 |
-| time_s | 826.2 | 806.3 | 839.6 |
+| isink_ua | 5.457 | 4.206 | 7.07 |
+| q_net_fc_125 | -0.0186 | -0.0379 | -0.06928 |
+| vo_v | 0.4847 | 0.508 | 0.4757 |
+| vr_v | 0.608 | 0.5709 | 0.6403 |
+| vs_v | 0.606 | 0.5706 | 0.6362 |
+| vr_off_v | 0.002035 | 0.0003488 | 0.004034 |
+| vsrv_v | 0.4224 | 0.4161 | 0.4201 |
+| vsrv_held_v | 0.4224 | 0.4068 | 0.4068 |
+| time_s | 3049 | 3038 | 3092 |
 
 ### fvc_mismatch
 
-Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit 89aa3d6ea6.
+Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit dea7446739.
 Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25.
 
 | figure | tt_t27 |
@@ -252,15 +287,15 @@ Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25.
 | vsrv_v | 0.4219 |
 | vsrv_runs | 5 |
 | ifvc_ua | 1.514 |
-| mismatch_nominal_pct | 1.123e-07 |
-| mismatch_mean_pct | -0.3771 |
-| mismatch_sigma_pct | 1.504 |
+| mismatch_nominal_pct | 7.268e-08 |
+| mismatch_mean_pct | 0.1556 |
+| mismatch_sigma_pct | 1.466 |
 | mismatch_samples | 30 |
-| time_s | 184.4 |
+| time_s | 164.8 |
 
 ### model_loop
 
-Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit 89aa3d6ea6.
+Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit dea7446739.
 Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 
 | figure | tt_t27 |
@@ -270,34 +305,34 @@ Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 | fdiv_mhz | 125 |
 | vctrl_v | 0.6038 |
 | locked | 1 |
-| time_s | 20.5 |
+| time_s | 10.5 |
 
 ### outbuf
 
-Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | band | 23 | 26 | 20 |
-| vctrl_v | 0.7108 | 0.5782 | 0.6697 |
+| vctrl_v | 0.7248 | 0.5839 | 0.6872 |
 | f_ghz | 3.504 | 3.504 | 3.503 |
-| swing_p_mv | 341.6 | 333.2 | 333.8 |
-| rise_p_ps | 36.8 | 41.7 | 33 |
-| fall_p_ps | 33.5 | 37.8 | 30.4 |
-| swing_n_mv | 341.5 | 333.2 | 333.8 |
-| rise_n_ps | 36.8 | 41.7 | 33 |
+| swing_p_mv | 341.7 | 333.4 | 333.9 |
+| rise_p_ps | 36.8 | 41.6 | 32.9 |
+| fall_p_ps | 33.4 | 37.7 | 30.3 |
+| swing_n_mv | 341.6 | 333.3 | 333.8 |
+| rise_n_ps | 36.8 | 41.6 | 32.9 |
 | fall_n_ps | 33.4 | 37.7 | 30.3 |
-| swing_mv | 341.5 | 333.2 | 333.8 |
-| rise_ps | 36.8 | 41.7 | 33 |
-| fall_ps | 33.5 | 37.8 | 30.4 |
+| swing_mv | 341.6 | 333.3 | 333.8 |
+| rise_ps | 36.8 | 41.6 | 32.9 |
+| fall_ps | 33.4 | 37.7 | 30.3 |
 | power_mw | 7.32 | 6.35 | 8.15 |
-| vce_max_v | 1.137 | 1.069 | 1.18 |
-| time_s | 29.8 | 29.3 | 28.7 |
+| vce_max_v | 1.138 | 1.069 | 1.18 |
+| time_s | 21.6 | 27.3 | 24.6 |
 
 ### pfd
 
-Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >= -5 and <= 5, en_hold_ok >= 1, ref_rx_delay_ps <= 150.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -310,188 +345,240 @@ Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >=
 | compl_skew_ps | 11.5 | 14.8 | 8 |
 | en_hold_ok | 1 | 1 | 1 |
 | ref_rx_delay_ps | 98.1 | 126.4 | 79.9 |
-| lock_w_ps | 209.7 | 272.1 | 165.2 |
-| lock_updn_ps | 0.2 | 0.3 | -0.1 |
+| lock_w_ps | 209.6 | 272.1 | 165.2 |
+| lock_updn_ps | 0.3 | 0.2 | -0.1 |
 | lock_offset_ps | 0.6 | 1.4 | -0.3 |
-| mismatch_mean_ps | 1.58 |  |  |
-| mismatch_sigma_ps | 6.45 |  |  |
-| time_s | 255.3 | 126.5 | 73.1 |
+| mismatch_mean_ps | 1.56 |  |  |
+| mismatch_sigma_ps | 6.46 |  |  |
+| time_s | 420.5 | 184.1 | 133.7 |
 
 ### power
 
-Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 89aa3d6ea6.
+Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739.
 The run failed at tt_t27.
 
 | figure | tt_t27 |
 |---|---|
-| fallback_maxstep_ps | 12 |
-| time_s | 2971 |
+| held_vctrl_v | 0.7444 |
+| held_drift_ps | -0.4 |
+| search_windows | 7 |
+| aligned_offset_ps | 349.3 |
+| rx_delay_ps | 87.1 |
+| servo_free_ns | 71 |
+| servo_held_ns | 317 |
+| release_offset_ps | 350.9 |
+| settle_ns | 250 |
+| lock_offset_ps | 41.8 |
+| drift_ps | -188 |
+| spread_ps | 356.5 |
+| fdiv_mhz | 125.2 |
+| clk_swing_mv | 342.4 |
+| clk_rise_ps | 37.6 |
+| clk_fall_ps | 34.2 |
+| idd_ma | 1.488 |
+| icc_ma | 8.93 |
+| total_mw | 24.11 |
+| time_s | 2964 |
 
 ### preset
 
-Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| preset_err_mv | 2.086 | 0.8206 | 3.536 |
-| preset_settle_ns | 632.2 | 842.5 | 479.5 |
+| preset_err_mv | 2.086 | 0.821 | 3.536 |
+| preset_settle_ns | 632.4 | 842.5 | 479.8 |
 | vmid_v | 0.6021 | 0.5695 | 0.6335 |
-| step_settle_ns | 417.6 | 591.5 | 288.3 |
+| step_settle_ns | 417.6 | 591.5 | 288.1 |
 | step_v | 0.4036 | 0.416 | 0.3835 |
 | dstep_mv | 1.013 | 0.8455 | 1.159 |
 | dstep_ratio | 0.8107 | 0.6764 | 0.9273 |
-| ripple_mv | 5.328 | 4.499 | 6.662 |
+| ripple_mv | 5.328 | 4.499 | 6.668 |
 | fund_uv | 244.5 | 300.4 | 198.1 |
 | vctrl_offset_mv | -0.1794 | -0.09011 | -0.2963 |
 | leak_na | 0.3918 | 4.018 | 1.083 |
 | leak_vs_na | 0.249 | 2.588 | 0.69 |
 | leak_cc_na | 0.2688 | 3.485 | 0.768 |
-| time_s | 422.6 | 400.4 | 379.5 |
+| time_s | 335.2 | 315.6 | 367.7 |
 
 ### step
 
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
+Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| run_fit_lo_s | 343 | 357 | 388 |
+| run_fit_lo_s | 298 | 321 | 354 |
 | run_fit_lo_ns | 100 | 100 | 100 |
 | run_fit_lo_maxstep_ps | 15 | 10 | 15 |
-| run_fit_hi_s | 339 | 316 | 403 |
+| run_fit_hi_s | 297 | 310 | 354 |
 | run_fit_hi_ns | 100 | 100 | 100 |
 | run_fit_hi_maxstep_ps | 15 | 10 | 15 |
-| run_blocks_s | 418 | 374 | 415 |
+| run_blocks_s | 370 | 331 | 372 |
 | run_blocks_ns | 825 | 825 | 825 |
-| run_caps_s | 3 | 2 | 1 |
-| fit_vlock_v | 0.7213 | 0.5838 | 0.6767 |
-| fit_kv_mhz_per_v | 29.52 | 30.34 | 34.77 |
+| run_caps_s | 1 | 1 | 1 |
+| fit_vlock_v | 0.735 | 0.5895 | 0.6946 |
+| fit_kv_mhz_per_v | 29.48 | 30.16 | 34.26 |
 | fit_kv2_mhz_per_v2 | 0 | 0 | 0 |
-| fit_drift_khz_per_100ns | 20.01 | 3.187 | 71.64 |
+| fit_drift_khz_per_100ns | -19.29 | -0.2356 | 173.2 |
 | fit_v1_v | 0.6996 | 0.5698 | 0.6485 |
-| fit_f1_mhz | 124.4 | 124.6 | 124 |
+| fit_f1_mhz | 124 | 124.4 | 123.4 |
 | fit_v2_v | 0.7496 | 0.6198 | 0.6985 |
-| fit_f2_mhz | 125.8 | 126.1 | 125.8 |
-| fit_duty | 0.422 | 0.4188 | 0.424 |
-| fit_edge_ps | 30.14 | 41.07 | 22.08 |
-| icp_ua | 84.77 | 89.39 | 89.8 |
-| pump_q0_fc | 0.0482 | -1.014 | 0.08524 |
-| pump_q_swing_fc | 0.2515 | 0.1024 | 0.8177 |
-| ifvc_ua | 1.523 | 1.386 | 1.683 |
-| rx_delay_ps | 88.38 | 115.7 | 71.8 |
-| servo_vo_v | 0.5618 | 0.5288 | 0.5191 |
-| servo_vsrv_v | 0.4067 | 0.4119 | 0.4134 |
-| servo_move_mv | -0.004174 | 0.01123 | -0.07782 |
+| fit_f2_mhz | 125.4 | 125.9 | 125.1 |
+| fit_duty | 0.4221 | 0.4189 | 0.4241 |
+| fit_edge_ps | 30.41 | 41.09 | 23.28 |
+| fit_edge_in_ps | 123.3 | 171.6 | 89.76 |
+| fit_buf_delay_ps | 81.26 | 114.7 | 58.51 |
+| icp_ua | 86.31 | 90.44 | 90.09 |
+| pump_q0_fc | 0.2838 | -1.175 | 0.2267 |
+| pump_q_swing_fc | 0.3885 | 0.005264 | 0.7125 |
+| ifvc_ua | 1.522 | 1.385 | 1.683 |
+| rx_delay_ps | 88.38 | 115.7 | 71.79 |
+| servo_vo_v | 0.5618 | 0.5288 | 0.5192 |
+| servo_vsrv_v | 0.4067 | 0.4118 | 0.4133 |
+| servo_move_mv | -0.004112 | 0.01134 | -0.07788 |
 | c_vs_pf | 3.148 | 3.447 | 2.854 |
 | c_vctrl_pf | 3.236 | 3.534 | 2.945 |
 | c_cf_pf | 2.336 | 2.543 | 2.135 |
 | c_cc_pf | 96.2 | 105.8 | 86.59 |
 | ron_ohm | 167.6 | 367.5 | 120.7 |
-| run_settle_s | 1178 | 1092 | 1121 |
-| run_settle_ns | 1313 | 1273 | 1153 |
-| run_variant_s | 477 | 474 | 504 |
+| run_settle_s | 1278 | 1186 | 1275 |
+| run_settle_ns | 1313 | 1273 | 1193 |
+| run_variant_s | 487 | 476 | 488 |
 | run_variant_ns | 651 | 651 | 651 |
-| step_time_ns | 1143 | 1103 | 983 |
-| settle_ns | 1114 | 1074 | 954 |
-| settle_checks | 16 | 15 | 12 |
-| last_check_drift_ps | -3.821 | -4.392 | -3.963 |
-| lock_offset_ps | 7.329 | 26.34 | 10.44 |
-| drift_ps | -3.859 | -4.226 | -3.953 |
-| spread_ps | 7.277 | 8.217 | 7.724 |
+| step_time_ns | 1143 | 1103 | 1023 |
+| settle_ns | 1114 | 1074 | 994 |
+| settle_checks | 16 | 15 | 13 |
+| last_check_drift_ps | -3.637 | -4.623 | -3.578 |
+| lock_offset_ps | 10.28 | 33.54 | 12.65 |
+| drift_ps | -3.706 | -4.389 | -3.525 |
+| spread_ps | 7.282 | 8.463 | 7 |
 | fdiv_mhz | 125 | 125 | 125 |
 | locked | 1 | 1 | 1 |
-| start_offset_ps | -550.2 | -546.6 | -510.7 |
+| start_offset_ps | -554.2 | -539.6 | -530.3 |
 | icp_ref_start_ua | 10.11 | 9.437 | 10.73 |
 | icp_ref_release_ua | 10.11 | 9.437 | 10.73 |
-| vctrl_lock_v | 0.7215 | 0.584 | 0.6768 |
-| trim_release_offset_ps | 20.41 | 23.16 | 21.17 |
-| variant_start_offset_ps | 12.82 | 13.58 | 12.87 |
-| model_pfd_tck_ps | 256.4 | 364.8 | 186.2 |
-| model_pfd_trst_ps | -47.82 | -89.48 | -20.28 |
-| model_ph_ts_ps | 127.5 | 248.2 | 39.42 |
-| model_ph_tpt_ps | 1110 | 1460 | 842.2 |
-| model_ph_tgap1_ps | 265.2 | 371.3 | 194.2 |
+| vctrl_lock_v | 0.7351 | 0.5897 | 0.6948 |
+| trim_release_offset_ps | 23.51 | 23.96 | 25.83 |
+| variant_start_offset_ps | 15.85 | 12.88 | 17.77 |
+| model_pfd_tck_ps | 255.5 | 363.6 | 184.5 |
+| model_pfd_trst_ps | -47.32 | -87.33 | -19.34 |
+| model_ph_ts_ps | 127.6 | 248.2 | 39.5 |
+| model_ph_tpt_ps | 1109 | 1460 | 842.2 |
+| model_ph_tgap1_ps | 264.9 | 370.7 | 192.9 |
 | model_ph_tp1_ps | 1441 | 1874 | 1110 |
-| model_ph_tgap2_ps | 272.6 | 382.6 | 199.1 |
+| model_ph_tgap2_ps | 272.6 | 382.6 | 199.3 |
 | model_ph_tp2_ps | 1454 | 1898 | 1117 |
-| model_tpi_ps | 2210 | 2631 | 1890 |
-| run_model_s | 4 | 3 | 3 |
-| run_model_ns | 1433 | 1433 | 1113 |
-| model_step_time_ns | 1263 | 1263 | 943 |
-| model_settle_checks | 19 | 19 | 11 |
-| error_pct | 3.01 | 2.807 | 8.15 |
-| error_edge | 8 | 8 | 19 |
-| model_lock_offset_ps | 5.054 | 7.339 | 18.04 |
-| model_drift_ps | -0.535 | -3.456 | -3.655 |
-| model_start_offset_ps | -537.4 | -536.7 | -537.8 |
-| time_s | 1604 | 1471 | 1540 |
+| model_tpi_ps | 2210 | 2631 | 1889 |
+| term_detector_ps | 0.291 | -3.683 | -1.239 |
+| term_pump_ps | -5.43 | 18.36 | -1.161 |
+| term_fvc_ps | -0.7297 | -0.1538 | -0.8603 |
+| term_rest_ps | 16.15 | 19.01 | 15.91 |
+| terms_carried_ps | -5.869 | 14.52 | -3.26 |
+| lock_width_diff_ps | 9.986 | 37.22 | 13.89 |
+| lock_q_cp_fc | 1.331 | 1.705 | 1.356 |
+| lock_q_fvc_fc | 0.06297 | 0.01391 | 0.0775 |
+| lock_tpi_main_ps | 2210 | 2631 | 1889 |
+| lock_tpi_replica_ps | 2210 | 2631 | 1892 |
+| lock_vo_move_mv | 0.4259 | 0.1318 | 0.2791 |
+| lock_ref_rise_ps | 37.49 | 51.69 | 28.52 |
+| lock_div_rise_ps | 28.17 | 36.81 | 21.3 |
+| run_model_s | 45 | 44 | 35 |
+| run_model_ns | 1313 | 1273 | 1193 |
+| model_step_time_ns | 1143 | 1103 | 1023 |
+| model_settle_checks | 16 | 15 | 13 |
+| error_pct | 4.858 | 5.148 | 6.971 |
+| error_edge | 21 | 21 | 18 |
+| model_lock_offset_ps | 4.203 | 29 | 7.395 |
+| model_drift_ps | -4.337 | -4.127 | -4.096 |
+| model_start_offset_ps | -537.6 | -537.1 | -538 |
+| time_s | 1694 | 1562 | 1684 |
 
 ### tuning
 
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 89aa3d6ea6.
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739.
 
 | figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
 |---|---|---|---|---|---|---|
-| vc_2g0_pct | 52.65 | 52.87 | 49.91 | 48.94 | 48.83 | 48.83 |
-| margin_2g0_pct | 27.35 | 27.13 | 29.91 | 28.94 | 28.83 | 28.83 |
+| vce_max_en_low_v | 1.033 | 1.343 | 0.943 | 1.204 | 1.121 | 1.477 |
+| vc_2g0_pct | 54.59 | 53.65 | 52.08 | 49.64 | 50.21 | 49.44 |
+| margin_2g0_pct | 25.41 | 26.35 | 27.92 | 29.64 | 29.79 | 29.44 |
 | band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
-| vc_2g5_pct | 53.46 | 52.23 | 53.43 | 52.1 | 50.81 | 49.05 |
-| margin_2g5_pct | 26.54 | 27.77 | 26.57 | 27.9 | 29.19 | 29.05 |
+| vc_2g5_pct | 55.34 | 52.94 | 55.55 | 52.81 | 52.31 | 49.63 |
+| margin_2g5_pct | 24.66 | 27.06 | 24.45 | 27.19 | 27.69 | 29.63 |
 | band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
-| vc_3g0_pct | 43.91 | 40.05 | 50.87 | 48.22 | 53.12 | 50.36 |
-| margin_3g0_pct | 23.91 | 20.05 | 29.13 | 28.22 | 26.88 | 29.64 |
+| vc_3g0_pct | 45.39 | 40.56 | 52.8 | 48.75 | 54.59 | 50.93 |
+| margin_3g0_pct | 25.39 | 20.56 | 27.2 | 28.75 | 25.41 | 29.07 |
 | band_3g0 | 21 | 22 | 23 | 24 | 17 | 18 |
-| vc_3g5_pct | 51.21 | 48.81 | 52.55 | 50.78 | 53.27 | 49.79 |
-| margin_3g5_pct | 28.79 | 28.81 | 27.45 | 29.22 | 26.73 | 29.79 |
+| vc_3g5_pct | 52.86 | 49.33 | 54.36 | 51.29 | 54.67 | 50.31 |
+| margin_3g5_pct | 27.14 | 29.33 | 25.64 | 28.71 | 25.33 | 29.69 |
 | band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
-| overlap_pct | 50.8 .. 87.63 (31) | 45.37 .. 84.6 (31) | 47.01 .. 86.67 (31) | 39.65 .. 83.05 (31) | 55.38 .. 88.34 (31) | 50.76 .. 85.48 (31) |
-| fmax_ghz | 7.793 | 6.833 | 6.736 | 5.863 | 9.035 | 8.005 |
-| fmin_ghz | 1.084 | 1.1 | 0.9204 | 0.9303 | 1.303 | 1.332 |
-| kv_3g5_ghz_per_v | 0.9906 | 0.9103 | 1.015 | 0.8165 | 0.9612 | 0.8871 |
-| f_3g5_ghz | 3.504 | 3.505 | 3.504 | 3.505 | 3.505 | 3.504 |
-| clk_swing_p_mv | 327.5 | 354.5 | 318.9 | 333.2 | 333.8 | 369.3 |
-| clk_swing_n_mv | 327.5 | 354.4 | 318.8 | 333.2 | 333.8 | 369.2 |
-| clk_swing_mv | 327.5 | 354.4 | 318.8 | 333.2 | 333.8 | 369.2 |
-| clk_rise_ps | 36.2 | 38.1 | 39.4 | 41.7 | 33 | 34.6 |
-| clk_fall_ps | 32.8 | 34.9 | 35.2 | 37.8 | 30.3 | 32 |
+| overlap_pct | 50.03 .. 87.52 (31) | 44.97 .. 84.82 (31) | 46.06 .. 86.48 (31) | 39.15 .. 82.95 (31) | 54.85 .. 88.26 (31) | 50.48 .. 85.2 (31) |
+| fmax_ghz | 7.766 | 6.826 | 6.712 | 5.858 | 9.008 | 7.997 |
+| fmin_ghz | 1.08 | 1.099 | 0.9164 | 0.9291 | 1.299 | 1.33 |
+| kv_3g5_ghz_per_v | 0.9761 | 0.9041 | 0.9988 | 0.8115 | 0.9512 | 0.8197 |
+| f_3g5_ghz | 3.504 | 3.504 | 3.505 | 3.505 | 3.505 | 3.504 |
+| clk_swing_p_mv | 327.6 | 354.6 | 319 | 333.3 | 333.9 | 369.3 |
+| clk_swing_n_mv | 327.6 | 354.5 | 319 | 333.3 | 333.8 | 369.3 |
+| clk_swing_mv | 327.6 | 354.5 | 319 | 333.3 | 333.8 | 369.3 |
+| clk_rise_ps | 36.2 | 38.1 | 39.3 | 41.6 | 32.9 | 34.6 |
+| clk_fall_ps | 32.8 | 34.8 | 35.2 | 37.7 | 30.3 | 31.9 |
 | bank_vmax_b24_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
 | bank_vmax_b31_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
 | bank_vmax_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
-| bank_plate_max_v | 0.979 | 0.959 | 1.048 | 1.047 | 0.902 | 0.875 |
-| vce_ramp_max_v | 1.22 | 1.323 | 1.253 | 1.182 | 1.183 | 1.458 |
-| drift_vc_2g0_pct | 68.25 | 41.25 | 68.33 | 36.33 | 60.09 | 40.52 |
+| bank_plate_max_v | 0.977 | 0.966 | 1.047 | 1.049 | 0.901 | 0.885 |
+| vce_ramp_max_v | 1.22 | 1.324 | 1.253 | 1.183 | 1.183 | 1.458 |
+| search_vc_2g0_pct | 54.59 | 53.65 | 52.08 | 49.64 | 50.21 | 49.44 |
+| search_band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
+| search_vc_2g5_pct | 55.34 | 52.94 | 55.55 | 52.81 | 52.31 | 49.63 |
+| search_band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
+| search_vc_3g0_pct | 45.39 | 60.82 | 52.8 | 48.75 | 54.59 | 50.93 |
+| search_band_3g0 | 21 | 21 | 23 | 24 | 17 | 18 |
+| search_vc_3g5_pct | 52.86 | 49.33 | 54.36 | 51.29 | 54.67 | 50.31 |
+| search_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
+| drift_vc_2g0_pct | 69.26 | 42.83 | 69.46 | 38.04 | 60.82 | 41.76 |
 | drift_band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
-| drift_vc_2g5_pct | 71.05 | 39.56 | 76.79 | 36.7 | 63.56 | 39.87 |
+| drift_vc_2g5_pct | 72 | 41.04 | 77.86 | 38.29 | 64.26 | 41.06 |
 | drift_band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
-| drift_vc_3g0_pct | 60.06 | 43.93 | 76.73 | 31.85 | 67.45 | 40.14 |
+| drift_vc_3g0_pct | 60.77 | 45.39 | 77.7 | 33.11 | 68.19 | 41.28 |
 | drift_band_3g0 | 21 | 21 | 23 | 24 | 17 | 18 |
-| drift_vc_3g5_pct | 72.81 | 33.83 | 83.18 | 31.19 | 69.12 | 38.55 |
+| drift_vc_3g5_pct | 73.63 | 34.94 | 84.08 | 32.29 | 69.83 | 39.64 |
 | drift_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
-| vce_max_v | 1.278 | 1.182 | 1.275 | 1.185 | 1.265 | 1.178 |
-| decks | 16 | 45 | 16 | 40 | 15 | 32 |
-| time_s | 926.5 | 888 | 531.8 | 725.5 | 558.1 | 682.7 |
+| vce_max_v | 1.28 | 1.182 | 1.276 | 1.185 | 1.267 | 1.179 |
+| decks | 17 | 35 | 17 | 41 | 18 | 36 |
+| time_s | 869.9 | 700 | 561.6 | 678.8 | 521.4 | 616.9 |
 
 ### vco_noise
 
-Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 89aa3d6ea6.
-Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1.
+Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1, fnoise_ring_bias_hz_1mhz <= 30, fnoise_ring_bias_hz_10mhz <= 30, fnoise_ring_bias_hz_50mhz <= 30, ring_main_settle_err_pct >= -1 and <= 1, ring_latch_settle_err_pct >= -1 and <= 1.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | band_3g5 | 23 | 26 | 20 |
-| vctrl_3g5_v | 0.7108 | 0.5782 | 0.6719 |
-| kv_3g5_ghz_per_v | 0.8769 | 0.8617 | 0.984 |
-| itune_ua | 284.4 | 243.5 | 284.8 |
-| vn_vctrl_nv_1mhz | 22.57 | 27.04 | 19.32 |
-| fnoise_hz_1mhz | 19.79 | 23.3 | 19.01 |
-| fnoise_ring_bias_hz_1mhz | 144.7 | 176.4 | 131.2 |
-| vn_vctrl_nv_10mhz | 20.32 | 25.1 | 16.49 |
-| fnoise_hz_10mhz | 17.82 | 21.63 | 16.22 |
-| fnoise_ring_bias_hz_10mhz | 94.45 | 109.5 | 89.33 |
-| vn_vctrl_nv_50mhz | 20.45 | 25.35 | 16.55 |
-| fnoise_hz_50mhz | 17.93 | 21.84 | 16.29 |
-| fnoise_ring_bias_hz_50mhz | 50.21 | 60.48 | 46.26 |
-| ictl_final_ua | 247.2 | 235.5 | 261.9 |
-| ictl_settle_err_pct | -0.4001 | -0.7534 | -0.6558 |
-| ictl_late_err_pct | -0.05008 | -0.007602 | -0.1494 |
-| time_s | 158.4 | 172.4 | 117.4 |
+| vctrl_3g5_v | 0.7239 | 0.584 | 0.6893 |
+| kv_3g5_ghz_per_v | 0.8637 | 0.8541 | 0.9618 |
+| ring_bias_df_mhz_per_pct | -5.315 | -2.981 | -6.889 |
+| ring_bias_dfdv_hz_per_nv | -2.342 | -1.231 | -3.274 |
+| itune_ua | 287.8 | 244.8 | 290 |
+| vn_vctrl_nv_1mhz | 22.62 | 27.08 | 19.36 |
+| fnoise_hz_1mhz | 19.54 | 23.13 | 18.63 |
+| vn_tailbase_nv_1mhz | 6.423 | 7.356 | 6.187 |
+| fnoise_ring_bias_hz_1mhz | 15.04 | 9.056 | 20.25 |
+| vn_vctrl_nv_10mhz | 20.36 | 25.14 | 16.51 |
+| fnoise_hz_10mhz | 17.58 | 21.47 | 15.88 |
+| vn_tailbase_nv_10mhz | 0.5323 | 0.6088 | 0.5101 |
+| fnoise_ring_bias_hz_10mhz | 1.247 | 0.7495 | 1.67 |
+| vn_vctrl_nv_50mhz | 20.48 | 25.38 | 16.58 |
+| fnoise_hz_50mhz | 17.69 | 21.68 | 15.94 |
+| vn_tailbase_nv_50mhz | 0.09698 | 0.1146 | 0.08815 |
+| fnoise_ring_bias_hz_50mhz | 0.2271 | 0.1411 | 0.2885 |
+| ictl_final_ua | 247.2 | 235.4 | 261.9 |
+| ictl_settle_err_pct | -0.4002 | -0.7536 | -0.6558 |
+| ictl_late_err_pct | -0.05008 | -0.007942 | -0.1494 |
+| ring_main_settle_err_pct | -0.06315 | 0.06039 | -0.09321 |
+| ring_latch_settle_err_pct | -0.06316 | 0.06035 | -0.0933 |
+| ring_main_late_err_pct | -0.01744 | -0.005522 | 0.03766 |
+| ring_main_high_pct | 0.008772 | 0.1611 | 0.04577 |
+| ring_main_low_pct | -0.4789 | -1.011 | -0.3069 |
+| time_s | 106.8 | 89.9 | 76.2 |
