@@ -43,7 +43,7 @@ bench has changed since its commit is shown and marked STALE.
 | cycles_correction | >= 10 ps | 33.3 (33.3 .. 93.8, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
 | lock_tt | >= -100 and <= 100 ps | none; run failed at tt_t27 | schematic | pending: as power: unsettled at CI's bound; the bench's lock_offset_ps over the last 200 ns to the 600 ns bound -23.83 with the pump at code 22 and -36.58 at code 16 (both runs unsettled by the bench's rule; commit 94a2f17, notes: loop settling tail); met in the settled run outside CI at commit 0fbc6e9 (-27.97 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
 | lock_tt_settled | >= -10 and <= 10 ps | none; run failed at tt_t27 | schematic | pending: as power: unsettled at CI's bound; the bench's drift_ps over the last 200 ns to the 600 ns bound 2.15 with the pump at code 22 (one passing check of the two that the rule asks for) and 23.86 at code 16 (commit 94a2f17, notes: loop settling tail); met in the settled run outside CI at commit 0fbc6e9 (-4.42 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
-| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: unsettled at CI's bound of 250 ns after the release: the whole-loop deck at tt on gear ends with a mean offset of -28.7 ps and a drift of -196.3 ps (its deck from the sign-off run at commit 89aa3d6 run by hand with method = gear; notes: loop timestep), so the bench refuses the figure. The bench's rule (drift at most 5 ps at two checks in a row) cannot be met by about 300 ns from the 0.35 ns start inside the bandwidth row: a type-II loop held at the lock frequency pays the first lobe back with a tail at its zero, and the rule's 100 ns windows need the loop still from about 70 ns (notes: loop settling tail; python3 model/loop_tf.py). Runs since, with the FVC's CVR returned to vs (a change that left the settling as it was, -25.0 ps and -196.5 ps at 250 ns, and was reverted): 23.74 mW, unsettled 600 ns after the release (-26.1 ps, drift 24.7 ps at the last check; POWER_BOUND_NS=600 python3 benches/power.py --corner tt at commit 94a2f17); with the pump at code 22, the trim rule's code at tt, 23.84 mW and one passing check at the 600 ns bound (-22.9 ps, drift 2.9 ps; same command and commit with TRIM = 22 in a copy outside the project). Settled to its end outside CI at commit 0fbc6e9: 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (make lock-tt) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
+| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: unsettled at CI's bound of 250 ns after the release: in the sign-off run on a clean clone at commit dea7446 the whole-loop deck at tt drew 24.11 mW and ended with a mean offset of 41.80 ps and a drift of -187.99 ps (2964 s), so the bench refuses the figure (-28.7 ps and -196.3 ps at commit 89aa3d6's deck on gear; notes: loop timestep). The bench's rule (drift at most 5 ps at two checks in a row) cannot be met by about 300 ns from the 0.35 ns start inside the bandwidth row: a type-II loop held at the lock frequency pays the first lobe back with a tail at its zero, and the rule's 100 ns windows need the loop still from about 70 ns (notes: loop settling tail; python3 model/loop_tf.py). Runs since, with the FVC's CVR returned to vs (a change that left the settling as it was, -25.0 ps and -196.5 ps at 250 ns, and was reverted): 23.74 mW, unsettled 600 ns after the release (-26.1 ps, drift 24.7 ps at the last check; POWER_BOUND_NS=600 python3 benches/power.py --corner tt at commit 94a2f17); with the pump at code 22, the trim rule's code at tt, 23.84 mW and one passing check at the 600 ns bound (-22.9 ps, drift 2.9 ps; same command and commit with TRIM = 22 in a copy outside the project). Settled to its end outside CI at commit 0fbc6e9: 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (make lock-tt) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
 | closed_loop_lock | >= -100 and <= 100 ps | 33.54 (10.28 .. 33.54, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
 | closed_loop_settled | >= -10 and <= 10 ps | -4.389 (-4.389 .. -3.525, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
 | model_match | <= 20 % | 6.971 (4.858 .. 6.971, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
