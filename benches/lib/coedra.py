@@ -191,7 +191,7 @@ def _ngspice(deck_text, workdir, name, timeout_s, extra_osdi):
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice had no result after {WALL_FACTOR * timeout_s} s of wall time on {deck}")
     text = log.read_text() if log.exists() else ""
-    if r.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+    if r.returncode == -signal.SIGXCPU:
         raise BenchError(f"ngspice used its {timeout_s} s of CPU time on {deck}")
     if r.returncode != 0:
         raise BenchError(f"ngspice exit {r.returncode} on {deck}:\n{tail(text)}\n{r.stderr[-2000:]}")
