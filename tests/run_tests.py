@@ -425,10 +425,13 @@ def test_blocks(jobs):
         saved.setdefault(bench, {})[corner] = figs
     (ROOT / "build" / "tests").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "tests" / "figures.json").write_text(json.dumps(saved, indent=1))
-    times = {f"{bench}@{corner}": round(secs, 1) for bench, corner, rc, figs, secs, err in outs}
+    times = {f"{bench}@{corner}": {"wall_s": round(secs, 1), "cpu_s": figs.get("cpu_s", [None])[-1]}
+             for bench, corner, rc, figs, secs, err in outs}
     (ROOT / "build" / "tests" / "times.json").write_text(json.dumps(times, indent=1))
     for bench, corner, rc, figs, secs, err in outs:
-        print(f"time  {bench}@{corner}  {secs:.0f} s", flush=True)
+        cpu = figs.get("cpu_s")
+        print(f"time  {bench}@{corner}  {secs:.0f} s wall, "
+              + (f"{cpu[-1]:.0f} s CPU" if cpu else "no CPU time (the bench did not end)"), flush=True)
         if rc != 0:
             why = err.strip().splitlines()[-1] if err.strip() else f"exit {rc}"
             key = f"own/{bench}.runs@{corner}"

@@ -31,12 +31,13 @@ for log in sorted(OUT.glob("spec/*/*/command.log")):
 if not figures:
     sys.exit("ci_report: no run log under build/signoff/coedra/spec")
 
-print("==== bench run times (time_s, from each bench's own clock)")
+print("==== bench run times (time_s wall and cpu_s of its ngspice runs, each bench's own)")
 missing = []
 for bench, runs in sorted(figures.items()):
     for run, vals in sorted(runs.items()):
         if "time_s" in vals:
-            print(f"  {bench:8s} {run:18s} {vals['time_s'][-1]:8.1f} s")
+            cpu = f"{vals['cpu_s'][-1]:8.1f} s CPU" if "cpu_s" in vals else "  no CPU time"
+            print(f"  {bench:8s} {run:18s} {vals['time_s'][-1]:8.1f} s wall {cpu}")
         else:
             missing.append(f"{bench}@{run}")
 if missing:
@@ -76,31 +77,39 @@ for bench, spec in sorted(checks.items()):
                 else:
                     n_fail += 1
                     print(f"FAIL  {key}  {shown} not in [{lo:g}, {hi:g}]")
-# CI budget (architecture, section 7): each line's bench-minutes beside this run's
-BUDGET = [("own block benches", None, 60), ("tuning", "tuning", 60), ("step", "step", 60),
-          ("cycles", "cycles", 90), ("power", "power", 45),
-          ("model, logic, reset, flow", "not built", 40), ("spur, spe, jitter", "not built", 90),
-          ("the drawn ring", "not built", 30)]
-print("==== CI budget, bench-minutes of wall time (architecture, section 7)")
+# CI budget (architecture, section 7): each line's CPU-minutes beside this run's
+BUDGET = [("own block benches", None, 60), ("tuning", "tuning", 45), ("step", "step", 45),
+          ("cycles", "cycles", 75), ("power", "power", 40),
+          ("model (3 corners), logic, reset", "not built", 40), ("flow", "not built", 15),
+          ("spur", "not built", 40), ("spe", "not built", 80), ("jitter", "not built", 20),
+          ("the drawn ring", "not built", 10)]
+print("==== CI budget, CPU-minutes of ngspice (architecture, section 7)")
 own_times = ROOT / "build" / "tests" / "times.json"
 own = json.loads(own_times.read_text()) if own_times.exists() else None
 total = 0.0
 for label, bench, line in BUDGET:
     if bench is None:
         if own is None:
-            print(f"  {label:28s} {'no times (the own tests did not finish)':>24s} line {line}")
+            print(f"  {label:32s} {'no times (the own tests did not finish)':>24s} line {line}")
             continue
-        runs, minutes = len(own), sum(own.values()) / 60
+        cpu = [v.get("cpu_s") for v in own.values()]
+        runs, minutes = len(cpu), sum(c for c in cpu if c is not None) / 60
+        wall = sum(v["wall_s"] for v in own.values()) / 60
+        short = sum(1 for c in cpu if c is None)
+        if short:
+            print(f"  {label}: {short} runs ended with no CPU time (not counted)")
     elif bench == "not built":
-        print(f"  {label:28s} {'not built':>24s} line {line}")
+        print(f"  {label:32s} {'not built':>24s} line {line}")
         continue
     else:
-        secs = [v["time_s"][-1] for v in figures.get(bench, {}).values() if "time_s" in v]
-        runs, minutes = len(secs), sum(secs) / 60
+        done = [v for v in figures.get(bench, {}).values() if "cpu_s" in v]
+        runs = len(done)
+        minutes = sum(v["cpu_s"][-1] for v in done) / 60
+        wall = sum(v["time_s"][-1] for v in done) / 60
     total += minutes
     over = "  over its line" if minutes > line else ""
-    print(f"  {label:28s} {runs:3d} runs {minutes:8.1f} min   line {line}{over}")
-print(f"  {'built benches, total':28s}          {total:8.1f} min   line {sum(b[2] for b in BUDGET)}")
+    print(f"  {label:32s} {runs:3d} runs {minutes:8.1f} CPU-min ({wall:7.1f} wall)   line {line}{over}")
+print(f"  {'built benches, total':32s}          {total:8.1f} CPU-min   line 480 for the whole")
 
 print(f"==== signoff verdict: {report['verdict']}")
 print(f"{n_pass} passed, {n_fail} failed")

@@ -5,9 +5,11 @@ corner variables) or by hand (`python3 benches/NAME.py --corner tt`), in which c
 header is written here from the corner table of the locked limits file. Either way a bench:
   - writes its decks into its own run folder, one ngspice thread a run;
   - fails (exit non-zero) when ngspice fails or a measure it needs is missing;
-  - prints its figures as "name = number" and its own run time as "time_s = N".
+  - prints its figures as "name = number", its own run time as "time_s = N" and the CPU time
+    of its ngspice runs as "cpu_s = N".
 """
 import argparse
+import fcntl
 import os
 import re
 import resource
@@ -153,6 +155,43 @@ osdi '{OSDI}/mosvar.osdi'
 
 WALL_FACTOR = 4
 
+# At most one ngspice run a core on the machine, whoever starts it (the sign-off's benches and the
+# own tests together): a run takes a slot file's lock for its whole life. A run started at a lower
+# priority (the own tests) takes a slot only while another is free, so the sign-off's runs are
+# never kept waiting by it for long.
+SLOTS = int(os.environ.get("COEDRA_SLOTS", str(os.cpu_count() or 1)))
+SLOT_DIR = Path(os.environ.get("COEDRA_SLOT_DIR", "/tmp/coedra-ngspice-slots"))
+
+
+def _try_slots(exclude=None):
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    for k in range(SLOTS):
+        if k == exclude:
+            continue
+        f = open(SLOT_DIR / f"slot{k}", "w")
+        try:
+            fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return k, f
+        except BlockingIOError:
+            f.close()
+    return None, None
+
+
+def slot():
+    """Wait for a free ngspice slot; returns the open, locked file (closing it frees the slot)."""
+    low = os.nice(0) > 0
+    while True:
+        k, f = _try_slots()
+        if f is not None:
+            if not low:
+                return f
+            k2, f2 = _try_slots(exclude=k)
+            if f2 is not None:
+                f2.close()
+                return f
+            f.close()
+        time.sleep(1.0 if low else 0.2)
+
 
 def ngspice(deck_text, workdir, name="deck", timeout_s=3600, extra_osdi=(), fallbacks=()):
     """Write DECK into WORKDIR and run ngspice in batch mode; return the log text.
@@ -184,12 +223,15 @@ def _ngspice(deck_text, workdir, name, timeout_s, extra_osdi):
     def cpu_limit():
         resource.setrlimit(resource.RLIMIT_CPU, (int(timeout_s), int(timeout_s) + 10))
 
+    held = slot()
     try:
         r = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=workdir,
                            timeout=WALL_FACTOR * timeout_s, capture_output=True, text=True,
                            preexec_fn=cpu_limit)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice had no result after {WALL_FACTOR * timeout_s} s of wall time on {deck}")
+    finally:
+        held.close()
     text = log.read_text() if log.exists() else ""
     if r.returncode == -signal.SIGXCPU:
         raise BenchError(f"ngspice used its {timeout_s} s of CPU time on {deck}")
@@ -330,6 +372,8 @@ def main(bench, run, argv=None):
         print(f"{bench}: FAILED at {corner.tag}: {e}", file=sys.stderr, flush=True)
         ok = False
     figure("time_s", time.time() - t0, "{:.1f}")
+    child = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", child.ru_utime + child.ru_stime, "{:.1f}")
     # the run's figures beside its decks, with the command that made them (for the datasheet)
     if corner.under_signoff:
         cmd = (f"signoff run signoff/coedra.toml: bench {bench} at {corner.name}, "
