@@ -21,9 +21,9 @@ xq2 divd divd 0 0 npn13G2 Nx=1
 xq2b divd divd 0 0 npn13G2 Nx=1
 vmbuf i_buf bufd 0
 xq3 bufd bufd 0 0 npn13G2 Nx=1
-* the dlf's preset load: 104 pF behind 300 ohm
+* the dlf's preset load: 156 pF behind 300 ohm
 rpre vpre cpre 300
-cpre cpre 0 104p
+cpre cpre 0 156p
 .options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .control
 tran 2n 8u 0 10n

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Bench cycles (rows cycles_count, cycles_correction): ten reference cycles of the whole transistor loop."""
-import concurrent.futures as cf
 import sys
 from pathlib import Path
 
@@ -12,40 +11,48 @@ import lockmeas  # noqa: E402
 import loop  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim  # noqa: E402
 import tuning  # noqa: E402
 
-# reference 150 ps late, then 150 ps early (offsets are div minus ref)
-PHASES = [-150e-12, 150e-12]
+# one run from one start: the reference 150 ps late (offsets are div minus ref), ten cycles, then
+# the reference stepped 300 ps earlier, so 150 ps early, and ten cycles more
+PHASE = -150e-12
+REF_STEP = -300e-12
 CYCLES = 10
 
 
 def run(corner):
-    # one ngspice run a phase, side by side: each finds its own start
-    with cf.ThreadPoolExecutor(max_workers=len(PHASES)) as ex:
-        runs = list(ex.map(lambda k: loop.run(corner, "cycles", "cycles", [PHASES[k]], ring=True,
-                                              sub=f"run{k + 1}"), range(len(PHASES))))
+    # the pump code from Kv counted at vlo and vhi on the band, as the logic's calibration does
+    band = loop.START[corner.name]["band"]
+    kv, f_lo, f_hi, sim = tuning.kv_counted(corner, band, bench="cycles")
+    code = trim.code(kv, loop.N)
+    coedra.figure("kv_counted_mhz_per_v", kv / 1e6)
+    coedra.figure("trim_code", code, "{:d}")
 
-    # the tuning bench's own measure at the first run's held band and voltage, beside the loop's
-    # frequency there (design review R-7)
-    held = runs[0].held[0]
+    res = loop.run(corner, "cycles", "cycles", [PHASE], code, ring=True, ref_step=REF_STEP)
+    if len(res.steps) != 1:
+        raise coedra.BenchError("cycles deck: no reference step after the first ten cycles")
+    res.print_start()
+
+    # the tuning bench's own measure at the held band and voltage, beside the loop's frequency
+    # there (design review R-7)
+    held = res.held[0]
     f_loop = loop.N / (loop.TREF + held["drift_ps"] * 1e-12) / 1e9
-    f_tuning = tuning.Sim(corner, bench="cycles").point(corner.temp, loop.START[corner.name]["band"],
-                                                         held["vhold"] / corner.vdd, f_loop, "held")
+    f_tuning = sim.point(corner.temp, band, held["vhold"] / corner.vdd, f_loop, "held")
     coedra.figure("loop_ghz_held", f_loop, "{:.5f}")
     coedra.figure("tuning_ghz_held", f_tuning, "{:.5f}")
     coedra.figure("tuning_vs_loop_pct", 100 * (f_tuning / f_loop - 1), "{:.3f}")
 
+    ring = lockmeas.rising_edges(res.t, res.v["v(xcore.outp)"] - res.v["v(xcore.outn)"], 0.0)
+    t_run = res.release[0]["run_rise"]
+    t_step = res.steps[0]["at"]
     count_error = 0
     pulls = []
     rows = []
-    for k, res in enumerate(runs):
-        res.print_start(f"_run{k + 1}")
-        ring = lockmeas.rising_edges(res.t, res.v["v(xcore.outp)"] - res.v["v(xcore.outn)"], 0.0)
-        t_run = res.release[0]["run_rise"]
-        edges, offsets = res.offsets(t_run, t_run + (CYCLES + 2) * loop.TREF)
+    for k, (t0, t1) in enumerate(((t_run, t_step), (t_step, res.t_stop))):
+        edges, offsets = res.offsets(t0, t1)
         if len(edges) < CYCLES + 1:
-            raise coedra.BenchError(f"run {k + 1}: {len(edges)} divided edges after the release, "
-                                    f"need {CYCLES + 1}")
+            raise coedra.BenchError(f"run {k + 1}: {len(edges)} divided edges, need {CYCLES + 1}")
         edges, offsets = edges[:CYCLES + 1], offsets[:CYCLES + 1]
         counts = lockmeas.cycles_between(edges, ring)
         count_error += int(np.sum(np.abs(counts - loop.N)))

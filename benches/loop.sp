@@ -66,6 +66,7 @@ Ikick vcc xcore.xring.p1 PWL({kick})
 * Newton from the kit's defaults ends in NaN at ss_hot for some of the servo's holds.
 {nodeset}
 
+* rshunt stays 100 Mohm: at 10 Gohm and more the operating point fails (TSPC dynamic nodes)
 .options klu method={method} reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 .save {saves}
 
@@ -85,6 +86,7 @@ let drift_max = {drift_max}
 let tries_max = {tries_max}
 let dvo_max = {dvo_max}
 let kv_guess = {kv_guess}
+let ref_step = {ref_step}
 
 * start from the operating point, filter and servo held
 let ts = {t_start}
@@ -250,9 +252,10 @@ while irun < nruns
   alter @vrun[pulse] = [ 0 $&vdd $&trun 100p 100p 1 2 ]
   echo "loop_release run $&irun hold_open $&trel run_rise $&trun phase_max $&phmax"
 
-  * power: settling in 25 ns chunks, judged on the last two 100 ns windows up to a bound
-  * The windows end a cycle before the stop, so that every pair is whole. The drift passes through
-  * zero at each turn of the offset's slow swing, so the test must hold at two checks in a row.
+  * power: settling in 25 ns chunks to a fixed bound, stopped early once the drift between the
+  * last two 100 ns windows is within drift_stop_ps at two checks in a row (the windows end a
+  * cycle before the stop, so that every pair is whole; the drift passes through zero at each
+  * turn of the offset's slow swing, hence two checks)
   if mode = 1
     let ts = trun + {t_first}
     let settled = 0
@@ -307,16 +310,30 @@ while irun < nruns
       end
     end
     if settled = 2
-      echo "loop_unsettled at $&tnow"
+      echo "loop_bound at $&tnow"
     end
     let tw = tnow - 200n
     meas tran idd avg i(vdd) from=$&tw to=$&tnow
     meas tran icc avg i(vcc) from=$&tw to=$&tnow
   end
 
-  * cycles: ten reference cycles, then the found state held again
+  * cycles: ten reference cycles, the reference stepped by ref_step and ten more, then the found
+  * state held again
+  * The step is altered while the old and the new waveform are both low, as at the alignment.
   if mode = 2
     let ts = trun + 11 * tref + 4n
+    if ref_step <> 0
+      let kf = floor((ts - td_ref - 4.6n) / tref) + 1
+      let ts = td_ref + kf * tref + 4.6n
+      delete all
+      stop when time > $&ts
+      resume
+      let tnow = time[length(time)-1]
+      let td_ref = td_ref + ref_step
+      alter @vref[pulse] = [ 0 $&vdd $&td_ref 100p 100p 3.9n 8n ]
+      echo "loop_step run $&irun at $&tnow td_ref $&td_ref"
+      let ts = tnow + 11 * tref
+    end
     delete all
     stop when time > $&ts
     resume

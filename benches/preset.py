@@ -14,7 +14,7 @@ BENCH = "preset"
 HERE = Path(__file__).resolve().parent
 STDCELL = coedra.STDCELLS
 CELLS = ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cml2cmos", "bias_gen", "cp", "dlf_phase", "dlf"]
-CS, CH, CC = 3e-12, 3e-12, 96e-12
+CS, CH, CC = 2e-12, 2e-12, 150e-12
 QPKT = 75e-6 * 100e-12
 T = 8e-9
 TD0 = 4e-9          # first guess of the reference's delay
@@ -37,8 +37,15 @@ def rest(c):
 
 
 def sim(c, deck, name, **kw):
+    """A deck's run; a "timestep too small" stop (bias_gen's xq1 in its start at ss_hot) is run
+    once more at 0.8 of its maximum step."""
     d = coedra.rundir(BENCH, c)
-    return coedra.ngspice((HERE / deck).read_text().format(**fields(c, **kw)), d, name), d
+    text = (HERE / deck).read_text()
+    step = fields(c, **kw)["maxstep"]
+    scale = {"n": 1e-9, "p": 1e-12}[step[-1]]
+    finer = dict(kw, maxstep=f"{0.8 * float(step[:-1]) * scale:.4g}")
+    return coedra.ngspice(text.format(**fields(c, **kw)), d, name,
+                          fallbacks=(text.format(**fields(c, **finer)),)), d
 
 
 def dlf_run(c, td, t_pk, t_stop, name, reltol):

@@ -15,13 +15,16 @@ import coedra  # noqa: E402
 import lockmeas  # noqa: E402
 import settle  # noqa: E402
 import loop  # noqa: E402
+import trim  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tuning  # noqa: E402
 
 BENCH = "step"
 FREF = lockmeas.FREF
 TREF = lockmeas.TREF
 M = 7
-TRIM = 16
-TRIM_VARIANT = 10           # R-11's case: the code written during the hold
+TRIM_BEFORE = 10            # R-11's case: the code before the trim rule's is written in the hold
 STEP_PS = 200.0
 TD = 1e-9                   # first reference edge at the source
 START_ERROR = -0.55e-9      # divided edge less reference edge at release
@@ -226,8 +229,8 @@ def edge_time(t, v, vdd):
 
 
 # ------------------------------------------------------------------ short runs
-def blocks_run(corner, d):
-    """The pump at trim 16 driven by the detector with the divided edge first PAIR_PS[0] and then
+def blocks_run(corner, d, code):
+    """The pump at trim CODE driven by the detector with the divided edge first PAIR_PS[0] and then
     PAIR_PS[1] from the reference's, its charge a cycle into the held vs at each, whose slope is
     the pump current that the loop sees; the FVC servo settled with vs held at the guess of the
     lock voltage, its nodes sampled; the FVC source that the pump mirrors out; and ref_rx's
@@ -240,9 +243,9 @@ def blocks_run(corner, d):
     lvl = corner.vdd
     rx = 90e-12                                  # a first figure for the placement only
     text = settle.fill(
-        "step_blocks.sp", tag=corner.tag, header=corner.header_text,
+        "step_blocks.sp", tag=corner.tag, code=code, header=corner.header_text,
         cells=coedra.cells(LEAVES), stdcells=STDCELLS, root=coedra.ROOT, vdd=lvl,
-        vcc=corner.vcc, trim_sources=trim_sources(corner, TRIM), td=f"{TD:g}",
+        vcc=corner.vcc, trim_sources=trim_sources(corner, code), td=f"{TD:g}",
         pw=f"{TREF / 2 - 100e-12:.6g}", tref=f"{TREF:g}", vhold=f"{vg:.4f}",
         vo_start=f"{lvl / 2:g}", lead_ps=f"{PAIR_PS[0]:g}", lag_ps=f"{PAIR_PS[1]:g}",
         td_a=f"{TD + 25e-12 + rx + PAIR_PS[0] * 1e-12:.6g}",
@@ -343,17 +346,17 @@ def timing(variant=False):
             "t_max": t_last + RESPONSE_TIME}
 
 
-def settle_deck(corner, fit, blocks, tm, maxstep, variant=False):
+def settle_deck(corner, fit, blocks, tm, maxstep, code, variant=False):
     t_ref50 = TD + 50e-12 + blocks["rx"]            # reference edge at the detector, first cycle
     # the block's edge at divi, the output stage's delay ahead of div
     x0, y0 = phase_ic(fit, t_ref50 - fit["t_buf"] + (0.0 if variant else START_ERROR))
     t_rel = tm["t_rel"]
     if variant:
-        trims = trim_sources(corner, TRIM, TRIM_VARIANT, tm["t_trim"])
+        trims = trim_sources(corner, TRIM_BEFORE, code, tm["t_trim"])
         t_free = START / 2                           # the servo free through the hold
         t_check0 = t_last = tm["t_max"]              # no check and no step
     else:
-        trims = trim_sources(corner, TRIM)
+        trims = trim_sources(corner, code)
         t_free = t_rel
         t_check0, t_last = tm["t_check0"], tm["t_check_last"]
     c = fit["coef"]
@@ -601,12 +604,18 @@ def run(corner):
     fig = coedra.figure
     faults = []
 
+    # the pump code from Kv counted at vlo and vhi on the band, as the logic's calibration does
+    kv, f_lo, f_hi, _ = tuning.kv_counted(corner, OPERATING[corner.name]["band"], bench=BENCH)
+    code = trim.code(kv, 4 * M)
+    fig("kv_counted_mhz_per_v", kv / 1e6)
+    fig("trim_code", code, "{:d}")
+
     # the filter (seconds), then the two fit runs and the pump and servo run side by side
     caps, wall_caps = timed(caps_run, corner, d)
     vg = OPERATING[corner.name]["vguess"]
     first = parallel([("fit_lo", fit_run, (corner, d, "fit_lo", vg - FIT_DV)),
                       ("fit_hi", fit_run, (corner, d, "fit_hi", vg + FIT_DV)),
-                      ("blocks", blocks_run, (corner, d))])
+                      ("blocks", blocks_run, (corner, d, code))])
     blocks, wall_blocks = first["blocks"]
     try:
         fit = analyse_fit(corner, [first["fit_lo"][0], first["fit_hi"][0]])
@@ -654,10 +663,10 @@ def run(corner):
     tm = timing()
     tv = timing(variant=True)
     second = parallel([
-        ("settle", settle_run, (corner, d, "settle", settle_deck(corner, fit, blocks, tm, MAXSTEP),
+        ("settle", settle_run, (corner, d, "settle", settle_deck(corner, fit, blocks, tm, MAXSTEP, code),
                                 tm)),
         ("variant", settle_run, (corner, d, "variant",
-                                 settle_deck(corner, fit, blocks, tv, MAXSTEP, variant=True),
+                                 settle_deck(corner, fit, blocks, tv, MAXSTEP, code, variant=True),
                                  tv))])
     main, wall_main = second["settle"]
     var, wall_var = second["variant"]

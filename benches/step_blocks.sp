@@ -1,4 +1,4 @@
-* Coedra step bench: pump current, FVC source and servo, receiver delay, {tag}, trim 16
+* Coedra step bench: pump current, FVC source and servo, receiver delay, {tag}, trim {code}
 {header}
 {cells}
 .include {stdcells}

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra  # noqa: E402
 import loop  # noqa: E402
 import outbuf  # noqa: E402
+import trim  # noqa: E402
 
 BENCH = "tuning"
 DECK = coedra.ROOT / "benches" / "tuning.sp"
@@ -338,6 +339,20 @@ class Sim:
                                         f"({e})")
             return self.point(temp, band, frac, guess, tag, slack * 2, method=method,
                               fine=fine)
+
+
+def kv_counted(corner, band, bench=BENCH, sim=None):
+    """Kv (Hz/V) of BAND at the corner's temperature, from its frequencies at vlo and vhi as the
+    logic's calibration counts them; returns (kv, f_lo, f_hi, sim)."""
+    sim = sim or Sim(corner, bench=bench)
+    vmid = corner.vdd / 2
+    lo, hi = (vmid - trim.KV_SPAN / 2) / corner.vdd, (vmid + trim.KV_SPAN / 2) / corner.vdd
+    f = sim.points(corner.temp, [(band, lo, 3.3), (band, hi, 3.7)], "kv")
+    f_lo, f_hi = f[(band, lo)] * 1e9, f[(band, hi)] * 1e9
+    try:
+        return trim.kv_counted(f_lo, f_hi), f_lo, f_hi, sim
+    except ValueError as e:
+        raise coedra.BenchError(str(e))
 
 
 def pilot(sim, temp):

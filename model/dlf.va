@@ -17,10 +17,10 @@ module dlf(vs, vctrl, pt, p1, p2, preset, vpre, vdd, vss);
     electrical vs, vctrl, pt, p1, p2, preset, vpre, vdd, vss;
     electrical f, c;
 
-    parameter real cs      = 3.0e-12  from (0:inf);   // F, sampling, at vs
-    parameter real ch      = 3.0e-12  from (0:inf);   // F, holding, at vctrl
+    parameter real cs      = 2.0e-12  from (0:inf);   // F, sampling, at vs
+    parameter real ch      = 2.0e-12  from (0:inf);   // F, holding, at vctrl
     parameter real cf      = 2.1e-12  from (0:inf);   // F, flying
-    parameter real cc      = 96e-12   from (0:inf);   // F, compensation
+    parameter real cc      = 150e-12  from (0:inf);   // F, compensation
     parameter real ron     = 300.0    from (0:inf);   // ohm, pt, p1, p2 switches on
     parameter real rpre    = 300.0    from (0:inf);   // ohm, preset switches on
     parameter real goff    = 1e-12    from [0:inf);   // S, any switch off

@@ -163,7 +163,45 @@ CANDIDATES = [
 ]
 
 
+# The filter as drawn (xschem/dlf.sch), and the trimmed loops at tt that it was chosen on: the code
+# that the trim rule gives from Kv counted at vlo and vhi on the band (N = 16: band 12, 499.8 MHz/V,
+# code 22; N = 28: band 23, 915.6 MHz/V, code 21), the pump's current at the code scaled by its
+# measured 84.8 uA at code 16, and Kv at lock 0.93 GHz/V (N = 28) and 0.51 GHz/V (N = 16).
+DRAWN = dict(cs=2e-12, ch=2e-12, cf=2.1e-12, cc=150e-12)
+ICP_SCALE = 84.8 / 74.0
+TRIMMED = [
+    ("N = 16, code 22", dict(DRAWN, icp=(10 + 4 * 22) * 1e-6 * ICP_SCALE, kv=0.51e9, f0=2.0e9)),
+    ("N = 28, code 21", dict(DRAWN, icp=(10 + 4 * 21) * 1e-6 * ICP_SCALE, kv=0.93e9, f0=3.5e9)),
+]
+
+
+def drift(offsets, end):
+    """The rows' drift (ps): mean offset over the 100 ns before END less that over the 100 ns
+    before those, offsets a cycle apart from the release."""
+    t = np.arange(len(offsets)) * TREF
+    w1 = (t >= end - 200e-9) & (t < end - 100e-9)
+    w2 = (t >= end - 100e-9) & (t < end)
+    if t[-1] < end - TREF or not w1.any() or not w2.any():
+        raise ValueError("offsets end before the window")
+    return (offsets[w2].mean() - offsets[w1].mean()) * 1e12
+
+
+def chosen():
+    print("| Loop | BW at 0.8x, 1x, 1.25x, MHz | PM, deg | peaking at 1x, dB | "
+          "drift at 500, 600 ns, ps, largest over 0.8x to 1.25x |")
+    print("|---|---|---|---|---|")
+    for name, figures in TRIMMED:
+        spread = [margins(plan(**dict(figures, icp=figures["icp"] * k))) for k in (0.8, 1.0, 1.25)]
+        worst = [max(abs(drift(release(plan(**dict(figures, icp=figures["icp"] * k)), 0.35e-9, 100),
+                               end)) for k in (0.8, 0.9, 1.0, 1.1, 1.25)) for end in (500e-9, 600e-9)]
+        print(f"| {name} | " + ", ".join(f"{m['bw_mhz']:.2f}" for m in spread) + " | "
+              + ", ".join(f"{m['pm_deg']:.1f}" for m in spread) + f" | {spread[1]['peak_db']:.2f} | "
+              + ", ".join(f"{w:.1f}" for w in worst) + " |")
+
+
 def main():
+    chosen()
+    print()
     print("| Loop | BW at 0.8x, 1x, 1.25x, MHz | PM, deg | settled by the rule, ns | "
           "quiet from, ns | mean / drift at 250, 300, 350 ns, ps |")
     print("|---|---|---|---|---|---|")

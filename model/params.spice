@@ -8,7 +8,7 @@
 * FVC: source icp/50, one-shot tpi, servo residue serr
 .param ifvc={icp/50}  tpi=2n  fvc_serr=0
 * filter (architecture, section 2)
-.param cs=3p  ch=3p  cf=2.1p  cc=96p  ron=300  rpre=300  ileak_s=0  ileak_h=0
+.param cs=2p  ch=2p  cf=2.1p  cc=150p  ron=300  rpre=300  ileak_s=0  ileak_h=0
 * vmid from bias_gen, with its output resistance (DR-6: under 0.63 kohm)
 .param vpre={vdd/2}  rvmid=200
 * oscillator: the 3.5 GHz band, Kv = 0.33 f per volt around its centre at 0.6 V

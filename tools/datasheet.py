@@ -316,6 +316,24 @@ Supply order: vdd (1.2 V) must be up before or with vcc (2.5 V), with en low unt
 With vcc up and vdd down, bias_gen's enable level shifter has no defined state, so the block's
 state is unknown until vdd comes up. Power down in the reverse order.
 
+## Static phase error budget
+
+The spe bench will judge the whole (30 mismatch samples a corner, not built yet). Until then each
+term has a line, at the worst corner, from architecture section 7. Systematic terms add, random
+terms (3 sigma) add as root-sum-square.
+
+| Term | Systematic, ps | Random, 3 sigma, ps | Measured by |
+|---|---|---|---|
+| pump up/dn, 1.5 % systematic and 2 % random at a 300 ps reset pulse | 4.5 | 18 | cp bench (mismatch_pct, mismatch_sigma_pct) |
+| pfd width mismatch | 5 | | pfd bench (mismatch_ps) |
+| FVC main-to-replica, 2 % random of Tref/50 | 2 | 9.6 | fvc_mismatch bench |
+| leakage at 105 C | 10 | | preset bench (leak_na), fvc bench (run_off_leak_fa) |
+| switch injection | 10 | | step bench (term_rest_ps) |
+| dlf_phase and preset-switch charge | 10 | | step bench (term_rest_ps) |
+| pump charge across the lock range, 0.5 fC from mid range at 0.2 and 0.8 vdd | 7 | | cp bench (pair_q_dev_fc) |
+| dummy-node buffer's random offset, 0.14 fC a mV | | 15 | cp bench |
+| sum | 48.5 | 25.3 | |
+
 ## Binding rows of the specification
 
 {results_table(table)}

@@ -487,13 +487,13 @@ C {lab_pin.sym} 1480 2950 0 0 {name=l287 lab=vin}
 C {lab_pin.sym} 1440 2920 0 0 {name=l288 lab=shib}
 C {lab_pin.sym} 1480 2890 0 0 {name=l289 lab=vhi}
 C {lab_pin.sym} 1480 2920 0 0 {name=l290 lab=vdd}
-T {tail 40 uA} 1820 2845 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 2920 0 0 {name=MTTP l=2u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 80 uA: slews the dlf preset load of 156 pF within the bias wait} 1820 2845 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 2920 0 0 {name=MTTP l=2u w=11.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 2950 0 0 {name=l291 lab=tail}
 C {lab_pin.sym} 1860 2920 0 0 {name=l292 lab=g1}
 C {lab_pin.sym} 1900 2890 0 0 {name=l293 lab=vcc}
 C {lab_pin.sym} 1900 2920 0 0 {name=l294 lab=vcc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 2920 0 0 {name=MTTC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 2920 0 0 {name=MTTC l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 2950 0 0 {name=l295 lab=tail}
 C {lab_pin.sym} 2280 2920 0 0 {name=l296 lab=g2}
 C {lab_pin.sym} 2320 2890 0 0 {name=l297 lab=vcc}

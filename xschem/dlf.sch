@@ -18,20 +18,20 @@ C {ipin.sym} -400 -50 0 0 {name=p6 lab=preset}
 C {ipin.sym} -400 -20 0 0 {name=p7 lab=vpre}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=vss}
-T {Cs 3.0 pF sampling} 140 -275 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CS w=44.7u l=44.7u m=1 model=cap_cmim spiceprefix=X}
+T {Cs 2.0 pF sampling} 140 -275 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CS w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l1 lab=vs}
 C {lab_pin.sym} 200 -170 0 0 {name=l2 lab=vss}
-T {Ch 3.0 pF holding} 560 -275 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 620 -200 0 0 {name=CH w=44.7u l=44.7u m=1 model=cap_cmim spiceprefix=X}
+T {Ch 2.0 pF holding} 560 -275 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 620 -200 0 0 {name=CH w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l3 lab=vctrl}
 C {lab_pin.sym} 620 -170 0 0 {name=l4 lab=vss}
 T {Cf 2.1 pF: one plate on vss, Req = 1/(fref Cf)} 980 -275 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -200 0 0 {name=CF w=37.4u l=37.4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 -230 0 0 {name=l5 lab=cf}
 C {lab_pin.sym} 1040 -170 0 0 {name=l6 lab=vss}
-T {Cc 96 pF (16 x 6 pF): integral path} 1400 -275 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 -200 0 0 {name=CC w=63.2u l=63.2u m=16 model=cap_cmim spiceprefix=X}
+T {Cc 150 pF (25 x 6 pF): integral path, zero at 280 kHz} 1400 -275 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 -200 0 0 {name=CC w=63.2u l=63.2u m=25 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1460 -230 0 0 {name=l7 lab=cc}
 C {lab_pin.sym} 1460 -170 0 0 {name=l8 lab=vss}
 T {drivers: xb = inv(x), xn = inv(small inv(x)): equal loads, 20 ps skew} 1820 -275 0 0 0.18 0.18 {}

@@ -19,7 +19,6 @@ FREF = lockmeas.FREF
 TREF = lockmeas.TREF
 M = 7
 N = 4 * M
-TRIM = 16
 # 15 ps (architecture, section 7); LOOP_MAXSTEP sets another for the recorded comparison
 MAXSTEP = os.environ.get("LOOP_MAXSTEP", "15p")
 # Gear, since trap stopped on "timestep too small" at every corner, self-heating on or off
@@ -72,27 +71,28 @@ def bias_nodeset(corner, inst):
     return "\n".join(f".nodeset v({inst}.{n})={v:g}" for n, v in NODESET[corner.name].items())
 
 
-def deck(corner, mode, phases, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
-         saves=SAVES, maxstep=MAXSTEP):
-    """Text of benches/loop.sp for CORNER. MODE "power" settles after one release in chunks of
-    T_CHUNK from T_FIRST until the offset's drift is at most DRIFT_STOP_PS at two checks in a row
-    (bounded by T_LAST); MODE "cycles" runs ten reference cycles after each release. PHASES: the
-    offset (div minus ref, s) at each release."""
+def deck(corner, mode, phases, trim, t_first=0.0, t_last=0.0, t_chunk=25e-9, drift_stop_ps=0.0,
+         ref_step=0.0, saves=SAVES, maxstep=MAXSTEP):
+    """Text of benches/loop.sp for CORNER with the pump at code TRIM. MODE "power" settles after one
+    release in chunks of T_CHUNK from T_FIRST to the bound T_LAST, and stops early once the
+    offset's drift is at most DRIFT_STOP_PS at two checks in a row; MODE "cycles" runs ten
+    reference cycles after each release, and with REF_STEP (s) steps the reference by it and runs
+    ten more. PHASES: the offset (div minus ref, s) at each release."""
     start = START[corner.name]
     lvl = lambda b: f"{corner.vdd if b else 0:g}"  # noqa: E731
     pins = {}
-    for name, value, n in (("band", start["band"], 5), ("trim", TRIM, 5), ("m", M - 4, 2)):
+    for name, value, n in (("band", start["band"], 5), ("trim", trim, 5), ("m", M - 4, 2)):
         for k, b in enumerate(coedra.bits(value, n)):
             pins[f"{name}{n - 1 - k}"] = lvl(b)
     kicks = " ".join(f"{t}n 0 {t}.05n 100u {t}.15n 100u {t}.2n 0"
                      for t in range(1, int(KICK_END * 1e9), 5))
     # every bound of the run, for tran's stop time (the control script stops well before)
     t_max = T_START + (TRIES_MAX + 1) * len(phases) * (TSETTLE + (NMEAS + 2) * TREF) + \
-        len(phases) * (8 * TREF + max(t_last + t_chunk, 12 * TREF)) + 100e-9
+        len(phases) * (8 * TREF + max(t_last + t_chunk, 24 * TREF)) + 100e-9
     fill = dict(
         tag=corner.tag, header=corner.header_text, cells=coedra.cells(LEAVES), stdcells=STDCELLS,
         levels=coedra.levels(LEVELS), vdd=f"{corner.vdd:g}", vcc=f"{corner.vcc:g}", m=M,
-        band=start["band"], trim=TRIM, td_ref="10n", vhold=f"{start['vctrl']:.5f}",
+        band=start["band"], trim=trim, td_ref="10n", ref_step=f"{ref_step:.6g}", vhold=f"{start['vctrl']:.5f}",
         kick=kicks, kick_end_ns=f"{KICK_END * 1e9:g}", saves=" ".join(saves),
         mode={"power": 1, "cycles": 2}[mode], nruns=len(phases),
         phase_select="\n".join(f"  if irun = {k + 1}\n    let phase = {p:.6g}\n  end"
@@ -146,7 +146,8 @@ class Run:
         self.release = records(log, "loop_release")
         self.servo = records(log, "loop_servo_held")
         self.servo_free = records(log, "loop_servo_free")
-        self.unsettled = records(log, "loop_unsettled")
+        self.bound = records(log, "loop_bound")
+        self.steps = records(log, "loop_step")
         if not self.held or len(self.held) != len(self.aligned) or len(self.held) != len(self.release):
             raise coedra.BenchError("loop deck: a run ended before its release")
         for rel in self.release:
@@ -182,18 +183,20 @@ class Run:
             coedra.figure(f"servo_held_ns{suffix}", self.servo[0]["at"] * 1e9, "{:.1f}")
 
 
-def run(corner, bench, mode, phases, ring=False, clk=False, sub=None, **kw):
-    """Run the loop deck for BENCH in its run folder (or its subfolder SUB); return the Run."""
+def run(corner, bench, mode, phases, trim, ring=False, clk=False, sub=None, **kw):
+    """Run the loop deck for BENCH, the pump at code TRIM, in its run folder (or its subfolder
+    SUB); return the Run."""
     saves = SAVES + (RING if ring else []) + (CLK if clk else [])
     folder = coedra.rundir(bench, corner, sub)
     try:
-        log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, **kw), folder, "loop",
-                                     timeout_s=4 * 3600)
+        log = coedra.ngspice_paused(deck(corner, mode, phases, trim, saves=saves, **kw), folder,
+                                     "loop", timeout_s=4 * 3600)
     except coedra.BenchError as e:
         if MAXSTEP_FALLBACK is None or "timestep too small" not in str(e).lower():
             raise
         print(f"{bench}: timestep too small at {MAXSTEP}, run again at {MAXSTEP_FALLBACK}", file=sys.stderr)
         coedra.figure("fallback_maxstep_ps", float(MAXSTEP_FALLBACK[:-1]), "{:g}")
-        log = coedra.ngspice_paused(deck(corner, mode, phases, saves=saves, maxstep=MAXSTEP_FALLBACK,
-                                         **kw), folder, "loop", timeout_s=4 * 3600)
+        log = coedra.ngspice_paused(deck(corner, mode, phases, trim, saves=saves,
+                                         maxstep=MAXSTEP_FALLBACK, **kw), folder, "loop",
+                                    timeout_s=4 * 3600)
     return Run(corner, folder, log, saves)
