@@ -10,8 +10,8 @@ HERE = Path(__file__).resolve().parent
 T_STOP = 8e-6
 T_EN = 1e-6
 T_START = 0.5e-6
-NODES = ["en", "vsel1", "vsel0", "icp_ref", "i_ring", "i_ctl", "i_div", "i_buf", "vpre", "vdd",
-         "vcc", "0"]
+NODES = ["en", "vsel1", "vsel0", "icp_ref", "i_ring", "i_ctl", "i_div", "i_buf", "vpre", "enhb",
+         "vdd", "vcc", "0"]
 
 
 def run(c):

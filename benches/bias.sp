@@ -7,7 +7,7 @@ vcc vcc 0 {vcc}
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 vs1 vsel1 0 pwl(0 0 6u 0 6.01u {vdd})
 vs0 vsel0 0 pwl(0 0 4u 0 4.01u {vdd} 6u {vdd} 6.01u 0)
-xb en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xb en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * loads like the blocks': an nmos diode (cp), npn13G2 diodes (ring, buffer; two for the

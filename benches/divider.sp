@@ -16,9 +16,9 @@ Vm1 m1 0 PWL({m1})
 Vm0 m0 0 PWL({m0})
 
 * bias, control stage and ring as in pll_core
-xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
-xctl vc tune i_ctl vdd vcc 0 vco_ctl
-xring tune band band band band band outp outn i_ring vcc 0 vco_ring
+xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
+xctl vc tune i_ctl enhb vdd vcc 0 vco_ctl
+xring tune band band band band band outp outn i_ring enhb vcc 0 vco_ring
 
 * output buffer into the pads' 150 fF
 xbuf outp outn clk_p clk_n i_buf vcc 0 outbuf

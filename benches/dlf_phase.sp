@@ -36,7 +36,7 @@ Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel_end} 0)
 
 * detector, pump, filter phases and filter
 xpfd ref div en up upb dn dnb vdd 0 pfd
-xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * trim code 16

@@ -11,7 +11,7 @@ Ven en 0 {vdd}
 Vlo lo 0 0
 * vsel 00 (vmid), or 10 (vhi) until the vsel step back to vmid, as after Kv calibration
 Vsel1 vsel1 0 PWL(0 {vsel1} {t_vsel} {vsel1} {t_vsel_end} 0)
-xbias en vsel1 lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en vsel1 lo icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * bias_gen's other outputs into the input diodes of the ring, the two dividers and the buffer

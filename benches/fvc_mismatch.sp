@@ -14,7 +14,7 @@ Vt2 trim2 0 {trim2}
 Vt1 trim1 0 {trim1}
 Vt0 trim0 0 {trim0}
 * bias, its HBT outputs into diodes like the ring, divider and buffer inputs
-xbias en lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en lo lo icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * bias_gen's core at its working point as the operating point's first guess; some mismatch

@@ -35,7 +35,7 @@ Cdiv div 0 20f
 
 * detector held off by run low while preset is on (DR-6), pump idle
 xpfd ref div lo up upb dn dnb vdd 0 pfd
-xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * trim code 16

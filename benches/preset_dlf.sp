@@ -39,7 +39,7 @@ xpfd ref div en up upb dn dnb vdd 0 pfd
 xph ref div up dn pt p1 p2 vdd 0 dlf_phase
 * the filter phases' rest state as the operating point's first guess
 .nodeset v(xph.fx)={vdd} v(xph.fy)=0 v(xph.fqb)={vdd} v(xph.q)=0 v(xph.clr)={vdd} v(xph.rst)=0
-xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * bias_gen's core at its working point as the operating point's first guess, the lock benches'

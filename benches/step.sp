@@ -45,7 +45,7 @@ xdlf vs vctrl pt p1 p2 preset vpre vdd 0 dlf
 .nodeset v(xph.fx)={vdd} v(xph.fy)=0 v(xph.fqb)={vdd} v(xph.q)=0 v(xph.clr)={vdd} v(xph.rst)=0
 
 * bias, its HBT outputs into the input diodes of the ring, the two dividers and the buffer
-xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * bench: ammeter in the pump's reference
 Vicp icp_ref icp_cp 0
 xqring i_ring i_ring ering 0 npn13G2 Nx=2
@@ -58,7 +58,7 @@ xqbuf i_buf i_buf ebuf 0 0 npn13G2_5t Nx=1
 xrbuf ebuf 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
 
 * vctrl's load: vco_ctl on transistors, its tune output into a diode like the ring's tune input
-xctl vctrl tune i_ctl vdd vcc 0 vco_ctl
+xctl vctrl tune i_ctl enhb vdd vcc 0 vco_ctl
 xqtune tune tune etune 0 npn13G2 Nx=1
 xrtune etune 0 0 rppd w=1e-6 l=7.42e-6 m=1 b=0
 

@@ -37,7 +37,7 @@ Vpen pen 0 PWL(0 0 {t_pfd} 0 {t_pfd_end} {vdd} {t_pfd_off} {vdd} {t_pfd_off_end}
 xpfd ref div pen up upb dn dnb vdd 0 pfd
 
 * bias
-xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * bench: ammeter in the pump's reference

@@ -15,7 +15,7 @@ Vm0 m0 0 {vdd}
 {band_sources}
 
 * bias
-xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * icp_ref's load: the pump's input diode, estimated by one nmos diode
 xmicp icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
@@ -23,8 +23,8 @@ xmicp icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Vctrl vctrl 0 {vctrl}
 
 * oscillator with its real loads
-xctl vctrl tune i_ctl vdd vcc 0 vco_ctl
-xring tune band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
+xctl vctrl tune i_ctl enhb vdd vcc 0 vco_ctl
+xring tune band4 band3 band2 band1 band0 outp outn i_ring enhb vcc 0 vco_ring
 xbuf outp outn clk_p clk_n i_buf vcc 0 outbuf
 Cop clk_p 0 150f
 Con clk_n 0 150f
@@ -44,7 +44,8 @@ Ikick vcc xring.p1 PWL(0 0 {kicks})
 * bias cores' nodes from the loop deck's operating point at the corner
 {nodeset}
 
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
+* rshunt 1e12: at 1e8 the node shunts lifted the ring's tail base line 7 to 9 mV
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
 .save v(div) v(ck4) v(xdivm.divi)
 .control
 set wr_singlescale

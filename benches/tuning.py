@@ -53,9 +53,9 @@ def vce_list(cells, full_div2):
     out = []
     for sub, inst, nodes in [
             ("bias_gen", "xbias", ["en", "0", "0", "icp_ref", "i_ring", "i_ctl", "i_div", "i_buf",
-                                   "vpre", "vdd", "vcc", "0"]),
+                                   "vpre", "enhb", "vdd", "vcc", "0"]),
             ("vco_ring", "xring", ["tune", "band4", "band3", "band2", "band1", "band0", "outp",
-                                   "outn", "i_ring", "vcc", "0"]),
+                                   "outn", "i_ring", "enhb", "vcc", "0"]),
             ("outbuf", "xbuf", ["outp", "outn", "clk_p", "clk_n", "i_buf", "vcc", "0"]),
             ("cml_div2", "xd1", ["outp", "outn", "d1p", "d1n", "i_div", "vcc", "0"])] + (
             [("cml_div2", "xd2", ["d1p", "d1n", "d2p", "d2n", "i_div", "vcc", "0"])]

@@ -14,9 +14,9 @@ Vband1 band1 0 {band1}
 Vband0 band0 0 {band0}
 
 * bias, control stage and ring as in pll_core
-xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
-xctl vc tune i_ctl vdd vcc 0 vco_ctl
-xring tune band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
+xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
+xctl vc tune i_ctl enhb vdd vcc 0 vco_ctl
+xring tune band4 band3 band2 band1 band0 outp outn i_ring enhb vcc 0 vco_ring
 
 * the ring's loads: output buffer into the pads' 150 fF (its supply through Vbuf), both
 * dividers on i_div
@@ -36,7 +36,8 @@ Ikick vcc xring.p1 PWL({kick})
 {nodeset}
 
 * the whole-loop bench's options; KLU left out, slower on this deck
-.options method={method} reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
+* rshunt 1e12: at 1e8 the node shunts lifted the ring's tail base line 7 to 9 mV
+.options method={method} reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
 
 * one run from the operating point for each band and control voltage
 .control

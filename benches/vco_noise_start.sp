@@ -7,14 +7,14 @@ Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
 Ven en 0 pwl(0 0 {ten} 0 {ten_r} {vdd})
 {band_sources}
-xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en 0 0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * the dlf's preset load on vpre: 104 pF behind 300 ohm
 Rpre vpre vc 300
 Cpre vc 0 104p
-xctl vc tune i_ctl vdd vcc 0 vco_ctl
+xctl vc tune i_ctl enhb vdd vcc 0 vco_ctl
 * bench: ammeter on the tune current
 Vmt tune tunem 0
-xring tunem band4 band3 band2 band1 band0 outp outn i_ring vcc 0 vco_ring
+xring tunem band4 band3 band2 band1 band0 outp outn i_ring enhb vcc 0 vco_ring
 * bench: each stage's outputs tied by 10 ohm, so the ring rests at its balance, which leaves its
 * tune pin as it is and lets the 8 us run take 2 ns steps
 Rhold1 xring.p1 xring.n1 10

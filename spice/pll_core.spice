@@ -23,10 +23,10 @@ xcp up upb dn dnb vs icp_ref trim4 trim3 trim2 trim1 trim0 ifvc vdd vss cp
 xfvc div ref ifvc en run_loop vs vdd vss fvc
 xdlf vs vctrl pt p1 p2 preset vpre vdd vss dlf
 * bias: i_div (200 uA) feeds both CML dividers' ibias pins; their matched npn diodes share it
-xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc vss bias_gen
+xbias en vsel1 vsel0 icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc vss bias_gen
 * oscillator and output
-xctl vctrl tune i_ctl vdd vcc vss vco_ctl
-xring tune band4 band3 band2 band1 band0 outp outn i_ring vcc vss vco_ring
+xctl vctrl tune i_ctl enhb vdd vcc vss vco_ctl
+xring tune band4 band3 band2 band1 band0 outp outn i_ring enhb vcc vss vco_ring
 xbuf outp outn clk_p clk_n i_buf vcc vss outbuf
 * feedback divider: /2, /2, CML to CMOS, /M
 xd1 outp outn d1p d1n i_div vcc vss cml_div2

@@ -17,6 +17,7 @@ C {opin.sym} -400 160 0 0 {name=p12 lab=i_ctl}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=i_div}
 C {opin.sym} -400 -20 0 0 {name=p7 lab=i_buf}
 C {opin.sym} -400 10 0 0 {name=p8 lab=vpre}
+C {opin.sym} -400 190 0 0 {name=p13 lab=enhb}
 C {iopin.sym} -400 40 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=vcc}
 C {iopin.sym} -400 100 0 0 {name=p11 lab=vss}

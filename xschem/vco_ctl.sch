@@ -8,6 +8,7 @@ T {vco_ctl: vctrl to the ring's tune current} -400 -800 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=vctrl}
 C {opin.sym} -400 -520 0 0 {name=p2 lab=tune}
 C {iopin.sym} -400 -360 0 0 {name=p6 lab=i_ctl}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=enhb}
 C {iopin.sym} -400 -480 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -440 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -400 -400 0 0 {name=p5 lab=vss}
@@ -66,7 +67,13 @@ C {lab_pin.sym} 660 230 0 0 {name=l34 lab=y}
 C {lab_pin.sym} 620 260 0 0 {name=l35 lab=vcc}
 C {lab_pin.sym} 660 290 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 660 260 0 0 {name=l37 lab=vss}
-T {MRY: weak reset of y while i_ctl is off} 580 310 0 0 0.2 0.2 {}
+T {MRY: bleed of y while i_ctl is off} 580 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 260 0 0 {name=MRE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 230 0 0 {name=l50 lab=y}
+C {lab_pin.sym} 2220 260 0 0 {name=l51 lab=enhb}
+C {lab_pin.sym} 2260 290 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 2260 260 0 0 {name=l53 lab=vss}
+T {MRE: hard reset of y while en is low; CY empty within 0.1 us, so any disable re-arms the fast charge} 2180 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=RS1 w=2e-6 l=9.23e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 960 230 0 0 {name=l38 lab=ts}
 C {lab_pin.sym} 960 290 0 0 {name=l39 lab=s1}
