@@ -21,7 +21,13 @@ DV_KV = 0.05
 # then 8 settling cycles)
 T_COUNT = 1.09e-6
 T_EN = 0.2e-6
-T_STOP = 8.0e-6
+T_FIN = 8.0e-6
+# disables after the first start, each T_ON after the enable before it (R-20)
+T_OFF = [(2e-6, "2us"), (20e-6, "20us")]
+T_ON = 7.8e-6
+# the start-up run's largest step: its truncation error sets the step, long while en is low (at
+# 2 ns throughout the counts moved by at most 0.003 points and the run took five times the CPU)
+TMAX = 50e-9
 # the noise deck's tune current may differ from the tuning bench's deck by this much
 DC_MATCH = 2e-3
 # tuning path: bias_gen's i_ctl, vco_ctl, the ring's tune diode and stage 1's tune mirror with its
@@ -234,15 +240,25 @@ def write_contributors(path, f, devices):
 
 def startup(c, band):
     rd = coedra.rundir(BENCH, c, "start")
-    step = 2e-9
+    step, tmax = 2e-9, TMAX
+    en = [(0, 0), (T_EN, 0), (T_EN + 1e-9, c.vdd)]
+    t_on = [T_EN]
+    for t_off, _ in T_OFF:
+        t0 = t_on[-1] + T_ON
+        t_on.append(t0 + t_off)
+        en += [(t0, c.vdd), (t0 + 1e-9, 0), (t_on[-1], 0), (t_on[-1] + 1e-9, c.vdd)]
+    t_stop = t_on[-1] + T_COUNT + 0.2e-6
     text = fill("vco_noise_start.sp", band=band, tag=c.tag, header=c.header_text,
                 cells=coedra.cells(CELLS), vdd=c.vdd, vcc=c.vcc,
                 band_sources=band_sources(c, band), ten=f"{T_EN:g}",
-                ten_r=f"{T_EN + 1e-9:g}", step=f"{step:g}", tstop=f"{T_STOP:g}",
-                tfin0=f"{T_STOP - 0.5e-6:g}", tlate0=f"{T_STOP - 2.5e-6:g}",
-                tlate1=f"{T_STOP - 2e-6:g}", tcount=f"{T_EN + T_COUNT:g}")
+                toff1=f"{T_OFF[0][0]:g}", toff2=f"{T_OFF[1][0]:g}",
+                en_pwl=" ".join(f"{t:.6g} {v:g}" for t, v in en),
+                step=f"{step:g}", tmax=f"{tmax:g}", tstop=f"{t_stop:.6g}", tfin=f"{T_FIN:g}",
+                tfin0=f"{T_FIN - 0.5e-6:g}", tlate0=f"{T_FIN - 2.5e-6:g}",
+                tlate1=f"{T_FIN - 2e-6:g}", tcount=f"{T_EN + T_COUNT:g}",
+                tcount1=f"{t_on[1] + T_COUNT:.6g}", tcount2=f"{t_on[2] + T_COUNT:.6g}")
     log = coedra.ngspice(text, rd, "start")
-    if coedra.meas(log, "t_end") < T_STOP * (1 - 1e-6):
+    if coedra.meas(log, "t_end") < t_stop * (1 - 1e-6):
         raise coedra.BenchError("start-up run short of its stop time")
     fin = coedra.meas(log, "i_fin")
     coedra.figure("ictl_final_ua", fin * 1e6)
@@ -255,6 +271,12 @@ def startup(c, band):
     # the largest and least main tail from the first count on, through the fast charge's end
     coedra.figure("ring_main_high_pct", (coedra.meas(log, "main_high") / main - 1) * 100)
     coedra.figure("ring_main_low_pct", (coedra.meas(log, "main_low") / main - 1) * 100)
+    # the first count after each re-enable, against the first start's final values
+    for k, (_, key) in enumerate(T_OFF, 1):
+        coedra.figure(f"tune_err_pct_reen{key}", (coedra.meas(log, f"i_reen{k}") / fin - 1) * 100)
+        coedra.figure(f"tail_err_pct_reen{key}", (coedra.meas(log, f"main_reen{k}") / main - 1) * 100)
+        coedra.figure(f"latch_err_pct_reen{key}",
+                      (coedra.meas(log, f"latch_reen{k}") / latch - 1) * 100)
 
 
 def run(c):

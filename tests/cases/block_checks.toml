@@ -102,7 +102,8 @@ check = [
 ]
 
 
-# R-4 and R-10: the tuning path's frequency noise at the 3.5 GHz band, and the tune current's start-up
+# R-4, R-10 and R-20: the tuning path's frequency noise at the 3.5 GHz band, and the tune current's
+# and the ring's tails' start-up, first and after a disable
 [bench.vco_noise]
 corners = ["tt", "ss_hot", "ff_cold"]
 check = [
@@ -115,6 +116,12 @@ check = [
   { figure = "fnoise_ring_bias_hz_50mhz", max = 30 },
   { figure = "ring_main_settle_err_pct", min = -1, max = 1 },   # the tails within 1 % at the first count
   { figure = "ring_latch_settle_err_pct", min = -1, max = 1 },
+  { figure = "tune_err_pct_reen2us", min = -1, max = 1 },       # R-20: the same after a 2 us disable
+  { figure = "tail_err_pct_reen2us", min = -1, max = 1 },
+  { figure = "latch_err_pct_reen2us", min = -1, max = 1 },
+  { figure = "tune_err_pct_reen20us", min = -1, max = 1 },      # R-20: and after a 20 us disable
+  { figure = "tail_err_pct_reen20us", min = -1, max = 1 },
+  { figure = "latch_err_pct_reen20us", min = -1, max = 1 },
 ]
 
 # The behavioural loop locks at 3.5 GHz at tt, M = 7.
