@@ -69,8 +69,11 @@ def bank_devices(cells):
     m = re.search(r"^\.subckt\s+vco_ring\s+(.*?)$(.*?)^\.ends", cells, re.M | re.S | re.I)
     if not m:
         raise coedra.BenchError("vco_ring not in netlist")
-    pmap = dict(zip(m.group(1).split(), ["tune", "band4", "band3", "band2", "band1", "band0",
-                                          "outp", "outn", "i_ring", "vcc", "0"]))
+    ports, nodes = m.group(1).split(), ["tune", "band4", "band3", "band2", "band1", "band0",
+                                        "outp", "outn", "i_ring", "enhb", "vcc", "0"]
+    if len(ports) != len(nodes):
+        raise coedra.BenchError(f"vco_ring: {len(ports)} ports, {len(nodes)} nodes given")
+    pmap = dict(zip(ports, nodes))
     out = []
     for line in m.group(2).splitlines():
         f = line.split()

@@ -21,5 +21,6 @@ and the mean over 5.5 to 6 us differs from that over 7.5 to 8 us by at most 0.15
 ictl_late_err_pct).
 
 The timer: MY (about i_ctl / 160) charges CY, so y passes MF's threshold about 3 us after enable;
-an inverter (MIP, MIN) frees vref's fast divider near 4 us; MRY resets y while i_ctl is off. A
-re-enable needs en low for tens of microseconds for the fast charge to act again.
+an inverter (MIP, MIN) frees vref's fast divider near 4 us; MRY bleeds y while i_ctl is off, and
+MRE on bias_gen's enhb empties CY while en is low, so any disable re-arms the fast charge
+(vco-timer-reenable.md).

@@ -34,8 +34,8 @@ together, CF had to carry the tails' base current until RF's drop had formed, an
 9 mV (4% of tail current) and took 3 us to return, in the middle of the band search. Now charge ends
 first. While hold is still on, RF and RDB sit in parallel between ibias and the joined lines and
 take up their final drops within about 0.3 us, after which no current flows through MHO. It then
-opens without a step. The timer needs en low for tens of microseconds to start a new fast charge, as
-vco_ctl's does.
+opens without a step. MTE on bias_gen's enhb empties the timer while en is low, so any disable
+starts a new fast charge (vco-timer-reenable.md).
 
 All new devices are hv MOS, rhigh, cap_cmim or npn. QTM sits under a cascode on cb, so the tuning
 bench finds it at 0.92 V with en low. The new parts draw under 10 uA and add about 0.04 mm2 of
