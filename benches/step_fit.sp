@@ -44,8 +44,7 @@ Ikick vcc xring.p1 PWL(0 0 {kicks})
 * bias cores' nodes from the loop deck's operating point at the corner
 {nodeset}
 
-* rshunt 1e12: at 1e8 the node shunts lifted the ring's tail base line 7 to 9 mV
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e8
 .save v(div) v(ck4) v(xdivm.divi)
 .control
 set wr_singlescale

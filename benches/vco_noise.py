@@ -26,7 +26,7 @@ T_FIN = 8.0e-6
 T_OFF = [(2e-6, "2us"), (20e-6, "20us")]
 T_ON = 7.8e-6
 # the start-up run's largest step: its truncation error sets the step, long while en is low (at
-# 2 ns throughout the counts moved by at most 0.003 points and the run took five times the CPU)
+# 2 ns throughout the counts moved by at most 0.02 points and the run took five times the CPU)
 TMAX = 50e-9
 # the noise deck's tune current may differ from the tuning bench's deck by this much
 DC_MATCH = 2e-3
