@@ -58,13 +58,13 @@ test: setup model
 	$(PYTHON) tools/ci_report.py || status=1; \
 	exit $$status
 
-# The power bench's deck at tt with a 5 ps maximum step, printed beside the last 15 ps run (make
-# main); its result is recorded in the loop's runtime note.
-# The power bench settled to its end (1100 ns after release, about 90 minutes), outside CI's time;
-# its result is recorded in the loop's lock-settling note.
+# The power bench at tt, as the sign-off runs it: settled to its fixed bound, lock and power
 .PHONY: lock-tt
 lock-tt: netlist
-	POWER_BOUND_NS=1100 $(PYTHON) benches/power.py --corner tt
+	$(PYTHON) benches/power.py --corner tt
+
+# The power bench's deck at tt with a 5 ps maximum step, printed beside the last 15 ps run (make
+# main); its result is recorded in the loop's runtime note.
 
 .PHONY: loop-5ps
 loop-5ps:

@@ -352,6 +352,20 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        detector, pump, FVC and rest terms, and its model carries the first three (tt 13.10 ps,
        rest 16.43 ps of unsettled tail and leakage; python3 benches/step.py at commit ebc6a2d;
        notes: loop static offset terms). The power and cycles benches do not print the terms yet.
+   * - R-20
+     - A short disable leaves both bias filters without their fast charge. The timers of vco_ring
+       and vco_ctl fall through 0.3u/80u bleeds only, so after en low for 5 us at tt the ring's main
+       tail was 43.6% low and the tune current 23.9% low at the search's first count.
+     - high
+     - bias_gen brings out enhb, its vcc-level not-en; an hv nmos 1u/0.45u across each timer
+       capacitor (MTE in vco_ring, MRE in vco_ctl), gated by enhb, resets the timers while en is
+       low. The bleeds stay.
+     - vco_noise bench, start-up deck with en-low pulses of 2 us and 20 us after the first start;
+       own checks on the tune current and both tails within 1% at the first count after each
+       re-enable, at three corners.
+     - Covered: worst -0.63% tune current (ff_cold) and +0.15% tails (ss_hot); the same deck with
+       the reset devices removed gives -57.65% and -33.54% after 2 us (python3 benches/vco_noise.py
+       at commits 75f9400 and e5b4c2a; notes: vco timer reenable).
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
@@ -398,7 +412,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - medium
      - A vsel step case in the fvc bench, its recovery within the sequencer's wait.
      - fvc bench, recovery after a 0.2 V step on vs at three corners.
-     - STATUS_L6
+     - Open at tt and ss_hot: recover_vsel_ns 630.8 and 846.8 ns against the 512 ns wait, since vs
+       itself settles on the vpre buffer charging the filter (510.8 and 742.8 ns); 454.8 ns at
+       ff_cold (python3 benches/fvc.py at commit 43de26b; listed in signoff/pending).
    * - L-7
      - The model's FVC holds its sink fixed, so the model lacks the servo's coupling to vs.
      - low
@@ -410,7 +426,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - low
      - Sample it at vs = 0.2 and 0.8 vdd too.
      - cp bench, 30 seeded samples at each of the three control voltages at tt.
-     - STATUS_L8
+     - Covered at tt: 1.41 to 1.44 % at vs = 0.2, 0.5 and 0.8 vdd against 2 % (python3
+       benches/cp.py at commit 8f162c8).
    * - L-9
      - At ss, -40 C and 2.375 V the tune mirror's QV keeps only 0.15 to 0.25 V at the top tune
        currents, so Kv compresses above 0.8 vdd.

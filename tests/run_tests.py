@@ -271,6 +271,33 @@ def test_loop_margin():
                 record(f"margin: {name} fails", True)
 
 
+def test_trim_rule():
+    """The pump code from Kv: the plan's nominal loop gives its own Icp, a gain twice as high half
+    of it, the ends clamp, and a garbled Kv or N fails."""
+    import trim
+    kv28 = 0.33 * 3.5e9
+    record("trim: the plan's Kv at N = 28 gives 75 uA, code 16", trim.code(kv28, 28) == 16,
+           str(trim.code(kv28, 28)))
+    record("trim: twice the Kv gives half the current, code 7", trim.code(2 * kv28, 28) == 7,
+           str(trim.code(2 * kv28, 28)))
+    record("trim: N = 16 at its own 0.33 fvco a volt gives code 16",
+           trim.code(0.33 * 2.0e9, 16) == 16, str(trim.code(0.33 * 2.0e9, 16)))
+    record("trim: the ends clamp to 0 and 31",
+           trim.code(1e12, 28) == 0 and trim.code(1e6, 28) == 31,
+           f"{trim.code(1e12, 28)} {trim.code(1e6, 28)}")
+    record("trim: Kv from vlo and vhi counts, 0.4 V apart",
+           abs(trim.kv_counted(3.3e9, 3.7e9) - 1e9) < 1, str(trim.kv_counted(3.3e9, 3.7e9)))
+    for name, call in (("a negative Kv", lambda: trim.code(-1e9, 28)),
+                       ("a NaN Kv", lambda: trim.code(float("nan"), 28)),
+                       ("N = 12", lambda: trim.code(1e9, 12)),
+                       ("a falling curve", lambda: trim.kv_counted(3.7e9, 3.3e9))):
+        try:
+            call()
+            record(f"trim: {name} fails", False, "no error")
+        except ValueError:
+            record(f"trim: {name} fails", True)
+
+
 def test_loop_model():
     """model/loop_tf.py: the type-II asymptote, the plan's own margins, and the power bench's rule."""
     sys.path.insert(0, str(ROOT / "model"))
@@ -477,6 +504,7 @@ def main():
     test_cycle_charges()
     test_loop_margin()
     test_loop_model()
+    test_trim_rule()
     test_offset_terms()
     test_stage_count()
     test_tools()

@@ -16,3 +16,10 @@ the vco_noise lock point moved from band 23 at 0.724 V to band 24 at 0.500 V.
 Not changed: step_fit.sp stays at 1e8. With 1e9, 1e10 or 1e12 its operating point fails, through
 gmin and source stepping, with the kit's HBT self-heating NaN in bias_gen's Q1 (tt, the fit run at
 0.6996 V). Raising itl1, gminsteps and srcsteps, or setting gmin=1e-10, did not help.
+
+The whole-loop deck (loop.sp) stays at 1e8 for the same reason: its operating point at tt fails
+at 1e10, 1e11 and 1e12, with gminsteps=200, with noopiter, with source stepping alone, and with
+itl1=1000 (trouble with bias_gen's xq1 at the initial time point). Its divider's TSPC nodes have
+no other DC path. In the loop the lift only moves the held control voltage, which the deck finds
+itself, so the lock figures do not carry it; the band rows and Case 1 come from the tuning bench,
+which now runs at 1e12.
