@@ -20,8 +20,9 @@ import tuning  # noqa: E402
 # first divided edge
 PHASE = 0.35e-9
 RELEASE_MIN = 0.3e-9
-# first check past the drift's first turn (about 350 ns), so that an early stop is settled
-T_FIRST = 450e-9
+# first check past the drift's first turn (325 ns on transistors at tt, about 350 ns in the model),
+# so that an early stop is a settled one
+T_FIRST = 400e-9
 # Fixed bound after the release, by which the filter's tail has settled (model/loop_tf.py: at most
 # 5 ps of drift between 100 ns windows from 600 ns at the trim rule's gain); the rows judge the
 # last 200 ns. The run stops early once the drift is within DRIFT_STOP_PS at two checks in a row.
