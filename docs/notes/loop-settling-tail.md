@@ -1,12 +1,14 @@
 # loop: the power run's settling tail after a 0.35 ns release
 
 The power bench releases the whole transistor loop at tt, M = 7, from a held state whose divided
-period is the reference's, with the divided edge 0.35 ns late. From 250 ns after the release it
-compares the mean offsets of the last two 100 ns windows every 25 ns, and stops at the second check
-in a row whose drift is at most 5 ps. In CI the run is bounded at 250 ns, where the loop is still
-far from that (mean -28.7 ps, drift -196.3 ps in the gear run of the sign-off deck at commit
-89aa3d6), so power, lock_tt and lock_tt_settled stay pending. The aim was a loop that meets the
-bench's own rule within about 300 ns, so that the bound could be set near 350 ns.
+period is the reference's, with the divided edge 0.35 ns late. With the filter first drawn (Cc 96
+pF, Cs = Ch = 3 pF) and the pump at code 16, the loop still drifted by tens of picoseconds a 100 ns
+window 450 to 500 ns after the release, so CI's 250 ns bound cut it unsettled (mean -28.7 ps,
+drift -196.3 ps in the gear run of the sign-off deck at commit 89aa3d6) and power, lock_tt and
+lock_tt_settled stayed pending. The sections below give the cause, the attempts, and the filter
+that mends it (the last section). The early sections describe the bench's old rule: from 250 ns
+after the release, the mean offsets of the last two 100 ns windows compared every 25 ns, stopped at
+the second check in a row whose drift is at most 5 ps.
 
 ## What the tail is
 
@@ -97,17 +99,45 @@ above) and not run on transistors. By the same search with the architecture's 96
 the rows stays within 5 ps of drift before 500 ns (the rule can stop one from 400 ns, on a passing
 crossing of the drift), and the loops that stop by 375 ns need twice that Cc or more, a change to
 the plan that the review would have to see first. xschem/dlf.sch, model/dlf.va and
-model/params.spice are unchanged.
+model/params.spice were left as they were then.
 
 The trim rule (architecture, sections 3 and 5: Kv counted at vlo and vhi, then the code that brings
 Icp Kv / N to the per-M target) is the product's rule, and code 22 shortens the model's settling
-from 975 to 800 ns. The bench still fixes code 16, because the rule alone does not bring the run
+from 975 to 800 ns. The bench then still fixed code 16, because the rule alone did not bring the run
 near CI's time, and a bench that sets its own code needs the cycles bench run again at every corner.
 
-## Left
+## The filter chosen
 
-The bench's rule from the 0.35 ns start cannot be met by about 300 ns inside the bandwidth row, so
-the CI bound stays at 250 ns and the three rows stay pending with the runs above. The loop's own
-tail is shortened only by a faster loop (the trim rule's code, near the middle of the bandwidth row)
-together with a lower zero (a larger Cc, at the cost of area), and even then the rule stops at 350
-to 375 ns.
+The plan now allows Cc up to 300 pF and Cs, Ch down to 2 pF, and every loop bench runs the pump at
+the code that the trim rule gives from Kv counted at vlo and vhi (benches/lib/trim.py: Icp Kv / N
+held at the plan's nominal 75 uA times 0.33 fvco a volt). The filter is Cs = Ch = 2 pF, Cf 2.1 pF
+and Cc 150 pF (25 of the 6 pF cells), which moves the zero from 435 to 280 kHz.
+`python3 model/loop_tf.py` prints the trimmed loops at tt that it was chosen on:
+
+| Loop | BW at 0.8x, 1x, 1.25x, MHz | PM, deg | Peaking at 1x, dB | Drift at 500, 600 ns, largest over 0.8x to 1.25x, ps |
+|---|---|---|---|---|
+| N = 16, code 22 | 2.57, 3.25, 4.07 | 63.8, 61.9, 59.3 | 0.99 | 7.9, 7.2 |
+| N = 28, code 21 | 2.57, 3.25, 4.06 | 63.8, 62.0, 59.3 | 0.99 | 7.9, 7.2 |
+
+A larger Cc shortens the model's tail further (at 1x gain the drift at 500 ns is 7.9, 5.3 and 3.9
+ps for 150, 200 and 250 pF) but loads the vpre buffer more. The filter's preset load is now 156 pF
+against 104, and bias_gen's vpre buffer ran out of slew with it: at ss_hot the filter came within 5
+mV of vmid only 1.20 us after enable, past the 1 us bias wait. Its tail went from 40 to 80 uA (64
+uA gave 976 ns). The preset bench at ss_hot then gives preset_err_mv 3.381, preset_settle_ns 902.1,
+step_settle_ns 590.5, ripple_mv 6.594 (4.499 with the old filter, from the larger proportional
+step) and leak_na 3.896 (`python3 benches/preset.py --corner ss_hot`, commit 418d226's tree before
+it was committed).
+
+On transistors the tail is shorter than the model's. The power bench at tt (`python3
+benches/power.py --corner tt`, the same tree, code 21 from Kv 915.6 MHz/V) released 350.3 ps off
+lock and stopped early at its second check within 3 ps, 475 ns after the release: lock_offset_ps
+-28.30, drift_ps -0.58, total_mw 24.43, with 2725 s of CPU. Its rows' drift over the run, from the
+same data, was -40.8, -4.0, 8.1, 7.9, 4.1 and 0.5 ps at 300, 325, 350, 375, 400 and 425 ns, where
+the model of the table above (N = 28) gives -40.3, -18.8, -5.1, 2.9, 7.3 and 9.0. The step bench at
+tt on the same tree settled 874 ns after its 0.55 ns release (lock_offset_ps 24.37, drift_ps -4.24,
+error_pct 6.77), and the cycles bench at tt and ss_hot counted no ring cycle off N and pulled in
+94.0 and 147.7 ps, and 110.8 and 134.8 ps.
+
+The power bench now runs to a fixed bound of 600 ns after the release and the rows judge its last
+200 ns; it stops earlier once two checks in a row, from 400 ns, are within 3 ps. The first check
+comes after the drift's first turn (325 ns on transistors), so that an early stop is a settled one.
