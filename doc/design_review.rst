@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit (DR-1 to DR-10), again after the first transistor loop
-(R-1 to R-9 and the lesser items L-1 to L-5), once more after its revision (R-10 to R-14), and
-after the block repairs (R-15 to R-19 and the lesser items L-6 to L-12). A second reading of the plan and the specification added cases 1 to 4. Every finding came with a
-failing case, the plan was fixed for each, and no limit of the specification was eased.
+The plan was reviewed before any circuit (DR-1 to DR-10), again after the first transistor loop (R-1
+to R-9 and the lesser items L-1 to L-5), once more after its revision (R-10 to R-14), after the
+block repairs (R-15 to R-19 and the lesser items L-6 to L-12), and after the second repairs (R-20 to
+R-22 and the lesser items L-13 to L-16). A second reading of the plan and the specification added
+cases 1 to 4. Every finding came with a failing case, the plan was fixed for each, and no limit of
+the specification was eased.
 
 Each row gives the failing case, its severity, the fix, the test or run that covers it, and its
 status. High severity means a binding row missed or a part that does not work, medium a margin
@@ -366,6 +368,23 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Covered: worst -0.63% tune current (ff_cold) and +0.15% tails (ss_hot); the same deck with
        the reset devices removed gives -57.65% and -33.54% after 2 us (python3 benches/vco_noise.py
        at commits 75f9400 and e5b4c2a; notes: vco timer reenable).
+   * - R-22
+     - The power run cannot settle within CI's bound with the filter as drawn: released 0.35 ns off
+       lock, the tail at the 435 kHz zero still drifted 24 to 34 ps a 100 ns window 450 to 500 ns
+       after the release, so power, lock_tt and lock_tt_settled were refused.
+     - high
+     - Cs = Ch = 2 pF and Cc 150 pF (zero at 280 kHz), chosen with model/loop_tf.py at N = 16 and
+       28 over 0.8 to 1.25 times the trimmed gain (2.57 to 4.07 MHz, 59.3 to 63.8 degrees); the
+       vpre buffer's tail 40 to 80 uA for the 156 pF preset load. Every loop bench runs the pump
+       at the trim rule's code from Kv counted at vlo and vhi (benches/lib/trim.py). The power run
+       goes to a fixed 600 ns bound, its rows judge the last 200 ns, and it stops earlier once two
+       checks in a row are within 3 ps.
+     - Rows power, lock_tt and lock_tt_settled at tt; step, cycles and band rows at every corner;
+       model_match re-run with the new filter; preset bench (own checks) at three corners.
+     - Covered at tt by hand: code 21, stopped 475 ns after a 350.3 ps release, lock_offset_ps
+       -28.30, drift_ps -0.58, total_mw 24.43; step at tt 24.37 ps, -4.24 ps, 6.77 %; cycles at
+       tt and ss_hot count 0, pull 94.0 to 147.7 ps; preset at ss_hot 902.1 ns and 3.381 mV
+       (notes: loop settling tail). The sign-off run at the landing judges every corner.
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium
