@@ -39,23 +39,23 @@ def ref_pwl(c, mids):
     return " ".join(f"{a:.6g} {v:g}" for a, v in pts)
 
 
-def sim(c, mids, t_stop, sub):
+def sim(c, mids, t_stop, sub, start=""):
     t_rel = mids[0] + REL * T
     f = dict(tag=c.tag, header=c.header_text, cells=coedra.cells(
         ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cml2cmos", "bias_gen", "cp", "dlf_phase",
          "dlf"]), stdcells=STDCELL, root=coedra.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
         vcm=f"{c.vcc - 0.17:g}", ref_pwl=ref_pwl(c, mids), t_rel=f"{t_rel:.6g}",
-        t_rel_end=f"{t_rel + 50e-12:.6g}", t_stop=f"{t_stop:.6g}")
+        t_rel_end=f"{t_rel + 50e-12:.6g}", t_stop=f"{t_stop:.6g}", start=start)
     deck = (HERE / "dlf_phase.sp").read_text()
     text = deck.format(maxstep=f"{MAXSTEP:g}", **f)
     finer = deck.format(maxstep=f"{0.8 * MAXSTEP:g}", **f)
     d = coedra.rundir("dlf_phase", c, sub)
-    coedra.ngspice(text, d, "dlf_phase",
-                   fallbacks=(finer, finer.replace("method=trap", "method=gear")))
+    log = coedra.ngspice(text, d, "dlf_phase",
+                         fallbacks=(finer, finer.replace("method=trap", "method=gear")))
     data = coedra.read_wrdata(d / "phases.dat")
     t = data[:, 0]
     coedra.reached(t, t_stop, f"dlf_phase {sub or 'main'}")
-    return t, {n: data[:, k + 1] for k, n in enumerate(COLS)}
+    return t, {n: data[:, k + 1] for k, n in enumerate(COLS)}, log
 
 
 def edges(t, v, level):
@@ -72,8 +72,9 @@ def after(x, t0):
 def run(c):
     vh = c.vdd / 2
     # first pass: div's edges and the reference's delay from source to ref, at the detector's pins
-    mids0 = [TD0 + k * T for k in range(FIND + 2)]
-    t, w = sim(c, mids0, TD0 + (FIND + 1) * T, "find")
+    # div's period is T: an edge within half a cycle of ref's at FIND
+    mids0 = [TD0 + k * T for k in range(FIND + 1)]
+    t, w, log = sim(c, mids0, mids0[FIND] + T / 2 + 0.5e-9, "find")
     div_r = rising_edges(t, w["div"], vh)
     ref_r = rising_edges(t, w["ref"], vh)
     d_src = after(ref_r, mids0[FIND] - 1e-9) - mids0[FIND]
@@ -86,7 +87,7 @@ def run(c):
     t_ref = [first + (k + 1) * T - plan[k] * 1e-12 for k in range(len(plan))]
     mids = [first - d_src] + [x - d_src for x in t_ref]
     t_stop = t_ref[-1] + 2e-9
-    t, w = sim(c, mids, t_stop, None)
+    t, w, _ = sim(c, mids, t_stop, None, coedra.start_nodeset(log, "dlf_phase find"))
     e = {n: edges(t, w[n], vh) for n in ("ref",) + SIGS}
     # overlap on the waveforms, over the measured span
     span = (t >= t_ref[MEASURED[0]] - 1.5e-9) & (t <= t_ref[MEASURED[-1]] + T - 0.5e-9)

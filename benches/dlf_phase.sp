@@ -51,6 +51,9 @@ xq1 i_ring i_ring 0 0 npn13G2 Nx=1
 xq2 i_div i_div 0 0 npn13G2 Nx=1
 xq3 i_buf i_buf 0 0 npn13G2 Nx=1
 
+* the first pass's operating point as the first guess, in the second
+{start}
+
 .options method=trap reltol=1e-3 abstol=1e-13 vntol=1e-6 rshunt=1e8
 .control
 set wr_singlescale

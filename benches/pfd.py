@@ -20,7 +20,7 @@ WORKERS = 1         # mismatch samples at once
 TD_MM = 2e-9        # first source edge of a mismatch sample
 
 
-def fill(c, td, header, en_off_after, full):
+def fill(c, td, header, en_off_after, full, start):
     """The deck with the reference at delay TD; in a FULL run en falls EN_OFF_AFTER past ref's
     source edge K + 1 and the enable checks run, else it stops after the measured cycle."""
     t_k = td + K * T
@@ -33,24 +33,25 @@ def fill(c, td, header, en_off_after, full):
         t_win=f"{t_k - 1.5e-9:.6g}", t_win_early=f"{t_k - 1.5e-9 - T / 2:.6g}",
         t_en_on=f"{td + EN_ON * T:.6g}", t_en_on_end=f"{td + EN_ON * T + 50e-12:.6g}",
         t_en_off=f"{t_off:.6g}", t_en_off_end=f"{t_off + 50e-12:.6g}",
-        t_en_off_chk=f"{t_off + 1e-9:.6g}", t_stop=f"{t_stop:.6g}", maxstep=f"{MAXSTEP:g}")
+        t_en_off_chk=f"{t_off + 1e-9:.6g}", t_stop=f"{t_stop:.6g}", maxstep=f"{MAXSTEP:g}",
+        start=start)
     f["en_checks"] = ((HERE / "pfd_en.sp").read_text().format(**f) if full
                       else "* no enable checks in this run")
     return (HERE / "pfd.sp").read_text().format(**f), t_stop
 
 
-def sim(c, td, header, en_off_after, sub, full=False):
-    text, t_stop = fill(c, td, header, en_off_after, full)
+def sim(c, td, header, en_off_after, sub, full=False, start=""):
+    text, t_stop = fill(c, td, header, en_off_after, full, start)
     d = coedra.rundir("pfd", c, sub)
     log = coedra.ngspice(text, d, "pfd")
     coedra.reached(coedra.read_wrdata(d / "end.dat")[:, 0], t_stop, f"pfd {sub or 'main'}")
     m = lambda n: coedra.meas(log, n)  # noqa: E731
     rref = m("rref")
     rdiv = min((m("rdiv0"), m("rdiv1")), key=lambda t: abs(t - rref))
-    return m, rref, rdiv
+    return m, rref, rdiv, log
 
 
-def sim_mm(c, seed):
+def sim_mm(c, seed, start=""):
     """One mismatch sample: the detector, its loads and two receivers, the first edge pair
     after run's release."""
     t_win = TD_MM - 0.5e-9
@@ -59,12 +60,12 @@ def sim_mm(c, seed):
         ["ref_rx", "tspc_dff", "pfd_drv", "bias_gen", "cp", "dlf_phase"]),
         stdcells=STDCELL, root=coedra.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}", vh=f"{c.vdd / 2:g}",
         td=f"{TD_MM:g}", pw=f"{T / 2 - 125e-12:.6g}", tref=f"{T:g}", t_win=f"{t_win:.6g}",
-        t_stop=f"{t_stop:.6g}", maxstep=f"{MAXSTEP:g}")
+        t_stop=f"{t_stop:.6g}", maxstep=f"{MAXSTEP:g}", start=start)
     d = coedra.rundir("pfd", c, f"seed{seed}")
     log = coedra.ngspice((HERE / "pfd_mm.sp").read_text().format(**f), d, "pfd_mm")
     coedra.reached(coedra.read_wrdata(d / "end.dat")[:, 0], t_stop, f"pfd seed{seed}")
     m = lambda n: coedra.meas(log, n)  # noqa: E731
-    return m, m("rref"), m("rdiv")
+    return m, m("rref"), m("rdiv"), log
 
 
 def widths(m):
@@ -76,7 +77,8 @@ def widths(m):
 
 def run(c):
     # first pass finds div's edge, the second puts ref's edge on it at the detector's pins
-    m, rref, rdiv = sim(c, TD0, c.header_text, 0, "find")
+    m, rref, rdiv, log = sim(c, TD0, c.header_text, 0, "find")
+    start = coedra.start_nodeset(log, "pfd find")
     td = TD0 + (rdiv - rref)
     if td < 2e-9:
         td += T
@@ -84,7 +86,7 @@ def run(c):
     en_off = m("upr") - (TD0 + K * T) + 30e-12
     # ref's edge moves about a picosecond once div's is beside it: one more run, corrected
     for _ in range(2):
-        m, rref, rdiv = sim(c, td, c.header_text, en_off, None, full=True)
+        m, rref, rdiv, _ = sim(c, td, c.header_text, en_off, None, full=True, start=start)
         align = (rdiv - rref) * 1e12
         if abs(align) <= 1:
             break
@@ -110,7 +112,8 @@ def run(c):
     d_f = (m("rxout_f") - m("rxin_f")) * 1e12
     coedra.figure("ref_rx_delay_ps", max(d_r, d_f), "{:.1f}")
     # in lock: ref moved by the mismatch (gain one), so up and dn are equal
-    mb, rb, db = sim(c, td + (upw - dnw) * 1e-12, c.header_text, en_off, "balance")
+    mb, rb, db, _ = sim(c, td + (upw - dnw) * 1e-12, c.header_text, en_off, "balance",
+                        start=start)
     ub, dnb = widths(mb)
     coedra.figure("lock_w_ps", (ub + dnb) / 2, "{:.1f}")
     coedra.figure("lock_updn_ps", ub - dnb, "{:.2f}")
@@ -120,13 +123,16 @@ def run(c):
 
     # mismatch: the detector alone, both inputs through receivers from equal sources; each
     # sample's width difference less its own input offset (gain one near lock)
-    def sample(seed):
-        ms, r, dv = sim_mm(c, seed)
+    def sample(seed, start=""):
+        ms, r, dv, log = sim_mm(c, seed, start)
         u, d = widths(ms)
-        return u - d - (dv - r) * 1e12
+        return u - d - (dv - r) * 1e12, log
 
+    # the first sample's operating point starts the others
+    mm0, log = sample(SEEDS[0])
+    start = coedra.start_nodeset(log, f"pfd seed{SEEDS[0]}")
     with ThreadPoolExecutor(WORKERS) as ex:
-        mm = list(ex.map(sample, SEEDS))
+        mm = [mm0] + [y for y, _ in ex.map(lambda s: sample(s, start), SEEDS[1:])]
     (coedra.rundir("pfd", c) / "mismatch.txt").write_text(
         "".join(f"{s} {x:.3f}\n" for s, x in zip(SEEDS, mm)))
     coedra.figure("mismatch_mean_ps", statistics.mean(mm), "{:.2f}")

@@ -57,6 +57,8 @@ xph ref div up dn pt p1 p2 vdd 0 dlf_phase
 Cpt pt 0 50f
 Cp1 p1 0 50f
 Cp2 p2 0 50f
+* the first run's operating point as the first guess, in the runs after it
+{start}
 
 * alignment: edges at the detector's pins
 .meas tran rref when v(ref)={vh} rise=1 td={t_win}

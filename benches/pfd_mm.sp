@@ -51,6 +51,9 @@ Cpt pt 0 50f
 Cp1 p1 0 50f
 Cp2 p2 0 50f
 
+* the first sample's operating point as the first guess, in the samples after it
+{start}
+
 * first edge pair after the release, at the detector's pins
 .meas tran rref when v(ref)={vh} rise=1 td={t_win}
 .meas tran rdiv when v(div)={vh} rise=1 td={t_win}

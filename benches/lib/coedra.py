@@ -308,6 +308,24 @@ def read_wrdata(path):
     return data
 
 
+def start_nodeset(log, name="run"):
+    """.nodeset lines of every node of the "Initial Transient Solution" table in an ngspice log:
+    a later deck of the same circuit, alike at time 0, then finds its operating point in a few
+    iterations instead of by gmin stepping."""
+    m = re.search(r"^Initial Transient Solution\s*\n-+\s*\n\s*\nNode\s+Voltage\s*\n-+\s+-+\s*\n(.*?)\n\s*\n",
+                  log, re.M | re.S)
+    if not m:
+        raise BenchError(f"{name}: no initial transient solution in the log")
+    out = []
+    for line in m.group(1).splitlines():
+        f = line.split()
+        if len(f) != 2:
+            raise BenchError(f"{name}: unparsed line in the initial solution: {line!r}")
+        if "#" not in f[0]:
+            out.append(f".nodeset v({f[0]})={float(f[1]):.6g}")
+    return "\n".join(out)
+
+
 def npn_vce(netlist_text, subckt, inst, nodes, gnd="0"):
     """(name, v(c)-v(e)) for every npn of one instance of SUBCKT, from the netlist the bench uses."""
     m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*?)$(.*?)^\.ends", netlist_text,
