@@ -41,15 +41,17 @@ def sim(c, deck, name, **kw):
     return coedra.ngspice((HERE / deck).read_text().format(**fields(c, **kw)), d, name), d
 
 
-def dlf_run(c, td, t_pk, t_stop, name, reltol):
-    nodeset = "\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in NODESET[c.name].items())
+def dlf_run(c, td, t_pk, t_stop, name, reltol, nodeset=None):
+    """The step deck; NODESET (else bias_gen's working point) as the operating point's guess."""
+    nodeset = nodeset or "\n".join(f".nodeset v(xbias.{n})={v:g}"
+                                    for n, v in NODESET[c.name].items())
     log, d = sim(c, "preset_dlf.sp", name, nodeset=nodeset, reltol=reltol, td_ref=f"{td:.6g}",
                  pw_ref=f"{T / 2 - 125e-12:.6g}",
                  tref=f"{T:g}", t_pk=f"{t_pk:.6g}", t_pk1=f"{t_pk + 10e-12:.6g}",
                  t_pk2=f"{t_pk + 90e-12:.6g}", t_pk3=f"{t_pk + 100e-12:.6g}", t_stop=f"{t_stop:.6g}")
     data = coedra.read_wrdata(d / "dlf.dat")
     coedra.reached(data[:, 0], t_stop, name)
-    return data
+    return data, log
 
 
 def run(c):
@@ -70,7 +72,7 @@ def run(c):
     # deck 2: the first pass finds div's edge, the second puts ref's on it at the detector's pins
     # edges only in the first pass; the second measures a step of about 1.2 mV
     t_find = TD0 + FIND * T + 1e-9
-    data = dlf_run(c, TD0, t_find + 1e-9, t_find, "dlf_find", "1e-3")
+    data, log = dlf_run(c, TD0, t_find + 1e-9, t_find, "dlf_find", "1e-3")
     t = data[:, 0]
     ref_r, div_r = rising_edges(t, data[:, 1], vh), rising_edges(t, data[:, 2], vh)
     rf = ref_r[np.searchsorted(ref_r, TD0 + FIND * T - 1e-9)]
@@ -82,7 +84,8 @@ def run(c):
     k = int(np.ceil((T_PK - td) / T))
     t_ref_k = td + (rf - TD0 - FIND * T) + k * T
     t_stop = t_ref_k + T
-    data = dlf_run(c, td, t_ref_k - 0.5e-9, t_stop, "dlf", "1e-4")
+    data, _ = dlf_run(c, td, t_ref_k - 0.5e-9, t_stop, "dlf", "1e-4",
+                      coedra.start_nodeset(log, "dlf_find"))
     t, pt, vc, vp = data[:, 0], data[:, 3], data[:, 4], data[:, 5]
     pt_f = rising_edges(t, -pt, -vh)
     # vctrl after pt in the packet's cycle and the two before: the step less the cycle's drift

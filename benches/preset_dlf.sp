@@ -43,7 +43,7 @@ xbias ben lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * bias_gen's core at its working point as the operating point's first guess, the lock benches'
-* values at this corner
+* values at this corner; every node at the first pass's operating point in the second
 {nodeset}
 xf vs vctrl pt p1 p2 preset vpre vdd 0 dlf
 * the pump's switch inputs on up and dn, its output replaced by the packet below
