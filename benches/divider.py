@@ -52,16 +52,24 @@ def duty(t, x):
 
 
 def schedule(f):
-    """(M, write, window start, window end) for a ring at F Hz; each window opens one divided
-    period after its write and holds COUNT + 1 of them."""
+    """(M, write, window start, window end) for a ring at F Hz. A cycle that begins within one clk
+    period after the write may still take old bits, and one in progress takes old or new bits
+    (at most 4 + 2 m1 + m0 clk periods of either M), so each window opens one clk period after the
+    write and holds that cycle and COUNT of the new M, with half a clk period for the ring's
+    frequency in the chain (about 0.3 % below its frequency alone)."""
+    clk = 4 / f
     out = []
-    t = 0.0
-    for k, m in enumerate(MS):
-        tm = 4 * m / f
-        a = SETTLE if k == 0 else t + tm
-        b = a + (COUNT + 1) * tm
+    t, last = 0.0, None
+    for m in MS:
+        if last is None:
+            a = SETTLE
+            b = a + (COUNT + 1) * m * clk
+        else:
+            bits = (last - 4) | (m - 4)
+            a = t + WRITE + clk
+            b = a + (4 + 2 * (bits >> 1) + (bits & 1) + COUNT * m + 0.5) * clk
         out.append((m, t, a, b))
-        t = b
+        t, last = b, m
     return out
 
 
@@ -105,7 +113,7 @@ def start(fields, d, name):
 def chain(c, temp, f, slack=1.0):
     """One run of the chain at TEMP with the ring near F Hz: its figures."""
     segs = schedule(f / slack)
-    tstop = segs[-1][3]
+    tstop = segs[-1][3] + 4 * slack / f          # the last window's edges and clk's after them
     step = 1 / (STEPS * f * slack)
     cells = C.cells(CELLS)
     vces = [x for x in tuning.vce_list(cells, True) if x[0].startswith(("xd1.", "xd2."))]
