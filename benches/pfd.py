@@ -17,7 +17,7 @@ EN_ON = 0.5         # en rises mid-cycle, half a cycle after ref's first edge
 MAXSTEP = 10e-12
 SEEDS = range(1, 31)
 WORKERS = 1         # mismatch samples at once
-TD_MM = 2e-9        # first source edge of a mismatch sample
+TD_MM = 1.2e-9      # first source edge of a mismatch sample, 1 ns after run rises
 
 
 def fill(c, td, header, en_off_after, full, start):
@@ -55,7 +55,7 @@ def sim_mm(c, seed, start=""):
     """One mismatch sample: the detector, its loads and two receivers, the first edge pair
     after run's release."""
     t_win = TD_MM - 0.5e-9
-    t_stop = TD_MM + 1.5e-9
+    t_stop = TD_MM + 1e-9           # both pulses end 0.65 ns after the source edge at tt
     f = dict(tag=c.tag, header=c.mismatch_header(seed), cells=coedra.cells(
         ["ref_rx", "tspc_dff", "pfd_drv", "bias_gen", "cp", "dlf_phase"]),
         stdcells=STDCELL, root=coedra.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}", vh=f"{c.vdd / 2:g}",
@@ -77,18 +77,21 @@ def widths(m):
 
 def run(c):
     # first pass finds div's edge, the second puts ref's edge on it at the detector's pins
-    m, rref, rdiv, log = sim(c, TD0, c.header_text, 0, "find")
+    m, rref, _, log = sim(c, TD0, c.header_text, 0, "find")
     start = coedra.start_nodeset(log, "pfd find")
-    td = TD0 + (rdiv - rref)
+    # div's first edge after the measured cycle's window opens, the edge the runs after it measure
+    # (div's first edge of all is about a picosecond off its period)
+    td = TD0 + (m("rdiv1") - rref)
     if td < 2e-9:
         td += T
     # en falls 30 ps after up rises, taken from ref's source edge
     en_off = m("upr") - (TD0 + K * T) + 30e-12
-    # ref's edge moves about a picosecond once div's is beside it: one more run, corrected
+    # ref's edge moves up to 0.3 ps once div's is beside it, and the widths with it: one more
+    # run, corrected, when the first is more than 0.1 ps off
     for _ in range(2):
         m, rref, rdiv, _ = sim(c, td, c.header_text, en_off, None, full=True, start=start)
         align = (rdiv - rref) * 1e12
-        if abs(align) <= 1:
+        if abs(align) <= 0.1:
             break
         td += rdiv - rref
     coedra.figure("align_ps", align, "{:.2f}")

@@ -22,9 +22,9 @@ xrd div_in div vdd 0 ref_rx
 Cref ref 0 20f
 Cdiv div 0 20f
 
-* bench: run released at 1 ns, before the first edges
+* bench: run released at 0.2 ns, 1 ns before the first edges
 * The flip-flops have no state at the operating point with run high, which then diverges.
-Ven en 0 PWL(0 0 1n 0 1.05n {vdd})
+Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})
 xpfd ref div en up upb dn dnb vdd 0 pfd
 
 * loads: the pump and the filter phases

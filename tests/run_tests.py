@@ -76,6 +76,24 @@ def test_log_scan():
         record("reached: data to the stop pass", False, str(err))
 
 
+def test_start_nodeset():
+    """coedra.start_nodeset: the node table of a log's initial transient solution."""
+    log = ("Initial Transient Solution\n--------------------------\n\n"
+           "Node                                   Voltage\n----                                   -------\n"
+           "vdd                                        1.2\nxbias.g1                               1.23317\n"
+           "vdd#branch                        -0.00112336\n\n\nNo. of Data Rows : 1881\n")
+    s = coedra.start_nodeset(log)
+    record("start: node table to nodesets, branch currents left out",
+           s == ".nodeset v(vdd)=1.2\n.nodeset v(xbias.g1)=1.23317", repr(s))
+    for name, bad in (("no table", "No. of Data Rows : 1\n"),
+                      ("an unparsed line", log.replace("xbias.g1    ", "xbias.g1 = "))):
+        try:
+            coedra.start_nodeset(bad)
+            record(f"start: {name} raises", False, "no error")
+        except coedra.BenchError:
+            record(f"start: {name} raises", True)
+
+
 def test_fallbacks():
     """A timestep stop runs the fallback decks in turn; any other error, or the last stop, raises."""
     calls = []
@@ -369,6 +387,18 @@ def test_stage_count():
     record("stage count: a missed output edge fails", divider.stage_ok(x, np.delete(x[::2], 10) + 0.3, 2) == 0)
     record("stage count: an extra output edge fails",
            divider.stage_ok(x, np.sort(np.append(x[::2], 41.3)) + 0.3, 2) == 0)
+    # each window after a write: the cycle in progress (old or new bits, at most 4 + 2 m1 + m0
+    # clk periods) ending as late as possible, then COUNT of the new M, all inside the window
+    f = 7.8e9
+    clk = 4 / f
+    segs = divider.schedule(f)
+    ok = [m for m, _, _, _ in segs] == divider.MS and segs[0][2] == divider.SETTLE
+    for (m0, _, _, _), (m, w, a, b) in zip(segs, segs[1:]):
+        bits = (m0 - 4) | (m - 4)
+        worst = a + (4 + 2 * (bits >> 1) + (bits & 1)) * clk + divider.COUNT * m * clk
+        ok = ok and w + divider.WRITE + clk <= a and worst < b
+    ok = ok and all(s[3] <= n[1] for s, n in zip(segs, segs[1:]))
+    record("divider windows: the worst mixed cycle and COUNT of each M fit", ok, str(segs))
 
 
 def test_tools():
@@ -469,6 +499,7 @@ def main():
     jobs = int(os.environ.get("COEDRA_JOBS", "8"))
     test_meas_parser()
     test_log_scan()
+    test_start_nodeset()
     test_fallbacks()
     test_pair_offsets()
     test_lock_measures()
