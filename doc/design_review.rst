@@ -474,6 +474,23 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Tuning bench (search_band_*, search_vc_*_pct).
      - Covered: printed at each of the six runs (commit 49247c1); no check is attached, since the
        rows judge the best band and Case 1 judges the search rule's band over temperature.
+   * - L-13
+     - The benches' 100 Mohm node shunts lift the ring's filtered base line by 7 to 9 mV, 3 to 4%
+       of tail current and 0.9 points of Case 1's drift.
+     - low
+     - 1 Tohm in the decks that hold the ring, as the preset leak deck has.
+     - Tuning bench at ss_hot and -40 C (Case 1's drift check), noise bench at three corners.
+     - Open in part: the tuning and noise decks run at 1 Tohm, and Case 1 reads 85.19 % against
+       84.08 % (python3 benches/tuning.py --corner ss_hot --temp -40 at commit e5b4c2a). The
+       whole-loop and step fit decks keep 100 Mohm, since their operating point fails from 1 Gohm
+       up (signoff/pending, rshunt_loop_decks; notes: ring decks node shunts).
+   * - L-14
+     - The offset-terms note drops the switch-injection and dlf_phase lines of the static-phase
+       budget as netting to zero, while they act through the pump's dependence on vs.
+     - low
+     - Both lines stay in the budget as measured lines.
+     - The spe bench at lock points of 20, 50 and 80% of the control range.
+     - Open: the lines stand in the datasheet's static-phase budget; the spe bench is not built.
    * - Case 1
      - A band chosen at one temperature must hold lock at the other. The search's residue plus
        the drift over -40 to 105 C can take the control voltage out of its range.
