@@ -30,6 +30,7 @@ ALIGN_PS = 5              # ref and div apart at the detector's pins, at most
 SWING_LEAD = 150e-12
 SWING_FIRST = 2
 SWING_CYCLES = 20
+OFFSET_MV = 3             # dummy node moved above vs by this in the offset pair run
 
 
 def deck(name, **fields):
@@ -55,8 +56,8 @@ def static(c, rd):
     return val, C.meas(log, "ifvc_a") * 1e6
 
 
-def fields(c, fr, td, t_stop, pair_meas):
-    f = common(c)
+def fields(c, fr, td, t_stop, pair_meas, cells=None):
+    f = common(c, cells)
     f.update(stdcells=STDCELLS, root=C.ROOT, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100),
              vcm=f"{c.vcc - 0.17:g}", td_ref=f"{td:.6g}", pw=f"{TREF / 2 - 125e-12:g}",
              tref=f"{TREF:g}", t_rel=f"{td + T_REL:.6g}", t_rel_end=f"{td + T_REL + 50e-12:.6g}",
@@ -66,6 +67,7 @@ def fields(c, fr, td, t_stop, pair_meas):
     f["t_a"] = f["t_p1"] if pair_meas else "1e-09"
     f["pair_meas"] = deck("cp_pair_meas.sp", **f) if pair_meas else "* find run: edges only"
     f["write"] = "* no waveform"
+    f["offset"] = "* dummy node's buffer as drawn"
     return f
 
 
@@ -79,11 +81,15 @@ def find(c, rd):
     return td + TREF if td < TD else td
 
 
-def pair(c, rd, fr, td, icp):
-    """Net charge of the pulse pair, less ICP times div's lag at the pins (gain one near lock)."""
+def pair(c, rd, fr, td, icp, offset_mv=0):
+    """Net charge of the pulse pair, less ICP times div's lag at the pins (gain one near lock);
+    with OFFSET_MV, the dummy node held that far above vs by a source in the buffer's feedback."""
     t_stop = td + T_PAIR[1] + 0.2e-9
-    name = f"pair_vs{int(fr * 100)}"
-    log = C.ngspice(deck("cp_pair.sp", **fields(c, fr, td, t_stop, True)), rd, name)
+    name = f"pair_vs{int(fr * 100)}" + (f"_os{offset_mv}" if offset_mv else "")
+    f = fields(c, fr, td, t_stop, True, opened(C.cells(LEAVES), *DUMMY_BREAK) if offset_mv else None)
+    if offset_mv:
+        f["offset"] = f"Vos xcp.vdumi xcp.vdum {-offset_mv}m"
+    log = C.ngspice(deck("cp_pair.sp", **f), rd, name)
     if C.meas(log, "t_end") < t_stop - 1e-12:
         raise C.BenchError(f"{name}: run ends short of its stop time")
     align = (C.meas(log, "rdiv") - C.meas(log, "rref")) * 1e12
@@ -224,8 +230,10 @@ def sample(c, rd, seed):
     f.update(header=c.mismatch_header(seed), seed=seed)
     # a folder a sample: ngspice reads the .spiceinit that each run writes beside its deck
     log = C.ngspice(deck("cp_mismatch.sp", **f), rd / f"seed{seed}", "sample")
-    return {int(fr * 100): (C.meas(log, f"up_vs{int(fr * 100)}"), C.meas(log, f"dn_vs{int(fr * 100)}"))
-            for fr in VS_FRACS}
+    out = {int(fr * 100): (C.meas(log, f"up_vs{int(fr * 100)}"), C.meas(log, f"dn_vs{int(fr * 100)}"))
+           for fr in VS_FRACS}
+    out["dum_off"] = C.meas(log, "dum_off")
+    return out
 
 
 def mismatch_figures(res):
@@ -238,6 +246,15 @@ def mismatch_figures(res):
         out.append((f"mismatch_sigma_pct{tail}", statistics.stdev(mm), "{:.3g}"))
         out.append((f"mismatch_mean_pct{tail}", statistics.mean(mm), "{:.3g}"))
     return out
+
+
+def offset_figures(res, q_per_mv, icp):
+    """The dummy node's random offset from vs (both sources idle, half vdd) over the samples, and
+    its pulse-pair charge and static phase at 3 sigma by the offset run's slope."""
+    sig = statistics.stdev(r["dum_off"] for r in res) * 1e3
+    q3 = 3 * sig * abs(q_per_mv)
+    return [("dummy_offset_sigma_mv", sig, "{:.3g}"), ("dummy_offset_q_3s_fc", q3 * 1e15, "{:.3g}"),
+            ("dummy_offset_ps_3s", q3 / icp * 1e12, "{:.3g}")]
 
 
 def run(c):
@@ -266,6 +283,8 @@ def run(c):
         pair_jobs = {fr: ex.submit(pair, c, rd / f"pair_vs{int(fr * 100)}", fr, td,
                                    0.5e-6 * (val[f"up_vs{int(fr * 100)}"] + val[f"dn_vs{int(fr * 100)}"]))
                      for fr in VS_FRACS}
+        os_job = ex.submit(pair, c, rd / f"pair_vs50_os{OFFSET_MV}", 0.5, td,
+                           0.5e-6 * (val["up_vs50"] + val["dn_vs50"]), OFFSET_MV)
         loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code)
                            for fr in VS_FRACS for code in CODES} for key in LOOPS}
         # random mismatch from seeded samples, at tt only
@@ -284,13 +303,21 @@ def run(c):
         qw = max(qs.values(), key=abs)
         C.figure("pair_q_fc_worst", qw * 1e15)
         C.figure("pair_offset_ps_worst", qw / (icp * 1e-6) * 1e12)
+        for fr in VS_FRACS:
+            C.figure(f"pair_q_fc_vs{int(fr * 100)}", qs[fr] * 1e15)
+        dev = max(qs[0.2] - qs[0.5], qs[0.8] - qs[0.5], key=abs)
+        C.figure("pair_q_dev_fc", abs(dev) * 1e15)
+        C.figure("pair_q_dev_ps", dev / (icp * 1e-6) * 1e12)
+        q_per_mv = (os_job.result()[0] - qs[0.5]) / OFFSET_MV
+        C.figure("pair_q_fc_per_mv", q_per_mv * 1e15)
         for key, jobs in loop_jobs.items():
             for item in loop_figures(key, {p: j.result() for p, j in jobs.items()}):
                 C.figure(*item)
         for item in swing_job.result():
             C.figure(*item)
         if mc_jobs:
-            for item in mismatch_figures([j.result() for j in mc_jobs]):
+            res = [j.result() for j in mc_jobs]
+            for item in mismatch_figures(res) + offset_figures(res, q_per_mv, icp * 1e-6):
                 C.figure(*item)
 
 

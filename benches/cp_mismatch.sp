@@ -38,7 +38,13 @@ Vsf vsf 0 {vs50}
 * bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
 .options reltol=1e-4 abstol=1e-13 rshunt=1e10
 .control
+* the dummy node's offset from vs with both sources idle
+alter vua dc = 0
+op
+let dum_off = v(xcp.vdum) - v(vs)
+print dum_off
 * one instance both ways at each vs, so up and dn keep the same sample
+alter vua dc = {vdd}
 op
 let up_vs50 = i(vvs)
 print up_vs50

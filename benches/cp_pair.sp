@@ -55,6 +55,7 @@ Vt0 trim0 0 0
 * pump into the filter's vs through an ammeter
 xcp up upb dn dnb vsp icp_ref trim4 trim3 trim2 trim1 trim0 ifvc vdd 0 cp
 Vm vsp vs 0
+{offset}
 * filter preset to the measured vs until release (bench level on vpre)
 Vpre vpre_b 0 {vs}
 xdlf vs vctrl pt p1 p2 preset vpre_b vdd 0 dlf

@@ -54,6 +54,7 @@ check = [
   { figure = "dummy_pm_deg", min = 45 },                  # R-17: dummy-node buffer, every vs, code and state
   { figure = "gate_pm_deg", min = 45 },                   # R-17: up source's gate, up on into Cs
   { figure = "charge_swing_fc", max = 1 },                # R-17: charge a cycle over 20 detector cycles
+  { figure = "pair_q_dev_fc", max = 0.5 },                # R-21: pulse pair at 0.2 and 0.8 vdd against 0.5
 ]
 
 # DR-3: with the servo, the FVC balances at fref within the 5 ps static-phase share of the
