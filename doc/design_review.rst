@@ -368,6 +368,23 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Covered: worst -0.63% tune current (ff_cold) and +0.15% tails (ss_hot); the same deck with
        the reset devices removed gives -57.65% and -33.54% after 2 us (python3 benches/vco_noise.py
        at commits 75f9400 and e5b4c2a; notes: vco timer reenable).
+   * - R-21
+     - The pump's charge a cycle moves by 3 to 4 fC across the lock range (+2.23 to +2.90 fC at 0.2
+       vdd against -0.05 to -1.12 fC at 0.5 vdd), 43 to 62 ps of static offset with no budget line.
+     - high
+     - Make-before-break drive of the steering gates (each dummy half turns off late through a
+       weak first stage), since with vs near mid range neither half of either transmission gate
+       conducted at the handover; the dummy-node buffer's cascodes on their own biases (vcb,
+       vcq), which dropped out with the dummy node near either rail. Budget lines for the charge
+       across the lock range and the buffer's random offset.
+     - cp bench: pair_q_fc at 0.2, 0.5 and 0.8 vdd at three corners, own check pair_q_dev_fc at
+       most 0.5 fC; pair_q_fc_per_mv and the buffer's random offset over the tt samples. The spe
+       bench at 20, 50 and 80% of the control range.
+     - Open in part: pair_q_dev_fc 0.420, 0.802 and 0.738 fC at tt, ss_hot and ff_cold (3.20 at tt
+       before); every other cp check met; the buffer's random offset 2.29 mV sigma, 0.054 fC a mV,
+       4.8 ps at 3 sigma (python3 benches/cp.py at commit eb39b28; notes: cp charge across vs;
+       ss_hot and ff_cold listed). The mid-range charge is now +1.5 to +1.8 fC at every vs, a
+       fixed term (signoff/pending, pump_offset_term_ss_hot). The spe bench is not built.
    * - R-22
      - The power run cannot settle within CI's bound with the filter as drawn: released 0.35 ns off
        lock, the tail at the 435 kHz zero still drifted 24 to 34 ps a 100 ns window 450 to 500 ns

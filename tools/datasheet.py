@@ -330,8 +330,8 @@ terms (3 sigma) add as root-sum-square.
 | leakage at 105 C | 10 | | preset bench (leak_na), fvc bench (run_off_leak_fa) |
 | switch injection | 10 | | step bench (term_rest_ps) |
 | dlf_phase and preset-switch charge | 10 | | step bench (term_rest_ps) |
-| pump charge across the lock range, 0.5 fC from mid range at 0.2 and 0.8 vdd | 7 | | cp bench (pair_q_dev_fc) |
-| dummy-node buffer's random offset, 0.14 fC a mV | | 15 | cp bench |
+| pump charge across the lock range, 0.5 fC from mid range at 0.2 and 0.8 vdd | 7 | | cp bench (pair_q_dev_fc, pair_q_dev_ps) |
+| dummy-node buffer's random offset, 0.14 fC a mV planned (0.054 measured) | | 15 | cp bench (dummy_offset_ps_3s) |
 | sum | 48.5 | 25.3 | |
 
 ## Binding rows of the specification
