@@ -29,14 +29,14 @@ MAXSTEP_FALLBACK = "12p" if MAXSTEP == "15p" else None
 
 # Start guess per corner: the band for 3.5 GHz at the corner's own temperature, the control voltage
 # and the FVC servo's vo, vsrv and vr's offset from vs, all this deck's own held values in the cycles
-# runs with the pump at the trim rule's code (21, 22 and 19) after the filter's change at commit
-# 418d226. The free servo's vo follows vs about four times as far, and a guess 40 mV off costs five
-# windows. The deck settles the servo and corrects the voltage itself; a good guess only saves
-# windows.
+# runs with the pump at the trim rule's code (21, 22 and 19) at commit c929af0 (ff_cold's from its
+# fourth window). Freed at a good guess, the servo's vo still dips by about 7 mV and takes three
+# more windows to come within 0.5 mV; a guess 40 mV off takes five. The deck settles the servo and
+# corrects the voltage itself; a good guess only saves windows.
 START = {
-    "tt": {"band": 23, "vctrl": 0.7437, "vo": 0.5124, "vsrv": 0.4301, "vr_off": 0.0014},
-    "ss_hot": {"band": 26, "vctrl": 0.6067, "vo": 0.4994, "vsrv": 0.4398, "vr_off": 0.0012},
-    "ff_cold": {"band": 20, "vctrl": 0.7069, "vo": 0.4710, "vsrv": 0.4260, "vr_off": 0.0016},
+    "tt": {"band": 23, "vctrl": 0.7437, "vo": 0.5114, "vsrv": 0.4303, "vr_off": 0.0014},
+    "ss_hot": {"band": 26, "vctrl": 0.6067, "vo": 0.4984, "vsrv": 0.4400, "vr_off": 0.0012},
+    "ff_cold": {"band": 20, "vctrl": 0.7096, "vo": 0.4737, "vsrv": 0.4254, "vr_off": 0.0016},
 }
 # bias_gen's two cores at their working point, from this deck's operating point at each corner
 NODESET = {
