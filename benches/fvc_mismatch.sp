@@ -28,9 +28,9 @@ xqdiv2 i_div i_div ediv2 0 0 npn13G2_5t Nx=1
 xrdiv2 ediv2 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
 xqbuf i_buf i_buf ebuf 0 0 npn13G2_5t Nx=1
 xrbuf ebuf 0 0 rppd w=1e-6 l=3.6e-6 m=1 b=0
-* pump idle, its output at vdd/2, ifvc from its mirror
+* pump idle, its output at vs on a node of its own, ifvc from its mirror
 xcp lo vdd lo vdd vcp icp_ref trim4 trim3 trim2 trim1 trim0 ifvc_cp vdd 0 cp
-Vcp vcp 0 {vhalf}
+Vcp vcp 0 {vs}
 * bench ammeter in ifvc
 Vifvc ifvc_cp ifvc 0
 * ref and div each through ref_rx from 50 ohm with 100 ps edges, aligned as in lock
@@ -40,12 +40,12 @@ xrx ref_in ref vdd 0 ref_rx
 Vdsrc dsrc 0 PULSE(0 {vdd} 1n 100p 100p 3.9n 8n)
 Rdsrc dsrc div_in 50
 xrxd div_in div vdd 0 ref_rx
-* bench: vs held at vdd/2, the current into it is the main path's
-Vs vs 0 {vhalf}
+* bench: vs held, the current into it is the main path's
+Vs vs 0 {vs}
 xfvc div ref ifvc en run vs vdd 0 fvc
 * bench: the sinks' gate held at the servo's settled value, the replica's node held at vs
 Vhold xfvc.vsrv 0 {vsrv}
-Vr xfvc.vr 0 {vhalf}
+Vr xfvc.vr 0 {vs}
 .options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15
 * main, replica and ifvc over whole reference periods
 .meas tran i_main avg i(vs) from={t1} to={t2}
