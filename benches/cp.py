@@ -136,12 +136,12 @@ def swing(c, rd, td):
             ("charge_lead_ps", lead, "{:.2f}")]
 
 
-def opened(cells, pins, node, new):
-    """The pump's netlist with PINS (instance: pin index) moved from NODE to a node of their own,
-    NEW, where a deck opens the loop."""
-    m = re.search(r"^\.subckt\s+cp\s.*?^\.ends", cells, re.M | re.S | re.I)
+def opened(cells, pins, node, new, subckt="cp"):
+    """The netlist with PINS (instance: pin index) of SUBCKT moved from NODE to a node of their
+    own, NEW, where a deck opens the loop."""
+    m = re.search(rf"^\.subckt\s+{subckt}\s.*?^\.ends", cells, re.M | re.S | re.I)
     if not m:
-        raise C.BenchError("subckt cp not in the netlist")
+        raise C.BenchError(f"subckt {subckt} not in the netlist")
     out, n = [], 0
     for line in m.group(0).splitlines():
         f = line.split()
@@ -153,7 +153,7 @@ def opened(cells, pins, node, new):
             line, n = " ".join(f), n + 1
         out.append(line)
     if n != len(pins):
-        raise C.BenchError(f"{', '.join(sorted(pins))} not all found in cp")
+        raise C.BenchError(f"{', '.join(sorted(pins))} not all found in {subckt}")
     return cells[:m.start()] + "\n".join(out) + cells[m.end():]
 
 

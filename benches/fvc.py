@@ -8,10 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import coedra as C
+import cp  # noqa: E402
 from loop import NODESET, START  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LEAVES = ["bias_gen", "cp", "ref_rx", "cml2cmos", "tspc_div23", "dlf_phase", "dlf", "fvc"]
+SERVO_LEAVES = ["bias_gen", "cp", "fvc"]
 FREF = 125e6
 TREF = 1 / FREF
 FDIV = (120e6, 125e6, 130e6)
@@ -23,18 +25,21 @@ BAND = 0.5e-3           # recovery band on vo
 SETTLED = 8             # samples that end a recovery
 SETTLED_SPAN = 0.25e-3  # their span, at most half the band
 # Windows in reference periods. A recovery longer than its window ends unsettled and fails the
-# bench, so a window bounds the run's cost, never a check's limit.
+# bench, so a window bounds the run's cost, never a check's limit. The rail and vsel windows are
+# set a corner, each some 8 samples past its recovery there.
 N_ALIGN = 3             # the divider's run
-N_RAIL = 80             # from a rail (limit 1024 ns)
-N_PRE = 40              # from the loop's start, before the trim step
-N_TRIM = 72             # after the trim step (limit 512 ns, and 8 samples to show it settled)
-N_VHI = 80              # at vhi before the vsel step, from the loop's start (vo settles about 93 mV higher)
-N_VSEL = 128            # after the vsel step: vs itself settles on the vpre buffer for about 450 ns
-N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
-                        # tau about 110 ns at tt)
+N_RAIL = {"tt": 56, "ss_hot": 72, "ff_cold": 48}    # from a rail (limit 1024 ns)
+N_TRIM = 64             # after the trim step (limit 512 ns)
+N_VHI = 48              # at vhi before the vsel step, from the loop's start
+N_VSEL = {"tt": 96, "ss_hot": 124, "ff_cold": 80}   # after the vsel step, vs itself settling on
+                                                    # the vpre buffer for 340 to 740 ns
+N_RUN = 48              # run high after the settled run from vdd (vs and vo settle together on
+                        # the filter, tau about 110 ns at tt)
 N_MEAS = 18             # balance runs
+WORKERS = 2             # ngspice runs at a time
+VS_FRACS = (0.2, 0.5, 0.8)  # servo loop gain
 LEAD = 2e-9             # div's recorded period starts this long before its rising edge
-# A replayed point is a breakpoint of the run: keep those the waveform needs to 2 mV.
+# replayed points: those the waveform needs to 2 mV
 PWL_TOL = 2e-3
 
 CHAIN = """* bench: the second cml_div2's outputs, 880 ohm (its load rppd) behind a 300 mV swing a side,
@@ -52,8 +57,9 @@ SHUNT = """* bench: a shunt of 100 M on every node, as in the lock benches (cml2
 .options rshunt=1e8"""
 
 REPLAY = """* bench: div as divm's output behind cml2cmos at M = 7, recorded over one period in this bench's
-* divider run at {mhz:g} MHz with the same loads, repeated, its rising edge on ref's at the pins
-Vdiv div 0 PWL({points}) r=0"""
+* divider run at {mhz:g} MHz with the same loads, repeated, its rising edge on ref's at the pins; a
+* B source, since each point of a PWL source is a breakpoint and costs the run its steps there
+Bdiv div 0 V = pwl({u} - {period:.9g} * floor({u} / {period:.9g}), {points})"""
 
 
 def deck_text(c, case, div, shunt=False, td_ref=TD, vo_start=None, vr_start=None,
@@ -141,9 +147,9 @@ def simplify(t, v, tol):
 def replay(rec, fdiv, t_edge):
     """The PWL source of a recorded period REC at FDIV, its first rising edge at T_EDGE."""
     ts, vs, _ = rec
-    start = t_edge - LEAD
-    pts = " ".join(f"{x:.5e} {y:.5g}" for x, y in zip(ts, vs))
-    return REPLAY.format(mhz=fdiv / 1e6, points=pts).replace(") r=0", f") r=0 td={start:.6g}")
+    pts = ", ".join(f"{x:.5e}, {y:.5g}" for x, y in zip(ts, vs))
+    return REPLAY.format(mhz=fdiv / 1e6, u=f"max(time - {t_edge - LEAD:.6g}, 0)", period=ts[-1],
+                         points=pts)
 
 
 def sampled(d, td):
@@ -186,9 +192,8 @@ def settling(ts, vo, vsrv, vr, vs, t0, t1, case):
 def servo_run(c, rd, rec, case, vo_start, n_first, n_second=0, event=None, vr_start=None):
     """Run low from vo = VO_START for N_FIRST periods, then EVENT ("trim": the pump's trim code 16
     to 10; "vsel": vpre from vhi to vmid; "run": run high as preset falls), 0.2 ns after a ref edge,
-    for N_SECOND periods, or
-    with EVENT "run" at the start, run high throughout. i_off is the mean current into vs over the
-    WIN reference periods before the event, i_end and i_fvc over the last WIN."""
+    for N_SECOND periods. i_off is the mean current into vs over the WIN reference periods before
+    the event, i_end and i_fvc over the last WIN."""
     t_ref = rec[2]
     t_event = TD + n_first * TREF + 0.2e-9
     tstop = TD + (n_first + n_second) * TREF + 0.2e-9
@@ -240,49 +245,83 @@ def zero(fs, cur, key):
     return mf - mi / b
 
 
+def servo_loop(c, rd, on):
+    """Phase margin (deg) and crossing (Hz) of the servo's loop gain at each vs of VS_FRACS, about
+    the lock's operating point ON. The sinks' fraction d of a period comes from a run with vsrv and
+    vr held at ON's values; the loop gain, found with both sinks on, is scaled by d and delayed by
+    half a period, as a charge taken once a period is."""
+    cells = cp.opened(C.cells(SERVO_LEAVES), {"XMPC": 2}, "vo", "voi", "fvc")
+    cells = cp.opened(cells, {"XMPS2": 1}, "vr", "vrsrc", "fvc")
+    f = dict(tag=c.tag, header=c.header_text, cells=cells, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
+             vo=f"{on['vo']:.5g}", vsrv=f"{on['vsrv']:.5g}",
+             **{f"vs{int(fr * 100)}": f"{fr * c.vdd:g}" for fr in VS_FRACS})
+    text = (HERE / "fvc_servo.sp").read_text()
+    log = C.ngspice(text.format(**f, case="servo_hold", vs=f"{on['vs']:.5g}", f_bal=0.0, ac=0,
+                                hold=f"Vhs x1.vsrv 0 {on['vsrv']:.6g}\nVrh x1.vr 0 {on['vr']:.6g}",
+                                print_hold="i(vrh)"), rd, "servo_hold")
+    i_src = C.meas(log, "i_src")
+    duty = i_src / (i_src - C.meas(log, "i(vrh)"))
+    if not 0 < duty < 1:
+        raise C.BenchError(f"servo_hold: sink duty {duty:.4g} from the held run")
+    C.ngspice(text.format(**f, case="servo", vs=f["vs50"], f_bal=1 / duty - 1, ac=1, hold="",
+                          print_hold=""), rd, "servo")
+    out = {}
+    for fr in VS_FRACS:
+        d = C.read_wrdata(rd / f"servo_vs{int(fr * 100)}.dat")
+        gain = (d[:, 1] + 1j * d[:, 2]) * duty * np.exp(-1j * np.pi * d[:, 0] * TREF)
+        path = rd / f"servo_vs{int(fr * 100)}_avg.dat"
+        np.savetxt(path, np.column_stack([d[:, 0], gain.real, gain.imag]), header="frequency tr ti",
+                   comments="")
+        out[fr] = cp.margin(path)
+        if out[fr][1] > FREF / 10:
+            raise C.BenchError(f"servo at vs {fr:g} vdd: crossing at {out[fr][1] / 1e6:.3g} MHz, "
+                               "too near fref for the averaged loop gain")
+    return duty, out
+
+
 def run(c):
     rd = C.rundir("fvc", c)
     start = START[c.name]
     # the open case holds vsrv at its settled tt value (this bench's vsrv_v at tt, kept in the
     # loop's start table)
     vsrv_tt = START["tt"]["vsrv"]
-    # independent runs side by side, one ngspice thread each, three at most
-    with cf.ThreadPoolExecutor(max_workers=3) as ex:
-        j_rec = {f: ex.submit(record, c, rd, f) for f in FDIV}
+    n_rail = N_RAIL.get(c.name, max(N_RAIL.values()))
+    n_vsel = N_VSEL.get(c.name, max(N_VSEL.values()))
+    with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
+        j_rec = {f: ex.submit(record, c, rd, f) for f in (FREF, *(f for f in FDIV if f != FREF))}
         rec = j_rec[FREF].result()
-        # run high from the loop's start; run low from the loop's start, then the trim step;
-        # run low from either rail
-        j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
-                         vr_start=0.5 * c.vdd + start["vr_off"])
-        j_trim = ex.submit(servo_run, c, rd, rec, "trim", start["vo"], N_PRE, N_TRIM, "trim")
         # run low at vhi, then vpre back to vmid: vs steps by -0.2 V
-        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], N_VHI, N_VSEL, "vsel",
+        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], N_VHI, n_vsel, "vsel",
                            vr_start=0.5 * c.vdd + 0.2 + start["vr_off"])
-        j_low = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, N_RAIL)
-        j_high = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, N_RAIL)
-        (on,) = j_on.result()
+        # run low from vdd, then run high as preset falls, as at release
+        j_on = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, n_rail, N_RUN, "run")
+        # run low from vss, then the trim step
+        j_trim = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, n_rail, N_TRIM, "trim")
+        high, on = j_on.result()
         j_srv = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"servo_{f / 1e6:g}", f, on)
                  for f in FDIV if f != FREF}
         j_opn = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"open_{f / 1e6:g}", f, on,
                               vhold=on["vsrv"] if c.name == "tt" else vsrv_tt) for f in FDIV}
-        (low,), (high,), (pre, trim) = j_low.result(), j_high.result(), j_trim.result()
+        j_loop = ex.submit(servo_loop, c, rd, on)
+        low, trim = j_trim.result()
         vhi, vsel = j_vsel.result()
         i_srv = [on["i_end"] if f == FREF else j_srv[f].result() for f in FDIV]
         i_opn = [j_opn[f].result() for f in FDIV]
+        duty, loop = j_loop.result()
     # recovery to 0.5 mV, sampled before each ref edge
     C.figure("recover_low_ns", low["t_rec"] * 1e9)
     C.figure("recover_high_ns", high["t_rec"] * 1e9)
     C.figure("recover_trim_ns", trim["t_rec"] * 1e9)
-    C.figure("trim_shift_mv", (trim["vo"] - pre["vo"]) * 1e3)
+    C.figure("trim_shift_mv", (trim["vo"] - low["vo"]) * 1e3)
     C.figure("ifvc_trim_ua", trim["i_fvc"] * 1e6)
     C.figure("recover_vsel_ns", vsel["t_rec"] * 1e9)
     C.figure("vsel_shift_mv", (vsel["vo"] - vhi["vo"]) * 1e3)
     C.figure("vsel_vs_step_mv", (vsel["vs"] - vhi["vs"]) * 1e3)
     C.figure("vsel_vs_ns", vsel["t_vs"] * 1e9)
-    # current into vs with run low, signed, the largest of the three runs
-    C.figure("run_off_leak_fa", max(low["i_off"], high["i_off"], pre["i_off"], key=abs) * 1e15)
+    # current into vs with run low, signed, the larger of the settled runs from either rail
+    C.figure("run_off_leak_fa", max(low["i_off"], high["i_off"], key=abs) * 1e15)
     # settled vo moved by run's rise
-    C.figure("run_shift_mv", (on["vo"] - pre["vo"]) * 1e3)
+    C.figure("run_shift_mv", (on["vo"] - high["vo"]) * 1e3)
     # zero of the mean current into vs over 120, 125 and 130 MHz
     C.figure("balance_mhz_servo", zero(FDIV, i_srv, "servo") / 1e6)
     C.figure("balance_mhz_open", zero(FDIV, i_opn, "open") / 1e6)
@@ -291,6 +330,14 @@ def run(c):
     C.figure("ifvc_ua", on["i_fvc"] * 1e6)
     C.figure("isink_ua", (on["i_fvc"] - on["i_end"]) / (on["tpi"] * FREF) * 1e6)
     C.figure("q_net_fc_125", on["i_end"] / FREF * 1e15)
+    # servo loop gain, opened at MPC's gate about the lock's vsrv
+    C.figure("servo_duty", duty)
+    for fr, (pm, fu) in loop.items():
+        C.figure(f"servo_pm_deg_vs{int(fr * 100)}", pm, "{:.1f}")
+        C.figure(f"servo_ugf_mhz_vs{int(fr * 100)}", fu / 1e6, "{:.3g}")
+    worst = min(loop, key=lambda fr: loop[fr][0])
+    C.figure("servo_pm_deg", loop[worst][0], "{:.1f}")
+    C.figure("servo_ugf_mhz", loop[worst][1] / 1e6, "{:.3g}")
     # settled state 1 ns before a ref edge with run high, for the loop's start
     C.figure("vo_v", on["vo"])
     C.figure("vr_v", on["vr"])
@@ -298,7 +345,7 @@ def run(c):
     C.figure("vr_off_v", on["vr"] - on["vs"])
     C.figure("vsrv_v", on["vsrv"])
     C.figure("vsrv_held_v", on["vsrv"] if c.name == "tt" else vsrv_tt)
-    bad = [r["unsettled"] for r in (low, high, pre, trim, vhi, vsel, on) if r["unsettled"]]
+    bad = [r["unsettled"] for r in (low, high, trim, vhi, vsel, on) if r["unsettled"]]
     if bad:
         raise C.BenchError("; ".join(bad))
 

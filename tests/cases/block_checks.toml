@@ -72,14 +72,18 @@ check = [
   { figure = "recover_low_ns", max = 1024 }, { figure = "recover_high_ns", max = 1024 },
   { figure = "recover_trim_ns", max = 512 }, { figure = "recover_vsel_ns", max = 512 },
   { figure = "run_off_leak_fa", min = -200000, max = 200000 },
+  { figure = "servo_pm_deg", min = 45 },                  # replica servo margin at vs 0.2, 0.5 and 0.8 vdd
 ]
 
 # R-2: the FVC's main-to-replica mismatch, 30 seeded samples at tt; 2 % of Tref/50 random
-# (1 sigma) and 2 ps systematic (1.25 %), architecture section 7
+# (1 sigma) and 2 ps systematic (1.25 %), architecture section 7; at mid range and at vs of 0.2
+# and 0.8 vdd, the lock range's ends
 [bench.fvc_mismatch]
 corners = ["tt"]
 check = [
   { figure = "mismatch_sigma_pct", max = 2 }, { figure = "mismatch_mean_pct", min = -1.25, max = 1.25 },
+  { figure = "mismatch_sigma_pct_vs20", max = 2 }, { figure = "mismatch_mean_pct_vs20", min = -1.25, max = 1.25 },
+  { figure = "mismatch_sigma_pct_vs80", max = 2 }, { figure = "mismatch_mean_pct_vs80", min = -1.25, max = 1.25 },
 ]
 
 # DR-6: 104 pF from 0 V to within 5 mV of vmid in 1 us; switch leakage at the corner.
