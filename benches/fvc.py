@@ -33,8 +33,8 @@ N_TRIM = 64             # after the trim step (limit 512 ns)
 N_VHI = 48              # at vhi before the vsel step, from the loop's start
 N_VSEL = {"tt": 96, "ss_hot": 124, "ff_cold": 80}   # after the vsel step, vs itself settling on
                                                     # the vpre buffer for 340 to 740 ns
-N_RUN = 48              # run high after the settled run from vdd (vs and vo settle together on
-                        # the filter, tau about 110 ns at tt)
+N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
+                        # with a tail of some 300 ns)
 N_MEAS = 18             # balance runs
 WORKERS = 2             # ngspice runs at a time
 VS_FRACS = (0.2, 0.5, 0.8)  # servo loop gain
@@ -290,20 +290,23 @@ def run(c):
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
         j_rec = {f: ex.submit(record, c, rd, f) for f in (FREF, *(f for f in FDIV if f != FREF))}
         rec = j_rec[FREF].result()
+        # run high from the loop's start
+        j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
+                         vr_start=0.5 * c.vdd + start["vr_off"])
         # run low at vhi, then vpre back to vmid: vs steps by -0.2 V
         j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], N_VHI, n_vsel, "vsel",
                            vr_start=0.5 * c.vdd + 0.2 + start["vr_off"])
-        # run low from vdd, then run high as preset falls, as at release
-        j_on = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, n_rail, N_RUN, "run")
-        # run low from vss, then the trim step
+        # run low from vss, then the trim step; run low from vdd
         j_trim = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, n_rail, N_TRIM, "trim")
-        high, on = j_on.result()
+        j_high = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, n_rail)
+        (on,) = j_on.result()
         j_srv = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"servo_{f / 1e6:g}", f, on)
                  for f in FDIV if f != FREF}
         j_opn = {f: ex.submit(balance, c, rd, j_rec[f].result(), f"open_{f / 1e6:g}", f, on,
                               vhold=on["vsrv"] if c.name == "tt" else vsrv_tt) for f in FDIV}
         j_loop = ex.submit(servo_loop, c, rd, on)
         low, trim = j_trim.result()
+        (high,) = j_high.result()
         vhi, vsel = j_vsel.result()
         i_srv = [on["i_end"] if f == FREF else j_srv[f].result() for f in FDIV]
         i_opn = [j_opn[f].result() for f in FDIV]
@@ -321,7 +324,7 @@ def run(c):
     # current into vs with run low, signed, the larger of the settled runs from either rail
     C.figure("run_off_leak_fa", max(low["i_off"], high["i_off"], key=abs) * 1e15)
     # settled vo moved by run's rise
-    C.figure("run_shift_mv", (on["vo"] - high["vo"]) * 1e3)
+    C.figure("run_shift_mv", (on["vo"] - low["vo"]) * 1e3)
     # zero of the mean current into vs over 120, 125 and 130 MHz
     C.figure("balance_mhz_servo", zero(FDIV, i_srv, "servo") / 1e6)
     C.figure("balance_mhz_open", zero(FDIV, i_opn, "open") / 1e6)
