@@ -25,12 +25,13 @@ BAND = 0.5e-3           # recovery band on vo
 SETTLED = 8             # samples that end a recovery
 SETTLED_SPAN = 0.25e-3  # their span, at most half the band
 # Windows in reference periods. A recovery longer than its window ends unsettled and fails the
-# bench, so a window bounds the run's cost, never a check's limit. The rail and vsel windows are
-# set a corner, each some 8 samples past its recovery there.
+# bench, so a window bounds the run's cost, never a check's limit. Some are set a corner, each
+# some 8 samples past its settling there.
 N_ALIGN = 3             # the divider's run
 N_RAIL = {"tt": 56, "ss_hot": 72, "ff_cold": 48}    # from a rail (limit 1024 ns)
 N_TRIM = 64             # after the trim step (limit 512 ns)
-N_VHI = 48              # at vhi before the vsel step, from the loop's start
+N_VHI = {"tt": 48, "ss_hot": 80, "ff_cold": 48}     # at vhi before the vsel step, from the
+                                                    # loop's start
 N_VSEL = {"tt": 96, "ss_hot": 124, "ff_cold": 80}   # after the vsel step, vs itself settling on
                                                     # the vpre buffer for 340 to 740 ns
 N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
@@ -286,6 +287,7 @@ def run(c):
     # loop's start table)
     vsrv_tt = START["tt"]["vsrv"]
     n_rail = N_RAIL.get(c.name, max(N_RAIL.values()))
+    n_vhi = N_VHI.get(c.name, max(N_VHI.values()))
     n_vsel = N_VSEL.get(c.name, max(N_VSEL.values()))
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as ex:
         j_rec = {f: ex.submit(record, c, rd, f) for f in (FREF, *(f for f in FDIV if f != FREF))}
@@ -294,7 +296,7 @@ def run(c):
         j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
                          vr_start=0.5 * c.vdd + start["vr_off"])
         # run low at vhi, then vpre back to vmid: vs steps by -0.2 V
-        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], N_VHI, n_vsel, "vsel",
+        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], n_vhi, n_vsel, "vsel",
                            vr_start=0.5 * c.vdd + 0.2 + start["vr_off"])
         # run low from vss, then the trim step; run low from vdd
         j_trim = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, n_rail, N_TRIM, "trim")
