@@ -91,7 +91,8 @@ on the vpre buffer charging the filter's 104 pF, so no servo can meet the wait f
 ff_cold the servo took 446.8 ns and vs 334.8 ns, within the wait. The case is the bench's longest
 run (208 periods): the whole bench took 2223 s at tt on one thread, and 1187 s (ss_hot) and 1249 s
 (ff_cold) on two, with other jobs on the machine. The bench's other figures stay within 0.6 MHz and
-10 pA of the table above.
+10 pA of the table above. The windows are now set a corner, 96, 124 and 80 periods after the step
+(notes: fvc bench's run time).
 
 Fix to try: a servo wait after Kv calibration that covers the vpre buffer's settling and then the
 servo's own (128 cycles would add 0.5 us to the 9.8 us lock-time budget), or a vpre buffer that
