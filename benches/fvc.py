@@ -28,7 +28,8 @@ SETTLED_SPAN = 0.25e-3  # their span, at most half the band
 # bench, so a window bounds the run's cost, never a check's limit. Some are set a corner, each
 # some 8 samples past its settling there.
 N_ALIGN = 3             # the divider's run
-N_RAIL = {"tt": 56, "ss_hot": 72, "ff_cold": 48}    # from a rail (limit 1024 ns)
+N_RAIL = {"tt": 56, "ss_hot": 72, "ff_cold": 80}    # from a rail (limit 1024 ns); vo wanders
+                                                    # by 0.3 mV over some 30 periods at ff_cold
 N_TRIM = 64             # after the trim step (limit 512 ns)
 N_VHI = {"tt": 48, "ss_hot": 80, "ff_cold": 48}     # at vhi before the vsel step, from the
                                                     # loop's start
