@@ -41,7 +41,7 @@ N_MEAS = 18             # balance runs
 WORKERS = 2             # ngspice runs at a time
 VS_FRACS = (0.2, 0.5, 0.8)  # servo loop gain
 LEAD = 2e-9             # div's recorded period starts this long before its rising edge
-# replayed points: those the waveform needs to 2 mV
+# A replayed point is a breakpoint of the run: keep those the waveform needs to 2 mV.
 PWL_TOL = 2e-3
 
 CHAIN = """* bench: the second cml_div2's outputs, 880 ohm (its load rppd) behind a 300 mV swing a side,
@@ -59,9 +59,8 @@ SHUNT = """* bench: a shunt of 100 M on every node, as in the lock benches (cml2
 .options rshunt=1e8"""
 
 REPLAY = """* bench: div as divm's output behind cml2cmos at M = 7, recorded over one period in this bench's
-* divider run at {mhz:g} MHz with the same loads, repeated, its rising edge on ref's at the pins; a
-* B source, since each point of a PWL source is a breakpoint and costs the run its steps there
-Bdiv div 0 V = pwl({u} - {period:.9g} * floor({u} / {period:.9g}), {points})"""
+* divider run at {mhz:g} MHz with the same loads, repeated, its rising edge on ref's at the pins
+Vdiv div 0 PWL({points}) r=0"""
 
 
 def deck_text(c, case, div, shunt=False, td_ref=TD, vo_start=None, vr_start=None,
@@ -149,9 +148,9 @@ def simplify(t, v, tol):
 def replay(rec, fdiv, t_edge):
     """The PWL source of a recorded period REC at FDIV, its first rising edge at T_EDGE."""
     ts, vs, _ = rec
-    pts = ", ".join(f"{x:.5e}, {y:.5g}" for x, y in zip(ts, vs))
-    return REPLAY.format(mhz=fdiv / 1e6, u=f"max(time - {t_edge - LEAD:.6g}, 0)", period=ts[-1],
-                         points=pts)
+    start = t_edge - LEAD
+    pts = " ".join(f"{x:.5e} {y:.5g}" for x, y in zip(ts, vs))
+    return REPLAY.format(mhz=fdiv / 1e6, points=pts).replace(") r=0", f") r=0 td={start:.6g}")
 
 
 def sampled(d, td):
