@@ -50,3 +50,30 @@ FVC alone at ss_hot the leak reads 103 pA with 1u/1u sources, 151 pA with 3u/3u 
 the main source's drain and vs would keep the source's well off vs; it is not built yet.
 
 The mismatch bench now runs three samples at a time (WORKERS, one ngspice thread each).
+
+## At the ends of the lock range
+
+Lock spans 0.23 V of vs at ss_hot, and MNK1 is saturated only down to about 0.4 V, so the bench
+also samples vs at 0.2 and 0.8 vdd, with the same 30 seeds and a vsrv search at each point (vr is
+held at vs, as the amplifier holds it). `python3 benches/fvc_mismatch.py --corner tt` at commit
+0926d67, one run at a time, 537 s of CPU:
+
+| vs | vsrv, V | Sigma, % | Mean, % |
+|---|---|---|---|
+| 0.5 vdd | 0.4219 | 1.47 | 0.16 |
+| 0.2 vdd | 0.4946 | 2.59 | 0.04 |
+| 0.8 vdd | 0.3970 | 1.43 | 0.23 |
+
+What failed: 2.59 % at 0.2 vdd against 2 %. The means stay within 1.25 %.
+
+Cause. At 0.24 V the sink's drain sits below MNK's saturation voltage, and vsrv rises by 73 mV to
+hold the balance, so MNK1 and MNK2 work in triode behind MNW, which is then a resistor rather than
+a cascode. The current then follows MNW's threshold and MNK's drain voltage, which mid range hides.
+Per seed the error at 0.2 vdd follows the one at mid range (correlation 0.74), with a part of its
+own of 1.8 % (sigma of the difference), which fits MNW1 and MNW2 (2u/0.5u, 3.9 mV) coming in. The
+groups were not yet split by switching mismatch off device by device, as above, so the share of
+MNW against MNK and the keep-alive switches is not measured.
+
+Fix to try: MNW1 and MNW2 larger (their threshold spread falls as the square root of the area, and
+their charge at each pulse grows with it), or sinks with a lower saturation voltage (MNK wider),
+each with the fvc bench's tpi and recovery figures re-read.
