@@ -24,9 +24,10 @@ Fix (commit 28864ca):
 |---|---|---|---|---|
 | tt | 650 | 490 | 1490 | 750 |
 | ss_hot | 650 | 582 | 1589 | 795 |
-| ff_cold | 650 | 522 | not yet run | |
+| ff_cold | 650 | 522 | 1677 | 852 |
 
-The runs now are `python3 benches/fvc.py --corner C` at commit 28864ca, one bench at a time beside
+The runs now are `python3 benches/fvc.py --corner C` at commit 28864ca (ff_cold at baeb1ef, with the
+same bench), one bench at a time beside
 other jobs. The machine's load moves the CPU time as much as the cut does: the run-high deck, the
 same before and now, took 186 s at tt before and 214 s now, so 1490 s now stands for about 1300 s
 under the load of the run before. ss_hot and ff_cold were not run at commit 4ae63db.
@@ -34,7 +35,8 @@ under the load of the run before. ss_hot and ff_cold were not run at commit 4ae6
 Tried and not kept:
 
 - div replayed by a B source (pwl of time modulo the period) with the same points, so that they
-  are no breakpoints. Each period took a fifth less CPU (tt 1028 s, ss_hot 1255 s), but vo's
+  are no breakpoints. Each period took a fifth less CPU (the whole bench 1028 s at tt and 1255 s at
+  ss_hot, commits a63bf1d and 526dec0), but vo's
   settled tail picked up a jitter of about 0.2 mV from one period to the next, and at ff_cold the
   run from vdd failed the settled check after 80 periods (last 8 samples span 0.258 mV).
 - A maximum step of 200 ps instead of 50 ps, or reltol 3e-4 instead of 1e-4. Most of the points
@@ -44,6 +46,9 @@ Tried and not kept:
   release, vo still crept by 0.15 mV a period 48 periods later (tt, commit 3b1a096), and the balance
   read 129.7 MHz on that state, so the case runs 80 periods from the loop's start as before.
 
-The bench stays near 20 CPU-minutes a corner. Its longest parts are read by checks that miss (the
+The bench stays at 25 to 28 CPU-minutes a corner. Its longest parts are read by checks that miss (the
 vsel case, 128 to 204 periods, vs settling on the vpre buffer) or need a settled servo (run high, 80
 periods, then five balance runs of 18).
+
+Fix to try: the B source again, with breakpoints only at div's two edges (a PULSE source beside it
+that sets them), so that its steps fall alike in every period.

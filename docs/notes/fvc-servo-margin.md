@@ -28,13 +28,13 @@ pulse's current times its width at half swing.
 
 ## Results
 
-`python3 benches/fvc.py --corner C` at commit 28864ca:
+`python3 benches/fvc.py --corner C` at commit 28864ca (ff_cold at baeb1ef, with the same bench):
 
 | Corner | servo_pm_deg at 0.2, 0.5, 0.8 vdd | worst | its crossing, MHz | servo_duty |
 |---|---|---|---|---|
 | tt | 66.1, 64.3, 65.9 | 64.3 | 2.53 | 0.2352 |
 | ss_hot | 69.9, 60.9, 72.6 | 60.9 | 2.06 | 0.2789 |
-| ff_cold | 68.1, 67.8, 65.0 | 65.0 | 1.98 | 0.1991 (commit 2fb5e07) |
+| ff_cold | 68.1, 67.8, 65.0 | 65.0 | 1.98 | 0.199 |
 
 The crossing is lowest at 0.8 vdd (1.31, 0.90 and 1.98 MHz). Below 90 degrees the margin goes to the
 lags inside the loop (vsrv on MNC and the three sinks' gates, the amplifier that holds vr) and to
