@@ -508,6 +508,26 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Both lines stay in the budget as measured lines.
      - The spe bench at lock points of 20, 50 and 80% of the control range.
      - Open: the lines stand in the datasheet's static-phase budget; the spe bench is not built.
+   * - L-15
+     - The FVC's sinks are characterised at mid control only, while MNK1 is saturated only down to
+       0.4 V and lock spans 0.23 V at ss_hot.
+     - medium
+     - Sample the main-to-replica mismatch at vs = 0.2 and 0.8 vdd as well.
+     - fvc_mismatch bench, the same 30 seeds at each of the three control voltages at tt, own
+       checks as at mid range.
+     - Open: 1.466 % at mid range, 1.431 % at 0.8 vdd and 2.592 % at 0.2 vdd against 2 %, where
+       MNK works in triode behind MNW (python3 benches/fvc_mismatch.py --corner tt at commit
+       0926d67; listed in signoff/pending).
+   * - L-16
+     - The FVC servo is the one inner loop with no margin figure, and it rang at ss_hot before.
+     - medium
+     - Open its loop gain at three corners, as the pump's inner loops are opened.
+     - fvc bench: loop gain opened at MPC's gate (benches/fvc_servo.sp), averaged over the sink's
+       duty with the half-period delay of a sampled integrator, at vs = 0.2, 0.5 and 0.8 vdd;
+       own check at least 45 degrees.
+     - Covered: worst 64.3, 60.9 and 65.0 degrees at tt, ss_hot and ff_cold, crossings near 2 MHz
+       (python3 benches/fvc.py at commits 28864ca and baeb1ef; notes: fvc servo margin). vs held
+       by a source, not by the filter's capacitors.
    * - Case 1
      - A band chosen at one temperature must hold lock at the other. The search's residue plus
        the drift over -40 to 105 C can take the control voltage out of its range.
