@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
 Ven en 0 {vdd}
 Vlo lo 0 0
-xbias en lo lo icp_ref i_ring i_ctl i_div i_buf vpre vdd vcc 0 bias_gen
+xbias en lo lo icp_ref i_ring i_ctl i_div i_buf vpre enhb vdd vcc 0 bias_gen
 * vco_ctl's tail input: an hv pmos diode from vcc like its own
 xmctl i_ctl i_ctl vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=8
 * its other outputs into diodes like their blocks' (ring, dividers, buffer)
