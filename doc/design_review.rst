@@ -333,17 +333,12 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Locked rows longest bench first, the own tests beside the sign-off, the loop's slow settling
        tail mended in the design, every bench against its line in architecture section 7.
      - .ci/run prints the whole time and each bench's.
-     - Open: the lock is copied with its rows longest first, the model is built before the
-       sign-off, and the own tests run beside it at the lowest priority, longest first, with
-       ngspice limited by its CPU time; tools/ci_report.py prints each line of architecture
-       section 7 beside the run's bench-minutes. A clean clone at commit dea7446 took 63
-       minutes, the sign-off 51 of them, so the sign-off's own CPU time sets the whole, and the
-       power run does not settle within its bound (ci_time in signoff/pending).
-       The servo's coupling no longer shapes the tail: with it cut from 7.7 to about 1 the loop
-       stood where it stood before at 250 ns (-25.0 ps, drift -196.5 ps), and both that run and one
-       at the trim rule's code 22 follow a numpy model of the loop alone. From a 0.35 ns start the
-       bench's rule cannot be met by about 300 ns inside the bandwidth row (notes: loop settling
-       tail), so the power bound stays at 250 ns.
+     - Open: the budget is now in CPU-minutes, every ngspice run takes one of as many slots as
+       there are cores, each bench prints its CPU time, and tools/ci_report.py prints each line
+       beside the run's. On a clean clone at commit f20d1db .ci/run took 59.4 minutes, and the
+       built benches 423.9 CPU-minutes against 265 for their lines (own block benches 175.8,
+       cycles 93.6, step 65.8, power 47.6, tuning 41.0), so the whole specification does not yet
+       fit its 480 (signoff/pending, ci_time). The power run now settles within CI (R-22).
    * - R-19
      - The three lock benches disagree on the static offset by up to 74 ps.
      - medium
@@ -398,10 +393,11 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        checks in a row are within 3 ps.
      - Rows power, lock_tt and lock_tt_settled at tt; step, cycles and band rows at every corner;
        model_match re-run with the new filter; preset bench (own checks) at three corners.
-     - Covered at tt by hand: code 21, stopped 475 ns after a 350.3 ps release, lock_offset_ps
-       -28.30, drift_ps -0.58, total_mw 24.43; step at tt 24.37 ps, -4.24 ps, 6.77 %; cycles at
-       tt and ss_hot count 0, pull 94.0 to 147.7 ps; preset at ss_hot 902.1 ns and 3.381 mV
-       (notes: loop settling tail). The sign-off run at the landing judges every corner.
+     - Covered: in the sign-off run on a clean clone at commit f20d1db, power 24.45 mW, lock_tt
+       -38.2 ps and lock_tt_settled -1.3 ps at tt (stopped 450 ns after the release); step lock
+       offset 14.88 to 20.95 ps, drift -4.35 to -4.99 ps, error 3.7 to 7.9 % at three corners;
+       cycles count 0, pull 61.1 to 148.2 ps; band rows at six runs; preset at ss_hot 902.1 ns
+       (notes: loop settling tail).
    * - L-1
      - Published step and power figures came from a bench version that no longer exists.
      - medium

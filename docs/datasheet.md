@@ -11,23 +11,41 @@ Supply order: vdd (1.2 V) must be up before or with vcc (2.5 V), with en low unt
 With vcc up and vdd down, bias_gen's enable level shifter has no defined state, so the block's
 state is unknown until vdd comes up. Power down in the reverse order.
 
+## Static phase error budget
+
+The spe bench will judge the whole (30 mismatch samples a corner, not built yet). Until then each
+term has a line, at the worst corner, from architecture section 7. Systematic terms add, random
+terms (3 sigma) add as root-sum-square.
+
+| Term | Systematic, ps | Random, 3 sigma, ps | Measured by |
+|---|---|---|---|
+| pump up/dn, 1.5 % systematic and 2 % random at a 300 ps reset pulse | 4.5 | 18 | cp bench (mismatch_pct, mismatch_sigma_pct) |
+| pfd width mismatch | 5 | | pfd bench (mismatch_ps) |
+| FVC main-to-replica, 2 % random of Tref/50 | 2 | 9.6 | fvc_mismatch bench |
+| leakage at 105 C | 10 | | preset bench (leak_na), fvc bench (run_off_leak_fa) |
+| switch injection | 10 | | step bench (term_rest_ps) |
+| dlf_phase and preset-switch charge | 10 | | step bench (term_rest_ps) |
+| pump charge across the lock range, 0.5 fC from mid range at 0.2 and 0.8 vdd | 7 | | cp bench (pair_q_dev_fc, pair_q_dev_ps) |
+| dummy-node buffer's random offset, 0.14 fC a mV planned (0.054 measured) | | 15 | cp bench (dummy_offset_ps_3s) |
+| sum | 48.5 | 25.3 | |
+
 ## Binding rows of the specification
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
-| cycles_correction | >= 10 ps | 33.3 (33.3 .. 93.8, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
-| lock_tt | >= -100 and <= 100 ps | none; run failed at tt_t27 | schematic | pending: as power: unsettled at CI's bound; the bench's lock_offset_ps over the last 200 ns to the 600 ns bound -23.83 with the pump at code 22 and -36.58 at code 16 (both runs unsettled by the bench's rule; commit 94a2f17, notes: loop settling tail); met in the settled run outside CI at commit 0fbc6e9 (-27.97 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
-| lock_tt_settled | >= -10 and <= 10 ps | none; run failed at tt_t27 | schematic | pending: as power: unsettled at CI's bound; the bench's drift_ps over the last 200 ns to the 600 ns bound 2.15 with the pump at code 22 (one passing check of the two that the rule asks for) and 23.86 at code 16 (commit 94a2f17, notes: loop settling tail); met in the settled run outside CI at commit 0fbc6e9 (-4.42 ps) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
-| power | <= 40 mW | none; run failed at tt_t27 | schematic | pending: unsettled at CI's bound of 250 ns after the release: in the sign-off run on a clean clone at commit dea7446 the whole-loop deck at tt drew 24.11 mW and ended with a mean offset of 41.80 ps and a drift of -187.99 ps (2964 s), so the bench refuses the figure (-28.7 ps and -196.3 ps at commit 89aa3d6's deck on gear; notes: loop timestep). The bench's rule (drift at most 5 ps at two checks in a row) cannot be met by about 300 ns from the 0.35 ns start inside the bandwidth row: a type-II loop held at the lock frequency pays the first lobe back with a tail at its zero, and the rule's 100 ns windows need the loop still from about 70 ns (notes: loop settling tail; python3 model/loop_tf.py). Runs since, with the FVC's CVR returned to vs (a change that left the settling as it was, -25.0 ps and -196.5 ps at 250 ns, and was reverted): 23.74 mW, unsettled 600 ns after the release (-26.1 ps, drift 24.7 ps at the last check; POWER_BOUND_NS=600 python3 benches/power.py --corner tt at commit 94a2f17); with the pump at code 22, the trim rule's code at tt, 23.84 mW and one passing check at the 600 ns bound (-22.9 ps, drift 2.9 ps; same command and commit with TRIM = 22 in a copy outside the project). Settled to its end outside CI at commit 0fbc6e9: 20.85 mW, lock_offset -27.97 ps, drift -4.42 ps, 600 ns after release (make lock-tt) | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739 |
-| closed_loop_lock | >= -100 and <= 100 ps | 33.54 (10.28 .. 33.54, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
-| closed_loop_settled | >= -10 and <= 10 ps | -4.389 (-4.389 .. -3.525, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
-| model_match | <= 20 % | 6.971 (4.858 .. 6.971, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 |
-| band_2g0 | >= 20 and <= 80 % | 54.59 (49.44 .. 54.59, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
-| band_2g5 | >= 20 and <= 80 % | 55.55 (49.63 .. 55.55, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
-| band_3g0 | >= 20 and <= 80 % | 40.56 (40.56 .. 54.59, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
-| band_3g5 | >= 20 and <= 80 % | 54.67 (49.33 .. 54.67, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
-| band_overlap | >= 15 % | 39.15 (39.15 .. 88.26, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739 |
+| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
+| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
+| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a |
+| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a |
+| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a |
+| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
+| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
+| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
+| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
+| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
+| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
+| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
+| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
 | ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
 | ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
@@ -52,7 +70,7 @@ state is unknown until vdd comes up. Power down in the reverse order.
 
 ### bias
 
-Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5, vce_max_v <= 1.6, vce_start_max_v <= 1.6, vce_off_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -61,23 +79,24 @@ Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power
 | i_ring_ua | 100.1 | 96.41 | 104.6 |
 | i_div_ua | 200.1 | 192.8 | 209.2 |
 | i_buf_ua | 100.1 | 96.41 | 104.6 |
-| vmid_v | 0.6025 | 0.5713 | 0.6338 |
-| vlo_v | 0.4036 | 0.3653 | 0.4455 |
-| vhi_v | 0.803 | 0.7786 | 0.8238 |
-| vmid_err_mv | 2.501 | 1.3 | 3.821 |
-| vstep_v | 0.3994 | 0.4133 | 0.3783 |
-| power_mw | 1.918 | 1.745 | 2.123 |
+| vmid_v | 0.6005 | 0.5687 | 0.6323 |
+| vlo_v | 0.4017 | 0.3626 | 0.4442 |
+| vhi_v | 0.8008 | 0.7758 | 0.8221 |
+| vmid_err_mv | 0.5029 | -1.276 | 2.319 |
+| vstep_v | 0.3992 | 0.4132 | 0.3779 |
+| power_mw | 2.155 | 1.959 | 2.388 |
 | off_leak_na | 0.01057 | 0.2251 | 0.01251 |
-| startup_ns | 222.6 | 281.8 | 173.5 |
-| vce_max_v | 1.014 | 0.8799 | 1.123 |
-| vce_start_max_v | 1.351 | 1.139 | 1.522 |
-| vce_off_max_v | 0.08021 | 0.05806 | 0.2031 |
-| time_s | 2.3 | 2.1 | 2.4 |
+| startup_ns | 232.8 | 294.4 | 181.5 |
+| vce_max_v | 1.015 | 0.8802 | 1.123 |
+| vce_start_max_v | 1.35 | 1.141 | 1.522 |
+| vce_off_max_v | 0.08021 | 0.05806 | 0.2032 |
+| time_s | 1.9 | 2 | 2 |
+| cpu_s | 1.9 | 1.9 | 2 |
 
 ### cp
 
-Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
-Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2, mismatch_sigma_pct_vs20 <= 2, mismatch_sigma_pct_vs80 <= 2, dummy_pm_deg >= 45, gate_pm_deg >= 45, charge_swing_fc <= 1.
+Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2, mismatch_sigma_pct_vs20 <= 2, mismatch_sigma_pct_vs80 <= 2, dummy_pm_deg >= 45, gate_pm_deg >= 45, charge_swing_fc <= 1, pair_q_dev_fc <= 0.5.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -93,51 +112,57 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | icp_dn_ua_vs50 | 76.69 | 70.38 | 84.22 |
 | icp_up_ua_vs80 | 78.07 | 72.3 | 85.43 |
 | icp_dn_ua_vs80 | 77.64 | 71.58 | 85.1 |
-| mismatch_pct | 0.554 | 0.9924 | 0.3904 |
+| mismatch_pct | 0.554 | 0.9923 | 0.3904 |
 | ifvc_ua | 1.514 | 1.383 | 1.668 |
 | icp_over_ifvc | 50.68 | 50.88 | 50.52 |
 | pair_align_ps | 1 | 1.1 | 0.5 |
-| pair_up_w_ps | 208.9 | 270.6 | 164.5 |
-| pair_dn_w_ps | 210.7 | 273.8 | 165.9 |
-| pair_q_fc | -0.9712 | -1.121 | -0.04782 |
-| pair_offset_ps | -12.66 | -15.93 | -0.5677 |
-| pair_q_fc_worst | 2.229 | 2.898 | 2.339 |
-| pair_offset_ps_worst | 29.06 | 41.17 | 27.76 |
+| pair_up_w_ps | 209.1 | 270.6 | 164.6 |
+| pair_dn_w_ps | 211.6 | 274.9 | 166.6 |
+| pair_q_fc | 1.618 | 1.804 | 1.499 |
+| pair_offset_ps | 21.1 | 25.62 | 17.79 |
+| pair_q_fc_worst | 1.8 | 1.804 | 2.261 |
+| pair_offset_ps_worst | 23.46 | 25.62 | 26.84 |
+| pair_q_fc_vs20 | 1.232 | 1.376 | 1.022 |
+| pair_q_fc_vs50 | 1.618 | 1.804 | 1.499 |
+| pair_q_fc_vs80 | 1.8 | 1.052 | 2.261 |
+| pair_q_dev_fc | 0.386 | 0.7521 | 0.7623 |
+| pair_q_dev_ps | -5.032 | -10.68 | 9.049 |
+| pair_q_fc_per_mv | 0.0534 | 0.04434 | 0.06974 |
 | servo_pm_deg_vs20_c0 | 73.6 | 72.7 | 74.3 |
 | servo_pm_deg_vs20_c16 | 99.1 | 95.4 | 104 |
 | servo_pm_deg_vs20_c31 | 98.2 | 94.6 | 104.2 |
 | servo_pm_deg_vs50_c0 | 64.5 | 61.1 | 66.5 |
 | servo_pm_deg_vs50_c16 | 115.5 | 113.5 | 115.1 |
-| servo_pm_deg_vs50_c31 | 94.9 | 106.5 | 93.6 |
+| servo_pm_deg_vs50_c31 | 94.7 | 106.4 | 93.2 |
 | servo_pm_deg_vs80_c0 | 75 | 76.5 | 74.9 |
 | servo_pm_deg_vs80_c16 | 100.7 | 95.7 | 106.1 |
-| servo_pm_deg_vs80_c31 | 98.7 | 94.4 | 106.6 |
+| servo_pm_deg_vs80_c31 | 98.7 | 94.4 | 106.5 |
 | servo_pm_deg | 64.5 | 61.1 | 66.5 |
 | servo_ugf_mhz | 1.04 | 0.482 | 2.27 |
-| dummy_pm_deg_vs20_c0 | 69.8 | 72.5 | 65.6 |
-| dummy_pm_deg_vs20_c16 | 68.4 | 71.6 | 63.9 |
-| dummy_pm_deg_vs20_c31 | 67.6 | 71.8 | 62.6 |
-| dummy_pm_deg_vs50_c0 | 62 | 65.4 | 58.6 |
-| dummy_pm_deg_vs50_c16 | 61.7 | 65.2 | 58 |
-| dummy_pm_deg_vs50_c31 | 61.4 | 65.4 | 57 |
-| dummy_pm_deg_vs80_c0 | 79.1 | 83.6 | 74.8 |
-| dummy_pm_deg_vs80_c16 | 78.8 | 82 | 74.7 |
-| dummy_pm_deg_vs80_c31 | 78.7 | 78.7 | 74.7 |
-| dummy_pm_deg | 61.4 | 65.2 | 57 |
-| dummy_ugf_mhz | 12.8 | 3.64 | 27.5 |
-| gate_pm_deg_vs20_c0 | 114.6 | 107.4 | 125 |
-| gate_pm_deg_vs20_c16 | 127.1 | 127 | 138.4 |
-| gate_pm_deg_vs20_c31 | 143.6 | 131.3 | 158.9 |
-| gate_pm_deg_vs50_c0 | 114.5 | 101.9 | 128.8 |
-| gate_pm_deg_vs50_c16 | 175 | 166.6 | 175.2 |
-| gate_pm_deg_vs50_c31 | 140.1 | 159.7 | 143.8 |
-| gate_pm_deg_vs80_c0 | 105.2 | 100 | 114.5 |
-| gate_pm_deg_vs80_c16 | 91.7 | 47.7 | 121.7 |
-| gate_pm_deg_vs80_c31 | 65.3 | 61.3 | 46.9 |
-| gate_pm_deg | 65.3 | 47.7 | 46.9 |
-| gate_ugf_mhz | 0.162 | 0.0399 | 2.92 |
-| charge_mean_fc | -13.81 | -13.61 | -13.8 |
-| charge_swing_fc | 0.207 | 0.237 | 0.18 |
+| dummy_pm_deg_vs20_c0 | 70.1 | 73.1 | 65 |
+| dummy_pm_deg_vs20_c16 | 69.2 | 72.6 | 64 |
+| dummy_pm_deg_vs20_c31 | 69.1 | 73.1 | 64.1 |
+| dummy_pm_deg_vs50_c0 | 62.1 | 65.5 | 58.4 |
+| dummy_pm_deg_vs50_c16 | 62.2 | 65.6 | 58.3 |
+| dummy_pm_deg_vs50_c31 | 62.2 | 65.9 | 58.4 |
+| dummy_pm_deg_vs80_c0 | 79.1 | 84.2 | 74.4 |
+| dummy_pm_deg_vs80_c16 | 79 | 82.8 | 74.5 |
+| dummy_pm_deg_vs80_c31 | 79.4 | 80.5 | 75 |
+| dummy_pm_deg | 62.1 | 65.5 | 58.3 |
+| dummy_ugf_mhz | 12.5 | 2.61 | 27.7 |
+| gate_pm_deg_vs20_c0 | 114.4 | 107.1 | 124.6 |
+| gate_pm_deg_vs20_c16 | 131.3 | 127 | 142.1 |
+| gate_pm_deg_vs20_c31 | 137.1 | 127.4 | 147.2 |
+| gate_pm_deg_vs50_c0 | 114.8 | 102.2 | 129.2 |
+| gate_pm_deg_vs50_c16 | 178 | 169 | 171.9 |
+| gate_pm_deg_vs50_c31 | 131.1 | 152.8 | 133.7 |
+| gate_pm_deg_vs80_c0 | 105.5 | 100.2 | 114.8 |
+| gate_pm_deg_vs80_c16 | 92.1 | 47.7 | 122.8 |
+| gate_pm_deg_vs80_c31 | 65.3 | 61.3 | 47.1 |
+| gate_pm_deg | 65.3 | 47.7 | 47.1 |
+| gate_ugf_mhz | 0.162 | 0.0399 | 2.98 |
+| charge_mean_fc | -10.76 | -9.787 | -11.94 |
+| charge_swing_fc | 0.177 | 0.211 | 0.16 |
 | charge_lead_ps | 149.2 | 148.7 | 149.5 |
 | mismatch_sigma_pct_vs20 | 1.43 |  |  |
 | mismatch_mean_pct_vs20 | -0.108 |  |  |
@@ -145,56 +170,57 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | mismatch_mean_pct | -0.193 |  |  |
 | mismatch_sigma_pct_vs80 | 1.41 |  |  |
 | mismatch_mean_pct_vs80 | 0.317 |  |  |
-| time_s | 2728 | 2378 | 647.1 |
+| dummy_offset_sigma_mv | 2.29 |  |  |
+| dummy_offset_q_3s_fc | 0.367 |  |  |
+| dummy_offset_ps_3s | 4.78 |  |  |
+| time_s | 3231 | 1670 | 639.7 |
+| cpu_s | 1001 | 567.7 | 725.8 |
 
 ### cycles
 
-Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
+| kv_counted_mhz_per_v | 939.6 | 877.4 | 1029 |
+| trim_code | 21 | 22 | 19 |
+| held_vctrl_v | 0.7437 | 0.6067 | 0.7096 |
+| held_drift_ps | -0.633 | 0.233 | -0.033 |
+| search_windows | 5 | 6 | 5 |
+| aligned_offset_ps | -150.4 | -150.5 | -150.6 |
+| rx_delay_ps | 87.1 | 113.9 | 70.5 |
+| servo_free_ns | 71 | 71 | 71 |
+| servo_held_ns | 235 | 276 | 235 |
 | loop_ghz_held | 3.5 | 3.5 | 3.5 |
-| tuning_ghz_held | 3.517 | 3.52 | 3.522 |
-| tuning_vs_loop_pct | 0.486 | 0.565 | 0.632 |
-| held_vctrl_v_run1 | 0.7444 | 0.6067 | 0.7098 |
-| held_drift_ps | -0.4 .. -0.4 (2) | 0 .. 0 (2) | -0.133 .. -0.133 (2) |
-| search_windows_run1 | 7 | 6 | 5 |
-| aligned_offset_ps_run1 | -150.2 | -152.1 | -149.6 |
-| rx_delay_ps_run1 | 87.1 | 113.9 | 70.3 |
-| servo_free_ns_run1 | 71 | 71 | 71 |
-| servo_held_ns_run1 | 317 | 276 | 235 |
-| offset_first_ps_run1 | -149.7 | -152.8 | -149.9 |
-| offset_tenth_ps_run1 | -100.5 | -81.7 | -116.6 |
-| pull_ps | 49.1 .. 75.9 (2) | 36 .. 71.1 (2) | 33.3 .. 93.8 (2) |
-| held_vctrl_v_run2 | 0.7444 | 0.6067 | 0.7098 |
-| search_windows_run2 | 7 | 6 | 5 |
-| aligned_offset_ps_run2 | 149.4 | 147.9 | 150 |
-| rx_delay_ps_run2 | 87.1 | 113.9 | 70.3 |
-| servo_free_ns_run2 | 71 | 71 | 71 |
-| servo_held_ns_run2 | 317 | 276 | 235 |
-| offset_first_ps_run2 | 147.8 | 150.6 | 145.5 |
-| offset_tenth_ps_run2 | 71.8 | 114.6 | 51.7 |
+| tuning_ghz_held | 3.504 | 3.5 | 3.513 |
+| tuning_vs_loop_pct | 0.097 | 0.004 | 0.381 |
+| offset_first_ps_run1 | -148 | -150.6 | -151.6 |
+| offset_tenth_ps_run1 | -61 | -72 | -90.6 |
+| pull_ps | 87 .. 141 (2) | 78.6 .. 131.8 (2) | 61.1 .. 148.2 (2) |
+| offset_first_ps_run2 | 265.6 | 251.3 | 222.3 |
+| offset_tenth_ps_run2 | 124.6 | 119.5 | 74.1 |
 | count_error | 0 | 0 | 0 |
-| time_s | 2409 | 2000 | 2543 |
+| time_s | 1763 | 1569 | 2299 |
+| cpu_s | 1758 | 1565 | 2293 |
 
 ### divider
 
-Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739 (bench changed since: benches/divider.py).
+Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >= 1, divm5_ok >= 1, divm4_ok >= 1, duty_pct >= 45 and <= 55, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| fmax_ghz_tm40 | 7.761 | 6.71 | 8.994 |
-| fring_ghz_tm40 | 7.741 | 6.693 | 8.976 |
+| fmax_ghz_tm40 | 7.746 | 6.708 | 8.98 |
+| fring_ghz_tm40 | 7.741 | 6.693 | 8.975 |
 | div2a_ok_tm40 | 1 | 1 | 1 |
 | div2b_ok_tm40 | 1 | 1 | 1 |
-| c2c_ok_tm40 | 1 | 0 | 1 |
+| c2c_ok_tm40 | 1 | 1 | 1 |
 | divm4_ok_tm40 | 1 | 1 | 1 |
 | divm5_ok_tm40 | 1 | 1 | 1 |
 | divm6_ok_tm40 | 1 | 1 | 1 |
 | divm7_ok_tm40 | 1 | 1 | 1 |
-| duty_pct_tm40 | 50.5 | 53.82 | 50.11 |
-| fmax_ghz_t105 | 6.823 | 5.858 | 7.989 |
+| duty_pct_tm40 | 50.48 | 53.87 | 50.14 |
+| fmax_ghz_t105 | 6.813 | 5.851 | 7.976 |
 | fring_ghz_t105 | 6.805 | 5.841 | 7.973 |
 | div2a_ok_t105 | 1 | 1 | 1 |
 | div2b_ok_t105 | 1 | 1 | 1 |
@@ -203,84 +229,66 @@ Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >
 | divm5_ok_t105 | 1 | 1 | 1 |
 | divm6_ok_t105 | 1 | 1 | 1 |
 | divm7_ok_t105 | 1 | 1 | 1 |
-| duty_pct_t105 | 50.09 | 49.6 | 50.13 |
+| duty_pct_t105 | 49.98 | 49.53 | 50.12 |
 | div2a_ok | 1 | 1 | 1 |
 | div2b_ok | 1 | 1 | 1 |
-| c2c_ok | 1 | 0 | 1 |
+| c2c_ok | 1 | 1 | 1 |
 | divm4_ok | 1 | 1 | 1 |
 | divm5_ok | 1 | 1 | 1 |
 | divm6_ok | 1 | 1 | 1 |
 | divm7_ok | 1 | 1 | 1 |
-| duty_pct | 50.5 | 53.82 | 50.13 |
+| duty_pct | 50.48 | 53.87 | 50.14 |
 | vce_max_v | 1.284 | 1.283 | 1.286 |
-| time_s | 2302 | 2297 | 2290 |
+| time_s | 1923 | 1890 | 2934 |
+| cpu_s | 258.5 | 227.2 | 270 |
 
 ### dlf_phase
 
-Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| pt_start_ns | 0.798 | 1.09 | 0.596 |
-| pt_end_ns | 1.906 | 2.55 | 1.438 |
-| p1_start_ns | 2.17 | 2.919 | 1.631 |
-| p1_end_ns | 3.612 | 4.793 | 2.741 |
-| p2_start_ns | 3.884 | 5.174 | 2.939 |
-| p2_end_ns | 5.341 | 7.075 | 4.055 |
-| guard_ps | 318 | 439 | 230 |
+| pt_start_ns | 0.792 | 1.082 | 0.592 |
+| pt_end_ns | 1.901 | 2.543 | 1.434 |
+| p1_start_ns | 2.165 | 2.911 | 1.627 |
+| p1_end_ns | 3.607 | 4.786 | 2.737 |
+| p2_start_ns | 3.879 | 5.166 | 2.935 |
+| p2_end_ns | 5.335 | 7.067 | 4.051 |
+| guard_ps | 317 | 438 | 230 |
 | min_gap_ps | 264 | 369 | 193 |
 | order_ok | 1 | 1 | 1 |
 | overlap_updn_ok | 1 | 1 | 1 |
-| time_s | 202.6 | 174.4 | 158.1 |
+| time_s | 132.2 | 272.2 | 158.3 |
+| cpu_s | 129 | 124.8 | 123.4 |
 
 ### dr9_phases
 
-Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit dea7446739.
+Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit f20d1db69a.
 Own limits: max_edge_diff_ps <= 100.
 
 | figure | tt_t27 |
 |---|---|
 | max_edge_diff_ps | 17.7 |
 | agree_ok | 1 |
-| time_s | 19.5 |
+| time_s | 18.2 |
+| cpu_s | 18 |
 
 ### fvc
 
-Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
-Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000.
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/fvc_servo.sp).
+The run failed at tt_t27, ss_hot_t105, ff_cold_t-40.
+Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000, servo_pm_deg >= 45.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| recover_low_ns | 272 | 360 | 160 |
-| recover_high_ns | 336 | 448 | 216 |
-| recover_trim_ns | 398.8 | 366.8 | 390.8 |
-| trim_shift_mv | 49.72 | 33.11 | 66.36 |
-| ifvc_trim_ua | 1.036 | 0.9459 | 1.145 |
-| recover_vsel_ns | 630.8 | 846.8 | 454.8 |
-| vsel_shift_mv | -92.25 | -94.91 | -92.37 |
-| vsel_vs_step_mv | -200.5 | -207.2 | -190 |
-| vsel_vs_ns | 510.8 | 742.8 | 334.8 |
-| run_off_leak_fa | 1.712e+04 | 2.208e+05 | 1.627e+04 |
-| run_shift_mv | 0.01152 | -0.9789 | -2.108 |
-| balance_mhz_servo | 123.9 | 125.9 | 124.6 |
-| balance_mhz_open | 112 | 121.2 | 133.6 |
-| tpi_ns | 2.222 | 2.64 | 1.897 |
-| ifvc_ua | 1.514 | 1.383 | 1.667 |
-| isink_ua | 5.457 | 4.206 | 7.07 |
-| q_net_fc_125 | -0.0186 | -0.0379 | -0.06928 |
-| vo_v | 0.4847 | 0.508 | 0.4757 |
-| vr_v | 0.608 | 0.5709 | 0.6403 |
-| vs_v | 0.606 | 0.5706 | 0.6362 |
-| vr_off_v | 0.002035 | 0.0003488 | 0.004034 |
-| vsrv_v | 0.4224 | 0.4161 | 0.4201 |
-| vsrv_held_v | 0.4224 | 0.4068 | 0.4068 |
-| time_s | 3049 | 3038 | 3092 |
+| time_s | 2039 | 2730 | 3179 |
+| cpu_s | 1491 | 1859 | 1894 |
 
 ### fvc_mismatch
 
-Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit dea7446739.
-Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25.
+Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit f20d1db69a.
+Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mismatch_sigma_pct_vs20 <= 2, mismatch_mean_pct_vs20 >= -1.25 and <= 1.25, mismatch_sigma_pct_vs80 <= 2, mismatch_mean_pct_vs80 >= -1.25 and <= 1.25.
 
 | figure | tt_t27 |
 |---|---|
@@ -288,297 +296,331 @@ Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25.
 | vsrv_runs | 5 |
 | ifvc_ua | 1.514 |
 | mismatch_nominal_pct | 7.268e-08 |
-| mismatch_mean_pct | 0.1556 |
-| mismatch_sigma_pct | 1.466 |
+| mismatch_mean_pct | -0.07839 |
+| mismatch_sigma_pct | 1.577 |
 | mismatch_samples | 30 |
-| time_s | 164.8 |
+| vsrv_v_vs20 | 0.4946 |
+| vsrv_runs_vs20 | 5 |
+| ifvc_ua_vs20 | 1.514 |
+| mismatch_nominal_pct_vs20 | 1.652e-07 |
+| mismatch_mean_pct_vs20 | -0.4379 |
+| mismatch_sigma_pct_vs20 | 2.956 |
+| mismatch_samples_vs20 | 30 |
+| vsrv_v_vs80 | 0.397 |
+| vsrv_runs_vs80 | 4 |
+| ifvc_ua_vs80 | 1.514 |
+| mismatch_nominal_pct_vs80 | -1.454e-07 |
+| mismatch_mean_pct_vs80 | -0.1495 |
+| mismatch_sigma_pct_vs80 | 1.36 |
+| mismatch_samples_vs80 | 30 |
+| time_s | 657.2 |
+| cpu_s | 658.7 |
 
 ### model_loop
 
-Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit dea7446739.
+Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit f20d1db69a.
 Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 
 | figure | tt_t27 |
 |---|---|
-| lock_offset_ps | 2.324 |
-| lock_ptp_ps | 4.555 |
+| lock_offset_ps | 9.695 |
+| lock_ptp_ps | 6.476 |
 | fdiv_mhz | 125 |
 | vctrl_v | 0.6038 |
 | locked | 1 |
-| time_s | 10.5 |
+| time_s | 6 |
+| cpu_s | 5.6 |
 
 ### outbuf
 
-Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | band | 23 | 26 | 20 |
-| vctrl_v | 0.7248 | 0.5839 | 0.6872 |
+| vctrl_v | 0.7396 | 0.6067 | 0.6964 |
 | f_ghz | 3.504 | 3.504 | 3.503 |
-| swing_p_mv | 341.7 | 333.4 | 333.9 |
-| rise_p_ps | 36.8 | 41.6 | 32.9 |
-| fall_p_ps | 33.4 | 37.7 | 30.3 |
-| swing_n_mv | 341.6 | 333.3 | 333.8 |
-| rise_n_ps | 36.8 | 41.6 | 32.9 |
-| fall_n_ps | 33.4 | 37.7 | 30.3 |
-| swing_mv | 341.6 | 333.3 | 333.8 |
-| rise_ps | 36.8 | 41.6 | 32.9 |
-| fall_ps | 33.4 | 37.7 | 30.3 |
-| power_mw | 7.32 | 6.35 | 8.15 |
-| vce_max_v | 1.138 | 1.069 | 1.18 |
-| time_s | 21.6 | 27.3 | 24.6 |
+| swing_p_mv | 336.3 | 328.6 | 328.2 |
+| rise_p_ps | 36.9 | 41.8 | 33 |
+| fall_p_ps | 33.5 | 37.9 | 30.4 |
+| swing_n_mv | 336.3 | 328.5 | 328.2 |
+| rise_n_ps | 36.9 | 41.7 | 33 |
+| fall_n_ps | 33.5 | 37.8 | 30.3 |
+| swing_mv | 336.3 | 328.5 | 328.2 |
+| rise_ps | 36.9 | 41.8 | 33 |
+| fall_ps | 33.5 | 37.9 | 30.4 |
+| power_mw | 7.209 | 6.264 | 8.015 |
+| vce_max_v | 1.132 | 1.063 | 1.174 |
+| time_s | 83.8 | 73.6 | 24.6 |
+| cpu_s | 22.4 | 24.3 | 24.4 |
 
 ### pfd
 
-Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >= -5 and <= 5, en_hold_ok >= 1, ref_rx_delay_ps <= 150.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | align_ps | 0 | 0 | 0 |
-| up_w_ps | 209.4 | 271.4 | 165.3 |
-| dn_w_ps | 210 | 272.8 | 165 |
-| mismatch_ps | -0.6 | -1.4 | 0.3 |
-| pfd_delay_ps | 273.8 | 383.8 | 203.3 |
-| compl_skew_ps | 11.5 | 14.8 | 8 |
+| up_w_ps | 209.4 | 271.5 | 165.2 |
+| dn_w_ps | 211 | 273.8 | 165.4 |
+| mismatch_ps | -1.6 | -2.3 | -0.2 |
+| pfd_delay_ps | 268.7 | 376.7 | 199.6 |
+| compl_skew_ps | 13.4 | 17 | 9.6 |
 | en_hold_ok | 1 | 1 | 1 |
-| ref_rx_delay_ps | 98.1 | 126.4 | 79.9 |
-| lock_w_ps | 209.6 | 272.1 | 165.2 |
-| lock_updn_ps | 0.3 | 0.2 | -0.1 |
-| lock_offset_ps | 0.6 | 1.4 | -0.3 |
-| mismatch_mean_ps | 1.56 |  |  |
-| mismatch_sigma_ps | 6.46 |  |  |
-| time_s | 420.5 | 184.1 | 133.7 |
+| ref_rx_delay_ps | 98 | 126.4 | 79.9 |
+| lock_w_ps | 210.2 | 272.6 | 165.3 |
+| lock_updn_ps | 0.8 | 0.4 | -0 |
+| lock_offset_ps | 1.5 | 2.3 | 0.2 |
+| mismatch_mean_ps | 0.72 |  |  |
+| mismatch_sigma_ps | 6.31 |  |  |
+| time_s | 338.8 | 96.8 | 134.8 |
+| cpu_s | 169.7 | 76.4 | 72.3 |
 
 ### power
 
-Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit dea7446739.
-The run failed at tt_t27.
+Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a.
 
 | figure | tt_t27 |
 |---|---|
-| held_vctrl_v | 0.7444 |
-| held_drift_ps | -0.4 |
-| search_windows | 7 |
-| aligned_offset_ps | 349.3 |
+| kv_counted_mhz_per_v | 939.6 |
+| trim_code | 21 |
+| held_vctrl_v | 0.7437 |
+| held_drift_ps | -0.633 |
+| search_windows | 5 |
+| aligned_offset_ps | 349.1 |
 | rx_delay_ps | 87.1 |
 | servo_free_ns | 71 |
-| servo_held_ns | 317 |
-| release_offset_ps | 350.9 |
-| settle_ns | 250 |
-| lock_offset_ps | 41.8 |
-| drift_ps | -188 |
-| spread_ps | 356.5 |
-| fdiv_mhz | 125.2 |
+| servo_held_ns | 235 |
+| release_offset_ps | 350.3 |
+| settle_ns | 450 |
+| lock_offset_ps | -38.2 |
+| drift_ps | -1.3 |
+| spread_ps | 5.5 |
+| fdiv_mhz | 125 |
 | clk_swing_mv | 342.4 |
 | clk_rise_ps | 37.6 |
 | clk_fall_ps | 34.2 |
-| idd_ma | 1.488 |
-| icc_ma | 8.93 |
-| total_mw | 24.11 |
-| time_s | 2964 |
+| idd_ma | 1.699 |
+| icc_ma | 8.964 |
+| total_mw | 24.45 |
+| stopped_early | 1 |
+| locked | 1 |
+| time_s | 2861 |
+| cpu_s | 2855 |
 
 ### preset
 
-Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| preset_err_mv | 2.086 | 0.821 | 3.536 |
-| preset_settle_ns | 632.4 | 842.5 | 479.8 |
-| vmid_v | 0.6021 | 0.5695 | 0.6335 |
-| step_settle_ns | 417.6 | 591.5 | 288.1 |
-| step_v | 0.4036 | 0.416 | 0.3835 |
-| dstep_mv | 1.013 | 0.8455 | 1.159 |
-| dstep_ratio | 0.8107 | 0.6764 | 0.9273 |
-| ripple_mv | 5.328 | 4.499 | 6.668 |
-| fund_uv | 244.5 | 300.4 | 198.1 |
-| vctrl_offset_mv | -0.1794 | -0.09011 | -0.2963 |
-| leak_na | 0.3918 | 4.018 | 1.083 |
-| leak_vs_na | 0.249 | 2.588 | 0.69 |
-| leak_cc_na | 0.2688 | 3.485 | 0.768 |
-| time_s | 335.2 | 315.6 | 367.7 |
+| preset_err_mv | 0.06529 | 3.381 | 2.011 |
+| preset_settle_ns | 624.6 | 902.1 | 451.3 |
+| vmid_v | 0.6001 | 0.5672 | 0.632 |
+| step_settle_ns | 410.7 | 590.6 | 281.1 |
+| step_v | 0.4034 | 0.4159 | 0.383 |
+| dstep_mv | 1.528 | 1.347 | 1.697 |
+| dstep_ratio | 0.815 | 0.7182 | 0.9049 |
+| ripple_mv | 7.796 | 6.592 | 9.74 |
+| fund_uv | 367.8 | 449.2 | 299.8 |
+| vctrl_offset_mv | -0.261 | -0.08782 | -0.3942 |
+| leak_na | 0.3782 | 3.896 | 1.044 |
+| leak_vs_na | 0.2436 | 2.537 | 0.674 |
+| leak_cc_na | 0.27 | 3.48 | 0.75 |
+| time_s | 178.2 | 285.6 | 207.5 |
+| cpu_s | 177.9 | 179.2 | 207.3 |
 
 ### step
 
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
+Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| run_fit_lo_s | 298 | 321 | 354 |
+| kv_counted_mhz_per_v | 939.6 | 877.4 | 1029 |
+| trim_code | 21 | 22 | 19 |
+| run_fit_lo_s | 161 | 98 | 127 |
 | run_fit_lo_ns | 100 | 100 | 100 |
-| run_fit_lo_maxstep_ps | 15 | 10 | 15 |
-| run_fit_hi_s | 297 | 310 | 354 |
+| run_fit_lo_maxstep_ps | 10 | 10 | 15 |
+| run_fit_hi_s | 339 | 387 | 272 |
 | run_fit_hi_ns | 100 | 100 | 100 |
-| run_fit_hi_maxstep_ps | 15 | 10 | 15 |
-| run_blocks_s | 370 | 331 | 372 |
+| run_fit_hi_maxstep_ps | 10 | 10 | 15 |
+| run_blocks_s | 328 | 133 | 316 |
 | run_blocks_ns | 825 | 825 | 825 |
 | run_caps_s | 1 | 1 | 1 |
-| fit_vlock_v | 0.735 | 0.5895 | 0.6946 |
-| fit_kv_mhz_per_v | 29.48 | 30.16 | 34.26 |
+| fit_vlock_v | 0.7285 | 0.5895 | 0.6948 |
+| fit_kv_mhz_per_v | 30.19 | 30.13 | 34.32 |
 | fit_kv2_mhz_per_v2 | 0 | 0 | 0 |
-| fit_drift_khz_per_100ns | -19.29 | -0.2356 | 173.2 |
+| fit_drift_khz_per_100ns | -19.53 | 5.262 | 26.35 |
 | fit_v1_v | 0.6996 | 0.5698 | 0.6485 |
-| fit_f1_mhz | 124 | 124.4 | 123.4 |
+| fit_f1_mhz | 124.1 | 124.4 | 123.4 |
 | fit_v2_v | 0.7496 | 0.6198 | 0.6985 |
-| fit_f2_mhz | 125.4 | 125.9 | 125.1 |
-| fit_duty | 0.4221 | 0.4189 | 0.4241 |
-| fit_edge_ps | 30.41 | 41.09 | 23.28 |
-| fit_edge_in_ps | 123.3 | 171.6 | 89.76 |
-| fit_buf_delay_ps | 81.26 | 114.7 | 58.51 |
-| icp_ua | 86.31 | 90.44 | 90.09 |
-| pump_q0_fc | 0.2838 | -1.175 | 0.2267 |
-| pump_q_swing_fc | 0.3885 | 0.005264 | 0.7125 |
-| ifvc_ua | 1.522 | 1.385 | 1.683 |
-| rx_delay_ps | 88.38 | 115.7 | 71.79 |
-| servo_vo_v | 0.5618 | 0.5288 | 0.5192 |
-| servo_vsrv_v | 0.4067 | 0.4118 | 0.4133 |
-| servo_move_mv | -0.004112 | 0.01134 | -0.07788 |
-| c_vs_pf | 3.148 | 3.447 | 2.854 |
-| c_vctrl_pf | 3.236 | 3.534 | 2.945 |
+| fit_f2_mhz | 125.6 | 125.9 | 125.1 |
+| fit_duty | 0.422 | 0.4189 | 0.424 |
+| fit_edge_ps | 30.28 | 41.11 | 21.81 |
+| fit_edge_in_ps | 123.3 | 171.6 | 89.87 |
+| fit_buf_delay_ps | 81.23 | 114.7 | 58.62 |
+| icp_ua | 106.4 | 102.3 | 108.9 |
+| pump_q0_fc | 0.9706 | 1.355 | 1.588 |
+| pump_q_swing_fc | 0.3538 | 0.003706 | 0.0368 |
+| ifvc_ua | 1.916 | 1.817 | 1.942 |
+| rx_delay_ps | 88.38 | 115.7 | 71.8 |
+| servo_vo_v | 0.5202 | 0.5 | 0.4862 |
+| servo_vsrv_v | 0.43 | 0.4407 | 0.4258 |
+| servo_move_mv | 2.446e-05 | 0.01474 | -0.06329 |
+| c_vs_pf | 2.148 | 2.347 | 1.954 |
+| c_vctrl_pf | 2.236 | 2.434 | 2.045 |
 | c_cf_pf | 2.336 | 2.543 | 2.135 |
-| c_cc_pf | 96.2 | 105.8 | 86.59 |
+| c_cc_pf | 150.2 | 165.2 | 135.2 |
 | ron_ohm | 167.6 | 367.5 | 120.7 |
-| run_settle_s | 1278 | 1186 | 1275 |
-| run_settle_ns | 1313 | 1273 | 1193 |
-| run_variant_s | 487 | 476 | 488 |
+| run_settle_s | 636 | 508 | 645 |
+| run_settle_ns | 953 | 793 | 913 |
+| run_variant_s | 822 | 526 | 341 |
 | run_variant_ns | 651 | 651 | 651 |
-| step_time_ns | 1143 | 1103 | 1023 |
-| settle_ns | 1114 | 1074 | 994 |
-| settle_checks | 16 | 15 | 13 |
-| last_check_drift_ps | -3.637 | -4.623 | -3.578 |
-| lock_offset_ps | 10.28 | 33.54 | 12.65 |
-| drift_ps | -3.706 | -4.389 | -3.525 |
-| spread_ps | 7.282 | 8.463 | 7 |
+| step_time_ns | 783 | 623 | 743 |
+| settle_ns | 754 | 594 | 714 |
+| settle_checks | 7 | 3 | 6 |
+| last_check_drift_ps | -4.66 | -4.986 | -4.327 |
+| lock_offset_ps | 20.95 | 14.88 | 18.3 |
+| drift_ps | -4.671 | -4.994 | -4.345 |
+| spread_ps | 9.006 | 10.05 | 8.379 |
 | fdiv_mhz | 125 | 125 | 125 |
 | locked | 1 | 1 | 1 |
-| start_offset_ps | -554.2 | -539.6 | -530.3 |
+| start_offset_ps | -548.6 | -541.2 | -525.8 |
 | icp_ref_start_ua | 10.11 | 9.437 | 10.73 |
 | icp_ref_release_ua | 10.11 | 9.437 | 10.73 |
-| vctrl_lock_v | 0.7351 | 0.5897 | 0.6948 |
-| trim_release_offset_ps | 23.51 | 23.96 | 25.83 |
-| variant_start_offset_ps | 15.85 | 12.88 | 17.77 |
-| model_pfd_tck_ps | 255.5 | 363.6 | 184.5 |
-| model_pfd_trst_ps | -47.32 | -87.33 | -19.34 |
-| model_ph_ts_ps | 127.6 | 248.2 | 39.5 |
-| model_ph_tpt_ps | 1109 | 1460 | 842.2 |
-| model_ph_tgap1_ps | 264.9 | 370.7 | 192.9 |
+| vctrl_lock_v | 0.7287 | 0.5896 | 0.6949 |
+| trim_release_offset_ps | 21.61 | 17.74 | 22.75 |
+| variant_start_offset_ps | 15.68 | 13.15 | 18.34 |
+| model_pfd_tck_ps | 249.2 | 357.6 | 180.2 |
+| model_pfd_trst_ps | -37 | -86.31 | -12.51 |
+| model_ph_ts_ps | 126.5 | 248.4 | 38.96 |
+| model_ph_tpt_ps | 1110 | 1460 | 842.3 |
+| model_ph_tgap1_ps | 264.7 | 370.1 | 194.6 |
 | model_ph_tp1_ps | 1441 | 1874 | 1110 |
-| model_ph_tgap2_ps | 272.6 | 382.6 | 199.3 |
+| model_ph_tgap2_ps | 272.8 | 382.5 | 199 |
 | model_ph_tp2_ps | 1454 | 1898 | 1117 |
 | model_tpi_ps | 2210 | 2631 | 1889 |
-| term_detector_ps | 0.291 | -3.683 | -1.239 |
-| term_pump_ps | -5.43 | 18.36 | -1.161 |
-| term_fvc_ps | -0.7297 | -0.1538 | -0.8603 |
-| term_rest_ps | 16.15 | 19.01 | 15.91 |
-| terms_carried_ps | -5.869 | 14.52 | -3.26 |
-| lock_width_diff_ps | 9.986 | 37.22 | 13.89 |
-| lock_q_cp_fc | 1.331 | 1.705 | 1.356 |
-| lock_q_fvc_fc | 0.06297 | 0.01391 | 0.0775 |
+| term_detector_ps | -1.227 | 2.195 | -1.907 |
+| term_pump_ps | -11.52 | -22.47 | -8.817 |
+| term_fvc_ps | -0.7111 | -0.4855 | -0.8467 |
+| term_rest_ps | 34.4 | 35.64 | 29.87 |
+| terms_carried_ps | -13.45 | -20.76 | -11.57 |
+| lock_width_diff_ps | 22.17 | 12.69 | 20.21 |
+| lock_q_cp_fc | 3.584 | 3.598 | 3.161 |
+| lock_q_fvc_fc | 0.07565 | 0.04968 | 0.09221 |
 | lock_tpi_main_ps | 2210 | 2631 | 1889 |
-| lock_tpi_replica_ps | 2210 | 2631 | 1892 |
-| lock_vo_move_mv | 0.4259 | 0.1318 | 0.2791 |
-| lock_ref_rise_ps | 37.49 | 51.69 | 28.52 |
-| lock_div_rise_ps | 28.17 | 36.81 | 21.3 |
-| run_model_s | 45 | 44 | 35 |
-| run_model_ns | 1313 | 1273 | 1193 |
-| model_step_time_ns | 1143 | 1103 | 1023 |
-| model_settle_checks | 16 | 15 | 13 |
-| error_pct | 4.858 | 5.148 | 6.971 |
-| error_edge | 21 | 21 | 18 |
-| model_lock_offset_ps | 4.203 | 29 | 7.395 |
-| model_drift_ps | -4.337 | -4.127 | -4.096 |
-| model_start_offset_ps | -537.6 | -537.1 | -538 |
-| time_s | 1694 | 1562 | 1684 |
+| lock_tpi_replica_ps | 2210 | 2631 | 1891 |
+| lock_vo_move_mv | 0.843 | 11.8 | 0.4127 |
+| lock_ref_rise_ps | 37.51 | 51.25 | 28.44 |
+| lock_div_rise_ps | 27.74 | 37.32 | 21.33 |
+| run_model_s | 15 | 12 | 13 |
+| run_model_ns | 1073 | 873 | 913 |
+| model_step_time_ns | 903 | 703 | 743 |
+| model_settle_checks | 10 | 5 | 6 |
+| error_pct | 4.624 | 7.891 | 3.677 |
+| error_edge | 17 | 19 | 16 |
+| model_lock_offset_ps | 9.901 | 8.533 | 12.95 |
+| model_drift_ps | -4.261 | -4.252 | -4.604 |
+| model_start_offset_ps | -537.3 | -537.1 | -537.9 |
+| time_s | 1183 | 933.1 | 981.7 |
+| cpu_s | 1447 | 1123 | 1381 |
 
 ### tuning
 
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit dea7446739.
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a.
 
 | figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
 |---|---|---|---|---|---|---|
-| vce_max_en_low_v | 1.033 | 1.343 | 0.943 | 1.204 | 1.121 | 1.477 |
-| vc_2g0_pct | 54.59 | 53.65 | 52.08 | 49.64 | 50.21 | 49.44 |
-| margin_2g0_pct | 25.41 | 26.35 | 27.92 | 29.64 | 29.79 | 29.44 |
+| vce_max_en_low_v | 1.213 | 1.504 | 1.124 | 1.41 | 1.301 | 1.595 |
+| vc_2g0_pct | 55.36 | 54.73 | 53.37 | 51.23 | 50.82 | 50.21 |
+| margin_2g0_pct | 24.64 | 25.27 | 26.63 | 28.77 | 29.18 | 29.79 |
 | band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
-| vc_2g5_pct | 55.34 | 52.94 | 55.55 | 52.81 | 52.31 | 49.63 |
-| margin_2g5_pct | 24.66 | 27.06 | 24.45 | 27.19 | 27.69 | 29.63 |
+| vc_2g5_pct | 56.25 | 54.19 | 56.9 | 54.53 | 52.93 | 50.51 |
+| margin_2g5_pct | 23.75 | 25.81 | 23.1 | 25.47 | 27.07 | 29.49 |
 | band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
-| vc_3g0_pct | 45.39 | 40.56 | 52.8 | 48.75 | 54.59 | 50.93 |
-| margin_3g0_pct | 25.39 | 20.56 | 27.2 | 28.75 | 25.41 | 29.07 |
+| vc_3g0_pct | 46.68 | 42.1 | 54.46 | 50.67 | 55.24 | 51.92 |
+| margin_3g0_pct | 26.68 | 22.1 | 25.54 | 29.33 | 24.76 | 28.08 |
 | band_3g0 | 21 | 22 | 23 | 24 | 17 | 18 |
-| vc_3g5_pct | 52.86 | 49.33 | 54.36 | 51.29 | 54.67 | 50.31 |
-| margin_3g5_pct | 27.14 | 29.33 | 25.64 | 28.71 | 25.33 | 29.69 |
+| vc_3g5_pct | 54.12 | 50.88 | 56.25 | 53.42 | 55.43 | 51.4 |
+| margin_3g5_pct | 25.88 | 29.12 | 23.75 | 26.58 | 24.57 | 28.6 |
 | band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
-| overlap_pct | 50.03 .. 87.52 (31) | 44.97 .. 84.82 (31) | 46.06 .. 86.48 (31) | 39.15 .. 82.95 (31) | 54.85 .. 88.26 (31) | 50.48 .. 85.2 (31) |
-| fmax_ghz | 7.766 | 6.826 | 6.712 | 5.858 | 9.008 | 7.997 |
-| fmin_ghz | 1.08 | 1.099 | 0.9164 | 0.9291 | 1.299 | 1.33 |
-| kv_3g5_ghz_per_v | 0.9761 | 0.9041 | 0.9988 | 0.8115 | 0.9512 | 0.8197 |
-| f_3g5_ghz | 3.504 | 3.504 | 3.505 | 3.505 | 3.505 | 3.504 |
-| clk_swing_p_mv | 327.6 | 354.6 | 319 | 333.3 | 333.9 | 369.3 |
-| clk_swing_n_mv | 327.6 | 354.5 | 319 | 333.3 | 333.8 | 369.3 |
-| clk_swing_mv | 327.6 | 354.5 | 319 | 333.3 | 333.8 | 369.3 |
-| clk_rise_ps | 36.2 | 38.1 | 39.3 | 41.6 | 32.9 | 34.6 |
-| clk_fall_ps | 32.8 | 34.8 | 35.2 | 37.7 | 30.3 | 31.9 |
+| overlap_pct | 52.27 .. 88.06 (31) | 46.49 .. 85.27 (31) | 48.63 .. 87.21 (31) | 41.18 .. 83.36 (31) | 56.65 .. 88.73 (31) | 51.62 .. 85.9 (31) |
+| fmax_ghz | 7.751 | 6.816 | 6.71 | 5.852 | 8.994 | 7.984 |
+| fmin_ghz | 1.067 | 1.091 | 0.9049 | 0.9223 | 1.285 | 1.322 |
+| kv_3g5_ghz_per_v | 1.009 | 0.854 | 1.035 | 0.8357 | 0.9786 | 0.8336 |
+| f_3g5_ghz | 3.505 | 3.505 | 3.505 | 3.506 | 3.505 | 3.505 |
+| clk_swing_p_mv | 322.1 | 349.3 | 313.8 | 328.6 | 328.2 | 363.9 |
+| clk_swing_n_mv | 322.1 | 349.3 | 313.8 | 328.5 | 328.2 | 363.9 |
+| clk_swing_mv | 322.1 | 349.3 | 313.8 | 328.5 | 328.2 | 363.9 |
+| clk_rise_ps | 36.2 | 38.2 | 39.4 | 41.7 | 33 | 34.7 |
+| clk_fall_ps | 32.9 | 35 | 35.2 | 37.9 | 30.4 | 32.1 |
 | bank_vmax_b24_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
 | bank_vmax_b31_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
 | bank_vmax_v | 1.2 | 1.2 | 1.14 | 1.14 | 1.26 | 1.26 |
 | bank_plate_max_v | 0.977 | 0.966 | 1.047 | 1.049 | 0.901 | 0.885 |
-| vce_ramp_max_v | 1.22 | 1.324 | 1.253 | 1.183 | 1.183 | 1.458 |
-| search_vc_2g0_pct | 54.59 | 53.65 | 52.08 | 49.64 | 50.21 | 49.44 |
+| vce_ramp_max_v | 1.228 | 1.337 | 1.261 | 1.198 | 1.191 | 1.474 |
+| search_vc_2g0_pct | 55.36 | 54.73 | 53.37 | 51.23 | 50.82 | 50.21 |
 | search_band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
-| search_vc_2g5_pct | 55.34 | 52.94 | 55.55 | 52.81 | 52.31 | 49.63 |
+| search_vc_2g5_pct | 56.25 | 54.19 | 56.9 | 54.53 | 52.93 | 50.51 |
 | search_band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
-| search_vc_3g0_pct | 45.39 | 60.82 | 52.8 | 48.75 | 54.59 | 50.93 |
-| search_band_3g0 | 21 | 21 | 23 | 24 | 17 | 18 |
-| search_vc_3g5_pct | 52.86 | 49.33 | 54.36 | 51.29 | 54.67 | 50.31 |
+| search_vc_3g0_pct | 46.68 | 42.1 | 54.46 | 50.67 | 55.24 | 51.92 |
+| search_band_3g0 | 21 | 22 | 23 | 24 | 17 | 18 |
+| search_vc_3g5_pct | 54.12 | 50.88 | 56.25 | 53.42 | 55.43 | 51.4 |
 | search_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
-| drift_vc_2g0_pct | 69.26 | 42.83 | 69.46 | 38.04 | 60.82 | 41.76 |
+| drift_vc_2g0_pct | 70.04 | 43.95 | 70.56 | 39.76 | 61.42 | 42.59 |
 | drift_band_2g0 | 12 | 13 | 16 | 17 | 7 | 8 |
-| drift_vc_2g5_pct | 72 | 41.04 | 77.86 | 38.29 | 64.26 | 41.06 |
+| drift_vc_2g5_pct | 72.88 | 42.36 | 78.81 | 40.2 | 64.89 | 41.98 |
 | drift_band_2g5 | 17 | 18 | 20 | 21 | 13 | 14 |
-| drift_vc_3g0_pct | 60.77 | 45.39 | 77.7 | 33.11 | 68.19 | 41.28 |
-| drift_band_3g0 | 21 | 21 | 23 | 24 | 17 | 18 |
-| drift_vc_3g5_pct | 73.63 | 34.94 | 84.08 | 32.29 | 69.83 | 39.64 |
+| drift_vc_3g0_pct | 61.98 | 31.61 | 78.84 | 35.3 | 68.92 | 42.3 |
+| drift_band_3g0 | 21 | 22 | 23 | 24 | 17 | 18 |
+| drift_vc_3g5_pct | 74.76 | 36.77 | 85.19 | 34.67 | 70.62 | 40.79 |
 | drift_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
-| vce_max_v | 1.28 | 1.182 | 1.276 | 1.185 | 1.267 | 1.179 |
-| decks | 17 | 35 | 17 | 41 | 18 | 36 |
-| time_s | 869.9 | 700 | 561.6 | 678.8 | 521.4 | 616.9 |
+| vce_max_v | 1.27 | 1.176 | 1.268 | 1.179 | 1.258 | 1.172 |
+| decks | 17 | 31 | 17 | 39 | 18 | 26 |
+| time_s | 1231 | 501.7 | 390.4 | 477 | 376.1 | 407.8 |
+| cpu_s | 398.2 | 431.6 | 384.3 | 471.5 | 372.1 | 404.3 |
 
 ### vco_noise
 
-Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit dea7446739.
-Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1, fnoise_ring_bias_hz_1mhz <= 30, fnoise_ring_bias_hz_10mhz <= 30, fnoise_ring_bias_hz_50mhz <= 30, ring_main_settle_err_pct >= -1 and <= 1, ring_latch_settle_err_pct >= -1 and <= 1.
+Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1, fnoise_ring_bias_hz_1mhz <= 30, fnoise_ring_bias_hz_10mhz <= 30, fnoise_ring_bias_hz_50mhz <= 30, ring_main_settle_err_pct >= -1 and <= 1, ring_latch_settle_err_pct >= -1 and <= 1, tune_err_pct_reen2us >= -1 and <= 1, tail_err_pct_reen2us >= -1 and <= 1, latch_err_pct_reen2us >= -1 and <= 1, tune_err_pct_reen20us >= -1 and <= 1, tail_err_pct_reen20us >= -1 and <= 1, latch_err_pct_reen20us >= -1 and <= 1.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| band_3g5 | 23 | 26 | 20 |
-| vctrl_3g5_v | 0.7239 | 0.584 | 0.6893 |
-| kv_3g5_ghz_per_v | 0.8637 | 0.8541 | 0.9618 |
-| ring_bias_df_mhz_per_pct | -5.315 | -2.981 | -6.889 |
-| ring_bias_dfdv_hz_per_nv | -2.342 | -1.231 | -3.274 |
-| itune_ua | 287.8 | 244.8 | 290 |
-| vn_vctrl_nv_1mhz | 22.62 | 27.08 | 19.36 |
-| fnoise_hz_1mhz | 19.54 | 23.13 | 18.63 |
-| vn_tailbase_nv_1mhz | 6.423 | 7.356 | 6.187 |
-| fnoise_ring_bias_hz_1mhz | 15.04 | 9.056 | 20.25 |
-| vn_vctrl_nv_10mhz | 20.36 | 25.14 | 16.51 |
-| fnoise_hz_10mhz | 17.58 | 21.47 | 15.88 |
-| vn_tailbase_nv_10mhz | 0.5323 | 0.6088 | 0.5101 |
-| fnoise_ring_bias_hz_10mhz | 1.247 | 0.7495 | 1.67 |
-| vn_vctrl_nv_50mhz | 20.48 | 25.38 | 16.58 |
-| fnoise_hz_50mhz | 17.69 | 21.68 | 15.94 |
-| vn_tailbase_nv_50mhz | 0.09698 | 0.1146 | 0.08815 |
-| fnoise_ring_bias_hz_50mhz | 0.2271 | 0.1411 | 0.2885 |
-| ictl_final_ua | 247.2 | 235.4 | 261.9 |
-| ictl_settle_err_pct | -0.4002 | -0.7536 | -0.6558 |
-| ictl_late_err_pct | -0.05008 | -0.007942 | -0.1494 |
-| ring_main_settle_err_pct | -0.06315 | 0.06039 | -0.09321 |
-| ring_latch_settle_err_pct | -0.06316 | 0.06035 | -0.0933 |
-| ring_main_late_err_pct | -0.01744 | -0.005522 | 0.03766 |
-| ring_main_high_pct | 0.008772 | 0.1611 | 0.04577 |
-| ring_main_low_pct | -0.4789 | -1.011 | -0.3069 |
-| time_s | 106.8 | 89.9 | 76.2 |
+| band_3g5 | 24 | 26 | 20 |
+| vctrl_3g5_v | 0.5 | 0.6076 | 0.6984 |
+| kv_3g5_ghz_per_v | 1.059 | 0.8619 | 0.9885 |
+| ring_bias_df_mhz_per_pct | -4.363 | -2.921 | -6.835 |
+| ring_bias_dfdv_hz_per_nv | -1.96 | -1.226 | -3.318 |
+| itune_ua | 221 | 243.4 | 281.5 |
+| vn_vctrl_nv_1mhz | 21.95 | 27.09 | 19.37 |
+| fnoise_hz_1mhz | 23.23 | 23.35 | 19.15 |
+| vn_tailbase_nv_1mhz | 6.416 | 7.328 | 6.2 |
+| fnoise_ring_bias_hz_1mhz | 12.57 | 8.984 | 20.57 |
+| vn_vctrl_nv_10mhz | 19.89 | 25.15 | 16.56 |
+| fnoise_hz_10mhz | 21.06 | 21.68 | 16.37 |
+| vn_tailbase_nv_10mhz | 0.5232 | 0.599 | 0.5014 |
+| fnoise_ring_bias_hz_10mhz | 1.025 | 0.7344 | 1.664 |
+| vn_vctrl_nv_50mhz | 20.04 | 25.4 | 16.63 |
+| fnoise_hz_50mhz | 21.21 | 21.89 | 16.44 |
+| vn_tailbase_nv_50mhz | 0.09621 | 0.1136 | 0.08765 |
+| fnoise_ring_bias_hz_50mhz | 0.1885 | 0.1393 | 0.2908 |
+| ictl_final_ua | 246.7 | 234.9 | 261.5 |
+| ictl_settle_err_pct | -0.3792 | -0.6919 | -0.6504 |
+| ictl_late_err_pct | -0.0501 | -0.008046 | -0.1509 |
+| ring_main_settle_err_pct | -0.06212 | 0.06148 | -0.09316 |
+| ring_latch_settle_err_pct | -0.06214 | 0.06143 | -0.09324 |
+| ring_main_late_err_pct | -0.0159 | -0.004881 | 0.03788 |
+| ring_main_high_pct | 0.00908 | 0.1613 | 0.04609 |
+| ring_main_low_pct | -0.4789 | -1.01 | -0.3068 |
+| tune_err_pct_reen2us | -0.2878 | -0.3316 | -0.6148 |
+| tail_err_pct_reen2us | -0.05417 | 0.1452 | -0.0931 |
+| latch_err_pct_reen2us | -0.05418 | 0.1452 | -0.09319 |
+| tune_err_pct_reen20us | -0.3062 | -0.4259 | -0.6248 |
+| tail_err_pct_reen20us | -0.05525 | 0.1318 | -0.09305 |
+| latch_err_pct_reen20us | -0.05526 | 0.1317 | -0.09314 |
+| time_s | 359.2 | 246.4 | 194.8 |
+| cpu_s | 67.9 | 87 | 81.4 |
