@@ -276,14 +276,45 @@ Own limits: max_edge_diff_ps <= 100.
 
 ### fvc
 
-Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/fvc_servo.sp).
-The run failed at tt_t27, ss_hot_t105, ff_cold_t-40.
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 821c6bdcfb.
 Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000, servo_pm_deg >= 45.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
-| time_s | 2039 | 2730 | 3179 |
-| cpu_s | 1491 | 1859 | 1894 |
+| recover_low_ns | 272 | 360 | 168 |
+| recover_high_ns | 336 | 448 | 208 |
+| recover_trim_ns | 382.8 | 358.8 | 382.8 |
+| trim_shift_mv | 49.8 | 33.34 | 65.94 |
+| ifvc_trim_ua | 1.036 | 0.9459 | 1.145 |
+| recover_vsel_ns | 630.8 | 854.8 | 470.8 |
+| vsel_shift_mv | -92.5 | -96.11 | -92.34 |
+| vsel_vs_step_mv | -200.3 | -206.9 | -189.8 |
+| vsel_vs_ns | 534.8 | 774.8 | 358.8 |
+| run_off_leak_fa | 2.807e+04 | 2.267e+05 | 1.828e+04 |
+| run_shift_mv | -2.778 | -5.449 | -6.267 |
+| balance_mhz_servo | 125 | 130.2 | 124.8 |
+| balance_mhz_open | 111.9 | 93.58 | 101.2 |
+| tpi_ns | 2.222 | 2.641 | 1.896 |
+| ifvc_ua | 1.514 | 1.383 | 1.667 |
+| isink_ua | 5.452 | 4.202 | 7.068 |
+| q_net_fc_125 | -0.008022 | -0.03009 | -0.06297 |
+| servo_duty | 0.2339 | 0.2762 | 0.1981 |
+| servo_pm_deg_vs20 | 66.4 | 70.4 | 68.3 |
+| servo_ugf_mhz_vs20 | 2.24 | 1.57 | 2.76 |
+| servo_pm_deg_vs50 | 64.4 | 61 | 67.9 |
+| servo_ugf_mhz_vs50 | 2.53 | 2.05 | 2.99 |
+| servo_pm_deg_vs80 | 66.3 | 73.5 | 65.2 |
+| servo_ugf_mhz_vs80 | 1.3 | 0.883 | 1.96 |
+| servo_pm_deg | 64.4 | 61 | 65.2 |
+| servo_ugf_mhz | 2.53 | 2.05 | 1.96 |
+| vo_v | 0.4803 | 0.5015 | 0.471 |
+| vr_v | 0.6008 | 0.56 | 0.6347 |
+| vs_v | 0.5991 | 0.5598 | 0.6311 |
+| vr_off_v | 0.001745 | 0.0001963 | 0.003528 |
+| vsrv_v | 0.4232 | 0.4177 | 0.4207 |
+| vsrv_held_v | 0.4232 | 0.4303 | 0.4303 |
+| time_s | 738.3 | 836.1 | 862.2 |
+| cpu_s | 1463 | 1664 | 1691 |
 
 ### fvc_mismatch
 
