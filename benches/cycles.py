@@ -11,7 +11,6 @@ import lockmeas  # noqa: E402
 import loop  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import trim  # noqa: E402
 import tuning  # noqa: E402
 
 # one run from one start: the reference 150 ps late (offsets are div minus ref), ten cycles, then
@@ -24,10 +23,7 @@ CYCLES = 10
 def run(corner):
     # the pump code from Kv counted at vlo and vhi on the band, as the logic's calibration does
     band = loop.START[corner.name]["band"]
-    kv, f_lo, f_hi, sim = tuning.kv_counted(corner, band, bench="cycles")
-    code = trim.code(kv, loop.N)
-    coedra.figure("kv_counted_mhz_per_v", kv / 1e6)
-    coedra.figure("trim_code", code, "{:d}")
+    code, sim = tuning.trim_code(corner, band, loop.N, bench="cycles")
 
     res = loop.run(corner, "cycles", "cycles", [PHASE], code, ring=True, ref_step=REF_STEP)
     if len(res.steps) != 1:

@@ -13,7 +13,6 @@ import loop  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import outbuf  # noqa: E402
-import trim  # noqa: E402
 import tuning  # noqa: E402
 
 # released with the divided clock 0.35 ns late, so at least the row's 0.3 ns remains at the
@@ -39,11 +38,7 @@ BENCH = "power" + ("" if loop.MAXSTEP == "15p" else f"_{loop.MAXSTEP}") + (
 
 def run(corner):
     # the pump code from Kv counted at vlo and vhi on the band, as the logic's calibration does
-    band = loop.START[corner.name]["band"]
-    kv, f_lo, f_hi, _ = tuning.kv_counted(corner, band, bench=BENCH)
-    code = trim.code(kv, loop.N)
-    coedra.figure("kv_counted_mhz_per_v", kv / 1e6)
-    coedra.figure("trim_code", code, "{:d}")
+    code, _ = tuning.trim_code(corner, loop.START[corner.name]["band"], loop.N, bench=BENCH)
 
     res = loop.run(corner, BENCH, "power", [PHASE], code, clk=True, t_first=T_FIRST, t_last=T_LAST,
                    drift_stop_ps=DRIFT_STOP_PS)

@@ -15,7 +15,6 @@ import coedra  # noqa: E402
 import lockmeas  # noqa: E402
 import settle  # noqa: E402
 import loop  # noqa: E402
-import trim  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tuning  # noqa: E402
@@ -605,10 +604,7 @@ def run(corner):
     faults = []
 
     # the pump code from Kv counted at vlo and vhi on the band, as the logic's calibration does
-    kv, f_lo, f_hi, _ = tuning.kv_counted(corner, OPERATING[corner.name]["band"], bench=BENCH)
-    code = trim.code(kv, 4 * M)
-    fig("kv_counted_mhz_per_v", kv / 1e6)
-    fig("trim_code", code, "{:d}")
+    code, _ = tuning.trim_code(corner, OPERATING[corner.name]["band"], 4 * M, bench=BENCH)
 
     # the filter (seconds), then the two fit runs and the pump and servo run side by side
     caps, wall_caps = timed(caps_run, corner, d)

@@ -344,18 +344,22 @@ class Sim:
                               fine=fine)
 
 
-def kv_counted(corner, band, bench=BENCH, sim=None):
-    """Kv (Hz/V) of BAND at the corner's temperature, from its frequencies at vlo and vhi as the
-    logic's calibration counts them; returns (kv, f_lo, f_hi, sim)."""
-    sim = sim or Sim(corner, bench=bench)
+def trim_code(corner, band, n, bench=BENCH):
+    """The pump code that the logic's trim rule gives at divide ratio N from Kv of BAND (its 3.5
+    GHz band) counted at vlo and vhi, as its calibration counts them; prints both and returns
+    (code, the Sim that counted)."""
+    sim = Sim(corner, bench=bench)
     vmid = corner.vdd / 2
     lo, hi = (vmid - trim.KV_SPAN / 2) / corner.vdd, (vmid + trim.KV_SPAN / 2) / corner.vdd
     f = sim.points(corner.temp, [(band, lo, 3.3), (band, hi, 3.7)], "kv")
-    f_lo, f_hi = f[(band, lo)] * 1e9, f[(band, hi)] * 1e9
     try:
-        return trim.kv_counted(f_lo, f_hi), f_lo, f_hi, sim
+        kv = trim.kv_counted(f[(band, lo)] * 1e9, f[(band, hi)] * 1e9)
+        code = trim.code(kv, n)
     except ValueError as e:
         raise coedra.BenchError(str(e))
+    coedra.figure("kv_counted_mhz_per_v", kv / 1e6)
+    coedra.figure("trim_code", code, "{:d}")
+    return code, sim
 
 
 def pilot(sim, temp):

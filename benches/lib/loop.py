@@ -93,7 +93,8 @@ def deck(corner, mode, phases, trim, t_first=0.0, t_last=0.0, t_chunk=25e-9, dri
     fill = dict(
         tag=corner.tag, header=corner.header_text, cells=coedra.cells(LEAVES), stdcells=STDCELLS,
         levels=coedra.levels(LEVELS), vdd=f"{corner.vdd:g}", vcc=f"{corner.vcc:g}", m=M,
-        band=start["band"], trim=trim, td_ref="10n", ref_step=f"{ref_step:.6g}", vhold=f"{start['vctrl']:.5f}",
+        band=start["band"], trim=trim, td_ref="10n", ref_step=f"{ref_step:.6g}",
+        vhold=f"{start['vctrl']:.5f}",
         kick=kicks, kick_end_ns=f"{KICK_END * 1e9:g}", saves=" ".join(saves),
         mode={"power": 1, "cycles": 2}[mode], nruns=len(phases),
         phase_select="\n".join(f"  if irun = {k + 1}\n    let phase = {p:.6g}\n  end"
