@@ -40,6 +40,15 @@ def record(name, ok, detail=""):
     print(f"{'PASS' if ok else 'FAIL'}  {name}  {detail}", flush=True)
 
 
+def record_raises(name, call, error):
+    """Record NAME as passed when CALL raises ERROR, failed when it returns."""
+    try:
+        call()
+        record(name, False, "no error")
+    except error:
+        record(name, True)
+
+
 # ---------------------------------------------------------------- 1. measurement code
 def test_meas_parser():
     log = (ROOT / "tests" / "cases" / "ngspice_meas.log").read_text()
@@ -87,11 +96,7 @@ def test_start_nodeset():
            s == ".nodeset v(vdd)=1.2\n.nodeset v(xbias.g1)=1.23317", repr(s))
     for name, bad in (("no table", "No. of Data Rows : 1\n"),
                       ("an unparsed line", log.replace("xbias.g1    ", "xbias.g1 = "))):
-        try:
-            coedra.start_nodeset(bad)
-            record(f"start: {name} raises", False, "no error")
-        except coedra.BenchError:
-            record(f"start: {name} raises", True)
+        record_raises(f"start: {name} raises", lambda: coedra.start_nodeset(bad), coedra.BenchError)
 
 
 def test_fallbacks():
@@ -309,11 +314,7 @@ def test_trim_rule():
                        ("a NaN Kv", lambda: trim.code(float("nan"), 28)),
                        ("N = 12", lambda: trim.code(1e9, 12)),
                        ("a falling curve", lambda: trim.kv_counted(3.7e9, 3.3e9))):
-        try:
-            call()
-            record(f"trim: {name} fails", False, "no error")
-        except ValueError:
-            record(f"trim: {name} fails", True)
+        record_raises(f"trim: {name} fails", call, ValueError)
 
 
 def test_loop_model():
