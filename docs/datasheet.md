@@ -33,19 +33,19 @@ terms (3 sigma) add as root-sum-square.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
-| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
-| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a |
-| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a |
-| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a |
-| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
-| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
-| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a |
-| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
-| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
-| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
-| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
-| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a |
+| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/cycles.py, benches/lib/loop.py) |
+| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/cycles.py, benches/lib/loop.py) |
+| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py) |
+| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py) |
+| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py) |
+| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py) |
+| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py) |
+| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py) |
+| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
+| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
+| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
+| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
+| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
 | ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
 | ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
@@ -70,7 +70,7 @@ terms (3 sigma) add as root-sum-square.
 
 ### bias
 
-Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5, vce_max_v <= 1.6, vce_start_max_v <= 1.6, vce_off_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -95,7 +95,7 @@ Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power
 
 ### cp
 
-Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2, mismatch_sigma_pct_vs20 <= 2, mismatch_sigma_pct_vs80 <= 2, dummy_pm_deg >= 45, gate_pm_deg >= 45, charge_swing_fc <= 1, pair_q_dev_fc <= 0.5.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -178,7 +178,7 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 
 ### cycles
 
-Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/cycles.py, benches/lib/loop.py).
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -205,7 +205,7 @@ Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff
 
 ### divider
 
-Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >= 1, divm5_ok >= 1, divm4_ok >= 1, duty_pct >= 45 and <= 55, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -244,7 +244,7 @@ Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >
 
 ### dlf_phase
 
-Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -264,7 +264,7 @@ Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 
 ### dr9_phases
 
-Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit f20d1db69a.
+Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: max_edge_diff_ps <= 100.
 
 | figure | tt_t27 |
@@ -276,7 +276,7 @@ Own limits: max_edge_diff_ps <= 100.
 
 ### fvc
 
-Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 821c6bdcfb.
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 821c6bdcfb (bench changed since: benches/lib/loop.py).
 Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000, servo_pm_deg >= 45.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -318,7 +318,7 @@ Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, rec
 
 ### fvc_mismatch
 
-Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit f20d1db69a.
+Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mismatch_sigma_pct_vs20 <= 2, mismatch_mean_pct_vs20 >= -1.25 and <= 1.25, mismatch_sigma_pct_vs80 <= 2, mismatch_mean_pct_vs80 >= -1.25 and <= 1.25.
 
 | figure | tt_t27 |
@@ -349,7 +349,7 @@ Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mis
 
 ### model_loop
 
-Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit f20d1db69a.
+Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 
 | figure | tt_t27 |
@@ -364,7 +364,7 @@ Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 
 ### outbuf
 
-Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -388,7 +388,7 @@ Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 
 ### pfd
 
-Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >= -5 and <= 5, en_hold_ok >= 1, ref_rx_delay_ps <= 150.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -411,7 +411,7 @@ Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >=
 
 ### power
 
-Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a.
+Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py).
 
 | figure | tt_t27 |
 |---|---|
@@ -443,7 +443,7 @@ Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69
 
 ### preset
 
-Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -466,7 +466,7 @@ Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 
 ### step
 
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py).
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -561,7 +561,7 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 
 ### tuning
 
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a.
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py).
 
 | figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
 |---|---|---|---|---|---|---|
@@ -616,7 +616,7 @@ Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_ho
 
 ### vco_noise
 
-Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a.
+Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
 Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1, fnoise_ring_bias_hz_1mhz <= 30, fnoise_ring_bias_hz_10mhz <= 30, fnoise_ring_bias_hz_50mhz <= 30, ring_main_settle_err_pct >= -1 and <= 1, ring_latch_settle_err_pct >= -1 and <= 1, tune_err_pct_reen2us >= -1 and <= 1, tail_err_pct_reen2us >= -1 and <= 1, latch_err_pct_reen2us >= -1 and <= 1, tune_err_pct_reen20us >= -1 and <= 1, tail_err_pct_reen20us >= -1 and <= 1, latch_err_pct_reen20us >= -1 and <= 1.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
