@@ -71,3 +71,23 @@ loop-5ps:
 	test -f build/run/power/tt_t27/figures.txt || $(PYTHON) benches/power.py --corner tt
 	LOOP_MAXSTEP=5p $(PYTHON) benches/power.py --corner tt; status=$$?; \
 	paste build/run/power/tt_t27/figures.txt build/run/power_5p/tt_t27/figures.txt; exit $$status
+
+# ---- the logic: lint and synthesis to the kit's standard cells (typical corner)
+RTL := $(wildcard rtl/*.sv)
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: lint synth
+lint:
+	verilator --lint-only -Wall --top-module coedra_logic $(RTL)
+	@echo "lint: clean"
+
+synth: build/synth/coedra_logic.v
+build/synth/coedra_logic.v: $(RTL)
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang --top coedra_logic $(RTL); \
+	  synth -top coedra_logic -flatten; dfflibmap -liberty $(STDCELL_LIB); \
+	  abc -liberty $(STDCELL_LIB); opt_clean; stat -liberty $(STDCELL_LIB); \
+	  write_verilog -noattr $@"
+	@awk '/Printing statistics/ {cells = ""} / cells$$/ {cells = $$1} /Chip area/ {area = $$NF} \
+	  /sequential elements/ {seq = $$(NF-1)} END {if (cells == "" || area == "") exit 1; \
+	  printf "synth: %s cells, area %.1f um2 (sequential %.1f um2)\n", cells, area, seq}' build/synth/yosys.log
