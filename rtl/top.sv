@@ -23,7 +23,7 @@ module coedra_logic (
     output logic [4:0]  trim,
     output logic [1:0]  m
 );
-    logic       ref_rst_n, div_rst_n;
+    logic       ref_rst_n, div_rst_n, monitor_rst_n;
     logic       enable_host;
     logic       enable, start_request, restart_request, use_override;
     logic [4:0] override_band;
@@ -52,7 +52,12 @@ module coedra_logic (
 
     // divided edges and the reference monitor
     edge_count u_edges (.div_clk, .div_rst_n, .ref_clk, .ref_rst_n, .edges);
-    ref_monitor u_monitor (.ref_clk, .ref_rst_n, .div_clk, .div_rst_n,
+
+    // The monitor is held in reset while disabled: with en low the divided clock stops, and a
+    // stale no reference would outlive the reference's return.
+    reset_sync u_monitor_reset (.clk(div_clk), .rst_n_in(hrst_n && enable_host),
+                                .rst_n(monitor_rst_n));
+    ref_monitor u_monitor (.ref_clk, .ref_rst_n, .div_clk, .div_rst_n(monitor_rst_n),
                            .no_reference(no_reference_div));
     sync2 u_no_reference (.clk(ref_clk), .rst_n(ref_rst_n), .d(no_reference_div), .q(no_reference));
 

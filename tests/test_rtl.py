@@ -18,41 +18,46 @@ import reset  # noqa: E402
 TIMEOUT_S = 120
 FAULT = ROOT / "tests" / "cases" / "faults" / "band_search_end.patch"
 
-# testbench: the RTL files it needs
+# testbench: the RTL files it needs (None: all of rtl/), and its runs' plusargs
 BENCHES = {
-    "band_search_tb": ["edge_count", "band_search"],
-    "lock_detect_tb": ["edge_count", "lock_detect"],
+    "band_search_tb": (["edge_count", "band_search"], {"": []}),
+    "lock_detect_tb": (["edge_count", "lock_detect"], {"": []}),
+    "coedra_logic_tb": (None, {"hclk 50 MHz": [], "hclk 10 MHz": ["+hclk_half=50000"],
+                               "hclk 200 MHz": ["+hclk_half=2500"]}),
 }
 
 
-def simulate(tree, bench, modules, workdir):
+def simulate(tree, bench, modules, workdir, plusargs=()):
     """Compile and run TREE/tb/BENCH.sv with TREE/rtl/MODULES; returns (finished, passed, log)."""
     image = Path(workdir) / f"{bench}.vvp"
-    sources = [str(tree / "tb" / f"{bench}.sv")] + [str(tree / "rtl" / f"{m}.sv") for m in modules]
+    rtl = sorted((tree / "rtl").glob("*.sv")) if modules is None else \
+        [tree / "rtl" / f"{m}.sv" for m in modules]
+    sources = [str(tree / "tb" / f"{bench}.sv")] + [str(f) for f in rtl]
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, *sources],
                            capture_output=True, text=True, timeout=TIMEOUT_S)
     if built.returncode != 0:
         return False, False, built.stdout + built.stderr
-    ran = subprocess.run(["vvp", "-n", str(image)], cwd=workdir, capture_output=True, text=True,
+    ran = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=workdir, capture_output=True, text=True,
                          timeout=TIMEOUT_S)
     log = ran.stdout + ran.stderr
-    finished = ran.returncode == 0 and f"{bench.removesuffix('_tb')}_tb: " in log \
-        and "timed out" not in log
+    finished = ran.returncode == 0 and f"{bench}: " in log and "timed out" not in log
     lines = log.splitlines()
     passed = finished and lines.count("PASS") == 1 and not any(l.startswith("FAIL") for l in lines)
     return finished, passed, log
 
 
 def summary(log):
-    lines = [l for l in log.splitlines() if l.startswith(("FAIL", "band_search_tb", "lock_detect_tb"))]
+    lines = [l for l in log.splitlines() if l.startswith(("FAIL", *BENCHES))]
     return "; ".join(lines[:4]) if lines else coedra.tail(log, 3).replace("\n", "; ")
 
 
 def test_benches(record):
-    for bench, modules in BENCHES.items():
-        with tempfile.TemporaryDirectory() as d:
-            finished, passed, log = simulate(ROOT, bench, modules, d)
-        record(f"rtl: {bench}", finished and passed, summary(log))
+    for bench, (modules, runs) in BENCHES.items():
+        for label, plusargs in runs.items():
+            with tempfile.TemporaryDirectory() as d:
+                finished, passed, log = simulate(ROOT, bench, modules, d, plusargs)
+            name = f"rtl: {bench}" + (f" ({label})" if label else "")
+            record(name, finished and passed, summary(log))
 
 
 def test_fault(record):
@@ -70,7 +75,7 @@ def test_fault(record):
             record("rtl: fault band_search_end fails band_search_tb", False,
                    f"patch: {applied.stdout}{applied.stderr}")
             return
-        finished, passed, log = simulate(tree, "band_search_tb", BENCHES["band_search_tb"], d)
+        finished, passed, log = simulate(tree, "band_search_tb", BENCHES["band_search_tb"][0], d)
     record("rtl: fault band_search_end fails band_search_tb", finished and not passed, summary(log))
 
 
