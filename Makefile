@@ -82,12 +82,14 @@ lint:
 	@echo "lint: clean"
 
 synth: build/synth/coedra_logic.v
+	@awk '/Printing statistics/ {cells = ""; flops = 0} / cells$$/ {cells = $$1} \
+	  / sg13g2_df/ {flops += $$1} /Chip area/ {area = $$NF} /sequential elements/ {seq = $$(NF-1)} \
+	  END {if (cells == "" || area == "") exit 1; \
+	  printf "synth: %s cells (%d flip-flops), area %.1f um2 (sequential %.1f um2)\n", cells, flops, area, seq}' build/synth/yosys.log
+
 build/synth/coedra_logic.v: $(RTL)
 	@mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang --top coedra_logic $(RTL); \
 	  synth -top coedra_logic -flatten; dfflibmap -liberty $(STDCELL_LIB); \
 	  abc -liberty $(STDCELL_LIB); opt_clean; stat -liberty $(STDCELL_LIB); \
 	  write_verilog -noattr $@"
-	@awk '/Printing statistics/ {cells = ""} / cells$$/ {cells = $$1} /Chip area/ {area = $$NF} \
-	  /sequential elements/ {seq = $$(NF-1)} END {if (cells == "" || area == "") exit 1; \
-	  printf "synth: %s cells, area %.1f um2 (sequential %.1f um2)\n", cells, area, seq}' build/synth/yosys.log
