@@ -1,11 +1,9 @@
 // Band search.
-// Each count sets a band, waits 8 cycles for the oscillator and counts divided edges over 64
-// reference cycles; 64 means the band runs at the target. A successive approximation from band 16
-// keeps a bit when its trial band counts under 64 (too slow). The result b and its neighbour form
-// the pair p, p + 1 with p = min(b, 30); the SAR's last trial was one of the two, and a sixth count
-// measures the other, so the choice between them (the count nearer 64, ties to the lower band) is
-// made on two measured counts, end bands included. No band fits when the chosen count is off 64 by
-// more than 6.
+// Each count sets a band, waits 8 cycles and counts divided edges over 64 reference cycles against
+// 64. A SAR from band 16 keeps a bit when its trial counts under 64 (too slow), and a sixth count
+// measures whichever of p and p + 1 (p = min(b, 30)) the last trial did not, so the choice rests
+// on two measured counts, end bands included. The count nearer 64 wins (ties to the lower band),
+// and no band fits when it is off by more than 6.
 module band_search (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,11 +1,10 @@
 // Host registers and their crossings to and from the reference domain.
-// Settings live on hclk and reach the reference domain as one word through a toggle handshake:
-// while a transfer is in flight the word holds still, and writes made meanwhile leave it dirty for
-// the next one. The reference domain answers with a status snapshot through a second handshake,
-// running whenever the reference runs, which carries the acknowledgement of the last transfer; so
-// the registers read without the reference, and host-visible lock, held clear from a write of M,
-// enable or restart until the snapshot that answers it, never shows a lock from the old setting.
-// No snapshot within 256 hclk cycles while enabled sets no reference.
+// Settings reach the reference domain as one word through a toggle handshake, and writes made
+// during a transfer leave the word dirty for the next one. The reference domain answers with a
+// status snapshot through a second handshake, which carries the acknowledgement of the last
+// transfer, so the registers read without the reference and host-visible lock stays clear from a
+// write of M, enable or restart until the snapshot that answers it. No snapshot within 256 hclk
+// cycles while enabled sets no reference.
 module regs (
     // host
     input  logic        hclk,
