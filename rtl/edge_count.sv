@@ -11,18 +11,17 @@ module edge_count (
     output logic [8:0] edges
 );
     logic [8:0] count, gray, sample, sample_sync;
-    logic [8:0] next, decoded;
+    logic [8:0] decoded;
 
-    // divided domain
-    assign next = count + 9'd1;
-
+    // Divided domain, up to about 500 MHz in the search: the Gray code follows the count one edge
+    // late, so neither path holds more than the increment.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             count <= '0;
             gray  <= '0;
         end else begin
-            count <= next;
-            gray  <= next ^ (next >> 1);
+            count <= count + 9'd1;
+            gray  <= count ^ (count >> 1);
         end
 
     // sampled on the falling reference edge

@@ -21,7 +21,7 @@ module ref_monitor (
             ref_gray  <= '0;
         end else begin
             ref_count <= ref_count + 3'd1;
-            ref_gray  <= (ref_count + 3'd1) ^ ((ref_count + 3'd1) >> 1);
+            ref_gray  <= ref_count ^ (ref_count >> 1);
         end
 
     sync2 #(.WIDTH(3)) u_sync (.clk(div_clk), .rst_n(div_rst_n), .d(ref_gray), .q(seen));
