@@ -67,6 +67,7 @@ module regs (
     logic                transfer_seen, transfer_sync, settings_ack;
     logic                snapshot_toggle_ref, snapshot_ack;
     logic [STATUS-1:0]   snapshot;
+    logic                snapshot_loss;
 
     // snapshot fields as copied
     logic        copy_lock, copy_loss, copy_searched, copy_no_fit, copy_timeout, copy_kv_fail;
@@ -76,6 +77,7 @@ module regs (
     logic [7:0]  copy_count, copy_kv;
     assign {copy_ack, copy_lock, copy_loss, copy_searched, copy_no_fit, copy_timeout, copy_kv_fail,
             copy_state, copy_band, copy_trim, copy_count, copy_kv} = copy;
+    assign snapshot_loss = snapshot[STATUS-3];
 
     // write decode
     assign write_ctrl     = hwe && haddr == 4'h0;
@@ -121,7 +123,7 @@ module regs (
             // sticky status, write one to clear
             if (write_msel && !m_valid)                    refused <= 1'b1;
             else if (hwe && haddr == 4'h8 && hwdata[6])    refused <= 1'b0;
-            if (snapshot_arrives && snapshot[STATUS-3] != copy_loss) loss_sticky <= 1'b1;
+            if (snapshot_arrives && snapshot_loss != copy_loss) loss_sticky <= 1'b1;
             else if (hwe && haddr == 4'h8 && hwdata[1])    loss_sticky <= 1'b0;
         end
 
