@@ -7,6 +7,8 @@
 2. The committed netlists equal those that `make` writes now from the schematics.
 3. The block benches of the design-review findings, each at the three corners, judged by the
    project's own limits in tests/cases/block_checks.toml.
+4. The logic: Verilator's lint and Yosys's synthesis to the kit's cells (make lint, make synth),
+   its module testbenches in Icarus and its deliberate band-search fault (tests/test_rtl.py).
 
 A case that fails and is listed in signoff/pending (key "own/BENCH.FIGURE@CORNER", or
 "own/BENCH.runs@CORNER" for a bench that stops) is printed as a listed miss and does not fail the
@@ -31,6 +33,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import coedra  # noqa: E402
 import lockmeas  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests"))
+import test_rtl  # noqa: E402
 
 results = []   # (name, ok, detail)
 
@@ -442,6 +447,18 @@ def test_netlists():
 
 
 # ---------------------------------------------------------------- 3. block benches
+def test_logic_build():
+    for target, mark in (("lint", "lint: clean"), ("synth", "synth: ")):
+        try:
+            out = subprocess.run(["make", "-s", target], cwd=ROOT, capture_output=True, text=True,
+                                 timeout=600)
+            text = out.stdout + out.stderr
+            line = next((x for x in text.splitlines() if x.startswith(mark)), "")
+            record(f"logic: make {target}", out.returncode == 0 and line, line or text[-300:])
+        except (OSError, subprocess.TimeoutExpired) as e:
+            record(f"logic: make {target}", False, str(e))
+
+
 def pending_keys():
     p = ROOT / "signoff" / "pending"
     keys = set()
@@ -541,6 +558,8 @@ def main():
     test_stage_count()
     test_tools()
     test_netlists()
+    test_logic_build()
+    test_rtl.run_all(record)
     if "--quick" not in sys.argv:
         test_blocks(jobs)
     n_fail = sum(1 for _, ok, _ in results if not ok)
