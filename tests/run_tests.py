@@ -191,6 +191,108 @@ def test_pair_offsets():
     record("pairs: lead is negative", np.allclose(lockmeas.pair_offsets(ref, ref - 50e-12)[1:], -50e-12))
 
 
+def eprint_text(names, rows):
+    """An ngspice eprint listing of digital NAMES from (time, [0/1 ...]) rows."""
+    head = "\n**** Results Data ****\n\nTime or Step\n" + "\n".join(names) + "\n\n\n"
+    body = "\n".join(f"{t:.12e} " + " ".join(f"{v}s" for v in vals) for t, vals in rows)
+    return head + body + "\n\n\n\n**** Messages ****\n"
+
+
+def synthetic_loop(folder, t_lock, pass_line="PASS case 4"):
+    """Files of a logic-bench run: enable mark at 0.1 us, divided edges 400 ps late from 1 us,
+    the lag decaying with 1 us (within 50 ps after 1 + ln 8 us), host lock at T_LOCK, host done
+    at 8 us, band 23 and trim 20 on the pins."""
+    import modelloop
+    folder.mkdir(parents=True, exist_ok=True)
+    tref, end = 8e-9, 8.5e-6
+    refs = 10e-9 + np.arange(int((end - 20e-9) / tref)) * tref
+    divs = refs + np.where(refs < 1e-6, 2e-9, 400e-12 * np.exp(-(refs - 1e-6) / 1e-6))
+
+    def wave(edges):
+        pts = []
+        for e in edges:
+            pts += [(e - 25e-12, 0.0), (e + 25e-12, 1.2), (e + 4e-9 - 25e-12, 1.2), (e + 4e-9 + 25e-12, 0.0)]
+        return np.array(pts)
+
+    wr, wd = wave(refs), wave(divs)
+    t = np.unique(np.concatenate([[0.0, end], wr[:, 0], wd[:, 0]]))
+    cols = [t, np.interp(t, *wr.T), np.interp(t, *wd.T), np.full_like(t, 0.6)]
+    np.savetxt(folder / "analog.txt", np.array(cols).T, header="time v(ref) v(div) v(vctrl)",
+               comments="")
+    base = {n: 0 for n in modelloop.PINS}
+    base.update(en=1, b4=1, b2=1, b1=1, b0=1, t4=1, t2=1)
+    steps = [(0.0, {}), (0.1e-6, {"mark": 1}), (t_lock, {"mark": 1, "s0": 1}),
+             (8e-6, {"mark": 1, "s0": 1, "done": 1})]
+    rows = []
+    for tt, ch in steps:
+        v = dict(base, **ch)
+        rows.append((tt, [v[n] for n in modelloop.PINS]))
+    (folder / "events.txt").write_text(eprint_text([f"d_{n}" for n in modelloop.PINS], rows))
+    log = "INFO case 4 step 7 (band): reg 0x9 = 0x0017\nINFO case 4 step 10 (kv): reg 0xc = 0x000e\n" + pass_line + "\n"
+    return log
+
+
+def test_model_loop_measures():
+    """The logic bench's measures on synthetic runs: offsets, settling, the lock time as the
+    later of host lock and settling (in both orders), the host's lines and garbled files."""
+    import tempfile
+    import modelloop
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic
+    ref = 10e-9 + np.arange(20) * 8e-9
+    t, o = modelloop.offsets(ref, ref + 30e-12)
+    record("model loop: a lag reads positive", np.allclose(o, 30e-12))
+    t, o = modelloop.offsets(ref, ref[3:] - 3.9e-9)
+    record("model loop: a lead pairs with the nearer edge", np.allclose(o, -3.9e-9), f"{o[:2]}")
+    with tempfile.TemporaryDirectory() as tmp:
+        for t_lock, want in ((5e-6, 4.9), (2e-6, 1.0 + math.log(8) - 0.1)):
+            log = synthetic_loop(Path(tmp) / "a", t_lock)
+            r = modelloop.measure(Path(tmp) / "a", log, "m7", 4, 9e-6)
+            ok = r["lock_us"] is not None and abs(r["lock_us"] - want) < 0.01
+            record(f"model loop: lock time with host lock at {t_lock * 1e6:g} us is {want:.3f} us",
+                   ok, f"{r['lock_us']}")
+        record("model loop: final offset of a decaying lag",
+               r["offset_ps"] is not None and 0 < r["offset_ps"] < 3, f"{r['offset_ps']}")
+        record("model loop: registers and pins read",
+               r["band"] == 23 and r["kv"] == 14 and r["band_pins"][1][-1] == 23
+               and r["trim_pins"][1][-1] == 20 and r["passed"], f"{r['band']} {r['kv']}")
+        log = synthetic_loop(Path(tmp) / "b", 5e-6, "FAIL case 4 step 3 (x): timed out\nFAIL case 4: 1 checks failed")
+        r = modelloop.measure(Path(tmp) / "b", log, "m7", 4, 9e-6)
+        record("model loop: a host FAIL line fails the case", not r["passed"] and len(r["fails"]) == 2)
+        for name, text in (("no verdict", "INFO case 4 step 7 (band): reg 0x9 = 0x0017\n"),
+                           ("two verdicts", "PASS case 4\nPASS case 4\n"),
+                           ("another case's line", "PASS case 4\nFAIL case 5: 1 checks failed\n"),
+                           ("a garbled INFO line", "INFO case 4 step x\nPASS case 4\n")):
+            record_raises(f"model loop: {name} fails", lambda text=text: modelloop.host_lines(text, 4),
+                          modelloop.ModelLoopError)
+        ev = (Path(tmp) / "a" / "events.txt").read_text()
+        (Path(tmp) / "a" / "events.txt").write_text(ev.replace("d_s0\n", ""))
+        record_raises("model loop: events with a node missing fail",
+                      lambda: modelloop.read_events(Path(tmp) / "a" / "events.txt", modelloop.PINS),
+                      modelloop.ModelLoopError)
+        (Path(tmp) / "b" / "analog.txt").unlink()
+        record_raises("model loop: a missing analog file fails",
+                      lambda: modelloop.measure(Path(tmp) / "b", log, "m7", 4, 9e-6), coedra.BenchError)
+    noisy = ref + np.where(np.arange(20) % 2, 80e-12, -80e-12)
+    record_raises("model loop: offsets spread 160 ps are not settled",
+                  lambda: modelloop.settle(*modelloop.offsets(ref, noisy), 0, 1e-6, window=150e-9),
+                  modelloop.ModelLoopError)
+    nominal, cases = logic.load_cases()
+    record_raises("model loop: a missing model key fails",
+                  lambda: modelloop.case_params({k: v for k, v in nominal.items() if k != "kr1"},
+                                                4, {}, 1e-6, 1e-10), modelloop.ModelLoopError)
+    record_raises("model loop: an unknown model key fails",
+                  lambda: modelloop.case_params({**nominal, "kv1": 1.0}, 4, {}, 1e-6, 1e-10),
+                  modelloop.ModelLoopError)
+    record("logic: nominal band 23 at M = 7, 10 at M = 4",
+           logic.allowed_bands(nominal, 7) == [23] and 10 in logic.allowed_bands(nominal, 4),
+           f"{logic.allowed_bands(nominal, 7)} {logic.allowed_bands(nominal, 4)}")
+    record("logic: Kv count 13.8 at the nominal band", abs(modelloop.kv_count(nominal, 23, 7) - 13.82) < 0.05,
+           f"{modelloop.kv_count(nominal, 23, 7):.3f}")
+    record("logic: trim rule at 14, 56 (target 140) and 6",
+           (logic.trim_rule(317, 14), logic.trim_rule(140, 56), logic.trim_rule(317, 6)) == (20, 0, 31))
+
+
 def test_clock_edges():
     """outbuf.edges on a 3.5 GHz trapezoid of known swing and unequal 20-80 % edges."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -530,6 +632,7 @@ def main():
     test_start_nodeset()
     test_fallbacks()
     test_pair_offsets()
+    test_model_loop_measures()
     test_lock_measures()
     test_clock_edges()
     test_bias_slope()

@@ -14,6 +14,10 @@ pump, FVC and filter still carry the budgets.
 |---|---|---|
 | `vco.va` | ring oscillator, one band | Verilog-A |
 | `divosc.va` | oscillator and dividers as one block emitting divided edges (step bench) | Verilog-A |
+| `divosc_bank.va` | the same with the band bank, M and the start-up from the logic's pins (logic bench) | Verilog-A |
+| `cp_trim.va` | charge pump whose current follows the trim pins | Verilog-A |
+| `fvc_trim.va` | FVC whose source follows the trim pins (icp / ratio) | Verilog-A |
+| `vpre_sel.va` | preset level selected by vsel, through the buffer's output resistance | Verilog-A |
 | `dlf.va` | discrete-time loop filter (Cs, Ch, Cf, Cc and their switches, preset) | Verilog-A |
 | `cp.va` | charge pump: switched currents with compliance, mismatch, leakage | Verilog-A |
 | `fvc.va` | frequency-to-voltage converter: source and one-shot sink | Verilog-A |
@@ -27,7 +31,8 @@ pump, FVC and filter still carry the budgets.
 | `fit_phases.py` | dlf_phase_x delays from the transistor cell's phases.csv | Python |
 
 `make model` compiles `*.va` to `build/osdi/*.osdi`. A deck includes `params.spice`, may override
-any figure with a later `.param` line, includes `loop.spice`, and loads the four `.osdi` files.
+any figure with a later `.param` line, includes `loop.spice`, and loads the four `.osdi` files
+(`vco`, `dlf`, `cp`, `fvc`).
 The step bench's model deck (benches/step_model.sp) uses `divosc.va` in place of `vco.va` and the
 XSPICE dividers, and sets every figure from its own runs at the corner.
 
@@ -116,6 +121,27 @@ tskew = -detector, cp's ileak = pump icp / tref (out of vs), fvc's serr = fvc ic
 tref). The rest is not carried: it is the part of the transistor run that has not settled or
 leaks. The bench prints lock_offset_ps, model_lock_offset_ps and terms_carried_ps side by side.
 
+Oscillator and dividers with the logic's pins (`divosc_bank.va`). The band's five bits and M's
+two bits are input voltages, each through sw(p) = (1 + tanh((V(p) - vdd/2) / vw)) / 2, so that a
+code is a sum of bit weights and a changing bit moves the frequency within its 30 ps edge:
+
+    1/fmid = bank_a + bank_b (31 - band) + bank_c (31 - band)^2     the bank law at vmid
+    f      = fmid (1 + kr1 dv + kr2 dv^2) (1 + shift) u / (4 M)     dv = vc - vdd/2
+    start_tau du/dt = sw(en) (1 - u) - (1 - sw(en)) (u - 1 + start_d0) start_tau / treset
+
+u is the tuning current's start-up: held at 1 - start_d0 while en is low, it relaxes to 1 with
+start_tau once en rises. The pair turns at 2 pi f sw(en) / k as in divosc, and div is held low
+while en is low; its high time follows divm (2, 2, 3, 3 cycles of 4, 5, 6, 7). shift is a relative
+frequency step that a bench may apply.
+
+Pump and FVC with the trim pins (`cp_trim.va`, `fvc_trim.va`): cp's and fvc's equations with
+
+    icp  = icp0 + sum w_k sw(t_k)            ifvc = icp / ratio
+
+The FVC's en is the logic's run (its main path). Preset level (`vpre_sel.va`): vmid, vlo or vhi by
+vsel (0, 1, 2), 0 V while en is low (bias_gen off), through rvpre into the filter's preset
+switches.
+
 Dividers: two toggle flip-flops (`div2_x`, clock-to-q tcq) and `d_fdiv` for /M (`divm_x`: the
 output rises tcq after every M-th input edge, high for hc input cycles).
 
@@ -136,12 +162,31 @@ Bridges: adc_bridge at mid swing (1 ps; an edge is seen at the first time step p
 so it carries up to a step of jitter), dac_bridge 0..vdd with 30 ps edges. XSPICE gates default
 to 1 ns: every model here sets every delay (d_dff adds rise_delay or fall_delay to clk_delay).
 
+## The loop with the logic
+
+`benches/logic_loop.sp` closes the loop around the SystemVerilog logic: `divosc_bank`, `cp_trim`,
+`fvc_trim`, `dlf` and `vpre_sel` with the XSPICE detector (held in reset while run is low),
+one-shot and dlf_phase, and the logic with a self-checking host (`tb/cosim_top.sv`) built by
+vlnggen and run by d_cosim. The host runs one case's program of register writes, reads and polls
+on a 50.7 MHz hclk and can request one stimulus, which acts 2 ns after a falling reference edge:
+the reference stepped (refb) or stopped, the oscillator's frequency jumped, or a leakage out of vs
+swept over one sine period. The reference's edges are each two 25 ps ramps, so that the mid-swing
+crossing is a breakpoint (a repeating PWL source put single wrong points at its period boundary).
+`benches/lib/modelloop.py` writes the case's parameters (`case.inc`), runs the deck
+until the host ends its program, and returns the host's verdict, the pins, the registers read,
+the edges and the lock time; `benches/logic.py` runs the cases of `tests/cases/logic_cases.toml`.
+
+With a 100 ps maximum step the bridge sees a reference edge 1.04 ps after its crossing (its 1 ps
+delay) and a divided edge 2.5 +/- 1.2 ps after (4.6 ps at most, in lock): the block's sharp edge
+holds the step short there.
+
 ## Running
 
     make model
     python3 benches/model_loop.py --corner tt     # lock at 3.5 GHz, M = 7
     python3 benches/dr9_phases.py --corner tt     # XSPICE dlf_phase against the transistor cell
     python3 benches/step.py --corner tt           # settling run and this model's step response
+    python3 benches/logic.py                      # the logic in the loop, 20 cases (no corner)
 
 `model_loop` presets vs, vctrl, Cf and Cc to vmid (200 ohm source) for 50 ns with the pump and FVC
 off, releases the preset and runs 2 us at 50 steps a VCO cycle. Over the last 200 ns it prints
