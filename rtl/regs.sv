@@ -1,11 +1,10 @@
 // Host registers and their crossings to and from the reference domain.
-// Settings live on hclk and reach the reference domain as one word through a toggle handshake:
-// while a transfer is in flight the word holds still, and writes made meanwhile leave it dirty for
-// the next one. The reference domain answers with a status snapshot through a second handshake,
-// running whenever the reference runs, which carries the acknowledgement of the last transfer; so
-// the registers read without the reference, and host-visible lock, held clear from a write of M,
-// enable or restart until the snapshot that answers it, never shows a lock from the old setting.
-// No snapshot within 256 hclk cycles while enabled sets no reference.
+// Settings reach the reference domain as one word through a toggle handshake, and writes made
+// during a transfer leave the word dirty for the next one. The reference domain answers with a
+// status snapshot through a second handshake, which carries the acknowledgement of the last
+// transfer, so the registers read without the reference and host-visible lock stays clear from a
+// write of M, enable or restart until the snapshot that answers it. No snapshot within 256 hclk
+// cycles while enabled sets no reference.
 module regs (
     // host
     input  logic        hclk,
@@ -68,6 +67,7 @@ module regs (
     logic                transfer_seen, transfer_sync, settings_ack;
     logic                snapshot_toggle_ref, snapshot_ack;
     logic [STATUS-1:0]   snapshot;
+    logic                snapshot_loss;
 
     // snapshot fields as copied
     logic        copy_lock, copy_loss, copy_searched, copy_no_fit, copy_timeout, copy_kv_fail;
@@ -77,6 +77,7 @@ module regs (
     logic [7:0]  copy_count, copy_kv;
     assign {copy_ack, copy_lock, copy_loss, copy_searched, copy_no_fit, copy_timeout, copy_kv_fail,
             copy_state, copy_band, copy_trim, copy_count, copy_kv} = copy;
+    assign snapshot_loss = snapshot[STATUS-3];
 
     // write decode
     assign write_ctrl     = hwe && haddr == 4'h0;
@@ -122,7 +123,7 @@ module regs (
             // sticky status, write one to clear
             if (write_msel && !m_valid)                    refused <= 1'b1;
             else if (hwe && haddr == 4'h8 && hwdata[6])    refused <= 1'b0;
-            if (snapshot_arrives && snapshot[STATUS-3] != copy_loss) loss_sticky <= 1'b1;
+            if (snapshot_arrives && snapshot_loss != copy_loss) loss_sticky <= 1'b1;
             else if (hwe && haddr == 4'h8 && hwdata[1])    loss_sticky <= 1'b0;
         end
 
