@@ -1,4 +1,6 @@
 """The sampled loop of architecture section 3, one update a reference cycle, in numpy."""
+import math
+
 import numpy as np
 
 FREF = 125e6
@@ -6,7 +8,7 @@ TREF = 1 / FREF
 
 # Plan's nominal figures (architecture, sections 2 and 3) at 3.5 GHz, N = 28
 NOMINAL = dict(icp=75e-6, kv=0.33 * 3.5e9, f0=3.5e9, cs=3e-12, ch=3e-12, cf=2.1e-12, cc=96e-12,
-               delay=0.3, servo_gain=0.0, servo_tau=60e-9, servo_gt=0.02e-12)
+               delay=0.3, delay_p1=None, servo_gain=0.0, servo_tau=60e-9, servo_gt=0.02e-12)
 
 
 def plan(**changes):
@@ -57,11 +59,16 @@ def cycle(p):
     a = p2 @ p1 @ share @ pump
     b = p2 @ p1 @ share @ pump_in
 
-    # oscillator: vctrl as before pt for DELAY of the cycle, then as after p1
+    # oscillator: vctrl as before pt for DELAY of the cycle, as after pt until DELAY_P1 (by
+    # default DELAY), then as after p1
     k = TREF * p["kv"] / p["f0"]
+    t1 = p["delay"]
+    t2 = t1 if p.get("delay_p1") is None else p["delay_p1"]
+    if not 0 <= t1 <= t2 <= 1:
+        raise ValueError(f"loop: delays {t1!r}, {t2!r} not in order within a cycle")
     after = p1 @ share
-    c = k * (p["delay"] * ident[1] + (1 - p["delay"]) * (after @ pump)[1])
-    d = k * (1 - p["delay"]) * (after @ pump_in)[1]
+    c = k * (t1 * ident[1] + (t2 - t1) * (share @ pump)[1] + (1 - t2) * (after @ pump)[1])
+    d = k * ((t2 - t1) * (share @ pump_in)[1] + (1 - t2) * (after @ pump_in)[1])
     return a, b, c, d
 
 
@@ -90,7 +97,8 @@ def margins(p, f=None):
     w = np.log(mag[k]) / (np.log(mag[k]) - np.log(mag[k + 1]))
     fu = np.exp(np.log(f[k]) + w * (np.log(f[k + 1]) - np.log(f[k])))
     lu = open_loop(p, [fu])[0]
-    pm = 180.0 + np.degrees(np.angle(lu))
+    # within -180..180: a loop of the wrong sign has a negative margin, not one above 180
+    pm = (np.degrees(np.angle(lu)) + 360.0) % 360.0 - 180.0
     closed = np.abs(loop / (1 + loop))
     low = closed[0]
     j = np.nonzero(closed < low / np.sqrt(2))[0]
@@ -100,6 +108,144 @@ def margins(p, f=None):
     fb = f[j - 1] + (f[j] - f[j - 1]) * (closed[j - 1] - low / np.sqrt(2)) / (closed[j - 1] - closed[j])
     return dict(fu_mhz=fu / 1e6, pm_deg=pm, bw_mhz=fb / 1e6,
                 peak_db=20 * np.log10(closed.max() / low))
+
+
+
+# ---------------------------------------------------------------- the trimmed loop from the model's parameters
+# The logic's counts and trim rule (architecture, section 5)
+KV_CYCLES = 128
+TARGET = 317
+CODES = 32
+# ph_tff and ph_tclr are the model's own; the gate delay is the one dlf_phase_x gives each gate
+GATE = 20e-12
+
+CAPACITORS = ("cs", "ch", "cf", "cc")
+PUMP = ("icp0", "icp_w0", "icp_w1", "icp_w2", "icp_w3", "icp_w4")
+DELAYS = ("pfd_tck", "pfd_trst", "ph_tff", "ph_ts", "ph_tpt")
+BANK = ("bank_a", "bank_b", "bank_c", "kr1", "kr2", "vdd", "vmid")
+
+
+def figure(params, key, positive=True):
+    """PARAMS[KEY] as a finite float; ValueError when it is missing, not a number, or (POSITIVE)
+    not above zero."""
+    if key not in params:
+        raise ValueError(f"loop: no parameter {key}")
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"loop: parameter {key} is {value!r}, not a finite number")
+    if positive and not value > 0:
+        raise ValueError(f"loop: parameter {key} is {value!r}, not above zero")
+    return float(value)
+
+
+def kv_count(f_lo, f_hi, n, cycles=KV_CYCLES):
+    """The calibration's Kv count predicted from the oscillator's frequencies (Hz) at vlo and vhi:
+    divided rising edges in CYCLES reference cycles at vhi less those at vlo, each window taken
+    to start just after a divided edge."""
+    for name, f in (("f_lo", f_lo), ("f_hi", f_hi)):
+        if not (isinstance(f, (int, float)) and math.isfinite(f) and f > 0):
+            raise ValueError(f"kv count: {name} is {f!r}, not a frequency")
+    if n not in (16, 20, 24, 28):
+        raise ValueError(f"kv count: no divide ratio {n!r}")
+    return math.floor(cycles * f_hi / (n * FREF)) - math.floor(cycles * f_lo / (n * FREF))
+
+
+def trim_code(kv, target=TARGET):
+    """The logic's pump code from its Kv count: clamp(floor(TARGET / KV) - 2, 0, 31)."""
+    if isinstance(kv, bool) or not isinstance(kv, int) or kv < 1:
+        raise ValueError(f"trim: Kv count {kv!r} is not a positive whole number")
+    return min(CODES - 1, max(0, target // kv - 2))
+
+
+def pump_current(params, code):
+    """Icp (A) at trim CODE: icp0 plus the weight of each bit set."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ValueError(f"pump: no trim code {code!r}")
+    icp = figure(params, "icp0")
+    for k in range(5):
+        w = figure(params, f"icp_w{k}")
+        icp += w * ((code >> k) & 1)
+    return icp
+
+
+def band_curve(params, band):
+    """[(vctrl, f)] of BAND: its measured points when params["curves"] holds them, else the bank
+    law and relative curve at 0.2, vmid and 0.8 vdd."""
+    curves = params.get("curves", {})
+    key = str(band)
+    if key in curves:
+        pts = sorted((float(v), float(f)) for v, f in curves[key])
+        if len(pts) < 3 or not all(math.isfinite(v) and math.isfinite(f) and f > 0 for v, f in pts):
+            raise ValueError(f"loop: curve of band {band} is {curves[key]!r}")
+        return pts
+    b = {k: figure(params, k, positive=k not in ("bank_c", "kr2")) for k in BANK}
+    if not 0 <= band <= 31:
+        raise ValueError(f"loop: no band {band!r}")
+    x = 31 - band
+    f_mid = 1.0 / (b["bank_a"] + b["bank_b"] * x + b["bank_c"] * x * x)
+    vdd = b["vdd"]
+    return [(v, f_mid * (1 + b["kr1"] * (v - vdd / 2) + b["kr2"] * (v - vdd / 2) ** 2))
+            for v in (0.2 * vdd, b["vmid"], 0.8 * vdd)]
+
+
+def lock_point(curve, f):
+    """(vctrl, Kv in Hz/V, curvature in Hz/V^2) where the curve [(v, f)] reaches F: a parabola
+    through the three points nearest F's crossing. ValueError when the curve does not rise or F
+    lies outside it."""
+    v = np.array([p[0] for p in curve])
+    y = np.array([p[1] for p in curve])
+    if len(v) < 3 or np.any(np.diff(v) <= 0) or np.any(np.diff(y) <= 0):
+        raise ValueError(f"lock point: the curve does not rise with vctrl: {curve}")
+    if not y[0] <= f <= y[-1]:
+        raise ValueError(f"lock point: {f / 1e9:.4f} GHz outside the curve's "
+                         f"{y[0] / 1e9:.4f}..{y[-1] / 1e9:.4f} GHz")
+    k = int(np.clip(np.searchsorted(y, f), 1, len(y) - 1))
+    k0 = min(max(k - 2 if f - y[k - 1] < y[k] - f else k - 1, 0), len(y) - 3)
+    c2, c1, c0 = np.polyfit(v[k0:k0 + 3], y[k0:k0 + 3], 2)
+    roots = [r.real for r in np.roots([c2, c1, c0 - f]) if abs(r.imag) < 1e-12
+             and v[k0] - 1e-9 <= r.real <= v[k0 + 2] + 1e-9]
+    if len(roots) != 1:
+        raise ValueError(f"lock point: {len(roots)} crossings of {f / 1e9:.4f} GHz")
+    vl = roots[0]
+    return vl, 2 * c2 * vl + c1, c2
+
+
+def loop_delay(params):
+    """The shares of a cycle from the edges to the middles of pt (the holding node takes the
+    pump's charge) and of p1 (the holding node shares with the flying capacitor): the detector's
+    pulse and reset, dlf_phase's start, and the phases' lengths and gaps."""
+    t_pt = (2 * figure(params, "pfd_tck") + figure(params, "pfd_trst", positive=False)
+            + figure(params, "ph_tff") + figure(params, "ph_ts", positive=False) + 2 * GATE
+            + figure(params, "ph_tpt") / 2)
+    t_p1 = (t_pt + figure(params, "ph_tpt") / 2 + figure(params, "ph_tgap1")
+            + figure(params, "ph_tp1") / 2)
+    if not 0 < t_pt < t_p1 < TREF:
+        raise ValueError(f"loop: pt's and p1's middles {t_pt * 1e12:.0f} and {t_p1 * 1e12:.0f} ps "
+                         "after the edges")
+    return t_pt / TREF, t_p1 / TREF
+
+
+def trimmed(params, n, band, code):
+    """The loop's figures (plan()) at divide ratio N on BAND at trim CODE: Icp at the code, Kv at
+    the lock point of the band's curve, the filter's capacitors and the phases' delay."""
+    if n not in (16, 20, 24, 28):
+        raise ValueError(f"loop: no divide ratio {n!r}")
+    caps = {k: figure(params, k) for k in CAPACITORS}
+    _, kv, _ = lock_point(band_curve(params, band), n * FREF)
+    t_pt, t_p1 = loop_delay(params)
+    return plan(icp=pump_current(params, code), kv=kv, f0=n * FREF, delay=t_pt, delay_p1=t_p1,
+                **caps)
+
+
+def worst(values, lower=False):
+    """(key, value) of the largest value of a {key: number} dict (the least with LOWER)."""
+    if not values:
+        raise ValueError("worst: no values")
+    for k, v in values.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"worst: {k} is {v!r}")
+    key = (min if lower else max)(values, key=lambda k: values[k])
+    return key, values[key]
 
 
 def release(p, e0, cycles):
