@@ -136,12 +136,46 @@ Bridges: adc_bridge at mid swing (1 ps; an edge is seen at the first time step p
 so it carries up to a step of jitter), dac_bridge 0..vdd with 30 ps edges. XSPICE gates default
 to 1 ns: every model here sets every delay (d_dff adds rise_delay or fall_delay to clk_delay).
 
+## Parameters from the blocks
+
+The model bench (`benches/model.py`, every corner) measures the transistor blocks at the corner
+and writes the model's parameters, keyed as the behavioural loop with the logic reads them, to
+`params.json` in its run folder. Each comes from a short run.
+
+| Keys | Run | What is read |
+|---|---|---|
+| bank_a, bank_b, bank_c | the tuning bench's ring deck (tuning.Sim), vctrl = vmid | bands 0 and 31, and the bands that bracket each rate, fitted as 1/f = a + b x + c x^2, x = 31 - band |
+| kr1, kr2, curves | the same deck at 0.2 vdd, vlo, vmid, vhi and 0.8 vdd | the curve of the band the search keeps for each M; kr1 and kr2 fitted over all of them |
+| icp0, icp_w0..icp_w4, fvc_ratio | DC operating points of cp, bias_gen and fvc, vs at vmid | the mean of up and dn at code 0 and each single bit; Icp over the FVC source at code 16 |
+| cs, ch, cf, cc, ron | the step bench's AC deck of dlf | each node's capacitance, the largest switch resistance |
+| vmid, vlo, vhi, rvpre | bias_gen, vco_ctl and the held ring from enable, vpre into the four capacitors' sum | the three levels, and the tail time constant of each vsel step over that load |
+| start_d0, start_tau | the same run | the tuning current's lag behind vctrl from the search's first count, times the curve's relative slope at vmid, fitted as one exponential |
+| pfd_tck, pfd_trst, ph_*, tpi | ref_rx, pfd, dlf_phase, cp, fvc and dlf in lock for seven cycles | the detector's rise after ref and its pulse width, the phases after the reset ends, the one-shot |
+
+fvc_serr is left at 0 (the servo's residue is the static phase error bench's), and ph_tff and
+ph_tclr are the model's own. pfd_x clears a pulse tck after its reset, so its width is tck + trst.
+The cell's reset clears faster than its clock sets (a 209 ps pulse, up 250 ps after ref, at tt), so
+trst is held at a gate and tck set for the pulse to end where the cell's does.
+
+The loop's transfer function (`loop_tf.py`) is the cycle of section 3 of the architecture with the
+holding node at three values in a cycle: before pt, between pt and p1 (the pump's charge shared
+with Cs) and after p1 (shared again with Cf). Icp is the trim code's from the weights, and Kv the
+slope of the kept band's curve where it reaches N fref. The bench checks it against this model's
+own response to a 200 ps reference step at N = 28 (`benches/model_step.sp`, the stepped run less
+an unstepped one, edge by edge), printed as tf_step_error_pct. Until the behavioural loop with the
+logic runs, the band and trim code come from `predicted_choice()`: the search's band by its count
+at vmid, the Kv count from the band's frequencies at vlo and vhi, and the trim rule.
+
+The pump's current here is static. The step bench's pulse pairs give about 9 % more charge a
+picosecond than the static current at tt (106.4 uA against 98.0 uA at code 21).
+
 ## Running
 
     make model
     python3 benches/model_loop.py --corner tt     # lock at 3.5 GHz, M = 7
     python3 benches/dr9_phases.py --corner tt     # XSPICE dlf_phase against the transistor cell
     python3 benches/step.py --corner tt           # settling run and this model's step response
+    python3 benches/model.py --corner tt          # parameters from the blocks, bandwidth and margin
 
 `model_loop` presets vs, vctrl, Cf and Cc to vmid (200 ohm source) for 50 ns with the pump and FVC
 off, releases the preset and runs 2 us at 50 steps a VCO cycle. Over the last 200 ns it prints
