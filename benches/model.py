@@ -66,6 +66,8 @@ STEP_AFTER_CYCLES = 40
 STEP_EDGES = 70
 STEP_MAXSTEP = "1p"
 DIV_K = 8
+# the logic's lock runs: past the row's 15 us, so that a late lock is still timed
+LOCK_STOP = 17e-6
 
 
 def timed(fn, *args):
@@ -152,14 +154,20 @@ def start_fit(t, rel, t_from):
     if len(grid) < 10:
         raise coedra.BenchError("start-up: too few points to fit")
     y = np.interp(grid, t, rel)
-    best = None
-    for tau in np.logspace(-8, -5, 601):
-        g = np.exp(-(grid - T_EN) / tau)
-        d0 = -float(np.dot(y, g) / np.dot(g, g))
-        rms = float(np.sqrt(np.mean((y + d0 * g) ** 2)))
-        if best is None or rms < best[2]:
-            best = (d0, float(tau), rms)
-    return best
+
+    def fit(taus):
+        best = None
+        for tau in taus:
+            g = np.exp(-(grid - T_EN) / tau)
+            d0 = -float(np.dot(y, g) / np.dot(g, g))
+            rms = float(np.sqrt(np.mean((y + d0 * g) ** 2)))
+            if best is None or rms < best[2]:
+                best = (d0, float(tau), rms)
+        return best
+
+    # a coarse scan over three decades, then a fine one about its best
+    coarse = fit(np.logspace(-8, -5, 301))
+    return fit(coarse[1] * np.logspace(-0.02, 0.02, 201))
 
 
 # ------------------------------------------------------------------ pump
@@ -402,10 +410,11 @@ def lock_times(params, d):
                                "own band and trim are not measured") from e
     out = {}
     for m in M_RANGE:
-        r = modelloop.run(params, f"m{m}", d / f"lock_m{m}", 15e-6 + 2e-6)
+        r = modelloop.run(params, f"m{m}", d / f"lock_m{m}", LOCK_STOP)
         for key in ("lock_us", "band", "trim", "kv"):
-            if key not in r:
-                raise coedra.BenchError(f"modelloop at M = {m}: no {key} in its result")
+            if r.get(key) is None:
+                raise coedra.BenchError(f"the logic's lock run at M = {m} gave no {key} "
+                                        f"({r.get('lock_note', '')})")
         out[m] = r
     return out
 
@@ -524,7 +533,7 @@ def run(corner):
     kr1, kr2, kr_err = relative_curve(ring["curves"], start["vmid"], vdd)
     slope = kr1 + 2 * kr2 * (start["vmid"] - vdd / 2)
     d0, tau, rms = start_fit(start["t"], slope * start["lag"], T_EN + T_COUNT - 0.1e-6)
-    worst_step, tau_pre = loop_tf.worst(start["taus"])
+    _, tau_pre = loop_tf.worst(start["taus"])
     icp0 = pump[0]["icp"]
     params = {
         "vdd": vdd, "bank_a": a, "bank_b": b, "bank_c": c, "kr1": kr1, "kr2": kr2,
@@ -577,6 +586,10 @@ def run(corner):
     fig("loop_delay_p1", t_p1)
     for k in (0, 31):
         fig(f"f_mid_b{k}_ghz", ring["mid"][k] / 1e9, "{:.5f}")
+    labels = ("v20", "vlo", "vmid", "vhi", "v80")
+    for k, pts in ring["curves"].items():
+        for label, (_, f) in zip(labels, pts):
+            fig(f"f_b{k}_{label}_ghz", f / 1e9, "{:.5f}")
     fig("bank_a_ps", a * 1e12, "{:.5g}")
     fig("bank_b_ps", b * 1e12, "{:.5g}")
     fig("bank_c_fs", c * 1e15, "{:.5g}")

@@ -8,7 +8,8 @@ TREF = 1 / FREF
 
 # Plan's nominal figures (architecture, sections 2 and 3) at 3.5 GHz, N = 28
 NOMINAL = dict(icp=75e-6, kv=0.33 * 3.5e9, f0=3.5e9, cs=3e-12, ch=3e-12, cf=2.1e-12, cc=96e-12,
-               delay=0.3, delay_p1=None, servo_gain=0.0, servo_tau=60e-9, servo_gt=0.02e-12)
+               delay=0.3, delay_p1=None, ron=0.0, tpt=1.1e-9, tp1=1.45e-9, tp2=1.45e-9,
+               servo_gain=0.0, servo_tau=60e-9, servo_gt=0.02e-12)
 
 
 def plan(**changes):
@@ -19,6 +20,17 @@ def plan(**changes):
             raise KeyError(f"no loop figure {key}")
     p.update(changes)
     return p
+
+
+def shared(n, i, j, ci, cj, ron, t_on):
+    """The matrix of states I and J, on CI and CJ, joined by a switch of RON for T_ON: their
+    difference falls by exp(-T_ON / (RON Cser)), and by all of it with RON = 0."""
+    left = math.exp(-t_on * (ci + cj) / (ron * ci * cj)) if ron > 0 else 0.0
+    m = np.eye(n)
+    x = 1.0 - left
+    m[i, i], m[i, j] = 1 - x * cj / (ci + cj), x * cj / (ci + cj)
+    m[j, i], m[j, j] = x * ci / (ci + cj), 1 - x * ci / (ci + cj)
+    return m
 
 
 def cycle(p):
@@ -46,15 +58,12 @@ def cycle(p):
     pump_in[4] = g * pump_in[0]
 
     # pt: Cs and Ch share
-    share = ident.copy()
-    share[0, :2] = share[1, :2] = [cs / (cs + ch), ch / (cs + ch)]
+    share = shared(n, 0, 1, cs, ch, p["ron"], p["tpt"])
     share[4, :] += g * (share[0, :] - ident[0, :])
 
     # p1: Ch and Cf share; p2: Cf and Cc share
-    p1 = ident.copy()
-    p1[1, 1:3] = p1[2, 1:3] = [ch / (ch + cf), cf / (ch + cf)]
-    p2 = ident.copy()
-    p2[2, 2:4] = p2[3, 2:4] = [cf / (cf + cc), cc / (cf + cc)]
+    p1 = shared(n, 1, 2, ch, cf, p["ron"], p["tp1"])
+    p2 = shared(n, 2, 3, cf, cc, p["ron"], p["tp2"])
 
     a = p2 @ p1 @ share @ pump
     b = p2 @ p1 @ share @ pump_in
@@ -227,14 +236,16 @@ def loop_delay(params):
 
 def trimmed(params, n, band, code):
     """The loop's figures (plan()) at divide ratio N on BAND at trim CODE: Icp at the code, Kv at
-    the lock point of the band's curve, the filter's capacitors and the phases' delay."""
+    the lock point of the band's curve, the filter's capacitors and switches, and the phases'
+    times."""
     if n not in (16, 20, 24, 28):
         raise ValueError(f"loop: no divide ratio {n!r}")
     caps = {k: figure(params, k) for k in CAPACITORS}
     _, kv, _ = lock_point(band_curve(params, band), n * FREF)
     t_pt, t_p1 = loop_delay(params)
     return plan(icp=pump_current(params, code), kv=kv, f0=n * FREF, delay=t_pt, delay_p1=t_p1,
-                **caps)
+                ron=figure(params, "ron"), tpt=figure(params, "ph_tpt"),
+                tp1=figure(params, "ph_tp1"), tp2=figure(params, "ph_tp2"), **caps)
 
 
 def worst(values, lower=False):

@@ -1,12 +1,19 @@
-"""Tests of the loop's transfer function and trim code (model/loop_tf.py) on loops worked by hand."""
+"""Tests of the loop's transfer function and trim code (model/loop_tf.py) on loops worked by hand,
+and of the model bench's own measures on signals with known answers."""
 import cmath
 import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "benches"))
+import coedra  # noqa: E402
 import loop_tf  # noqa: E402
+import model as bench  # noqa: E402
 
 FREF = 125e6
 
@@ -62,9 +69,9 @@ def hand_params(**changes):
     """A parameter set of the model whose trimmed loop at N = 28, band 20, code 22 is HAND's
     (Icp 10 uA from icp0 and the bits of 22, a band rising 1 GHz/V through 3.5 GHz at 0.6 V)."""
     p = {"icp0": 2e-6, "icp_w0": 5e-6, "icp_w1": 1e-6, "icp_w2": 3e-6, "icp_w3": 2e-6,
-         "icp_w4": 4e-6, "cs": 2e-12, "ch": 2e-12, "cf": 2e-12, "cc": 2e-9,
+         "icp_w4": 4e-6, "cs": 2e-12, "ch": 2e-12, "cf": 2e-12, "cc": 2e-9, "ron": 1e-3,
          "pfd_tck": 1e-12, "pfd_trst": 0.0, "ph_tff": 1e-12, "ph_ts": -1e-12 - 2 * loop_tf.GATE,
-         "ph_tpt": 1e-12, "ph_tgap1": 1e-12, "ph_tp1": 1e-12,
+         "ph_tpt": 1e-12, "ph_tgap1": 1e-12, "ph_tp1": 1e-12, "ph_tp2": 1e-12,
          "curves": {"20": [[v, 3.5e9 + 1e9 * (v - 0.6)] for v in (0.24, 0.4, 0.6, 0.8, 0.96)]}}
     p.update(changes)
     return p
@@ -128,6 +135,20 @@ def test_trimmed(record):
            f"{kv:.6g}")
 
 
+def test_shared(record):
+    # 1 pF each through 1 kohm for 0.5 ns: Cser 0.5 pF, the difference falls to exp(-1)
+    m = loop_tf.shared(3, 0, 2, 1e-12, 1e-12, 1e3, 0.5e-9)
+    v = m @ np.array([1.0, 7.0, 0.0])
+    left = math.exp(-1)
+    record("switch: an incomplete share of two equal capacitors",
+           abs(v[0] - (1 + left) / 2) < 1e-12 and abs(v[2] - (1 - left) / 2) < 1e-12 and v[1] == 7.0,
+           str(v))
+    m = loop_tf.shared(2, 0, 1, 1e-12, 3e-12, 0.0, 1e-9)
+    v = m @ np.array([1.0, 0.0])
+    record("switch: a whole share with no resistance, charge kept",
+           abs(v[0] - 0.25) < 1e-12 and abs(v[1] - 0.25) < 1e-12, str(v))
+
+
 def test_lock_point(record):
     curve = [(v, 3e9 + 0.9e9 * (v - 0.6) - 0.2e9 * (v - 0.6) ** 2) for v in (0.24, 0.4, 0.6, 0.8, 0.96)]
     for f in (2.85e9, 3.12e9):
@@ -176,6 +197,7 @@ def test_bad_inputs(record):
              ("a negative capacitor", lambda p: p.update(cs=-2e-12)),
              ("a pump weight as text", lambda p: p.update(icp_w3="0.5e-6")),
              ("a missing pump weight", lambda p: p.pop("icp_w4")),
+             ("a missing switch resistance", lambda p: p.pop("ron")),
              ("an infinite delay", lambda p: p.update(ph_tp1=float("inf"))),
              ("no curve and no bank law", lambda p: p.pop("curves")),
              ("a curve of two points", lambda p: p.update(curves={"20": [[0.4, 3.3e9], [0.8, 3.7e9]]}))]
@@ -187,9 +209,123 @@ def test_bad_inputs(record):
                  lambda: loop_tf.trimmed(hand_params(), 30, 20, 22))
 
 
+# ---------------------------------------------------------------- the model bench's measures
+def test_settle_tau(record):
+    t = np.linspace(0, 1e-6, 20001)
+    for name, v0, v1 in (("falling", 0.6, 0.4), ("rising", 0.4, 0.8)):
+        v = np.where(t < 0.2e-6, v0, v1 + (v0 - v1) * np.exp(-(t - 0.2e-6) / 60e-9))
+        tau = bench.settle_tau(t, v, 0.2e-6, 1e-6, v0, v1)
+        record(f"vpre: a {name} step's time constant", abs(tau / 60e-9 - 1) < 0.005,
+               f"{tau * 1e9:.2f} ns")
+    v = np.where(t < 0.2e-6, 0.6, 0.4 + 0.2 * np.exp(-(t - 0.2e-6) / 600e-9))
+    check_raises(record, "vpre: a step not settled by the data's end raises",
+                 lambda: bench.settle_tau(t, v, 0.2e-6, 1e-6, 0.6, 0.4), coedra.BenchError)
+    check_raises(record, "vpre: no step raises",
+                 lambda: bench.settle_tau(t, np.full_like(t, 0.6), 0.2e-6, 1e-6, 0.6, 0.6005),
+                 coedra.BenchError)
+
+
+def test_start_fit(record):
+    t = np.linspace(bench.T_EN, bench.T_LO, 5001)
+    for d0, tau in ((2e-3, 1.5e-6), (-1e-3, 0.4e-6)):
+        rel = -d0 * np.exp(-(t - bench.T_EN) / tau)
+        fd0, ftau, rms = bench.start_fit(t, rel, bench.T_EN + 1e-6)
+        record(f"start: d0 {d0:g} and tau {tau * 1e6:g} us recovered",
+               abs(fd0 / d0 - 1) < 0.01 and abs(ftau / tau - 1) < 0.01 and rms < 1e-6,
+               f"{fd0:.4g}, {ftau * 1e6:.4g} us")
+    check_raises(record, "start: a window of no points raises",
+                 lambda: bench.start_fit(t, 0 * t, bench.T_LO), coedra.BenchError)
+
+
+def test_pfd_fit(record):
+    tck, trst = bench.pfd_fit(200e-12, 350e-12)
+    record("detector: a slow reset kept as measured", abs(tck - 200e-12) < 1e-18
+           and abs(trst - 150e-12) < 1e-18, f"{tck * 1e12:.1f}, {trst * 1e12:.1f} ps")
+    tck, trst = bench.pfd_fit(250e-12, 209e-12)
+    record("detector: a fast reset ends its pulses where the cell's do",
+           abs(trst - loop_tf.GATE - 1e-12) < 1e-18 and abs(2 * tck + trst - 459e-12) < 1e-18,
+           f"{tck * 1e12:.1f}, {trst * 1e12:.1f} ps")
+    check_raises(record, "detector: a negative width raises",
+                 lambda: bench.pfd_fit(250e-12, -1e-12), coedra.BenchError)
+
+
+def test_search_choice(record):
+    rate = 3.5e9
+    record("search: the upper band when nearer",
+           bench.search_choice({10: 3.45e9, 11: 3.52e9}, 10, 11, rate) == 11)
+    record("search: the lower band when nearer",
+           bench.search_choice({10: 3.48e9, 11: 3.55e9}, 10, 11, rate) == 10)
+    # counts 62 and 66 exactly
+    record("search: a tie to the lower band",
+           bench.search_choice({10: 3.1e9, 11: 3.3e9}, 10, 11, 3.2e9) == 10)
+    record("search: the fastest band alone below the rate",
+           bench.search_choice({31: 3.45e9}, 31, None, rate) == 31)
+    check_raises(record, "search: no band within 6 counts raises",
+                 lambda: bench.search_choice({0: 3.9e9}, None, 0, rate), coedra.BenchError)
+
+
+def test_fits(record):
+    a, b, c = 150e-12, 18e-12, 50e-15
+    mid = {k: 1 / (a + b * (31 - k) + c * (31 - k) ** 2) for k in (0, 31, 12, 13, 23, 24)}
+    fa, fb, fc, err = bench.bank_law(mid)
+    record("bank law: a, b and c recovered", abs(fa / a - 1) < 1e-6 and abs(fb / b - 1) < 1e-6
+           and abs(fc / c - 1) < 1e-4 and err < 1e-9, f"{fa:.4g} {fb:.4g} {fc:.4g}")
+    check_raises(record, "bank law: three bands raise",
+                 lambda: bench.bank_law({0: 1e9, 31: 6e9, 12: 2e9}), coedra.BenchError)
+    vdd, kr1, kr2 = 1.2, 0.27, -0.07
+    vs = (0.24, 0.4, 0.6, 0.8, 0.96)
+    curves = {k: [(v, fm * (1 + kr1 * (v - 0.6) + kr2 * (v - 0.6) ** 2)) for v in vs]
+              for k, fm in ((13, 2.0e9), (24, 3.6e9))}
+    f1, f2, err = bench.relative_curve(curves, 0.6, vdd)
+    record("relative curve: kr1 and kr2 recovered", abs(f1 - kr1) < 1e-9 and abs(f2 - kr2) < 1e-9
+           and err < 1e-12, f"{f1:.6f} {f2:.6f}")
+
+
+def test_logic_delays(record):
+    """Trapezoids with 20 ps edges at known times; the delays are exact."""
+    vdd, tref = 1.2, loop_tf.TREF
+    t = np.arange(0, 7 * tref, 1e-12)
+
+    def wave(edges):
+        v = np.zeros_like(t)
+        for r, f in edges:
+            v += np.clip((t - r) / 20e-12 + 0.5, 0, 1) - np.clip((t - f) / 20e-12 + 0.5, 0, 1)
+        return vdd * v
+
+    ref = [(2e-9 + k * tref, 2e-9 + k * tref + tref / 2) for k in range(6)]
+    div = [(r + 3e-12, r + 3 * tref / 7) for r, _ in ref]
+    up = [(r + 266e-12, r + 470e-12) for r, _ in ref]          # tck 250 ps, 204 ps wide
+    dn = [(r + 269e-12, r + 480e-12) for r, _ in ref]          # ends last: the reset's end
+    pt = [(r + 800e-12, r + 1900e-12) for r, _ in ref]
+    p1 = [(r + 2200e-12, r + 3600e-12) for r, _ in ref]
+    p2 = [(r + 3900e-12, r + 5300e-12) for r, _ in ref]
+    pd = [(r + 100e-12, r + 2300e-12) for r, _ in div]
+    data = np.column_stack([t] + [wave(e) for e in (ref, div, up, dn, pt, p1, p2, pd)])
+    got = bench.logic_delays(data, vdd, 2e-9 + 2 * tref - 1e-9)
+    want = {"pfd_cell_tck": 250e-12, "pfd_cell_width": 207.5e-12,
+            "ph_ts": 320e-12 - bench.PH_TFF - 2 * loop_tf.GATE, "ph_tpt": 1100e-12,
+            "ph_tgap1": 300e-12, "ph_tp1": 1400e-12, "ph_tgap2": 300e-12, "ph_tp2": 1400e-12,
+            "tpi": 2200e-12, "align": 3e-12, "pt_mid": 1350e-12}
+    bad = {k: (got[k], v) for k, v in want.items() if abs(got[k] - v) > 0.5e-12}
+    record("phases: the delays of known edges", not bad, str(bad))
+    late = data.copy()
+    late[:, 2] = np.interp(t - 150e-12, t, data[:, 2])
+    check_raises(record, "phases: divided edges 150 ps off the reference's raise",
+                 lambda: bench.logic_delays(late, vdd, 2e-9 + 2 * tref - 1e-9), coedra.BenchError)
+
+
+def test_lock_time_missing(record):
+    if (ROOT / "benches" / "lib" / "modelloop.py").exists():
+        record("lock time: modelloop present, its own bench runs it", True)
+        return
+    check_raises(record, "lock time: no behavioural loop with the logic raises",
+                 lambda: bench.lock_times({}, Path("/nonexistent")), bench.ModelLoopMissing)
+
+
 def run_all(record):
-    for test in (test_hand_loop, test_trimmed, test_lock_point, test_trim_rule, test_worst,
-                 test_bad_inputs):
+    for test in (test_hand_loop, test_trimmed, test_shared, test_lock_point, test_trim_rule, test_worst,
+                 test_bad_inputs, test_settle_tau, test_start_fit, test_pfd_fit, test_search_choice,
+                 test_fits, test_logic_delays, test_lock_time_missing):
         try:
             test(record)
         except Exception as e:  # a crash is a failed case, not a stop

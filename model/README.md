@@ -159,7 +159,8 @@ trst is held at a gate and tck set for the pulse to end where the cell's does.
 
 The loop's transfer function (`loop_tf.py`) is the cycle of section 3 of the architecture with the
 holding node at three values in a cycle: before pt, between pt and p1 (the pump's charge shared
-with Cs) and after p1 (shared again with Cf). Icp is the trim code's from the weights, and Kv the
+with Cs) and after p1 (shared again with Cf). Each share leaves exp(-t / (ron Cser)) of the two
+nodes' difference, t being the phase's length. Icp is the trim code's from the weights, and Kv the
 slope of the kept band's curve where it reaches N fref. The bench checks it against this model's
 own response to a 200 ps reference step at N = 28 (`benches/model_step.sp`, the stepped run less
 an unstepped one, edge by edge), printed as tf_step_error_pct. Until the behavioural loop with the

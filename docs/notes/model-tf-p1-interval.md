@@ -13,6 +13,14 @@ model.
 
 Fix: the cycle takes the control at three values, before pt, after pt and after p1, with the
 middles of pt and p1 from the measured phases (0.167 and 0.359 of a cycle at tt). The step
-response now agrees within 1.04 % (edge 14), and the trimmed loop reads 3.38 MHz and 63.2 deg at
-N = 28 and 3.03 MHz and 64.2 deg at N = 16 (`python3 benches/model.py --corner tt`). A plan
-without delay_p1 gives the old figures, so the tables of loop_tf.main() are unchanged.
+response then agreed within 1.04 % at tt (edge 14), but within 4.76 % at ss_hot (edge 18).
+
+Second cause: at ss_hot the switches' 357 ohm leave p2 (1.9 ns against a time constant of 0.9 ns
+with Cf and Cc in series) about 12 % short of a whole share, and pt about 3 % short. Cf then keeps
+part of the proportional step into the next p1, so the loop runs faster than whole shares give.
+
+Second fix: each share leaves exp(-t / (ron Cser)) of the two nodes' difference, with ron the
+filter's measured switch resistance and t the phase's measured length, as the behavioural filter
+does. The step responses agree within 0.90 % at tt and 0.60 % at ss_hot (the two runs' parameters
+by hand through step_check), and the trimmed loop reads 3.54 MHz at N = 28 at tt. A plan with ron
+= 0 and no delay_p1 gives the old figures, so the tables of loop_tf.main() are unchanged.
