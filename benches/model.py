@@ -332,6 +332,19 @@ def ring_runs(corner, vmid, vlo, vhi):
     return {"mid": mid, "chosen": chosen, "curves": curves, "decks": sim.n, "vce": sim.vce}
 
 
+def band_curves(corner, bands, vmid, vlo, vhi, f_mid):
+    """The whole curves (0.2 vdd, vlo, vmid, vhi, 0.8 vdd) of BANDS, F_MID their guesses (Hz)."""
+    sim = tuning.Sim(corner, bench=BENCH)
+    vdd = corner.vdd
+    volts = {EDGE[0]: EDGE[0] * vdd, vlo / vdd: vlo, vmid / vdd: vmid, vhi / vdd: vhi,
+             EDGE[1]: EDGE[1] * vdd}
+    xm = vmid / vdd
+    pts = sim.points(corner.temp, [(k, fr, f_mid[k] * 1e-9 * (1 + 0.38 * (fr - xm)))
+                                   for k in bands for fr in volts], "extra")
+    return {k: sorted((volts[fr], f * 1e9) for (kk, fr), f in pts.items() if kk == k)
+            for k in bands}
+
+
 def search_choice(mid, lo, hi, rate):
     """The band that the search keeps for RATE between its bracketing bands LO and HI (None at an
     end): the one whose count over SEARCH_CYCLES is nearer 64, ties to the lower band, as a
@@ -401,22 +414,29 @@ class ModelLoopMissing(coedra.BenchError):
 
 
 def lock_times(params, d):
-    """The logic's own lock run at each M in the behavioural loop: {m: modelloop's result}."""
+    """The logic's own lock run at each M in the behavioural loop, two at a time: {m: modelloop's
+    result}. Fails on a run with no lock time, band, trim or Kv count."""
     try:
         import modelloop
     except ImportError as e:
         raise ModelLoopMissing("lock_us: the behavioural loop with the logic (benches/lib/"
                                "modelloop.py) is not in this tree, so lock time and the logic's "
                                "own band and trim are not measured") from e
-    out = {}
-    for m in M_RANGE:
-        r = modelloop.run(params, f"m{m}", d / f"lock_m{m}", LOCK_STOP)
+    # the loop takes the shared keys only; the measured curves stay the transfer function's
+    model = {k: v for k, v in params.items() if k in modelloop.REQUIRED or k in modelloop.DEFAULTS}
+    logic_so = modelloop.build_logic(d / "logic")
+
+    def one(m):
+        r = modelloop.run(model, f"m{m}", d / f"lock_m{m}", LOCK_STOP, logic_so=logic_so)
         for key in ("lock_us", "band", "trim", "kv"):
             if r.get(key) is None:
                 raise coedra.BenchError(f"the logic's lock run at M = {m} gave no {key} "
                                         f"({r.get('lock_note', '')})")
-        out[m] = r
-    return out
+        return r
+
+    with cf.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {m: pool.submit(one, m) for m in M_RANGE}
+        return {m: f.result() for m, f in runs.items()}
 
 
 # ------------------------------------------------------------------ transfer function's check
@@ -604,31 +624,44 @@ def run(corner):
     fig("run_pump_s", wall_pump, "{:.0f}")
     fig("run_logic_s", wall_logic, "{:.0f}")
 
-    # band and trim: the logic's own lock runs at M = 4 and 7 once they exist, else the prediction
+    # band and trim: the logic's own lock runs, the prediction from the curves beside them
     pred = predicted_choice(params)
     for m in M_RANGE:
-        n = 4 * m
-        band = pred[m]["band"]
-        vl, kv, _ = loop_tf.lock_point(loop_tf.band_curve(params, band), n * FREF)
-        fig(f"band_m{m}", band, "{:d}")
-        fig(f"vlock_m{m}_v", vl, "{:.4f}")
-        fig(f"kv_lock_m{m}_mhz_per_v", kv / 1e6)
-        fig(f"kv_count_m{m}", pred[m]["kv"], "{:d}")
-        fig(f"trim_m{m}", pred[m]["trim"], "{:d}")
+        fig(f"pred_band_m{m}", pred[m]["band"], "{:d}")
+        fig(f"pred_kv_count_m{m}", pred[m]["kv"], "{:d}")
+        fig(f"pred_trim_m{m}", pred[m]["trim"], "{:d}")
     missing = None
     try:
         locks = lock_times(params, d)
     except ModelLoopMissing as e:
         missing, locks = e, None
     choice = {m: (pred[m]["band"], pred[m]["trim"]) for m in M_RANGE}
+    host_fails = []
     if locks:
         for m, r in locks.items():
             fig(f"lock_us_m{m}", r["lock_us"])
+            fig(f"lock_offset_m{m}_ps", r["offset_ps"])
             fig(f"lock_band_m{m}", r["band"], "{:d}")
-            fig(f"lock_trim_m{m}", r["trim"], "{:d}")
             fig(f"lock_kv_m{m}", r["kv"], "{:d}")
+            fig(f"lock_trim_m{m}", r["trim"], "{:d}")
+            fig(f"lock_host_passed_m{m}", int(bool(r["passed"])), "{:d}")
+            if not r["passed"]:
+                host_fails.append(f"M = {m}: " + "; ".join(r["fails"]))
             choice[m] = (int(r["band"]), int(r["trim"]))
         fig("lock_us", loop_tf.worst({m: r["lock_us"] for m, r in locks.items()})[1])
+
+    # a band that the logic kept and the prediction did not gets its own curve
+    extra = sorted({choice[m][0] for m in M_RANGE} - set(ring["curves"]))
+    if extra:
+        curves = band_curves(corner, extra, start["vmid"], start["vlo"], start["vhi"],
+                             {k: 1 / (a + b * (31 - k) + c * (31 - k) ** 2) for k in extra})
+        params["curves"].update({str(k): [[v, f] for v, f in pts] for k, pts in curves.items()})
+        (d / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    fig("extra_curves", len(extra), "{:d}")
+    for m in M_RANGE:
+        vl, kv, _ = loop_tf.lock_point(loop_tf.band_curve(params, choice[m][0]), 4 * m * FREF)
+        fig(f"vlock_m{m}_v", vl, "{:.4f}")
+        fig(f"kv_lock_m{m}_mhz_per_v", kv / 1e6)
 
     # bandwidth and margin after trim, N = 16 and 28
     for m in (4, 7):
@@ -650,6 +683,8 @@ def run(corner):
     fig("run_tf_step_s", wall_step, "{:.0f}")
     if missing:
         raise missing
+    if host_fails:
+        raise coedra.BenchError("the logic's host failed its lock case: " + " | ".join(host_fails))
 
 
 if __name__ == "__main__":
