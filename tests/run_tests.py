@@ -4,6 +4,8 @@
 1. Measurement code on known signals: the bench library's log parser (tests/cases/) and the
    lock measures (edges, offsets, mean and drift, cycle counts); the datasheet and plot
    generators (tests/test_tools.py).
+   The loop's transfer function and the model bench's measures on known answers
+   (tests/test_loop_tf.py).
 2. The committed netlists equal those that `make` writes now from the schematics.
 3. The block benches of the design-review findings, each at the three corners, judged by the
    project's own limits in tests/cases/block_checks.toml.
@@ -35,6 +37,7 @@ import coedra  # noqa: E402
 import lockmeas  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
+import test_loop_tf  # noqa: E402
 import test_rtl  # noqa: E402
 
 results = []   # (name, ok, detail)
@@ -661,6 +664,7 @@ def main():
     test_stage_count()
     test_tools()
     test_netlists()
+    test_loop_tf.run_all(record)
     test_logic_build()
     test_rtl.run_all(record)
     if "--quick" not in sys.argv:
