@@ -29,6 +29,8 @@ PRESET_WAIT = 128       # reset value, ref cycles
 OFFSET_MAX_PS = 100.0   # final divided edge offset of the nominal model
 SWEEP_PS = 130.0        # the leakage sweep's offset reached each way
 STEP_PS = 200.0
+SERVO_WAIT = 64         # cycles of preset after the trim, for the FVC servo
+TREF = 8e-9
 
 
 def load_cases(path=CASE_FILE):
@@ -110,6 +112,24 @@ def check_lock(c, res, params, m, target=TARGET, lock_limit=None):
         c.check(abs(res["kv"] - want) <= 2, f"Kv count {res['kv']} within 2 of the model's {want:.1f}")
         c.check(trim == trim_rule(target, res["kv"]),
                 f"trim {trim} = clamp(floor({target}/{res['kv']}) - 2)")
+    # trim and preset level in place, preset held at least 64 reference cycles for the FVC
+    # servo, then run rises as preset falls
+    run_up = modelloop.rises(*res["pins"]["run"])
+    if run_up.size == 0:
+        c.check(False, "run never rose")
+        return
+    t_run = run_up[0]
+    moves = np.concatenate([modelloop.changes(*res["trim_pins"]),
+                            modelloop.changes(*res["vsel_pins"])])
+    moves = moves[moves < t_run]
+    if moves.size:
+        held = (t_run - moves.max()) / TREF
+        c.check(held >= SERVO_WAIT - 0.5, f"trim and vsel held {held:.1f} ref cycles before run "
+                f"rose (at least {SERVO_WAIT})")
+    else:
+        c.check(False, "no trim or vsel change before run rose")
+    pre_dn = modelloop.changes(*res["pins"]["preset"])
+    c.check(bool(np.any(np.abs(pre_dn - t_run) < 1e-9)), "preset fell with run's rise")
 
 
 def window_lock(res, t0, t1):

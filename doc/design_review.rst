@@ -41,7 +41,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Kv is measured on the chosen band during the search, and the pump code is set from a
        per-M loop-gain target.
      - Model bench at every corner (rows bw_n16 and bw_n28), and an RTL case with Kv at both ends.
-     - Open: waits for the logic (kv_cal, icp_trim) and the model bench.
+     - Covered in the model: the trimmed loop's bandwidth is 2.98 to 3.54 MHz at N = 16 and 3.03
+       to 3.71 MHz at N = 28, margin 62.0 to 63.8 degrees, at three corners (python3 benches/model.py at each corner at commit e4412bb); the
+       logic bench's cases kv_low and kv_high (Kv counts 6 and 56) clamp the trim at 31 and 0 and
+       lock, and kv_fail (count 1) stops with Kv failed (the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43)).
    * - DR-3
      - The FVC balance rests on a free-running one-shot. At ss_hot a one-shot 23 to 50% long
        gives 37 to 80 ps of offset, past the 100 ps row with the other terms.
@@ -67,7 +70,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        3 windows, and loss 2 bad windows.
      - RTL and model cases sweeping the divided edge across the sampling point, and a 200 ps step
        that must not drop lock.
-     - Open: waits for the logic (lock_detect).
+     - Covered in RTL and the model: tb/lock_detect_tb.sv sweeps the divided edge across the
+       sampling point (the project's tests); in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) offset_sweep moves the static offset from -156
+       to +156 ps and ref_step steps the reference by 200 ps, and lock holds through both.
    * - DR-6
      - Preset is not stiff. The pump and the FVC drag a weak vmid toward lock, so every nearby
        band reads about 64 and the band choice is random.
@@ -76,8 +81,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        the model carries vmid's output resistance.
      - Preset bench (own check on preset_err_mv and preset_settle_ns, three corners), the pfd
        bench's en_hold_ok, and a model search from 0 V at every M.
-     - Covered on the blocks. Open for the model search, which waits for the model bench and the
-       logic.
+     - Covered: each M from enable with the control node at 0 V searches, calibrates and locks
+       in 12.1 to 12.7 us in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43), and the model bench's lock runs at M = 4..7 lock within 12.65,
+       12.76 and 12.65 us at tt, ss_hot and ff_cold (python3 benches/model.py at each corner at commit e4412bb).
    * - DR-7
      - A lost reference leaves lock set and the registers dead. The C code hangs and the FVC pulls
        the clock toward 1/(4 tpi).
@@ -85,7 +91,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - A reference monitor on the divided clock, registers on the host clock, and a wall-clock
        time-out in the C code.
      - A model case that stops the reference, checked by the C code through the register shim.
-     - Open: waits for the logic, the model bench and the C code.
+     - Covered in the logic: ref_loss in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) sets no reference and clears lock within 1 us of
+       the stop, with BAND, TRIM, KV, COUNT readable and BAND_OVR writable on hclk. Open for the
+       C code's wall-clock time-out through the register shim, not built (fault_dr7_ref_loss).
    * - DR-8
      - The band search never counts its end band. At ff_cold, M = 4, with the target in band 0,
        the result is never counted, and band 15 + 1 wraps to 0.
@@ -94,7 +102,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        measured counts.
      - RTL, model and C cases with the target in the bottom band, the top band, below band 0 and
        above the top band.
-     - Open: waits for the logic (band_search).
+     - Covered in RTL and the logic: tb/band_search_tb.sv at and past both ends, and in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43)
+       band_bottom and band_top lock on bands 0 and 31, below_band0 and above_band31 stop with no
+       band fits (counts 73 and 56). The planted fault band_search_end fails logic_bench in the
+       sign-off. Open for the C case, not built (fault_dr8_band_ends).
    * - DR-9
      - The model's filter phases had no source that matches dlf_phase. Phases p1 and p2 on
        alternate cycles double Req and give a 26% step-response difference against the 20% row.
@@ -240,7 +251,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - vco_ctl's bench prints its start-up at ss_hot, and the model carries the same start-up.
      - Covered on the block: the filter's resistor is shorted through the bias wait, and the tune
        current is within 0.40 to 0.75 % of final at 1.09 us (vco_noise bench, ictl_settle_err_pct,
-       own check within 1 %, the project's tests on a clean clone at commit 07aa283). The model's start-up waits for the model bench.
+       own check within 1 %, the project's tests on a clean clone at commit 07aa283). The model
+       carries the same start-up (start_d0, start_tau), and the model bench's lock runs start
+       from it.
    * - R-11
      - The FVC's run pin was neither wired nor sequenced. A trim written just before release
        (code 16 to 10 at ff_cold) leaves a 77 ps offset that decays at the servo's rate.
@@ -250,8 +263,10 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - fvc bench (own check on the recovery after a trim step, 512 ns), the step bench's variant
        with a trim step during preset (trim_release_offset_ps), and a logic case.
      - Covered by the fvc bench (359 to 399 ns after the trim step, the project's tests on a clean
-       clone at commit 2d7b90b) and the step variant (trim_release_offset_ps at three corners). The
-       logic case waits for the logic.
+       clone at commit 2d7b90b) and the step variant (trim_release_offset_ps at three corners). In
+       the logic bench every case that locks checks that trim and vsel are held at least 64
+       reference cycles before run rises as preset falls: 192 cycles, the preset wait and the
+       servo's 64 (LOGIC_JOBS=2 python3 benches/logic.py at commit a9d9e43 with this check).
    * - R-12
      - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
        frequency takes one run's pull below 10 ps.
@@ -543,7 +558,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        buffer's settling, as the logic's plan says.
      - Preset bench, with the settling from 0 V and for a 0.4 V step (preset_settle_ns,
        step_settle_ns), and a sequencer case.
-     - Open: waits for the logic (sequencer).
+     - Covered: restart in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) counts its first trial band 130 reference cycles after preset
+       rises (wait 128), with vctrl at vmid, and locks again on the same band in 12.51 us.
    * - Case 3
      - Without a reference, an enable reports nothing and a disable switches nothing off. The
        sequencer runs on ref, so a disable written after ref stops leaves the ring and buffer
@@ -552,7 +568,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Enable low forces the analog enables off asynchronously, and an enable that ref activity
        does not answer within a fixed count of hclk sets no reference (architecture, section 5).
      - Logic bench cases: a disable with ref stopped, and an enable with no ref.
-     - Open: waits for the logic (sequencer, reference monitor, registers).
+     - Covered: in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) disable_noref drops en and run and raises preset 39 ns after the disable
+       with ref stopped, and enable_noref sets no reference 259 hclk cycles after the enable, with
+       en never high.
    * - Case 4
      - The lock flag outlives a write of M. The host writes M and polls lock, and the old lock
        reads 1 until the detector's bad windows, a microsecond or more later.
@@ -561,4 +579,5 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        and held clear until the sequencer acknowledges; lock_detect is held in reset outside
        acquire and locked (architecture, section 5).
      - A logic bench case that polls lock right after a write of M.
-     - Open: waits for the logic (registers, sequencer, lock detector).
+     - Covered: lock_poll in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) reads lock clear at the first read after a write of M = 6, and
+       lock at M = 6 12.0 us after the write.
