@@ -266,7 +266,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        clone at commit 2d7b90b) and the step variant (trim_release_offset_ps at three corners). In
        the logic bench every case that locks checks that trim and vsel are held at least 64
        reference cycles before run rises as preset falls: 192 cycles, the preset wait and the
-       servo's 64 (LOGIC_JOBS=2 python3 benches/logic.py at commit a9d9e43 with this check).
+       servo's 64 (LOGIC_JOBS=2 python3 benches/logic.py at commit 8c441ac).
    * - R-12
      - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
        frequency takes one run's pull below 10 ps.

@@ -30,6 +30,14 @@ for log in sorted(OUT.glob("spec/*/*/command.log")):
             vals.setdefault(m.group(1), []).append(float(m.group(2)))
 if not figures:
     sys.exit("ci_report: no run log under build/signoff/coedra/spec")
+# the planted faults' runs, every bench of each fault under "faults"
+for log in sorted(OUT.glob("faults/*/run/spec/*/*/command.log")):
+    run = f"{log.parents[4].name}/{log.parent.parent.name}/{log.parent.name}"
+    vals = figures.setdefault("faults", {}).setdefault(run, {})
+    for line in log.read_text().splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
+        if m:
+            vals.setdefault(m.group(1), []).append(float(m.group(2)))
 
 print("==== bench run times (time_s wall and cpu_s of its ngspice runs, each bench's own)")
 missing = []
@@ -80,7 +88,8 @@ for bench, spec in sorted(checks.items()):
 # CI budget (architecture, section 7): each line's CPU-minutes beside this run's
 BUDGET = [("own block benches", None, 60), ("tuning", "tuning", 45), ("step", "step", 45),
           ("cycles", "cycles", 75), ("power", "power", 40),
-          ("model (3 corners), logic, reset", "not built", 40), ("flow", "not built", 15),
+          ("model (3 corners), logic, reset", ("model", "logic", "reset", "faults"), 40),
+          ("flow", "not built", 15),
           ("spur", "not built", 40), ("spe", "not built", 80), ("jitter", "not built", 20),
           ("the drawn ring", "not built", 10)]
 print("==== CI budget, CPU-minutes of ngspice (architecture, section 7)")
@@ -102,7 +111,8 @@ for label, bench, line in BUDGET:
         print(f"  {label:32s} {'not built':>24s} line {line}")
         continue
     else:
-        done = [v for v in figures.get(bench, {}).values() if "cpu_s" in v]
+        benches = bench if isinstance(bench, tuple) else (bench,)
+        done = [v for b in benches for v in figures.get(b, {}).values() if "cpu_s" in v]
         runs = len(done)
         minutes = sum(v["cpu_s"][-1] for v in done) / 60
         wall = sum(v["time_s"][-1] for v in done) / 60

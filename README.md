@@ -12,8 +12,15 @@ wire-load estimates, not drawn yet). Lock on transistors is shown as the specifi
 whole transistor loop settling at tt (bench power), ten reference cycles of the whole transistor
 loop started in lock at every corner (bench cycles), and at every corner the settling run with a
 behavioural oscillator and dividers fitted to their transistor cells, beside the model's response
-to the same reference step (bench step). The logic, the model bench, the spur, static-phase and
-jitter benches, the C bring-up code and the drawn ring come next (signoff/pending lists them).
+to the same reference step (bench step). The control logic (rtl/, coedra_logic: registers on
+the host clock, start-up sequencer, band search, Kv calibration, pump trim, lock detector and
+reference monitor) is synthesisable SystemVerilog, linted by `make lint` (Verilator) and
+synthesised to the kit's standard cells by `make synth` (Yosys). The model bench runs the logic by
+Verilator through d_cosim in the behavioural loop, with each block's parameters measured at the
+corner, for lock time, and the trimmed loop's transfer function for bandwidth and margin; the
+logic bench runs 20 cases of the logic in that loop, and the reset bench (Icarus) every output
+bit after reset. The logic's OpenROAD flow, the spur, static-phase and jitter benches, the C
+bring-up code and the drawn ring come next (signoff/pending lists them).
 
 ```
 ref_in (50 ohm, 100 ps) -> ref_rx -> ref --+
@@ -78,8 +85,8 @@ bench has changed since its commit is shown and marked STALE.
 
 ## Two commands
 
-On a fresh machine of this kind (Debian, with ngspice 45, xschem, OpenVAF, `signoff` and the IHP
-SG13G2 kit under PDK_ROOT):
+On a fresh machine of this kind (Debian, with ngspice 45, xschem, OpenVAF, Icarus Verilog,
+Verilator, Yosys with read_slang, `signoff` and the IHP SG13G2 kit under PDK_ROOT):
 
     make main     # set up, netlist, and run the main job: the whole transistor loop at tt, M = 7
                   # (3.5 GHz), printing its lock figures and its power (benches/power.py)
@@ -89,8 +96,8 @@ SG13G2 kit under PDK_ROOT):
 `make test` is what CI runs (.ci/run, which also installs what is missing and prints its whole
 time). It needs `signoff`, the machine's sign-off command: the project's rows are judged by it, and
 only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands on signoff/pending with its reason; the logic, the model, spur, static-phase and jitter
-benches are not built yet, so the project cannot pass yet.
+stands on signoff/pending with its reason; the logic's flow and the spur, static-phase and
+jitter benches are not built yet, so the project cannot pass yet.
 
 CI time: the specification aims at 30 minutes, and the whole of .ci/run is to stay under 60
 within 480 CPU-minutes for the whole specification (architecture, section 7). CI is bound by CPU,
