@@ -76,18 +76,6 @@ def timed(fn, *args):
     return out, time.time() - t0
 
 
-# ------------------------------------------------------------------ filter
-def filter_caps(corner, d):
-    """The filter's capacitances and its largest switch resistance (the step bench's AC deck)."""
-    text = settle.fill("step_caps.sp", tag=corner.tag, header=corner.header_text,
-                       cells=coedra.cells(["dlf"]), vdd=corner.vdd, vhold=f"{corner.vdd / 2:.4f}",
-                       freq="10meg")
-    log = coedra.ngspice(text, d / "caps", "caps", timeout_s=600)
-    out = {k: coedra.meas(log, k) for k in ("c_vs", "c_vctrl", "c_cf", "c_cc")}
-    out["ron"] = max(1 / coedra.meas(log, k) for k in ("g_pt", "g_p1", "g_p2"))
-    return out
-
-
 # ------------------------------------------------------------------ vpre and the start-up
 def start_run(corner, d, c_load):
     """bias_gen, vco_ctl and the held ring from enable, vpre into the filter's load: the vpre
@@ -538,7 +526,7 @@ def run(corner):
     vdd = corner.vdd
 
     # filter, then vpre and the start-up into its load
-    caps = filter_caps(corner, d)
+    caps = settle.filter_caps(corner, d, corner.vdd / 2)
     c_load = sum(caps[k] for k in ("c_vs", "c_vctrl", "c_cf", "c_cc"))
     start = start_run(corner, d, c_load)
 

@@ -312,14 +312,7 @@ def sampled(t, cols, t_last, n):
 
 
 def caps_run(corner, d):
-    vg = OPERATING[corner.name]["vguess"]
-    text = settle.fill("step_caps.sp", tag=corner.tag, header=corner.header_text,
-                       cells=coedra.cells(["dlf"]), vdd=corner.vdd, vhold=f"{vg:.4f}",
-                       freq="10meg")
-    log = coedra.ngspice(text, d / "caps", "caps", timeout_s=600)
-    out = {k: coedra.meas(log, k) for k in ("c_vs", "c_vctrl", "c_cf", "c_cc")}
-    out["ron"] = max(1 / coedra.meas(log, k) for k in ("g_pt", "g_p1", "g_p2"))
-    return out
+    return settle.filter_caps(corner, d, OPERATING[corner.name]["vguess"])
 
 
 # ------------------------------------------------------------------ settling run and variant

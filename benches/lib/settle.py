@@ -70,3 +70,14 @@ def printed(log, name):
     """Every value printed as 'NAME = value' in an ngspice log, in order."""
     num = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
     return [float(x) for x in re.findall(rf"^\s*{re.escape(name)}\s*=\s*{num}", log, re.M | re.I)]
+
+
+def filter_caps(corner, d, vhold):
+    """The filter's capacitances and its largest switch resistance, from the AC deck step_caps.sp
+    with the holding node at VHOLD."""
+    text = fill("step_caps.sp", tag=corner.tag, header=corner.header_text,
+                cells=coedra.cells(["dlf"]), vdd=corner.vdd, vhold=f"{vhold:.4f}", freq="10meg")
+    log = coedra.ngspice(text, d / "caps", "caps", timeout_s=600)
+    out = {k: coedra.meas(log, k) for k in ("c_vs", "c_vctrl", "c_cf", "c_cc")}
+    out["ron"] = max(1 / coedra.meas(log, k) for k in ("g_pt", "g_p1", "g_p2"))
+    return out
