@@ -196,23 +196,76 @@ def margin(path, last=False):
 
 # each loop: its deck, where it is opened, its bias states, and how its margin is read
 LOOPS = {
-    "servo": ("cp_servo.sp", SERVO_BREAK, ("",), False),
+    "servo": ("cp_servo.sp", SERVO_BREAK, ("idle",), False),
     "dummy": ("cp_dummy.sp", DUMMY_BREAK, ("idle", "up", "dn"), False),
     "gate": ("cp_gate.sp", GATE_BREAK, ("up",), True),
 }
+# bias states: the up and dn drivers' inputs, in vdd; with up on into vs the dn sink draws Icp from
+# vdum, with dn on from vs the up source pushes Icp into it
+STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
 
 
-def loop_point(c, rd, key, fr, code):
+def trims(c, code):
+    return {f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))}
+
+
+def loop_ops(c, rd, fr):
+    """Node voltages of the loop decks' circuit, closed, at vs = FR vdd, each code and bias state:
+    {(code, state): {node: volts}}, a later deck's first guess."""
+    pct = int(fr * 100)
+    rd = rd / f"loop_op_vs{pct}"
+    lines = []
+    for code in CODES:
+        for st, (u, d) in STATES.items():
+            lines.append(f"* code {code}, {st}")
+            lines += [f"alter v{k} dc = {v}" for k, v in trims(c, code).items()]
+            lines += [f"alter vua dc = {u * c.vdd:g}", f"alter vda dc = {d * c.vdd:g}", "op",
+                      f"wrdata op_c{code}_{st}.dat all"]
+    C.ngspice(deck("cp_loop_op.sp", **common(c), vs=f"{fr * c.vdd:g}", vs_pct=pct,
+                   points="\n".join(lines)), rd, f"loop_op_vs{pct}")
+    out = {}
+    for code in CODES:
+        for st in STATES:
+            path = rd / f"op_c{code}_{st}.dat"
+            with open(path) as fh:
+                names = fh.readline().split()
+            d = C.read_wrdata(path)
+            if d.shape != (1, len(names)):
+                raise C.BenchError(f"{path.name}: {len(names)} names, data {d.shape}")
+            out[code, st] = {n: float(x) for n, x in zip(names, d[0]) if "#" not in n}
+    return out
+
+
+def nodesets(op, brk, text):
+    """.nodeset lines of OP for a deck opened at BRK, whose joint and new node sit at the opened
+    node's level; top-level nodes that the deck TEXT does not have are left out."""
+    node, new = f"xcp.{brk[1]}", f"xcp.{brk[2]}"
+    if node not in op:
+        raise C.BenchError(f"{node} not in the loop decks' operating point")
+    body = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith(("*", ".")))
+    v = {n: x for n, x in op.items()
+         if "." in n or re.search(rf"(?<![\w.]){re.escape(n)}(?![\w.])", body)}
+    v[new] = v["xj"] = op[node]
+    return "\n".join(f".nodeset v({n})={x:.9g}" for n, x in v.items())
+
+
+def loop_point(c, rd, key, fr, code, ops):
     """Worst margin and lowest unity-gain frequency of loop KEY over its bias states at vs = FR
-    vdd and CODE."""
+    vdd and CODE, each state a deck that starts from its operating point in OPS (loop_ops' future
+    at FR)."""
     name, brk, states, last = LOOPS[key]
     case = f"{key}_vs{int(fr * 100)}_c{code}"
-    rd = rd / case
-    f = common(c, opened(C.cells(LEAVES), *brk))
-    f.update(case=case, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
-             **{f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))})
-    C.ngspice(deck(name, **f), rd, case)
-    res = [margin(rd / (f"{case}_{st}.dat" if st else f"{case}.dat"), last) for st in states]
+    cells = opened(C.cells(LEAVES), *brk)
+    res = []
+    for st in states:
+        run = f"{case}_{st}"
+        f = common(c, cells)
+        f.update(case=run, state=st, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
+                 ua=f"{STATES[st][0] * c.vdd:g}", da=f"{STATES[st][1] * c.vdd:g}", nodeset="",
+                 **trims(c, code))
+        f["nodeset"] = nodesets(ops.result()[code, st], brk, deck(name, **f))
+        C.ngspice(deck(name, **f), rd / run, run)
+        res.append(margin(rd / run / f"{run}.dat", last))
     return min(r[0] for r in res), min(r[1] for r in res)
 
 
@@ -285,7 +338,8 @@ def run(c):
                      for fr in VS_FRACS}
         os_job = ex.submit(pair, c, rd / f"pair_vs50_os{OFFSET_MV}", 0.5, td,
                            0.5e-6 * (val["up_vs50"] + val["dn_vs50"]), OFFSET_MV)
-        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code)
+        ops = {fr: ex.submit(loop_ops, c, rd, fr) for fr in VS_FRACS}
+        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code, ops[fr])
                            for fr in VS_FRACS for code in CODES} for key in LOOPS}
         # random mismatch from seeded samples, at tt only
         mc = C.rundir("cp", c, "mc") if c.name == "tt" else None

@@ -1,4 +1,4 @@
-* cp bench: loop gain of the pump's dummy-node buffer, vs at {vs_pct} % of vdd, code {code}, {tag}
+* cp bench: loop gain of the pump's dummy-node buffer, vs at {vs_pct} % of vdd, code {code}, {state}, {tag}
 {header}
 {cells}
 
@@ -16,9 +16,9 @@ xqd1 i_div i_div 0 0 npn13G2 Nx=1
 xqd2 i_div i_div 0 0 npn13G2 Nx=1
 xqb i_buf i_buf 0 0 npn13G2 Nx=1
 
-* static up and dn levels through the detector's own output drivers, both idle first
-Vua ua 0 0
-Vda da 0 0
+* static up and dn levels through the detector's own output drivers
+Vua ua 0 {ua}
+Vda da 0 {da}
 xdu ua up upb vdd 0 pfd_drv
 xdd da dn dnb vdd 0 pfd_drv
 
@@ -41,63 +41,24 @@ Vsf vsf 0 {vs}
 
 * bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
 .options reltol=1e-4 abstol=1e-13 rshunt=1e10
-* bench: vdum at vs as the operating point's first guess; with one source held on, gmin and
-* source stepping fail at ss_hot without it
-.nodeset v(xcp.vdum)={vs}
+* bench: every node at its level from the loop decks' operating point, as the first guess
+{nodeset}
 .control
 set wr_singlescale
 set wr_vecnames
-
-* both sources idle into vdum
 op
-let off_idle = v(xcp.vdum) - v(vs)
-print off_idle
-ac dec 40 1k 10g
+let off = v(xcp.vdum) - v(vs)
+print off
+* 20 points a decade: the margins read at the crossing move by under 0.05 deg from 40
+ac dec 20 1k 10g
 let tv = -v(xcp.vdum) / v(xcp.vdumi)
 alter vy acmag = 0
 alter iinj acmag = 1
-ac dec 40 1k 10g
+ac dec 20 1k 10g
 let tc = i(vy) / i(vx)
 let tl = (ac1.tv * tc - 1) / (ac1.tv + tc + 2)
 let tr = real(tl)
 let ti = imag(tl)
-wrdata {case}_idle.dat tr ti
-
-* up on into vs: the dn sink draws Icp from vdum
-alter vy acmag = 1
-alter iinj acmag = 0
-alter vua dc = {vdd}
-op
-let off_up = v(xcp.vdum) - v(vs)
-print off_up
-ac dec 40 1k 10g
-let tv = -v(xcp.vdum) / v(xcp.vdumi)
-alter vy acmag = 0
-alter iinj acmag = 1
-ac dec 40 1k 10g
-let tc = i(vy) / i(vx)
-let tl = (ac3.tv * tc - 1) / (ac3.tv + tc + 2)
-let tr = real(tl)
-let ti = imag(tl)
-wrdata {case}_up.dat tr ti
-
-* dn on from vs: the up source pushes Icp into vdum
-alter vy acmag = 1
-alter iinj acmag = 0
-alter vua dc = 0
-alter vda dc = {vdd}
-op
-let off_dn = v(xcp.vdum) - v(vs)
-print off_dn
-ac dec 40 1k 10g
-let tv = -v(xcp.vdum) / v(xcp.vdumi)
-alter vy acmag = 0
-alter iinj acmag = 1
-ac dec 40 1k 10g
-let tc = i(vy) / i(vx)
-let tl = (ac5.tv * tc - 1) / (ac5.tv + tc + 2)
-let tr = real(tl)
-let ti = imag(tl)
-wrdata {case}_dn.dat tr ti
+wrdata {case}.dat tr ti
 .endc
 .end

@@ -39,14 +39,17 @@ Vsf vsf 0 {vs}
 
 * bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
 .options reltol=1e-4 abstol=1e-13 rshunt=1e10
+* bench: every node at its level from the loop decks' operating point, as the first guess
+{nodeset}
 .control
 op
 print v(xcp.vrep) v(xcp.vbpr)
-ac dec 40 1k 10g
+* 20 points a decade: the margins read at the crossing move by under 0.05 deg from 40
+ac dec 20 1k 10g
 let tv = -v(xcp.vrep) / v(xcp.vrepi)
 alter vy acmag = 0
 alter iinj acmag = 1
-ac dec 40 1k 10g
+ac dec 20 1k 10g
 let tc = i(vy) / i(vx)
 let tl = (ac1.tv * tc - 1) / (ac1.tv + tc + 2)
 let tr = real(tl)
