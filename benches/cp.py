@@ -236,16 +236,17 @@ def loop_ops(c, rd, fr):
     return out
 
 
-def nodesets(op, brk, text):
-    """.nodeset lines of OP for a deck opened at BRK, whose joint and new node sit at the opened
-    node's level; top-level nodes that the deck TEXT does not have are left out."""
-    node, new = f"xcp.{brk[1]}", f"xcp.{brk[2]}"
-    if node not in op:
-        raise C.BenchError(f"{node} not in the loop decks' operating point")
+def nodesets(op, text, brk=None):
+    """.nodeset lines of OP for a deck (TEXT) opened at BRK, whose joint and new node sit at the
+    opened node's level; top-level nodes that the deck does not have are left out."""
     body = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith(("*", ".")))
     v = {n: x for n, x in op.items()
          if "." in n or re.search(rf"(?<![\w.]){re.escape(n)}(?![\w.])", body)}
-    v[new] = v["xj"] = op[node]
+    if brk:
+        node, new = f"xcp.{brk[1]}", f"xcp.{brk[2]}"
+        if node not in op:
+            raise C.BenchError(f"{node} not in the loop decks' operating point")
+        v[new] = v["xj"] = op[node]
     return "\n".join(f".nodeset v({n})={x:.9g}" for n, x in v.items())
 
 
@@ -263,7 +264,7 @@ def loop_point(c, rd, key, fr, code, ops):
         f.update(case=run, state=st, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
                  ua=f"{STATES[st][0] * c.vdd:g}", da=f"{STATES[st][1] * c.vdd:g}", nodeset="",
                  **trims(c, code))
-        f["nodeset"] = nodesets(ops.result()[code, st], brk, deck(name, **f))
+        f["nodeset"] = nodesets(ops.result()[code, st], deck(name, **f), brk)
         C.ngspice(deck(name, **f), rd / run, run)
         res.append(margin(rd / run / f"{run}.dat", last))
     return min(r[0] for r in res), min(r[1] for r in res)
@@ -278,14 +279,30 @@ def loop_figures(key, points):
     return out
 
 
-def sample(c, rd, seed):
-    f = common(c)
-    f.update(header=c.mismatch_header(seed), seed=seed)
-    # a folder a sample: ngspice reads the .spiceinit that each run writes beside its deck
-    log = C.ngspice(deck("cp_mismatch.sp", **f), rd / f"seed{seed}", "sample")
-    out = {int(fr * 100): (C.meas(log, f"up_vs{int(fr * 100)}"), C.meas(log, f"dn_vs{int(fr * 100)}"))
+# a mismatch sample's operating points: measure, bias state, vs (trim code 16)
+SAMPLE_OPS = (("dum_off", "idle", 0.5), ("up_vs50", "up", 0.5), ("dn_vs50", "dn", 0.5),
+              ("dn_vs20", "dn", 0.2), ("up_vs20", "up", 0.2), ("up_vs80", "up", 0.8),
+              ("dn_vs80", "dn", 0.8))
+SAMPLE_EXPR = {"idle": "v(xcp.vdum) - v(vs)", "up": "i(vvs)", "dn": "-i(vvs)"}
+
+
+def sample(c, rd, seed, ops):
+    """One seed's sample at each of SAMPLE_OPS, a deck each from the nominal operating point in
+    OPS (loop_ops' futures by vs); the kit's mismatch sections draw in the netlist's order from the
+    seed, so every deck of a seed holds the same sample."""
+    rd = rd / f"seed{seed}"
+    val = {}
+    for meas, st, fr in SAMPLE_OPS:
+        f = common(c)
+        f.update(header=c.mismatch_header(seed), seed=seed, state=st, vs=f"{fr * c.vdd:g}",
+                 vs_pct=int(fr * 100), ua=f"{STATES[st][0] * c.vdd:g}",
+                 da=f"{STATES[st][1] * c.vdd:g}", meas=meas, expr=SAMPLE_EXPR[st], nodeset="")
+        f["nodeset"] = nodesets(ops[fr].result()[16, st], deck("cp_mismatch.sp", **f))
+        # a folder a seed, its runs one after another: ngspice reads the .spiceinit beside its deck
+        val[meas] = C.meas(C.ngspice(deck("cp_mismatch.sp", **f), rd, meas), meas)
+    out = {int(fr * 100): (val[f"up_vs{int(fr * 100)}"], val[f"dn_vs{int(fr * 100)}"])
            for fr in VS_FRACS}
-    out["dum_off"] = C.meas(log, "dum_off")
+    out["dum_off"] = val["dum_off"]
     return out
 
 
@@ -343,7 +360,7 @@ def run(c):
                            for fr in VS_FRACS for code in CODES} for key in LOOPS}
         # random mismatch from seeded samples, at tt only
         mc = C.rundir("cp", c, "mc") if c.name == "tt" else None
-        mc_jobs = [ex.submit(sample, c, mc, s) for s in SEEDS] if mc else []
+        mc_jobs = [ex.submit(sample, c, mc, s, ops) for s in SEEDS] if mc else []
         qs = {}
         for fr, job in pair_jobs.items():
             q, wu, wd, align = job.result()

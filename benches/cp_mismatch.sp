@@ -1,4 +1,4 @@
-* cp bench: one mismatch sample, seed {seed}, {tag}
+* cp bench: one mismatch sample, seed {seed}, {state} at vs {vs_pct} % of vdd, {tag}
 {header}
 {cells}
 
@@ -17,8 +17,8 @@ xqd2 i_div i_div 0 0 npn13G2 Nx=1
 xqb i_buf i_buf 0 0 npn13G2 Nx=1
 
 * static up and dn levels through the detector's own output drivers
-Vua ua 0 {vdd}
-Vda da 0 0
+Vua ua 0 {ua}
+Vda da 0 {da}
 xdu ua up upb vdd 0 pfd_drv
 xdd da dn dnb vdd 0 pfd_drv
 
@@ -29,49 +29,20 @@ Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 0
 
-* pump at vs = vdd/2 first, its ifvc into the fvc's input diode
+* pump at vs, its ifvc into the fvc's input diode
 xcp up upb dn dnb vs icp_ref trim4 trim3 trim2 trim1 trim0 ifvc vdd 0 cp
-Vvs vs 0 {vs50}
+Vvs vs 0 {vs}
 xfvc lo lo ifvc lo lo vsf vdd 0 fvc
-Vsf vsf 0 {vs50}
+Vsf vsf 0 {vs}
 
 * bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
 .options reltol=1e-4 abstol=1e-13 rshunt=1e10
+* bench: every node at its level without mismatch (the loop decks' operating point), as the
+* first guess; the sample's own lies a few mV away
+{nodeset}
 .control
-* the dummy node's offset from vs with both sources idle
-alter vua dc = 0
 op
-let dum_off = v(xcp.vdum) - v(vs)
-print dum_off
-* one instance both ways at each vs, so up and dn keep the same sample
-alter vua dc = {vdd}
-op
-let up_vs50 = i(vvs)
-print up_vs50
-alter vua dc = 0
-alter vda dc = {vdd}
-op
-let dn_vs50 = -i(vvs)
-print dn_vs50
-alter vvs dc = {vs20}
-alter vsf dc = {vs20}
-op
-let dn_vs20 = -i(vvs)
-print dn_vs20
-alter vua dc = {vdd}
-alter vda dc = 0
-op
-let up_vs20 = i(vvs)
-print up_vs20
-alter vvs dc = {vs80}
-alter vsf dc = {vs80}
-op
-let up_vs80 = i(vvs)
-print up_vs80
-alter vua dc = 0
-alter vda dc = {vdd}
-op
-let dn_vs80 = -i(vvs)
-print dn_vs80
+let {meas} = {expr}
+print {meas}
 .endc
 .end
