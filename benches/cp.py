@@ -68,27 +68,34 @@ def fields(c, fr, td, t_stop, pair_meas, cells=None):
     f["pair_meas"] = deck("cp_pair_meas.sp", **f) if pair_meas else "* find run: edges only"
     f["write"] = "* no waveform"
     f["offset"] = "* dummy node's buffer as drawn"
+    f["start"] = "* bench: operating point from scratch"
     return f
 
 
 def find(c, rd):
-    """The reference's delay that puts ref's edge on div's at the detector's pins."""
+    """The reference's delay that puts ref's edge on div's at the detector's pins, and the run's
+    initial solution as .nodeset lines, for the later runs at vs = 0.5 vdd (alike at time 0)."""
     t_stop = TD + TREF - 0.5e-9
     log = C.ngspice(deck("cp_pair.sp", **fields(c, 0.5, TD, t_stop, False)), rd, "pair_find")
     if C.meas(log, "t_end") < t_stop - 1e-12:
         raise C.BenchError("pair_find: run ends short of its stop time")
     td = TD + C.meas(log, "rdiv") - C.meas(log, "rref")
-    return td + TREF if td < TD else td
+    start = "* bench: every node at the find run's level at time 0, as the first guess\n"
+    start += C.start_nodeset(log, "pair_find") if c.temp < NODESET_MAX_TEMP else "* (none: see NODESET_MAX_TEMP)"
+    return td + TREF if td < TD else td, start
 
 
-def pair(c, rd, fr, td, icp, offset_mv=0):
+def pair(c, rd, fr, td, icp, offset_mv=0, start=None):
     """Net charge of the pulse pair, less ICP times div's lag at the pins (gain one near lock);
-    with OFFSET_MV, the dummy node held that far above vs by a source in the buffer's feedback."""
+    with OFFSET_MV, the dummy node held that far above vs by a source in the buffer's feedback;
+    START, the find run's first guess at vs = 0.5 vdd."""
     t_stop = td + T_PAIR[1] + 0.2e-9
     name = f"pair_vs{int(fr * 100)}" + (f"_os{offset_mv}" if offset_mv else "")
     f = fields(c, fr, td, t_stop, True, opened(C.cells(LEAVES), *DUMMY_BREAK) if offset_mv else None)
     if offset_mv:
         f["offset"] = f"Vos xcp.vdumi xcp.vdum {-offset_mv}m"
+    if start and fr == 0.5:
+        f["start"] = start
     log = C.ngspice(deck("cp_pair.sp", **f), rd, name)
     if C.meas(log, "t_end") < t_stop - 1e-12:
         raise C.BenchError(f"{name}: run ends short of its stop time")
@@ -118,7 +125,7 @@ def cycle_charges(t, i, t0, period, n):
     return np.diff(np.interp(edges, t, q))
 
 
-def swing(c, rd, td):
+def swing(c, rd, td, start):
     """The pump's charge in each of SWING_CYCLES reference cycles of real detector pulses, vs at
     half vdd, the divided edge SWING_LEAD first: its mean and its largest swing."""
     td_s = td + SWING_LEAD
@@ -127,6 +134,7 @@ def swing(c, rd, td):
     f = fields(c, 0.5, td_s, t_stop, False)
     f["t_a"] = f"{t0:.6g}"
     f["write"] = "wrdata swing.dat i(vm)"
+    f["start"] = start
     rd = rd / "swing"
     log = C.ngspice(deck("cp_pair.sp", **f), rd, "swing")
     if C.meas(log, "t_end") < t_stop - 1e-12:
@@ -203,6 +211,10 @@ LOOPS = {
 # bias states: the up and dn drivers' inputs, in vdd; with up on into vs the dn sink draws Icp from
 # vdum, with dn on from vs the up source pushes Icp into it
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
+# from this temperature on, the kit's self-heating npn meets a NaN in the first iteration from any
+# first guess and each operating point takes dynamic gmin stepping; the decks then start from vdum
+# at vs alone, without which gmin and source stepping fail at ss_hot with one source held on
+NODESET_MAX_TEMP = 100
 
 
 def trims(c, code):
@@ -253,7 +265,7 @@ def nodesets(op, text, brk=None):
 def loop_point(c, rd, key, fr, code, ops):
     """Worst margin and lowest unity-gain frequency of loop KEY over its bias states at vs = FR
     vdd and CODE, each state a deck that starts from its operating point in OPS (loop_ops' future
-    at FR)."""
+    at FR, or None)."""
     name, brk, states, last = LOOPS[key]
     case = f"{key}_vs{int(fr * 100)}_c{code}"
     cells = opened(C.cells(LEAVES), *brk)
@@ -262,9 +274,10 @@ def loop_point(c, rd, key, fr, code, ops):
         run = f"{case}_{st}"
         f = common(c, cells)
         f.update(case=run, state=st, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
-                 ua=f"{STATES[st][0] * c.vdd:g}", da=f"{STATES[st][1] * c.vdd:g}", nodeset="",
-                 **trims(c, code))
-        f["nodeset"] = nodesets(ops.result()[code, st], deck(name, **f), brk)
+                 ua=f"{STATES[st][0] * c.vdd:g}", da=f"{STATES[st][1] * c.vdd:g}",
+                 nodeset=f".nodeset v(xcp.vdum)={fr * c.vdd:g}", **trims(c, code))
+        if ops:
+            f["nodeset"] = nodesets(ops.result()[code, st], deck(name, **f), brk)
         C.ngspice(deck(name, **f), rd / run, run)
         res.append(margin(rd / run / f"{run}.dat", last))
     return min(r[0] for r in res), min(r[1] for r in res)
@@ -288,7 +301,7 @@ SAMPLE_EXPR = {"idle": "v(xcp.vdum) - v(vs)", "up": "i(vvs)", "dn": "-i(vvs)"}
 
 def sample(c, rd, seed, ops):
     """One seed's sample at each of SAMPLE_OPS, a deck each from the nominal operating point in
-    OPS (loop_ops' futures by vs); the kit's mismatch sections draw in the netlist's order from the
+    OPS (loop_ops' futures by vs, or None); the kit's mismatch sections draw in the netlist's order from the
     seed, so every deck of a seed holds the same sample."""
     rd = rd / f"seed{seed}"
     val = {}
@@ -297,7 +310,8 @@ def sample(c, rd, seed, ops):
         f.update(header=c.mismatch_header(seed), seed=seed, state=st, vs=f"{fr * c.vdd:g}",
                  vs_pct=int(fr * 100), ua=f"{STATES[st][0] * c.vdd:g}",
                  da=f"{STATES[st][1] * c.vdd:g}", meas=meas, expr=SAMPLE_EXPR[st], nodeset="")
-        f["nodeset"] = nodesets(ops[fr].result()[16, st], deck("cp_mismatch.sp", **f))
+        if ops:
+            f["nodeset"] = nodesets(ops[fr].result()[16, st], deck("cp_mismatch.sp", **f))
         # a folder a seed, its runs one after another: ngspice reads the .spiceinit beside its deck
         val[meas] = C.meas(C.ngspice(deck("cp_mismatch.sp", **f), rd, meas), meas)
     out = {int(fr * 100): (val[f"up_vs{int(fr * 100)}"], val[f"dn_vs{int(fr * 100)}"])
@@ -344,19 +358,21 @@ def run(c):
     icp = 0.5 * (val["up_c16"] + val["dn_c16"])
     C.figure("ifvc_ua", ifvc)
     C.figure("icp_over_ifvc", icp / ifvc)
-    td = find(c, rd)
+    td, start = find(c, rd)
 
     # every other run side by side, the longest first, each in a folder of its own (ngspice reads
     # the .spiceinit beside its deck); figures printed in a fixed order after
     with cf.ThreadPoolExecutor(JOBS) as ex:
-        swing_job = ex.submit(swing, c, rd, td)
+        swing_job = ex.submit(swing, c, rd, td, start)
         pair_jobs = {fr: ex.submit(pair, c, rd / f"pair_vs{int(fr * 100)}", fr, td,
-                                   0.5e-6 * (val[f"up_vs{int(fr * 100)}"] + val[f"dn_vs{int(fr * 100)}"]))
+                                   0.5e-6 * (val[f"up_vs{int(fr * 100)}"] + val[f"dn_vs{int(fr * 100)}"]),
+                                   0, start)
                      for fr in VS_FRACS}
         os_job = ex.submit(pair, c, rd / f"pair_vs50_os{OFFSET_MV}", 0.5, td,
-                           0.5e-6 * (val["up_vs50"] + val["dn_vs50"]), OFFSET_MV)
-        ops = {fr: ex.submit(loop_ops, c, rd, fr) for fr in VS_FRACS}
-        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code, ops[fr])
+                           0.5e-6 * (val["up_vs50"] + val["dn_vs50"]), OFFSET_MV, start)
+        ops = ({fr: ex.submit(loop_ops, c, rd, fr) for fr in VS_FRACS}
+               if c.temp < NODESET_MAX_TEMP else None)
+        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code, ops and ops[fr])
                            for fr in VS_FRACS for code in CODES} for key in LOOPS}
         # random mismatch from seeded samples, at tt only
         mc = C.rundir("cp", c, "mc") if c.name == "tt" else None

@@ -41,14 +41,11 @@ Vsf vsf 0 {vs}
 
 * bench: a shunt of 10 G on every node, without which the bias core has no operating point at ff_cold
 .options reltol=1e-4 abstol=1e-13 rshunt=1e10
-* bench: every node at its level from the loop decks' operating point, as the first guess
+* bench: the first guess, every node from the loop decks' operating point (at 105 C, vdum at vs)
 {nodeset}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let off = v(xcp.vdum) - v(vs)
-print off
 * 20 points a decade: the margins read at the crossing move by under 0.05 deg from 40
 ac dec 20 1k 10g
 let tv = -v(xcp.vdum) / v(xcp.vdumi)

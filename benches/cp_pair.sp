@@ -65,6 +65,7 @@ xfvc div ref ifvc en lo vs vdd 0 fvc
 * bench: a shunt of 100 M on every node, as in the lock benches
 * With 10 G the operating point of cml2cmos's latch and divm failed gmin and source stepping.
 .options method=trap reltol=1e-4 abstol=1e-13 rshunt=1e8
+{start}
 * ref and div at the detector's pins
 .meas tran rref when v(ref)={vhalf} rise=1 td={t_a}
 .meas tran rdiv when v(div)={vhalf} rise=1 td={t_a}
