@@ -68,27 +68,34 @@ def fields(c, fr, td, t_stop, pair_meas, cells=None):
     f["pair_meas"] = deck("cp_pair_meas.sp", **f) if pair_meas else "* find run: edges only"
     f["write"] = "* no waveform"
     f["offset"] = "* dummy node's buffer as drawn"
+    f["start"] = "* bench: operating point from scratch"
     return f
 
 
 def find(c, rd):
-    """The reference's delay that puts ref's edge on div's at the detector's pins."""
+    """The reference's delay that puts ref's edge on div's at the detector's pins, and the run's
+    initial solution as .nodeset lines, for the later runs at vs = 0.5 vdd (alike at time 0)."""
     t_stop = TD + TREF - 0.5e-9
     log = C.ngspice(deck("cp_pair.sp", **fields(c, 0.5, TD, t_stop, False)), rd, "pair_find")
     if C.meas(log, "t_end") < t_stop - 1e-12:
         raise C.BenchError("pair_find: run ends short of its stop time")
     td = TD + C.meas(log, "rdiv") - C.meas(log, "rref")
-    return td + TREF if td < TD else td
+    start = "* bench: every node at the find run's level at time 0, as the first guess\n"
+    start += C.start_nodeset(log, "pair_find") if c.temp < NODESET_MAX_TEMP else "* (none: see NODESET_MAX_TEMP)"
+    return td + TREF if td < TD else td, start
 
 
-def pair(c, rd, fr, td, icp, offset_mv=0):
+def pair(c, rd, fr, td, icp, offset_mv=0, start=None):
     """Net charge of the pulse pair, less ICP times div's lag at the pins (gain one near lock);
-    with OFFSET_MV, the dummy node held that far above vs by a source in the buffer's feedback."""
+    with OFFSET_MV, the dummy node held that far above vs by a source in the buffer's feedback;
+    START, the find run's first guess at vs = 0.5 vdd."""
     t_stop = td + T_PAIR[1] + 0.2e-9
     name = f"pair_vs{int(fr * 100)}" + (f"_os{offset_mv}" if offset_mv else "")
     f = fields(c, fr, td, t_stop, True, opened(C.cells(LEAVES), *DUMMY_BREAK) if offset_mv else None)
     if offset_mv:
         f["offset"] = f"Vos xcp.vdumi xcp.vdum {-offset_mv}m"
+    if start and fr == 0.5:
+        f["start"] = start
     log = C.ngspice(deck("cp_pair.sp", **f), rd, name)
     if C.meas(log, "t_end") < t_stop - 1e-12:
         raise C.BenchError(f"{name}: run ends short of its stop time")
@@ -118,7 +125,7 @@ def cycle_charges(t, i, t0, period, n):
     return np.diff(np.interp(edges, t, q))
 
 
-def swing(c, rd, td):
+def swing(c, rd, td, start):
     """The pump's charge in each of SWING_CYCLES reference cycles of real detector pulses, vs at
     half vdd, the divided edge SWING_LEAD first: its mean and its largest swing."""
     td_s = td + SWING_LEAD
@@ -127,6 +134,7 @@ def swing(c, rd, td):
     f = fields(c, 0.5, td_s, t_stop, False)
     f["t_a"] = f"{t0:.6g}"
     f["write"] = "wrdata swing.dat i(vm)"
+    f["start"] = start
     rd = rd / "swing"
     log = C.ngspice(deck("cp_pair.sp", **f), rd, "swing")
     if C.meas(log, "t_end") < t_stop - 1e-12:
@@ -196,23 +204,82 @@ def margin(path, last=False):
 
 # each loop: its deck, where it is opened, its bias states, and how its margin is read
 LOOPS = {
-    "servo": ("cp_servo.sp", SERVO_BREAK, ("",), False),
+    "servo": ("cp_servo.sp", SERVO_BREAK, ("idle",), False),
     "dummy": ("cp_dummy.sp", DUMMY_BREAK, ("idle", "up", "dn"), False),
     "gate": ("cp_gate.sp", GATE_BREAK, ("up",), True),
 }
+# bias states: the up and dn drivers' inputs, in vdd; with up on into vs the dn sink draws Icp from
+# vdum, with dn on from vs the up source pushes Icp into it
+STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
+# from this temperature on, the kit's self-heating npn meets a NaN in the first iteration from any
+# first guess and each operating point takes dynamic gmin stepping; the decks then start from vdum
+# at vs alone, without which gmin and source stepping fail at ss_hot with one source held on
+NODESET_MAX_TEMP = 100
 
 
-def loop_point(c, rd, key, fr, code):
+def trims(c, code):
+    return {f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))}
+
+
+def loop_ops(c, rd, fr):
+    """Node voltages of the loop decks' circuit, closed, at vs = FR vdd, each code and bias state:
+    {(code, state): {node: volts}}, a later deck's first guess."""
+    pct = int(fr * 100)
+    rd = rd / f"loop_op_vs{pct}"
+    lines = []
+    for code in CODES:
+        for st, (u, d) in STATES.items():
+            lines.append(f"* code {code}, {st}")
+            lines += [f"alter v{k} dc = {v}" for k, v in trims(c, code).items()]
+            lines += [f"alter vua dc = {u * c.vdd:g}", f"alter vda dc = {d * c.vdd:g}", "op",
+                      f"wrdata op_c{code}_{st}.dat all"]
+    C.ngspice(deck("cp_loop_op.sp", **common(c), vs=f"{fr * c.vdd:g}", vs_pct=pct,
+                   points="\n".join(lines)), rd, f"loop_op_vs{pct}")
+    out = {}
+    for code in CODES:
+        for st in STATES:
+            path = rd / f"op_c{code}_{st}.dat"
+            with open(path) as fh:
+                names = fh.readline().split()
+            d = C.read_wrdata(path)
+            if d.shape != (1, len(names)):
+                raise C.BenchError(f"{path.name}: {len(names)} names, data {d.shape}")
+            out[code, st] = {n: float(x) for n, x in zip(names, d[0]) if "#" not in n}
+    return out
+
+
+def nodesets(op, text, brk=None):
+    """.nodeset lines of OP for a deck (TEXT) opened at BRK, whose joint and new node sit at the
+    opened node's level; top-level nodes that the deck does not have are left out."""
+    body = "\n".join(l for l in text.splitlines() if not l.lstrip().startswith(("*", ".")))
+    v = {n: x for n, x in op.items()
+         if "." in n or re.search(rf"(?<![\w.]){re.escape(n)}(?![\w.])", body)}
+    if brk:
+        node, new = f"xcp.{brk[1]}", f"xcp.{brk[2]}"
+        if node not in op:
+            raise C.BenchError(f"{node} not in the loop decks' operating point")
+        v[new] = v["xj"] = op[node]
+    return "\n".join(f".nodeset v({n})={x:.9g}" for n, x in v.items())
+
+
+def loop_point(c, rd, key, fr, code, ops):
     """Worst margin and lowest unity-gain frequency of loop KEY over its bias states at vs = FR
-    vdd and CODE."""
+    vdd and CODE, each state a deck that starts from its operating point in OPS (loop_ops' future
+    at FR, or None)."""
     name, brk, states, last = LOOPS[key]
     case = f"{key}_vs{int(fr * 100)}_c{code}"
-    rd = rd / case
-    f = common(c, opened(C.cells(LEAVES), *brk))
-    f.update(case=case, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
-             **{f"t{k}": f"{b * c.vdd:g}" for k, b in zip((4, 3, 2, 1, 0), C.bits(code, 5))})
-    C.ngspice(deck(name, **f), rd, case)
-    res = [margin(rd / (f"{case}_{st}.dat" if st else f"{case}.dat"), last) for st in states]
+    cells = opened(C.cells(LEAVES), *brk)
+    res = []
+    for st in states:
+        run = f"{case}_{st}"
+        f = common(c, cells)
+        f.update(case=run, state=st, vs=f"{fr * c.vdd:g}", vs_pct=int(fr * 100), code=code,
+                 ua=f"{STATES[st][0] * c.vdd:g}", da=f"{STATES[st][1] * c.vdd:g}",
+                 nodeset=f".nodeset v(xcp.vdum)={fr * c.vdd:g}", **trims(c, code))
+        if ops:
+            f["nodeset"] = nodesets(ops.result()[code, st], deck(name, **f), brk)
+        C.ngspice(deck(name, **f), rd / run, run)
+        res.append(margin(rd / run / f"{run}.dat", last))
     return min(r[0] for r in res), min(r[1] for r in res)
 
 
@@ -225,14 +292,31 @@ def loop_figures(key, points):
     return out
 
 
-def sample(c, rd, seed):
-    f = common(c)
-    f.update(header=c.mismatch_header(seed), seed=seed)
-    # a folder a sample: ngspice reads the .spiceinit that each run writes beside its deck
-    log = C.ngspice(deck("cp_mismatch.sp", **f), rd / f"seed{seed}", "sample")
-    out = {int(fr * 100): (C.meas(log, f"up_vs{int(fr * 100)}"), C.meas(log, f"dn_vs{int(fr * 100)}"))
+# a mismatch sample's operating points: measure, bias state, vs (trim code 16)
+SAMPLE_OPS = (("dum_off", "idle", 0.5), ("up_vs50", "up", 0.5), ("dn_vs50", "dn", 0.5),
+              ("dn_vs20", "dn", 0.2), ("up_vs20", "up", 0.2), ("up_vs80", "up", 0.8),
+              ("dn_vs80", "dn", 0.8))
+SAMPLE_EXPR = {"idle": "v(xcp.vdum) - v(vs)", "up": "i(vvs)", "dn": "-i(vvs)"}
+
+
+def sample(c, rd, seed, ops):
+    """One seed's sample at each of SAMPLE_OPS, a deck each from the nominal operating point in
+    OPS (loop_ops' futures by vs, or None); the kit's mismatch sections draw in the netlist's order from the
+    seed, so every deck of a seed holds the same sample."""
+    rd = rd / f"seed{seed}"
+    val = {}
+    for meas, st, fr in SAMPLE_OPS:
+        f = common(c)
+        f.update(header=c.mismatch_header(seed), seed=seed, state=st, vs=f"{fr * c.vdd:g}",
+                 vs_pct=int(fr * 100), ua=f"{STATES[st][0] * c.vdd:g}",
+                 da=f"{STATES[st][1] * c.vdd:g}", meas=meas, expr=SAMPLE_EXPR[st], nodeset="")
+        if ops:
+            f["nodeset"] = nodesets(ops[fr].result()[16, st], deck("cp_mismatch.sp", **f))
+        # a folder a seed, its runs one after another: ngspice reads the .spiceinit beside its deck
+        val[meas] = C.meas(C.ngspice(deck("cp_mismatch.sp", **f), rd, meas), meas)
+    out = {int(fr * 100): (val[f"up_vs{int(fr * 100)}"], val[f"dn_vs{int(fr * 100)}"])
            for fr in VS_FRACS}
-    out["dum_off"] = C.meas(log, "dum_off")
+    out["dum_off"] = val["dum_off"]
     return out
 
 
@@ -274,22 +358,25 @@ def run(c):
     icp = 0.5 * (val["up_c16"] + val["dn_c16"])
     C.figure("ifvc_ua", ifvc)
     C.figure("icp_over_ifvc", icp / ifvc)
-    td = find(c, rd)
+    td, start = find(c, rd)
 
     # every other run side by side, the longest first, each in a folder of its own (ngspice reads
     # the .spiceinit beside its deck); figures printed in a fixed order after
     with cf.ThreadPoolExecutor(JOBS) as ex:
-        swing_job = ex.submit(swing, c, rd, td)
+        swing_job = ex.submit(swing, c, rd, td, start)
         pair_jobs = {fr: ex.submit(pair, c, rd / f"pair_vs{int(fr * 100)}", fr, td,
-                                   0.5e-6 * (val[f"up_vs{int(fr * 100)}"] + val[f"dn_vs{int(fr * 100)}"]))
+                                   0.5e-6 * (val[f"up_vs{int(fr * 100)}"] + val[f"dn_vs{int(fr * 100)}"]),
+                                   0, start)
                      for fr in VS_FRACS}
         os_job = ex.submit(pair, c, rd / f"pair_vs50_os{OFFSET_MV}", 0.5, td,
-                           0.5e-6 * (val["up_vs50"] + val["dn_vs50"]), OFFSET_MV)
-        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code)
+                           0.5e-6 * (val["up_vs50"] + val["dn_vs50"]), OFFSET_MV, start)
+        ops = ({fr: ex.submit(loop_ops, c, rd, fr) for fr in VS_FRACS}
+               if c.temp < NODESET_MAX_TEMP else None)
+        loop_jobs = {key: {(fr, code): ex.submit(loop_point, c, rd, key, fr, code, ops and ops[fr])
                            for fr in VS_FRACS for code in CODES} for key in LOOPS}
         # random mismatch from seeded samples, at tt only
         mc = C.rundir("cp", c, "mc") if c.name == "tt" else None
-        mc_jobs = [ex.submit(sample, c, mc, s) for s in SEEDS] if mc else []
+        mc_jobs = [ex.submit(sample, c, mc, s, ops) for s in SEEDS] if mc else []
         qs = {}
         for fr, job in pair_jobs.items():
             q, wu, wd, align = job.result()
