@@ -31,13 +31,17 @@ N_ALIGN = 3             # the divider's run
 N_RAIL = {"tt": 56, "ss_hot": 72, "ff_cold": 80}    # from a rail (limit 1024 ns); vo wanders
                                                     # by 0.3 mV over some 30 periods at ff_cold
 N_TRIM = 64             # after the trim step (limit 512 ns)
-N_VHI = {"tt": 48, "ss_hot": 80, "ff_cold": 48}     # at vhi before the vsel step, from the
-                                                    # loop's start
+N_VHI = {"tt": 24, "ss_hot": 32, "ff_cold": 24}     # at vhi before the vsel step, from VO_VHI:
+                                                    # the start's kick of some 4 mV settles in 20 at tt
 N_VSEL = {"tt": 96, "ss_hot": 124, "ff_cold": 80}   # after the vsel step, vs itself settling on
                                                     # the vpre buffer for 340 to 740 ns
 N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
                         # with a tail of some 300 ns)
 N_MEAS = 18             # balance runs
+# Settled vo at vhi with run low, this bench's own (vo_v - run_shift_mv - vsel_shift_mv at commit
+# 821c6bd, python3 benches/fvc.py --corner C): the vsel case starts there, the loop's start being
+# 60 to 100 mV away
+VO_VHI = {"tt": 0.5756, "ss_hot": 0.6031, "ff_cold": 0.5696}
 WORKERS = 2             # ngspice runs at a time
 VS_FRACS = (0.2, 0.5, 0.8)  # servo loop gain
 LEAD = 2e-9             # div's recorded period starts this long before its rising edge
@@ -57,6 +61,11 @@ xdiv clk vdd vdd div vdd 0 divm"""
 # floating node, against the 0.2 nA allowed into vs with run low.
 SHUNT = """* bench: a shunt of 100 M on every node, as in the lock benches (cml2cmos's latch and divm need it)
 .options rshunt=1e8"""
+
+# The replayed runs only: the divider's run stays on Sparse, since KLU moves div's recorded falling
+# edge by 0.35 ps there, and with it the leakage figure by 12 pA.
+KLU = """* bench: KLU, the same figures as Sparse at some 5 % less CPU
+.options klu"""
 
 REPLAY = """* bench: div as divm's output behind cml2cmos at M = 7, recorded over one period in this bench's
 * divider run at {mhz:g} MHz with the same loads, repeated, its rising edge on ref's at the pins
@@ -78,6 +87,7 @@ def deck_text(c, case, div, shunt=False, td_ref=TD, vo_start=None, vr_start=None
     f = dict(case=case, tag=c.tag, header=c.header_text, cells=C.cells(LEAVES),
              stdcells=C.STDCELLS, root=C.ROOT, vdd=f"{c.vdd:g}", vcc=f"{c.vcc:g}",
              vhalf=f"{0.5 * c.vdd:g}", div=div, shunt=SHUNT if shunt else "",
+             solver="" if shunt else KLU,
              nodeset="\n".join(f".nodeset v(xbias.{n})={v:g}" for n, v in NODESET[c.name].items()),
              td_ref=f"{td_ref:.6g}", t_run=f"{t_run:.6g}", t_run_end=f"{t_run + TR:.6g}",
              t_trim=f"{t_trim:.6g}", t_trim_end=f"{t_trim + TR:.6g}",
@@ -296,7 +306,7 @@ def run(c):
         j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
                          vr_start=0.5 * c.vdd + start["vr_off"])
         # run low at vhi, then vpre back to vmid: vs steps by -0.2 V
-        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", start["vo"], n_vhi, n_vsel, "vsel",
+        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", VO_VHI[c.name], n_vhi, n_vsel, "vsel",
                            vr_start=0.5 * c.vdd + 0.2 + start["vr_off"])
         # run low from vss, then the trim step; run low from vdd
         j_trim = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, n_rail, N_TRIM, "trim")

@@ -63,6 +63,7 @@ x1 div ref ifvc en run vsf vdd 0 fvc
 
 .options method=trap reltol=1e-4 abstol=1e-13 gmin=1e-15
 {shunt}
+{solver}
 * current into vs over 12 periods before an event, and over the last 12; ifvc over the last 12
 .meas tran i_off avg i(vm) from={t1} to={t2}
 .meas tran i_end avg i(vm) from={t3} to={t4}
