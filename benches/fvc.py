@@ -31,17 +31,17 @@ N_ALIGN = 3             # the divider's run
 N_RAIL = {"tt": 56, "ss_hot": 72, "ff_cold": 80}    # from a rail (limit 1024 ns); vo wanders
                                                     # by 0.3 mV over some 30 periods at ff_cold
 N_TRIM = 64             # after the trim step (limit 512 ns)
-N_VHI = {"tt": 24, "ss_hot": 32, "ff_cold": 24}     # at vhi before the vsel step, from VO_VHI:
-                                                    # the start's kick of some 4 mV settles in 20 at tt
+N_VHI = {"tt": 32, "ss_hot": 40, "ff_cold": 32}     # at vhi before the vsel step, from VHI: the
+                                                    # op's kick of some 4 mV settles in 20 to 30
 N_VSEL = {"tt": 96, "ss_hot": 124, "ff_cold": 80}   # after the vsel step, vs itself settling on
                                                     # the vpre buffer for 340 to 740 ns
 N_RUN = 80              # run high, from the loop's start (vs and vo settle together on the filter,
                         # with a tail of some 300 ns)
 N_MEAS = 18             # balance runs
-# Settled vo at vhi with run low, this bench's own (vo_v - run_shift_mv - vsel_shift_mv at commit
-# 821c6bd, python3 benches/fvc.py --corner C): the vsel case starts there, the loop's start being
-# 60 to 100 mV away
-VO_VHI = {"tt": 0.5756, "ss_hot": 0.6031, "ff_cold": 0.5696}
+# vo and vr settled at vhi with run low, this bench's own (the vsel case's means before the step,
+# after 48 periods from about there; tt at commit a9d9e43, ss_hot and ff_cold at 4c1dfdc): the vsel
+# case starts there, the loop's start being 60 to 100 mV away in vo and up to 9 mV in vr
+VHI = {"tt": (0.5753, 0.80234), "ss_hot": (0.6026, 0.77477), "ff_cold": (0.5696, 0.82576)}
 WORKERS = 2             # ngspice runs at a time
 VS_FRACS = (0.2, 0.5, 0.8)  # servo loop gain
 LEAD = 2e-9             # div's recorded period starts this long before its rising edge
@@ -306,8 +306,8 @@ def run(c):
         j_on = ex.submit(servo_run, c, rd, rec, "run_high", start["vo"], 0, N_RUN, "run",
                          vr_start=0.5 * c.vdd + start["vr_off"])
         # run low at vhi, then vpre back to vmid: vs steps by -0.2 V
-        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", VO_VHI[c.name], n_vhi, n_vsel, "vsel",
-                           vr_start=0.5 * c.vdd + 0.2 + start["vr_off"])
+        j_vsel = ex.submit(servo_run, c, rd, rec, "vsel", VHI[c.name][0], n_vhi, n_vsel, "vsel",
+                           vr_start=VHI[c.name][1])
         # run low from vss, then the trim step; run low from vdd
         j_trim = ex.submit(servo_run, c, rd, rec, "recover_low", 0.0, n_rail, N_TRIM, "trim")
         j_high = ex.submit(servo_run, c, rd, rec, "recover_high", c.vdd, n_rail)
