@@ -64,7 +64,7 @@ SHUNT = """* bench: a shunt of 100 M on every node, as in the lock benches (cml2
 
 # The replayed runs only: the divider's run stays on Sparse, since KLU moves div's recorded falling
 # edge by 0.35 ps there, and with it the leakage figure by 12 pA.
-KLU = """* bench: KLU, the same figures as Sparse at some 5 % less CPU
+KLU = """* bench: KLU, the same figures as Sparse at some 4 % less CPU
 .options klu"""
 
 REPLAY = """* bench: div as divm's output behind cml2cmos at M = 7, recorded over one period in this bench's
