@@ -293,8 +293,8 @@ def servo_loop(c, rd, on):
 def run(c):
     rd = C.rundir("fvc", c)
     start = START[c.name]
-    # the open case holds vsrv at its settled tt value (this bench's vsrv_v at tt, kept in the
-    # loop's start table)
+    # the open case holds vsrv at tt's: this run's own vsrv_v at tt, and elsewhere the loop's start
+    # table's tt value (0.4303 V, where this bench now reads 0.4232 V at tt)
     vsrv_tt = START["tt"]["vsrv"]
     n_rail = N_RAIL.get(c.name, max(N_RAIL.values()))
     n_vhi = N_VHI.get(c.name, max(N_VHI.values()))
