@@ -42,9 +42,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        per-M loop-gain target.
      - Model bench at every corner (rows bw_n16 and bw_n28), and an RTL case with Kv at both ends.
      - Covered in the model: the trimmed loop's bandwidth is 2.98 to 3.54 MHz at N = 16 and 3.03
-       to 3.71 MHz at N = 28, margin 62.0 to 63.8 degrees, at three corners (python3 benches/model.py at each corner at commit e4412bb); the
+       to 3.71 MHz at N = 28, margin 62.0 to 63.8 degrees, at three corners (the sign-off run on a clean clone at commit d8c5ca9); the
        logic bench's cases kv_low and kv_high (Kv counts 6 and 56) clamp the trim at 31 and 0 and
-       lock, and kv_fail (count 1) stops with Kv failed (the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43)).
+       lock, and kv_fail (count 1) stops with Kv failed, in the logic bench of the sign-off run on a clean clone at commit d8c5ca9.
    * - DR-3
      - The FVC balance rests on a free-running one-shot. At ss_hot a one-shot 23 to 50% long
        gives 37 to 80 ps of offset, past the 100 ps row with the other terms.
@@ -71,7 +71,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - RTL and model cases sweeping the divided edge across the sampling point, and a 200 ps step
        that must not drop lock.
      - Covered in RTL and the model: tb/lock_detect_tb.sv sweeps the divided edge across the
-       sampling point (the project's tests); in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) offset_sweep moves the static offset from -156
+       sampling point (the project's tests); in the logic bench of the sign-off run on a clean clone at commit d8c5ca9 offset_sweep moves the static offset from -156
        to +156 ps and ref_step steps the reference by 200 ps, and lock holds through both.
    * - DR-6
      - Preset is not stiff. The pump and the FVC drag a weak vmid toward lock, so every nearby
@@ -82,8 +82,8 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Preset bench (own check on preset_err_mv and preset_settle_ns, three corners), the pfd
        bench's en_hold_ok, and a model search from 0 V at every M.
      - Covered: each M from enable with the control node at 0 V searches, calibrates and locks
-       in 12.1 to 12.7 us in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43), and the model bench's lock runs at M = 4..7 lock within 12.65,
-       12.76 and 12.65 us at tt, ss_hot and ff_cold (python3 benches/model.py at each corner at commit e4412bb).
+       in 12.0 to 12.7 us in the logic bench of the sign-off run on a clean clone at commit d8c5ca9, and the model bench's lock runs at M = 4..7 lock within 12.65,
+       12.76 and 12.65 us at tt, ss_hot and ff_cold (the sign-off run on a clean clone at commit d8c5ca9).
    * - DR-7
      - A lost reference leaves lock set and the registers dead. The C code hangs and the FVC pulls
        the clock toward 1/(4 tpi).
@@ -91,7 +91,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - A reference monitor on the divided clock, registers on the host clock, and a wall-clock
        time-out in the C code.
      - A model case that stops the reference, checked by the C code through the register shim.
-     - Covered in the logic: ref_loss in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) sets no reference and clears lock within 1 us of
+     - Covered in the logic: ref_loss in the logic bench of the sign-off run on a clean clone at commit d8c5ca9 sets no reference and clears lock within 1 us of
        the stop, with BAND, TRIM, KV, COUNT readable and BAND_OVR writable on hclk. Open for the
        C code's wall-clock time-out through the register shim, not built (fault_dr7_ref_loss).
    * - DR-8
@@ -102,7 +102,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        measured counts.
      - RTL, model and C cases with the target in the bottom band, the top band, below band 0 and
        above the top band.
-     - Covered in RTL and the logic: tb/band_search_tb.sv at and past both ends, and in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43)
+     - Covered in RTL and the logic: tb/band_search_tb.sv at and past both ends, and in the logic bench of the sign-off run on a clean clone at commit d8c5ca9
        band_bottom and band_top lock on bands 0 and 31, below_band0 and above_band31 stop with no
        band fits (counts 73 and 56). The planted fault band_search_end fails logic_bench in the
        sign-off. Open for the C case, not built (fault_dr8_band_ends).
@@ -266,7 +266,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        clone at commit 2d7b90b) and the step variant (trim_release_offset_ps at three corners). In
        the logic bench every case that locks checks that trim and vsel are held at least 64
        reference cycles before run rises as preset falls: 192 cycles, the preset wait and the
-       servo's 64 (LOGIC_JOBS=2 python3 benches/logic.py at commit 8c441ac).
+       servo's 64 (the sign-off run on a clean clone at commit d8c5ca9).
    * - R-12
      - The cycles runs would fail on their own start error. A start 0.08 to 0.12% off in
        frequency takes one run's pull below 10 ps.
@@ -558,7 +558,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        buffer's settling, as the logic's plan says.
      - Preset bench, with the settling from 0 V and for a 0.4 V step (preset_settle_ns,
        step_settle_ns), and a sequencer case.
-     - Covered: restart in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) counts its first trial band 130 reference cycles after preset
+     - Covered: restart in the logic bench of the sign-off run on a clean clone at commit d8c5ca9 counts its first trial band 130 reference cycles after preset
        rises (wait 128), with vctrl at vmid, and locks again on the same band in 12.51 us.
    * - Case 3
      - Without a reference, an enable reports nothing and a disable switches nothing off. The
@@ -568,7 +568,7 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - Enable low forces the analog enables off asynchronously, and an enable that ref activity
        does not answer within a fixed count of hclk sets no reference (architecture, section 5).
      - Logic bench cases: a disable with ref stopped, and an enable with no ref.
-     - Covered: in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) disable_noref drops en and run and raises preset 39 ns after the disable
+     - Covered: in the logic bench of the sign-off run on a clean clone at commit d8c5ca9 disable_noref drops en and run and raises preset 39 ns after the disable
        with ref stopped, and enable_noref sets no reference 259 hclk cycles after the enable, with
        en never high.
    * - Case 4
@@ -579,5 +579,5 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
        and held clear until the sequencer acknowledges; lock_detect is held in reset outside
        acquire and locked (architecture, section 5).
      - A logic bench case that polls lock right after a write of M.
-     - Covered: lock_poll in the logic bench (signoff sim signoff/coedra.toml logic at commit a9d9e43) reads lock clear at the first read after a write of M = 6, and
+     - Covered: lock_poll in the logic bench of the sign-off run on a clean clone at commit d8c5ca9 reads lock clear at the first read after a write of M = 6, and
        lock at M = 6 12.0 us after the write.

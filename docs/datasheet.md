@@ -33,19 +33,19 @@ terms (3 sigma) add as root-sum-square.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/cycles.py, benches/lib/loop.py) |
-| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/cycles.py, benches/lib/loop.py) |
-| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py) |
-| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py) |
-| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py) |
-| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py) |
-| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py) |
-| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py) |
-| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
-| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
-| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
-| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
-| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py) |
+| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc |
+| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc |
+| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc |
+| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
+| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
+| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
+| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
+| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
 | ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
 | ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
@@ -56,21 +56,21 @@ terms (3 sigma) add as root-sum-square.
 | logic_hold_slow | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_setup_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_hold_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
-| logic_bench | <= 0 | none; no run at tt_t27 | RTL in the model | pending: the logic (rtl/) and its bench by Verilator through d_cosim in the behavioural loop are not built | none |
-| logic_cases | >= 10 | none; no run at tt_t27 | RTL in the model | pending: as logic_bench: the logic's bench is not built | none |
-| logic_reset | <= 0 | none; no run at tt_t27 | RTL | pending: the Icarus reset test waits for the logic's top, not built | none |
-| bw_n16 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: the model bench (blocks measured at the corner, the behavioural loop with the logic by d_cosim, numpy transfer functions) is not built; the behavioural loop locks at tt (benches/model_loop.py) but has no bandwidth measure and no trim yet | none |
-| bw_n28 | >= 2 and <= 5 MHz | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
-| pm_n16 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
-| pm_n28 | >= 45 deg | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: as bw_n16: the model bench is not built | none |
-| lock_time | <= 15 us | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | model | pending: needs the model bench and the logic (sequencer, band search, Kv calibration), neither built | none |
+| logic_bench | <= 0 | 0 (0 .. 0, 1) | RTL in the model | met | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc |
+| logic_cases | >= 10 | 20 (20 .. 20, 1) | RTL in the model | met | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc |
+| logic_reset | <= 0 | 0 (0 .. 0, 1) | RTL | met | `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit d8c5ca9dfc |
+| bw_n16 | >= 2 and <= 5 MHz | 2.979 (2.979 .. 3.539, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| bw_n28 | >= 2 and <= 5 MHz | 3.025 (3.025 .. 3.706, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| pm_n16 | >= 45 deg | 62.49 (62.49 .. 63.82, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| pm_n28 | >= 45 deg | 61.97 (61.97 .. 63.11, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| lock_time | <= 15 us | 12.76 (12.65 .. 12.76, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
 | static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built; the step bench's settling circuit that it would take now has divm's output stage on div and splits its offset into detector, pump, FVC and rest terms (notes: loop static offset terms) | none |
 
 ## Bench figures by run
 
 ### bias
 
-Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5, vce_max_v <= 1.6, vce_start_max_v <= 1.6, vce_off_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -90,12 +90,12 @@ Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power
 | vce_max_v | 1.015 | 0.8802 | 1.123 |
 | vce_start_max_v | 1.35 | 1.141 | 1.522 |
 | vce_off_max_v | 0.08021 | 0.05806 | 0.2032 |
-| time_s | 1.9 | 2 | 2 |
-| cpu_s | 1.9 | 1.9 | 2 |
+| time_s | 34.3 | 2 | 2.1 |
+| cpu_s | 2.1 | 2 | 2 |
 
 ### cp
 
-Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2, mismatch_sigma_pct_vs20 <= 2, mismatch_sigma_pct_vs80 <= 2, dummy_pm_deg >= 45, gate_pm_deg >= 45, charge_swing_fc <= 1, pair_q_dev_fc <= 0.5.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -127,19 +127,19 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | pair_q_fc_vs80 | 1.8 | 1.052 | 2.261 |
 | pair_q_dev_fc | 0.386 | 0.7521 | 0.7623 |
 | pair_q_dev_ps | -5.032 | -10.68 | 9.049 |
-| pair_q_fc_per_mv | 0.0534 | 0.04434 | 0.06974 |
+| pair_q_fc_per_mv | 0.05338 | 0.04434 | 0.06972 |
 | servo_pm_deg_vs20_c0 | 73.6 | 72.7 | 74.3 |
 | servo_pm_deg_vs20_c16 | 99.1 | 95.4 | 104 |
 | servo_pm_deg_vs20_c31 | 98.2 | 94.6 | 104.2 |
 | servo_pm_deg_vs50_c0 | 64.5 | 61.1 | 66.5 |
-| servo_pm_deg_vs50_c16 | 115.5 | 113.5 | 115.1 |
+| servo_pm_deg_vs50_c16 | 115.5 | 113.5 | 115 |
 | servo_pm_deg_vs50_c31 | 94.7 | 106.4 | 93.2 |
 | servo_pm_deg_vs80_c0 | 75 | 76.5 | 74.9 |
 | servo_pm_deg_vs80_c16 | 100.7 | 95.7 | 106.1 |
-| servo_pm_deg_vs80_c31 | 98.7 | 94.4 | 106.5 |
+| servo_pm_deg_vs80_c31 | 98.8 | 94.4 | 106.6 |
 | servo_pm_deg | 64.5 | 61.1 | 66.5 |
 | servo_ugf_mhz | 1.04 | 0.482 | 2.27 |
-| dummy_pm_deg_vs20_c0 | 70.1 | 73.1 | 65 |
+| dummy_pm_deg_vs20_c0 | 70 | 73.1 | 65 |
 | dummy_pm_deg_vs20_c16 | 69.2 | 72.6 | 64 |
 | dummy_pm_deg_vs20_c31 | 69.1 | 73.1 | 64.1 |
 | dummy_pm_deg_vs50_c0 | 62.1 | 65.5 | 58.4 |
@@ -153,8 +153,8 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | gate_pm_deg_vs20_c0 | 114.4 | 107.1 | 124.6 |
 | gate_pm_deg_vs20_c16 | 131.3 | 127 | 142.1 |
 | gate_pm_deg_vs20_c31 | 137.1 | 127.4 | 147.2 |
-| gate_pm_deg_vs50_c0 | 114.8 | 102.2 | 129.2 |
-| gate_pm_deg_vs50_c16 | 178 | 169 | 171.9 |
+| gate_pm_deg_vs50_c0 | 114.9 | 102.2 | 129.2 |
+| gate_pm_deg_vs50_c16 | 178 | 169 | 171.8 |
 | gate_pm_deg_vs50_c31 | 131.1 | 152.8 | 133.7 |
 | gate_pm_deg_vs80_c0 | 105.5 | 100.2 | 114.8 |
 | gate_pm_deg_vs80_c16 | 92.1 | 47.7 | 122.8 |
@@ -173,12 +173,12 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | dummy_offset_sigma_mv | 2.29 |  |  |
 | dummy_offset_q_3s_fc | 0.367 |  |  |
 | dummy_offset_ps_3s | 4.78 |  |  |
-| time_s | 3231 | 1670 | 639.7 |
-| cpu_s | 1001 | 567.7 | 725.8 |
+| time_s | 2808 | 2128 | 495.7 |
+| cpu_s | 684.3 | 572.7 | 498.7 |
 
 ### cycles
 
-Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/cycles.py, benches/lib/loop.py).
+Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -200,12 +200,12 @@ Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff
 | offset_first_ps_run2 | 265.6 | 251.3 | 222.3 |
 | offset_tenth_ps_run2 | 124.6 | 119.5 | 74.1 |
 | count_error | 0 | 0 | 0 |
-| time_s | 1763 | 1569 | 2299 |
-| cpu_s | 1758 | 1565 | 2293 |
+| time_s | 1746 | 1520 | 2346 |
+| cpu_s | 1738 | 1497 | 2334 |
 
 ### divider
 
-Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >= 1, divm5_ok >= 1, divm4_ok >= 1, duty_pct >= 45 and <= 55, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -239,12 +239,12 @@ Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >
 | divm7_ok | 1 | 1 | 1 |
 | duty_pct | 50.48 | 53.87 | 50.14 |
 | vce_max_v | 1.284 | 1.283 | 1.286 |
-| time_s | 1923 | 1890 | 2934 |
-| cpu_s | 258.5 | 227.2 | 270 |
+| time_s | 2258 | 2122 | 2231 |
+| cpu_s | 275.2 | 241.1 | 247.5 |
 
 ### dlf_phase
 
-Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -259,24 +259,24 @@ Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 | min_gap_ps | 264 | 369 | 193 |
 | order_ok | 1 | 1 | 1 |
 | overlap_updn_ok | 1 | 1 | 1 |
-| time_s | 132.2 | 272.2 | 158.3 |
-| cpu_s | 129 | 124.8 | 123.4 |
+| time_s | 126.7 | 112.8 | 111.3 |
+| cpu_s | 109.5 | 112.6 | 111.1 |
 
 ### dr9_phases
 
-Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit d8c5ca9dfc.
 Own limits: max_edge_diff_ps <= 100.
 
 | figure | tt_t27 |
 |---|---|
 | max_edge_diff_ps | 17.7 |
 | agree_ok | 1 |
-| time_s | 18.2 |
-| cpu_s | 18 |
+| time_s | 19.2 |
+| cpu_s | 19 |
 
 ### fvc
 
-Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 821c6bdcfb (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000, servo_pm_deg >= 45.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -287,7 +287,7 @@ Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, rec
 | trim_shift_mv | 49.8 | 33.34 | 65.94 |
 | ifvc_trim_ua | 1.036 | 0.9459 | 1.145 |
 | recover_vsel_ns | 630.8 | 854.8 | 470.8 |
-| vsel_shift_mv | -92.5 | -96.11 | -92.34 |
+| vsel_shift_mv | -92.47 | -95.93 | -92.34 |
 | vsel_vs_step_mv | -200.3 | -206.9 | -189.8 |
 | vsel_vs_ns | 534.8 | 774.8 | 358.8 |
 | run_off_leak_fa | 2.807e+04 | 2.267e+05 | 1.828e+04 |
@@ -313,12 +313,12 @@ Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, rec
 | vr_off_v | 0.001745 | 0.0001963 | 0.003528 |
 | vsrv_v | 0.4232 | 0.4177 | 0.4207 |
 | vsrv_held_v | 0.4232 | 0.4303 | 0.4303 |
-| time_s | 738.3 | 836.1 | 862.2 |
-| cpu_s | 1463 | 1664 | 1691 |
+| time_s | 2507 | 2453 | 2764 |
+| cpu_s | 1478 | 1607 | 1691 |
 
 ### fvc_mismatch
 
-Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit d8c5ca9dfc.
 Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mismatch_sigma_pct_vs20 <= 2, mismatch_mean_pct_vs20 >= -1.25 and <= 1.25, mismatch_sigma_pct_vs80 <= 2, mismatch_mean_pct_vs80 >= -1.25 and <= 1.25.
 
 | figure | tt_t27 |
@@ -344,12 +344,267 @@ Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mis
 | mismatch_mean_pct_vs80 | -0.1495 |
 | mismatch_sigma_pct_vs80 | 1.36 |
 | mismatch_samples_vs80 | 30 |
-| time_s | 657.2 |
-| cpu_s | 658.7 |
+| time_s | 433.1 |
+| cpu_s | 618.4 |
+
+### logic
+
+Runs: `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc.
+
+| figure | tt_t27 |
+|---|---|
+| case_m4_pass | 1 |
+| case_m4_lock_us | 12.37 |
+| case_m4_cpu_s | 15.6 |
+| case_m5_pass | 1 |
+| case_m5_lock_us | 12.65 |
+| case_m5_cpu_s | 16 |
+| case_m6_pass | 1 |
+| case_m6_lock_us | 12.65 |
+| case_m6_cpu_s | 16.1 |
+| case_m7_pass | 1 |
+| case_m7_lock_us | 12.11 |
+| case_m7_cpu_s | 15.4 |
+| case_band_bottom_pass | 1 |
+| case_band_bottom_lock_us | 12.11 |
+| case_band_bottom_cpu_s | 16.4 |
+| case_band_top_pass | 1 |
+| case_band_top_lock_us | 12.11 |
+| case_band_top_cpu_s | 15.1 |
+| case_below_band0_pass | 1 |
+| case_below_band0_cpu_s | 9 |
+| case_above_band31_pass | 1 |
+| case_above_band31_cpu_s | 6.4 |
+| case_kv_low_pass | 1 |
+| case_kv_low_lock_us | 12.65 |
+| case_kv_low_cpu_s | 16.2 |
+| case_kv_high_pass | 1 |
+| case_kv_high_lock_us | 12.71 |
+| case_kv_high_cpu_s | 15.4 |
+| case_kv_fail_pass | 1 |
+| case_kv_fail_cpu_s | 11.5 |
+| case_offset_sweep_pass | 1 |
+| case_offset_sweep_lock_us | 12 |
+| case_offset_sweep_sweep_max_ps | 156.4 |
+| case_offset_sweep_sweep_min_ps | -156.1 |
+| case_offset_sweep_cpu_s | 20.5 |
+| case_ref_step_pass | 1 |
+| case_ref_step_lock_us | 12 |
+| case_ref_step_settle_us | 0.1155 |
+| case_ref_step_cpu_s | 18.8 |
+| case_relock_pass | 1 |
+| case_relock_lock_us | 12 |
+| case_relock_relock_us | 12.73 |
+| case_relock_cpu_s | 30.1 |
+| case_ref_loss_pass | 1 |
+| case_ref_loss_lock_us | 12 |
+| case_ref_loss_cpu_s | 16.7 |
+| case_m_refused_pass | 1 |
+| case_m_refused_lock_us | 12 |
+| case_m_refused_cpu_s | 16.4 |
+| case_restart_pass | 1 |
+| case_restart_lock_us | 12 |
+| case_restart_preset_cycles | 130 |
+| case_restart_relock_us | 12.51 |
+| case_restart_cpu_s | 30.9 |
+| case_lock_poll_pass | 1 |
+| case_lock_poll_lock_us | 12 |
+| case_lock_poll_relock_us | 12 |
+| case_lock_poll_cpu_s | 29.5 |
+| case_disable_noref_pass | 1 |
+| case_disable_noref_lock_us | 12 |
+| case_disable_noref_cpu_s | 15.8 |
+| case_enable_noref_pass | 1 |
+| case_enable_noref_cpu_s | 3.6 |
+| failures | 0 |
+| cases | 20 |
+| time_s | 198.4 |
+| cpu_s | 349.4 |
+
+### model
+
+Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+
+| figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
+|---|---|---|---|
+| c_vs_pf | 2.149 | 2.346 | 1.953 |
+| c_vctrl_pf | 2.238 | 2.433 | 2.045 |
+| c_cf_pf | 2.338 | 2.542 | 2.134 |
+| c_cc_pf | 150.2 | 165.2 | 135.2 |
+| ron_ohm | 205.3 | 357.5 | 119 |
+| preset_load_pf | 156.9 | 172.6 | 141.3 |
+| vmid_v | 0.6005 | 0.5687 | 0.6323 |
+| vlo_v | 0.4017 | 0.3626 | 0.4442 |
+| vhi_v | 0.8008 | 0.7758 | 0.8221 |
+| vpre_tau_lo_ns | 61.67 | 90.02 | 40.7 |
+| vpre_tau_hi_ns | 62.2 | 90.19 | 41.35 |
+| rvpre_ohm | 396.4 | 522.7 | 292.6 |
+| itune_ua | 246.5 | 234.9 | 260.9 |
+| itune_gm_ua_per_v | 255.4 | 213.3 | 294.8 |
+| start_err_count_pct | -0.08219 | -0.1978 | -0.1134 |
+| start_d0_pct | 0.1372 | 12.17 | 0.1829 |
+| start_tau_us | 1.731 | 0.264 | 2.738 |
+| start_fit_rms_pct | 0.006759 | 0.01169 | 0.01529 |
+| icp_up_ua_c0 | 11.82 | 11.35 | 12.56 |
+| icp_dn_ua_c0 | 11.8 | 11.34 | 12.55 |
+| icp_up_ua_c1 | 16.16 | 15.39 | 17.3 |
+| icp_dn_ua_c1 | 16.14 | 15.38 | 17.28 |
+| icp_up_ua_c2 | 20.41 | 19.33 | 21.97 |
+| icp_dn_ua_c2 | 20.39 | 19.31 | 21.95 |
+| icp_up_ua_c4 | 28.73 | 26.99 | 31.19 |
+| icp_dn_ua_c4 | 28.71 | 26.97 | 31.16 |
+| icp_up_ua_c8 | 44.98 | 41.79 | 49.24 |
+| icp_dn_ua_c8 | 44.96 | 41.77 | 49.21 |
+| icp_up_ua_c16 | 76.72 | 70.4 | 84.27 |
+| icp_dn_ua_c16 | 76.7 | 70.37 | 84.23 |
+| icp_up_ua_c31 | 134.5 | 121.3 | 147.8 |
+| icp_dn_ua_c31 | 134.5 | 121.3 | 147.7 |
+| icp0_ua | 11.81 | 11.34 | 12.56 |
+| icp_w0_ua | 4.338 | 4.041 | 4.737 |
+| icp_w1_ua | 8.587 | 7.977 | 9.408 |
+| icp_w2_ua | 16.91 | 15.63 | 18.62 |
+| icp_w3_ua | 33.16 | 30.44 | 36.67 |
+| icp_w4_ua | 64.9 | 59.04 | 71.69 |
+| icp_c31_sum_err_pct | 3.875 | 5.894 | 4.024 |
+| ifvc_ua_c16 | 1.514 | 1.383 | 1.668 |
+| fvc_ratio | 50.68 | 50.88 | 50.52 |
+| pfd_cell_tck_ps | 250.4 | 358.4 | 182.2 |
+| pfd_cell_width_ps | 209.1 | 270.8 | 167.9 |
+| pfd_tck_ps | 219.2 | 304.1 | 164.5 |
+| pfd_trst_ps | 21 | 21 | 21 |
+| ph_ts_ps | 128.7 | 249.6 | 40.36 |
+| ph_tpt_ps | 1108 | 1460 | 842.5 |
+| ph_tgap1_ps | 266.2 | 370.4 | 195.6 |
+| ph_tp1_ps | 1441 | 1874 | 1110 |
+| ph_tgap2_ps | 273 | 381.7 | 200.3 |
+| ph_tp2_ps | 1456 | 1901 | 1115 |
+| tpi_ps | 2219 | 2634 | 1893 |
+| logic_align_ps | -0.5112 | 1.372 | 0.4347 |
+| pt_mid_ps | 1348 | 1813 | 1020 |
+| loop_delay_pt | 0.1665 | 0.2249 | 0.1252 |
+| loop_delay_p1 | 0.3592 | 0.4796 | 0.2717 |
+| f_mid_b0_ghz | 1.315 | 1.083 | 1.621 |
+| f_mid_b31_ghz | 6.519 | 5.35 | 7.884 |
+| f_b13_v20_ghz | 1.806 |  | 2.175 |
+| f_b13_vlo_ghz | 1.905 |  | 2.334 |
+| f_b13_vmid_ghz | 2.017 |  | 2.476 |
+| f_b13_vhi_ghz | 2.119 |  | 2.606 |
+| f_b13_v80_ghz | 2.192 |  | 2.719 |
+| f_b18_v20_ghz | 2.261 |  |  |
+| f_b18_vlo_ghz | 2.387 |  |  |
+| f_b18_vmid_ghz | 2.531 |  |  |
+| f_b18_vhi_ghz | 2.663 |  |  |
+| f_b18_v80_ghz | 2.757 |  |  |
+| f_b21_v20_ghz | 2.657 | 2.24 |  |
+| f_b21_vlo_ghz | 2.807 | 2.334 |  |
+| f_b21_vmid_ghz | 2.979 | 2.469 |  |
+| f_b21_vhi_ghz | 3.136 | 2.589 |  |
+| f_b21_v80_ghz | 3.25 | 2.655 |  |
+| f_b24_v20_ghz | 3.209 | 2.712 |  |
+| f_b24_vlo_ghz | 3.392 | 2.827 |  |
+| f_b24_vmid_ghz | 3.603 | 2.993 |  |
+| f_b24_vhi_ghz | 3.796 | 3.141 |  |
+| f_b24_v80_ghz | 3.936 | 3.223 |  |
+| bank_a_ps | 149.5 | 181.8 | 125.8 |
+| bank_b_ps | 18.24 | 21.48 | 14.71 |
+| bank_c_fs | 49.16 | 79.52 | 37.69 |
+| bank_fit_err_pct | 2.537 | 2.73 | 0.7837 |
+| kr1_per_v | 0.2738 | 0.2473 | 0.2929 |
+| kr2_per_v2 | -0.06636 | -0.07347 | -0.08292 |
+| kr_fit_err_pct | 0.2994 | 0.2323 | 0.2875 |
+| ring_points | 29 | 27 | 26 |
+| ring_decks | 5 | 5 | 4 |
+| ring_vce_max_v | 1.131 | 1.064 | 1.172 |
+| run_ring_s | 132 | 108 | 106 |
+| run_pump_s | 24 | 27 | 29 |
+| run_logic_s | 35 | 33 | 33 |
+| pred_band_m4 | 13 | 17 | 7 |
+| pred_kv_count_m4 | 14 | 13 | 14 |
+| pred_trim_m4 | 20 | 22 | 20 |
+| pred_band_m5 | 18 | 21 | 13 |
+| pred_kv_count_m5 | 14 | 13 | 14 |
+| pred_trim_m5 | 20 | 22 | 20 |
+| pred_band_m6 | 21 | 24 | 17 |
+| pred_kv_count_m6 | 14 | 14 | 14 |
+| pred_trim_m6 | 20 | 20 | 20 |
+| pred_band_m7 | 24 | 26 | 20 |
+| pred_kv_count_m7 | 14 | 14 | 14 |
+| pred_trim_m7 | 20 | 20 | 20 |
+| lock_us_m4 | 12.11 | 12.65 | 12.65 |
+| lock_offset_m4_ps | -4.794 | -2.821 | 2.034 |
+| lock_band_m4 | 13 | 17 | 7 |
+| lock_kv_m4 | 15 | 13 | 15 |
+| lock_trim_m4 | 19 | 22 | 19 |
+| lock_host_passed_m4 | 1 | 1 | 1 |
+| lock_us_m5 | 12.65 | 12.76 | 12.65 |
+| lock_offset_m5_ps | 2.051 | 6.837 | 0.42 |
+| lock_band_m5 | 18 | 21 | 13 |
+| lock_kv_m5 | 14 | 12 | 14 |
+| lock_trim_m5 | 20 | 24 | 20 |
+| lock_host_passed_m5 | 1 | 1 | 1 |
+| lock_us_m6 | 12.19 | 12.6 | 12.25 |
+| lock_offset_m6_ps | 2.844 | 8.166 | 2.828 |
+| lock_band_m6 | 21 | 24 | 17 |
+| lock_kv_m6 | 15 | 13 | 14 |
+| lock_trim_m6 | 19 | 22 | 20 |
+| lock_host_passed_m6 | 1 | 1 | 1 |
+| lock_us_m7 | 12.25 | 12.69 | 12.24 |
+| lock_offset_m7_ps | -6.378 | 27.62 | 2.717 |
+| lock_band_m7 | 24 | 26 | 20 |
+| lock_kv_m7 | 14 | 13 | 14 |
+| lock_trim_m7 | 20 | 22 | 20 |
+| lock_host_passed_m7 | 1 | 1 | 1 |
+| lock_us | 12.65 | 12.76 | 12.65 |
+| extra_curves | 0 | 0 | 0 |
+| vlock_m4_v | 0.5695 | 0.5834 | 0.6402 |
+| kv_lock_m4_mhz_per_v | 545.4 | 482.9 | 567.1 |
+| vlock_m5_v | 0.5565 | 0.62 | 0.6653 |
+| kv_lock_m5_mhz_per_v | 705.6 | 597.2 | 706.5 |
+| vlock_m6_v | 0.6262 | 0.5773 | 0.6939 |
+| kv_lock_m6_mhz_per_v | 814.8 | 756.4 | 843.8 |
+| vlock_m7_v | 0.5012 | 0.6075 | 0.6962 |
+| kv_lock_m7_mhz_per_v | 1059 | 857.7 | 993.4 |
+| icp_trim_m4_ua | 89.63 | 94 | 98.39 |
+| fu_n16_mhz | 1.932 | 1.872 | 2.218 |
+| peak_n16_db | 0.8901 | 0.8137 | 0.872 |
+| bw_n16_mhz | 3.038 | 2.979 | 3.539 |
+| pm_n16_deg | 63.82 | 63.28 | 62.49 |
+| icp_trim_m7_ua | 93.62 | 94 | 102.9 |
+| fu_n28_mhz | 2.204 | 1.897 | 2.309 |
+| peak_n28_db | 0.8165 | 0.8067 | 0.8505 |
+| bw_n28_mhz | 3.538 | 3.025 | 3.706 |
+| pm_n28_deg | 62.24 | 63.11 | 61.97 |
+| tf_step_error_pct | 0.9036 | 0.7076 | 0.817 |
+| tf_step_error_edge | 16 | 20 | 15 |
+| tf_step_first_ps | -200 | -200 | -200 |
+| tf_step_lock_offset_ps | -2.36 | -2.273 | -2.405 |
+| run_tf_step_s | 32 | 23 | 24 |
+| time_s | 267 | 194.9 | 219.4 |
+| cpu_s | 275.9 | 270.6 | 265.3 |
+| f_b17_v20_ghz |  | 1.812 | 2.583 |
+| f_b17_vlo_ghz |  | 1.886 | 2.775 |
+| f_b17_vmid_ghz |  | 1.993 | 2.947 |
+| f_b17_vhi_ghz |  | 2.088 | 3.104 |
+| f_b17_v80_ghz |  | 2.14 | 3.243 |
+| f_b26_v20_ghz |  | 3.14 |  |
+| f_b26_vlo_ghz |  | 3.274 |  |
+| f_b26_vmid_ghz |  | 3.466 |  |
+| f_b26_vhi_ghz |  | 3.637 |  |
+| f_b26_v80_ghz |  | 3.731 |  |
+| f_b7_v20_ghz |  |  | 1.757 |
+| f_b7_vlo_ghz |  |  | 1.883 |
+| f_b7_vmid_ghz |  |  | 1.996 |
+| f_b7_vhi_ghz |  |  | 2.098 |
+| f_b7_v80_ghz |  |  | 2.188 |
+| f_b20_v20_ghz |  |  | 3.007 |
+| f_b20_vlo_ghz |  |  | 3.233 |
+| f_b20_vmid_ghz |  |  | 3.435 |
+| f_b20_vhi_ghz |  |  | 3.621 |
+| f_b20_v80_ghz |  |  | 3.784 |
 
 ### model_loop
 
-Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit d8c5ca9dfc.
 Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 
 | figure | tt_t27 |
@@ -359,12 +614,12 @@ Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 | fdiv_mhz | 125 |
 | vctrl_v | 0.6038 |
 | locked | 1 |
-| time_s | 6 |
-| cpu_s | 5.6 |
+| time_s | 9.6 |
+| cpu_s | 9.3 |
 
 ### outbuf
 
-Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -383,12 +638,12 @@ Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 | fall_ps | 33.5 | 37.9 | 30.4 |
 | power_mw | 7.209 | 6.264 | 8.015 |
 | vce_max_v | 1.132 | 1.063 | 1.174 |
-| time_s | 83.8 | 73.6 | 24.6 |
-| cpu_s | 22.4 | 24.3 | 24.4 |
+| time_s | 43.6 | 21.5 | 26.6 |
+| cpu_s | 20.4 | 21.2 | 22.3 |
 
 ### pfd
 
-Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >= -5 and <= 5, en_hold_ok >= 1, ref_rx_delay_ps <= 150.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -406,12 +661,12 @@ Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >=
 | lock_offset_ps | 1.5 | 2.3 | 0.2 |
 | mismatch_mean_ps | 0.72 |  |  |
 | mismatch_sigma_ps | 6.31 |  |  |
-| time_s | 338.8 | 96.8 | 134.8 |
-| cpu_s | 169.7 | 76.4 | 72.3 |
+| time_s | 248.6 | 66.2 | 62.2 |
+| cpu_s | 159.3 | 65.8 | 61.7 |
 
 ### power
 
-Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/power.py).
+Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc.
 
 | figure | tt_t27 |
 |---|---|
@@ -438,12 +693,12 @@ Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit f20d1db69
 | total_mw | 24.45 |
 | stopped_early | 1 |
 | locked | 1 |
-| time_s | 2861 |
-| cpu_s | 2855 |
+| time_s | 2846 |
+| cpu_s | 2835 |
 
 ### preset
 
-Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -461,26 +716,37 @@ Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 | leak_na | 0.3782 | 3.896 | 1.044 |
 | leak_vs_na | 0.2436 | 2.537 | 0.674 |
 | leak_cc_na | 0.27 | 3.48 | 0.75 |
-| time_s | 178.2 | 285.6 | 207.5 |
-| cpu_s | 177.9 | 179.2 | 207.3 |
+| time_s | 508.3 | 386.2 | 402.9 |
+| cpu_s | 166.3 | 159.6 | 183.8 |
+
+### reset
+
+Runs: `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit d8c5ca9dfc.
+
+| figure | tt_t27 |
+|---|---|
+| unknown_outputs | 0 |
+| output_bits | 273 |
+| time_s | 0.1 |
+| cpu_s | 0.1 |
 
 ### step
 
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/step.py).
+Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | kv_counted_mhz_per_v | 939.6 | 877.4 | 1029 |
 | trim_code | 21 | 22 | 19 |
-| run_fit_lo_s | 161 | 98 | 127 |
+| run_fit_lo_s | 234 | 115 | 202 |
 | run_fit_lo_ns | 100 | 100 | 100 |
 | run_fit_lo_maxstep_ps | 10 | 10 | 15 |
-| run_fit_hi_s | 339 | 387 | 272 |
+| run_fit_hi_s | 475 | 312 | 154 |
 | run_fit_hi_ns | 100 | 100 | 100 |
 | run_fit_hi_maxstep_ps | 10 | 10 | 15 |
-| run_blocks_s | 328 | 133 | 316 |
+| run_blocks_s | 364 | 429 | 331 |
 | run_blocks_ns | 825 | 825 | 825 |
-| run_caps_s | 1 | 1 | 1 |
+| run_caps_s | 1 | 1 | 2 |
 | fit_vlock_v | 0.7285 | 0.5895 | 0.6948 |
 | fit_kv_mhz_per_v | 30.19 | 30.13 | 34.32 |
 | fit_kv2_mhz_per_v2 | 0 | 0 | 0 |
@@ -506,9 +772,9 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 | c_cf_pf | 2.336 | 2.543 | 2.135 |
 | c_cc_pf | 150.2 | 165.2 | 135.2 |
 | ron_ohm | 167.6 | 367.5 | 120.7 |
-| run_settle_s | 636 | 508 | 645 |
+| run_settle_s | 588 | 455 | 616 |
 | run_settle_ns | 953 | 793 | 913 |
-| run_variant_s | 822 | 526 | 341 |
+| run_variant_s | 400 | 697 | 259 |
 | run_variant_ns | 651 | 651 | 651 |
 | step_time_ns | 783 | 623 | 743 |
 | settle_ns | 754 | 594 | 714 |
@@ -547,7 +813,7 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 | lock_vo_move_mv | 0.843 | 11.8 | 0.4127 |
 | lock_ref_rise_ps | 37.51 | 51.25 | 28.44 |
 | lock_div_rise_ps | 27.74 | 37.32 | 21.33 |
-| run_model_s | 15 | 12 | 13 |
+| run_model_s | 25 | 19 | 20 |
 | run_model_ns | 1073 | 873 | 913 |
 | model_step_time_ns | 903 | 703 | 743 |
 | model_settle_checks | 10 | 5 | 6 |
@@ -556,12 +822,12 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 | model_lock_offset_ps | 9.901 | 8.533 | 12.95 |
 | model_drift_ps | -4.261 | -4.252 | -4.604 |
 | model_start_offset_ps | -537.3 | -537.1 | -537.9 |
-| time_s | 1183 | 933.1 | 981.7 |
-| cpu_s | 1447 | 1123 | 1381 |
+| time_s | 1098 | 1156 | 977.3 |
+| cpu_s | 1398 | 1091 | 1335 |
 
 ### tuning
 
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit f20d1db69a (bench changed since: benches/lib/loop.py, benches/tuning.py).
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc.
 
 | figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
 |---|---|---|---|---|---|---|
@@ -611,12 +877,12 @@ Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_ho
 | drift_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
 | vce_max_v | 1.27 | 1.176 | 1.268 | 1.179 | 1.258 | 1.172 |
 | decks | 17 | 31 | 17 | 39 | 18 | 26 |
-| time_s | 1231 | 501.7 | 390.4 | 477 | 376.1 | 407.8 |
-| cpu_s | 398.2 | 431.6 | 384.3 | 471.5 | 372.1 | 404.3 |
+| time_s | 1046 | 454.1 | 397.6 | 587.3 | 457.5 | 475.8 |
+| cpu_s | 416.7 | 446.6 | 392.7 | 517.9 | 396.2 | 441.7 |
 
 ### vco_noise
 
-Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit f20d1db69a (bench changed since: benches/lib/loop.py).
+Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
 Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1, fnoise_ring_bias_hz_1mhz <= 30, fnoise_ring_bias_hz_10mhz <= 30, fnoise_ring_bias_hz_50mhz <= 30, ring_main_settle_err_pct >= -1 and <= 1, ring_latch_settle_err_pct >= -1 and <= 1, tune_err_pct_reen2us >= -1 and <= 1, tail_err_pct_reen2us >= -1 and <= 1, latch_err_pct_reen2us >= -1 and <= 1, tune_err_pct_reen20us >= -1 and <= 1, tail_err_pct_reen20us >= -1 and <= 1, latch_err_pct_reen20us >= -1 and <= 1.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -653,5 +919,5 @@ Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, 
 | tune_err_pct_reen20us | -0.3062 | -0.4259 | -0.6248 |
 | tail_err_pct_reen20us | -0.05525 | 0.1318 | -0.09305 |
 | latch_err_pct_reen20us | -0.05526 | 0.1317 | -0.09314 |
-| time_s | 359.2 | 246.4 | 194.8 |
-| cpu_s | 67.9 | 87 | 81.4 |
+| time_s | 151.1 | 120.3 | 86.9 |
+| cpu_s | 63.5 | 82.1 | 74.6 |
