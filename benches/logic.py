@@ -30,7 +30,6 @@ OFFSET_MAX_PS = 100.0   # final divided edge offset of the nominal model
 SWEEP_PS = 130.0        # the leakage sweep's offset reached each way
 STEP_PS = 200.0
 SERVO_WAIT = 64         # cycles of preset after the trim, for the FVC servo
-TREF = 8e-9
 
 
 def load_cases(path=CASE_FILE):
@@ -123,13 +122,14 @@ def check_lock(c, res, params, m, target=TARGET, lock_limit=None):
                             modelloop.changes(*res["vsel_pins"])])
     moves = moves[moves < t_run]
     if moves.size:
-        held = (t_run - moves.max()) / TREF
+        held = (t_run - moves.max()) * params.get("fref", 125e6)
         c.check(held >= SERVO_WAIT - 0.5, f"trim and vsel held {held:.1f} ref cycles before run "
                 f"rose (at least {SERVO_WAIT})")
     else:
         c.check(False, "no trim or vsel change before run rose")
-    pre_dn = modelloop.changes(*res["pins"]["preset"])
-    c.check(bool(np.any(np.abs(pre_dn - t_run) < 1e-9)), "preset fell with run's rise")
+    pre_t, pre_v = res["pins"]["preset"]
+    pre_falls = modelloop.rises(pre_t, 1 - np.asarray(pre_v))
+    c.check(bool(np.any(np.abs(pre_falls - t_run) < 1e-9)), "preset fell with run's rise")
 
 
 def window_lock(res, t0, t1):

@@ -19,6 +19,7 @@ import lockmeas  # noqa: E402
 import settle  # noqa: E402
 import tuning  # noqa: E402
 import loop_tf  # noqa: E402
+import modelloop  # noqa: E402
 
 BENCH = "model"
 CELLS = ["ref_rx", "tspc_dff", "pfd_drv", "tspc_div23", "cp", "dlf_phase", "dlf", "fvc", "vco_ctl",
@@ -397,19 +398,9 @@ def predicted_choice(params):
 
 
 # ------------------------------------------------------------------ lock time
-class ModelLoopMissing(coedra.BenchError):
-    pass
-
-
 def lock_times(params, d):
     """The logic's own lock run at each M in the behavioural loop, two at a time: {m: modelloop's
     result}. Fails on a run with no lock time, band, trim or Kv count."""
-    try:
-        import modelloop
-    except ImportError as e:
-        raise ModelLoopMissing("lock_us: the behavioural loop with the logic (benches/lib/"
-                               "modelloop.py) is not in this tree, so lock time and the logic's "
-                               "own band and trim are not measured") from e
     # the loop takes the shared keys only; the measured curves stay the transfer function's
     model = {k: v for k, v in params.items() if k in modelloop.REQUIRED or k in modelloop.DEFAULTS}
     logic_so = modelloop.build_logic(d / "logic")
@@ -618,25 +609,20 @@ def run(corner):
         fig(f"pred_band_m{m}", pred[m]["band"], "{:d}")
         fig(f"pred_kv_count_m{m}", pred[m]["kv"], "{:d}")
         fig(f"pred_trim_m{m}", pred[m]["trim"], "{:d}")
-    missing = None
-    try:
-        locks = lock_times(params, d)
-    except ModelLoopMissing as e:
-        missing, locks = e, None
-    choice = {m: (pred[m]["band"], pred[m]["trim"]) for m in M_RANGE}
+    locks = lock_times(params, d)
+    choice = {}
     host_fails = []
-    if locks:
-        for m, r in locks.items():
-            fig(f"lock_us_m{m}", r["lock_us"])
-            fig(f"lock_offset_m{m}_ps", r["offset_ps"])
-            fig(f"lock_band_m{m}", r["band"], "{:d}")
-            fig(f"lock_kv_m{m}", r["kv"], "{:d}")
-            fig(f"lock_trim_m{m}", r["trim"], "{:d}")
-            fig(f"lock_host_passed_m{m}", int(bool(r["passed"])), "{:d}")
-            if not r["passed"]:
-                host_fails.append(f"M = {m}: " + "; ".join(r["fails"]))
-            choice[m] = (int(r["band"]), int(r["trim"]))
-        fig("lock_us", loop_tf.worst({m: r["lock_us"] for m, r in locks.items()})[1])
+    for m, r in locks.items():
+        fig(f"lock_us_m{m}", r["lock_us"])
+        fig(f"lock_offset_m{m}_ps", r["offset_ps"])
+        fig(f"lock_band_m{m}", r["band"], "{:d}")
+        fig(f"lock_kv_m{m}", r["kv"], "{:d}")
+        fig(f"lock_trim_m{m}", r["trim"], "{:d}")
+        fig(f"lock_host_passed_m{m}", int(bool(r["passed"])), "{:d}")
+        if not r["passed"]:
+            host_fails.append(f"M = {m}: " + "; ".join(r["fails"]))
+        choice[m] = (int(r["band"]), int(r["trim"]))
+    fig("lock_us", loop_tf.worst({m: r["lock_us"] for m, r in locks.items()})[1])
 
     # a band that the logic kept and the prediction did not gets its own curve
     extra = sorted({choice[m][0] for m in M_RANGE} - set(ring["curves"]))
@@ -669,8 +655,6 @@ def run(corner):
     fig("tf_step_first_ps", check["first"] * 1e12)
     fig("tf_step_lock_offset_ps", check["lock_offset"] * 1e12)
     fig("run_tf_step_s", wall_step, "{:.0f}")
-    if missing:
-        raise missing
     if host_fails:
         raise coedra.BenchError("the logic's host failed its lock case: " + " | ".join(host_fails))
 

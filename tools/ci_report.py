@@ -21,23 +21,23 @@ print((ROOT / "signoff" / "pending").read_text().rstrip())
 pending = {l.split()[0] for l in (ROOT / "signoff" / "pending").read_text().splitlines()
            if l.strip() and not l.startswith("#")}
 figures = {}   # bench -> run -> name -> [values]
-for log in sorted(OUT.glob("spec/*/*/command.log")):
-    bench, run = log.parent.parent.name, log.parent.name.replace("_temp_", "_t")
+
+
+def read_log(log, bench, run):
     vals = figures.setdefault(bench, {}).setdefault(run, {})
     for line in log.read_text().splitlines():
         m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
         if m:
             vals.setdefault(m.group(1), []).append(float(m.group(2)))
+
+
+for log in sorted(OUT.glob("spec/*/*/command.log")):
+    read_log(log, log.parent.parent.name, log.parent.name.replace("_temp_", "_t"))
 if not figures:
     sys.exit("ci_report: no run log under build/signoff/coedra/spec")
 # the planted faults' runs, every bench of each fault under "faults"
 for log in sorted(OUT.glob("faults/*/run/spec/*/*/command.log")):
-    run = f"{log.parents[4].name}/{log.parent.parent.name}/{log.parent.name}"
-    vals = figures.setdefault("faults", {}).setdefault(run, {})
-    for line in log.read_text().splitlines():
-        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
-        if m:
-            vals.setdefault(m.group(1), []).append(float(m.group(2)))
+    read_log(log, "faults", f"{log.parents[4].name}/{log.parent.parent.name}/{log.parent.name}")
 
 print("==== bench run times (time_s wall and cpu_s of its ngspice runs, each bench's own)")
 missing = []
