@@ -56,14 +56,14 @@ terms (3 sigma) add as root-sum-square.
 | logic_hold_slow | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_setup_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_hold_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
-| logic_bench | <= 0 | 0 (0 .. 0, 1) | RTL in the model | met | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc |
-| logic_cases | >= 10 | 20 (20 .. 20, 1) | RTL in the model | met | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc |
+| logic_bench | <= 0 | 0 (0 .. 0, 1) | RTL in the model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc (bench changed since: benches/logic.py) |
+| logic_cases | >= 10 | 20 (20 .. 20, 1) | RTL in the model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc (bench changed since: benches/logic.py) |
 | logic_reset | <= 0 | 0 (0 .. 0, 1) | RTL | met | `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit d8c5ca9dfc |
-| bw_n16 | >= 2 and <= 5 MHz | 2.979 (2.979 .. 3.539, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| bw_n28 | >= 2 and <= 5 MHz | 3.025 (3.025 .. 3.706, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| pm_n16 | >= 45 deg | 62.49 (62.49 .. 63.82, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| pm_n28 | >= 45 deg | 61.97 (61.97 .. 63.11, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| lock_time | <= 15 us | 12.76 (12.65 .. 12.76, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
+| bw_n16 | >= 2 and <= 5 MHz | 2.979 (2.979 .. 3.539, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
+| bw_n28 | >= 2 and <= 5 MHz | 3.025 (3.025 .. 3.706, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
+| pm_n16 | >= 45 deg | 62.49 (62.49 .. 63.82, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
+| pm_n28 | >= 45 deg | 61.97 (61.97 .. 63.11, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
+| lock_time | <= 15 us | 12.76 (12.65 .. 12.76, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
 | static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built; the step bench's settling circuit that it would take now has divm's output stage on div and splits its offset into detector, pump, FVC and rest terms (notes: loop static offset terms) | none |
 
 ## Bench figures by run
@@ -349,7 +349,7 @@ Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mis
 
 ### logic
 
-Runs: `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc (bench changed since: benches/logic.py).
 
 | figure | tt_t27 |
 |---|---|
@@ -423,7 +423,7 @@ Runs: `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9df
 
 ### model
 
-Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py).
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
