@@ -233,6 +233,28 @@ def analog_checks(name, spec, params, res, lock_limit):
                                      ("preset high", pre_rise)):
                         dt = (ts[0] - t_off) * 1e9 if ts else math.inf
                         c.check(dt <= 100, f"{what} {dt:.0f} ns after the disable (ref stopped)")
+        elif name == "ref_return":
+            gap = modelloop.CASE_STIMULUS["ref_return"]["ref_gap"]
+            ref = np.asarray(res["ref"])
+            late = ref[ref > t_act]
+            steps = np.diff(late)
+            if not len(steps) or steps.max() < gap / 2:
+                c.check(False, "no stop of the reference after the stimulus")
+            else:
+                k = int(np.argmax(steps))
+                c.check(abs(steps[k] - gap - tref) <= tref / 2,
+                        f"reference away {steps[k] * 1e6:.3f} us (gap {gap * 1e6:g} us and a period)")
+                t_back = late[k + 1]
+                try:
+                    w = window_lock(res, t_back, res["t_end"])
+                except modelloop.ModelLoopError as e:
+                    w, why = None, f" ({e})"
+                else:
+                    why = ""
+                c.check(w is not None, f"lock again after the reference's return{why}")
+                if w:
+                    c.figure("relock_us", w[0])
+                    c.check(w[0] <= lock_limit, f"lock again {w[0]:.2f} us after the return")
         elif name == "m_refused":
             rises = [t for t, v in zip(pre_t, pre_v) if t > t_act and v == 1]
             c.check(not rises, "preset not raised by the refused write")

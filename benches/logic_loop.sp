@@ -12,14 +12,16 @@ vdd vdd 0 {vdd}
 * reference, 50 ps edges: rising edges cross mid swing at ref_t0 + k tref, refb's ref_step
 * later. Each is the sum of two pulses of 25 ps edges, so that the crossing (1 mV past mid swing)
 * is a breakpoint and the bridge sees each edge there. After the host's stimulus ref follows
-* refb; ref_stop stops it there, ref_off from the start.
+* refb; ref_stop stops it there, ref_off from the start. A ref_gap brings refa back that long after
+* the stimulus (the ramp node below), a whole number of periods so in the low phase.
 .param va={vdd*(1-ref_off)/2} vb={vdd*(1-ref_stop)/2} tb={ref_t0+ref_step}
+.param gap={ref_gap > 0 ? ref_gap : 1}
 .param da={va*2m/vdd} db={vb*2m/vdd} pw={tref/2-25p}
 vra1 ra1 0 pulse(0 {va+da} {ref_t0-25p} 25p 25p {pw} {tref})
 vra2 ra2 0 pulse(0 {va-da} {ref_t0} 25p 25p {pw} {tref})
 vrb1 rb1 0 pulse(0 {vb+db} {tb-25p} 25p 25p {pw} {tref})
 vrb2 rb2 0 pulse(0 {vb-db} {tb} 25p 25p {pw} {tref})
-bref ref 0 v = v(stim) < {vdd/2} ? v(ra1) + v(ra2) : v(rb1) + v(rb2)
+bref ref 0 v = (v(stim) < {vdd/2} || v(ramp) > {gap}) ? v(ra1) + v(ra2) : v(rb1) + v(rb2)
 
 * host clock, asynchronous to ref, and host reset
 vhclk hclk 0 pulse(0 {vdd} {hclk_t0} 100p 100p {hclk_per/2-100p} {hclk_per})

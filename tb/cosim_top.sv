@@ -43,7 +43,7 @@ module cosim_top (
 
     // program steps
     typedef enum logic [3:0] {
-        END, WRITE, CHECK, WAIT, HOLD, IDLE, MARK, STIM, PINS, SAVE, SAME
+        END, WRITE, CHECK, WAIT, HOLD, IDLE, MARK, STIM, PINS, SAVE, SAME, RELOCK
     } op_t;
 
     // registers
@@ -55,6 +55,8 @@ module cosim_top (
                             SEARCHED = 16'h0008, NOFIT = 16'h0010, TIMEOUT = 16'h0020,
                             REFUSED = 16'h0040, KVFAIL = 16'h0080,
                             FLAGS = LOST | NOREF | NOFIT | TIMEOUT | REFUSED | KVFAIL;
+    // the sequencer's state code of LOCKED
+    localparam logic [3:0] S_LOCKED = 4'd6;
     // pins word of PINS: {m, vsel, run, preset, en}
     localparam logic [15:0] P_EN = 16'h01, P_PRESET = 16'h02, P_RUN = 16'h04;
     // hclk cycles (about 50 MHz)
@@ -67,7 +69,9 @@ module cosim_top (
     string       what;
 
     // One case's program: step `step` of case `case_number`. Mask and value are those of the
-    // read (or of the pins word); cycles is the time-out of WAIT, the length of HOLD and IDLE.
+    // read (or of the pins word); cycles is the time-out of WAIT and RELOCK, the length of HOLD
+    // and IDLE. RELOCK is a WAIT that fails on a match read before the sequencer has left LOCKED
+    // and come back to it.
     task automatic put(input op_t o, input logic [3:0] a, input logic [15:0] mk,
                        input logic [15:0] v, input logic [15:0] c, input string s);
         op = o; addr = a; mask = mk; value = v; cycles = c; what = s;
@@ -291,6 +295,22 @@ module cosim_top (
             6: put(HOLD, STATUS, LOCK | NOREF, NOREF, 16'(1 * US), "no reference held");
             default: ;
             endcase
+        // 21 ref_return: reference stopped in lock, back with enable still high
+        5'd21:
+            case (step)
+            0: put(MARK, 0, 0, 0, 0, "enable");
+            1: put(WRITE, CTRL, 0, 16'h1, 0, "enable");
+            2: put(WAIT, STATUS, LOCK, LOCK, 16'(15 * US), "lock within 15 us of enable");
+            3: put(HOLD, STATUS, LOCK | FLAGS, LOCK, 16'(US / 2), "lock held 0.5 us");
+            4: put(MARK, 0, 0, 0, 0, "stimulus");
+            5: put(STIM, 0, 0, 0, 0, "stimulus");
+            6: put(WAIT, STATUS, LOCK | NOREF, NOREF, 16'(1 * US), "no reference set and lock clear within 1 us");
+            7: put(RELOCK, STATUS, LOCK, LOCK, 16'(20 * US),
+                   "no lock read before the sequencer is back in LOCKED, lock within 20 us");
+            8: put(CHECK, STATUS, LOST | NOREF | SEARCHED, LOST | SEARCHED,
+                   0, "reference back, loss of lock sticky, search done");
+            default: ;
+            endcase
         default:
             if (step == 0) put(CHECK, STATUS, 16'hFFFF, 16'hDEAD, 0, "a case number with no program");
         endcase
@@ -304,7 +324,12 @@ module cosim_top (
     logic [15:0] saved [16];
     logic [7:0]  failures;
     logic [6:0]  pins;
+    logic        seq_locked, seq_left, seq_back, early_read;
     assign pins = {m, vsel, run, preset, en};
+
+    // the sequencer's own state, for RELOCK
+    assign seq_locked = logic_0.state_code == S_LOCKED;
+    assign seq_back   = seq_left && seq_locked;
 
     always_ff @(posedge hclk or negedge hrst_n)
         if (!hrst_n) begin
@@ -312,6 +337,7 @@ module cosim_top (
             hwe <= 1'b0; haddr <= STATUS; hwdata <= 16'h0;
             stim_request <= 1'b0; mark <= 1'b0; done <= 1'b0; fail <= 1'b0;
             status_seen <= 8'h0; failures <= 0;
+            seq_left <= 1'b0; early_read <= 1'b0;
             for (int i = 0; i < 16; i++) saved[i] <= 16'h0;
         end else begin
             hwe <= 1'b0;
@@ -345,9 +371,10 @@ module cosim_top (
                 IDLE: begin
                     count <= cycles; haddr <= STATUS; settle <= 0; phase <= IDLING;
                 end
-                default: begin   // CHECK, WAIT, HOLD, SAVE, SAME
+                default: begin   // CHECK, WAIT, HOLD, SAVE, SAME, RELOCK
                     haddr <= addr; settle <= 0; count <= cycles;
-                    phase <= (op == WAIT || op == HOLD) ? POLL : READ;
+                    seq_left <= 1'b0; early_read <= 1'b0;
+                    phase <= (op == WAIT || op == HOLD || op == RELOCK) ? POLL : READ;
                 end
                 endcase
             READ:
@@ -374,9 +401,20 @@ module cosim_top (
                     endcase
                     step <= step + 1; phase <= FETCH;
                 end
-            POLL:
+            POLL: begin
+                if (!seq_locked) seq_left <= 1'b1;
                 if (settle >= 2'd2) begin
-                    if (op == WAIT && (hrdata & mask) == value) begin
+                    if (op == RELOCK && (hrdata & mask) == value && !seq_back) begin
+                        // the first early read fails the step; the wait goes on to the relock
+                        if (!early_read) begin
+                            $display("FAIL case %0d step %0d (%s): reg 0x%01h = 0x%04h under mask 0x%04h with the sequencer in state %0d, %0d cycles before the end",
+                                     case_number, step, what, addr, hrdata, mask, logic_0.state_code, count);
+                            fail <= 1'b1; failures <= failures + 1;
+                        end
+                        early_read <= 1'b1;
+                        if (count == 0) begin step <= step + 1; phase <= FETCH; end
+                        else count <= count - 1;
+                    end else if ((op == WAIT || op == RELOCK) && (hrdata & mask) == value) begin
                         step <= step + 1; phase <= FETCH;
                     end else if (op == HOLD && (hrdata & mask) != value) begin
                         $display("FAIL case %0d step %0d (%s): reg 0x%01h = 0x%04h under mask 0x%04h, expected 0x%04h, %0d cycles before the end",
@@ -384,7 +422,7 @@ module cosim_top (
                         fail <= 1'b1; failures <= failures + 1;
                         step <= step + 1; phase <= FETCH;
                     end else if (count == 0) begin
-                        if (op == WAIT) begin
+                        if (op == WAIT || op == RELOCK) begin
                             $display("FAIL case %0d step %0d (%s): timed out, reg 0x%01h = 0x%04h under mask 0x%04h, expected 0x%04h",
                                      case_number, step, what, addr, hrdata, mask, value);
                             fail <= 1'b1; failures <= failures + 1;
@@ -392,6 +430,7 @@ module cosim_top (
                         step <= step + 1; phase <= FETCH;
                     end else count <= count - 1;
                 end
+            end
             IDLING:
                 if (count == 0) begin step <= step + 1; phase <= FETCH; end
                 else count <= count - 1;

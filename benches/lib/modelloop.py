@@ -42,21 +42,24 @@ DEFAULTS = {
 }
 
 # The host's programs (tb/cosim_top.sv) by case name, and each case's stimulus after the host's
-# request: a reference step (s), the reference stopped, no reference at all, a relative jump of
-# the oscillator's frequency, a leakage out of vs sweeping one sine period (A, s).
+# request: a reference step (s), the reference stopped (for ref_gap seconds when that is set), no
+# reference at all, a relative jump of the oscillator's frequency, a leakage out of vs sweeping one
+# sine period (A, s).
 CASES = {
     "m4": 1, "m5": 2, "m6": 3, "m7": 4,
     "band_bottom": 5, "band_top": 6, "below_band0": 7, "above_band31": 8,
     "kv_low": 9, "kv_high": 10, "kv_fail": 11,
     "offset_sweep": 12, "ref_step": 13, "relock": 14, "ref_loss": 15,
     "m_refused": 16, "restart": 17, "lock_poll": 18, "disable_noref": 19, "enable_noref": 20,
+    "ref_return": 21,
 }
-STIMULUS = {"ref_step": 0.0, "ref_stop": 0, "ref_off": 0, "fjump": 0.0, "leak_amp": 0.0,
-            "leak_period": 4e-6}
+STIMULUS = {"ref_step": 0.0, "ref_stop": 0, "ref_gap": 0.0, "ref_off": 0, "fjump": 0.0,
+            "leak_amp": 0.0, "leak_period": 4e-6}
 CASE_STIMULUS = {
     "ref_step": {"ref_step": 200e-12},
     "ref_loss": {"ref_stop": 1},
     "disable_noref": {"ref_stop": 1},
+    "ref_return": {"ref_stop": 1, "ref_gap": 3e-6},
     "enable_noref": {"ref_off": 1},
     "relock": {"fjump": 0.2},
     "offset_sweep": {"leak_amp": 1.7e-6, "leak_period": 4e-6},

@@ -126,3 +126,7 @@ t_stop = 17.5e-6
 
 [case.enable_noref]
 t_stop = 7.5e-6
+
+# the reference stopped 3 us in lock, then back with enable still high
+[case.ref_return]
+t_stop = 33.5e-6
