@@ -581,3 +581,9 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - A logic bench case that polls lock right after a write of M.
      - Covered: lock_poll in the logic bench of the sign-off run on a clean clone at commit d8c5ca9 reads lock clear at the first read after a write of M = 6, and
        lock at M = 6 12.0 us after the write.
+   * - Ref return
+     - Lock read 1 just after the reference returned, from a stale snapshot.
+     - medium
+     - After no reference, lock stays clear until a snapshot shows no lock.
+     - Logic bench case ref_return.
+     - Covered by a hand run of the logic bench.

@@ -4,7 +4,9 @@
 // status snapshot through a second handshake, which carries the acknowledgement of the last
 // transfer, so the registers read without the reference and host-visible lock stays clear from a
 // write of M, enable or restart until the snapshot that answers it. No snapshot within 256 hclk
-// cycles while enabled sets no reference.
+// cycles while enabled sets no reference. After no reference from the monitor, lock stays clear
+// until a snapshot shows the sequencer out of lock, because the first snapshots taken when the
+// reference returns still show the state from before the loss.
 module regs (
     // host
     input  logic        hclk,
@@ -53,7 +55,7 @@ module regs (
     logic [9:0]  host_wait;
     logic [9:0]  host_target [4];
     logic        refused, loss_sticky;
-    logic        dirty, busy, transfer_toggle, lock_hold;
+    logic        dirty, busy, transfer_toggle, lock_hold, lock_stale;
     logic [SETTINGS-1:0] transfer;
     logic [STATUS-1:0]   copy;
     logic        snapshot_seen, snapshot_toggle_host, no_reference_host;
@@ -67,7 +69,7 @@ module regs (
     logic                transfer_seen, transfer_sync, settings_ack;
     logic                snapshot_toggle_ref, snapshot_ack;
     logic [STATUS-1:0]   snapshot;
-    logic                snapshot_loss;
+    logic                snapshot_loss, snapshot_lock;
 
     // snapshot fields as copied
     logic        copy_lock, copy_loss, copy_searched, copy_no_fit, copy_timeout, copy_kv_fail;
@@ -77,6 +79,7 @@ module regs (
     logic [7:0]  copy_count, copy_kv;
     assign {copy_ack, copy_lock, copy_loss, copy_searched, copy_no_fit, copy_timeout, copy_kv_fail,
             copy_state, copy_band, copy_trim, copy_count, copy_kv} = copy;
+    assign snapshot_lock = snapshot[STATUS-2];
     assign snapshot_loss = snapshot[STATUS-3];
 
     // write decode
@@ -136,6 +139,7 @@ module regs (
             transfer_toggle <= 1'b0;
             transfer        <= {1'b0, 1'b0, 2'd3, 5'd0, 10'd128, 10'd317, 1'b0, 1'b0};
             lock_hold       <= 1'b0;
+            lock_stale      <= 1'b0;
             snapshot_seen   <= 1'b0;
             copy            <= '0;
             watchdog        <= '0;
@@ -151,6 +155,10 @@ module regs (
                 busy <= 1'b0;
             end
             lock_hold <= hold_now || (lock_hold && (dirty || busy));
+
+            // a lost reference
+            if (no_reference_host)                       lock_stale <= 1'b1;
+            else if (snapshot_arrives && !snapshot_lock) lock_stale <= 1'b0;
 
             if (snapshot_arrives) begin
                 copy          <= snapshot;
@@ -172,7 +180,8 @@ module regs (
     logic [15:0] status_word;
     assign status_word = {4'd0, copy_state, copy_kv_fail, refused, copy_timeout, copy_no_fit,
                           copy_searched, no_reference_host || no_answer, loss_sticky,
-                          copy_lock && !lock_hold && !no_reference_host && !no_answer};
+                          copy_lock && !lock_hold && !lock_stale && !no_reference_host &&
+                          !no_answer};
 
     always_comb
         case (haddr)

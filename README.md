@@ -18,7 +18,7 @@ reference monitor) is synthesisable SystemVerilog, linted by `make lint` (Verila
 synthesised to the kit's standard cells by `make synth` (Yosys). The model bench runs the logic by
 Verilator through d_cosim in the behavioural loop, with each block's parameters measured at the
 corner, for lock time, and the trimmed loop's transfer function for bandwidth and margin; the
-logic bench runs 20 cases of the logic in that loop, and the reset bench (Icarus) every output
+logic bench runs 21 cases of the logic in that loop, and the reset bench (Icarus) every output
 bit after reset. The logic's OpenROAD flow, the spur, static-phase and jitter benches, the C
 bring-up code and the drawn ring come next (signoff/pending lists them).
 
