@@ -148,8 +148,9 @@ module cosim_top (
             5: put(PINS, 0, P_RUN | P_PRESET | P_EN, P_PRESET | P_EN, 0, "preset held, run low");
             default: ;
             endcase
-        // 12 offset_sweep, 13 ref_step: lock kept while the stimulus moves the edge
-        5'd12, 5'd13:
+        // 12 offset_sweep, 13 ref_step: lock kept while the stimulus moves the edge;
+        // 21 ref_return: reference stopped in lock, back with enable still high
+        5'd12, 5'd13, 5'd21:
             case (step)
             0: put(MARK, 0, 0, 0, 0, "enable");
             1: put(WRITE, CTRL, 0, 16'h1, 0, "enable");
@@ -157,9 +158,22 @@ module cosim_top (
             3: put(HOLD, STATUS, LOCK | FLAGS, LOCK, 16'(US / 2), "lock held 0.5 us");
             4: put(MARK, 0, 0, 0, 0, "stimulus");
             5: put(STIM, 0, 0, 0, 0, "stimulus");
-            6: put(HOLD, STATUS, LOCK | FLAGS, LOCK,
-                   case_number == 5'd12 ? 16'(9 * US / 2) : 16'(2 * US),
-                   "lock held through the stimulus");
+            6:
+                if (case_number == 5'd21)
+                    put(WAIT, STATUS, LOCK | NOREF, NOREF, 16'(1 * US),
+                        "no reference set and lock clear within 1 us");
+                else
+                    put(HOLD, STATUS, LOCK | FLAGS, LOCK,
+                        case_number == 5'd12 ? 16'(9 * US / 2) : 16'(2 * US),
+                        "lock held through the stimulus");
+            7:
+                if (case_number == 5'd21)
+                    put(RELOCK, STATUS, LOCK, LOCK, 16'(20 * US),
+                        "no lock read before the sequencer is back in LOCKED, lock within 20 us");
+            8:
+                if (case_number == 5'd21)
+                    put(CHECK, STATUS, LOST | NOREF | SEARCHED, LOST | SEARCHED, 0,
+                        "reference back, loss of lock sticky, search done");
             default: ;
             endcase
         // 14 relock: a large jump of the oscillator's frequency, loss of lock and a new lock
@@ -293,22 +307,6 @@ module cosim_top (
             4: put(PINS, 0, P_RUN | P_EN, 0, 0, "run and en low");
             5: put(CHECK, CTRL, 16'h1, 16'h1, 0, "CTRL readable");
             6: put(HOLD, STATUS, LOCK | NOREF, NOREF, 16'(1 * US), "no reference held");
-            default: ;
-            endcase
-        // 21 ref_return: reference stopped in lock, back with enable still high
-        5'd21:
-            case (step)
-            0: put(MARK, 0, 0, 0, 0, "enable");
-            1: put(WRITE, CTRL, 0, 16'h1, 0, "enable");
-            2: put(WAIT, STATUS, LOCK, LOCK, 16'(15 * US), "lock within 15 us of enable");
-            3: put(HOLD, STATUS, LOCK | FLAGS, LOCK, 16'(US / 2), "lock held 0.5 us");
-            4: put(MARK, 0, 0, 0, 0, "stimulus");
-            5: put(STIM, 0, 0, 0, 0, "stimulus");
-            6: put(WAIT, STATUS, LOCK | NOREF, NOREF, 16'(1 * US), "no reference set and lock clear within 1 us");
-            7: put(RELOCK, STATUS, LOCK, LOCK, 16'(20 * US),
-                   "no lock read before the sequencer is back in LOCKED, lock within 20 us");
-            8: put(CHECK, STATUS, LOST | NOREF | SEARCHED, LOST | SEARCHED,
-                   0, "reference back, loss of lock sticky, search done");
             default: ;
             endcase
         default:
