@@ -586,4 +586,4 @@ that made it. Status is covered, covered at tt, or open with what it waits for.
      - medium
      - After no reference, lock stays clear until a snapshot shows no lock.
      - Logic bench case ref_return.
-     - Covered by a hand run of the logic bench.
+     - Covered: sign-off run at commit 8d41ed3.

@@ -33,19 +33,19 @@ terms (3 sigma) add as root-sum-square.
 
 | Row | Limit | Measured (worst; range, values) | Source | Status | Runs |
 |---|---|---|---|---|---|
-| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc |
-| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc |
-| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc |
-| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc |
-| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
-| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
-| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
-| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
-| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc |
+| cycles_count | exactly 0 | 0 (0 .. 0, 3) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| cycles_correction | >= 10 ps | 61.1 (61.1 .. 148.2, 6) | schematic | met | `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| lock_tt | >= -100 and <= 100 ps | -38.2 (-38.2 .. -38.2, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 8d41ed3344 |
+| lock_tt_settled | >= -10 and <= 10 ps | -1.3 (-1.3 .. -1.3, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 8d41ed3344 |
+| power | <= 40 mW | 24.45 (24.45 .. 24.45, 1) | schematic | met | `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 8d41ed3344 |
+| closed_loop_lock | >= -100 and <= 100 ps | 20.95 (14.88 .. 20.95, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| closed_loop_settled | >= -10 and <= 10 ps | -4.994 (-4.994 .. -4.345, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| model_match | <= 20 % | 7.891 (3.677 .. 7.891, 3) | schematic, model oscillator and dividers | met | `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| band_2g0 | >= 20 and <= 80 % | 55.36 (50.21 .. 55.36, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 8d41ed3344 |
+| band_2g5 | >= 20 and <= 80 % | 56.9 (50.51 .. 56.9, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 8d41ed3344 |
+| band_3g0 | >= 20 and <= 80 % | 42.1 (42.1 .. 55.24, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 8d41ed3344 |
+| band_3g5 | >= 20 and <= 80 % | 56.25 (50.88 .. 56.25, 6) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 8d41ed3344 |
+| band_overlap | >= 15 % | 41.18 (41.18 .. 88.73, 186) | schematic | met | `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 8d41ed3344 |
 | ref_spur | <= -35 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spur bench (transistor pfd, cp, dlf, fvc, dlf_phase closed by a behavioural oscillator of the simulated gain) is not built | none |
 | ref_spur_stretch (stretch, gates nothing) | <= -45 dBc | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: not measured: the spur bench is not built | none |
 | jitter | <= 6 ps rms | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | estimate from schematic | pending: the jitter bench (.noise at the cycle's bias points, ISF from charge kicks, the loop's transfer functions) is not built | none |
@@ -56,21 +56,21 @@ terms (3 sigma) add as root-sum-square.
 | logic_hold_slow | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_setup_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
 | logic_hold_fast | >= 0 ns | none; no run at tt_t27 | routed logic | pending: as logic_routed: the flow is not built | none |
-| logic_bench | <= 0 | 0 (0 .. 0, 1) | RTL in the model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc (bench changed since: benches/logic.py) |
-| logic_cases | >= 10 | 20 (20 .. 20, 1) | RTL in the model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc (bench changed since: benches/logic.py) |
-| logic_reset | <= 0 | 0 (0 .. 0, 1) | RTL | met | `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit d8c5ca9dfc |
-| bw_n16 | >= 2 and <= 5 MHz | 2.979 (2.979 .. 3.539, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
-| bw_n28 | >= 2 and <= 5 MHz | 3.025 (3.025 .. 3.706, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
-| pm_n16 | >= 45 deg | 62.49 (62.49 .. 63.82, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
-| pm_n28 | >= 45 deg | 61.97 (61.97 .. 63.11, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
-| lock_time | <= 15 us | 12.76 (12.65 .. 12.76, 3) | model | met; STALE, bench changed since its run | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py) |
+| logic_bench | <= 0 | 0 (0 .. 0, 1) | RTL in the model | met | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit 8d41ed3344 |
+| logic_cases | >= 10 | 21 (21 .. 21, 1) | RTL in the model | met | `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit 8d41ed3344 |
+| logic_reset | <= 0 | 0 (0 .. 0, 1) | RTL | met | `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit 8d41ed3344 |
+| bw_n16 | >= 2 and <= 5 MHz | 2.979 (2.979 .. 3.539, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| bw_n28 | >= 2 and <= 5 MHz | 3.025 (3.025 .. 3.706, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| pm_n16 | >= 45 deg | 62.49 (62.49 .. 63.82, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| pm_n28 | >= 45 deg | 61.97 (61.97 .. 63.11, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
+| lock_time | <= 15 us | 12.76 (12.65 .. 12.76, 3) | model | met | `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344 |
 | static_phase_error | >= -100 and <= 100 ps | none; no run at tt_t27, ss_hot_t105, ff_cold_t-40 | schematic, model oscillator | pending: the spe bench (30 mismatch samples a corner, loop closed by a behavioural phase integrator) is not built; the step bench's settling circuit that it would take now has divm's output stage on div and splits its offset into detector, pump, FVC and rest terms (notes: loop static offset terms) | none |
 
 ## Bench figures by run
 
 ### bias
 
-Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/bias.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power_mw <= 1.5, vce_max_v <= 1.6, vce_start_max_v <= 1.6, vce_off_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -90,12 +90,12 @@ Own limits: icp_ref_ua >= 9.25 and <= 10.75, vmid_err_mv >= -10 and <= 10, power
 | vce_max_v | 1.015 | 0.8802 | 1.123 |
 | vce_start_max_v | 1.35 | 1.141 | 1.522 |
 | vce_off_max_v | 0.08021 | 0.05806 | 0.2032 |
-| time_s | 34.3 | 2 | 2.1 |
-| cpu_s | 2.1 | 2 | 2 |
+| time_s | 2.5 | 2.4 | 3.4 |
+| cpu_s | 2.4 | 2.3 | 3.3 |
 
 ### cp
 
-Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/cp.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, servo_pm_deg >= 45, mismatch_sigma_pct <= 2, mismatch_sigma_pct_vs20 <= 2, mismatch_sigma_pct_vs80 <= 2, dummy_pm_deg >= 45, gate_pm_deg >= 45, charge_swing_fc <= 1, pair_q_dev_fc <= 0.5.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -173,12 +173,12 @@ Own limits: mismatch_pct >= -1.5 and <= 1.5, icp_over_ifvc >= 47.5 and <= 52.5, 
 | dummy_offset_sigma_mv | 2.29 |  |  |
 | dummy_offset_q_3s_fc | 0.367 |  |  |
 | dummy_offset_ps_3s | 4.78 |  |  |
-| time_s | 2808 | 2128 | 495.7 |
-| cpu_s | 684.3 | 572.7 | 498.7 |
+| time_s | 3207 | 2440 | 1004 |
+| cpu_s | 762.5 | 653.1 | 563 |
 
 ### cycles
 
-Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -200,12 +200,12 @@ Runs: `signoff run signoff/coedra.toml, bench cycles` at tt_t27, ss_hot_t105, ff
 | offset_first_ps_run2 | 265.6 | 251.3 | 222.3 |
 | offset_tenth_ps_run2 | 124.6 | 119.5 | 74.1 |
 | count_error | 0 | 0 | 0 |
-| time_s | 1746 | 1520 | 2346 |
-| cpu_s | 1738 | 1497 | 2334 |
+| time_s | 2030 | 1844 | 2642 |
+| cpu_s | 2013 | 1800 | 2626 |
 
 ### divider
 
-Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/divider.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >= 1, divm5_ok >= 1, divm4_ok >= 1, duty_pct >= 45 and <= 55, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -239,12 +239,12 @@ Own limits: div2a_ok >= 1, div2b_ok >= 1, c2c_ok >= 1, divm7_ok >= 1, divm6_ok >
 | divm7_ok | 1 | 1 | 1 |
 | duty_pct | 50.48 | 53.87 | 50.14 |
 | vce_max_v | 1.284 | 1.283 | 1.286 |
-| time_s | 2258 | 2122 | 2231 |
-| cpu_s | 275.2 | 241.1 | 247.5 |
+| time_s | 3004 | 2850 | 2156 |
+| cpu_s | 328.2 | 278.5 | 279.3 |
 
 ### dlf_phase
 
-Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/dlf_phase.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -259,24 +259,24 @@ Own limits: order_ok >= 1, overlap_updn_ok >= 1, p2_end_ns <= 8.
 | min_gap_ps | 264 | 369 | 193 |
 | order_ok | 1 | 1 | 1 |
 | overlap_updn_ok | 1 | 1 | 1 |
-| time_s | 126.7 | 112.8 | 111.3 |
-| cpu_s | 109.5 | 112.6 | 111.1 |
+| time_s | 158.9 | 169.8 | 163.2 |
+| cpu_s | 158.5 | 169.3 | 156.9 |
 
 ### dr9_phases
 
-Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit d8c5ca9dfc.
+Runs: `python3 benches/dr9_phases.py --corner tt` at tt_t27, commit 8d41ed3344.
 Own limits: max_edge_diff_ps <= 100.
 
 | figure | tt_t27 |
 |---|---|
 | max_edge_diff_ps | 17.7 |
 | agree_ok | 1 |
-| time_s | 19.2 |
-| cpu_s | 19 |
+| time_s | 22.6 |
+| cpu_s | 22.3 |
 
 ### fvc
 
-Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/fvc.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, recover_high_ns <= 1024, recover_trim_ns <= 512, recover_vsel_ns <= 512, run_off_leak_fa >= -200000 and <= 200000, servo_pm_deg >= 45.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -313,12 +313,12 @@ Own limits: balance_mhz_servo >= 121.1 and <= 128.9, recover_low_ns <= 1024, rec
 | vr_off_v | 0.001745 | 0.0001963 | 0.003528 |
 | vsrv_v | 0.4232 | 0.4177 | 0.4207 |
 | vsrv_held_v | 0.4232 | 0.4303 | 0.4303 |
-| time_s | 2507 | 2453 | 2764 |
-| cpu_s | 1478 | 1607 | 1691 |
+| time_s | 2851 | 2944 | 3118 |
+| cpu_s | 1640 | 1797 | 2001 |
 
 ### fvc_mismatch
 
-Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit d8c5ca9dfc.
+Runs: `python3 benches/fvc_mismatch.py --corner tt` at tt_t27, commit 8d41ed3344.
 Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mismatch_sigma_pct_vs20 <= 2, mismatch_mean_pct_vs20 >= -1.25 and <= 1.25, mismatch_sigma_pct_vs80 <= 2, mismatch_mean_pct_vs80 >= -1.25 and <= 1.25.
 
 | figure | tt_t27 |
@@ -344,86 +344,90 @@ Own limits: mismatch_sigma_pct <= 2, mismatch_mean_pct >= -1.25 and <= 1.25, mis
 | mismatch_mean_pct_vs80 | -0.1495 |
 | mismatch_sigma_pct_vs80 | 1.36 |
 | mismatch_samples_vs80 | 30 |
-| time_s | 433.1 |
-| cpu_s | 618.4 |
+| time_s | 562.1 |
+| cpu_s | 858.1 |
 
 ### logic
 
-Runs: `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit d8c5ca9dfc (bench changed since: benches/logic.py).
+Runs: `signoff run signoff/coedra.toml, bench logic` at tt_t27, commit 8d41ed3344.
 
 | figure | tt_t27 |
 |---|---|
 | case_m4_pass | 1 |
 | case_m4_lock_us | 12.37 |
-| case_m4_cpu_s | 15.6 |
+| case_m4_cpu_s | 21.1 |
 | case_m5_pass | 1 |
 | case_m5_lock_us | 12.65 |
-| case_m5_cpu_s | 16 |
+| case_m5_cpu_s | 19.7 |
 | case_m6_pass | 1 |
 | case_m6_lock_us | 12.65 |
-| case_m6_cpu_s | 16.1 |
+| case_m6_cpu_s | 20.8 |
 | case_m7_pass | 1 |
 | case_m7_lock_us | 12.11 |
-| case_m7_cpu_s | 15.4 |
+| case_m7_cpu_s | 18 |
 | case_band_bottom_pass | 1 |
 | case_band_bottom_lock_us | 12.11 |
-| case_band_bottom_cpu_s | 16.4 |
+| case_band_bottom_cpu_s | 20.3 |
 | case_band_top_pass | 1 |
 | case_band_top_lock_us | 12.11 |
-| case_band_top_cpu_s | 15.1 |
+| case_band_top_cpu_s | 16.9 |
 | case_below_band0_pass | 1 |
-| case_below_band0_cpu_s | 9 |
+| case_below_band0_cpu_s | 10.9 |
 | case_above_band31_pass | 1 |
-| case_above_band31_cpu_s | 6.4 |
+| case_above_band31_cpu_s | 6.9 |
 | case_kv_low_pass | 1 |
 | case_kv_low_lock_us | 12.65 |
-| case_kv_low_cpu_s | 16.2 |
+| case_kv_low_cpu_s | 20 |
 | case_kv_high_pass | 1 |
 | case_kv_high_lock_us | 12.71 |
-| case_kv_high_cpu_s | 15.4 |
+| case_kv_high_cpu_s | 22 |
 | case_kv_fail_pass | 1 |
-| case_kv_fail_cpu_s | 11.5 |
+| case_kv_fail_cpu_s | 14.4 |
 | case_offset_sweep_pass | 1 |
 | case_offset_sweep_lock_us | 12 |
 | case_offset_sweep_sweep_max_ps | 156.4 |
 | case_offset_sweep_sweep_min_ps | -156.1 |
-| case_offset_sweep_cpu_s | 20.5 |
+| case_offset_sweep_cpu_s | 23.6 |
 | case_ref_step_pass | 1 |
 | case_ref_step_lock_us | 12 |
 | case_ref_step_settle_us | 0.1155 |
-| case_ref_step_cpu_s | 18.8 |
+| case_ref_step_cpu_s | 23.7 |
 | case_relock_pass | 1 |
 | case_relock_lock_us | 12 |
 | case_relock_relock_us | 12.73 |
-| case_relock_cpu_s | 30.1 |
+| case_relock_cpu_s | 36.7 |
 | case_ref_loss_pass | 1 |
 | case_ref_loss_lock_us | 12 |
-| case_ref_loss_cpu_s | 16.7 |
+| case_ref_loss_cpu_s | 19.7 |
 | case_m_refused_pass | 1 |
 | case_m_refused_lock_us | 12 |
-| case_m_refused_cpu_s | 16.4 |
+| case_m_refused_cpu_s | 22.5 |
 | case_restart_pass | 1 |
 | case_restart_lock_us | 12 |
 | case_restart_preset_cycles | 130 |
 | case_restart_relock_us | 12.51 |
-| case_restart_cpu_s | 30.9 |
+| case_restart_cpu_s | 34.3 |
 | case_lock_poll_pass | 1 |
 | case_lock_poll_lock_us | 12 |
 | case_lock_poll_relock_us | 12 |
-| case_lock_poll_cpu_s | 29.5 |
+| case_lock_poll_cpu_s | 36.7 |
 | case_disable_noref_pass | 1 |
 | case_disable_noref_lock_us | 12 |
-| case_disable_noref_cpu_s | 15.8 |
+| case_disable_noref_cpu_s | 18.4 |
 | case_enable_noref_pass | 1 |
-| case_enable_noref_cpu_s | 3.6 |
+| case_enable_noref_cpu_s | 4.3 |
+| case_ref_return_pass | 1 |
+| case_ref_return_lock_us | 12 |
+| case_ref_return_relock_us | 11.99 |
+| case_ref_return_cpu_s | 36.4 |
 | failures | 0 |
-| cases | 20 |
-| time_s | 198.4 |
-| cpu_s | 349.4 |
+| cases | 21 |
+| time_s | 296.9 |
+| cpu_s | 466.7 |
 
 ### model
 
-Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc (bench changed since: benches/model.py).
+Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
@@ -515,9 +519,9 @@ Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_
 | ring_points | 29 | 27 | 26 |
 | ring_decks | 5 | 5 | 4 |
 | ring_vce_max_v | 1.131 | 1.064 | 1.172 |
-| run_ring_s | 132 | 108 | 106 |
-| run_pump_s | 24 | 27 | 29 |
-| run_logic_s | 35 | 33 | 33 |
+| run_ring_s | 128 | 118 | 119 |
+| run_pump_s | 33 | 26 | 30 |
+| run_logic_s | 40 | 38 | 35 |
 | pred_band_m4 | 13 | 17 | 7 |
 | pred_kv_count_m4 | 14 | 13 | 14 |
 | pred_trim_m4 | 20 | 22 | 20 |
@@ -578,9 +582,9 @@ Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_
 | tf_step_error_edge | 16 | 20 | 15 |
 | tf_step_first_ps | -200 | -200 | -200 |
 | tf_step_lock_offset_ps | -2.36 | -2.273 | -2.405 |
-| run_tf_step_s | 32 | 23 | 24 |
-| time_s | 267 | 194.9 | 219.4 |
-| cpu_s | 275.9 | 270.6 | 265.3 |
+| run_tf_step_s | 36 | 26 | 38 |
+| time_s | 260.6 | 203.3 | 218.6 |
+| cpu_s | 295.8 | 282.7 | 287.7 |
 | f_b17_v20_ghz |  | 1.812 | 2.583 |
 | f_b17_vlo_ghz |  | 1.886 | 2.775 |
 | f_b17_vmid_ghz |  | 1.993 | 2.947 |
@@ -604,7 +608,7 @@ Runs: `signoff run signoff/coedra.toml, bench model` at tt_t27, ss_hot_t105, ff_
 
 ### model_loop
 
-Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit d8c5ca9dfc.
+Runs: `python3 benches/model_loop.py --corner tt` at tt_t27, commit 8d41ed3344.
 Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 
 | figure | tt_t27 |
@@ -614,12 +618,12 @@ Own limits: locked >= 1, lock_offset_ps >= -100 and <= 100.
 | fdiv_mhz | 125 |
 | vctrl_v | 0.6038 |
 | locked | 1 |
-| time_s | 9.6 |
-| cpu_s | 9.3 |
+| time_s | 13.6 |
+| cpu_s | 13.2 |
 
 ### outbuf
 
-Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/outbuf.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -638,12 +642,12 @@ Own limits: swing_mv >= 300, rise_ps <= 50, fall_ps <= 50, vce_max_v <= 1.6.
 | fall_ps | 33.5 | 37.9 | 30.4 |
 | power_mw | 7.209 | 6.264 | 8.015 |
 | vce_max_v | 1.132 | 1.063 | 1.174 |
-| time_s | 43.6 | 21.5 | 26.6 |
-| cpu_s | 20.4 | 21.2 | 22.3 |
+| time_s | 74.6 | 31 | 28.7 |
+| cpu_s | 26.2 | 27.8 | 28.4 |
 
 ### pfd
 
-Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/pfd.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >= -5 and <= 5, en_hold_ok >= 1, ref_rx_delay_ps <= 150.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -661,12 +665,12 @@ Own limits: up_w_ps >= 150 and <= 300, dn_w_ps >= 150 and <= 300, mismatch_ps >=
 | lock_offset_ps | 1.5 | 2.3 | 0.2 |
 | mismatch_mean_ps | 0.72 |  |  |
 | mismatch_sigma_ps | 6.31 |  |  |
-| time_s | 248.6 | 66.2 | 62.2 |
-| cpu_s | 159.3 | 65.8 | 61.7 |
+| time_s | 270.1 | 87.3 | 85.9 |
+| cpu_s | 239.5 | 86.8 | 85.6 |
 
 ### power
 
-Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit 8d41ed3344.
 
 | figure | tt_t27 |
 |---|---|
@@ -693,12 +697,12 @@ Runs: `signoff run signoff/coedra.toml, bench power` at tt_t27, commit d8c5ca9df
 | total_mw | 24.45 |
 | stopped_early | 1 |
 | locked | 1 |
-| time_s | 2846 |
-| cpu_s | 2835 |
+| time_s | 3192 |
+| cpu_s | 3178 |
 
 ### preset
 
-Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/preset.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -716,35 +720,35 @@ Own limits: preset_err_mv <= 5, preset_settle_ns <= 1000, leak_na <= 10.
 | leak_na | 0.3782 | 3.896 | 1.044 |
 | leak_vs_na | 0.2436 | 2.537 | 0.674 |
 | leak_cc_na | 0.27 | 3.48 | 0.75 |
-| time_s | 508.3 | 386.2 | 402.9 |
-| cpu_s | 166.3 | 159.6 | 183.8 |
+| time_s | 469.5 | 274.1 | 249.5 |
+| cpu_s | 204.3 | 229.5 | 248.9 |
 
 ### reset
 
-Runs: `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench reset` at tt_t27, commit 8d41ed3344.
 
 | figure | tt_t27 |
 |---|---|
 | unknown_outputs | 0 |
 | output_bits | 273 |
-| time_s | 0.1 |
+| time_s | 0 |
 | cpu_s | 0.1 |
 
 ### step
 
-Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
 |---|---|---|---|
 | kv_counted_mhz_per_v | 939.6 | 877.4 | 1029 |
 | trim_code | 21 | 22 | 19 |
-| run_fit_lo_s | 234 | 115 | 202 |
+| run_fit_lo_s | 256 | 555 | 212 |
 | run_fit_lo_ns | 100 | 100 | 100 |
 | run_fit_lo_maxstep_ps | 10 | 10 | 15 |
-| run_fit_hi_s | 475 | 312 | 154 |
+| run_fit_hi_s | 276 | 393 | 521 |
 | run_fit_hi_ns | 100 | 100 | 100 |
 | run_fit_hi_maxstep_ps | 10 | 10 | 15 |
-| run_blocks_s | 364 | 429 | 331 |
+| run_blocks_s | 240 | 438 | 430 |
 | run_blocks_ns | 825 | 825 | 825 |
 | run_caps_s | 1 | 1 | 2 |
 | fit_vlock_v | 0.7285 | 0.5895 | 0.6948 |
@@ -772,9 +776,9 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 | c_cf_pf | 2.336 | 2.543 | 2.135 |
 | c_cc_pf | 150.2 | 165.2 | 135.2 |
 | ron_ohm | 167.6 | 367.5 | 120.7 |
-| run_settle_s | 588 | 455 | 616 |
+| run_settle_s | 856 | 564 | 698 |
 | run_settle_ns | 953 | 793 | 913 |
-| run_variant_s | 400 | 697 | 259 |
+| run_variant_s | 476 | 457 | 812 |
 | run_variant_ns | 651 | 651 | 651 |
 | step_time_ns | 783 | 623 | 743 |
 | settle_ns | 754 | 594 | 714 |
@@ -813,7 +817,7 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 | lock_vo_move_mv | 0.843 | 11.8 | 0.4127 |
 | lock_ref_rise_ps | 37.51 | 51.25 | 28.44 |
 | lock_div_rise_ps | 27.74 | 37.32 | 21.33 |
-| run_model_s | 25 | 19 | 20 |
+| run_model_s | 44 | 32 | 21 |
 | run_model_ns | 1073 | 873 | 913 |
 | model_step_time_ns | 903 | 703 | 743 |
 | model_settle_checks | 10 | 5 | 6 |
@@ -822,12 +826,12 @@ Runs: `signoff run signoff/coedra.toml, bench step` at tt_t27, ss_hot_t105, ff_c
 | model_lock_offset_ps | 9.901 | 8.533 | 12.95 |
 | model_drift_ps | -4.261 | -4.252 | -4.604 |
 | model_start_offset_ps | -537.3 | -537.1 | -537.9 |
-| time_s | 1098 | 1156 | 977.3 |
-| cpu_s | 1398 | 1091 | 1335 |
+| time_s | 1188 | 1164 | 1366 |
+| cpu_s | 1828 | 1320 | 1599 |
 
 ### tuning
 
-Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit d8c5ca9dfc.
+Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_hot_t-40, ss_hot_t105, ff_cold_t-40, ff_cold_t105, commit 8d41ed3344.
 
 | figure | tt_t-40 | tt_t105 | ss_hot_t-40 | ss_hot_t105 | ff_cold_t-40 | ff_cold_t105 |
 |---|---|---|---|---|---|---|
@@ -877,12 +881,12 @@ Runs: `signoff run signoff/coedra.toml, bench tuning` at tt_t-40, tt_t105, ss_ho
 | drift_band_3g5 | 23 | 24 | 25 | 26 | 20 | 21 |
 | vce_max_v | 1.27 | 1.176 | 1.268 | 1.179 | 1.258 | 1.172 |
 | decks | 17 | 31 | 17 | 39 | 18 | 26 |
-| time_s | 1046 | 454.1 | 397.6 | 587.3 | 457.5 | 475.8 |
-| cpu_s | 416.7 | 446.6 | 392.7 | 517.9 | 396.2 | 441.7 |
+| time_s | 1453 | 501.6 | 453 | 642.6 | 511.9 | 554.3 |
+| cpu_s | 438.4 | 467 | 398.7 | 551.4 | 448.6 | 495.3 |
 
 ### vco_noise
 
-Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit d8c5ca9dfc.
+Runs: `python3 benches/vco_noise.py --corner C` at tt_t27, ss_hot_t105, ff_cold_t-40, commit 8d41ed3344.
 Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, ictl_settle_err_pct >= -1 and <= 1, fnoise_ring_bias_hz_1mhz <= 30, fnoise_ring_bias_hz_10mhz <= 30, fnoise_ring_bias_hz_50mhz <= 30, ring_main_settle_err_pct >= -1 and <= 1, ring_latch_settle_err_pct >= -1 and <= 1, tune_err_pct_reen2us >= -1 and <= 1, tail_err_pct_reen2us >= -1 and <= 1, latch_err_pct_reen2us >= -1 and <= 1, tune_err_pct_reen20us >= -1 and <= 1, tail_err_pct_reen20us >= -1 and <= 1, latch_err_pct_reen20us >= -1 and <= 1.
 
 | figure | tt_t27 | ss_hot_t105 | ff_cold_t-40 |
@@ -919,5 +923,5 @@ Own limits: fnoise_hz_1mhz <= 30, fnoise_hz_10mhz <= 30, fnoise_hz_50mhz <= 30, 
 | tune_err_pct_reen20us | -0.3062 | -0.4259 | -0.6248 |
 | tail_err_pct_reen20us | -0.05525 | 0.1318 | -0.09305 |
 | latch_err_pct_reen20us | -0.05526 | 0.1317 | -0.09314 |
-| time_s | 151.1 | 120.3 | 86.9 |
-| cpu_s | 63.5 | 82.1 | 74.6 |
+| time_s | 174.9 | 155.1 | 138.7 |
+| cpu_s | 105 | 114.3 | 112.1 |
